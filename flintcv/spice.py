@@ -1,0 +1,331 @@
+"""The libngspice session and the result cache.
+
+One process holds one libngspice, driven through ctypes. A deck is loaded once and rerun
+with `alter` and `alterparam`; the session keeps each circuit's intended state (parameters,
+temperature, sources) and `Circuit.apply()` writes all of it again after every `reset`,
+because `reset` silently returns the temperature to 27 C. Every plot is destroyed once its
+vectors are read, and every line that ngspice prints as an error raises SpiceError.
+"""
+
+import ctypes
+import hashlib
+import json
+import os
+import re
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+
+_ERROR = re.compile(
+    r"\berror\b|no such (command|device|vector|model)|singular matrix|timestep too small"
+    r"|simulation\(s\) aborted|could not|can't find|cannot|not found|unknown (parameter|subckt|model)"
+    r"|too few|too many|undefined",
+    re.I,
+)
+
+
+class SpiceError(RuntimeError):
+    def __init__(self, message, deck=None, lines=()):
+        text = message
+        if lines:
+            text += "\n  " + "\n  ".join(lines[-20:])
+        if deck:
+            text += f"\n  deck: {deck}"
+        super().__init__(text)
+        self.lines = list(lines)
+        self.deck = deck
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name", ctypes.c_char_p),
+        ("type", ctypes.c_int),
+        ("flags", ctypes.c_short),
+        ("real", ctypes.POINTER(ctypes.c_double)),
+        ("complex", ctypes.c_void_p),
+        ("length", ctypes.c_int),
+    ]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_Exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+
+
+class _Library:
+    """The process's one libngspice, with its output captured line by line."""
+
+    def __init__(self):
+        name = os.environ.get("FLINTCV_LIBNGSPICE", "libngspice.so.0")
+        try:
+            self.lib = ctypes.CDLL(name)
+        except OSError as error:
+            raise SpiceError(f"cannot load {name}: {error}") from None
+        self.lines = []
+        self.exited = None
+        self._callbacks = (_SendChar(self._char), _SendStat(self._stat), _Exit(self._exit))
+        self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        for line in SPICEINIT:
+            self.command(line)
+        self.version = self._read_version()
+
+    def _char(self, text, ident, user):
+        self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _stat(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.exited = status
+        return 0
+
+    def command(self, text, deck=None):
+        self.lines = []
+        status = self.lib.ngSpice_Command(text.encode())
+        lines = self.lines
+        self.lines = []
+        if self.exited is not None:
+            raise SpiceError(f"ngspice exited with status {self.exited} on '{text}'", deck, lines)
+        bad = [line for line in lines if _ERROR.search(line)]
+        if status or bad:
+            raise SpiceError(f"ngspice failed on '{text}'", deck, bad or lines)
+        return [line.split(" ", 1)[1] if " " in line else "" for line in lines]
+
+    def load(self, lines, deck=None):
+        self.lines = []
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        status = self.lib.ngSpice_Circ(array)
+        out = self.lines
+        self.lines = []
+        bad = [line for line in out if _ERROR.search(line)]
+        if status or bad or self.exited is not None:
+            raise SpiceError("ngspice could not load the deck", deck, bad or out)
+
+    def _read_version(self):
+        for line in self.command("version -s"):
+            m = re.search(r"ngspice-(\S+)", line)
+            if m:
+                return m.group(1)
+        raise SpiceError("ngspice printed no version")
+
+    def current_plot(self):
+        return self.lib.ngSpice_CurPlot().decode()
+
+    def vector_names(self, plot):
+        names = self.lib.ngSpice_AllVecs(plot.encode())
+        found = []
+        i = 0
+        while names[i]:
+            found.append(names[i].decode())
+            i += 1
+        return found
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"no vector {name}")
+        v = info.contents
+        n = v.length
+        if v.real:
+            return np.ctypeslib.as_array(v.real, shape=(n,)).copy()
+        raw = ctypes.cast(v.complex, ctypes.POINTER(ctypes.c_double))
+        pairs = np.ctypeslib.as_array(raw, shape=(2 * n,)).copy()
+        return pairs[0::2] + 1j * pairs[1::2]
+
+
+_library = None
+
+
+def library():
+    global _library
+    if _library is None:
+        _library = _Library()
+    return _library
+
+
+class Circuit:
+    """A loaded deck and the state it must be in before each analysis."""
+
+    def __init__(self, session, name, deck_text):
+        self.session = session
+        self.name = name
+        self.deck_text = deck_text
+        self.params = {}
+        self.temp = 27.0
+        self.sources = {}
+        self.runs = 0
+
+    @property
+    def deck_path(self):
+        return self.session.run_dir / f"{self.name}.spice"
+
+    def command(self, text):
+        if self.session.circuit is not self:
+            raise SpiceError(f"circuit {self.name} is no longer loaded", self.deck_path)
+        return library().command(text, self.deck_path)
+
+    def apply(self):
+        """Write parameters, temperature and sources, in that order, after a reset."""
+        for name, value in self.params.items():
+            self.command(f"alterparam {name}={_number(value)}")
+        self.command("reset")
+        self.command(f"option temp={_number(self.temp)}")
+        for name, value in self.sources.items():
+            self.command(f"alter @{name}[dc]={_number(value)}")
+
+    def set(self, params=None, temp=None, sources=None):
+        changed = bool(params) and any(self.params.get(k) != v for k, v in params.items())
+        if params:
+            self.params.update(params)
+        if temp is not None:
+            self.temp = float(temp)
+        if sources:
+            self.sources.update(sources)
+        if changed:
+            self.apply()
+            return
+        if temp is not None:
+            self.command(f"option temp={_number(self.temp)}")
+        for name, value in (sources or {}).items():
+            self.command(f"alter @{name}[dc]={_number(value)}")
+
+    def state(self):
+        return {"params": dict(sorted(self.params.items())), "temp": self.temp,
+                "sources": dict(sorted(self.sources.items()))}
+
+    def run(self, analysis, names=None):
+        """Run one analysis and return its vectors, then destroy the plot."""
+        self.command(analysis)
+        self.runs += 1
+        lib = library()
+        plot = lib.current_plot()
+        try:
+            wanted = names or lib.vector_names(plot)
+            return {name: lib.vector(f"{plot}.{name}") for name in wanted}
+        finally:
+            lib.command(f"destroy {plot}")
+
+    def show(self, instance, parameters):
+        """Read instance parameters back from ngspice (`show INST : PARAM ...`)."""
+        lines = self.command(f"show {instance} : {' '.join(parameters)}")
+        found = {}
+        for line in lines:
+            words = line.split()
+            if len(words) == 2 and words[0] in parameters and not words[1].startswith("?"):
+                found.setdefault(words[0], words[1])
+        missing = [p for p in parameters if p not in found]
+        if missing:
+            raise SpiceError(f"show {instance} printed no {', '.join(missing)}", self.deck_path, lines)
+        return found
+
+
+def _number(value):
+    return repr(float(value)) if not isinstance(value, str) else value
+
+
+class Session:
+    """The process's libngspice and the one circuit loaded in it.
+
+    Each further load in a process parses the model library more slowly than the last
+    (6 s, then 19 s, 40 s and 65 s with ngspice 45, even after `remcirc`), so a job loads
+    one deck and the job runner gives each job a fresh process.
+    """
+
+    def __init__(self, run_dir):
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.circuit = None
+        self.loads = 0
+        library()
+
+    @property
+    def version(self):
+        return library().version
+
+    def load(self, name, deck_text):
+        """Load a deck; the same name and text again returns the loaded circuit."""
+        if self.circuit and self.circuit.name == name and self.circuit.deck_text == deck_text:
+            return self.circuit
+        lines = deck_text.splitlines()
+        if not lines or not lines[0].startswith("*"):
+            raise SpiceError(f"deck {name} has no title line")
+        path = self.run_dir / f"{name}.spice"
+        path.write_text(deck_text)
+        if self.circuit is not None:
+            library().command("remcirc")
+            self.circuit = None
+        library().load(lines, path)
+        self.loads += 1
+        self.circuit = Circuit(self, name, deck_text)
+        self.circuit.command(f"option temp={_number(self.circuit.temp)}")
+        return self.circuit
+
+
+# cache
+
+_model_hashes = {}
+
+
+def model_hashes(process):
+    if process not in _model_hashes:
+        files = [kit.models_lib()] + kit.model_files(process)
+        _model_hashes[process] = {str(f): hashlib.sha256(Path(f).read_bytes()).hexdigest() for f in files}
+    return _model_hashes[process]
+
+
+class Cache:
+    """Results keyed by everything that can change them, written atomically."""
+
+    def __init__(self, root):
+        self.root = Path(root)
+
+    def key(self, deck_text, state, process, extra=None):
+        record = {
+            "deck": deck_text,
+            "state": state,
+            "ngspice": library().version,
+            "spiceinit": list(SPICEINIT),
+            "models": model_hashes(process),
+            "extra": extra,
+        }
+        return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
+
+    def path(self, key):
+        return self.root / key[:2] / f"{key}.npz"
+
+    def load(self, key):
+        path = self.path(key)
+        if not path.exists():
+            return None
+        try:
+            with np.load(path, allow_pickle=False) as data:
+                arrays = {name: data[name] for name in data.files}
+            if arrays.get("__key__", np.array("")).item() != key:
+                raise ValueError("key mismatch")
+        except Exception:
+            path.unlink(missing_ok=True)
+            return None
+        arrays.pop("__key__")
+        return arrays
+
+    def store(self, key, arrays):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=".tmp-", suffix=".npz")
+        try:
+            with os.fdopen(fd, "wb") as f:
+                np.savez(f, __key__=np.array(key), **arrays)
+            os.replace(tmp, path)
+        except BaseException:
+            Path(tmp).unlink(missing_ok=True)
+            raise
