@@ -1,0 +1,29 @@
+# flint-cv: make run (the default job) and make test (tests, CI sample, sign-off)
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+
+.PHONY: run test venv
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+run: venv
+	$(BIN)/flint-cv run
+
+# Each step prints its wall time; the sample prints its own stage times too.
+test: venv
+	@set -o pipefail; total=$$(date +%s); \
+	step() { local name=$$1; shift; local start=$$(date +%s); echo "== step $$name"; \
+	  "$$@" || { echo "== step $$name failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+	  echo "== step $$name: $$(( $$(date +%s) - start )) s"; }; \
+	step pytest $(BIN)/pytest -q -p no:cacheprovider; \
+	step sample $(BIN)/flint-cv sample; \
+	step pending cat signoff/pending; \
+	step signoff signoff run signoff/flint-cv.toml; \
+	echo "== make test: $$(( $$(date +%s) - total )) s"

@@ -1,0 +1,43 @@
+Method
+======
+
+flint-cv measures the kit's transistors in ngspice, stores the measurements as look-up tables, and predicts the input capacitance of standard cells from those tables. Timing tables come from direct transient runs of the same cell netlists. This page describes how each figure is taken, so that a reader can repeat it by hand or in another simulator.
+
+Simulation set-up
+-----------------
+
+Every run uses the kit's combined model library (``libs.tech/combined/sky130.lib.spice``, sections ``tt``, ``ss`` and ``ff``) with ``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread. libngspice is driven in-process. A deck is loaded once per process and rerun with ``alter`` and ``alterparam``, and after every ``reset`` the session writes the parameters, the temperature and the sources again, because ``reset`` returns the temperature to 27 C without a message. Each plot is destroyed as soon as its vectors are read. Any line that ngspice prints as an error stops the run.
+
+A second deck load in one process parses the models more slowly than the first (6 s, then 19 s, 40 s and 65 s in a probe with ngspice 45, even after ``remcirc``). Every job therefore runs in a fresh process with its own run folder under ``build/runs``.
+
+Cell netlists
+-------------
+
+``netlist.py`` reads each cell from the kit CDL and writes ``build/netlist/CELL.spice`` with the kit's device subcircuits. Every transistor line comes from ``devices.instance()``, which sets AD = AS = 0.29 W and PD = PS = 2 (W + 0.29) (single-finger diffusion, in um) and carries ``sa``, ``sb``, ``sd`` and ``m`` from the CDL. The sign-off simulates exactly these files.
+
+Device tables
+-------------
+
+A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck with four copies of the device per Vgs point, one terminal excited in each copy. The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln|Id| with cubic splines. Temperatures between table temperatures are interpolated linearly.
+
+Off-grid check
+~~~~~~~~~~~~~~
+
+The off-grid check (``verify.py``, not built yet) compares table lookups with direct runs. Its refinement and its gate use different points. Refinement probes the centre of grid intervals and adds a point where the miss is too large, up to a fixed count of passes. The gate then runs a separate fixed set at one third of every final interval in each axis, including the last interval, and no gate point is ever added to the grid. A refined point would otherwise read back with no error while the two half-intervals beside it went unprobed.
+
+Pin capacitance
+---------------
+
+A pin's capacitance is its swing capacitance: the AC input capacitance averaged over a DC sweep of the pin from 0 to VDD, with the other inputs at one side state and the output unloaded. The direct value runs that sweep on the whole cell with a 1 V AC source on the pin. The predicted value takes the node voltages of the same operating points, builds the cell's small-signal network from the device tables (each device's C matrix from the AC grid and its gm, gds and gmb from the DC grid, times ``m``), and solves it at 1 MHz with the rails grounded and the pin driven. Every side state of every input is run, and the Liberty value is the largest predicted value.
+
+NLDM tables
+-----------
+
+Delay and slew come from transient runs with a straight input ramp and a capacitive load, at the thresholds of the kit's Liberty header (50% for delay, 20% and 80% for slew). Each sensitising side state of an arc is a timing group of its own, with an exclusive ``when``, and is gated against its own direct runs. A single table at the slowest state would make the earliest arrival too late for hold checks (a21oi_2 B1 falling is about 25% faster at A1A2 = 00 than at 01 or 10).
+
+The index is refined at the geometric centres of its intervals where bilinear interpolation misses the direct run by more than 4% or 1.6 ps, and then gated at one third of every interval in both axes, including the last, at 5% or 2 ps.
+
+Three-state arcs
+~~~~~~~~~~~~~~~~
+
+Three-state cells are not built yet. The enable arc starts the output at the rail opposite to the one it will be driven to. The disable arc cannot be measured on a capacitive load alone, because the output keeps its level once the driver turns off. It is measured with the output pulled through a resistor to the opposite rail (the pull and its value are stated in the cell's report), from the 50% point of the enable input to the output moving 10% of VDD away from its driven level. Both ``three_state_enable`` and ``three_state_disable`` arcs are written, and a test requires both on every three-state output.

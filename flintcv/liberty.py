@@ -1,0 +1,242 @@
+"""Liberty files from the logic, pin capacitance and NLDM results of one corner.
+
+One file is written per cell, each with its own header, and a merged library per corner.
+Cells keep the kit's names and pg_pins, take `area` from the LEF outline, their input
+capacitances from the predicted swing capacitance and their timing from the direct
+transient tables. The kit's Liberty is read only for its header thresholds.
+"""
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit, logic
+
+LIBRARY_PREFIX = "flint_cv"
+TEMPLATE = "flint_delay"
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+PG_TYPES = {
+    "VPWR": ("primary_power", "VPB"),
+    "VGND": ("primary_ground", "VNB"),
+    "VPB": ("nwell", None),
+    "VNB": ("pwell", None),
+}
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str
+    when: str
+    tables: dict
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    capacitance: float = None
+    rise_capacitance: float = None
+    fall_capacitance: float = None
+    function: str = None
+    three_state: str = None
+    max_capacitance: float = None
+    timing: list = field(default_factory=list)
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    pg_pins: list
+    pins: list
+
+
+def library_name(corner):
+    return f"{LIBRARY_PREFIX}__{corner}"
+
+
+def _number(x):
+    return f"{x:.10f}".rstrip("0").rstrip(".") if abs(x) >= 1e-3 or x == 0 else f"{x:.6e}"
+
+
+def _row(values):
+    return ", ".join(_number(v) for v in values)
+
+
+def header(corner, thresholds):
+    c = kit.corner(corner)
+    name = library_name(corner)
+    out = [
+        f'library ("{name}") {{',
+        "  /* Written by flint-cv (flintcv/liberty.py) from its own ngspice runs; do not edit. */",
+        '  technology ("cmos");',
+        '  delay_model : "table_lookup";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  leakage_power_unit : "1nW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  capacitive_load_unit (1, "pf");',
+        "  nom_process : 1;",
+        f"  nom_voltage : {_number(c.vdd)};",
+        f"  nom_temperature : {_number(c.temp)};",
+        f'  operating_conditions ("{corner}") {{',
+        "    process : 1;",
+        f"    voltage : {_number(c.vdd)};",
+        f"    temperature : {_number(c.temp)};",
+        '    tree_type : "balanced_tree";',
+        "  }",
+        f'  default_operating_conditions : "{corner}";',
+        '  voltage_map ("VPWR", %s);' % _number(c.vdd),
+        '  voltage_map ("VGND", 0);',
+        '  voltage_map ("VPB", %s);' % _number(c.vdd),
+        '  voltage_map ("VNB", 0);',
+    ]
+    for key in sorted(thresholds):
+        out.append(f"  {key} : {_number(thresholds[key])};")
+    out += [
+        "  default_max_transition : 1.5;",
+        f'  lu_table_template ("{TEMPLATE}") {{',
+        '    variable_1 : "input_net_transition";',
+        '    variable_2 : "total_output_net_capacitance";',
+        '    index_1 ("1, 2");',
+        '    index_2 ("1, 2");',
+        "  }",
+    ]
+    return out
+
+
+def _table(kind, table):
+    rows = [f'"{_row(r)}"' for r in table.values]
+    out = [f'      {kind} ("{TEMPLATE}") {{',
+           f'        index_1 ("{_row(table.index_1)}");',
+           f'        index_2 ("{_row(table.index_2)}");',
+           "        values (" + ", \\\n                ".join(rows) + ");",
+           "      }"]
+    return out
+
+
+def cell_text(cell):
+    out = [f'  cell ("{cell.name}") {{', f"    area : {_number(cell.area)};"]
+    for pg in cell.pg_pins:
+        pg_type, bias = PG_TYPES[pg]
+        out += [f'    pg_pin ("{pg}") {{', f'      pg_type : "{pg_type}";', f'      voltage_name : "{pg}";']
+        if bias:
+            out.append(f'      related_bias_pin : "{bias}";')
+        else:
+            out.append('      physical_connection : "device_layer";')
+        out.append("    }")
+    for pin in cell.pins:
+        out += [f'    pin ("{pin.name}") {{', f'      direction : "{pin.direction}";',
+                '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+        if pin.direction == "input":
+            out += [f"      capacitance : {_number(pin.capacitance)};",
+                    f"      rise_capacitance : {_number(pin.rise_capacitance)};",
+                    f"      fall_capacitance : {_number(pin.fall_capacitance)};",
+                    "      max_transition : 1.5;"]
+        else:
+            out.append(f'      function : "{pin.function}";')
+            if pin.three_state:
+                out.append(f'      three_state : "{pin.three_state}";')
+            if pin.max_capacitance is not None:
+                out.append(f"      max_capacitance : {_number(pin.max_capacitance)};")
+            out.append("      max_transition : 1.5;")
+            out.append('      power_down_function : "(!VPWR + VGND)";')
+        for timing in pin.timing:
+            out += ["      timing () {", f'        related_pin : "{timing.related_pin}";',
+                    f'        timing_sense : "{timing.sense}";', '        timing_type : "combinational";']
+            if timing.when:
+                out += [f'        when : "{timing.when}";', f'        sdf_cond : "{timing.when}";']
+            for kind in TABLES:
+                out += ["  " + line for line in _table(kind, timing.tables[kind])]
+            out.append("      }")
+        out.append("    }")
+    out.append("  }")
+    return out
+
+
+def library_text(corner, thresholds, cells):
+    out = header(corner, thresholds)
+    for cell in cells:
+        out += cell_text(cell)
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+# inputs
+
+def _read_json(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise LibertyError(f"{what} not found: {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path}: not readable JSON ({error})") from None
+
+
+def cell_model(cell_name, corner, build="build"):
+    """Gather one cell's views into a CellModel; a missing or garbled input raises."""
+    from . import netlist
+
+    cell = netlist.load_cell(cell_name, build)
+    logic_result = logic.load(cell_name, build)
+    if logic_result.three_state:
+        raise LibertyError(f"{cell_name}: three-state outputs are not built yet")
+    caps = _read_json(Path(build) / "pincap" / corner / f"{cell_name}.json", "pin capacitance")
+    timing = _read_json(Path(build) / "nldm" / corner / f"{cell_name}.json", "NLDM tables")
+    pins = []
+    for name in cell.inputs:
+        try:
+            farads = caps["pins"][name]["liberty"]
+        except KeyError:
+            raise LibertyError(f"{cell_name}: no pin capacitance for {name}") from None
+        picofarads = farads * 1e12
+        pins.append(Pin(name, "input", picofarads, picofarads, picofarads))
+    for name in cell.outputs:
+        arcs = [a for a in timing["arcs"] if a["output"] == name]
+        if not arcs:
+            raise LibertyError(f"{cell_name}: no NLDM arcs for output {name}")
+        pin = Pin(name, "output", function=logic_result.function[name],
+                  max_capacitance=timing["max_capacitance"][name])
+        by_pin = {}
+        for arc in arcs:
+            by_pin.setdefault(arc["pin"], []).append(arc)
+        for related in cell.inputs:
+            group = by_pin.get(related, [])
+            for arc in group:
+                tables = {k: Table(arc["index_1"], arc["index_2"], arc[k]) for k in TABLES}
+                when = arc["when"] if len(group) > 1 else ""
+                pin.timing.append(Timing(related, arc["sense"], when, tables))
+        pins.append(pin)
+    pg_pins = [p for p in cell.ports if p in PG_TYPES]
+    return CellModel(cell_name, kit.lef_area(cell_name), pg_pins, pins)
+
+
+def write(cells, corner, build="build"):
+    """Write build/lib/CORNER/CELL.lib for each cell and the merged library."""
+    thresholds = kit.thresholds(corner)
+    models = [cell_model(c, corner, build) for c in cells]
+    folder = Path(build) / "lib" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for model in models:
+        path = folder / f"{model.name}.lib"
+        path.write_text(library_text(corner, thresholds, [model]))
+        written.append(path)
+    merged = Path(build) / "lib" / f"{library_name(corner)}.lib"
+    merged.write_text(library_text(corner, thresholds, models))
+    written.append(merged)
+    return written

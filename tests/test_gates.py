@@ -1,0 +1,138 @@
+import json
+
+import pytest
+
+from flintcv import gates
+
+
+# bounds, each just inside and just past
+
+@pytest.mark.parametrize("direct, predicted, ok", [
+    (4.0e-15, 4.0e-15 * 1.0499, True),
+    (4.0e-15, 4.0e-15 * 1.0501, False),
+    (4.0e-15, 4.0e-15 * 0.9501, True),
+    (4.0e-15, 4.0e-15 * 0.9499, False),
+    (1.0e-15, 1.0e-15 + 0.0999e-15, True),
+    (1.0e-15, 1.0e-15 + 0.1001e-15, False),
+    (1.0e-15, 1.0e-15 - 0.1001e-15, False),
+])
+def test_pincap_bound(direct, predicted, ok):
+    assert gates.pincap_error_ok(direct, predicted) is ok
+
+
+@pytest.mark.parametrize("direct, model, ok", [
+    (0.100, 0.100 * 1.0499, True),
+    (0.100, 0.100 * 1.0501, False),
+    (0.100, 0.100 * 0.9499, False),
+    (0.020, 0.020 + 0.00199, True),
+    (0.020, 0.020 + 0.00201, False),
+    (0.020, 0.020 - 0.00201, False),
+])
+def test_nldm_bound(direct, model, ok):
+    assert gates.nldm_error_ok(direct, model) is ok
+
+
+# pending list
+
+def test_pending_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\n\npart:paths   not built yet\nflint-cv:arcs:x  too slow\n")
+    rows = gates.read_pending(path)
+    assert rows == [("part:paths", "not built yet"), ("flint-cv:arcs:x", "too slow")]
+    assert gates.accuracy_rows(rows) == [("flint-cv:arcs:x", "too slow")]
+
+
+@pytest.mark.parametrize("key, accuracy", [
+    ("flint-cv:arcs", True),
+    ("flint-cv:arcs:sky130_fd_sc_hd__inv_2", True),
+    ("flint-cv:reference:tt_025C_1v80", True),
+    ("gate:pincap", True),
+    ("accuracy:nldm", True),
+    ("flint-cv:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present", False),
+    ("part:paths", False),
+    ("cell:sky130_fd_sc_hd__xor2_1", False),
+])
+def test_accuracy_keys(key, accuracy):
+    assert bool(gates.accuracy_rows([(key, "reason")])) is accuracy
+
+
+def test_pending_missing_or_garbled(tmp_path):
+    with pytest.raises(gates.GateError, match="not found"):
+        gates.read_pending(tmp_path / "absent")
+    path = tmp_path / "pending"
+    path.write_text("part:paths\n")
+    with pytest.raises(gates.GateError, match="key and a reason"):
+        gates.read_pending(path)
+
+
+# whole check on written results
+
+CELL = "sky130_fd_sc_hd__inv_2"
+CORNER = "tt_025C_1v80"
+
+
+def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending=""):
+    build = tmp_path / "build"
+    (build / "pincap" / CORNER).mkdir(parents=True)
+    (build / "nldm" / CORNER).mkdir(parents=True)
+    (build / "lib").mkdir(parents=True)
+    pins = {"A": {"liberty": predicted, "states": [
+        {"state": "", "direct": 4.0e-15, "predicted": predicted}]}}
+    (build / "pincap" / CORNER / f"{CELL}.json").write_text(json.dumps({"pins": pins}))
+    arc = {"pin": "A", "output": "Y", "unseen": {
+        "cell_rise": {"direct": 0.1, "model": unseen_model, "slew": 0.01, "load": 0.001}}}
+    (build / "nldm" / CORNER / f"{CELL}.json").write_text(json.dumps({"arcs": [arc]}))
+    text = f'library (x) {{\n  cell ("{CELL}") {{\n  }}\n}}\n' if written else "library (x) {\n}\n"
+    (build / "lib" / f"flint_cv__{CORNER}.lib").write_text(text)
+    (tmp_path / "pending").write_text(pending or "part:paths  not built yet\n")
+    return build, tmp_path / "pending"
+
+
+def test_check_clean(tmp_path):
+    build, pending = _build(tmp_path)
+    assert gates.check([CELL], CORNER, build, pending) == []
+
+
+def test_check_missed_gate_on_written_cell(tmp_path):
+    build, pending = _build(tmp_path, predicted=4.3e-15)
+    problems = gates.check([CELL], CORNER, build, pending)
+    assert len(problems) == 1 and "pin A" in problems[0]
+    build2, pending2 = _build(tmp_path / "b", unseen_model=0.106)
+    problems = gates.check([CELL], CORNER, build2, pending2)
+    assert len(problems) == 1 and "cell_rise" in problems[0]
+
+
+def test_check_left_out_and_listed(tmp_path):
+    row = f"flint-cv:liberty:{CELL}/{CORNER}/present  pin A predicted 7.5% high\n"
+    build, pending = _build(tmp_path, predicted=4.3e-15, written=False, pending=row)
+    assert gates.check([CELL], CORNER, build, pending) == []
+
+
+def test_check_left_out_unlisted(tmp_path):
+    build, pending = _build(tmp_path, predicted=4.3e-15, written=False)
+    assert gates.check([CELL], CORNER, build, pending)
+
+
+def test_check_passing_cell_left_out(tmp_path):
+    build, pending = _build(tmp_path, written=False)
+    problems = gates.check([CELL], CORNER, build, pending)
+    assert problems and "missing from" in problems[0]
+
+
+def test_check_accuracy_row_fails(tmp_path):
+    build, pending = _build(tmp_path, pending="flint-cv:arcs:x  too slow\n")
+    problems = gates.check([CELL], CORNER, build, pending)
+    assert problems and "waives an accuracy figure" in problems[0]
+
+
+def test_check_missing_or_garbled_results(tmp_path):
+    build, pending = _build(tmp_path)
+    (build / "nldm" / CORNER / f"{CELL}.json").write_text("{not json")
+    with pytest.raises(gates.GateError, match="not readable"):
+        gates.check([CELL], CORNER, build, pending)
+    (build / "nldm" / CORNER / f"{CELL}.json").write_text(json.dumps({"arcs": [{"pin": "A"}]}))
+    with pytest.raises(gates.GateError, match="garbled"):
+        gates.check([CELL], CORNER, build, pending)
+    (build / "lib" / f"flint_cv__{CORNER}.lib").unlink()
+    with pytest.raises(gates.GateError, match="not written"):
+        gates.check([CELL], CORNER, build, pending)

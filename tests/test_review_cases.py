@@ -1,0 +1,35 @@
+"""Cases of the second design review, kept as runs of the kit's own cells."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+PROBE = Path(__file__).parent / "cases" / "second_review_probe.py"
+
+
+@pytest.fixture(scope="module")
+def probe(tmp_path_factory):
+    build = tmp_path_factory.mktemp("review")
+    done = subprocess.run([sys.executable, str(PROBE), str(build)], capture_output=True, text=True,
+                          timeout=600)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return json.loads(done.stdout.strip().splitlines()[-1])
+
+
+@pytest.mark.slow
+def test_side_states_of_one_arc_differ(probe):
+    # case 2: A1A2 = 00 feeds B1's pfet through both parallel pfets, so it is the fast state
+    delays = probe["a21oi_2_b1_fall_ps"]
+    assert delays["00"] < 0.85 * delays["01"]
+    assert delays["00"] < 0.85 * delays["10"]
+
+
+@pytest.mark.slow
+def test_disabled_three_state_output_holds_its_rail(probe):
+    # case 3: with only a capacitor on Z, the disable edge never crosses 50%
+    z = probe["ebufn_2_z"]
+    assert z["start"] > 0.95 * 1.8
+    assert z["least"] > 0.9

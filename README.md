@@ -1,0 +1,37 @@
+# flint-cv
+
+flint-cv characterises sky130 standard cells from the transistors up. It sweeps the kit's `sky130_fd_pr` devices in ngspice (libngspice, driven in-process through ctypes) and turns the sweeps into C-V and I-V look-up tables. From those tables it predicts the swing capacitance of every cell input by solving the cell's small-signal network at the operating points of a DC sweep, and it checks each prediction against a direct AC run of the whole cell. Delay and slew tables come from direct transient runs on the same cell netlists. The results are written as Liberty that OpenSTA and Yosys read, with the kit's cell names, pg_pins and LEF areas. Every number comes from our own ngspice runs on the kit's models; the kit's Liberty is read only for its header thresholds and as a comparison column in the reports.
+
+On a fresh machine:
+
+    make run
+    make test
+
+`make run` creates `.venv`, installs the package and runs the default job. `make test` creates `.venv` the same way, runs the tests, characterises the CI sample, writes its Liberty and runs the sign-off. Each prints the time of every stage.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 with libngspice | every simulation |
+| the sky130A kit under `$PDK_ROOT` | device models, cell CDL, LEF and the shipped Liberty |
+| Netgen | compares each written cell netlist with the kit CDL in the tests |
+| `signoff` | the project's sign-off (`signoff run signoff/flint-cv.toml`) |
+
+`signoff` judges the written Liberty by simulating the same netlists again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which also lists every part of the specification that is not built yet, each with its reason.
+
+## What the first slice covers
+
+The slice characterises `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__nor3_1` at `tt_025C_1v80`, from device tables of nfet_01v8 (W/L 0.65/0.15) and pfet_01v8_hvt (1.0/0.15) at tt, -40 C and 27 C. The merged library is committed as `lib/flint_cv__tt_025C_1v80.lib`, and sign-off rebuilds and compares it. The pin capacitance report is `reports/pincap_tt_025C_1v80.md`. The method is described in `doc/method.rst` and the design review table in `doc/design_review.rst`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `flintcv/` | the package, one module per stage |
+| `flintcv/decks/` | SPICE deck templates |
+| `tests/` | pytest tests, with `cases/` for inputs we write and `fixtures/` for files from elsewhere |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `lib/` | the committed Liberty sample |
+| `reports/` | short committed reports |
+| `build/` | everything generated (not committed) |
