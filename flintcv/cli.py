@@ -58,9 +58,9 @@ def stage_tables(build, workers):
     tables.run_slice(build=build, workers=workers)
 
 
-def stage_pincap(cells, corner, build, workers):
+def stage_pincap(cells, corner, build, workers, reports=None):
     from . import pincap
-    pincap.run(cells, corner, build=build, workers=workers)
+    pincap.run(cells, corner, build=build, workers=workers, reports=reports)
 
 
 def stage_nldm(cells, corner, build, workers):
@@ -110,8 +110,11 @@ def main(argv=None):
         p.add_argument("--corner", default=SLICE_CORNERS[0], choices=sorted(kit.CORNERS))
         return p
 
-    for name in ("netlist", "logic", "pincap", "nldm", "liberty", "check"):
+    for name in ("netlist", "logic", "nldm", "liberty", "check"):
         with_cells(sub.add_parser(name, help=f"the {name} stage"))
+    p = with_cells(sub.add_parser("pincap", help="the pincap stage"))
+    p.add_argument("--reports", default=None,
+                   help="folder for the report (default: BUILD/reports; reports/ is the committed one)")
     sub.add_parser("tables", help="the device tables of the first slice")
     p = sub.add_parser("sample", help="every stage of the CI sample, with stage times")
     p.add_argument("--cells", nargs="+", default=list(SLICE_CELLS))
@@ -129,7 +132,7 @@ def main(argv=None):
         elif args.command == "tables":
             stage_tables(args.build, args.workers)
         elif args.command == "pincap":
-            stage_pincap(args.cells, args.corner, args.build, args.workers)
+            stage_pincap(args.cells, args.corner, args.build, args.workers, args.reports)
         elif args.command == "nldm":
             stage_nldm(args.cells, args.corner, args.build, args.workers)
         elif args.command == "liberty":

@@ -3,11 +3,15 @@
 `instance()` writes every transistor line, for the sweep decks and the cell netlists alike,
 so both see the same junction geometry and stress parameters. Bins follow ngspice's
 half-open rule, compared with a relative tolerance because the cells sit on lower edges.
+Note that ngspice 45 applies that rule only to a size written as a number. A size written
+as an expression (`w={wp}`) is binned as a closed range with a 1 nm tolerance, and on a
+shared edge it lands in the lower bin (pfet_01v8_hvt W = 1.0 in phighvt_model.40, not .32).
 """
 
 import re
 from dataclasses import dataclass
 from functools import lru_cache
+from pathlib import Path
 
 from . import kit
 
@@ -18,30 +22,20 @@ BIN_TOLERANCE = 1e-9
 
 
 def _value(x):
-    if isinstance(x, str):
-        return x
     return f"{float(x):.6g}"
 
 
-def _expr(x):
-    """A size as it may appear inside a brace expression."""
-    return x if isinstance(x, str) else _value(x)
-
-
 def instance(name, drain, gate, source, body, flavour, w, l, m=1, stress=None):
-    """One transistor line. W and L are in um, as numbers or parameter names."""
+    """One transistor line, with W and L in um written as numbers."""
     fl = kit.flavour(flavour)
+    if isinstance(w, str) or isinstance(l, str):
+        raise kit.KitError(f"{name}: W and L must be numbers, not '{w}' and '{l}'; ngspice bins a "
+                           "size written as an expression on a closed range, so it could land in "
+                           "another bin than the cell netlists")
     stress = dict(STRESS if stress is None else stress)
-    if isinstance(w, str):
-        ad = f"{{{DIFFUSION_LENGTH}*{w}}}"
-        pd = f"{{2*({w}+{DIFFUSION_LENGTH})}}"
-        size = f"w={{{w}}}"
-    else:
-        ad = _value(DIFFUSION_LENGTH * w)
-        pd = _value(2 * (w + DIFFUSION_LENGTH))
-        size = f"w={_value(w)}"
-    length = f"l={{{l}}}" if isinstance(l, str) else f"l={_value(l)}"
-    words = [f"X{name}", drain, gate, source, body, fl.name, size, length,
+    ad = _value(DIFFUSION_LENGTH * w)
+    pd = _value(2 * (w + DIFFUSION_LENGTH))
+    words = [f"X{name}", drain, gate, source, body, fl.name, f"w={_value(w)}", f"l={_value(l)}",
              f"ad={ad}", f"as={ad}", f"pd={pd}", f"ps={pd}"]
     words += [f"{k}={_value(v)}" for k, v in stress.items()]
     if m != 1:
@@ -78,14 +72,19 @@ def _below(x, edge):
     return x < edge - BIN_TOLERANCE * abs(edge)
 
 
-@lru_cache(maxsize=None)
 def bins(flavour):
     """The model bins of one flavour, read from the combined library's FET models."""
     fl = kit.flavour(flavour)
     path = kit.models_lib().parent / "continuous/models_fet.spice"
     if not path.exists():
         raise kit.KitError(f"kit file not found: {path}")
-    text = path.read_text()
+    return _read_bins(fl.name, str(path))
+
+
+@lru_cache(maxsize=None)
+def _read_bins(name, path):
+    fl = kit.flavour(name)
+    text = Path(path).read_text()
     m = re.search(rf"^\.subckt\s+{fl.name}\s.*?^\.ends\s+{fl.name}\s*$", text, re.M | re.S | re.I)
     if not m:
         raise kit.KitError(f"{path}: no subckt {fl.name}")
@@ -102,7 +101,11 @@ def bins(flavour):
 
 
 def bin_for(flavour, w, l):
-    """The bin that ngspice picks for W and L in um."""
+    """The bin that ngspice picks for W and L in um, written as numbers by `instance()`.
+
+    The sizes are rounded as the instance line rounds them, because that is what ngspice sees.
+    """
+    w, l = float(_value(w)), float(_value(l))
     matches = [b for b in bins(flavour) if b.holds(w * 1e-6, l * 1e-6)]
     if len(matches) != 1:
         raise kit.KitError(f"{flavour} W={w} L={l} um lies in {len(matches)} model bins")
@@ -118,7 +121,14 @@ def same_bin(flavour, sizes):
     return names.pop()
 
 
+# `show` prints the instance and model name in a field this wide and cuts what is longer
+SHOW_FIELD = 21
+
+
 def read_bin(circuit, device):
     """The bin that ngspice chose for a device, read back with `show`."""
     value = circuit.show(device, ["model"])["model"]
+    if len(value) >= SHOW_FIELD:
+        raise kit.KitError(f"{device}: ngspice printed the model as '{value}', which may be cut; "
+                           "use a shorter instance name to read the bin back")
     return value.split(":", 1)[-1]

@@ -9,16 +9,12 @@ import json
 import re
 from pathlib import Path
 
-from . import liberty
+from . import liberty, nldm, pincap
 
 PENDING = Path("signoff/pending")
 
 # rows that would waive an accuracy figure: signoff's timing checks and our own gates
 ACCURACY_KEY = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)|^(gate|accuracy):", re.I)
-PINCAP_PERCENT = 5.0
-PINCAP_FLOOR_FF = 0.1
-NLDM_PERCENT = 5.0
-NLDM_FLOOR_PS = 2.0
 
 
 class GateError(RuntimeError):
@@ -46,18 +42,6 @@ def accuracy_rows(rows):
     return [(key, reason) for key, reason in rows if ACCURACY_KEY.search(key)]
 
 
-def pincap_error_ok(direct, predicted):
-    """Within 5% or 0.1 fF of the direct value, whichever is larger (values in farads)."""
-    bound = max(PINCAP_PERCENT / 100 * abs(direct), PINCAP_FLOOR_FF * 1e-15)
-    return abs(predicted - direct) <= bound
-
-
-def nldm_error_ok(direct_ns, model_ns):
-    """Within 5% or 2 ps of the direct run, whichever is larger (values in ns)."""
-    bound = max(NLDM_PERCENT / 100 * abs(direct_ns), NLDM_FLOOR_PS * 1e-3)
-    return abs(model_ns - direct_ns) <= bound
-
-
 def _load(path, what):
     path = Path(path)
     if not path.exists():
@@ -69,33 +53,31 @@ def _load(path, what):
 
 
 def pincap_misses(cell, corner, build="build"):
+    """Pin and side-state rows outside the pin capacitance gate, read from the written results."""
     data = _load(Path(build) / "pincap" / corner / f"{cell}.json", "pin capacitance results")
-    misses = []
     try:
-        for pin, record in data["pins"].items():
-            for row in record["states"]:
-                direct, predicted = float(row["direct"]), float(row["predicted"])
-                if not pincap_error_ok(direct, predicted):
-                    misses.append(f"{cell} pin {pin} at {row['state']}: predicted "
-                                  f"{predicted * 1e15:.4f} fF against direct {direct * 1e15:.4f} fF")
-    except (KeyError, TypeError, ValueError) as error:
+        rows = [dict(row, pin=pin) for pin, record in data["pins"].items() for row in record["states"]]
+        found = pincap.misses(rows)
+    except (KeyError, TypeError, ValueError, AttributeError, pincap.PinCapError) as error:
         raise GateError(f"{cell}: pin capacitance results are garbled ({error!r})") from None
-    return misses
+    return [f"{cell} pin {m['pin']} at {m['state'] or 'no side inputs'}: predicted "
+            f"{m['predicted'] * 1e15:.4f} fF against direct {m['direct'] * 1e15:.4f} fF" for m in found]
+
+
+def transient_misses(corner, build="build"):
+    """Edges of the transient charge check outside its bound, read from the written results."""
+    data = _load(Path(build) / "pincap" / corner / "transient.json", "transient charge results")
+    try:
+        found = pincap.transient_misses(float(data["direct"]), data)
+    except (KeyError, TypeError, ValueError, pincap.PinCapError) as error:
+        raise GateError(f"transient charge results are garbled ({error!r})") from None
+    return [f"{pincap.TRANSIENT_CELL} {pincap.TRANSIENT_PIN} {m['edge']}: transient charge gives "
+            f"{m['transient'] * 1e15:.4f} fF against {m['direct'] * 1e15:.4f} fF" for m in found]
 
 
 def nldm_misses(cell, corner, build="build"):
-    data = _load(Path(build) / "nldm" / corner / f"{cell}.json", "NLDM results")
-    misses = []
-    try:
-        for arc in data["arcs"]:
-            for table, worst in arc["unseen"].items():
-                if not nldm_error_ok(float(worst["direct"]), float(worst["model"])):
-                    misses.append(f"{cell} {arc['pin']}->{arc['output']} {table} at "
-                                  f"slew {worst['slew']} ns, load {worst['load']} pF: model "
-                                  f"{worst['model']} ns against direct {worst['direct']} ns")
-    except (KeyError, TypeError, ValueError) as error:
-        raise GateError(f"{cell}: NLDM results are garbled ({error!r})") from None
-    return misses
+    """Arcs and tables outside the unseen-point gate, read from the written results."""
+    return nldm.misses(_load(nldm.result_path(cell, corner, build), "NLDM results"))
 
 
 def check(cells, corner, build="build", pending=PENDING):
@@ -117,4 +99,6 @@ def check(cells, corner, build="build", pending=PENDING):
             problems += misses
         if not misses and not written:
             problems.append(f"{cell} meets every gate but is missing from {merged}")
+    if pincap.TRANSIENT_CELL in cells:
+        problems += transient_misses(corner, build)
     return problems

@@ -41,6 +41,9 @@ def run(jobs, build="build", workers=None, desc="jobs"):
     names = [j.name for j in jobs]
     if len(set(names)) != len(names):
         raise ValueError("job names must be unique, one run folder each")
+    # one thread a run: numpy's BLAS would otherwise start a thread pool in every worker
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ.setdefault(name, "1")
     context = multiprocessing.get_context("spawn")
     results = [None] * len(jobs)
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), mp_context=context,

@@ -110,7 +110,7 @@ def liberty(corner_name):
 
 
 def model_files(process):
-    """Every file that the `.lib` section of the combined library includes, in order."""
+    """Every file that the `.lib` section of the combined library includes, nested includes too."""
     if process not in PROCESSES:
         raise KitError(f"unknown process corner '{process}' (known: {', '.join(PROCESSES)})")
     top = models_lib()
@@ -124,11 +124,27 @@ def model_files(process):
             inside = words[1] == process
         elif words[0].lower() == ".endl":
             inside = False
-        elif inside and words[0].lower() == ".include":
-            files.append(_must_exist(top.parent / words[1].strip("\"'")))
+        elif inside:
+            _follow(top, words, files)
     if not files:
         raise KitError(f"section '{process}' of {top} includes no files")
     return files
+
+
+def _follow(path, words, files):
+    """Add the file that one line includes, then everything that file includes."""
+    head = words[0].lower()
+    if head == ".lib" and len(words) > 2:
+        raise KitError(f"{path}: a .lib call ({' '.join(words)}) is not followed")
+    if head not in (".include", ".inc"):
+        return
+    target = _must_exist(Path(os.path.normpath(path.parent / words[1].strip("\"'"))))
+    if target in files:
+        return
+    files.append(target)
+    for line in target.read_text(errors="replace").splitlines():
+        if line.split():
+            _follow(target, line.split(), files)
 
 
 # Liberty header

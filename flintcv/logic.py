@@ -220,7 +220,10 @@ def load(cell_name, build="build"):
     path = logic_path(cell_name, build)
     if not path.exists():
         raise LogicError(f"logic not derived yet: {path}")
-    return CellLogic.from_json(path.read_text())
+    try:
+        return CellLogic.from_json(path.read_text())
+    except (ValueError, TypeError, KeyError) as error:
+        raise LogicError(f"{path}: not a logic record ({error})") from None
 
 
 def when(side_state):

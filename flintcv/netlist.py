@@ -75,14 +75,14 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 _KNOWN_KEYS = {"m", "w", "l", "mult", "sa", "sb", "sd", "topography", "area", "perim", "nf"}
 
 
-def _logical_lines(text):
+def _logical_lines(text, source="CDL"):
     """CDL lines with continuations joined, each with the number of its first line."""
     joined = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.rstrip()
         if line.startswith("+"):
-            if not joined:
-                raise NetlistError(f"line {number}: continuation with nothing to continue")
+            if not joined or not joined[-1][1].strip() or joined[-1][1].startswith("*"):
+                raise NetlistError(f"{source} line {number}: continuation with nothing to continue")
             joined[-1][1] += " " + line[1:].strip()
         else:
             joined.append([number, line])
@@ -98,7 +98,7 @@ def _number(text, where):
 
 def parse_cell(text, cell_name, source="CDL"):
     """One subcircuit of a CDL text, checked line by line."""
-    lines = _logical_lines(text)
+    lines = _logical_lines(text, source)
     start = None
     for i, (number, line) in enumerate(lines):
         words = line.split()

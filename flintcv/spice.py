@@ -13,6 +13,7 @@ import json
 import os
 import re
 import tempfile
+import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,7 @@ SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 _ERROR = re.compile(
     r"\berror\b|no such (command|device|vector|model)|singular matrix|timestep too small"
     r"|simulation\(s\) aborted|could not|can't find|cannot|not found|unknown (parameter|subckt|model)"
-    r"|too few|too many|undefined",
+    r"|too few|too many|undefined|\bfailed!",
     re.I,
 )
 
@@ -69,6 +70,7 @@ class _Library:
             raise SpiceError(f"cannot load {name}: {error}") from None
         self.lines = []
         self.exited = None
+        self.circuit = None
         self._callbacks = (_SendChar(self._char), _SendStat(self._stat), _Exit(self._exit))
         self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
@@ -89,7 +91,13 @@ class _Library:
         self.exited = status
         return 0
 
+    def _usable(self, deck):
+        if self.exited is not None:
+            raise SpiceError(f"libngspice exited earlier with status {self.exited} and cannot run "
+                             "again in this process", deck)
+
     def command(self, text, deck=None):
+        self._usable(deck)
         self.lines = []
         status = self.lib.ngSpice_Command(text.encode())
         lines = self.lines
@@ -102,6 +110,7 @@ class _Library:
         return [line.split(" ", 1)[1] if " " in line else "" for line in lines]
 
     def load(self, lines, deck=None):
+        self._usable(deck)
         self.lines = []
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         status = self.lib.ngSpice_Circ(array)
@@ -170,7 +179,7 @@ class Circuit:
         return self.session.run_dir / f"{self.name}.spice"
 
     def command(self, text):
-        if self.session.circuit is not self:
+        if self.session.circuit is not self or library().circuit is not self:
             raise SpiceError(f"circuit {self.name} is no longer loaded", self.deck_path)
         return library().command(text, self.deck_path)
 
@@ -210,7 +219,13 @@ class Circuit:
         lib = library()
         plot = lib.current_plot()
         try:
-            wanted = names or lib.vector_names(plot)
+            present = lib.vector_names(plot)
+            wanted = names or present
+            known = set(present)
+            missing = [name for name in wanted if name not in known]
+            if missing:
+                raise SpiceError(f"'{analysis}' made no vector {', '.join(missing)} in plot {plot}",
+                                 self.deck_path)
             return {name: lib.vector(f"{plot}.{name}") for name in wanted}
         finally:
             lib.command(f"destroy {plot}")
@@ -231,6 +246,11 @@ class Circuit:
 
 def _number(value):
     return repr(float(value)) if not isinstance(value, str) else value
+
+
+# A deck that sets its own temperature would disagree with the circuit's state after the
+# first `option temp`, and `reset` brings the deck's value back.
+_DECK_TEMPERATURE = re.compile(r"^\s*(\.temp\b|\.options?\b.*\btemp\s*=)", re.I)
 
 
 class Session:
@@ -254,19 +274,27 @@ class Session:
 
     def load(self, name, deck_text):
         """Load a deck; the same name and text again returns the loaded circuit."""
-        if self.circuit and self.circuit.name == name and self.circuit.deck_text == deck_text:
+        if (self.circuit and self.circuit.name == name and self.circuit.deck_text == deck_text
+                and library().circuit is self.circuit):
             return self.circuit
         lines = deck_text.splitlines()
         if not lines or not lines[0].startswith("*"):
             raise SpiceError(f"deck {name} has no title line")
         path = self.run_dir / f"{name}.spice"
         path.write_text(deck_text)
-        if self.circuit is not None:
-            library().command("remcirc")
-            self.circuit = None
-        library().load(lines, path)
+        for line in lines[1:]:
+            if _DECK_TEMPERATURE.match(line):
+                raise SpiceError("a deck must not set the temperature; Circuit.set() owns it",
+                                 path, [line])
+        lib = library()
+        if lib.circuit is not None:
+            lib.command("remcirc")
+            lib.circuit = None
+        self.circuit = None
+        lib.load(lines, path)
         self.loads += 1
         self.circuit = Circuit(self, name, deck_text)
+        lib.circuit = self.circuit
         self.circuit.command(f"option temp={_number(self.circuit.temp)}")
         return self.circuit
 
@@ -277,10 +305,11 @@ _model_hashes = {}
 
 
 def model_hashes(process):
-    if process not in _model_hashes:
+    key = (process, str(kit.models_lib()))
+    if key not in _model_hashes:
         files = [kit.models_lib()] + kit.model_files(process)
-        _model_hashes[process] = {str(f): hashlib.sha256(Path(f).read_bytes()).hexdigest() for f in files}
-    return _model_hashes[process]
+        _model_hashes[key] = {str(f): hashlib.sha256(Path(f).read_bytes()).hexdigest() for f in files}
+    return _model_hashes[key]
 
 
 class Cache:
@@ -312,7 +341,7 @@ class Cache:
                 arrays = {name: data[name] for name in data.files}
             if arrays.get("__key__", np.array("")).item() != key:
                 raise ValueError("key mismatch")
-        except Exception:
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile):
             path.unlink(missing_ok=True)
             return None
         arrays.pop("__key__")

@@ -5,33 +5,6 @@ import pytest
 from flintcv import gates
 
 
-# bounds, each just inside and just past
-
-@pytest.mark.parametrize("direct, predicted, ok", [
-    (4.0e-15, 4.0e-15 * 1.0499, True),
-    (4.0e-15, 4.0e-15 * 1.0501, False),
-    (4.0e-15, 4.0e-15 * 0.9501, True),
-    (4.0e-15, 4.0e-15 * 0.9499, False),
-    (1.0e-15, 1.0e-15 + 0.0999e-15, True),
-    (1.0e-15, 1.0e-15 + 0.1001e-15, False),
-    (1.0e-15, 1.0e-15 - 0.1001e-15, False),
-])
-def test_pincap_bound(direct, predicted, ok):
-    assert gates.pincap_error_ok(direct, predicted) is ok
-
-
-@pytest.mark.parametrize("direct, model, ok", [
-    (0.100, 0.100 * 1.0499, True),
-    (0.100, 0.100 * 1.0501, False),
-    (0.100, 0.100 * 0.9499, False),
-    (0.020, 0.020 + 0.00199, True),
-    (0.020, 0.020 + 0.00201, False),
-    (0.020, 0.020 - 0.00201, False),
-])
-def test_nldm_bound(direct, model, ok):
-    assert gates.nldm_error_ok(direct, model) is ok
-
-
 # pending list
 
 def test_pending_rows(tmp_path):
@@ -71,7 +44,10 @@ CELL = "sky130_fd_sc_hd__inv_2"
 CORNER = "tt_025C_1v80"
 
 
-def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending=""):
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending="", transient=4.0e-15):
     build = tmp_path / "build"
     (build / "pincap" / CORNER).mkdir(parents=True)
     (build / "nldm" / CORNER).mkdir(parents=True)
@@ -79,9 +55,12 @@ def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending=
     pins = {"A": {"liberty": predicted, "states": [
         {"state": "", "direct": 4.0e-15, "predicted": predicted}]}}
     (build / "pincap" / CORNER / f"{CELL}.json").write_text(json.dumps({"pins": pins}))
-    arc = {"pin": "A", "output": "Y", "unseen": {
-        "cell_rise": {"direct": 0.1, "model": unseen_model, "slew": 0.01, "load": 0.001}}}
-    (build / "nldm" / CORNER / f"{CELL}.json").write_text(json.dumps({"arcs": [arc]}))
+    (build / "pincap" / CORNER / "transient.json").write_text(json.dumps(
+        {"direct": 4.0e-15, "rising": transient, "falling": 4.0e-15}))
+    unseen = {t: {"direct": 0.1, "model": 0.1, "slew": 0.01, "load": 0.001} for t in TABLES}
+    unseen["cell_rise"]["model"] = unseen_model
+    arc = {"pin": "A", "output": "Y", "when": "", "unseen_points": 48, "unseen": unseen}
+    (build / "nldm" / CORNER / f"{CELL}.json").write_text(json.dumps({"cell": CELL, "arcs": [arc]}))
     text = f'library (x) {{\n  cell ("{CELL}") {{\n  }}\n}}\n' if written else "library (x) {\n}\n"
     (build / "lib" / f"flint_cv__{CORNER}.lib").write_text(text)
     (tmp_path / "pending").write_text(pending or "part:paths  not built yet\n")
@@ -100,6 +79,12 @@ def test_check_missed_gate_on_written_cell(tmp_path):
     build2, pending2 = _build(tmp_path / "b", unseen_model=0.106)
     problems = gates.check([CELL], CORNER, build2, pending2)
     assert len(problems) == 1 and "cell_rise" in problems[0]
+
+
+def test_check_transient_charge(tmp_path):
+    build, pending = _build(tmp_path, transient=8.0e-15)
+    problems = gates.check([CELL], CORNER, build, pending)
+    assert len(problems) == 1 and "transient charge" in problems[0]
 
 
 def test_check_left_out_and_listed(tmp_path):
@@ -131,6 +116,8 @@ def test_check_missing_or_garbled_results(tmp_path):
     with pytest.raises(gates.GateError, match="not readable"):
         gates.check([CELL], CORNER, build, pending)
     (build / "nldm" / CORNER / f"{CELL}.json").write_text(json.dumps({"arcs": [{"pin": "A"}]}))
+    assert any("lacks its pin" in p for p in gates.check([CELL], CORNER, build, pending))
+    (build / "pincap" / CORNER / f"{CELL}.json").write_text(json.dumps({"pins": {"A": {}}}))
     with pytest.raises(gates.GateError, match="garbled"):
         gates.check([CELL], CORNER, build, pending)
     (build / "lib" / f"flint_cv__{CORNER}.lib").unlink()

@@ -1,0 +1,790 @@
+"""NLDM delay and slew tables from transient runs on the cell netlist.
+
+A job loads one bench deck per arc and reruns it with `alterparam` for the ramp and the
+load. Every run drives the input up and then down, so it gives both output edges, and it
+is accepted only when the output has settled before each edge and the time step is fine
+against the run's own output transitions. The index grows where bilinear interpolation
+misses a direct run at an interval centre, and a separate set of points at one third of
+each interval is the gate.
+"""
+
+import json
+import math
+import string
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import jobs, kit, logic, netlist, spice
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SENSES = ("positive_unate", "negative_unate")
+
+# index, in ns and pF
+SLEW_FIRST = 0.005
+SLEW_LAST = 1.5
+SLEW_POINTS = 7
+SLEW_EXTRA = 2
+LOAD_FIRST = 0.0005
+LOAD_POINTS = 7
+SIGNIFICANT = 5
+
+# max_capacitance search
+MAX_TRANSITION = 1.5
+BRACKET_GROWTH = 4.0
+BRACKET_STEPS = 10
+BISECTION_STEPS = 12
+
+# refinement and gate, in ns
+REFINE_SHARE = 0.04
+REFINE_FLOOR = 0.0016
+REFINE_PASSES = 3
+GATE_SHARE = 0.05
+GATE_FLOOR = 0.002
+
+# transient settings
+START = 10e-12
+SETTLE_SHARE = 0.001
+HOLD_EDGES = 6
+RERUNS = 3
+FIRST_GUESS = 0.1
+MAX_POINTS = 200_000
+
+# The time step limit is a twentieth of the faster output transition of the run itself.
+# Against runs at a 0.05 ps limit on inv_2 this moved no delay or slew by more than 0.11%,
+# and halving it moves them by less than 0.07%. The input ramps need no limit of their own
+# because their corners are breakpoints.
+STEPS_PER_EDGE = 20
+STEP_MARGIN = 0.8
+
+DECK = Path(__file__).parent / "decks" / "nldm_arc.spice"
+
+
+class NldmError(RuntimeError):
+    pass
+
+
+class MeasureError(NldmError):
+    pass
+
+
+class Unsettled(MeasureError):
+    def __init__(self, message, window):
+        super().__init__(message)
+        self.window = window
+
+
+# thresholds and ramps
+
+@dataclass(frozen=True)
+class Levels:
+    """The kit's delay and slew thresholds as fractions of the supply."""
+
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+    @classmethod
+    def read(cls, thresholds):
+        keys = {"input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
+                "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
+                "lower_rise": "slew_lower_threshold_pct_rise",
+                "upper_rise": "slew_upper_threshold_pct_rise",
+                "lower_fall": "slew_lower_threshold_pct_fall",
+                "upper_fall": "slew_upper_threshold_pct_fall"}
+        missing = [k for k in list(keys.values()) + ["slew_derate_from_library"] if k not in thresholds]
+        if missing:
+            raise NldmError(f"thresholds lack {', '.join(missing)}")
+        levels = cls(**{name: thresholds[key] / 100 for name, key in keys.items()},
+                     derate=thresholds["slew_derate_from_library"])
+        for edge in ("rise", "fall"):
+            if not 0 <= levels.lower(edge) < levels.upper(edge) <= 1:
+                raise NldmError(f"slew thresholds for {edge} out of order: {thresholds}")
+        if levels.derate <= 0:
+            raise NldmError(f"slew_derate_from_library must be positive, not {levels.derate}")
+        return levels
+
+    def input(self, edge):
+        return self.input_rise if edge == "rise" else self.input_fall
+
+    def output(self, edge):
+        return self.output_rise if edge == "rise" else self.output_fall
+
+    def lower(self, edge):
+        return self.lower_rise if edge == "rise" else self.lower_fall
+
+    def upper(self, edge):
+        return self.upper_rise if edge == "rise" else self.upper_fall
+
+    def ramp(self, slew, edge):
+        """Full-swing time of a straight ramp whose threshold-to-threshold time is `slew`."""
+        return slew * self.derate / (self.upper(edge) - self.lower(edge))
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """Input up from `start`, held for `hold`, then down, and the run ends `tail` later (s)."""
+
+    rise: float
+    fall: float
+    hold: float
+    tail: float
+    start: float = START
+
+    @property
+    def second(self):
+        return self.start + self.rise + self.hold
+
+    @property
+    def stop(self):
+        return self.second + self.fall + self.tail
+
+
+# measurement
+
+def crossing(t, wave, level, edge, begin, end, what="waveform"):
+    """Time of the first `edge` crossing of `level` between begin and end, interpolated linearly."""
+    inside = np.nonzero((t >= begin) & (t <= end))[0]
+    if len(inside) >= 2:
+        times, values = t[inside], wave[inside]
+        if edge == "rise":
+            hits = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+        else:
+            hits = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+        if len(hits):
+            k = hits[0]
+            return float(times[k] + (level - values[k]) * (times[k + 1] - times[k])
+                         / (values[k + 1] - values[k]))
+    direction = "rising" if edge == "rise" else "falling"
+    raise MeasureError(f"no {direction} crossing of {level:.4g} V on the {what} "
+                       f"between {begin:.4g} s and {end:.4g} s")
+
+
+def _edge(t, vin, vout, input_edge, output_edge, begin, end, vdd, levels):
+    limit = SETTLE_SHARE * vdd
+    far = vdd if output_edge == "rise" else 0.0
+    last = float(np.interp(end, t, vout))
+    if abs(last - far) > limit:
+        if abs(last - (vdd - far)) <= limit:
+            raise MeasureError(f"output stays at {last:.4g} V between {begin:.4g} s and "
+                               f"{end:.4g} s, with no {output_edge} edge")
+        window = "first" if begin == 0 else "second"
+        where = "when the input starts down" if begin == 0 else "at the end of the run"
+        raise Unsettled(f"output is {abs(last - far) * 1e3:.3g} mV from its rail {where} "
+                        f"(limit {limit * 1e3:.3g} mV)", window)
+    t_in = crossing(t, vin, levels.input(input_edge) * vdd, input_edge, begin, end, "input")
+    t_out = crossing(t, vout, levels.output(output_edge) * vdd, output_edge, begin, end, "output")
+    t_lower = crossing(t, vout, levels.lower(output_edge) * vdd, output_edge, begin, end, "output")
+    t_upper = crossing(t, vout, levels.upper(output_edge) * vdd, output_edge, begin, end, "output")
+    between = t_upper - t_lower if output_edge == "rise" else t_lower - t_upper
+    return {f"cell_{output_edge}": t_out - t_in, f"{output_edge}_transition": between / levels.derate}
+
+
+def measure(t, vin, vout, ramp, sense, vdd, levels):
+    """Delay and transition of both output edges of one run, in seconds.
+
+    The output must start at its rail, lie within SETTLE_SHARE of the swing of the other
+    rail when the input starts down, and be back at the first rail at the end of the run.
+    An output still moving at either point raises Unsettled, so the caller can hold longer.
+    """
+    try:
+        t, vin, vout = (np.asarray(x, dtype=float) for x in (t, vin, vout))
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"waveforms are not numeric: {error}") from None
+    if t.ndim != 1 or t.shape != vin.shape or t.shape != vout.shape or len(t) < 2:
+        raise MeasureError(f"waveforms must be 1-D and of one length, not {t.shape}, "
+                           f"{vin.shape} and {vout.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise MeasureError("waveforms hold values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase throughout the run")
+    if t[0] > 0 or t[-1] < ramp.stop * (1 - 1e-9):
+        raise MeasureError(f"the run covers {t[0]:.4g} s to {t[-1]:.4g} s, not 0 to {ramp.stop:.4g} s")
+    if sense not in SENSES:
+        raise MeasureError(f"timing sense must be one of {', '.join(SENSES)}, not '{sense}'")
+
+    first, second = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
+    rail = vdd if first == "fall" else 0.0
+    if abs(vout[0] - rail) > SETTLE_SHARE * vdd:
+        raise MeasureError(f"output starts at {vout[0]:.4g} V, not at the {rail:g} V rail, so the "
+                           f"side state does not set up a {first} edge")
+    values = _edge(t, vin, vout, "rise", first, 0.0, ramp.second, vdd, levels)
+    values.update(_edge(t, vin, vout, "fall", second, ramp.second, t[-1], vdd, levels))
+    return values
+
+
+def faster_transition(values):
+    return min(values["rise_transition"], values["fall_transition"])
+
+
+def slower_transition(values):
+    return max(values["rise_transition"], values["fall_transition"])
+
+
+def hold_times(values, ramp, sense, levels):
+    """Hold after each input ramp that lets its output edge finish and settle (s)."""
+    first, second = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
+    times = []
+    for output_edge, remaining in ((first, (1 - levels.input_rise) * ramp.rise),
+                                   (second, levels.input_fall * ramp.fall)):
+        after_ramp = values[f"cell_{output_edge}"] - remaining
+        times.append(max(0.0, after_ramp)
+                     + HOLD_EDGES * values[f"{output_edge}_transition"] * levels.derate)
+    return times
+
+
+# index and interpolation
+
+def significant(x, digits=SIGNIFICANT):
+    return float(f"{x:.{digits}g}")
+
+
+def geometric(first, last, points):
+    return [first * (last / first) ** (k / (points - 1)) for k in range(points)]
+
+
+def slew_index():
+    base = geometric(SLEW_FIRST, SLEW_LAST, SLEW_POINTS)
+    extra = geometric(base[-2], base[-1], SLEW_EXTRA + 2)[1:-1]
+    return sorted({significant(x) for x in base + extra})
+
+
+def load_index(max_capacitance):
+    if not max_capacitance > LOAD_FIRST:
+        raise NldmError(f"max_capacitance {max_capacitance} pF is not above the first load "
+                        f"{LOAD_FIRST} pF")
+    return sorted({significant(x) for x in geometric(LOAD_FIRST, max_capacitance, LOAD_POINTS)})
+
+
+def centres(axis):
+    return [significant(math.sqrt(a * b)) for a, b in zip(axis, axis[1:])]
+
+
+def thirds(axis):
+    return [significant(a + (b - a) / 3) for a, b in zip(axis, axis[1:])]
+
+
+def axis_position(axis, x):
+    """Lower index of the interval that OpenSTA's TableAxis::findAxisIndex picks."""
+    last = len(axis) - 1
+    if x <= axis[0] or last == 0:
+        return 0
+    if x >= axis[last]:
+        return last - 1
+    return int(np.searchsorted(axis, x, side="right")) - 1
+
+
+def interpolate(index_1, index_2, values, x1, x2):
+    """Bilinear interpolation of a two-axis table, as OpenSTA's Table2::findValue does it."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1), len(index_2)) or len(index_1) < 2 or len(index_2) < 2:
+        raise NldmError(f"table of shape {values.shape} does not fit index lengths "
+                        f"{len(index_1)} and {len(index_2)}")
+    i = axis_position(index_1, x1)
+    j = axis_position(index_2, x2)
+    dx1 = (x1 - index_1[i]) / (index_1[i + 1] - index_1[i])
+    dx2 = (x2 - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - dx1) * (1 - dx2) * values[i, j] + dx1 * (1 - dx2) * values[i + 1, j]
+            + dx1 * dx2 * values[i + 1, j + 1] + (1 - dx1) * dx2 * values[i, j + 1])
+
+
+# rules
+
+def bound(direct, share, floor):
+    return max(share * abs(direct), floor)
+
+
+def refine_needed(direct, model):
+    """True where interpolation misses by more than 4% or 1.6 ps, whichever is larger."""
+    return abs(model - direct) > bound(direct, REFINE_SHARE, REFINE_FLOOR)
+
+
+def gate_met(direct, model):
+    """True where interpolation is within 5% or 2 ps of the direct run, whichever is larger."""
+    return abs(model - direct) <= bound(direct, GATE_SHARE, GATE_FLOOR)
+
+
+def error_record(slew, load, direct, model):
+    limit = bound(direct, GATE_SHARE, GATE_FLOOR)
+    return {"slew": slew, "load": load, "direct": direct, "model": model, "error": model - direct,
+            "share": (model - direct) / abs(direct) if direct else None,
+            "bound": limit, "ratio": abs(model - direct) / limit}
+
+
+def worst(records):
+    """The record with the largest error against its own bound; the first one on a tie."""
+    if not records:
+        raise NldmError("no unseen points to judge")
+    best = records[0]
+    for record in records[1:]:
+        if record["ratio"] > best["ratio"]:
+            best = record
+    return best
+
+
+def max_load(transition_at, target=MAX_TRANSITION, first=LOAD_FIRST, growth=BRACKET_GROWTH,
+             grow_steps=BRACKET_STEPS, steps=BISECTION_STEPS):
+    """Largest load whose output transition stays below target, by geometric bisection.
+
+    `transition_at(load)` gives the slower output edge. The bracket grows by `growth` for at
+    most `grow_steps` loads, then is halved in the logarithm `steps` times. The lower end is
+    returned, rounded down to SIGNIFICANT digits.
+    """
+    low = first
+    at_low = transition_at(low)
+    if at_low >= target:
+        raise NldmError(f"output transition {at_low:.4g} ns at the first load {first} pF "
+                        f"already reaches {target} ns")
+    high = None
+    for _ in range(grow_steps):
+        trial = low * growth
+        if transition_at(trial) >= target:
+            high = trial
+            break
+        low = trial
+    if high is None:
+        raise NldmError(f"output transition stays below {target} ns up to {low:.4g} pF "
+                        f"after {grow_steps} steps")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if transition_at(middle) >= target:
+            high = middle
+        else:
+            low = middle
+    scale = 10 ** (math.floor(math.log10(low)) - SIGNIFICANT + 1)
+    return significant(math.floor(low / scale) * scale)
+
+
+# logic
+
+def refuse_three_state(cell_logic):
+    if cell_logic.three_state:
+        outputs = ", ".join(cell_logic.three_state)
+        raise NldmError(f"{cell_logic.cell}: three-state output {outputs}; the enable and "
+                        f"disable arcs are not built")
+
+
+def side_sense(cell_logic, pin, output, side_state):
+    """positive_unate or negative_unate for one side state, from the truth table."""
+    try:
+        keys = [logic.vector_key(cell_logic.inputs, {**side_state, pin: level}) for level in (0, 1)]
+        low, high = (cell_logic.table[k][output] for k in keys)
+    except KeyError as error:
+        raise NldmError(f"{cell_logic.cell}: truth table has no row {error} for {pin} with "
+                        f"{side_state}") from None
+    if {low, high} != {"0", "1"}:
+        raise NldmError(f"{cell_logic.cell}: {side_state} does not sensitise {pin} to {output} "
+                        f"({low} and {high})")
+    return "positive_unate" if high == "1" else "negative_unate"
+
+
+def find_arc(cell_logic, pin, output):
+    for arc in cell_logic.arcs:
+        if arc.pin == pin and arc.output == output:
+            if not arc.side_states:
+                raise NldmError(f"{cell_logic.cell}: arc {pin} to {output} has no side state")
+            return arc
+    raise NldmError(f"{cell_logic.cell}: logic has no arc from {pin} to {output}")
+
+
+# bench
+
+def nearest(points, slew, load):
+    """The point closest to (slew, load) on logarithmic axes; the lower one on a tie."""
+    return min(points, key=lambda p: (math.log(p[0] / slew) ** 2 + math.log(p[1] / load) ** 2, p))
+
+
+def deck_text(cell, corner, pin, output, netlist_file):
+    c = kit.corner(corner)
+    if pin not in cell.inputs or output not in cell.outputs:
+        raise NldmError(f"{cell.name} has no input {pin} or no output {output}")
+    sides = [f"vside_{p.lower()} {p.lower()} 0 0" for p in cell.inputs if p != pin]
+    fields = {"cell": cell.name, "pin": pin, "output": output, "corner": corner,
+              "models": kit.models_lib(), "process": c.process,
+              "netlist": Path(netlist_file).resolve(), "vdd": repr(c.vdd),
+              "start": repr(START), "pin_node": pin.lower(), "output_node": output.lower(),
+              "side_sources": "\n".join(sides), "ports": " ".join(p.lower() for p in cell.ports)}
+    return string.Template(DECK.read_text()).substitute(fields)
+
+
+class Bench:
+    """One arc's deck, loaded once, and the direct runs made on it."""
+
+    def __init__(self, session, cell_name, corner, pin, output, build="build"):
+        self.corner = kit.corner(corner)
+        self.cell = netlist.load_cell(cell_name, build)
+        self.levels = Levels.read(kit.thresholds(corner))
+        self.pin, self.output = pin, output
+        text = deck_text(self.cell, corner, pin, output, netlist.netlist_path(cell_name, build))
+        self.circuit = session.load(f"nldm_{cell_name}_{pin}_{output}", text)
+        self.circuit.set(temp=self.corner.temp)
+        self.sense = None
+        self.side_state = None
+        self.results = {}
+        self.settings = {}
+        self.runs = 0
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def use(self, side_state, sense):
+        """Set the side inputs; results of an earlier side state are dropped."""
+        others = [p for p in self.cell.inputs if p != self.pin]
+        if sorted(side_state) != sorted(others):
+            raise NldmError(f"side state {side_state} must give exactly {', '.join(others)}")
+        if sense not in SENSES:
+            raise NldmError(f"timing sense must be one of {', '.join(SENSES)}, not '{sense}'")
+        self.circuit.set(sources={f"vside_{p.lower()}": self.vdd * int(side_state[p]) for p in others})
+        self.side_state, self.sense = dict(side_state), sense
+        self.results, self.settings = {}, {}
+
+    def where(self, slew, load):
+        return (f"{self.cell.name} {self.pin} to {self.output} with {self.side_state} at slew "
+                f"{slew} ns, load {load} pF (deck {self.circuit.deck_path})")
+
+    def ramp(self, slew, hold=0.0, tail=0.0):
+        return Ramp(self.levels.ramp(slew * 1e-9, "rise"), self.levels.ramp(slew * 1e-9, "fall"),
+                    hold, tail)
+
+    def transient(self, slew, load, hold, tail, step, keep=None):
+        """One run; `keep` is called with the plot still loaded, for `meas` statements."""
+        ramp = self.ramp(slew, hold, tail)
+        self.circuit.set(params={"ramp_rise": ramp.rise, "ramp_fall": ramp.fall, "hold": ramp.hold,
+                                 "load": load * 1e-12})
+        step = float(step)
+        if ramp.stop / step > MAX_POINTS:
+            raise NldmError(f"a run of {ramp.stop:.3g} s at a {step:.3g} s step would exceed "
+                            f"{MAX_POINTS} points: {self.where(slew, load)}")
+        analysis = f"tran {step!r} {float(ramp.stop)!r} 0 {step!r}"
+        names = ["time", self.pin.lower(), self.output.lower()]
+        self.runs += 1
+        if keep is None:
+            vectors = self.circuit.run(analysis, names)
+            printed = None
+        else:
+            self.circuit.command(analysis)
+            library = spice.library()
+            plot = library.current_plot()
+            try:
+                printed = keep()
+                vectors = {name: library.vector(f"{plot}.{name}") for name in names}
+            finally:
+                library.command(f"destroy {plot}")
+        return ramp, [vectors[n] for n in names], printed
+
+    def _guess(self, slew, load):
+        """Delays and transitions (s) for a new point, from the nearest point run so far."""
+        if not self.results:
+            scale = max(slew, FIRST_GUESS) * 1e-9
+            return {"cell_rise": scale, "cell_fall": scale, "rise_transition": scale,
+                    "fall_transition": scale}, 1.0
+        near = nearest(self.results, slew, load)
+        values = {k: v * 1e-9 for k, v in self.results[near].items()}
+        return values, load / near[1]
+
+    def point(self, slew, load):
+        """The four table values (ns) at one point, from a settled run with a fine enough step."""
+        slew, load = significant(slew), significant(load)
+        key = (slew, load)
+        if key in self.results:
+            return self.results[key]
+        guess, growth = self._guess(slew, load)
+        scaled = {k: v * max(1.0, growth) for k, v in guess.items()}
+        hold, tail = hold_times(scaled, self.ramp(slew), self.sense, self.levels)
+        fastest = faster_transition(guess) * self.levels.derate
+        step = STEP_MARGIN * fastest * min(1.0, growth) / STEPS_PER_EDGE
+        for attempt in range(RERUNS + 1):
+            ramp, waves, _ = self.transient(slew, load, hold, tail, step)
+            try:
+                values = measure(*waves, ramp, self.sense, self.vdd, self.levels)
+            except Unsettled as error:
+                if attempt == RERUNS:
+                    raise NldmError(f"{error} after {RERUNS} longer holds: "
+                                    f"{self.where(slew, load)}") from error
+                if error.window == "first":
+                    hold *= 2
+                else:
+                    tail *= 2
+                continue
+            except MeasureError as error:
+                raise NldmError(f"{error}: {self.where(slew, load)}") from error
+            fastest = faster_transition(values) * self.levels.derate
+            if step <= fastest / STEPS_PER_EDGE:
+                self.results[key] = {k: v * 1e9 for k, v in values.items()}
+                self.settings[key] = (hold, tail, step)
+                return self.results[key]
+            if attempt == RERUNS:
+                raise NldmError(f"time step {step:.3g} s still above 1/{STEPS_PER_EDGE} of the "
+                                f"{fastest:.3g} s output transition after {RERUNS} reruns: "
+                                f"{self.where(slew, load)}")
+            step = STEP_MARGIN * fastest / STEPS_PER_EDGE
+            needed = hold_times(values, ramp, self.sense, self.levels)
+            hold, tail = max(hold, needed[0]), max(tail, needed[1])
+        raise NldmError(f"no accepted run: {self.where(slew, load)}")
+
+    def table(self, slews, loads):
+        grid = {name: np.zeros((len(slews), len(loads))) for name in TABLES}
+        for i, s in enumerate(slews):
+            for j, l in enumerate(loads):
+                values = self.point(s, l)
+                for name in TABLES:
+                    grid[name][i, j] = values[name]
+        return grid
+
+    def slower_transition(self, slew, load):
+        return slower_transition(self.point(slew, load))
+
+    def meas_check(self, slew, load):
+        """Our measurement against ngspice's `meas` on the same run, and at half the step."""
+        ours = self.point(slew, load)
+        hold, tail, step = self.settings[(significant(slew), significant(load))]
+        statements = meas_statements(self.sense, self.pin.lower(), self.output.lower(),
+                                     self.vdd, self.levels)
+
+        def keep():
+            return [self.circuit.command(s) for s in statements.values()]
+
+        ramp, waves, printed = self.transient(slew, load, hold, tail, step, keep)
+        same = {k: v * 1e9 for k, v in measure(*waves, ramp, self.sense, self.vdd, self.levels).items()}
+        found = {name: parse_meas(name, lines) for name, lines in zip(statements, printed)}
+        meas = {"cell_rise": found["delay_rise"], "cell_fall": found["delay_fall"],
+                "rise_transition": found["slew_rise"] / self.levels.derate,
+                "fall_transition": found["slew_fall"] / self.levels.derate}
+        ramp, waves, _ = self.transient(slew, load, hold, tail, step / 2)
+        half = {k: v * 1e9 for k, v in measure(*waves, ramp, self.sense, self.vdd, self.levels).items()}
+        return {"slew": slew, "load": load, "step": step, "hold": hold, "tail": tail, "ours": ours,
+                "same_run": same,
+                "meas": {k: v * 1e9 for k, v in meas.items()}, "half_step": half}
+
+
+def meas_statements(sense, pin_node, output_node, vdd, levels):
+    """ngspice `meas` statements for both edges, written from the thresholds alone."""
+    first, second = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
+    statements = {}
+    for input_edge, output_edge in (("rise", first), ("fall", second)):
+        trigger = f"v({pin_node}) val={levels.input(input_edge) * vdd!r} {input_edge}=1"
+        target = f"v({output_node}) val={levels.output(output_edge) * vdd!r} {output_edge}=1"
+        statements[f"delay_{output_edge}"] = (f"meas tran delay_{output_edge} trig {trigger} "
+                                              f"targ {target}")
+        start, end = ((levels.lower(output_edge), levels.upper(output_edge)) if output_edge == "rise"
+                      else (levels.upper(output_edge), levels.lower(output_edge)))
+        statements[f"slew_{output_edge}"] = (
+            f"meas tran slew_{output_edge} trig v({output_node}) val={start * vdd!r} {output_edge}=1 "
+            f"targ v({output_node}) val={end * vdd!r} {output_edge}=1")
+    return statements
+
+
+def parse_meas(name, lines):
+    for line in lines:
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    raise NldmError(f"meas {name} printed no value: {' | '.join(lines)}")
+
+
+# arcs and jobs
+
+def characterise(bench):
+    """Index, tables, refinement counts and unseen-point errors of the bench's side state."""
+    started, runs = time.monotonic(), bench.runs
+    capacitance = max_load(lambda load: bench.slower_transition(SLEW_LAST, load))
+    slews, loads = slew_index(), load_index(capacitance)
+    refinement = []
+    probed = set()
+    for number in range(1, REFINE_PASSES + 1):
+        before = bench.runs
+        grid = bench.table(slews, loads)
+        probes = [(s, l) for s in centres(slews) for l in centres(loads)]
+        probed.update(probes)
+        failed = []
+        for s, l in probes:
+            direct = bench.point(s, l)
+            if any(refine_needed(direct[n], interpolate(slews, loads, grid[n], s, l)) for n in TABLES):
+                failed.append((s, l))
+        added_slews = sorted({s for s, _ in failed} - set(slews))
+        added_loads = sorted({l for _, l in failed} - set(loads))
+        refinement.append({"pass": number, "probes": len(probes), "misses": len(failed),
+                           "slews_added": len(added_slews), "loads_added": len(added_loads),
+                           "runs": bench.runs - before})
+        if not failed:
+            break
+        slews = sorted(set(slews) | set(added_slews))
+        loads = sorted(set(loads) | set(added_loads))
+    grid = bench.table(slews, loads)
+
+    points = [(s, l) for s in thirds(slews) for l in thirds(loads)]
+    reused = [p for p in points if p in probed or p in bench.results]
+    if reused:
+        raise NldmError(f"unseen points {reused} coincide with points already run")
+    records = {n: [] for n in TABLES}
+    for s, l in points:
+        direct = bench.point(s, l)
+        for n in TABLES:
+            records[n].append(error_record(s, l, direct[n], interpolate(slews, loads, grid[n], s, l)))
+
+    result = {"pin": bench.pin, "output": bench.output, "sense": bench.sense,
+              "side_state": bench.side_state, "when": logic.when(bench.side_state),
+              "max_capacitance": capacitance, "index_1": slews, "index_2": loads}
+    result.update({n: grid[n].tolist() for n in TABLES})
+    result.update({"refinement": refinement, "unseen_points": len(points),
+                   "unseen": {n: worst(records[n]) for n in TABLES},
+                   "runs": bench.runs - runs, "seconds": time.monotonic() - started})
+    return result
+
+
+def arc_job(session, cell_name, corner, pin, output, build="build"):
+    """Every side state of one logic arc, on one loaded deck; a job for flintcv.jobs."""
+    cell_logic = logic.load(cell_name, build)
+    refuse_three_state(cell_logic)
+    arc = find_arc(cell_logic, pin, output)
+    started = time.monotonic()
+    bench = Bench(session, cell_name, corner, pin, output, build)
+    loaded = time.monotonic() - started
+    results = []
+    for side_state in arc.side_states:
+        bench.use(side_state, side_sense(cell_logic, pin, output, side_state))
+        results.append(characterise(bench))
+    for result in results:
+        result["deck_load_seconds"] = loaded
+        result["ngspice"] = session.version
+    return results
+
+
+def meas_job(session, cell_name, corner, pin, output, side_state, sense, slew, load, build="build"):
+    """One point measured by our code and by ngspice's `meas`; a job for flintcv.jobs."""
+    bench = Bench(session, cell_name, corner, pin, output, build)
+    bench.use(side_state, sense)
+    return bench.meas_check(slew, load)
+
+
+def summary(cell_name, result):
+    side = result["when"] or "no side inputs"
+    lines = [f"{cell_name} {result['pin']} to {result['output']} ({side}, {result['sense']}): "
+             f"{result['runs']} runs in {result['seconds']:.1f} s "
+             f"({1e3 * result['seconds'] / max(result['runs'], 1):.0f} ms a run, deck loaded in "
+             f"{result.get('deck_load_seconds', 0):.1f} s), "
+             f"max_capacitance {result['max_capacitance']:.5g} pF, "
+             f"index {len(result['index_1'])} x {len(result['index_2'])}"]
+    for r in result["refinement"]:
+        lines.append(f"  refinement pass {r['pass']}: {r['misses']} of {r['probes']} centres missed, "
+                     f"{r['slews_added']} slews and {r['loads_added']} loads added, {r['runs']} runs")
+    for name, w in result["unseen"].items():
+        share = f"{100 * w['share']:+.2f}%" if w["share"] is not None else "n/a"
+        lines.append(f"  worst unseen {name}: {1e3 * w['error']:+.3f} ps ({share}) at slew "
+                     f"{w['slew']} ns, load {w['load']} pF, {w['ratio']:.2f} of its bound")
+    return "\n".join(lines)
+
+
+def output_capacitance(arcs):
+    """max_capacitance of each output: the least over its arcs and side states."""
+    least = {}
+    for arc in arcs:
+        out = arc["output"]
+        least[out] = min(least.get(out, math.inf), arc["max_capacitance"])
+    return least
+
+
+def result_path(cell_name, corner, build="build"):
+    return Path(build) / "nldm" / corner / f"{cell_name}.json"
+
+
+def misses(result):
+    """Every table of every arc whose worst unseen error exceeds 5% or 2 ps; garbled data misses."""
+    found = []
+    cell_name = result.get("cell", "unnamed cell") if isinstance(result, dict) else "unnamed cell"
+    arcs = result.get("arcs") if isinstance(result, dict) else None
+    if not arcs:
+        return [f"{cell_name}: no NLDM arcs"]
+    for arc in arcs:
+        try:
+            name = f"{cell_name} {arc['pin']} to {arc['output']} ({arc['when'] or 'no side inputs'})"
+        except (KeyError, TypeError):
+            found.append(f"{cell_name}: an arc lacks its pin, output or when")
+            continue
+        unseen = arc.get("unseen") or {}
+        if not arc.get("unseen_points"):
+            found.append(f"{name}: no unseen points were run")
+        for table in TABLES:
+            record = unseen.get(table)
+            try:
+                direct, model = float(record["direct"]), float(record["model"])
+            except (KeyError, TypeError, ValueError):
+                found.append(f"{name} {table}: no unseen-point error")
+                continue
+            if not gate_met(direct, model):
+                found.append(f"{name} {table}: {1e3 * (model - direct):+.3f} ps against direct "
+                             f"{direct:.5g} ns at slew {record.get('slew')} ns, load "
+                             f"{record.get('load')} pF")
+    return found
+
+
+def check(cells, corner, build="build"):
+    """The misses of every cell's written result; a missing or unreadable file is a miss."""
+    found = []
+    for cell_name in cells:
+        path = result_path(cell_name, corner, build)
+        if not path.exists():
+            found.append(f"{cell_name}: no NLDM result at {path}")
+            continue
+        try:
+            result = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            found.append(f"{cell_name}: {path} is not readable JSON ({error})")
+            continue
+        found += misses(result)
+    return found
+
+
+def run(cells, corner, build="build", workers=None):
+    """NLDM tables of every arc of the cells, one job per logic arc, written per cell."""
+    c = kit.corner(corner)
+    thresholds = kit.thresholds(corner)
+    job_list = []
+    for cell_name in cells:
+        netlist.load_cell(cell_name, build)
+        cell_logic = logic.load(cell_name, build)
+        refuse_three_state(cell_logic)
+        for arc in cell_logic.arcs:
+            job_list.append(jobs.Job(f"nldm-{corner}-{cell_name}-{arc.pin}-{arc.output}", arc_job,
+                                     (cell_name, corner, arc.pin, arc.output), {"build": build}))
+    started = time.monotonic()
+    results = jobs.run(job_list, build=build, workers=workers, desc="nldm")
+    by_cell = {cell_name: [] for cell_name in cells}
+    for job, arcs in zip(job_list, results):
+        by_cell[job.args[0]].extend(arcs)
+
+    written = []
+    for cell_name, arcs in by_cell.items():
+        capacitance = output_capacitance(arcs)
+        record = {"cell": cell_name, "corner": corner, "units": {"time": "ns", "capacitance": "pF"},
+                  "process": c.process, "vdd": c.vdd,
+                  "temperature": c.temp, "ngspice": sorted({arc["ngspice"] for arc in arcs}),
+                  "thresholds": thresholds,
+                  "settings": {"steps_per_edge": STEPS_PER_EDGE, "settle_share": SETTLE_SHARE,
+                               "hold_edges": HOLD_EDGES, "refine": [REFINE_SHARE, REFINE_FLOOR],
+                               "gate": [GATE_SHARE, GATE_FLOOR]},
+                  "max_capacitance": capacitance, "arcs": arcs}
+        path = result_path(cell_name, corner, build)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(".tmp")
+        tmp.write_text(json.dumps(record, indent=1))
+        tmp.replace(path)
+        written.append(path)
+        for arc in arcs:
+            print(summary(cell_name, arc))
+    print(f"nldm {corner}: {sum(len(a) for a in by_cell.values())} arcs, "
+          f"{sum(arc['runs'] for a in by_cell.values() for arc in a)} runs in "
+          f"{time.monotonic() - started:.1f} s on {workers or jobs.workers_default()} workers")
+    return written

@@ -1,0 +1,668 @@
+"""Pin capacitance: the direct swing capacitance from ngspice and its prediction from device tables.
+
+A pin is swept in DC from 0 to VDD with the other inputs at one side state and the output
+unloaded. At every step an operating point gives every node voltage of the cell and an AC
+analysis gives C(V) at the pin. The predicted C(V) solves the cell's small-signal network,
+built from the device tables at the same node voltages, and the swing capacitance of both is
+the mean of C(V) over the swing.
+"""
+
+import itertools
+import json
+import re
+import shlex
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import jobs, kit, logic, netlist, tables
+
+STEP = 0.025
+CHANGE_LIMIT = 0.05
+BISECTIONS = 5
+FREQUENCIES = (0.9e6, 1.0e6, 1.1e6)
+FREQUENCY_AGREEMENT = 0.01
+SOLVE_FREQUENCY = 1.0e6
+
+# accuracy gate, predicted against direct
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 0.1e-15
+
+# transient charge against the AC average (see transient_misses)
+TRANSIENT_BOUND = 0.02
+TRANSIENT_CELL = "sky130_fd_sc_hd__inv_2"
+TRANSIENT_PIN = "A"
+RAMP = 1e-6
+HOLD = 0.2e-6
+RAMP_STEPS = 2000
+
+
+class PinCapError(RuntimeError):
+    pass
+
+
+@dataclass
+class Sweep:
+    pin: str
+    side_state: dict
+    volts: np.ndarray
+    capacitance: np.ndarray
+    nodes: dict
+    predicted: np.ndarray = None
+
+    @property
+    def direct_swing(self):
+        return swing(self.volts, self.capacitance[:, FREQUENCIES.index(SOLVE_FREQUENCY)])
+
+    @property
+    def predicted_swing(self):
+        if self.predicted is None:
+            raise PinCapError(f"pin {self.pin} ({logic.when(self.side_state) or 'no side inputs'}) "
+                              "has no predicted curve")
+        return swing(self.volts, self.predicted)
+
+
+# sweep points
+
+def refine(measure, vdd, step=STEP, limit=CHANGE_LIMIT, bisections=BISECTIONS):
+    """Measure on a uniform grid, then bisect each interval whose C changes by more than limit.
+
+    `measure(v)` returns C at v; each base interval is split at most `bisections` times deep.
+    Returns the voltages in ascending order and the measured values.
+    """
+    count = int(np.ceil(vdd / step - 1e-9))
+    values = {}
+    for v in np.linspace(0.0, vdd, count + 1):
+        values[float(v)] = float(measure(float(v)))
+    base = sorted(values)
+    pending = [(a, b, 0) for a, b in zip(base[:-1], base[1:])]
+    while pending:
+        a, b, depth = pending.pop(0)
+        if depth >= bisections or not changed(values[a], values[b], limit):
+            continue
+        middle = 0.5 * (a + b)
+        values[middle] = float(measure(middle))
+        pending += [(a, middle, depth + 1), (middle, b, depth + 1)]
+    volts = np.array(sorted(values))
+    return volts, np.array([values[v] for v in volts])
+
+
+def changed(first, second, limit=CHANGE_LIMIT):
+    small = min(abs(first), abs(second))
+    return abs(second - first) > limit * small
+
+
+def swing(volts, capacitance):
+    """Mean of C over the swing, by the trapezoid rule on the measured points."""
+    volts = np.asarray(volts, float)
+    capacitance = np.asarray(capacitance, float)
+    if volts.ndim != 1 or volts.shape != capacitance.shape or len(volts) < 2:
+        raise PinCapError(f"a swing needs matching voltage and capacitance arrays of two or more "
+                          f"points, got {volts.shape} and {capacitance.shape}")
+    if np.any(np.diff(volts) <= 0):
+        raise PinCapError("swing voltages are not strictly ascending")
+    if not np.all(np.isfinite(capacitance)):
+        raise PinCapError("swing capacitance holds a value that is not finite")
+    return float(np.trapezoid(capacitance, volts) / (volts[-1] - volts[0]))
+
+
+def check_frequencies(values, where):
+    """C at the three frequencies must agree within FREQUENCY_AGREEMENT of C at 1 MHz."""
+    values = np.asarray(values, float)
+    middle = values[FREQUENCIES.index(SOLVE_FREQUENCY)]
+    if not np.all(np.isfinite(values)) or middle <= 0:
+        raise PinCapError(f"{where}: capacitance {values} is not a positive number")
+    spread = (values.max() - values.min()) / middle
+    if spread > FREQUENCY_AGREEMENT:
+        table = ", ".join(f"{f / 1e6:g} MHz {c * 1e15:.5f} fF" for f, c in zip(FREQUENCIES, values))
+        raise PinCapError(f"{where}: the three frequencies disagree by {spread:.2%} "
+                          f"(limit {FREQUENCY_AGREEMENT:.0%}): {table}")
+
+
+# direct measurement
+
+def side_states(cell, pin):
+    """Every combination of the other inputs, in input order."""
+    others = [p for p in cell.inputs if p != pin]
+    return [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
+
+
+def source(pin):
+    return f"v{pin.lower()}"
+
+
+def node_name(cell, net):
+    """The vector name of a cell net in the bench (ports at top level, the rest inside xdut)."""
+    return net.lower() if net in cell.ports else f"xdut.{net.lower()}"
+
+
+def bench(cell, corner_name, netlist_file, waveforms=None):
+    """Rails, one DC source with an AC magnitude on each input, and the outputs unloaded."""
+    c = kit.corner(corner_name)
+    waveforms = waveforms or {}
+    lines = [f"* pin capacitance bench for {cell.name} at {corner_name}",
+             f".lib {kit.models_lib()} {c.process}",
+             f".include {Path(netlist_file).resolve()}"]
+    for rail in netlist.SUPPLIES:
+        if rail in cell.ports:
+            level = c.vdd if rail in ("VPWR", "VPB") else 0.0
+            lines.append(f"{source(rail)} {rail.lower()} 0 {level:g}")
+    for pin in cell.inputs:
+        if pin in waveforms:
+            lines.append(f"{source(pin)} {pin.lower()} 0 {waveforms[pin]}")
+        else:
+            lines.append(f"{source(pin)} {pin.lower()} 0 dc 0 ac 0")
+    lines.append(f"xdut {' '.join(p.lower() for p in cell.ports)} {cell.name}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def _ac_command():
+    low, middle, high = FREQUENCIES
+    if not np.isclose(middle - low, high - middle, rtol=1e-12):
+        raise PinCapError(f"frequencies {FREQUENCIES} are not evenly spaced")
+    return f"ac lin {len(FREQUENCIES)} {low:g} {high:g}"
+
+
+def sweep(circuit, cell, pin, side_state, vdd):
+    """The direct C(V) of one pin at one side state, with the node voltages of every point."""
+    label = f"{cell.name} pin {pin} ({logic.when(side_state) or 'no side inputs'})"
+    for p in cell.inputs:
+        circuit.command(f"alter @{source(p)}[acmag]={1 if p == pin else 0}")
+    circuit.set(sources={source(p): vdd * v for p, v in side_state.items()})
+
+    nets = cell.nets
+    op_names = [node_name(cell, n) for n in nets]
+    ac_names = ["frequency", f"{source(pin)}#branch"] + [p.lower() for p in cell.inputs]
+    command = _ac_command()
+    records = {}
+
+    def measure(v):
+        where = f"{circuit.deck_path}: {label} at {pin} = {v:.6f} V"
+        circuit.set(sources={source(pin): v})
+        op = circuit.run("op", op_names)
+        ac = circuit.run(command, ac_names)
+        frequency = ac["frequency"].real
+        if len(frequency) != len(FREQUENCIES) or not np.allclose(frequency, FREQUENCIES, rtol=1e-9):
+            raise PinCapError(f"{where}: '{command}' ran at {frequency} Hz")
+        for p in cell.inputs:
+            wanted = 1.0 if p == pin else 0.0
+            if not np.allclose(ac[p.lower()], wanted, atol=1e-12):
+                raise PinCapError(f"{where}: AC voltage of {p} is {ac[p.lower()]}, not {wanted:g}")
+        values = -ac[f"{source(pin)}#branch"].imag / (2 * np.pi * frequency)
+        check_frequencies(values, where)
+        records[v] = (values, {n: float(op[name][0]) for n, name in zip(nets, op_names)})
+        return values[FREQUENCIES.index(SOLVE_FREQUENCY)]
+
+    volts, _ = refine(measure, vdd)
+    capacitance = np.array([records[v][0] for v in volts])
+    nodes = {n: np.array([records[v][1][n] for v in volts]) for n in nets}
+    return Sweep(pin, dict(side_state), volts, capacitance, nodes)
+
+
+def direct(session, cell_name, corner_name, build="build"):
+    """Direct sweeps of every input pin at every side state, on one loaded deck."""
+    cell = netlist.load_cell(cell_name, build)
+    c = kit.corner(corner_name)
+    deck = bench(cell, corner_name, netlist.netlist_path(cell_name, build))
+    circuit = session.load(f"pincap_{cell_name}", deck)
+    circuit.set(temp=c.temp)
+    return cell, [sweep(circuit, cell, pin, side, c.vdd)
+                  for pin in cell.inputs for side in side_states(cell, pin)]
+
+
+# small-signal network
+
+def network_capacitance(cell, voltages, pin, grounded, model, frequency=SOLVE_FREQUENCY):
+    """C seen at a driven pin, from the nodal equations of the cell's small-signal network.
+
+    `voltages` gives every net's DC voltage, `grounded` the nets held by sources (AC ground),
+    and `model(device, vd, vg, vs, vb)` returns (C, G) of one device with m = 1, as 4 x 4
+    arrays in terminal order (d, g, s, b). The pin is driven by 1 V and every other net is free.
+    """
+    nets = cell.nets
+    if pin not in nets:
+        raise PinCapError(f"{cell.name}: pin {pin} connects to no device")
+    missing = [n for n in nets if n not in voltages]
+    if missing:
+        raise PinCapError(f"{cell.name}: no node voltage for {', '.join(missing)}")
+    index = {n: i for i, n in enumerate(nets)}
+    omega = 2 * np.pi * frequency
+    admittance = np.zeros((len(nets), len(nets)), complex)
+    for device in cell.devices:
+        terminals = [device.drain, device.gate, device.source, device.body]
+        result = model(device, *(voltages[t] for t in terminals))
+        if not (isinstance(result, tuple) and len(result) == 2):
+            raise PinCapError(f"{cell.name} {device.name}: model returned {type(result).__name__}, "
+                              "not a (C, G) pair")
+        matrices = [np.asarray(m, float) for m in result]
+        for name, matrix in zip(("C", "G"), matrices):
+            if matrix.shape != (4, 4):
+                raise PinCapError(f"{cell.name} {device.name}: {name} has shape {matrix.shape}, not (4, 4)")
+            if not np.all(np.isfinite(matrix)):
+                raise PinCapError(f"{cell.name} {device.name}: {name} holds a value that is not finite")
+        stamp = device.m * (matrices[1] + 1j * omega * matrices[0])
+        rows = [index[t] for t in terminals]
+        for i, r in enumerate(rows):
+            for j, k in enumerate(rows):
+                admittance[r, k] += stamp[i, j]
+
+    p = index[pin]
+    free = [index[n] for n in nets if n != pin and n not in grounded]
+    current = admittance[p, p]
+    if free:
+        block = admittance[np.ix_(free, free)]
+        if np.linalg.cond(block) > 1e15:
+            names = [nets[i] for i in free]
+            raise PinCapError(f"{cell.name}: the free nodes {names} form a singular network")
+        floating = np.linalg.solve(block, -admittance[free, p])
+        current += admittance[p, free] @ floating
+    return float(current.imag / omega)
+
+
+def predict(cell, sweep_, model, frequency=SOLVE_FREQUENCY):
+    """Predicted C(V) at the sweep's points, from its node voltages."""
+    grounded = {n for n in cell.nets if n in netlist.SUPPLIES
+                or (n in cell.inputs and n != sweep_.pin)}
+    values = []
+    for i in range(len(sweep_.volts)):
+        voltages = {n: float(v[i]) for n, v in sweep_.nodes.items()}
+        values.append(network_capacitance(cell, voltages, sweep_.pin, grounded, model, frequency))
+    return np.array(values)
+
+
+def table_model(cell, corner_name, build="build"):
+    """A device-model callback that looks devices up in their table sets at the corner temperature.
+
+    The callback's `extrapolated` is True when the corner temperature lies outside the
+    table temperatures of any device.
+    """
+    c = kit.corner(corner_name)
+    sets = {}
+    for device in cell.devices:
+        key = (device.flavour, device.w, device.l)
+        if key not in sets:
+            sets[key] = tables.TableSet.load(device.flavour, device.w, device.l, c.process,
+                                             c.table_temps, build=build)
+
+    def model(device, vd, vg, vs, vb):
+        return tuple(sets[(device.flavour, device.w, device.l)].small_signal(c.temp, vd, vg, vs, vb))
+
+    model.extrapolated = any(s.extrapolates(c.temp) for s in sets.values())
+    return model
+
+
+def least_vgs(cell, nodes):
+    """The least Vgs any device sees over a sweep, in its own frame (Vsg for a PMOS).
+
+    The source is the lower of drain and source for an NMOS and the higher for a PMOS, as
+    in the table lookup. Returns (volts, device name, point index).
+    """
+    best = None
+    for device in cell.devices:
+        try:
+            drain, gate, src = (np.asarray(nodes[n], float) for n in
+                                (device.drain, device.gate, device.source))
+        except KeyError as error:
+            raise PinCapError(f"{cell.name} {device.name}: no node voltage for {error.args[0]}") from None
+        if kit.flavour(device.flavour).polarity == "n":
+            vgs = gate - np.minimum(drain, src)
+        else:
+            vgs = np.maximum(drain, src) - gate
+        i = int(np.argmin(vgs))
+        if best is None or vgs[i] < best[0]:
+            best = (float(vgs[i]), device.name, i)
+    return best
+
+
+# accuracy gate and Liberty values
+
+def allowed(direct_value):
+    return max(BOUND_SHARE * abs(direct_value), BOUND_FLOOR)
+
+
+def misses(rows):
+    """Rows whose predicted swing capacitance misses the direct one by more than the bound."""
+    found = []
+    for row in rows:
+        for key in ("direct", "predicted"):
+            value = row.get(key)
+            if not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise PinCapError(f"pin {row.get('pin')} ({row.get('state')}): {key} is {value!r}, "
+                                  "not a number")
+        error = row["predicted"] - row["direct"]
+        if abs(error) > allowed(row["direct"]):
+            found.append({**row, "miss": error, "allowed": allowed(row["direct"])})
+    return found
+
+
+def liberty_values(rows):
+    """The largest predicted swing capacitance over the side states, in farads."""
+    if not rows:
+        raise PinCapError("no side-state rows to take a Liberty value from")
+    largest = max(row["predicted"] for row in rows)
+    return {"liberty": largest, "capacitance": largest, "rise_capacitance": largest,
+            "fall_capacitance": largest}
+
+
+# kit Liberty, comparison only
+
+def _block(text, head, start=0):
+    """The text between the braces of the first group `head {` at or after start."""
+    m = re.compile(head + r"\s*\{").search(text, start)
+    if not m:
+        return None
+    depth = 0
+    for i in range(m.end() - 1, len(text)):
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[m.end():i]
+    raise PinCapError(f"group '{head}' has no closing brace")
+
+
+def kit_pin_capacitance(corner_name, cell_name, pins, path=None):
+    """capacitance, rise_capacitance and fall_capacitance of pins in the kit Liberty, in farads."""
+    path = Path(path) if path else kit.liberty(corner_name)
+    text = path.read_text()
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
+    if not unit:
+        raise PinCapError(f"{path}: no capacitive_load_unit")
+    scale = {"ff": 1e-15, "pf": 1e-12}.get(unit.group(2).lower())
+    if scale is None:
+        raise PinCapError(f"{path}: unknown capacitance unit '{unit.group(2)}'")
+    scale *= float(unit.group(1))
+    body = _block(text, rf'cell\s*\(\s*"?{re.escape(cell_name)}"?\s*\)')
+    if body is None:
+        raise PinCapError(f"{path}: no cell {cell_name}")
+    found = {}
+    for pin in pins:
+        block = _block(body, rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)')
+        if block is None:
+            raise PinCapError(f"{path}: cell {cell_name} has no pin {pin}")
+        values = {}
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            m = re.search(rf"^\s*{key}\s*:\s*(\S+?)\s*;", block, re.M)
+            if not m:
+                raise PinCapError(f"{path}: {cell_name} pin {pin} has no {key}")
+            try:
+                values[key] = float(m.group(1)) * scale
+            except ValueError:
+                raise PinCapError(f"{path}: {cell_name} pin {pin} {key} '{m.group(1)}' "
+                                  "is not a number") from None
+        found[pin] = values
+    return found
+
+
+# transient charge
+
+def transient_waveform(vdd):
+    """A straight ramp up and back down, each edge followed by a hold so that the cell settles."""
+    times = [0, HOLD, HOLD + RAMP, 2 * HOLD + RAMP, 2 * HOLD + 2 * RAMP, 3 * HOLD + 2 * RAMP]
+    levels = [0, 0, vdd, vdd, 0, 0]
+    return times, "pwl(" + " ".join(f"{t:g} {v:g}" for t, v in zip(times, levels)) + ")"
+
+
+def charge(time_points, current, start, end):
+    """The integral of a current between two breakpoints of the simulator's time axis."""
+    time_points = np.asarray(time_points, float)
+    indices = []
+    for t in (start, end):
+        near = np.flatnonzero(np.isclose(time_points, t, rtol=0, atol=1e-15))
+        if len(near) == 0:
+            raise PinCapError(f"time axis has no point at {t:g} s")
+        indices.append(int(near[0]))
+    first, last = indices
+    return float(np.trapezoid(current[first:last + 1], time_points[first:last + 1]))
+
+
+def transient(session, corner_name, build="build", cell_name=TRANSIENT_CELL, pin=TRANSIENT_PIN):
+    """Charge delivered into a pin over a slow ramp up and down, divided by VDD."""
+    cell = netlist.load_cell(cell_name, build)
+    c = kit.corner(corner_name)
+    if pin not in cell.inputs or len(cell.inputs) != 1:
+        raise PinCapError(f"{cell_name}: the transient charge runs on a one-input cell, not pin {pin}")
+    times, wave = transient_waveform(c.vdd)
+    deck = bench(cell, corner_name, netlist.netlist_path(cell_name, build), {pin: wave})
+    circuit = session.load(f"pincap_transient_{cell_name}", deck)
+    circuit.set(temp=c.temp)
+    step = RAMP / RAMP_STEPS
+    result = circuit.run(f"tran {step:g} {times[-1]:g} 0 {step:g}", ["time", f"{source(pin)}#branch"])
+    into_pin = -result[f"{source(pin)}#branch"].real
+    rising = charge(result["time"].real, into_pin, times[1], times[3]) / c.vdd
+    falling = -charge(result["time"].real, into_pin, times[3], times[5]) / c.vdd
+    return {"cell": cell_name, "pin": pin, "rising": rising, "falling": falling,
+            "ramp": RAMP, "hold": HOLD, "step": step, "points": int(len(result["time"]))}
+
+
+def transient_misses(direct_value, measured):
+    """Edges whose transient charge differs from the AC swing capacitance by more than TRANSIENT_BOUND.
+
+    Both figures are the charge between the same two settled states: the gate current of the
+    kit's models is purely capacitive (igcmod = igbmod = 0), so the charge is path-independent,
+    and at 1 MHz every driven node follows the input. What is left is the trapezoid sum over
+    the refined C(V) and the simulator's tolerances (inv_2 A at tt agreed to 0.04% on both
+    edges). A 2% bound leaves room for those on other cells and corners and still catches a
+    factor of 2, or 2 f in place of 2 pi f, with a wide margin.
+    """
+    found = []
+    for edge in ("rising", "falling"):
+        value = measured[edge]
+        if not np.isfinite(value) or direct_value <= 0:
+            raise PinCapError(f"transient {edge} {value} or direct {direct_value} is not a positive number")
+        error = value / direct_value - 1
+        if abs(error) > TRANSIENT_BOUND:
+            found.append({"edge": edge, "transient": value, "direct": direct_value, "error": error})
+    return found
+
+
+# jobs
+
+def _sweep_row(cell, sweep_, kit_values):
+    vgs, device, index = least_vgs(cell, sweep_.nodes)
+    direct_value = sweep_.direct_swing
+    row = {"pin": sweep_.pin, "state": logic.when(sweep_.side_state), "side_state": sweep_.side_state,
+           "direct": direct_value, "points": int(len(sweep_.volts)),
+           "least_vgs": {"volts": vgs, "device": device, "pin_volts": float(sweep_.volts[index])},
+           "kit": kit_values[sweep_.pin],
+           "curve": {"volts": sweep_.volts.tolist(),
+                     "direct": sweep_.capacitance[:, FREQUENCIES.index(SOLVE_FREQUENCY)].tolist()}}
+    if sweep_.predicted is not None:
+        predicted = sweep_.predicted_swing
+        row.update(predicted=predicted, error=predicted / direct_value - 1)
+        row["curve"]["predicted"] = sweep_.predicted.tolist()
+    return row
+
+
+def cell_job(session, cell_name, corner_name, build="build", predicted=True):
+    """One cell's pin sweeps at one corner: direct in ngspice, then predicted from the tables."""
+    model = None
+    if predicted:
+        model = table_model(netlist.load_cell(cell_name, build), corner_name, build)
+    cell, sweeps = direct(session, cell_name, corner_name, build)
+    if model:
+        for s in sweeps:
+            s.predicted = predict(cell, s, model)
+    kit_values = kit_pin_capacitance(corner_name, cell_name, cell.inputs)
+    rows = [_sweep_row(cell, s, kit_values) for s in sweeps]
+    return {"cell": cell_name, "corner": corner_name, "rows": rows,
+            "extrapolated": bool(model and model.extrapolated)}
+
+
+def transient_job(session, corner_name, build="build"):
+    return transient(session, corner_name, build)
+
+
+def result_path(cell_name, corner_name, build="build"):
+    return Path(build) / "pincap" / corner_name / f"{cell_name}.json"
+
+
+def summarise(result):
+    """Liberty values per pin and the accuracy misses of one cell's job result."""
+    pins = {}
+    for row in result["rows"]:
+        pins.setdefault(row["pin"], []).append(row)
+    return {"cell": result["cell"], "corner": result["corner"],
+            "extrapolated": result.get("extrapolated", False),
+            "pins": {pin: {**liberty_values(rows), "states": rows} for pin, rows in pins.items()},
+            "misses": [{k: m[k] for k in ("pin", "state", "direct", "predicted", "miss", "allowed")}
+                       for m in misses(result["rows"])]}
+
+
+def write_result(summary, build="build"):
+    path = result_path(summary["cell"], summary["corner"], build)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(summary, indent=1))
+    tmp.replace(path)
+    return path
+
+
+def load_result(cell_name, corner_name, build="build"):
+    path = result_path(cell_name, corner_name, build)
+    if not path.exists():
+        raise PinCapError(f"pin capacitance not measured yet: {path}")
+    return json.loads(path.read_text())
+
+
+# report
+
+def commit():
+    """The short commit of the project in the working folder, with '+changes' when it is dirty."""
+    where = Path.cwd()
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True, cwd=where).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True,
+                               text=True, check=True, cwd=where).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PinCapError(f"cannot read the git commit for the report: {error}") from None
+    return head + ("+changes" if dirty else "")
+
+
+def _ff(value):
+    return f"{value * 1e15:.3f}"
+
+
+def report(summaries, corner_name, command, transient_result=None, transient_direct=None):
+    """The short Markdown report of predicted against direct pin capacitance."""
+    c = kit.corner(corner_name)
+    lines = [f"# Pin capacitance at {corner_name}", "",
+             f"Swing capacitance of every input pin at every side state, at {c.process}, "
+             f"{c.vdd:.2f} V and {c.temp:g} C, output unloaded. The direct value is the mean of the "
+             "AC input capacitance over a DC sweep of the pin in ngspice. The predicted value solves "
+             f"the cell's small-signal network from the device tables, interpolated between "
+             f"{' and '.join(f'{t:g}' for t in c.table_temps)} C. The gate is 5% or 0.1 fF, whichever "
+             "is larger. The kit columns are the shipped Liberty's capacitance, rise_capacitance "
+             "and fall_capacitance, for comparison only. Capacitances are in fF. The least Vgs is the "
+             "lowest Vgs (Vsg for a PMOS) that any device sees over the sweep, with its device.", "",
+             "| cell | pin | side state | direct | predicted | error | kit | kit rise | kit fall "
+             "| least Vgs (mV) | points |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for summary in summaries:
+        short = summary["cell"].removeprefix(f"{kit.LIBRARY}__")
+        if summary.get("extrapolated"):
+            short += " (extrapolated)"
+        for pin, values in summary["pins"].items():
+            for row in values["states"]:
+                k = row["kit"]
+                vgs = row["least_vgs"]
+                lines.append(
+                    f"| {short} | {pin} | {row['state'] or '-'} | {_ff(row['direct'])} "
+                    f"| {_ff(row['predicted'])} | {row['error']:+.2%} | {_ff(k['capacitance'])} "
+                    f"| {_ff(k['rise_capacitance'])} | {_ff(k['fall_capacitance'])} "
+                    f"| {round(vgs['volts'] * 1e3, 1) + 0.0:.1f} ({vgs['device']}) | {row['points']} |")
+    lines += ["", "| cell | pin | Liberty capacitance | kit capacitance |", "|---|---|---|---|"]
+    for summary in summaries:
+        short = summary["cell"].removeprefix(f"{kit.LIBRARY}__")
+        for pin, values in summary["pins"].items():
+            kit_value = values["states"][0]["kit"]["capacitance"]
+            lines.append(f"| {short} | {pin} | {_ff(values['capacitance'])} | {_ff(kit_value)} |")
+    missed = [(s["cell"], m) for s in summaries for m in s["misses"]]
+    lines.append("")
+    if missed:
+        lines.append("Misses of the accuracy gate:")
+        lines.append("")
+        for cell_name, m in missed:
+            lines.append(f"- {cell_name} {m['pin']} ({m['state'] or 'no side inputs'}): predicted "
+                         f"{_ff(m['predicted'])} fF against {_ff(m['direct'])} fF, allowed "
+                         f"{_ff(m['allowed'])} fF")
+    else:
+        lines.append("Every pin and side state is within the gate.")
+    if transient_result is not None:
+        t = transient_result
+        lines += ["", f"The second simulation ramps {t['cell'].removeprefix(kit.LIBRARY + '__')} "
+                  f"{t['pin']} from 0 to {c.vdd:.2f} V and back in {t['ramp'] * 1e6:g} us each way "
+                  f"and integrates the current into the pin. The charge over the swing divided by "
+                  f"VDD gives {_ff(t['rising'])} fF rising and {_ff(t['falling'])} fF falling, "
+                  f"against {_ff(transient_direct)} fF from the AC sweep "
+                  f"({t['rising'] / transient_direct - 1:+.2%} and {t['falling'] / transient_direct - 1:+.2%}, "
+                  f"bound {TRANSIENT_BOUND:.0%})."]
+    lines += ["", f"Made by `{command}` at commit {commit()}.", ""]
+    return "\n".join(lines)
+
+
+def run(cells, corner_name, build="build", workers=None, reports=None, command=None):
+    """Pin capacitance of cells at a corner: JSON per cell under build/pincap and the report.
+
+    The report goes to build/reports unless another folder is named; the committed copy in
+    reports/ is written only when asked for, so a CI run leaves the tree as it found it.
+    """
+    started = time.monotonic()
+    kit.corner(corner_name)
+    cells = list(cells)
+    work = [jobs.Job(f"pincap-{corner_name}-{name}", cell_job, (name, corner_name, build))
+            for name in cells]
+    with_transient = TRANSIENT_CELL in cells
+    if with_transient:
+        work.append(jobs.Job(f"pincap-{corner_name}-transient", transient_job, (corner_name, build)))
+    results = jobs.run(work, build=build, workers=workers, desc="pin capacitance")
+    summaries = [summarise(r) for r in results[:len(cells)]]
+    for summary in summaries:
+        write_result(summary, build)
+
+    transient_result = transient_direct = None
+    if with_transient:
+        transient_result = results[-1]
+        inverter = summaries[cells.index(TRANSIENT_CELL)]
+        transient_direct = inverter["pins"][TRANSIENT_PIN]["states"][0]["direct"]
+        transient_result["misses"] = transient_misses(transient_direct, transient_result)
+        path = Path(build) / "pincap" / corner_name / "transient.json"
+        path.write_text(json.dumps({**transient_result, "direct": transient_direct}, indent=1))
+
+    command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
+    text = report(summaries, corner_name, command, transient_result, transient_direct)
+    path = Path(reports or Path(build) / "reports") / f"pincap_{corner_name}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+    missed = sum(len(s["misses"]) for s in summaries)
+    missed += len(transient_result["misses"]) if transient_result else 0
+    print(f"pin capacitance {corner_name}: {len(cells)} cells, {missed} misses, "
+          f"{time.monotonic() - started:.1f} s")
+    return summaries, transient_result
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python -m flintcv.pincap")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+    command = shlex.join(["python", "-m", "flintcv.pincap"] + (sys.argv[1:] if argv is None else argv))
+    summaries, transient_result = run(args.cells, args.corner, args.build, args.workers, command=command)
+    failed = any(s["misses"] for s in summaries) or bool(transient_result and transient_result["misses"])
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,797 @@
+"""Device tables: one device swept in ngspice, written as CSV files, and looked up.
+
+A job sweeps one flavour and size at one process corner, over every requested temperature,
+on one of two grids. The AC grid comes from a batched deck with four copies of the device a
+Vgs point, one terminal excited in each, so one AC analysis gives the 4 x 4 admittance of a
+whole Vgs row. The DC grid comes from nested `.dc` sweeps with the device's own Id, gm, gds
+and gmbs saved. Lookups read the written files back, never the sweep's memory.
+"""
+
+import bisect
+import hashlib
+import json
+import string
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+from scipy.interpolate import NdBSpline, make_interp_spline
+
+from . import devices, jobs, kit, spice
+
+GRIDS = ("ac", "dc")
+TERMINALS = ("d", "g", "s", "b")
+FREQUENCIES = (0.9e6, 1.0e6, 1.1e6)
+MIDDLE = 1
+AGREEMENT = 0.01
+SNAP = 1e-6
+
+# own-frame axis names, and the sign that turns an axis value into the voltage of the
+# gate, drain or body node with the source at ground
+FRAME = {"n": ("vgs", "vds", "vsb"), "p": ("vsg", "vsd", "vbs")}
+NODE_SIGN = {"n": (1, 1, -1), "p": (-1, -1, 1)}
+
+# drain and source exchanged, terminal order (d, g, s, b)
+SWAP = [2, 1, 0, 3]
+
+SLICE = (("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15))
+SLICE_PROCESS = "tt"
+SLICE_TEMPS = (-40.0, 27.0)
+
+DECKS = Path(__file__).parent / "decks"
+SIDECAR_KEYS = ("format", "grid", "flavour", "polarity", "w", "l", "process", "temperature",
+                "axes", "columns", "rows", "csv", "csv_sha256", "cache_key", "models",
+                "ngspice", "instance", "bin")
+FORMAT = "flint-cv device table 1"
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# axes
+
+def _ladder(start, step, top):
+    points = []
+    k = 0
+    while start + k * step < top - 1e-9:
+        points.append(round(start + k * step, 9))
+        k += 1
+    return points + [top]
+
+
+def axes(flavour, grid):
+    """The (Vgs, Vds, Vsb) axes of one grid in the device's own frame, in volts."""
+    fl = kit.flavour(flavour)
+    scale = 2.0 if fl.supply > 2.0 else 1.0
+    top = fl.supply
+    if grid == "ac":
+        gs = _ladder(-0.3, 0.05 * scale, top)
+        ds = [0.0, 0.01 * scale, 0.025 * scale, 0.05 * scale] + _ladder(0.1 * scale, 0.1 * scale, top)
+        sb = [-0.1, 0.0] + _ladder(0.4 * scale, 0.4 * scale, top)
+    elif grid == "dc":
+        gs = _ladder(-0.3, 0.0125 * scale, top)
+        ds = [0.0, 0.01 * scale] + _ladder(0.025 * scale, 0.025 * scale, top)
+        sb = [-0.1] + _ladder(0.0, 0.1 * scale, top)
+    else:
+        raise TableError(f"unknown grid '{grid}' (known: {', '.join(GRIDS)})")
+    return tuple(np.round(np.array(a, dtype=float), 9) for a in (gs, ds, sb))
+
+
+def columns(polarity, grid):
+    names = list(FRAME[polarity])
+    if grid == "ac":
+        names.append("failed")
+        names += [f"c{t}{u}_{_khz(f)}" for f in FREQUENCIES for t in TERMINALS for u in TERMINALS]
+        names += [f"g{t}{u}_{_khz(FREQUENCIES[MIDDLE])}" for t in TERMINALS for u in TERMINALS]
+    else:
+        names += ["id", "gm", "gds", "gmb"]
+    return names
+
+
+def _khz(f):
+    return f"{f / 1e3:g}k"
+
+
+def frequency_failures(c):
+    """Biases whose gate row disagrees between the three frequencies.
+
+    `c` holds capacitance matrices over the frequencies on its last three axes
+    (..., 3, 4, 4). A bias fails when any gate-row entry (Cgd, Cgg, Cgs, Cgb as C[g, j])
+    spreads, largest less smallest over the three frequencies, by more than 1% of Cgg at
+    1 MHz, or when Cgg at 1 MHz is not positive or a gate-row entry is not finite.
+    """
+    c = np.asarray(c, dtype=float)
+    if c.shape[-3:] != (len(FREQUENCIES), 4, 4):
+        raise TableError(f"capacitance array of shape {c.shape} is not (..., 3, 4, 4)")
+    gate = c[..., 1, :]
+    cgg = c[..., MIDDLE, 1, 1]
+    finite = np.isfinite(gate).all(axis=(-2, -1))
+    with np.errstate(invalid="ignore"):
+        spread = gate.max(axis=-2) - gate.min(axis=-2)
+        apart = (spread > AGREEMENT * np.abs(cgg)[..., None]).any(axis=-1)
+        return ~finite | ~(cgg > 0) | apart
+
+
+# decks
+
+def _number(value):
+    return f"{float(value):.9g}"
+
+
+def _template(name):
+    path = DECKS / name
+    if not path.exists():
+        raise TableError(f"deck template not found: {path}")
+    return string.Template(path.read_text())
+
+
+def _source(name, node, sign, value):
+    plus, minus = (node, "0") if sign > 0 else ("0", node)
+    return f"{name} {plus} {minus} dc {_number(value)}"
+
+
+def _ac_device(i, excited):
+    # `show` prints the instance and model name in 21 characters, so a longer device name
+    # would cut the bin number off
+    return f"{excited}{i}"
+
+
+def ac_deck(flavour, w, l, process):
+    fl = kit.flavour(flavour)
+    kit.model_files(process)
+    gs_name, ds_name, sb_name = FRAME[fl.polarity]
+    gs_sign, ds_sign, sb_sign = NODE_SIGN[fl.polarity]
+    gs, _, _ = axes(fl.name, "ac")
+    rows = []
+    for i, vgs in enumerate(gs):
+        rows += ["", f"* {gs_name} = {vgs:g} V", _source(f"{gs_name}_{i}", f"ng_{i}", gs_sign, vgs)]
+        shared = {"d": "nd", "g": f"ng_{i}", "s": "0", "b": "nb"}
+        for excited in TERMINALS:
+            nodes = {t: f"{t}_{i}_{excited}" for t in TERMINALS}
+            for t in TERMINALS:
+                ac = " ac 1" if t == excited else ""
+                rows.append(f"vm{t}_{i}_{excited} {nodes[t]} {shared[t]} dc 0{ac}")
+            rows.append(devices.instance(_ac_device(i, excited), nodes["d"], nodes["g"], nodes["s"],
+                                         nodes["b"], fl.name, w, l))
+    return _template("ac_batched.spice").substitute(
+        flavour=fl.name, models=kit.models_lib(), process=process,
+        drain=_source(ds_name, "nd", ds_sign, 0.0), body=_source(sb_name, "nb", sb_sign, 0.0),
+        rows="\n".join(rows))
+
+
+DC_QUANTITIES = (("id", "id"), ("gm", "gm"), ("gds", "gds"), ("gmb", "gmbs"))
+
+
+def dc_deck(flavour, w, l, process):
+    fl = kit.flavour(flavour)
+    kit.model_files(process)
+    names = FRAME[fl.polarity]
+    signs = NODE_SIGN[fl.polarity]
+    device = devices.device_path("m", fl.name)
+    saves = [f"@{device}[{p}]" for _, p in DC_QUANTITIES] + ["v(g)", "v(d)", "v(b)"]
+    return _template("dc_sweep.spice").substitute(
+        flavour=fl.name, models=kit.models_lib(), process=process,
+        gate=_source(names[0], "g", signs[0], 0.0), drain=_source(names[1], "d", signs[1], 0.0),
+        body=_source(names[2], "b", signs[2], 0.0),
+        device=devices.instance("m", "d", "g", "0", "b", fl.name, w, l),
+        saves=" ".join(saves))
+
+
+def _instance_line(deck):
+    for line in deck.splitlines():
+        if line.startswith("X"):
+            return line
+    raise TableError("deck holds no device instance")
+
+
+# sweeps
+
+def _size_check(circuit, flavour, w, l, device):
+    """Read the chosen bin and the sizes back from ngspice and refuse any mismatch."""
+    chosen = devices.read_bin(circuit, device)
+    expected = devices.bin_for(flavour, w, l)
+    if chosen != expected:
+        raise TableError(f"{device}: ngspice chose bin {chosen} for W={w} L={l} um, "
+                         f"devices.bin_for gives {expected}")
+    shown = circuit.show(device, ["w", "l"])
+    read = (float(shown["w"]) * 1e6, float(shown["l"]) * 1e6)
+    if not np.allclose(read, (w, l), rtol=1e-9, atol=0):
+        raise TableError(f"{device}: ngspice holds W={read[0]} L={read[1]} um, not W={w} L={l}")
+    return chosen, read
+
+
+def _ac_names(count):
+    return [f"vm{t}_{i}_{e}#branch" for i in range(count) for e in TERMINALS for t in TERMINALS]
+
+
+def sweep_ac(circuit, flavour):
+    """The admittance Y[gs, ds, sb, frequency, i, j] at the circuit's temperature.
+
+    Y[..., i, j] is the AC current into terminal i per volt on terminal j.
+    """
+    fl = kit.flavour(flavour)
+    gs, ds, sb = axes(fl.name, "ac")
+    _, ds_name, sb_name = FRAME[fl.polarity]
+    names = _ac_names(len(gs))
+    analysis = f"ac lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}"
+    y = np.empty((len(gs), len(ds), len(sb), len(FREQUENCIES), 4, 4), dtype=complex)
+    for k, vsb in enumerate(sb):
+        for j, vds in enumerate(ds):
+            circuit.set(sources={ds_name: vds, sb_name: vsb})
+            result = circuit.run(analysis, names + ["frequency"])
+            if not np.allclose(result["frequency"].real, FREQUENCIES, rtol=1e-9, atol=0):
+                raise TableError(f"{circuit.deck_path}: AC frequencies {result['frequency'].real} "
+                                 f"are not {FREQUENCIES}")
+            # measurement sources point from the terminal to the shared node
+            currents = -np.stack([result[n] for n in names])
+            y[:, j, k] = currents.reshape(len(gs), 4, 4, len(FREQUENCIES)).transpose(0, 3, 2, 1)
+    return y
+
+
+def _lattice(values):
+    """Split an axis into its run of whole multiples of the last step, and the other points."""
+    step = round(values[-1] - values[-2], 9)
+    multiples = values / step
+    run = [i for i, m in enumerate(multiples) if abs(m - round(m)) < 1e-6]
+    counts = np.round(multiples[run])
+    if len(run) < 2 or not (np.diff(counts) == 1).all():
+        raise TableError(f"axis {values.tolist()} has no evenly stepped run")
+    return run, [i for i in range(len(values)) if i not in run], step
+
+
+def sweep_dc(circuit, flavour):
+    """Id, gm, gds and gmb on the DC grid at the circuit's temperature, positive frame.
+
+    ngspice reports the BSIM4 Id, gm, gds and gmbs of a PMOS as positive numbers in the
+    device's own frame, the same as for an NMOS, so no sign is changed. Each value is checked
+    positive where it must be.
+    """
+    fl = kit.flavour(flavour)
+    gs, ds, sb = axes(fl.name, "dc")
+    gs_name, ds_name, sb_name = FRAME[fl.polarity]
+    signs = NODE_SIGN[fl.polarity]
+    device = devices.device_path("m", fl.name)
+    wanted = [f"@{device}[{p}]" for _, p in DC_QUANTITIES] + ["g", "d", "b"]
+    gs_step = round(gs[1] - gs[0], 9)
+    if not np.allclose(np.diff(gs), gs_step, atol=1e-9):
+        raise TableError(f"the DC {gs_name} axis is not evenly stepped")
+    run, singles, ds_step = _lattice(ds)
+    inner = f"{gs_name} {_number(gs[0])} {_number(gs[-1])} {_number(gs_step)}"
+    data = {name: np.empty((len(gs), len(ds), len(sb))) for name, _ in DC_QUANTITIES}
+
+    def take(result, columns, vds_values, k, vsb):
+        expected = {"g": np.tile(gs, len(columns)), "d": np.repeat(vds_values, len(gs)),
+                    "b": np.full(len(gs) * len(columns), vsb)}
+        for node, sign in zip("gdb", signs):
+            got = result[node] * sign
+            if got.shape != expected[node].shape or not np.allclose(got, expected[node], atol=1e-7):
+                raise TableError(f"{circuit.deck_path}: the .dc sweep did not step {node} over the "
+                                 f"expected {len(expected[node])} points")
+        for (name, _), vector in zip(DC_QUANTITIES, wanted):
+            data[name][:, columns, k] = result[vector].reshape(len(columns), len(gs)).T
+
+    for k, vsb in enumerate(sb):
+        circuit.set(sources={sb_name: vsb})
+        outer = f"{ds_name} {_number(ds[run[0]])} {_number(ds[run[-1]])} {_number(ds_step)}"
+        take(circuit.run(f"dc {inner} {outer}", wanted), run, ds[run], k, vsb)
+        for j in singles:
+            circuit.set(sources={ds_name: ds[j]})
+            take(circuit.run(f"dc {inner}", wanted), [j], ds[[j]], k, vsb)
+    _check_dc(data, (gs, ds, sb), FRAME[fl.polarity], circuit.deck_path)
+    return data
+
+
+def _check_dc(data, grid, names, where):
+    gs, ds, sb = grid
+    for name, values in data.items():
+        if not np.isfinite(values).all():
+            at = _first(~np.isfinite(values), grid, names)
+            raise TableError(f"{where}: {name} is not finite at {at}")
+    on = ds > 0
+    bad = data["id"][:, on, :] <= 0
+    if bad.any():
+        sub = (gs, ds[on], sb)
+        raise TableError(f"{where}: Id is not positive at {_first(bad, sub, names)}")
+    bad = data["gds"][:, ~on, :] <= 0
+    if bad.any():
+        raise TableError(f"{where}: gds is not positive at {names[1]} = 0")
+    # ngspice leaves solver residue near 1e-40 A at Vds = 0
+    bad = np.abs(data["id"][:, ~on, :]) > 1e-6 * data["gds"][:, ~on, :] * ds[on][0]
+    if bad.any():
+        raise TableError(f"{where}: Id is not negligible at {names[1]} = 0")
+
+
+def _first(mask, grid, names):
+    i = tuple(int(x[0]) for x in np.nonzero(mask))
+    return ", ".join(f"{n} = {a[k]:g} V" for n, a, k in zip(names, grid, i))
+
+
+# jobs
+
+def sweep_description(flavour, grid):
+    gs, ds, sb = axes(flavour, grid)
+    return {"what": "device table sweep", "grid": grid, "axes": [gs.tolist(), ds.tolist(), sb.tolist()],
+            "frequencies": list(FREQUENCIES) if grid == "ac" else None}
+
+
+def job_name(flavour, w, l, process, grid):
+    return f"tables_{kit.flavour(flavour).short}_w{w:g}_l{l:g}_{process}_{grid}"
+
+
+def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
+    """Sweep one grid of one device at every temperature and write a table file for each."""
+    fl = kit.flavour(flavour)
+    w, l = float(w), float(l)
+    temps = [float(t) for t in temps]
+    if len(set(temps)) != len(temps):
+        raise TableError(f"temperatures {temps} repeat")
+    deck = (ac_deck if grid == "ac" else dc_deck)(fl.name, w, l, process)
+    sweep = sweep_ac if grid == "ac" else sweep_dc
+    device = devices.device_path(_ac_device(0, "d") if grid == "ac" else "m", fl.name)
+    cache = spice.Cache(Path(build) / "cache")
+    description = sweep_description(fl.name, grid)
+    label = f"{fl.short} {w:g}/{l:g} {process} {grid}"
+    times = {"load": 0.0}
+    circuit = None
+    files = []
+    failed = {}
+    for temp in temps:
+        key = cache.key(deck, {"temp": temp}, process, description)
+        arrays = cache.load(key)
+        cached = arrays is not None
+        start = time.perf_counter()
+        if not cached:
+            if circuit is None:
+                circuit = session.load(f"{grid}_{fl.short}", deck)
+                times["load"] = time.perf_counter() - start
+                start = time.perf_counter()
+            circuit.set(temp=temp)
+            chosen, read = _size_check(circuit, fl.name, w, l, device)
+            result = sweep(circuit, fl.name)
+            arrays = {"y": result} if grid == "ac" else dict(result)
+            arrays.update(bin=np.array(chosen), size=np.array(read))
+            cache.store(key, arrays)
+        elif str(arrays["bin"]) != devices.bin_for(fl.name, w, l):
+            raise TableError(f"{label}: the cached sweep ran in bin {arrays['bin']}, "
+                             f"devices.bin_for now gives {devices.bin_for(fl.name, w, l)}")
+        times[f"{temp:g} C"] = time.perf_counter() - start
+        start = time.perf_counter()
+        provenance = {
+            "cache_key": key,
+            "models": {str(Path(p).relative_to(kit.pdk_root())): h
+                       for p, h in spice.model_hashes(process).items()},
+            "ngspice": session.version,
+            "spiceinit": list(spice.SPICEINIT),
+            "instance": _instance_line(deck),
+            "bin": str(arrays["bin"]),
+            "size_read_back": [float(x) for x in arrays["size"]],
+            "cached": cached,
+        }
+        path = write_grid(build, fl.name, w, l, process, temp, grid, axes(fl.name, grid),
+                          _grid_data(grid, arrays), provenance)
+        times[f"{temp:g} C write"] = time.perf_counter() - start
+        files.append(str(path))
+        failed[temp] = json.loads(path.with_suffix(".json").read_text()).get("failed", 0)
+    biases = int(np.prod([len(a) for a in axes(fl.name, grid)]))
+    swept = [times[f"{t:g} C"] for t in temps]
+    print(f"{label}: load {times['load']:.1f} s, "
+          + ", ".join(f"{t:g} C {s:.1f} s ({1e3 * s / biases:.3f} ms a bias)"
+                      for t, s in zip(temps, swept))
+          + f", write {sum(times[f'{t:g} C write'] for t in temps):.1f} s", flush=True)
+    return {"flavour": fl.name, "w": w, "l": l, "process": process, "grid": grid, "temps": temps,
+            "files": files, "times": times, "biases": biases, "failed": failed}
+
+
+def _grid_data(grid, arrays):
+    if grid == "ac":
+        y = arrays["y"]
+        omega = 2 * np.pi * np.array(FREQUENCIES)[:, None, None]
+        return {"c": y.imag / omega, "g": y.real}
+    return {name: arrays[name] for name, _ in DC_QUANTITIES}
+
+
+def run_slice(build="build", workers=None):
+    """Device tables of the first slice: both grids of its two devices at tt, -40 and 27 C."""
+    start = time.perf_counter()
+    work = [jobs.Job(job_name(f, w, l, SLICE_PROCESS, grid), sweep_job,
+                     (f, w, l, SLICE_PROCESS, grid, SLICE_TEMPS, str(build)))
+            for f, w, l in SLICE for grid in GRIDS]
+    results = jobs.run(work, build=build, workers=workers, desc="device tables")
+    for r in results:
+        times = r["times"]
+        temps = ", ".join(f"{t:g} C {times[f'{t:g} C']:.1f} s" for t in r["temps"])
+        print(f"  {kit.flavour(r['flavour']).short} {r['w']:g}/{r['l']:g} {r['grid']}: "
+              f"load {times['load']:.1f} s, {temps}, failed biases {sum(r['failed'].values())}")
+    print(f"device tables: {len(results)} jobs in {time.perf_counter() - start:.1f} s", flush=True)
+    return results
+
+
+# files
+
+def table_path(flavour, w, l, process, temp, grid, build="build"):
+    fl = kit.flavour(flavour)
+    return (Path(build) / "tables" / process / f"{float(temp):g}C"
+            / f"{fl.short}_w{float(w):g}_l{float(l):g}_{grid}.csv")
+
+
+def write_grid(build, flavour, w, l, process, temp, grid, grid_axes, data, provenance):
+    """Write one grid's CSV file and its JSON sidecar, each by rename, and return the CSV path.
+
+    AC data holds "c" and "g" over the three frequencies (gs, ds, sb, 3, 4, 4); the failed
+    flags are worked out here from "c". DC data holds "id", "gm", "gds" and "gmb".
+    """
+    fl = kit.flavour(flavour)
+    path = table_path(fl.name, w, l, process, temp, grid, build)
+    shape = tuple(len(a) for a in grid_axes)
+    mesh = np.meshgrid(*grid_axes, indexing="ij")
+    frame = {name: m.ravel() for name, m in zip(FRAME[fl.polarity], mesh)}
+    count = int(np.prod(shape))
+    failed = 0
+    if grid == "ac":
+        c = np.asarray(data["c"], dtype=float)
+        g = np.asarray(data["g"], dtype=float)
+        if c.shape != shape + (len(FREQUENCIES), 4, 4) or g.shape != c.shape:
+            raise TableError(f"AC data of shape {c.shape} does not fit axes of shape {shape}")
+        flags = frequency_failures(c)
+        failed = int(flags.sum())
+        frame["failed"] = flags.ravel().astype(int)
+        values = np.concatenate([c.reshape(count, -1), g[..., MIDDLE, :, :].reshape(count, -1)], axis=1)
+    elif grid == "dc":
+        for name, _ in DC_QUANTITIES:
+            if np.shape(data[name]) != shape:
+                raise TableError(f"DC {name} of shape {np.shape(data[name])} does not fit axes "
+                                 f"of shape {shape}")
+        values = np.stack([np.asarray(data[name], dtype=float).ravel() for name, _ in DC_QUANTITIES],
+                          axis=1)
+    else:
+        raise TableError(f"unknown grid '{grid}' (known: {', '.join(GRIDS)})")
+    names = columns(fl.polarity, grid)
+    table = pd.DataFrame(frame)
+    table = pd.concat([table, pd.DataFrame(values, columns=names[len(frame):])], axis=1)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".csv.tmp")
+    table.to_csv(tmp, index=False, float_format="%.7g")
+    digest = hashlib.sha256(tmp.read_bytes()).hexdigest()
+    sidecar = {
+        "format": FORMAT, "grid": grid, "flavour": fl.name, "polarity": fl.polarity,
+        "w": float(w), "l": float(l), "process": process, "temperature": float(temp),
+        "frame": list(FRAME[fl.polarity]), "axes": [list(map(float, a)) for a in grid_axes],
+        "frequencies": list(FREQUENCIES) if grid == "ac" else None,
+        "columns": names, "rows": count, "failed": failed,
+        "csv": path.name, "csv_sha256": digest,
+    }
+    sidecar.update(provenance)
+    side = path.with_suffix(".json")
+    side_tmp = path.with_suffix(".json.tmp")
+    side_tmp.write_text(json.dumps(sidecar, indent=1, sort_keys=True) + "\n")
+    tmp.replace(path)
+    side_tmp.replace(side)
+    return path
+
+
+def read_grid(flavour, w, l, process, temp, grid, build="build"):
+    """One written grid as (sidecar, axes, arrays), every field checked against its sidecar.
+
+    AC arrays: "c" and "g" as written (gs, ds, sb, 3, 4, 4 and gs, ds, sb, 4, 4) and
+    "failed" (gs, ds, sb). DC arrays: "id", "gm", "gds", "gmb" (gs, ds, sb).
+    """
+    fl = kit.flavour(flavour)
+    path = table_path(fl.name, w, l, process, temp, grid, build)
+    side = path.with_suffix(".json")
+    for p in (path, side):
+        if not p.exists():
+            raise TableError(f"table file not found: {p}")
+    try:
+        meta = json.loads(side.read_text())
+    except json.JSONDecodeError as error:
+        raise TableError(f"{side}: not a JSON sidecar ({error})") from None
+    if not isinstance(meta, dict):
+        raise TableError(f"{side}: not a JSON sidecar object")
+    missing = [k for k in SIDECAR_KEYS if k not in meta]
+    if missing:
+        raise TableError(f"{side}: sidecar has no {', '.join(missing)}")
+    if meta["format"] != FORMAT:
+        raise TableError(f"{side}: format '{meta['format']}' is not '{FORMAT}'")
+    wanted = {"grid": grid, "flavour": fl.name, "polarity": fl.polarity, "process": process,
+              "csv": path.name}
+    for k, v in wanted.items():
+        if meta[k] != v:
+            raise TableError(f"{side}: {k} is {meta[k]!r}, expected {v!r}")
+    for k, v in (("w", w), ("l", l), ("temperature", temp)):
+        if not isinstance(meta[k], (int, float)) or abs(meta[k] - float(v)) > 1e-9:
+            raise TableError(f"{side}: {k} is {meta[k]!r}, expected {float(v):g}")
+    if hashlib.sha256(path.read_bytes()).hexdigest() != meta["csv_sha256"]:
+        raise TableError(f"{path}: contents differ from the SHA-256 in {side.name} "
+                         "(changed after writing)")
+    names = columns(fl.polarity, grid)
+    if meta["columns"] != names:
+        raise TableError(f"{side}: columns differ from the {grid} layout")
+    try:
+        grid_axes = tuple(np.array(a, dtype=float) for a in meta["axes"])
+    except (TypeError, ValueError):
+        raise TableError(f"{side}: axes are not lists of numbers") from None
+    if len(grid_axes) != 3 or any(a.ndim != 1 or len(a) < 2 or not (np.diff(a) > 0).all()
+                                  for a in grid_axes):
+        raise TableError(f"{side}: axes are not three rising lists")
+    shape = tuple(len(a) for a in grid_axes)
+    count = int(np.prod(shape))
+    if meta["rows"] != count:
+        raise TableError(f"{side}: {meta['rows']} rows do not fit axes of shape {shape}")
+
+    try:
+        table = pd.read_csv(path, dtype=np.float64)
+    except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise TableError(f"{path}: not a readable table ({error})") from None
+    if list(table.columns) != names:
+        raise TableError(f"{path}: header differs from the {grid} layout")
+    if len(table) != count:
+        raise TableError(f"{path}: {len(table)} rows, the axes need {count}")
+    mesh = np.meshgrid(*grid_axes, indexing="ij")
+    for name, m in zip(FRAME[fl.polarity], mesh):
+        if not np.allclose(table[name].to_numpy(), m.ravel(), rtol=0, atol=1e-9):
+            raise TableError(f"{path}: column {name} does not step over the sidecar's axes")
+    arrays = {}
+    if grid == "ac":
+        flags = table["failed"].to_numpy()
+        if not np.isin(flags, (0, 1)).all():
+            raise TableError(f"{path}: column failed holds values other than 0 and 1")
+        c = table[names[4:4 + 48]].to_numpy().reshape(shape + (len(FREQUENCIES), 4, 4))
+        g = table[names[4 + 48:]].to_numpy().reshape(shape + (4, 4))
+        failed = flags.reshape(shape).astype(bool)
+        if (frequency_failures(c) != failed).any():
+            raise TableError(f"{path}: failed flags disagree with the frequency rule")
+        good = ~failed
+        if not (np.isfinite(c[good]).all() and np.isfinite(g[good]).all()):
+            raise TableError(f"{path}: a bias that is not failed holds a value that is not finite")
+        arrays.update(c=c, g=g, failed=failed)
+    else:
+        values = table[names[3:]].to_numpy()
+        if not np.isfinite(values).all():
+            raise TableError(f"{path}: a value is not finite")
+        for name, column in zip(names[3:], values.T):
+            arrays[name] = column.reshape(shape)
+    return meta, grid_axes, arrays
+
+
+# lookups
+
+def _snap(grid_axes, point, names, where):
+    snapped = []
+    for axis, x, name in zip(grid_axes, point, names):
+        if not np.isfinite(x):
+            raise TableError(f"{where}: {name} = {x} is not a voltage")
+        if x < axis[0] - SNAP or x > axis[-1] + SNAP:
+            raise TableError(f"{where}: {name} = {x:.9g} V lies outside the axis "
+                             f"{axis[0]:g} to {axis[-1]:g} V")
+        snapped.append(min(max(float(x), axis[0]), axis[-1]))
+    return snapped
+
+
+def _cell(axis, x):
+    i = int(np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2))
+    return i, (x - axis[i]) / (axis[i + 1] - axis[i])
+
+
+def _spline(grid_axes, values):
+    """A tensor-product cubic spline (not-a-knot) through values on a rectilinear grid."""
+    coefficients = values
+    knots = []
+    for dim, axis in enumerate(grid_axes):
+        fitted = make_interp_spline(axis, coefficients, k=3, axis=dim)
+        knots.append(fitted.t)
+        coefficients = np.moveaxis(fitted.c, 0, dim)
+    return NdBSpline(tuple(knots), coefficients, 3)
+
+
+class Table:
+    """One device at one process and temperature, read from its two written grids.
+
+    Lookups take own-frame voltages (Vgs, Vds, Vsb for an NMOS, Vsg, Vsd, Vbs for a PMOS)
+    with Vds at or above zero. C and the AC conductance are trilinear on the AC grid. Id is
+    a cubic spline of ln(Id / Vds) through the points with Vds above zero, continued down to
+    Vds = 0, where Id is zero. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id
+    it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their values.
+
+    Note that the saved gm, gds and gmb are BSIM4's derivatives at the internal drain and
+    source nodes, behind the series resistance that the kit's nrd and nrs add. At high
+    current they exceed the terminal conductance (the AC grid's Re Y, and the slopes of the
+    Id spline) by up to 11% for the 0.65/0.15 nfet at tt and 27 C. For the same reason the
+    saved gds at Vds = 0 is kept out of the Id spline, where it would put in a step.
+    """
+
+    def __init__(self, flavour, w, l, process, temp, ac, dc):
+        self.flavour = kit.flavour(flavour)
+        self.w, self.l, self.process, self.temp = float(w), float(l), process, float(temp)
+        self.names = FRAME[self.flavour.polarity]
+        self.ac_meta, self.ac_axes, ac_arrays = ac
+        self.dc_meta, self.dc_axes, dc_arrays = dc
+        self.c = ac_arrays["c"][..., MIDDLE, :, :]
+        self.g_ac = ac_arrays["g"]
+        self.failed = ac_arrays["failed"]
+        self.label = (f"{self.flavour.short} {self.w:g}/{self.l:g} {process} {self.temp:g} C")
+        gs, ds, sb = self.dc_axes
+        if ds[0] != 0:
+            raise TableError(f"{self.label}: the DC {self.names[1]} axis does not start at 0")
+        _check_dc(dc_arrays, self.dc_axes, self.names, self.label)
+        on = ds > 0
+        if any(len(a) < 4 for a in (gs, ds[on], sb)):
+            raise TableError(f"{self.label}: a DC axis has fewer than the 4 points a cubic needs")
+        ratio = dc_arrays["id"][:, on, :] / ds[on][None, :, None]
+        self._ln_ratio = _spline((gs, ds[on], sb), np.log(ratio))
+        self._slopes = _spline(self.dc_axes, np.stack([dc_arrays[n] for n in ("gm", "gds", "gmb")], -1))
+
+    @classmethod
+    def load(cls, flavour, w, l, process, temp, build="build"):
+        return cls(flavour, w, l, process, temp,
+                   read_grid(flavour, w, l, process, temp, "ac", build),
+                   read_grid(flavour, w, l, process, temp, "dc", build))
+
+    def _ac(self, values, point):
+        vgs, vds, vsb = _snap(self.ac_axes, point, self.names, self.label)
+        (i, a), (j, b), (k, c) = (_cell(ax, x) for ax, x in zip(self.ac_axes, (vgs, vds, vsb)))
+        result = np.zeros(values.shape[3:])
+        for di, wi in ((0, 1 - a), (1, a)):
+            for dj, wj in ((0, 1 - b), (1, b)):
+                for dk, wk in ((0, 1 - c), (1, c)):
+                    weight = wi * wj * wk
+                    if weight == 0:
+                        continue
+                    at = (i + di, j + dj, k + dk)
+                    if self.failed[at]:
+                        bias = ", ".join(f"{n} = {ax[x]:g} V"
+                                         for n, ax, x in zip(self.names, self.ac_axes, at))
+                        raise TableError(f"{self.label}: lookup at {self.names[0]} = {vgs:g}, "
+                                         f"{self.names[1]} = {vds:g}, {self.names[2]} = {vsb:g} V "
+                                         f"touches the failed bias {bias}")
+                    result = result + weight * values[at]
+        return result
+
+    def capacitance(self, vgs, vds, vsb):
+        """C at 1 MHz, 4 x 4 in farads, terminal order (d, g, s, b)."""
+        return self._ac(self.c, (vgs, vds, vsb))
+
+    def ac_conductance(self, vgs, vds, vsb):
+        """Re(Y) at 1 MHz from the AC grid, kept as a cross-check of `conductance`."""
+        return self._ac(self.g_ac, (vgs, vds, vsb))
+
+    def current(self, vgs, vds, vsb):
+        vgs, vds, vsb = _snap(self.dc_axes, (vgs, vds, vsb), self.names, self.label)
+        return vds * float(np.exp(self._ln_ratio(np.array([[vgs, vds, vsb]]))[0]))
+
+    def slopes(self, vgs, vds, vsb):
+        """(gm, gds, gmb) in siemens, with gmb the derivative against the forward body bias."""
+        point = _snap(self.dc_axes, (vgs, vds, vsb), self.names, self.label)
+        return tuple(float(x) for x in self._slopes(np.array([point]))[0])
+
+    def conductance(self, vgs, vds, vsb):
+        """G from gm, gds and gmb, 4 x 4 in siemens, terminal order (d, g, s, b)."""
+        gm, gds, gmb = self.slopes(vgs, vds, vsb)
+        row = np.array([gds, gm, -(gm + gds + gmb), gmb])
+        g = np.zeros((4, 4))
+        g[0] = row
+        g[2] = -row
+        return g
+
+
+class SmallSignal(tuple):
+    """(C, G) from `TableSet.small_signal`; `extrapolated` is True outside the table temperatures."""
+
+    def __new__(cls, c, g, extrapolated):
+        self = super().__new__(cls, (c, g))
+        self.extrapolated = extrapolated
+        return self
+
+
+class TableSet:
+    """Tables of one flavour and size at one process, over several temperatures.
+
+    Temperatures between table temperatures are interpolated linearly. A temperature
+    outside the loaded ones is extrapolated from the two nearest, and the result says so
+    through `extrapolated`. With a single table temperature only that temperature is given.
+    """
+
+    def __init__(self, tables):
+        if not tables:
+            raise TableError("a table set needs at least one temperature")
+        self.tables = dict(sorted(tables.items()))
+        self.temps = list(self.tables)
+        first = next(iter(self.tables.values()))
+        self.flavour = first.flavour
+        self.polarity = 1 if self.flavour.polarity == "n" else -1
+        kinds = {(t.flavour.name, t.w, t.l, t.process) for t in self.tables.values()}
+        if len(kinds) != 1:
+            raise TableError(f"a table set holds one flavour, size and process, not {sorted(kinds)}")
+
+    @classmethod
+    def load(cls, flavour, w, l, process, temps, build="build"):
+        temps = [float(t) for t in temps]
+        if len(set(temps)) != len(temps):
+            raise TableError(f"temperatures {temps} repeat")
+        return cls({t: Table.load(flavour, w, l, process, t, build) for t in temps})
+
+    def extrapolates(self, temp):
+        return not (self.temps[0] <= float(temp) <= self.temps[-1])
+
+    def _weights(self, temp):
+        temp = float(temp)
+        if len(self.temps) == 1:
+            if abs(temp - self.temps[0]) > 1e-9:
+                raise TableError(f"{self.flavour.short}: tables only at {self.temps[0]:g} C, "
+                                 f"none to interpolate to {temp:g} C")
+            return [(self.tables[self.temps[0]], 1.0)]
+        i = min(max(bisect.bisect_right(self.temps, temp), 1), len(self.temps) - 1)
+        low, high = self.temps[i - 1], self.temps[i]
+        a = (temp - low) / (high - low)
+        pairs = [(self.tables[low], 1 - a), (self.tables[high], a)]
+        return [(t, w) for t, w in pairs if w != 0]
+
+    def own_frame(self, vd, vg, vs, vb):
+        """(Vgs, Vds, Vsb, swapped) in the device's own frame, drain and source exchanged
+        where Vds would be negative."""
+        p = self.polarity
+        vds = p * (vd - vs)
+        if vds < 0:
+            return p * (vg - vd), -vds, p * (vd - vb), True
+        return p * (vg - vs), vds, p * (vs - vb), False
+
+    def small_signal(self, temp, vd, vg, vs, vb):
+        """(C, G) as 4x4 numpy arrays in farads and siemens, terminal order (d, g, s, b),
+        node frame, for ONE device (m = 1) at these absolute terminal voltages."""
+        vgs, vds, vsb, swapped = self.own_frame(vd, vg, vs, vb)
+        c = np.zeros((4, 4))
+        g = np.zeros((4, 4))
+        for table, weight in self._weights(temp):
+            c = c + weight * table.capacitance(vgs, vds, vsb)
+            g = g + weight * table.conductance(vgs, vds, vsb)
+        # C and G do not change sign with polarity, so only the swap is undone
+        if swapped:
+            c = c[np.ix_(SWAP, SWAP)]
+            g = g[np.ix_(SWAP, SWAP)]
+        return SmallSignal(c, g, self.extrapolates(temp))
+
+    def current(self, temp, vd, vg, vs, vb):
+        """The current into the drain terminal in amperes, node frame."""
+        vgs, vds, vsb, swapped = self.own_frame(vd, vg, vs, vb)
+        current = sum(weight * table.current(vgs, vds, vsb) for table, weight in self._weights(temp))
+        return -self.polarity * current if swapped else self.polarity * current
+
+
+# direct runs
+
+def direct(session, flavour, w, l, process, temps, biases):
+    """Cgg, Cgd and Id of one device run directly at absolute biases (vd, vg, vs, vb).
+
+    A plain deck with one device: Cgg from the gate current with the gate excited, Cgd as
+    -C[g, d] from the gate current with the drain excited, both at 1 MHz, and Id as the
+    device's own `[id]` at the operating point. Returns one dict a temperature and bias.
+    """
+    fl = kit.flavour(flavour)
+    device = devices.device_path("m", fl.name)
+    deck = "\n".join([
+        f"* flint-cv direct run of one {fl.name}",
+        f".lib {kit.models_lib()} {process}",
+        "vd d 0 dc 0 ac 0", "vg g 0 dc 0 ac 1", "vs s 0 dc 0", "vb b 0 dc 0",
+        devices.instance("m", "d", "g", "s", "b", fl.name, float(w), float(l)),
+        f".save i(vg) @{device}[id]",
+        ".end", ""])
+    circuit = session.load(f"direct_{fl.short}", deck)
+    _size_check(circuit, fl.name, float(w), float(l), device)
+    omega = 2 * np.pi * FREQUENCIES[MIDDLE]
+    analysis = f"ac lin 1 {FREQUENCIES[MIDDLE]:g} {FREQUENCIES[MIDDLE]:g}"
+    found = []
+    for temp in temps:
+        circuit.set(temp=temp)
+        for vd, vg, vs, vb in biases:
+            circuit.set(sources={"vd": vd, "vg": vg, "vs": vs, "vb": vb})
+            circuit.command("alter @vd[acmag]=0")
+            circuit.command("alter @vg[acmag]=1")
+            cgg = -circuit.run(analysis, ["vg#branch"])["vg#branch"][0].imag / omega
+            circuit.command("alter @vg[acmag]=0")
+            circuit.command("alter @vd[acmag]=1")
+            cgd = circuit.run(analysis, ["vg#branch"])["vg#branch"][0].imag / omega
+            current = circuit.run("op", [f"@{device}[id]"])[f"@{device}[id]"][0]
+            found.append({"temp": float(temp), "bias": (vd, vg, vs, vb), "cgg": float(cgg),
+                          "cgd": float(cgd), "id": float(current)})
+    return found

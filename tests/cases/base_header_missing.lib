@@ -1,0 +1,14 @@
+library ("base_header_missing") {
+    time_unit : "1ns";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.000000000;
+    cell ("base_cell") {
+        slew_upper_threshold_pct_rise : 80.000000000;
+    }
+}

@@ -1,0 +1,385 @@
+import numpy as np
+import pytest
+
+from flintcv import jobs, kit, logic, netlist, nldm
+
+CORNER = "tt_025C_1v80"
+VDD = kit.corner(CORNER).vdd
+LEVELS = nldm.Levels.read(kit.thresholds(CORNER))
+LIMIT = nldm.SETTLE_SHARE * VDD
+RAMP = nldm.Ramp(rise=100e-12, fall=150e-12, hold=1e-9, tail=1e-9)
+
+
+# synthetic waveforms
+
+def waveforms(sense, first, second, first_rest=None, second_rest=None):
+    """Straight input ramps and a straight-edged output; `first` and `second` give the
+    begin and end of each output edge, and the rests give the level each edge settles at."""
+    start_rail = VDD if sense == "negative_unate" else 0.0
+    far_rail = VDD - start_rail
+    first_rest = far_rail if first_rest is None else first_rest
+    second_rest = start_rail if second_rest is None else second_rest
+    corners_in = [(0, 0), (RAMP.start, 0), (RAMP.start + RAMP.rise, VDD), (RAMP.second, VDD),
+                  (RAMP.second + RAMP.fall, 0), (RAMP.stop, 0)]
+    corners_out = [(0, start_rail), (first[0], start_rail), (first[1], first_rest),
+                   (second[0], first_rest), (second[1], second_rest), (RAMP.stop, second_rest)]
+    t = np.union1d(np.linspace(0, RAMP.stop, 4001), [c[0] for c in corners_in + corners_out])
+    vin = np.interp(t, *zip(*corners_in))
+    vout = np.interp(t, *zip(*corners_out))
+    return t, vin, vout
+
+
+def test_measure_negative_unate_edges():
+    first, second = (80e-12, 200e-12), (RAMP.second + 50e-12, RAMP.second + 350e-12)
+    values = nldm.measure(*waveforms("negative_unate", first, second), RAMP, "negative_unate",
+                          VDD, LEVELS)
+
+    input_up = RAMP.start + LEVELS.input_rise * RAMP.rise
+    input_down = RAMP.second + (1 - LEVELS.input_fall) * RAMP.fall
+    output_down = first[0] + (1 - LEVELS.output_fall) * (first[1] - first[0])
+    output_up = second[0] + LEVELS.output_rise * (second[1] - second[0])
+    assert values["cell_fall"] == pytest.approx(output_down - input_up, abs=1e-16)
+    assert values["cell_rise"] == pytest.approx(output_up - input_down, abs=1e-16)
+    assert values["fall_transition"] == pytest.approx(
+        (LEVELS.upper_fall - LEVELS.lower_fall) * (first[1] - first[0]) / LEVELS.derate, abs=1e-16)
+    assert values["rise_transition"] == pytest.approx(
+        (LEVELS.upper_rise - LEVELS.lower_rise) * (second[1] - second[0]) / LEVELS.derate, abs=1e-16)
+
+
+def test_measure_positive_unate_edges():
+    first, second = (60e-12, 260e-12), (RAMP.second + 90e-12, RAMP.second + 190e-12)
+    values = nldm.measure(*waveforms("positive_unate", first, second), RAMP, "positive_unate",
+                          VDD, LEVELS)
+
+    input_up = RAMP.start + LEVELS.input_rise * RAMP.rise
+    input_down = RAMP.second + (1 - LEVELS.input_fall) * RAMP.fall
+    assert values["cell_rise"] == pytest.approx(
+        first[0] + LEVELS.output_rise * (first[1] - first[0]) - input_up, abs=1e-16)
+    assert values["cell_fall"] == pytest.approx(
+        second[0] + (1 - LEVELS.output_fall) * (second[1] - second[0]) - input_down, abs=1e-16)
+    assert values["rise_transition"] == pytest.approx(
+        (LEVELS.upper_rise - LEVELS.lower_rise) * 200e-12 / LEVELS.derate, abs=1e-16)
+    assert values["fall_transition"] == pytest.approx(
+        (LEVELS.upper_fall - LEVELS.lower_fall) * 100e-12 / LEVELS.derate, abs=1e-16)
+
+
+EDGES = ((80e-12, 200e-12), (RAMP.second + 50e-12, RAMP.second + 350e-12))
+
+
+def test_settle_limit_before_second_edge():
+    nldm.measure(*waveforms("negative_unate", *EDGES, first_rest=0.99 * LIMIT), RAMP,
+                 "negative_unate", VDD, LEVELS)
+    with pytest.raises(nldm.Unsettled, match="when the input starts down") as caught:
+        nldm.measure(*waveforms("negative_unate", *EDGES, first_rest=1.01 * LIMIT), RAMP,
+                     "negative_unate", VDD, LEVELS)
+    assert caught.value.window == "first"
+
+
+def test_settle_limit_at_end_of_run():
+    nldm.measure(*waveforms("negative_unate", *EDGES, second_rest=VDD - 0.99 * LIMIT), RAMP,
+                 "negative_unate", VDD, LEVELS)
+    with pytest.raises(nldm.Unsettled, match="end of the run") as caught:
+        nldm.measure(*waveforms("negative_unate", *EDGES, second_rest=VDD - 1.01 * LIMIT), RAMP,
+                     "negative_unate", VDD, LEVELS)
+    assert caught.value.window == "second"
+
+
+def test_output_that_never_crosses_raises():
+    t, vin, _ = waveforms("negative_unate", *EDGES)
+    with pytest.raises(nldm.MeasureError, match="stays at .* with no fall edge"):
+        nldm.measure(t, vin, np.full_like(t, VDD), RAMP, "negative_unate", VDD, LEVELS)
+
+
+def test_garbled_waveforms_raise():
+    t, vin, vout = waveforms("negative_unate", *EDGES)
+    with pytest.raises(nldm.MeasureError, match="one length"):
+        nldm.measure(t, vin, vout[:-1], RAMP, "negative_unate", VDD, LEVELS)
+    broken = vout.copy()
+    broken[10] = np.nan
+    with pytest.raises(nldm.MeasureError, match="not finite"):
+        nldm.measure(t, vin, broken, RAMP, "negative_unate", VDD, LEVELS)
+    with pytest.raises(nldm.MeasureError, match="does not increase"):
+        nldm.measure(t[::-1], vin, vout, RAMP, "negative_unate", VDD, LEVELS)
+    with pytest.raises(nldm.MeasureError, match="covers"):
+        nldm.measure(t[:100], vin[:100], vout[:100], RAMP, "negative_unate", VDD, LEVELS)
+    with pytest.raises(nldm.MeasureError, match="starts at"):
+        nldm.measure(t, vin, vout, RAMP, "positive_unate", VDD, LEVELS)
+    with pytest.raises(nldm.MeasureError, match="timing sense"):
+        nldm.measure(t, vin, vout, RAMP, "non_unate", VDD, LEVELS)
+
+
+def test_crossing_without_a_crossing_raises():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(nldm.MeasureError, match="no rising crossing of 0.9 V on the input"):
+        nldm.crossing(t, np.array([0.0, 0.5, 0.8]), 0.9, "rise", 0.0, 2.0, "input")
+
+
+def test_thresholds_missing_or_out_of_order_raise():
+    thresholds = kit.thresholds(CORNER)
+    del thresholds["slew_upper_threshold_pct_fall"]
+    with pytest.raises(nldm.NldmError, match="slew_upper_threshold_pct_fall"):
+        nldm.Levels.read(thresholds)
+    thresholds = kit.thresholds(CORNER)
+    thresholds["slew_lower_threshold_pct_rise"] = thresholds["slew_upper_threshold_pct_rise"]
+    with pytest.raises(nldm.NldmError, match="out of order"):
+        nldm.Levels.read(thresholds)
+
+
+def test_ramp_scaled_to_the_slew_thresholds():
+    for edge in ("rise", "fall"):
+        full = LEVELS.ramp(0.3e-9, edge)
+        assert full * (LEVELS.upper(edge) - LEVELS.lower(edge)) == pytest.approx(0.3e-9 * LEVELS.derate)
+
+
+# interpolation
+
+INDEX_1 = [0.01, 0.1, 1.0]
+INDEX_2 = [0.001, 0.01, 0.1]
+VALUES = [[1.0, 2.0, 4.0], [3.0, 7.0, 11.0], [5.0, 13.0, 29.0]]
+
+
+def test_interpolate_off_grid_in_the_last_interval():
+    # dx1 = 2/3 and dx2 = 1/3 between corners 7, 13, 29 and 11
+    assert nldm.interpolate(INDEX_1, INDEX_2, VALUES, 0.7, 0.04) == pytest.approx(15.0)
+
+
+def test_interpolate_off_grid_in_the_first_interval():
+    # dx1 = 0.5 and dx2 = 0.25 between corners 1, 3, 7 and 2
+    value = 0.5 * 0.75 * 1.0 + 0.5 * 0.75 * 3.0 + 0.5 * 0.25 * 7.0 + 0.5 * 0.25 * 2.0
+    assert nldm.interpolate(INDEX_1, INDEX_2, VALUES, 0.055, 0.00325) == pytest.approx(value)
+
+
+def test_interpolate_on_grid_and_past_the_end():
+    for i, x1 in enumerate(INDEX_1):
+        for j, x2 in enumerate(INDEX_2):
+            assert nldm.interpolate(INDEX_1, INDEX_2, VALUES, x1, x2) == pytest.approx(VALUES[i][j])
+    # OpenSTA extrapolates from the last interval: dx1 = 4/3 on the row through 7 and 13
+    assert nldm.interpolate(INDEX_1, INDEX_2, VALUES, 1.3, 0.01) == pytest.approx(7.0 + 4 / 3 * 6.0)
+
+
+def test_interpolate_refuses_a_table_that_does_not_fit():
+    with pytest.raises(nldm.NldmError, match="does not fit"):
+        nldm.interpolate(INDEX_1, INDEX_2[:2], VALUES, 0.5, 0.005)
+
+
+# rules
+
+def test_refinement_rule_just_past_four_percent():
+    assert nldm.refine_needed(0.1, 0.1 + 0.00401)
+    assert not nldm.refine_needed(0.1, 0.1 + 0.00399)
+    assert nldm.refine_needed(0.1, 0.1 - 0.00401)
+
+
+def test_refinement_rule_just_past_the_floor():
+    assert nldm.refine_needed(0.02, 0.02 + 0.00161)
+    assert not nldm.refine_needed(0.02, 0.02 + 0.00159)
+    assert nldm.refine_needed(0.02, 0.02 - 0.00161)
+
+
+def test_gate_just_past_five_percent_and_the_floor():
+    assert not nldm.gate_met(0.1, 0.1 + 0.00501)
+    assert nldm.gate_met(0.1, 0.1 + 0.00499)
+    assert not nldm.gate_met(0.02, 0.02 - 0.00201)
+    assert nldm.gate_met(0.02, 0.02 - 0.00199)
+
+
+def test_worst_picks_the_largest_ratio_in_either_order():
+    small = nldm.error_record(0.1, 0.01, 0.5, 0.51)
+    large = nldm.error_record(0.2, 0.02, 0.03, 0.0315)
+    assert large["ratio"] > small["ratio"]
+    assert nldm.worst([small, large]) is large
+    assert nldm.worst([large, small]) is large
+    # the larger absolute error has the smaller share of its bound
+    assert abs(small["error"]) > abs(large["error"])
+    with pytest.raises(nldm.NldmError, match="no unseen points"):
+        nldm.worst([])
+
+
+def test_max_load_bisection_on_a_monotone_function():
+    calls = []
+
+    def transition(load):
+        calls.append(load)
+        return 0.03 + 4.5 * load
+
+    found = nldm.max_load(transition, target=1.5, first=0.0005)
+    exact = 1.47 / 4.5
+    assert exact * (1 - 2e-4) <= found <= exact
+    assert 0.03 + 4.5 * found < 1.5
+    assert len(calls) == 1 + 5 + nldm.BISECTION_STEPS
+
+
+def test_max_load_refuses_a_start_at_or_past_the_target():
+    with pytest.raises(nldm.NldmError, match="already reaches"):
+        nldm.max_load(lambda load: 1.5 + 1e-12 + load, target=1.5, first=0.0005)
+    found = nldm.max_load(lambda load: 1.5 - 1e-12 + (load - 0.0005), target=1.5, first=0.0005)
+    assert 0.0005 <= found < 0.0006
+
+
+def test_max_load_that_never_reaches_the_target_raises():
+    with pytest.raises(nldm.NldmError, match="stays below"):
+        nldm.max_load(lambda load: 0.1, target=1.5, first=0.0005)
+
+
+def test_index_points():
+    slews = nldm.slew_index()
+    assert len(slews) == nldm.SLEW_POINTS + nldm.SLEW_EXTRA
+    assert slews[0] == nldm.SLEW_FIRST and slews[-1] == nldm.SLEW_LAST
+    base = nldm.geometric(nldm.SLEW_FIRST, nldm.SLEW_LAST, nldm.SLEW_POINTS)
+    assert len([s for s in slews if base[-2] * 1.0001 < s < base[-1]]) == nldm.SLEW_EXTRA
+    loads = nldm.load_index(0.33)
+    assert len(loads) == nldm.LOAD_POINTS and loads[0] == nldm.LOAD_FIRST and loads[-1] == 0.33
+    with pytest.raises(nldm.NldmError, match="not above the first load"):
+        nldm.load_index(0.0004)
+
+
+def test_probes_and_unseen_points_differ():
+    slews, loads = nldm.slew_index(), nldm.load_index(0.33)
+    probes = {(s, l) for s in nldm.centres(slews) for l in nldm.centres(loads)}
+    unseen = {(s, l) for s in nldm.thirds(slews) for l in nldm.thirds(loads)}
+    assert not probes & unseen
+    assert nldm.thirds(slews)[-1] > slews[-2] and nldm.thirds(loads)[-1] > loads[-2]
+
+
+# logic
+
+def _cell(inputs, output="Y"):
+    ports = inputs + ["VGND", "VNB", "VPB", "VPWR", output]
+    directions = {p: "I" for p in ports if p != output}
+    directions[output] = "O"
+    return netlist.Cell("nokit_cell", ports, directions, [])
+
+
+def _logic(inputs, function):
+    table = {}
+    for n in range(2 ** len(inputs)):
+        values = {p: (n >> (len(inputs) - 1 - k)) & 1 for k, p in enumerate(inputs)}
+        table[logic.vector_key(inputs, values)] = {"Y": str(function(**values))}
+    return logic.derive(_cell(inputs), table)
+
+
+def test_one_arc_per_side_state_with_its_own_when():
+    cell_logic = _logic(["A1", "A2", "B1"], lambda A1, A2, B1: int(not ((A1 and A2) or B1)))
+    arc = nldm.find_arc(cell_logic, "B1", "Y")
+    assert len(arc.side_states) == 3
+    whens = [logic.when(s) for s in arc.side_states]
+    assert len(set(whens)) == 3
+    for side in arc.side_states:
+        assert nldm.side_sense(cell_logic, "B1", "Y", side) == "negative_unate"
+        matching = [w for w in whens if logic.evaluate(w, side)]
+        assert matching == [logic.when(side)]
+
+
+def test_side_sense_of_a_non_unate_arc():
+    cell_logic = _logic(["A", "B"], lambda A, B: A ^ B)
+    assert nldm.side_sense(cell_logic, "A", "Y", {"B": 0}) == "positive_unate"
+    assert nldm.side_sense(cell_logic, "A", "Y", {"B": 1}) == "negative_unate"
+
+
+def test_side_state_that_does_not_sensitise_raises():
+    cell_logic = _logic(["A", "B"], lambda A, B: int(not (A or B)))
+    with pytest.raises(nldm.NldmError, match="does not sensitise"):
+        nldm.side_sense(cell_logic, "A", "Y", {"B": 1})
+    with pytest.raises(nldm.NldmError, match="no arc from C"):
+        nldm.find_arc(cell_logic, "C", "Y")
+
+
+def test_three_state_output_is_not_built():
+    cell_logic = logic.CellLogic("nokit_cell", ["A", "TE_B"], ["Z"], {}, {"Z": "(A)"},
+                                 {"Z": "(TE_B)"}, [])
+    with pytest.raises(nldm.NldmError, match="three-state output Z.*not built"):
+        nldm.refuse_three_state(cell_logic)
+
+
+# gate
+
+def _result(error_ps=1.0):
+    unseen = {name: nldm.error_record(0.1, 0.01, 0.02, 0.02 + error_ps * 1e-3) for name in nldm.TABLES}
+    arc = {"pin": "A", "output": "Y", "when": "", "unseen_points": 48, "unseen": unseen}
+    return {"cell": "nokit_cell", "arcs": [arc]}
+
+
+def test_misses_just_past_the_gate():
+    assert nldm.misses(_result(1.99)) == []
+    found = nldm.misses(_result(2.01))
+    assert len(found) == len(nldm.TABLES)
+    assert "cell_rise" in found[0]
+
+
+def test_misses_on_missing_or_garbled_results():
+    result = _result()
+    del result["arcs"][0]["unseen"]["fall_transition"]
+    assert nldm.misses(result) == ["nokit_cell A to Y (no side inputs) fall_transition: "
+                                   "no unseen-point error"]
+    result = _result()
+    result["arcs"][0]["unseen_points"] = 0
+    assert "no unseen points were run" in nldm.misses(result)[0]
+    assert nldm.misses({"cell": "nokit_cell", "arcs": []}) == ["nokit_cell: no NLDM arcs"]
+
+
+def test_check_reports_a_missing_result(tmp_path):
+    assert nldm.check(["nokit_cell"], CORNER, build=tmp_path) == [
+        f"nokit_cell: no NLDM result at {nldm.result_path('nokit_cell', CORNER, tmp_path)}"]
+
+
+# second simulation
+
+@pytest.mark.slow
+def test_measurement_against_ngspice_meas(tmp_path):
+    cell = "sky130_fd_sc_hd__inv_2"
+    netlist.write(cell, build=tmp_path)
+    job = jobs.Job("nldm-meas", nldm.meas_job,
+                   (cell, CORNER, "A", "Y", {}, "negative_unate", 0.1, 0.01), {"build": str(tmp_path)})
+    [result] = jobs.run([job], build=tmp_path, workers=1)
+    for name in nldm.TABLES:
+        ours, meas = result["same_run"][name], result["meas"][name]
+        assert abs(ours - meas) <= 1e-5 * abs(meas), (name, ours, meas)
+        assert result["ours"][name] == pytest.approx(ours, rel=1e-9)
+        assert abs(result["half_step"][name] - ours) <= 0.005 * abs(ours), (name, result["half_step"])
+    # a swapped edge would not pass: the two delays of this point differ by far more
+    meas = result["meas"]
+    assert abs(meas["cell_rise"] - meas["cell_fall"]) > 0.1 * meas["cell_fall"]
+
+
+# bench deck
+
+def test_deck_for_a_side_input_arc(tmp_path):
+    cell = netlist.read_cell("sky130_fd_sc_hd__nor3_1")
+    text = nldm.deck_text(cell, CORNER, "B", "Y", tmp_path / "nor3_1.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("* NLDM bench for sky130_fd_sc_hd__nor3_1")
+    assert "vside_a a 0 0" in lines and "vside_c c 0 0" in lines
+    assert not [line for line in lines if line.startswith("vside_b")]
+    assert "cload y 0 {load}" in lines
+    assert f"xdut {' '.join(p.lower() for p in cell.ports)} sky130_fd_sc_hd__nor3_1" in lines
+    with pytest.raises(nldm.NldmError, match="no input Q"):
+        nldm.deck_text(cell, CORNER, "Q", "Y", tmp_path / "nor3_1.spice")
+
+
+def test_side_state_missing_an_input_raises():
+    cell_logic = _logic(["A", "B", "C"], lambda A, B, C: int(not (A or B or C)))
+    with pytest.raises(nldm.NldmError, match="truth table has no row"):
+        nldm.side_sense(cell_logic, "A", "Y", {"B": 0})
+
+
+def test_faster_and_slower_transition_in_either_order():
+    one = {"rise_transition": 0.3, "fall_transition": 0.2}
+    other = {"rise_transition": 0.2, "fall_transition": 0.3}
+    for values in (one, other):
+        assert nldm.faster_transition(values) == 0.2
+        assert nldm.slower_transition(values) == 0.3
+
+
+def test_output_capacitance_is_the_least_over_arcs_in_either_order():
+    arcs = [{"output": "Y", "max_capacitance": 0.2}, {"output": "Y", "max_capacitance": 0.15},
+            {"output": "X", "max_capacitance": 0.4}]
+    assert nldm.output_capacitance(arcs) == {"Y": 0.15, "X": 0.4}
+    assert nldm.output_capacitance(arcs[::-1]) == {"Y": 0.15, "X": 0.4}
+
+
+def test_nearest_point_on_log_axes_in_either_order():
+    points = [(0.01, 0.001), (0.1, 0.01), (1.0, 0.1)]
+    assert nldm.nearest(points, 0.05, 0.004) == (0.1, 0.01)
+    assert nldm.nearest(points[::-1], 0.05, 0.004) == (0.1, 0.01)
+    assert nldm.nearest(points, 0.02, 0.003) == (0.01, 0.001)
+    assert nldm.nearest(points[::-1], 0.02, 0.003) == (0.01, 0.001)

@@ -1,0 +1,462 @@
+import itertools
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from flintcv import devices, gates, jobs, kit, netlist, pincap, tables
+from flintcv.netlist import Cell, Device
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_025C_1v80"
+INV = "sky130_fd_sc_hd__inv_2"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+OMEGA = 2 * np.pi * pincap.SOLVE_FREQUENCY
+FF = 1e-15
+
+
+def two_terminal(first, second, value, size=4):
+    """A matrix that couples terminals first and second by value (capacitor or conductor)."""
+    matrix = np.zeros((size, size))
+    matrix[first, first] += value
+    matrix[second, second] += value
+    matrix[first, second] -= value
+    matrix[second, first] -= value
+    return matrix
+
+
+def device(name, d, g, s, b, m=1, flavour=NFET):
+    return Device(name, d, g, s, b, flavour, 0.65, 0.15, m)
+
+
+def cell_of(devices, inputs=("A",), outputs=("Y",)):
+    ports = list(inputs) + ["VGND", "VNB", "VPB", "VPWR"] + list(outputs)
+    directions = {p: "I" for p in ports}
+    directions.update({o: "O" for o in outputs})
+    return Cell("case", ports, directions, list(devices))
+
+
+def fixed_model(matrices):
+    def model(dev, vd, vg, vs, vb):
+        return matrices[dev.name]
+    return model
+
+
+ZERO = np.zeros((4, 4))
+GROUNDED = {"VGND", "VNB", "VPB", "VPWR"}
+
+
+# network solver
+
+def series_case(m=1):
+    # A -- C1 -- X -- C2 -- VGND, X free
+    devices = [device("C1", "X", "A", "VGND", "VNB", m), device("C2", "X", "VGND", "VGND", "VNB", m)]
+    matrices = {"C1": (two_terminal(0, 1, 2 * FF), ZERO), "C2": (two_terminal(0, 3, 3 * FF), ZERO)}
+    return cell_of(devices, outputs=("X",)), fixed_model(matrices)
+
+
+def voltages_for(cell, value=0.0):
+    return {n: value for n in cell.nets}
+
+
+def test_series_capacitors_through_floating_node():
+    cell, model = series_case()
+    c = pincap.network_capacitance(cell, voltages_for(cell), "A", GROUNDED, model)
+    assert c == pytest.approx(2 * 3 / 5 * FF, rel=1e-12)
+
+
+def test_m_multiplies_every_device():
+    cell, model = series_case(m=2)
+    c = pincap.network_capacitance(cell, voltages_for(cell), "A", GROUNDED, model)
+    assert c == pytest.approx(2 * 1.2 * FF, rel=1e-12)
+
+
+def test_miller_gain_stage():
+    gm, gds, cgs, cgd = 100e-6, 10e-6, 1 * FF, 0.5 * FF
+    g = np.zeros((4, 4))
+    g[0] = [gds, gm, -(gm + gds), 0]
+    g[2] = -g[0]
+    c_matrix = two_terminal(1, 2, cgs) + two_terminal(1, 0, cgd)
+    cell = cell_of([device("M", "Y", "A", "VGND", "VNB")])
+    c = pincap.network_capacitance(cell, voltages_for(cell), "A", GROUNDED,
+                                   fixed_model({"M": (c_matrix, g)}))
+    # node Y: (gds + jw Cgd) Vy + (gm - jw Cgd) Va = 0, with Va = 1
+    vy = -(gm - 1j * OMEGA * cgd) / (gds + 1j * OMEGA * cgd)
+    current = 1j * OMEGA * (cgs + cgd) - 1j * OMEGA * cgd * vy
+    assert c == pytest.approx(current.imag / OMEGA, rel=1e-9)
+    assert c == pytest.approx(cgs + cgd * (1 + gm / gds), rel=1e-3)
+
+
+def test_predict_grounds_the_side_inputs():
+    # A -- C1 -- X -- C2 -- B; with B free, X follows A and no charge flows
+    devices = [device("C1", "X", "A", "VGND", "VNB"), device("C2", "X", "B", "VGND", "VNB")]
+    matrices = {"C1": (two_terminal(0, 1, 2 * FF), ZERO), "C2": (two_terminal(0, 1, 3 * FF), ZERO)}
+    cell = cell_of(devices, inputs=("A", "B"), outputs=("X",))
+    nodes = {n: np.array([0.0, 0.5, 1.0]) for n in cell.nets}
+    sweep = pincap.Sweep("A", {"B": 0}, np.array([0.0, 0.9, 1.8]), np.ones((3, 3)) * FF, nodes)
+    assert pincap.predict(cell, sweep, fixed_model(matrices)) == pytest.approx([1.2 * FF] * 3)
+    free = pincap.network_capacitance(cell, voltages_for(cell), "A", GROUNDED, fixed_model(matrices))
+    assert free == pytest.approx(0.0, abs=1e-30)
+
+
+def test_unconnected_free_node_is_singular():
+    devices = [device("C1", "X", "A", "VGND", "VNB"), device("D2", "Z", "VGND", "VGND", "VNB")]
+    matrices = {"C1": (two_terminal(0, 1, 2 * FF), ZERO), "D2": (ZERO, ZERO)}
+    cell = cell_of(devices, outputs=("X", "Z"))
+    with pytest.raises(pincap.PinCapError, match=r"free nodes \['X', 'Z'\] form a singular"):
+        pincap.network_capacitance(cell, voltages_for(cell), "A", GROUNDED, fixed_model(matrices))
+
+
+def test_model_sees_terminal_voltages_in_order():
+    cell = cell_of([device("M", "Y", "A", "VGND", "VNB")])
+    seen = []
+
+    def model(dev, vd, vg, vs, vb):
+        seen.append((vd, vg, vs, vb))
+        return two_terminal(1, 2, FF) + two_terminal(1, 0, FF), ZERO
+
+    voltages = {"Y": 1.25, "A": 0.5, "VGND": 0.0, "VNB": -0.25}
+    pincap.network_capacitance(cell, voltages, "A", GROUNDED, model)
+    assert seen == [(1.25, 0.5, 0.0, -0.25)]
+
+
+@pytest.mark.parametrize("result, message", [
+    ((np.zeros((3, 4)), ZERO), r"C has shape \(3, 4\)"),
+    ((ZERO, np.full((4, 4), np.nan)), "G holds a value that is not finite"),
+    (ZERO, "not a \\(C, G\\) pair"),
+])
+def test_garbled_model_raises(result, message):
+    cell = cell_of([device("M", "Y", "A", "VGND", "VNB")])
+    with pytest.raises(pincap.PinCapError, match=message):
+        pincap.network_capacitance(cell, voltages_for(cell), "A", GROUNDED, lambda *a: result)
+
+
+def test_missing_node_voltage_raises():
+    cell, model = series_case()
+    voltages = voltages_for(cell)
+    del voltages["X"]
+    with pytest.raises(pincap.PinCapError, match="no node voltage for X"):
+        pincap.network_capacitance(cell, voltages, "A", GROUNDED, model)
+    with pytest.raises(pincap.PinCapError, match="pin B connects to no device"):
+        pincap.network_capacitance(cell, voltages_for(cell), "B", GROUNDED, model)
+
+
+def test_table_model_without_tables_fails(tmp_path):
+    cell = netlist.read_cell(INV)
+    with pytest.raises(tables.TableError, match="table file not found"):
+        pincap.table_model(cell, CORNER, tmp_path / "build")
+
+
+# sweep points and swing
+
+def test_refine_flat_curve_keeps_the_base_grid():
+    volts, values = pincap.refine(lambda v: 1.0, 1.8)
+    assert len(volts) == 73
+    assert np.diff(volts) == pytest.approx(np.full(72, 0.025))
+
+
+def test_refine_bisects_a_step_a_fixed_number_of_times():
+    volts, values = pincap.refine(lambda v: 1.0 if v < 0.81 else 2.0, 1.8)
+    assert len(volts) == 73 + pincap.BISECTIONS
+    widths = np.diff(volts)
+    assert widths.min() == pytest.approx(0.025 / 2 ** pincap.BISECTIONS)
+    step = np.searchsorted(volts, 0.81)
+    assert volts[step - 1] < 0.81 <= volts[step]
+    assert volts[step] - volts[step - 1] == pytest.approx(0.025 / 2 ** pincap.BISECTIONS)
+
+
+@pytest.mark.parametrize("high, bisected", [(1.0500001, True), (1.0499999, False)])
+def test_refine_change_limit(high, bisected):
+    # C rises by `high` across the interval 0.1 to 0.125 V only, in both directions
+    for rising in (True, False):
+        def measure(v):
+            inside = 1.0 if v <= 0.1 + 1e-12 else high
+            return inside if rising else (high if v <= 0.1 + 1e-12 else 1.0)
+        volts, _ = pincap.refine(measure, 1.8)
+        assert (len(volts) > 73) is bisected
+
+
+def test_changed_uses_the_smaller_value_in_both_orders():
+    assert pincap.changed(1.0, 1.0500001) and pincap.changed(1.0500001, 1.0)
+    assert not pincap.changed(1.0, 1.0499999) and not pincap.changed(1.0499999, 1.0)
+
+
+def test_swing_is_the_trapezoid_mean_on_nonuniform_points():
+    volts = np.array([0.0, 0.1, 0.15, 0.9, 1.8])
+    assert pincap.swing(volts, 2.0 + volts) == pytest.approx(2.9)
+    assert pincap.swing([0.0, 0.5, 1.8], [1.0, 3.0, 1.0]) == pytest.approx(
+        (0.5 * 2.0 + 1.3 * 2.0) / 1.8)
+
+
+@pytest.mark.parametrize("volts, values, message", [
+    ([0.0, 0.2, 0.1], [1, 1, 1], "ascending"),
+    ([0.0, 0.1], [1, np.nan], "not finite"),
+    ([0.0], [1], "two or more"),
+    ([0.0, 0.1, 0.2], [1, 1], "matching"),
+])
+def test_swing_refuses_garbled_curves(volts, values, message):
+    with pytest.raises(pincap.PinCapError, match=message):
+        pincap.swing(volts, values)
+
+
+def test_frequency_agreement_limit():
+    pincap.check_frequencies([1.0, 1.0, 1.0099999], "case")
+    pincap.check_frequencies([0.9900001, 1.0, 1.0], "case")
+    for values in ([1.0, 1.0, 1.0100001], [0.9899999, 1.0, 1.0]):
+        with pytest.raises(pincap.PinCapError, match="frequencies disagree"):
+            pincap.check_frequencies(values, "case")
+    with pytest.raises(pincap.PinCapError, match="not a positive number"):
+        pincap.check_frequencies([1.0, np.nan, 1.0], "case")
+
+
+# least Vgs
+
+def test_least_vgs_frames_and_pick():
+    # nfet with drain below source: Vgs is taken to the drain
+    nfet = device("N", "X", "A", "Y", "VNB")
+    pfet = device("P", "Z", "A", "VPWR", "VPB", flavour=PFET)
+    nodes = {"X": np.array([0.1, 0.0]), "A": np.array([0.08, 1.78]), "Y": np.array([0.5, 0.3]),
+             "Z": np.array([1.8, 1.8]), "VPWR": np.array([1.75, 1.75])}
+    for devices in ([nfet, pfet], [pfet, nfet]):
+        cell = cell_of(devices)
+        vgs, name, index = pincap.least_vgs(cell, nodes)
+        assert (name, index) == ("N", 0) and vgs == pytest.approx(-0.02)
+    nodes["A"] = np.array([0.5, 1.83])
+    for devices in ([nfet, pfet], [pfet, nfet]):
+        vgs, name, index = pincap.least_vgs(cell_of(devices), nodes)
+        assert (name, index) == ("P", 1) and vgs == pytest.approx(-0.03)
+    del nodes["Z"]
+    with pytest.raises(pincap.PinCapError, match="no node voltage for Z"):
+        pincap.least_vgs(cell_of([nfet, pfet]), nodes)
+
+
+# gate and Liberty values
+
+def row(direct, predicted, state="!B"):
+    return {"pin": "A", "state": state, "direct": direct, "predicted": predicted}
+
+
+@pytest.mark.parametrize("direct, error", [(4 * FF, 0.05 * 4 * FF), (1 * FF, 0.1 * FF)])
+def test_gate_bounds(direct, error):
+    for sign in (1, -1):
+        assert pincap.misses([row(direct, direct + sign * error * (1 - 1e-6))]) == []
+        found = pincap.misses([row(direct, direct + sign * error * (1 + 1e-6))])
+        assert len(found) == 1 and found[0]["allowed"] == pytest.approx(error)
+
+
+def test_gate_floor_applies_below_two_femtofarads():
+    assert pincap.misses([row(1 * FF, 1.09 * FF)]) == []
+    assert len(pincap.misses([row(3 * FF, 3.16 * FF)])) == 1
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "4e-15"])
+def test_gate_refuses_missing_values(bad):
+    with pytest.raises(pincap.PinCapError, match="predicted is"):
+        pincap.misses([row(4 * FF, bad)])
+
+
+def test_liberty_value_is_the_largest_in_both_orders():
+    rows = [row(2 * FF, 2.1 * FF, "!B"), row(3 * FF, 2.9 * FF, "B")]
+    for ordered in (rows, rows[::-1]):
+        values = pincap.liberty_values(ordered)
+        assert values["liberty"] == values["capacitance"] == 2.9 * FF
+        assert values["rise_capacitance"] == values["fall_capacitance"] == values["capacitance"]
+    with pytest.raises(pincap.PinCapError, match="no side-state rows"):
+        pincap.liberty_values([])
+
+
+def test_side_states_cover_every_combination():
+    cell = netlist.read_cell("sky130_fd_sc_hd__nor3_1")
+    states = pincap.side_states(cell, "B")
+    assert states == [{"A": a, "C": c} for a, c in itertools.product((0, 1), repeat=2)]
+    assert pincap.side_states(netlist.read_cell(INV), "A") == [{}]
+
+
+def test_bench_text():
+    cell = netlist.read_cell("sky130_fd_sc_hd__nor3_1")
+    text = pincap.bench(cell, CORNER, "build/netlist/x.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("* pin capacitance bench")
+    assert "xdut a b c vgnd vnb vpb vpwr y sky130_fd_sc_hd__nor3_1" in lines
+    assert {"va a 0 dc 0 ac 0", "vb b 0 dc 0 ac 0", "vvpwr vpwr 0 1.8", "vvnb vnb 0 0"} <= set(lines)
+    assert not any(line.startswith("vy") for line in lines)
+
+
+# results and report
+
+def summary_case(predicted_b=1.55 * FF):
+    kit_values = {"capacitance": 2.4 * FF, "rise_capacitance": 2.5 * FF, "fall_capacitance": 2.3 * FF}
+    rows = []
+    for state, side, direct, predicted in (("!B", {"B": 0}, 2.0 * FF, 2.05 * FF),
+                                           ("B", {"B": 1}, 1.5 * FF, predicted_b)):
+        rows.append({"pin": "A", "state": state, "side_state": side, "direct": direct,
+                     "predicted": predicted, "error": predicted / direct - 1, "points": 73,
+                     "least_vgs": {"volts": -0.012, "device": "MN0", "pin_volts": 1.8},
+                     "kit": kit_values})
+    return pincap.summarise({"cell": INV, "corner": CORNER, "rows": rows})
+
+
+def test_results_read_by_the_gate_check(tmp_path):
+    build = tmp_path / "build"
+    summary = summary_case()
+    assert summary["pins"]["A"]["liberty"] == 2.05 * FF and summary["misses"] == []
+    pincap.write_result(summary, build)
+    assert gates.pincap_misses(INV, CORNER, build) == []
+    assert pincap.load_result(INV, CORNER, build)["pins"]["A"]["liberty"] == 2.05 * FF
+
+    missed = summary_case(predicted_b=1.5 * FF + 0.1 * FF * (1 + 1e-6))
+    assert [m["state"] for m in missed["misses"]] == ["B"]
+    pincap.write_result(missed, build)
+    (line,) = gates.pincap_misses(INV, CORNER, build)
+    assert "pin A at B" in line
+    with pytest.raises(pincap.PinCapError, match="not measured yet"):
+        pincap.load_result(INV, "ss_100C_1v60", build)
+
+
+def test_report_lists_rows_and_misses():
+    missed = summary_case(predicted_b=1.7 * FF)
+    transient = {"cell": INV, "pin": "A", "rising": 2.01 * FF, "falling": 1.99 * FF, "ramp": 1e-6}
+    text = pincap.report([missed], CORNER, "flint-cv pincap", transient, 2.0 * FF)
+    assert text.startswith("# Pin capacitance at tt_025C_1v80\n")
+    assert "| inv_2 | A | B | 1.500 | 1.700 | +13.33% | 2.400 | 2.500 | 2.300 | -12.0 (MN0) | 73 |" in text
+    assert "| inv_2 | A | 2.050 | 2.400 |" in text
+    assert "- sky130_fd_sc_hd__inv_2 A (B): predicted 1.700 fF against 1.500 fF" in text
+    assert "(+0.50% and -0.50%, bound 2%)" in text
+    assert "Made by `flint-cv pincap` at commit " in text
+    assert "(extrapolated)" not in text
+    missed["extrapolated"] = True
+    assert "| inv_2 (extrapolated) | A | B |" in pincap.report([missed], CORNER, "flint-cv pincap")
+
+
+# kit Liberty
+
+def test_kit_values_from_a_case_file():
+    found = pincap.kit_pin_capacitance(CORNER, "case__inv", ["A"], CASES / "pincap_kit.lib")
+    assert found["A"] == pytest.approx({"capacitance": 4.459 * FF, "rise_capacitance": 4.642 * FF,
+                                        "fall_capacitance": 4.276 * FF})
+    found = pincap.kit_pin_capacitance(CORNER, "case__nand", ["A"], CASES / "pincap_kit.lib")
+    assert found["A"]["capacitance"] == pytest.approx(2.3 * FF)
+
+
+@pytest.mark.parametrize("cell, pin, edit, message", [
+    ("case__nand", "B", None, "has no rise_capacitance"),
+    ("case__nand", "C", None, "has no pin C"),
+    ("case__nor", "A", None, "no cell case__nor"),
+    ("case__inv", "A", ("0.0044590000", "0.00445x"), "is not a number"),
+    ("case__inv", "A", ('capacitive_load_unit(1.0000000000, "pf");', ""), "no capacitive_load_unit"),
+    ("case__inv", "A", ('"pf"', '"nf"'), "unknown capacitance unit"),
+])
+def test_kit_values_refuse_garbled_files(tmp_path, cell, pin, edit, message):
+    text = (CASES / "pincap_kit.lib").read_text()
+    if edit:
+        text = text.replace(*edit)
+    path = tmp_path / "kit.lib"
+    path.write_text(text)
+    with pytest.raises(pincap.PinCapError, match=message):
+        pincap.kit_pin_capacitance(CORNER, cell, [pin], path)
+
+
+def test_kit_values_of_inv_2():
+    found = pincap.kit_pin_capacitance(CORNER, INV, ["A"])
+    assert found["A"]["capacitance"] == pytest.approx(4.459 * FF)
+
+
+# transient charge
+
+def test_charge_between_breakpoints():
+    time_points = np.array([0.0, 1e-9, 1.5e-9, 3e-9, 4e-9])
+    current = np.array([0.0, 2e-6, 2e-6, 2e-6, 0.0])
+    assert pincap.charge(time_points, current, 1e-9, 3e-9) == pytest.approx(4e-15)
+    with pytest.raises(pincap.PinCapError, match="no point at 2e-09"):
+        pincap.charge(time_points, current, 1e-9, 2e-9)
+
+
+def test_transient_waveform():
+    times, text = pincap.transient_waveform(1.8)
+    assert times == sorted(times) and len(times) == 6
+    assert text.startswith("pwl(0 0 ") and text.count(" 1.8") == 2
+
+
+@pytest.mark.parametrize("factor, missed", [
+    (1 + pincap.TRANSIENT_BOUND * (1 - 1e-6), False),
+    (1 - pincap.TRANSIENT_BOUND * (1 - 1e-6), False),
+    (1 + pincap.TRANSIENT_BOUND * (1 + 1e-6), True),
+    (1 - pincap.TRANSIENT_BOUND * (1 + 1e-6), True),
+    (2.0, True), (0.5, True), (np.pi, True),
+])
+def test_transient_bound(factor, missed):
+    direct = 4.2 * FF
+    for edge in ("rising", "falling"):
+        measured = {"rising": direct, "falling": direct, edge: direct * factor}
+        found = pincap.transient_misses(direct, measured)
+        assert [m["edge"] for m in found] == ([edge] if missed else [])
+    with pytest.raises(pincap.PinCapError, match="not a positive number"):
+        pincap.transient_misses(direct, {"rising": np.nan, "falling": direct})
+
+
+# ngspice
+
+@pytest.mark.slow
+def test_transient_charge_against_ac_sweep_of_inv_2(tmp_path):
+    build = tmp_path / "build"
+    netlist.write(INV, build)
+    work = [jobs.Job("direct", pincap.cell_job, (INV, CORNER, str(build)), {"predicted": False}),
+            jobs.Job("transient", pincap.transient_job, (CORNER, str(build)))]
+    result, transient = jobs.run(work, build=build, workers=2)
+    (inverter,) = result["rows"]
+    assert inverter["least_vgs"]["volts"] == pytest.approx(0.0, abs=1e-6)
+    curve = np.array(inverter["curve"]["volts"])
+    assert curve[0] == 0.0 and curve[-1] == pytest.approx(1.8)
+    assert np.diff(curve).max() == pytest.approx(0.025)
+    assert pincap.transient_misses(inverter["direct"], transient) == []
+
+
+def direct_job(session, cell_name, build, pin):
+    cell, sweeps = pincap.direct(session, cell_name, CORNER, build)
+    return cell, [s for s in sweeps if s.pin == pin]
+
+
+def measured_job(session, cell, sweeps):
+    """Predicted curves with each device's admittance measured in ngspice at its own bias."""
+    terminals = "dgsb"
+    sizes = {}
+    lines = ["* device admittance bench", f".lib {kit.models_lib()} tt"]
+    for dev in cell.devices:
+        key = (dev.flavour, dev.w, dev.l)
+        if key in sizes:
+            continue
+        label = f"k{len(sizes)}"
+        sizes[key] = label
+        for k in range(4):
+            nets = [f"{label}{k}{t}" for t in terminals]
+            lines.append(devices.instance(f"{label}{k}", *nets, dev.flavour, dev.w, dev.l))
+            lines += [f"v{n} {n} 0 dc 0 ac {int(i == k)}" for i, n in enumerate(nets)]
+    lines.append(".end")
+    circuit = session.load("admittance", "\n".join(lines) + "\n")
+    circuit.set(temp=kit.corner(CORNER).temp)
+
+    def model(dev, *volts):
+        label = sizes[(dev.flavour, dev.w, dev.l)]
+        circuit.set(sources={f"v{label}{k}{t}": v for k in range(4) for t, v in zip(terminals, volts)})
+        names = [f"v{label}{k}{t}#branch" for k in range(4) for t in terminals]
+        result = circuit.run(f"ac lin 1 {pincap.SOLVE_FREQUENCY:g} {pincap.SOLVE_FREQUENCY:g}", names)
+        admittance = np.array([[-result[f"v{label}{k}{t}#branch"][0] for k in range(4)]
+                               for t in terminals])
+        return admittance.imag / OMEGA, admittance.real
+
+    return [pincap.predict(cell, s, model) for s in sweeps]
+
+
+@pytest.mark.slow
+def test_network_with_measured_devices_matches_direct_nor3_b(tmp_path):
+    # device admittances straight from ngspice leave only the network method to test
+    build = tmp_path / "build"
+    cell_name = "sky130_fd_sc_hd__nor3_1"
+    netlist.write(cell_name, build)
+    ((cell, sweeps),) = jobs.run([jobs.Job("direct", direct_job, (cell_name, str(build), "B"))],
+                                 build=build, workers=1)
+    (curves,) = jobs.run([jobs.Job("measured", measured_job, (cell, sweeps))], build=build, workers=1)
+    assert [s.side_state for s in sweeps] == pincap.side_states(cell, "B")
+    for s, predicted in zip(sweeps, curves):
+        assert predicted == pytest.approx(s.capacitance[:, 1], rel=1e-4)

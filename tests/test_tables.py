@@ -1,0 +1,383 @@
+import hashlib
+import json
+
+import numpy as np
+import pytest
+from scipy.interpolate import make_interp_spline
+
+from flintcv import devices, jobs, kit, tables
+from flintcv.tables import TableError
+
+W, L, PROCESS = 0.65, 0.15, "tt"
+
+# small synthetic grids, unevenly stepped, with the standard axis ends
+AC_AXES = (np.array([-0.3, 0.2, 0.9, 1.95]), np.array([0.0, 0.5, 1.2, 1.95]),
+           np.array([-0.1, 0.6, 1.95]))
+DC_AXES = (np.array([-0.3, 0.1, 0.5, 1.0, 1.4, 1.95]), np.array([0.0, 0.1, 0.4, 0.9, 1.5, 1.95]),
+           np.array([-0.1, 0.3, 0.8, 1.4, 1.95]))
+PROVENANCE = {"cache_key": "synthetic", "models": {}, "ngspice": "none", "instance": "synthetic",
+              "bin": "synthetic"}
+
+rng = np.random.default_rng(7)
+COEFFICIENTS = rng.uniform(0.5, 2.0, size=(4, 4, 8))
+
+
+def multilinear(gs, ds, sb):
+    """Capacitance matrices trilinear in the three voltages, every entry its own coefficients."""
+    terms = np.stack([5 * np.ones_like(gs), gs, ds, sb, gs * ds, ds * sb, gs * sb, gs * ds * sb], -1)
+    return 1e-16 * np.einsum("...k,ijk->...ij", terms, COEFFICIENTS)
+
+
+def ln_ratio(gs, ds, sb):
+    """ln(Id / Vds), a cubic in each voltage."""
+    return (-20 + 8 * gs - 1.5 * gs ** 2 + 0.4 * gs ** 3 - 0.7 * ds + 0.3 * ds ** 2 - 0.1 * ds ** 3
+            - 0.9 * sb + 0.2 * sb ** 2 + 0.05 * sb ** 3 + 0.3 * gs * ds - 0.2 * gs * sb
+            + 0.1 * gs * ds * sb)
+
+
+def gm_of(gs, ds, sb):
+    return 1e-5 * (2 + gs + 0.5 * gs ** 2 - 0.2 * gs ** 3 + 0.3 * ds - 0.1 * ds ** 3 + 0.4 * sb * gs)
+
+
+def gmb_of(gs, ds, sb):
+    return 1e-6 * (1 + 0.5 * gs - 0.3 * sb + 0.2 * sb ** 3 + 0.1 * ds ** 2 * gs)
+
+
+def write_synthetic(build, flavour="nfet_01v8", temp=27.0, scale=1.0, spoil=None):
+    """Both grids of a synthetic table; `spoil` moves Cgg at 0.9 MHz by 5% at one AC index."""
+    gs, ds, sb = np.meshgrid(*AC_AXES, indexing="ij")
+    c = np.repeat(multilinear(gs, ds, sb)[..., None, :, :], 3, axis=-3) * scale
+    g = np.repeat((2e-6 * multilinear(gs, ds, sb) / 1e-16)[..., None, :, :], 3, axis=-3)
+    if spoil is not None:
+        c[spoil + (0, 1, 1)] *= 1.05
+    tables.write_grid(build, flavour, W, L, PROCESS, temp, "ac", AC_AXES, {"c": c, "g": g}, PROVENANCE)
+    gs, ds, sb = np.meshgrid(*DC_AXES, indexing="ij")
+    ratio = np.exp(ln_ratio(gs, ds, sb))
+    dc = {"id": scale * ds * ratio, "gm": scale * gm_of(gs, ds, sb),
+          "gds": scale * np.exp(ln_ratio(gs, 0 * ds, sb)) * (1 + 0.3 * ds ** 2),
+          "gmb": scale * gmb_of(gs, ds, sb)}
+    tables.write_grid(build, flavour, W, L, PROCESS, temp, "dc", DC_AXES, dc, PROVENANCE)
+    return dc
+
+
+def trilinear_by_hand(grid_axes, values, point):
+    weights = []
+    for axis, x in zip(grid_axes, point):
+        i = max(min(np.searchsorted(axis, x) - 1, len(axis) - 2), 0)
+        t = (x - axis[i]) / (axis[i + 1] - axis[i])
+        weights.append((i, t))
+    (i, a), (j, b), (k, c) = weights
+    total = 0
+    for di, wi in ((0, 1 - a), (1, a)):
+        for dj, wj in ((0, 1 - b), (1, b)):
+            for dk, wk in ((0, 1 - c), (1, c)):
+                total = total + wi * wj * wk * values[i + di, j + dj, k + dk]
+    return total
+
+
+def splines_in_turn(values, point):
+    """Not-a-knot cubic splines along Vsb, then Vds, then Vgs, at one point."""
+    gs, ds, sb = DC_AXES
+    plane = [[make_interp_spline(sb, values[i, j], k=3)(point[2]) for j in range(len(ds))]
+             for i in range(len(gs))]
+    line = [make_interp_spline(ds, plane[i], k=3)(point[1]) for i in range(len(gs))]
+    return float(make_interp_spline(gs, line, k=3)(point[0]))
+
+
+# axes
+
+def test_axes_of_both_grids():
+    gs, ds, sb = tables.axes("nfet_01v8", "ac")
+    assert (len(gs), len(ds), len(sb)) == (46, 24, 7)
+    assert list(ds[:5]) == [0.0, 0.01, 0.025, 0.05, 0.1] and list(ds[-2:]) == [1.9, 1.95]
+    assert list(sb) == [-0.1, 0.0, 0.4, 0.8, 1.2, 1.6, 1.95]
+    gs, ds, sb = tables.axes("pfet_01v8_hvt", "dc")
+    assert (len(gs), len(ds), len(sb)) == (181, 80, 22)
+    assert gs[0] == -0.3 and gs[-1] == 1.95 and ds[-1] == 1.95 and list(sb[:3]) == [-0.1, 0.0, 0.1]
+    gs, ds, sb = tables.axes("nfet_g5v0d10v5", "dc")
+    assert gs[1] - gs[0] == pytest.approx(0.025) and list(ds[:3]) == [0.0, 0.02, 0.05]
+    assert gs[-1] == ds[-1] == sb[-1] == 5.5
+    with pytest.raises(TableError, match="unknown grid"):
+        tables.axes("nfet_01v8", "tran")
+    with pytest.raises(kit.KitError, match="unknown device flavour 'nokit'"):
+        tables.axes("nokit", "ac")
+
+
+# interpolation
+
+def test_capacitance_is_trilinear_off_grid(tmp_path):
+    write_synthetic(tmp_path)
+    table = tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
+    gs, ds, sb = np.meshgrid(*AC_AXES[:3], indexing="ij")
+    corners = multilinear(gs, ds, sb)[2:4, 2:4, 1:3, 1, 1].ravel()
+    assert len(set(corners.round(25))) == 8
+    # off the grid in every axis, the last interval of each, and a first interval
+    for point in ((1.31, 1.47, 1.02), (1.7, 1.9, 1.9), (-0.25, 0.05, -0.05), (0.55, 0.8, 0.3)):
+        assert table.capacitance(*point) == pytest.approx(multilinear(*map(np.array, point)), rel=1e-6)
+    # a quantity that is not trilinear, against weights worked out here
+    values = np.exp(gs) * (1 + ds ** 2) * np.cos(sb)
+    table.c = np.broadcast_to(values[..., None, None], values.shape + (4, 4))
+    assert table.capacitance(1.7, 1.9, 1.9)[1, 1] == pytest.approx(
+        trilinear_by_hand(AC_AXES, values, (1.7, 1.9, 1.9)), rel=1e-12)
+
+
+def test_current_is_cubic_in_ln_id_off_grid(tmp_path):
+    dc = write_synthetic(tmp_path)
+    table = tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
+    assert len(set(dc["id"][-2:, -2:, -2:].ravel())) == 8
+    for point in ((1.6, 1.7, 1.6), (0.27, 0.05, 0.05), (-0.2, 0.2, -0.05)):
+        expected = point[1] * np.exp(ln_ratio(*point))
+        assert table.current(*point) == pytest.approx(expected, rel=1e-5)
+        assert table.slopes(*point)[0] == pytest.approx(gm_of(*point), rel=1e-5)
+        assert table.slopes(*point)[2] == pytest.approx(gmb_of(*point), rel=1e-5)
+    # gds is not a polynomial here, so one-axis splines taken in turn are the reference
+    assert table.slopes(1.6, 1.7, 1.6)[1] == pytest.approx(splines_in_turn(dc["gds"], (1.6, 1.7, 1.6)),
+                                                           rel=1e-6)
+    assert table.current(1.0, 0.0, 0.3) == 0.0
+    # a linear ln Id would miss this point by far more than the tolerance above
+    lower, upper = DC_AXES[0][4], DC_AXES[0][5]
+    linear = np.exp(0.5 * (ln_ratio(lower, 1.7, 1.6) + ln_ratio(upper, 1.7, 1.6)))
+    assert abs(linear / np.exp(ln_ratio(0.5 * (lower + upper), 1.7, 1.6)) - 1) > 0.01
+
+
+def test_snap_within_a_microvolt_and_refusal_past_it(tmp_path):
+    write_synthetic(tmp_path)
+    table = tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
+    ends = ((-0.3, 0.5, 0.6), (1.95, 0.5, 0.6), (0.9, 0.0, 0.6), (0.9, 1.95, 0.6), (0.9, 0.5, -0.1),
+            (0.9, 0.5, 1.95))
+    for axis, end in enumerate(ends):
+        outward = -1 if axis % 2 == 0 else 1
+        for lookup in (table.capacitance, table.current):
+            near = list(end)
+            near[axis // 2] += outward * 0.99e-6
+            assert np.allclose(lookup(*near), lookup(*end), rtol=1e-12, atol=0)
+            past = list(end)
+            past[axis // 2] += outward * 1.01e-6
+            with pytest.raises(TableError, match="outside the axis"):
+                lookup(*past)
+    tset = tables.TableSet({27.0: table})
+    with pytest.raises(TableError, match="vgs = nan is not a voltage"):
+        tset.small_signal(27, 0.5, np.nan, 0.0, 0.0)
+
+
+def test_lookup_touching_a_failed_bias_raises(tmp_path):
+    write_synthetic(tmp_path, spoil=(2, 1, 1))
+    side = json.loads(tables.table_path("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+                      .with_suffix(".json").read_text())
+    assert side["failed"] == 1
+    _, _, arrays = tables.read_grid("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+    assert arrays["failed"].sum() == 1 and arrays["failed"][2, 1, 1]
+    assert np.isfinite(arrays["c"][2, 1, 1]).all()
+    table = tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
+    for point in ((1.0, 0.8, 1.0), (0.5, 0.2, 0.3), (0.9, 0.5, 0.6)):
+        with pytest.raises(TableError, match="touches the failed bias vgs = 0.9 V, vds = 0.5 V, "
+                                             "vsb = 0.6 V"):
+            table.capacitance(*point)
+    table.capacitance(0.2, 0.2, 0.3)
+    table.capacitance(1.5, 1.5, 1.0)
+    table.capacitance(0.2, 0.5, 0.6)
+
+
+def test_frequency_rule_just_past_one_percent():
+    base = np.zeros((3, 4, 4))
+    base[:, 1, :] = [-0.3e-15, 1e-15, -0.5e-15, -0.2e-15]
+    assert not tables.frequency_failures(base)
+    for entry in (1, 0, 3):
+        for frequency in (0, 2):
+            for change, fails in ((1.0101e-17, True), (0.9999e-17, False), (-1.0101e-17, True),
+                                  (-0.9999e-17, False)):
+                c = base.copy()
+                c[frequency, 1, entry] += change
+                assert tables.frequency_failures(c) == fails, (entry, frequency, change)
+    # the spread counts whichever frequency is high and whichever is low
+    for high, low in ((0, 2), (2, 0)):
+        c = base.copy()
+        c[high, 1, 2] += 0.6e-17
+        c[low, 1, 2] -= 0.6e-17
+        assert tables.frequency_failures(c)
+    # rows other than the gate row do not count
+    c = base.copy()
+    c[0, 0, 0] = 5e-15
+    assert not tables.frequency_failures(c)
+    for bad in (np.nan, 0.0, -1e-15):
+        c = base.copy()
+        c[:, 1, 1] = bad
+        assert tables.frequency_failures(c)
+    with pytest.raises(TableError, match="not \\(..., 3, 4, 4\\)"):
+        tables.frequency_failures(np.zeros((2, 4, 4)))
+
+
+# frames, swap and temperature
+
+def test_drain_source_swap_and_pmos_frame(tmp_path):
+    write_synthetic(tmp_path, "nfet_01v8")
+    write_synthetic(tmp_path, "pfet_01v8_hvt")
+    for flavour, sign, vs, vb in (("nfet_01v8", 1, 0.0, -0.3), ("pfet_01v8_hvt", -1, 1.8, 2.1)):
+        tset = tables.TableSet.load(flavour, W, L, PROCESS, [27], tmp_path)
+        table = tset.tables[27.0]
+        vd, vg = vs + sign * 1.1, vs + sign * 0.8
+        c, g = tset.small_signal(27, vd, vg, vs, vb)
+        assert np.allclose(c, table.capacitance(0.8, 1.1, 0.3), rtol=1e-12)
+        gm, gds, gmb = table.slopes(0.8, 1.1, 0.3)
+        row = [gds, gm, -(gm + gds + gmb), gmb]
+        assert np.allclose(g[0], row, rtol=1e-12) and np.allclose(g[2], np.negative(row), rtol=1e-12)
+        assert not g[1].any() and not g[3].any()
+        assert tset.current(27, vd, vg, vs, vb) == pytest.approx(sign * table.current(0.8, 1.1, 0.3))
+        # drain below source in the own frame: the lookup runs with the two exchanged
+        vd, vs2 = vs, vs + sign * 1.1
+        c, g = tset.small_signal(27, vd, vg, vs2, vb)
+        own = (sign * (vg - vd), 1.1, sign * (vd - vb))
+        expected = table.capacitance(*own)[np.ix_(tables.SWAP, tables.SWAP)]
+        assert np.allclose(c, expected, rtol=1e-12)
+        assert np.allclose(g, table.conductance(*own)[np.ix_(tables.SWAP, tables.SWAP)], rtol=1e-12)
+        assert tset.current(27, vd, vg, vs2, vb) == pytest.approx(-sign * table.current(*own))
+        # the swap makes a step at Vds = 0, which the lookup keeps
+        up = tset.small_signal(27, vs + sign * 1e-3, vg, vs, vb)[0]
+        down = tset.small_signal(27, vs - sign * 1e-3, vg, vs, vb)[0]
+        assert np.allclose(down, up[np.ix_(tables.SWAP, tables.SWAP)], rtol=1e-3)
+        assert abs(down[1, 0] / up[1, 0] - 1) > 0.05
+
+
+def test_temperature_interpolation_and_extrapolation_flag(tmp_path):
+    for temp in (-40.0, 27.0, 125.0):
+        write_synthetic(tmp_path, temp=temp, scale=1 + 0.01 * temp)
+    point = (1.4, 1.4, 0.5, 0.3)
+    at = tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path).capacitance(0.9, 0.9, 0.2) / 1.27
+    two = tables.TableSet.load("nfet_01v8", W, L, PROCESS, [27, -40], tmp_path)
+    for temp, flagged in ((25, False), (27, False), (-40, False), (0, False), (100, True), (-50, True)):
+        result = two.small_signal(temp, *point)
+        assert result.extrapolated is flagged and two.extrapolates(temp) is flagged
+        assert np.allclose(result[0], at * (1 + 0.01 * temp), rtol=1e-9)
+    three = tables.TableSet.load("nfet_01v8", W, L, PROCESS, [125, -40, 27], tmp_path)
+    for temp, flagged in ((100, False), (-40, False), (150, True), (-55, True)):
+        result = three.small_signal(temp, *point)
+        assert result.extrapolated is flagged
+        assert np.allclose(result[0], at * (1 + 0.01 * temp), rtol=1e-9)
+    assert three.current(100, *point) == pytest.approx(
+        (1 + 0.01 * 100) / 1.27 * three.current(27, *point), rel=1e-9)
+    one = tables.TableSet.load("nfet_01v8", W, L, PROCESS, [-40], tmp_path)
+    assert not one.small_signal(-40, *point).extrapolated
+    with pytest.raises(TableError, match="only at -40 C"):
+        one.small_signal(-39, *point)
+    with pytest.raises(TableError, match="repeat"):
+        tables.TableSet.load("nfet_01v8", W, L, PROCESS, [27, 27.0], tmp_path)
+
+
+# files
+
+def _rehash(path):
+    side = path.with_suffix(".json")
+    meta = json.loads(side.read_text())
+    meta["csv_sha256"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    side.write_text(json.dumps(meta))
+
+
+def test_missing_or_garbled_files_fail_clearly(tmp_path):
+    write_synthetic(tmp_path)
+    ac = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+    dc = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "dc", tmp_path)
+    original = {p: (p.read_bytes(), p.with_suffix(".json").read_bytes()) for p in (ac, dc)}
+
+    def restore():
+        for p, (text, side) in original.items():
+            p.write_bytes(text)
+            p.with_suffix(".json").write_bytes(side)
+
+    def fails(pattern):
+        with pytest.raises(TableError, match=pattern):
+            tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
+        restore()
+
+    tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
+    with pytest.raises(TableError, match="table file not found: .*25C/nfet_01v8_w0.65_l0.15_ac.csv"):
+        tables.Table.load("nfet_01v8", W, L, PROCESS, 25, tmp_path)
+    dc.unlink()
+    fails("table file not found: .*_dc.csv")
+    dc.with_suffix(".json").unlink()
+    fails("table file not found: .*_dc.json")
+    ac.with_suffix(".json").write_text("{\"grid\": ")
+    fails("not a JSON sidecar")
+    meta = json.loads(original[ac][1])
+    del meta["bin"]
+    ac.with_suffix(".json").write_text(json.dumps(meta))
+    fails("sidecar has no bin")
+    meta = json.loads(original[ac][1])
+    meta["temperature"] = -40.0
+    ac.with_suffix(".json").write_text(json.dumps(meta))
+    fails("temperature is -40.0, expected 27")
+    meta = json.loads(original[dc][1])
+    meta["flavour"] = "sky130_fd_pr__nokit"
+    dc.with_suffix(".json").write_text(json.dumps(meta))
+    fails("flavour is 'sky130_fd_pr__nokit'")
+    ac.write_bytes(original[ac][0].replace(b"\n0.2,", b"\n0.3,", 1))
+    fails("contents differ from the SHA-256")
+
+    # writer faults: files consistent with their sidecar, but not a table
+    lines = original[dc][0].decode().splitlines()
+    dc.write_text("\n".join(lines[:1] + [lines[1].replace(",", ",x", 1)] + lines[2:]) + "\n")
+    _rehash(dc)
+    fails("not a readable table")
+    dc.write_text("\n".join(lines[:-1]) + "\n")
+    _rehash(dc)
+    fails("rows, the axes need")
+    dc.write_text("\n".join([lines[0].replace("gds", "gsd")] + lines[1:]) + "\n")
+    _rehash(dc)
+    fails("header differs")
+    dc.write_text("\n".join(lines[:1] + [lines[2], lines[1]] + lines[3:]) + "\n")
+    _rehash(dc)
+    fails("column vsb does not step")
+    first = ",".join(lines[1].split(",")[:-1] + ["nan"])
+    dc.write_text("\n".join(lines[:1] + [first] + lines[2:]) + "\n")
+    _rehash(dc)
+    fails("not finite")
+    text = original[ac][0].decode().splitlines()
+    words = text[1].split(",")
+    words[3] = "1"
+    ac.write_text("\n".join(text[:1] + [",".join(words)] + text[2:]) + "\n")
+    _rehash(ac)
+    fails("failed flags disagree with the frequency rule")
+
+
+# against ngspice
+
+N_BIAS = (0.6457, 0.8314, 0.0, -0.2131)
+P_BIAS = (1.8 - 0.6457, 1.8 - 0.8314, 1.8, 1.8 + 0.2131)
+NFET, PFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
+
+
+@pytest.mark.slow
+def test_written_tables_match_direct_runs(tmp_path):
+    build = str(tmp_path)
+    n_temps, p_temps = (27.0, -40.0), (27.0,)
+    work = [jobs.Job(tables.job_name(*NFET, PROCESS, grid), tables.sweep_job,
+                     NFET + (PROCESS, grid, n_temps, build)) for grid in tables.GRIDS]
+    work += [jobs.Job(tables.job_name(*PFET, PROCESS, grid), tables.sweep_job,
+                      PFET + (PROCESS, grid, p_temps, build)) for grid in tables.GRIDS]
+    work += [jobs.Job("direct_nfet", tables.direct, NFET + (PROCESS, n_temps, [N_BIAS])),
+             jobs.Job("direct_pfet", tables.direct, PFET + (PROCESS, p_temps, [P_BIAS]))]
+    results = jobs.run(work, build=build, workers=2)
+    direct = results[4] + results[5]
+    assert all(sum(r["failed"].values()) == 0 for r in results[:4])
+
+    for (flavour, w, l), temps, bias in ((NFET, n_temps, N_BIAS), (PFET, p_temps, P_BIAS)):
+        tset = tables.TableSet.load(flavour, w, l, PROCESS, temps, build)
+        for temp in temps:
+            found = next(d for d in direct if d["temp"] == temp and d["bias"] == bias)
+            c, _ = tset.small_signal(temp, *bias)
+            assert c[1, 1] == pytest.approx(found["cgg"], rel=0.05)
+            assert -c[1, 0] == pytest.approx(found["cgd"], rel=0.05)
+            # ngspice's [id] is in the device's own frame, the set's current in the node frame
+            sign = 1 if kit.flavour(flavour).polarity == "n" else -1
+            assert sign * tset.current(temp, *bias) == pytest.approx(found["id"], rel=0.03)
+        meta, _, _ = tables.read_grid(flavour, w, l, PROCESS, temps[0], "ac", build)
+        assert meta["bin"] == devices.bin_for(flavour, w, l)
+        assert meta["size_read_back"] == pytest.approx([w, l], rel=1e-9)
+        assert meta["ngspice"] and meta["models"]
+        assert f"w={w:g} l={l:g}" in meta["instance"]
+
+    # the same job again is served from the cache and writes the same file
+    first = tables.table_path(*NFET, PROCESS, 27.0, "ac", build).read_bytes()
+    again = jobs.run([jobs.Job("again", tables.sweep_job, NFET + (PROCESS, "ac", (27.0,), build))],
+                     build=build, workers=1)[0]
+    assert again["times"]["load"] == 0.0
+    assert tables.table_path(*NFET, PROCESS, 27.0, "ac", build).read_bytes() == first
