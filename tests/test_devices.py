@@ -151,14 +151,14 @@ def probe_job(session):
         drain = "dn" if kit.flavour(flavour).polarity == "n" else "dp"
         lines.append(devices.instance(name, drain, "g", "0", "0", flavour, w, 0.15))
     # the same pfet with W as an expression, which ngspice bins on a closed range
-    lines.append(f"Xexpr dp g 0 0 {kit.flavour('pfet_01v8_hvt').name} w={{wp}} l=0.15")
+    lines.append(f"Xq dp g 0 0 {kit.flavour('pfet_01v8_hvt').name} w={{wp}} l=0.15")
     lines += ["vm1 dm1 0 0.9", "vm2 dm2 0 0.9",
               devices.instance("m1", "dm1", "g", "0", "0", "nfet_01v8", 0.65, 0.15),
               devices.instance("m2", "dm2", "g", "0", "0", "nfet_01v8", 0.65, 0.15, m=2), ".end"]
     circuit = session.load("probe", "\n".join(lines) + "\n")
     chosen = {name: devices.read_bin(circuit, devices.device_path(name, flavour))
               for name, flavour, _ in PROBES}
-    chosen["expr"] = devices.read_bin(circuit, devices.device_path("expr", "pfet_01v8_hvt"))
+    chosen["expr"] = devices.read_bin(circuit, devices.device_path("q", "pfet_01v8_hvt"))
     op = circuit.run("op", ["vm1#branch", "vm2#branch"])
     return chosen, -float(op["vm1#branch"][0]), -float(op["vm2#branch"][0])
 
