@@ -8,7 +8,7 @@ Simulation set-up
 
 Every run uses the kit's combined model library (``libs.tech/combined/sky130.lib.spice``, sections ``tt``, ``ss`` and ``ff``) with ``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread. libngspice is driven in-process. A deck is loaded once per process and rerun with ``alter`` and ``alterparam``, and after every ``reset`` the session writes the parameters, the temperature and the sources again, because ``reset`` returns the temperature to 27 C without a message. Each plot is destroyed as soon as its vectors are read. Any line that ngspice prints as an error stops the run.
 
-A second deck load in one process parses the models more slowly than the first (6 s, then 19 s, 40 s and 65 s in a probe with ngspice 45, even after ``remcirc``). Every job therefore runs in a fresh process with its own run folder under ``build/runs``.
+A second deck load in one process parses the models more slowly than the first. A probe that loaded the same one-device deck four times in one process with ngspice 45 took 6, 19, 40 and 65 s, even with ``remcirc`` between the loads. Every job therefore runs in a fresh process with its own run folder under ``build/runs``.
 
 Cell netlists
 -------------
@@ -33,7 +33,7 @@ A pin's capacitance is its swing capacitance: the AC input capacitance averaged 
 NLDM tables
 -----------
 
-Delay and slew come from transient runs with a straight input ramp and a capacitive load, at the thresholds of the kit's Liberty header (50% for delay, 20% and 80% for slew). Each sensitising side state of an arc is a timing group of its own, with an exclusive ``when``, and is gated against its own direct runs. A single table at the slowest state would make the earliest arrival too late for hold checks (a21oi_2 B1 falling is about 25% faster at A1A2 = 00 than at 01 or 10).
+Delay and slew come from transient runs with a straight input ramp and a capacitive load, at the thresholds of the kit's Liberty header (50% for delay, 20% and 80% for slew). Each sensitising side state of an arc is a timing group of its own, with an exclusive ``when``, and is gated against its own direct runs. A single table at the slowest state would make the earliest arrival too late for hold checks (in ``tests/test_review_cases.py``, a21oi_2 B1 falling is about 25% faster at A1A2 = 00 than at 01 or 10).
 
 The index is refined at the geometric centres of its intervals where bilinear interpolation misses the direct run by more than 4% or 1.6 ps, and then gated at one third of every interval in both axes, including the last, at 5% or 2 ps.
 

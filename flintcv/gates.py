@@ -76,8 +76,9 @@ def transient_misses(corner, build="build"):
 
 
 def nldm_misses(cell, corner, build="build"):
-    """Arcs and tables outside the unseen-point gate, read from the written results."""
-    return nldm.misses(_load(nldm.result_path(cell, corner, build), "NLDM results"))
+    """Arcs outside the unseen-point gate or off their max_capacitance, from the written results."""
+    result = _load(nldm.result_path(cell, corner, build), "NLDM results")
+    return nldm.misses(result) + nldm.max_capacitance_misses(result)
 
 
 def check(cells, corner, build="build", pending=PENDING):

@@ -730,6 +730,35 @@ def misses(result):
     return found
 
 
+# max_capacitance is the load where the slower output edge reaches MAX_TRANSITION at the
+# largest input slew; the table corner holds that very run, so it is checked there
+MAX_CAPACITANCE_SHARE = 0.01
+
+
+def max_capacitance_misses(result):
+    """Arcs whose table corner is not at MAX_TRANSITION, or an output limit not the least of its arcs."""
+    found = []
+    try:
+        cell_name = result["cell"]
+        least = {}
+        for arc in result["arcs"]:
+            name = f"{cell_name} {arc['pin']} to {arc['output']} ({arc['when'] or 'no side inputs'})"
+            if abs(arc["index_2"][-1] - arc["max_capacitance"]) > 1e-12 or arc["index_1"][-1] != SLEW_LAST:
+                found.append(f"{name}: the index does not end at ({SLEW_LAST} ns, max_capacitance)")
+            corner = max(arc["rise_transition"][-1][-1], arc["fall_transition"][-1][-1])
+            if abs(corner - MAX_TRANSITION) > MAX_CAPACITANCE_SHARE * MAX_TRANSITION:
+                found.append(f"{name}: output slew {corner:.4f} ns at max_capacitance "
+                             f"{arc['max_capacitance']} pF, not {MAX_TRANSITION} ns")
+            least[arc["output"]] = min(least.get(arc["output"], math.inf), arc["max_capacitance"])
+        for output, value in result["max_capacitance"].items():
+            if value != least.get(output):
+                found.append(f"{cell_name} {output}: max_capacitance {value} pF is not the least "
+                             f"over its arcs ({least.get(output)} pF)")
+    except (KeyError, TypeError, IndexError) as error:
+        found.append(f"max_capacitance cannot be checked in a garbled result ({error!r})")
+    return found
+
+
 def check(cells, corner, build="build"):
     """The misses of every cell's written result; a missing or unreadable file is a miss."""
     found = []
@@ -743,7 +772,7 @@ def check(cells, corner, build="build"):
         except json.JSONDecodeError as error:
             found.append(f"{cell_name}: {path} is not readable JSON ({error})")
             continue
-        found += misses(result)
+        found += misses(result) + max_capacitance_misses(result)
     return found
 
 

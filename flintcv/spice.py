@@ -256,9 +256,9 @@ _DECK_TEMPERATURE = re.compile(r"^\s*(\.temp\b|\.options?\b.*\btemp\s*=)", re.I)
 class Session:
     """The process's libngspice and the one circuit loaded in it.
 
-    Each further load in a process parses the model library more slowly than the last
-    (6 s, then 19 s, 40 s and 65 s with ngspice 45, even after `remcirc`), so a job loads
-    one deck and the job runner gives each job a fresh process.
+    Each further load in a process parses the model library more slowly than the last (a
+    probe loading one deck four times with ngspice 45 took 6, 19, 40 and 65 s, even with
+    `remcirc` between), so a job loads one deck and the job runner gives it a fresh process.
     """
 
     def __init__(self, run_dir):

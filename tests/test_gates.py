@@ -59,8 +59,11 @@ def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending=
         {"direct": 4.0e-15, "rising": transient, "falling": 4.0e-15}))
     unseen = {t: {"direct": 0.1, "model": 0.1, "slew": 0.01, "load": 0.001} for t in TABLES}
     unseen["cell_rise"]["model"] = unseen_model
-    arc = {"pin": "A", "output": "Y", "when": "", "unseen_points": 48, "unseen": unseen}
-    (build / "nldm" / CORNER / f"{CELL}.json").write_text(json.dumps({"cell": CELL, "arcs": [arc]}))
+    arc = {"pin": "A", "output": "Y", "when": "", "unseen_points": 48, "unseen": unseen,
+           "max_capacitance": 0.3, "index_1": [0.005, 1.5], "index_2": [0.0005, 0.3],
+           "rise_transition": [[0.01, 0.1], [0.2, 1.5]], "fall_transition": [[0.01, 0.1], [0.2, 0.9]]}
+    (build / "nldm" / CORNER / f"{CELL}.json").write_text(json.dumps(
+        {"cell": CELL, "arcs": [arc], "max_capacitance": {"Y": 0.3}}))
     text = f'library (x) {{\n  cell ("{CELL}") {{\n  }}\n}}\n' if written else "library (x) {\n}\n"
     (build / "lib" / f"flint_cv__{CORNER}.lib").write_text(text)
     (tmp_path / "pending").write_text(pending or "part:paths  not built yet\n")

@@ -383,3 +383,32 @@ def test_nearest_point_on_log_axes_in_either_order():
     assert nldm.nearest(points[::-1], 0.05, 0.004) == (0.1, 0.01)
     assert nldm.nearest(points, 0.02, 0.003) == (0.01, 0.001)
     assert nldm.nearest(points[::-1], 0.02, 0.003) == (0.01, 0.001)
+
+
+def _limited(corner_slews, limits):
+    arcs = []
+    for pin, (rise, fall), limit in zip("AB", corner_slews, limits):
+        arcs.append({"pin": pin, "output": "Y", "when": "", "max_capacitance": limit,
+                     "index_1": [0.005, nldm.SLEW_LAST], "index_2": [0.0005, limit],
+                     "rise_transition": [[0.01, 0.1], [0.2, rise]],
+                     "fall_transition": [[0.01, 0.1], [0.2, fall]]})
+    return {"cell": "c", "arcs": arcs, "max_capacitance": {"Y": min(limits)}}
+
+
+def test_max_capacitance_at_the_table_corner_just_past_one_percent():
+    assert nldm.max_capacitance_misses(_limited([(1.4851, 0.5), (0.6, 1.5149)], [0.1, 0.2])) == []
+    found = nldm.max_capacitance_misses(_limited([(1.4849, 0.5), (0.6, 1.5151)], [0.1, 0.2]))
+    assert len(found) == 2 and "A to Y" in found[0] and "B to Y" in found[1]
+
+
+def test_max_capacitance_of_the_pin_is_the_least_in_either_order():
+    result = _limited([(1.5, 0.5), (0.5, 1.5)], [0.2, 0.1])
+    assert nldm.max_capacitance_misses(result) == []
+    result["max_capacitance"]["Y"] = 0.2
+    assert "not the least" in nldm.max_capacitance_misses(result)[0]
+    result["arcs"].reverse()
+    assert "not the least" in nldm.max_capacitance_misses(result)[0]
+
+
+def test_max_capacitance_of_a_garbled_result():
+    assert "garbled" in nldm.max_capacitance_misses({"cell": "c", "arcs": [{"pin": "A"}]})[0]
