@@ -21,8 +21,8 @@ def probe_deck(w, vg, temp=None):
     """The 0.65/0.15 nfet probe with Vds = 1.8 V and a 1 V AC source on the gate."""
     lines = ["* session probe: nfet_01v8 with AC on the gate", f".param w={w}",
              f".lib {kit.models_lib()} tt",
-             # written out by hand: instance() takes numeric sizes only, and the session's
-             # alterparam needs a size parameter
+             # spelled out here, not by instance(), which takes numeric sizes only, because
+             # the session's alterparam needs a size parameter
              f"Xn1 d g s b {NFET} w={{w}} l=0.15 ad={{0.29*w}} as={{0.29*w}} pd={{2*(w+0.29)}} "
              "ps={2*(w+0.29)} sa=0.265 sb=0.265 sd=0.28",
              "vd d 0 1.8", f"vg g 0 dc {vg} ac 1", "vs s 0 0", "vb b 0 0"]
