@@ -75,6 +75,22 @@ def transient_misses(corner, build="build"):
             f"{m['transient'] * 1e15:.4f} fF against {m['direct'] * 1e15:.4f} fF" for m in found]
 
 
+def kit_median_misses(cells, corner, build="build"):
+    """The pin capacitance median against the shipped Liberty, over the written cells."""
+    summaries = [_load(Path(build) / "pincap" / corner / f"{cell}.json", "pin capacitance results")
+                 for cell in cells]
+    if not summaries:
+        return []
+    try:
+        median, pairs = pincap.kit_median(summaries)
+    except (KeyError, TypeError, IndexError, AttributeError, pincap.PinCapError) as error:
+        raise GateError(f"pin capacitance results are garbled ({error!r})") from None
+    if median > pincap.KIT_MEDIAN_BOUND:
+        return [f"pin capacitance median {median:.1%} from the kit over {len(pairs)} pins, "
+                f"bound {pincap.KIT_MEDIAN_BOUND:.0%}"]
+    return []
+
+
 def nldm_misses(cell, corner, build="build"):
     """Arcs outside the unseen-point gate or off their max_capacitance, from the written results."""
     result = _load(nldm.result_path(cell, corner, build), "NLDM results")
@@ -92,6 +108,7 @@ def check(cells, corner, build="build", pending=PENDING):
         raise GateError(f"library not written: {merged}")
     text = merged.read_text()
     keys = {key for key, _ in rows}
+    written_cells = []
     for cell in cells:
         misses = pincap_misses(cell, corner, build) + nldm_misses(cell, corner, build)
         written = f'cell ("{cell}")' in text
@@ -100,6 +117,9 @@ def check(cells, corner, build="build", pending=PENDING):
             problems += misses
         if not misses and not written:
             problems.append(f"{cell} meets every gate but is missing from {merged}")
+        if written:
+            written_cells.append(cell)
+    problems += kit_median_misses(written_cells, corner, build)
     if pincap.TRANSIENT_CELL in cells:
         problems += transient_misses(corner, build)
     return problems

@@ -400,6 +400,28 @@ def kit_pin_capacitance(corner_name, cell_name, pins, path=None):
     return found
 
 
+# median against the kit
+
+# the shipped Liberty comes from extracted layout, so only its median is held to a bound
+KIT_MEDIAN_BOUND = 0.25
+
+
+def kit_median(summaries):
+    """The median of |ours / kit - 1| over the Liberty capacitance of every pin, with its pairs."""
+    pairs = []
+    for summary in summaries:
+        for pin, values in summary["pins"].items():
+            ours, theirs = values["capacitance"], values["states"][0]["kit"]["capacitance"]
+            for value in (ours, theirs):
+                if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+                    raise PinCapError(f"{summary['cell']} pin {pin}: capacitance {value!r} is not a "
+                                      "positive number")
+            pairs.append((summary["cell"], pin, ours, theirs))
+    if not pairs:
+        raise PinCapError("no pins to take a median over")
+    return float(np.median([abs(ours / theirs - 1) for _, _, ours, theirs in pairs])), pairs
+
+
 # transient charge
 
 def transient_waveform(vdd):
@@ -584,6 +606,9 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
         for pin, values in summary["pins"].items():
             kit_value = values["states"][0]["kit"]["capacitance"]
             lines.append(f"| {short} | {pin} | {_ff(values['capacitance'])} | {_ff(kit_value)} |")
+    median, pairs = kit_median(summaries)
+    lines += ["", f"The median difference from the kit over these {len(pairs)} pins is {median:.1%} "
+              f"(bound {KIT_MEDIAN_BOUND:.0%})."]
     missed = [(s["cell"], m) for s in summaries for m in s["misses"]]
     lines.append("")
     if missed:

@@ -47,14 +47,15 @@ CORNER = "tt_025C_1v80"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending="", transient=4.0e-15):
+def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending="", transient=4.0e-15,
+           kit=4.2e-15):
     build = tmp_path / "build"
     (build / "pincap" / CORNER).mkdir(parents=True)
     (build / "nldm" / CORNER).mkdir(parents=True)
     (build / "lib").mkdir(parents=True)
-    pins = {"A": {"liberty": predicted, "states": [
-        {"state": "", "direct": 4.0e-15, "predicted": predicted}]}}
-    (build / "pincap" / CORNER / f"{CELL}.json").write_text(json.dumps({"pins": pins}))
+    pins = {"A": {"liberty": predicted, "capacitance": predicted, "states": [
+        {"state": "", "direct": 4.0e-15, "predicted": predicted, "kit": {"capacitance": kit}}]}}
+    (build / "pincap" / CORNER / f"{CELL}.json").write_text(json.dumps({"cell": CELL, "pins": pins}))
     (build / "pincap" / CORNER / "transient.json").write_text(json.dumps(
         {"direct": 4.0e-15, "rising": transient, "falling": 4.0e-15}))
     unseen = {t: {"direct": 0.1, "model": 0.1, "slew": 0.01, "load": 0.001} for t in TABLES}
@@ -88,6 +89,16 @@ def test_check_transient_charge(tmp_path):
     build, pending = _build(tmp_path, transient=8.0e-15)
     problems = gates.check([CELL], CORNER, build, pending)
     assert len(problems) == 1 and "transient charge" in problems[0]
+
+
+@pytest.mark.parametrize("kit, ok", [(4.0e-15 / 1.2499, True), (4.0e-15 / 1.2501, False),
+                                     (4.0e-15 / 0.7501, True), (4.0e-15 / 0.7499, False)])
+def test_check_kit_median_just_past_its_bound(tmp_path, kit, ok):
+    build, pending = _build(tmp_path, kit=kit)
+    problems = gates.check([CELL], CORNER, build, pending)
+    assert (problems == []) is ok
+    if not ok:
+        assert "median" in problems[0]
 
 
 def test_check_left_out_and_listed(tmp_path):

@@ -460,3 +460,24 @@ def test_network_with_measured_devices_matches_direct_nor3_b(tmp_path):
     assert [s.side_state for s in sweeps] == pincap.side_states(cell, "B")
     for s, predicted in zip(sweeps, curves):
         assert predicted == pytest.approx(s.capacitance[:, 1], rel=1e-4)
+
+
+def _kit_summary(cell, values):
+    return {"cell": cell, "pins": {pin: {"capacitance": ours, "states": [{"kit": {"capacitance": kit}}]}
+                                   for pin, (ours, kit) in values.items()}}
+
+
+def test_kit_median_over_pins_in_either_order():
+    summaries = [_kit_summary("a", {"A": (1.0, 1.1), "B": (1.0, 2.0)}),
+                 _kit_summary("b", {"A": (1.0, 1.0)})]
+    for ordered in (summaries, summaries[::-1]):
+        median, pairs = pincap.kit_median(ordered)
+        assert median == pytest.approx(abs(1 / 1.1 - 1))
+        assert len(pairs) == 3
+
+
+def test_kit_median_refuses_a_missing_or_garbled_value():
+    with pytest.raises(pincap.PinCapError, match="no pins"):
+        pincap.kit_median([])
+    with pytest.raises(pincap.PinCapError, match="not a positive number"):
+        pincap.kit_median([_kit_summary("a", {"A": (1.0, float("nan"))})])
