@@ -25,8 +25,10 @@ Swing capacitance of every input pin at every side state, at tt, 1.80 V and 25 C
 | nor3_1 | B | 2.061 | 2.380 |
 | nor3_1 | C | 2.082 | 2.325 |
 
+The median difference from the kit over these 4 pins is 11.9% (bound 25%).
+
 Every pin and side state is within the gate.
 
 The second simulation ramps inv_2 A from 0 to 1.80 V and back in 1 us each way and integrates the current into the pin. The charge over the swing divided by VDD gives 4.168 fF rising and 4.168 fF falling, against 4.167 fF from the AC sweep (+0.04% and +0.03%, bound 2%).
 
-Made by `flint-cv pincap --reports reports` at commit 7a4eb51.
+Made by `flint-cv pincap --reports reports` at commit 99acd43.
