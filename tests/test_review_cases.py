@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from flintcv import kit
+
 PROBE = Path(__file__).parent / "cases" / "second_review_probe.py"
 
 
@@ -30,6 +32,7 @@ def test_side_states_of_one_arc_differ(probe):
 @pytest.mark.slow
 def test_disabled_three_state_output_holds_its_rail(probe):
     # case 3: with only a capacitor on Z, the disable edge never crosses 50%
+    vdd = kit.corner(probe["corner"]).vdd
     z = probe["ebufn_2_z"]
-    assert z["start"] > 0.95 * 1.8
-    assert z["least"] > 0.9
+    assert z["start"] > 0.95 * vdd
+    assert z["least"] > 0.5 * vdd
