@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers who worked its common cases, its limits and error paths, and its budgets. Each finding below came with a failing case, and the plan was changed for each. The table gives the test or run that covers each fix. A row whose test comes with a later part names that part, and stands on ``signoff/pending`` under the key in the last column until the part lands.
+flint-cv predicts pin capacitance from device tables and takes delay and slew from direct transient runs, and each of these steps has limits, error paths and a time budget. The findings below are faults of that plan, each shown by a failing case, and the plan was changed for each. The figures in the failing cases come from the short ngspice runs of the design review of the architecture (Design review of the architecture, findings 1 to 8). The table gives the test or run that covers each fix. A row whose test comes with a later part names that part, and stands on ``signoff/pending`` under the key in the last column until the part lands.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was read by three reviewers who worked its common cases, its limits and
 Second review
 -------------
 
-A second reading of the plan raised three more cases. All three held for the plan as written.
+A second reading of the plan raised four more cases, and all four held for the plan as written. Cases 2 and 3 were run afterwards as short transients at tt_025C_1v80 by ``python tests/cases/second_review_probe.py FOLDER`` at commit e2d3e4c, which ``tests/test_review_cases.py`` runs in every test pass.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -72,9 +72,63 @@ A second reading of the plan raised three more cases. All three held for the pla
      - not built yet (pending ``second-review:1``)
    * - 2
      - Keeping only the slowest side state of an arc makes the earliest arrival too late, so hold checks read optimistic.
-     - ``tests/test_review_cases.py`` runs a21oi_2 B1 falling into 100 fF at a 100 ps slew with A1A2 = 00, 01 and 10. The 00 edge was about 25% faster than the other two (542, 720 and 742 ps in the first run of that test). ``nldm.py`` and ``liberty.py`` now write one timing group per sensitising side state, each with its own ``when``.
+     - The probe runs a21oi_2 B1 falling into 100 fF at a 100 ps slew with A1A2 = 00, 01 and 10, and gave 542, 720 and 742 ps, so the 00 edge is about 25% faster than the other two. The test asserts that 00 is faster than 0.85 times each of the others. ``nldm.py`` and ``liberty.py`` now write one timing group per sensitising side state, each with its own ``when``.
      - rule built; the case comes with a21oi_2 (pending ``second-review:2``)
    * - 3
      - The three-state disable arc of ebufn_2 had no measurement, because a capacitive load keeps Z at its rail after the driver turns off.
-     - ``tests/test_review_cases.py`` raises TE_B on ebufn_2 with A = 1 and 20 fF on Z: Z starts at 1.80 V and never falls below it. The disable measurement is now defined in ``doc/method.rst`` (a resistive pull to the opposite rail).
+     - The probe raises TE_B on ebufn_2 with A = 1 and 20 fF on Z. Z started at 1.800 V, its least value was 1.800 V, and it ended at 1.838 V, pushed up through the driver's coupling. The test asserts that Z starts above 95% of VDD and stays above half of VDD, so the edge never crosses the delay threshold. The disable measurement is now defined in ``doc/method.rst`` (a resistive pull to the opposite rail).
      - not built yet (pending ``second-review:3``)
+   * - 4
+     - CI built only the cells' sizes (nfet_01v8 W 0.42 and 0.65 sit in different model bins) and one 27 C table of each other flavour, so no width or temperature lookup of any flavour was checked in CI, and a wrong lookup would leave ``.ci/run`` green.
+     - Nothing was simulated. The bin split of W 0.42 and 0.65 is read from the kit's model file by ``devices.bin_for`` and asserted in ``tests/test_devices.py``. The CI sample is to hold a same-bin W pair of every flavour at tt with tables at -40, 27 and 125 C, and the off-grid check fails a flavour whose width or temperature row is absent.
+     - not built yet (pending ``second-review:4``)
+
+First review
+------------
+
+The landed first slice was run from a clean clone, probed at 120 random biases at 0 C, and read. The faults below were found, and each is fixed at its cause with a test that fails on the code as it landed.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 40 40 16
+
+   * - #
+     - failing case
+     - fix
+     - test
+   * - 1
+     - The transient charge check ran only when inv_2 was in the cell list, and the gate check said nothing when it had not run. The kit-median gate returned no problem when no cell was written. ``tables.py`` read a missing failed-bias count as zero.
+     - The transient check runs on the first input of the first cell of every run, with the other inputs held at their first side state, and a missing or foreign result is the problem "not run: ...". No written cell is "nothing to judge: ...". ``failed`` is a required sidecar key and must equal the failed flags of the table.
+     - ``tests/test_gates.py``, ``tests/test_pincap.py`` (transient), ``tests/test_tables.py`` (sidecar)
+   * - 2
+     - The kit's header is symmetric (50% in and out, 20/80 on both edges, derate 1), so a swapped threshold key or an inverted derate changed no number and no test failed.
+     - Tests on a synthetic header with a distinct value for every key and a derate of 0.5, worked out by hand on straight ramps, and a test in which each pair of keys is exchanged.
+     - ``tests/test_levels.py``
+   * - 3
+     - ``default_max_transition`` was written as 1.5 in ``liberty.py`` and ``nldm.py``, the arc gate (5% or 2 ps) and the plain reference bound (25%) were written again in the code, and the second-review probe had its own supply, temperature and process.
+     - ``default_max_transition`` is read from the kit header with the thresholds. The gate figures are read from ``signoff/flint-cv.limits.toml`` (``flintcv/limits.py``), the refinement rule is four fifths of the gate, and report prose is formatted from the constants. The probe reads the kit corner.
+     - ``tests/test_kit.py``, ``tests/test_nldm.py``, ``tests/test_liberty.py``
+   * - 4
+     - A cached table would have been read after a change of the code that signs and orders the admittance matrices, and a pin capacitance or NLDM result was used after its model files, netlist or tables had changed. A cell device whose stress parameters differed from the table's instance line would have been looked up all the same.
+     - The cache key holds a version of the admittance convention. Every pin capacitance and NLDM result records the SHA-256 of its inputs, and ``liberty.py`` and the gate check refuse a result whose inputs are gone or changed. Each cell device's instance line is compared with the line its tables were swept with.
+     - ``tests/test_tables.py``, ``tests/test_stale.py``, ``tests/test_gates.py``, ``tests/test_pincap.py``
+   * - 5
+     - ``Circuit.apply()`` wrote the DC sources again after a ``reset`` but not the AC magnitudes, which the pin capacitance sweep and the direct device runs change.
+     - The circuit holds its AC magnitudes as state and ``apply()`` writes them after the sources.
+     - ``tests/test_spice.py``
+   * - 6
+     - Tests of an unknown kit, corner or flavour used kit-like names.
+     - Every such test uses the name ``nokit``.
+     - ``tests/test_kit.py``, ``tests/test_spice.py``, ``tests/test_tables.py``, ``tests/test_nldm.py``
+   * - 7
+     - Figures in the documents and docstrings did not name the run that made them, ``doc/method.rst`` said ln|Id| where the code interpolates ln(Id / Vds), and the review page did not state what its disable test asserts.
+     - Each figure names its command and commit, and the method page and this page say what the code and the tests do.
+     - read in full
+   * - 8
+     - At 0 C, between the -40 and 27 C tables, 36 of 120 random biases missed 3% in Id, worst +475% against its bound (pfet_01v8_hvt 1.0/0.15 at Vsg 0.404, Vsd 1.635, Vbs 0.573 V). The draw was made at review, and its points are kept in ``tests/fixtures/temperature-current-0C.csv``.
+     - Current is to be interpolated as ln|Id| in 1/T, with temperature tables added where the probe misses. Until then the miss stands on the pending list.
+     - ``tests/test_heldout.py`` (pending ``heldout:temperature-current``)
+   * - 9
+     - The fourth case of the second review was not in its table.
+     - Added above as case 4.
+     - pending ``second-review:4``

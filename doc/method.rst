@@ -18,7 +18,7 @@ Cell netlists
 Device tables
 -------------
 
-A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck with four copies of the device per Vgs point, one terminal excited in each copy. The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln|Id| with cubic splines. Temperatures between table temperatures are interpolated linearly.
+A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck with four copies of the device per Vgs point, one terminal excited in each copy. The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Temperatures between table temperatures are interpolated linearly, current included. That rule misses subthreshold current, which is exponential in 1/T, and stands on the pending list as ``heldout:temperature-current`` until current is interpolated as ln|Id| in 1/T.
 
 Off-grid check
 ~~~~~~~~~~~~~~
@@ -30,12 +30,16 @@ Pin capacitance
 
 A pin's capacitance is its swing capacitance: the AC input capacitance averaged over a DC sweep of the pin from 0 to VDD, with the other inputs at one side state and the output unloaded. The direct value runs that sweep on the whole cell with a 1 V AC source on the pin. The predicted value takes the node voltages of the same operating points, builds the cell's small-signal network from the device tables (each device's C matrix from the AC grid and its gm, gds and gmb from the DC grid, times ``m``), and solves it at 1 MHz with the rails grounded and the pin driven. Every side state of every input is run, and the Liberty value is the largest predicted value.
 
+Before any lookup, each cell device's instance line is compared with the line its tables were swept with, and a device whose size, junction geometry or stress parameters (``sa``, ``sb``, ``sd``) differ is refused. A result records the SHA-256 of every file it was made from (the model files, the cell netlist and the device tables), and the Liberty writer and the gate check refuse it once any of them has changed.
+
+As a second simulation of the same figure, the first input of the first cell of every run is ramped from 0 to VDD and back, 1 us each way, with the other inputs held at their first side state. The charge into the pin over each ramp, divided by VDD, must agree with the AC swing capacitance of that side state within 2%. A run in which this check did not run fails the gate check.
+
 NLDM tables
 -----------
 
 Delay and slew come from transient runs with a straight input ramp and a capacitive load, at the thresholds of the kit's Liberty header (50% for delay, 20% and 80% for slew). Each sensitising side state of an arc is a timing group of its own, with an exclusive ``when``, and is gated against its own direct runs. A single table at the slowest state would make the earliest arrival too late for hold checks (in ``tests/test_review_cases.py``, a21oi_2 B1 falling is about 25% faster at A1A2 = 00 than at 01 or 10).
 
-The index is refined at the geometric centres of its intervals where bilinear interpolation misses the direct run by more than 4% or 1.6 ps, and then gated at one third of every interval in both axes, including the last, at 5% or 2 ps.
+The slew index ends at the ``default_max_transition`` of the kit's header, and ``max_capacitance`` is the load at which the slower output edge reaches it at that slew. The index is refined at the geometric centres of its intervals where bilinear interpolation misses the direct run by more than four fifths of the arc error, and then gated at one third of every interval in both axes, including the last, at the arc error itself. The arc error is read from the specification's limits file (``arc_error_pct`` and ``arc_error_ps`` in ``signoff/flint-cv.limits.toml``, the larger of the two applying), the same figures that the sign-off uses.
 
 Three-state arcs
 ~~~~~~~~~~~~~~~~

@@ -9,7 +9,7 @@ import json
 import re
 from pathlib import Path
 
-from . import liberty, nldm, pincap
+from . import liberty, nldm, pincap, provenance
 
 PENDING = Path("signoff/pending")
 
@@ -52,9 +52,17 @@ def _load(path, what):
         raise GateError(f"{path}: not readable JSON ({error})") from None
 
 
+def stale(cell, what, data):
+    """A result made from inputs that are gone or changed since."""
+    lines = provenance.changed(data.get("inputs") if isinstance(data, dict) else None)
+    return [f"{cell}: the {what} result is stale ({'; '.join(lines)})"] if lines else []
+
+
 def pincap_misses(cell, corner, build="build"):
     """Pin and side-state rows outside the pin capacitance gate, read from the written results."""
     data = _load(Path(build) / "pincap" / corner / f"{cell}.json", "pin capacitance results")
+    if stale(cell, "pin capacitance", data):
+        return stale(cell, "pin capacitance", data)
     try:
         rows = [dict(row, pin=pin) for pin, record in data["pins"].items() for row in record["states"]]
         found = pincap.misses(rows)
@@ -64,15 +72,26 @@ def pincap_misses(cell, corner, build="build"):
             f"{m['predicted'] * 1e15:.4f} fF against direct {m['direct'] * 1e15:.4f} fF" for m in found]
 
 
-def transient_misses(corner, build="build"):
-    """Edges of the transient charge check outside its bound, read from the written results."""
-    data = _load(Path(build) / "pincap" / corner / "transient.json", "transient charge results")
+def transient_misses(cells, corner, build="build"):
+    """Edges of the transient charge check outside its bound, read from the written results.
+
+    The check must have run on a cell of this run, so a missing result is a problem too.
+    """
+    path = pincap.transient_path(corner, build)
+    if not path.exists():
+        return [f"not run: the transient charge check of swing capacitance at {corner} "
+                f"({path} not found)"]
+    data = _load(path, "transient charge results")
     try:
+        cell, pin = data["cell"], data["pin"]
         found = pincap.transient_misses(float(data["direct"]), data)
     except (KeyError, TypeError, ValueError, pincap.PinCapError) as error:
         raise GateError(f"transient charge results are garbled ({error!r})") from None
-    return [f"{pincap.TRANSIENT_CELL} {pincap.TRANSIENT_PIN} {m['edge']}: transient charge gives "
-            f"{m['transient'] * 1e15:.4f} fF against {m['direct'] * 1e15:.4f} fF" for m in found]
+    if cell not in cells:
+        return [f"not run: the transient charge check at {corner} ran on {cell}, which is not "
+                f"among the cells {', '.join(cells)}"]
+    return [f"{cell} {pin} {m['edge']}: transient charge gives {m['transient'] * 1e15:.4f} fF "
+            f"against {m['direct'] * 1e15:.4f} fF" for m in found]
 
 
 def kit_median_misses(cells, corner, build="build"):
@@ -80,7 +99,8 @@ def kit_median_misses(cells, corner, build="build"):
     summaries = [_load(Path(build) / "pincap" / corner / f"{cell}.json", "pin capacitance results")
                  for cell in cells]
     if not summaries:
-        return []
+        return [f"nothing to judge: no cell was written at {corner}, so the pin capacitance "
+                "median against the kit has no pins"]
     try:
         median, pairs = pincap.kit_median(summaries)
     except (KeyError, TypeError, IndexError, AttributeError, pincap.PinCapError) as error:
@@ -94,6 +114,8 @@ def kit_median_misses(cells, corner, build="build"):
 def nldm_misses(cell, corner, build="build"):
     """Arcs outside the unseen-point gate or off their max_capacitance, from the written results."""
     result = _load(nldm.result_path(cell, corner, build), "NLDM results")
+    if stale(cell, "NLDM", result):
+        return stale(cell, "NLDM", result)
     return nldm.misses(result) + nldm.max_capacitance_misses(result)
 
 
@@ -120,6 +142,5 @@ def check(cells, corner, build="build", pending=PENDING):
         if written:
             written_cells.append(cell)
     problems += kit_median_misses(written_cells, corner, build)
-    if pincap.TRANSIENT_CELL in cells:
-        problems += transient_misses(corner, build)
+    problems += transient_misses(cells, corner, build)
     return problems

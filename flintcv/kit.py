@@ -2,7 +2,7 @@
 
 Everything that names a kit file goes through this module, so a missing file stops the
 run here with its path. The shipped Liberty is read only for its header thresholds and
-for the comparison columns of the reports.
+default_max_transition, and for the comparison columns of the reports.
 """
 
 import os
@@ -159,11 +159,12 @@ _THRESHOLDS = (
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
+    "default_max_transition",
 )
 
 
 def thresholds(corner_name):
-    """The delay and slew thresholds of the kit's Liberty header for one corner."""
+    """The delay and slew thresholds and default_max_transition (ns) of the kit's Liberty header."""
     path = liberty(corner_name)
     head = []
     with open(path) as f:

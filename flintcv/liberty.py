@@ -3,14 +3,16 @@
 One file is written per cell, each with its own header, and a merged library per corner.
 Cells keep the kit's names and pg_pins, take `area` from the LEF outline, their input
 capacitances from the predicted swing capacitance and their timing from the direct
-transient tables. The kit's Liberty is read only for its header thresholds.
+transient tables. The kit's Liberty is read only for its header thresholds and
+default_max_transition, which also limits every pin. A result whose input files are missing
+or have changed since it was made is refused.
 """
 
 import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, logic
+from . import kit, logic, provenance
 
 LIBRARY_PREFIX = "flint_cv"
 TEMPLATE = "flint_delay"
@@ -75,6 +77,13 @@ def _row(values):
     return ", ".join(_number(v) for v in values)
 
 
+def max_transition(thresholds):
+    try:
+        return float(thresholds["default_max_transition"])
+    except (KeyError, TypeError, ValueError):
+        raise LibertyError("thresholds lack default_max_transition") from None
+
+
 def header(corner, thresholds):
     c = kit.corner(corner)
     name = library_name(corner)
@@ -107,7 +116,6 @@ def header(corner, thresholds):
     for key in sorted(thresholds):
         out.append(f"  {key} : {_number(thresholds[key])};")
     out += [
-        "  default_max_transition : 1.5;",
         f'  lu_table_template ("{TEMPLATE}") {{',
         '    variable_1 : "input_net_transition";',
         '    variable_2 : "total_output_net_capacitance";',
@@ -128,7 +136,7 @@ def _table(kind, table):
     return out
 
 
-def cell_text(cell):
+def cell_text(cell, limit):
     out = [f'  cell ("{cell.name}") {{', f"    area : {_number(cell.area)};"]
     for pg in cell.pg_pins:
         pg_type, bias = PG_TYPES[pg]
@@ -145,14 +153,14 @@ def cell_text(cell):
             out += [f"      capacitance : {_number(pin.capacitance)};",
                     f"      rise_capacitance : {_number(pin.rise_capacitance)};",
                     f"      fall_capacitance : {_number(pin.fall_capacitance)};",
-                    "      max_transition : 1.5;"]
+                    f"      max_transition : {_number(limit)};"]
         else:
             out.append(f'      function : "{pin.function}";')
             if pin.three_state:
                 out.append(f'      three_state : "{pin.three_state}";')
             if pin.max_capacitance is not None:
                 out.append(f"      max_capacitance : {_number(pin.max_capacitance)};")
-            out.append("      max_transition : 1.5;")
+            out.append(f"      max_transition : {_number(limit)};")
             out.append('      power_down_function : "(!VPWR + VGND)";')
         for timing in pin.timing:
             out += ["      timing () {", f'        related_pin : "{timing.related_pin}";',
@@ -168,9 +176,10 @@ def cell_text(cell):
 
 
 def library_text(corner, thresholds, cells):
+    limit = max_transition(thresholds)
     out = header(corner, thresholds)
     for cell in cells:
-        out += cell_text(cell)
+        out += cell_text(cell, limit)
     out.append("}")
     return "\n".join(out) + "\n"
 
@@ -187,16 +196,30 @@ def _read_json(path, what):
         raise LibertyError(f"{path}: not readable JSON ({error})") from None
 
 
+def _fresh(result, path, cell_name):
+    """Refuse a result whose recorded input files are missing or have changed."""
+    recorded = result.get("inputs") if isinstance(result, dict) else None
+    try:
+        provenance.check(recorded, f"{cell_name}: {path}")
+    except provenance.StaleError as error:
+        raise LibertyError(str(error)) from None
+
+
 def cell_model(cell_name, corner, build="build"):
-    """Gather one cell's views into a CellModel; a missing or garbled input raises."""
+    """Gather one cell's views into a CellModel; a missing, garbled or stale input raises."""
     from . import netlist
+
+    caps_path = Path(build) / "pincap" / corner / f"{cell_name}.json"
+    timing_path = Path(build) / "nldm" / corner / f"{cell_name}.json"
+    caps = _read_json(caps_path, "pin capacitance")
+    timing = _read_json(timing_path, "NLDM tables")
+    _fresh(caps, caps_path, cell_name)
+    _fresh(timing, timing_path, cell_name)
 
     cell = netlist.load_cell(cell_name, build)
     logic_result = logic.load(cell_name, build)
     if logic_result.three_state:
         raise LibertyError(f"{cell_name}: three-state outputs are not built yet")
-    caps = _read_json(Path(build) / "pincap" / corner / f"{cell_name}.json", "pin capacitance")
-    timing = _read_json(Path(build) / "nldm" / corner / f"{cell_name}.json", "NLDM tables")
     pins = []
     for name in cell.inputs:
         try:

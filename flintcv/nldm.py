@@ -3,9 +3,10 @@
 A job loads one bench deck per arc and reruns it with `alterparam` for the ramp and the
 load. Every run drives the input up and then down, so it gives both output edges, and it
 is accepted only when the output has settled before each edge and the time step is fine
-against the run's own output transitions. The index grows where bilinear interpolation
-misses a direct run at an interval centre, and a separate set of points at one third of
-each interval is the gate.
+against the run's own output transitions. The slew index ends at the kit header's
+default_max_transition, and max_capacitance is the load where the slower output edge
+reaches it. The index grows where bilinear interpolation misses a direct run at an interval
+centre, and a separate set of points at one third of each interval is the gate.
 """
 
 import json
@@ -17,14 +18,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jobs, kit, logic, netlist, spice
+from . import jobs, kit, limits, logic, netlist, provenance, spice
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("positive_unate", "negative_unate")
 
-# index, in ns and pF
+# index, in ns and pF; the last slew is the header's default_max_transition
 SLEW_FIRST = 0.005
-SLEW_LAST = 1.5
 SLEW_POINTS = 7
 SLEW_EXTRA = 2
 LOAD_FIRST = 0.0005
@@ -32,17 +32,17 @@ LOAD_POINTS = 7
 SIGNIFICANT = 5
 
 # max_capacitance search
-MAX_TRANSITION = 1.5
 BRACKET_GROWTH = 4.0
 BRACKET_STEPS = 10
 BISECTION_STEPS = 12
 
-# refinement and gate, in ns
-REFINE_SHARE = 0.04
-REFINE_FLOOR = 0.0016
+# gate and refinement, floors in ns
+GATE_SHARE = limits.arc_error_share()
+GATE_FLOOR = limits.arc_error_ns()
+REFINE_PART = 4 / 5
+REFINE_SHARE = REFINE_PART * GATE_SHARE
+REFINE_FLOOR = REFINE_PART * GATE_FLOOR
 REFINE_PASSES = 3
-GATE_SHARE = 0.05
-GATE_FLOOR = 0.002
 
 # transient settings
 START = 10e-12
@@ -125,8 +125,19 @@ class Levels:
         return self.upper_rise if edge == "rise" else self.upper_fall
 
     def ramp(self, slew, edge):
-        """Full-swing time of a straight ramp whose threshold-to-threshold time is `slew`."""
+        """Full-swing time of a straight ramp whose table transition is `slew`."""
         return slew * self.derate / (self.upper(edge) - self.lower(edge))
+
+
+def max_transition(thresholds):
+    """The header's default_max_transition (ns), which ends the slew index."""
+    value = thresholds.get("default_max_transition") if isinstance(thresholds, dict) else None
+    if value is None:
+        raise NldmError("thresholds lack default_max_transition")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > SLEW_FIRST:
+        raise NldmError(f"default_max_transition {value!r} ns is not above the first slew "
+                        f"{SLEW_FIRST} ns")
+    return float(value)
 
 
 @dataclass(frozen=True)
@@ -251,8 +262,10 @@ def geometric(first, last, points):
     return [first * (last / first) ** (k / (points - 1)) for k in range(points)]
 
 
-def slew_index():
-    base = geometric(SLEW_FIRST, SLEW_LAST, SLEW_POINTS)
+def slew_index(last):
+    if not last > SLEW_FIRST:
+        raise NldmError(f"last slew {last} ns is not above the first slew {SLEW_FIRST} ns")
+    base = geometric(SLEW_FIRST, last, SLEW_POINTS)
     extra = geometric(base[-2], base[-1], SLEW_EXTRA + 2)[1:-1]
     return sorted({significant(x) for x in base + extra})
 
@@ -303,12 +316,12 @@ def bound(direct, share, floor):
 
 
 def refine_needed(direct, model):
-    """True where interpolation misses by more than 4% or 1.6 ps, whichever is larger."""
+    """True where interpolation misses by more than REFINE_PART of the gate."""
     return abs(model - direct) > bound(direct, REFINE_SHARE, REFINE_FLOOR)
 
 
 def gate_met(direct, model):
-    """True where interpolation is within 5% or 2 ps of the direct run, whichever is larger."""
+    """True where interpolation is within the gate of the direct run (share or floor, the larger)."""
     return abs(model - direct) <= bound(direct, GATE_SHARE, GATE_FLOOR)
 
 
@@ -330,7 +343,7 @@ def worst(records):
     return best
 
 
-def max_load(transition_at, target=MAX_TRANSITION, first=LOAD_FIRST, growth=BRACKET_GROWTH,
+def max_load(transition_at, target, first=LOAD_FIRST, growth=BRACKET_GROWTH,
              grow_steps=BRACKET_STEPS, steps=BISECTION_STEPS):
     """Largest load whose output transition stays below target, by geometric bisection.
 
@@ -421,7 +434,9 @@ class Bench:
     def __init__(self, session, cell_name, corner, pin, output, build="build"):
         self.corner = kit.corner(corner)
         self.cell = netlist.load_cell(cell_name, build)
-        self.levels = Levels.read(kit.thresholds(corner))
+        thresholds = kit.thresholds(corner)
+        self.levels = Levels.read(thresholds)
+        self.max_transition = max_transition(thresholds)
         self.pin, self.output = pin, output
         text = deck_text(self.cell, corner, pin, output, netlist.netlist_path(cell_name, build))
         self.circuit = session.load(f"nldm_{cell_name}_{pin}_{output}", text)
@@ -599,8 +614,9 @@ def parse_meas(name, lines):
 def characterise(bench):
     """Index, tables, refinement counts and unseen-point errors of the bench's side state."""
     started, runs = time.monotonic(), bench.runs
-    capacitance = max_load(lambda load: bench.slower_transition(SLEW_LAST, load))
-    slews, loads = slew_index(), load_index(capacitance)
+    last = significant(bench.max_transition)
+    capacitance = max_load(lambda load: bench.slower_transition(last, load), last)
+    slews, loads = slew_index(last), load_index(capacitance)
     refinement = []
     probed = set()
     for number in range(1, REFINE_PASSES + 1):
@@ -701,7 +717,7 @@ def result_path(cell_name, corner, build="build"):
 
 
 def misses(result):
-    """Every table of every arc whose worst unseen error exceeds 5% or 2 ps; garbled data misses."""
+    """Every table of every arc whose worst unseen error is outside the gate; garbled data misses."""
     found = []
     cell_name = result.get("cell", "unnamed cell") if isinstance(result, dict) else "unnamed cell"
     arcs = result.get("arcs") if isinstance(result, dict) else None
@@ -730,25 +746,30 @@ def misses(result):
     return found
 
 
-# max_capacitance is the load where the slower output edge reaches MAX_TRANSITION at the
-# largest input slew; the table corner holds that very run, so it is checked there
+# max_capacitance is the load where the slower output edge reaches default_max_transition at
+# the largest input slew; the table corner holds that very run, so it is checked there
 MAX_CAPACITANCE_SHARE = 0.01
 
 
 def max_capacitance_misses(result):
-    """Arcs whose table corner is not at MAX_TRANSITION, or an output limit not the least of its arcs."""
+    """Arcs whose table corner is not at the result's default_max_transition, or an output
+    limit not the least of its arcs."""
     found = []
     try:
         cell_name = result["cell"]
+        try:
+            limit = significant(max_transition(result.get("thresholds")))
+        except NldmError as error:
+            return [f"{cell_name}: max_capacitance cannot be checked, the result's {error}"]
         least = {}
         for arc in result["arcs"]:
             name = f"{cell_name} {arc['pin']} to {arc['output']} ({arc['when'] or 'no side inputs'})"
-            if abs(arc["index_2"][-1] - arc["max_capacitance"]) > 1e-12 or arc["index_1"][-1] != SLEW_LAST:
-                found.append(f"{name}: the index does not end at ({SLEW_LAST} ns, max_capacitance)")
+            if abs(arc["index_2"][-1] - arc["max_capacitance"]) > 1e-12 or arc["index_1"][-1] != limit:
+                found.append(f"{name}: the index does not end at ({limit} ns, max_capacitance)")
             corner = max(arc["rise_transition"][-1][-1], arc["fall_transition"][-1][-1])
-            if abs(corner - MAX_TRANSITION) > MAX_CAPACITANCE_SHARE * MAX_TRANSITION:
+            if abs(corner - limit) > MAX_CAPACITANCE_SHARE * limit:
                 found.append(f"{name}: output slew {corner:.4f} ns at max_capacitance "
-                             f"{arc['max_capacitance']} pF, not {MAX_TRANSITION} ns")
+                             f"{arc['max_capacitance']} pF, not {limit} ns")
             least[arc["output"]] = min(least.get(arc["output"], math.inf), arc["max_capacitance"])
         for output, value in result["max_capacitance"].items():
             if value != least.get(output):
@@ -760,7 +781,7 @@ def max_capacitance_misses(result):
 
 
 def check(cells, corner, build="build"):
-    """The misses of every cell's written result; a missing or unreadable file is a miss."""
+    """The misses of every cell's written result; a missing, unreadable or stale file is a miss."""
     found = []
     for cell_name in cells:
         path = result_path(cell_name, corner, build)
@@ -772,7 +793,18 @@ def check(cells, corner, build="build"):
         except json.JSONDecodeError as error:
             found.append(f"{cell_name}: {path} is not readable JSON ({error})")
             continue
+        inputs = result.get("inputs") if isinstance(result, dict) else None
+        found += [f"{cell_name}: {path} is stale, {line}" for line in provenance.changed(inputs)]
         found += misses(result) + max_capacitance_misses(result)
+    return found
+
+
+def input_files(cell_name, corner, build="build"):
+    """SHA-256 of every file a cell's result is made from: model files, netlist, logic and the
+    kit Liberty whose header gives the thresholds."""
+    found = dict(spice.model_hashes(kit.corner(corner).process))
+    found.update(provenance.hashes([netlist.netlist_path(cell_name, build),
+                                    logic.logic_path(cell_name, build), kit.liberty(corner)]))
     return found
 
 
@@ -781,10 +813,12 @@ def run(cells, corner, build="build", workers=None):
     c = kit.corner(corner)
     thresholds = kit.thresholds(corner)
     job_list = []
+    inputs = {}
     for cell_name in cells:
         netlist.load_cell(cell_name, build)
         cell_logic = logic.load(cell_name, build)
         refuse_three_state(cell_logic)
+        inputs[cell_name] = input_files(cell_name, corner, build)
         for arc in cell_logic.arcs:
             job_list.append(jobs.Job(f"nldm-{corner}-{cell_name}-{arc.pin}-{arc.output}", arc_job,
                                      (cell_name, corner, arc.pin, arc.output), {"build": build}))
@@ -793,6 +827,10 @@ def run(cells, corner, build="build", workers=None):
     by_cell = {cell_name: [] for cell_name in cells}
     for job, arcs in zip(job_list, results):
         by_cell[job.args[0]].extend(arcs)
+
+    for cell_name in cells:
+        if input_files(cell_name, corner, build) != inputs[cell_name]:
+            raise NldmError(f"{cell_name}: an input file changed while its arcs were run")
 
     written = []
     for cell_name, arcs in by_cell.items():
@@ -804,7 +842,7 @@ def run(cells, corner, build="build", workers=None):
                   "settings": {"steps_per_edge": STEPS_PER_EDGE, "settle_share": SETTLE_SHARE,
                                "hold_edges": HOLD_EDGES, "refine": [REFINE_SHARE, REFINE_FLOOR],
                                "gate": [GATE_SHARE, GATE_FLOOR]},
-                  "max_capacitance": capacitance, "arcs": arcs}
+                  "inputs": inputs[cell_name], "max_capacitance": capacitance, "arcs": arcs}
         path = result_path(cell_name, corner, build)
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_suffix(".tmp")

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jobs, kit, logic, netlist, tables
+from . import jobs, kit, limits, logic, netlist, provenance, spice, tables
 
 STEP = 0.025
 CHANGE_LIMIT = 0.05
@@ -34,8 +34,6 @@ BOUND_FLOOR = 0.1e-15
 
 # transient charge against the AC average (see transient_misses)
 TRANSIENT_BOUND = 0.02
-TRANSIENT_CELL = "sky130_fd_sc_hd__inv_2"
-TRANSIENT_PIN = "A"
 RAMP = 1e-6
 HOLD = 0.2e-6
 RAMP_STEPS = 2000
@@ -171,9 +169,8 @@ def _ac_command():
 def sweep(circuit, cell, pin, side_state, vdd):
     """The direct C(V) of one pin at one side state, with the node voltages of every point."""
     label = f"{cell.name} pin {pin} ({logic.when(side_state) or 'no side inputs'})"
-    for p in cell.inputs:
-        circuit.command(f"alter @{source(p)}[acmag]={1 if p == pin else 0}")
-    circuit.set(sources={source(p): vdd * v for p, v in side_state.items()})
+    circuit.set(sources={source(p): vdd * v for p, v in side_state.items()},
+                ac={source(p): 1.0 if p == pin else 0.0 for p in cell.inputs})
 
     nets = cell.nets
     op_names = [node_name(cell, n) for n in nets]
@@ -278,8 +275,10 @@ def predict(cell, sweep_, model, frequency=SOLVE_FREQUENCY):
 def table_model(cell, corner_name, build="build"):
     """A device-model callback that looks devices up in their table sets at the corner temperature.
 
-    The callback's `extrapolated` is True when the corner temperature lies outside the
-    table temperatures of any device.
+    Every device's instance line must match the line its tables were swept with, in size,
+    junction geometry and stress parameters. The callback's `extrapolated` is True when the
+    corner temperature lies outside the table temperatures of any device, and `files` lists
+    the table files it read.
     """
     c = kit.corner(corner_name)
     sets = {}
@@ -288,11 +287,17 @@ def table_model(cell, corner_name, build="build"):
         if key not in sets:
             sets[key] = tables.TableSet.load(device.flavour, device.w, device.l, c.process,
                                              c.table_temps, build=build)
+        for table in sets[key].tables.values():
+            tables.check_instance(table.instance, device.line(),
+                                  f"{cell.name} {device.name} against {table.label}")
 
     def model(device, vd, vg, vs, vb):
         return tuple(sets[(device.flavour, device.w, device.l)].small_signal(c.temp, vd, vg, vs, vb))
 
     model.extrapolated = any(s.extrapolates(c.temp) for s in sets.values())
+    model.files = [path for flavour, w, l in sets for temp in c.table_temps for grid in tables.GRIDS
+                   for csv in [tables.table_path(flavour, w, l, c.process, temp, grid, build)]
+                   for path in (csv, csv.with_suffix(".json"))]
     return model
 
 
@@ -402,8 +407,9 @@ def kit_pin_capacitance(corner_name, cell_name, pins, path=None):
 
 # median against the kit
 
-# the shipped Liberty comes from extracted layout, so only its median is held to a bound
-KIT_MEDIAN_BOUND = 0.25
+# the shipped Liberty comes from extracted layout, so only its median is held to a bound,
+# the plain reference bound of the limits file
+KIT_MEDIAN_BOUND = limits.reference_plain_share()
 
 
 def kit_median(summaries):
@@ -444,14 +450,31 @@ def charge(time_points, current, start, end):
     return float(np.trapezoid(current[first:last + 1], time_points[first:last + 1]))
 
 
-def transient(session, corner_name, build="build", cell_name=TRANSIENT_CELL, pin=TRANSIENT_PIN):
-    """Charge delivered into a pin over a slow ramp up and down, divided by VDD."""
+def transient_target(cell_names, build="build"):
+    """(cell, pin, side state) of the transient check: the first input of the first cell, with
+    every other input low."""
+    if not cell_names:
+        raise PinCapError("no cell to run the transient charge check on")
+    cell = netlist.load_cell(cell_names[0], build)
+    if not cell.inputs:
+        raise PinCapError(f"{cell.name} has no input for the transient charge check")
+    pin = cell.inputs[0]
+    return cell.name, pin, side_states(cell, pin)[0]
+
+
+def transient(session, corner_name, cell_name, pin, side_state, build="build"):
+    """Charge delivered into a pin over a slow ramp up and down, divided by VDD, with the
+    other inputs held at the side state."""
     cell = netlist.load_cell(cell_name, build)
     c = kit.corner(corner_name)
-    if pin not in cell.inputs or len(cell.inputs) != 1:
-        raise PinCapError(f"{cell_name}: the transient charge runs on a one-input cell, not pin {pin}")
+    others = [p for p in cell.inputs if p != pin]
+    if pin not in cell.inputs or sorted(side_state) != sorted(others):
+        raise PinCapError(f"{cell_name}: the transient charge needs input {pin} and a level for "
+                          f"each of {', '.join(others) or 'no other inputs'}, not {side_state}")
     times, wave = transient_waveform(c.vdd)
-    deck = bench(cell, corner_name, netlist.netlist_path(cell_name, build), {pin: wave})
+    waveforms = {p: f"dc {c.vdd * int(side_state[p]):g}" for p in others}
+    waveforms[pin] = wave
+    deck = bench(cell, corner_name, netlist.netlist_path(cell_name, build), waveforms)
     circuit = session.load(f"pincap_transient_{cell_name}", deck)
     circuit.set(temp=c.temp)
     step = RAMP / RAMP_STEPS
@@ -459,7 +482,8 @@ def transient(session, corner_name, build="build", cell_name=TRANSIENT_CELL, pin
     into_pin = -result[f"{source(pin)}#branch"].real
     rising = charge(result["time"].real, into_pin, times[1], times[3]) / c.vdd
     falling = -charge(result["time"].real, into_pin, times[3], times[5]) / c.vdd
-    return {"cell": cell_name, "pin": pin, "rising": rising, "falling": falling,
+    return {"cell": cell_name, "pin": pin, "side_state": dict(side_state),
+            "state": logic.when(side_state), "rising": rising, "falling": falling,
             "ramp": RAMP, "hold": HOLD, "step": step, "points": int(len(result["time"]))}
 
 
@@ -502,23 +526,34 @@ def _sweep_row(cell, sweep_, kit_values):
     return row
 
 
+def input_files(cell_name, corner_name, model=None, build="build"):
+    """SHA-256 of every file a cell's result is made from: model files, netlist, tables."""
+    found = dict(spice.model_hashes(kit.corner(corner_name).process))
+    found.update(provenance.hashes([netlist.netlist_path(cell_name, build)]
+                                   + list(model.files if model else [])))
+    return found
+
+
 def cell_job(session, cell_name, corner_name, build="build", predicted=True):
     """One cell's pin sweeps at one corner: direct in ngspice, then predicted from the tables."""
     model = None
     if predicted:
         model = table_model(netlist.load_cell(cell_name, build), corner_name, build)
+    inputs = input_files(cell_name, corner_name, model, build)
     cell, sweeps = direct(session, cell_name, corner_name, build)
     if model:
         for s in sweeps:
             s.predicted = predict(cell, s, model)
     kit_values = kit_pin_capacitance(corner_name, cell_name, cell.inputs)
     rows = [_sweep_row(cell, s, kit_values) for s in sweeps]
+    if input_files(cell_name, corner_name, model, build) != inputs:
+        raise PinCapError(f"{cell_name}: an input file changed while its pins were measured")
     return {"cell": cell_name, "corner": corner_name, "rows": rows,
-            "extrapolated": bool(model and model.extrapolated)}
+            "extrapolated": bool(model and model.extrapolated), "inputs": inputs}
 
 
-def transient_job(session, corner_name, build="build"):
-    return transient(session, corner_name, build)
+def transient_job(session, corner_name, cell_name, pin, side_state, build="build"):
+    return transient(session, corner_name, cell_name, pin, side_state, build)
 
 
 def result_path(cell_name, corner_name, build="build"):
@@ -531,7 +566,7 @@ def summarise(result):
     for row in result["rows"]:
         pins.setdefault(row["pin"], []).append(row)
     return {"cell": result["cell"], "corner": result["corner"],
-            "extrapolated": result.get("extrapolated", False),
+            "extrapolated": result.get("extrapolated", False), "inputs": result.get("inputs"),
             "pins": {pin: {**liberty_values(rows), "states": rows} for pin, rows in pins.items()},
             "misses": [{k: m[k] for k in ("pin", "state", "direct", "predicted", "miss", "allowed")}
                        for m in misses(result["rows"])]}
@@ -544,6 +579,10 @@ def write_result(summary, build="build"):
     tmp.write_text(json.dumps(summary, indent=1))
     tmp.replace(path)
     return path
+
+
+def transient_path(corner_name, build="build"):
+    return Path(build) / "pincap" / corner_name / "transient.json"
 
 
 def load_result(cell_name, corner_name, build="build"):
@@ -580,8 +619,8 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
              f"{c.vdd:.2f} V and {c.temp:g} C, output unloaded. The direct value is the mean of the "
              "AC input capacitance over a DC sweep of the pin in ngspice. The predicted value solves "
              f"the cell's small-signal network from the device tables, interpolated between "
-             f"{' and '.join(f'{t:g}' for t in c.table_temps)} C. The gate is 5% or 0.1 fF, whichever "
-             "is larger. The kit columns are the shipped Liberty's capacitance, rise_capacitance "
+             f"{' and '.join(f'{t:g}' for t in c.table_temps)} C. The gate is {BOUND_SHARE:.0%} or "
+             f"{BOUND_FLOOR * 1e15:g} fF, whichever is larger. The kit columns are the shipped Liberty's capacitance, rise_capacitance "
              "and fall_capacitance, for comparison only. Capacitances are in fF. The least Vgs is the "
              "lowest Vgs (Vsg for a PMOS) that any device sees over the sweep, with its device.", "",
              "| cell | pin | side state | direct | predicted | error | kit | kit rise | kit fall "
@@ -622,9 +661,10 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
         lines.append("Every pin and side state is within the gate.")
     if transient_result is not None:
         t = transient_result
+        held = f" with {t['state']}" if t.get("state") else ""
         lines += ["", f"The second simulation ramps {t['cell'].removeprefix(kit.LIBRARY + '__')} "
-                  f"{t['pin']} from 0 to {c.vdd:.2f} V and back in {t['ramp'] * 1e6:g} us each way "
-                  f"and integrates the current into the pin. The charge over the swing divided by "
+                  f"{t['pin']}{held} from 0 to {c.vdd:.2f} V and back in {t['ramp'] * 1e6:g} us each "
+                  f"way and integrates the current into the pin. The charge over the swing divided by "
                   f"VDD gives {_ff(t['rising'])} fF rising and {_ff(t['falling'])} fF falling, "
                   f"against {_ff(transient_direct)} fF from the AC sweep "
                   f"({t['rising'] / transient_direct - 1:+.2%} and {t['falling'] / transient_direct - 1:+.2%}, "
@@ -642,24 +682,23 @@ def run(cells, corner_name, build="build", workers=None, reports=None, command=N
     started = time.monotonic()
     kit.corner(corner_name)
     cells = list(cells)
+    target = transient_target(cells, build)
     work = [jobs.Job(f"pincap-{corner_name}-{name}", cell_job, (name, corner_name, build))
             for name in cells]
-    with_transient = TRANSIENT_CELL in cells
-    if with_transient:
-        work.append(jobs.Job(f"pincap-{corner_name}-transient", transient_job, (corner_name, build)))
+    work.append(jobs.Job(f"pincap-{corner_name}-transient", transient_job,
+                         (corner_name, *target, build)))
     results = jobs.run(work, build=build, workers=workers, desc="pin capacitance")
     summaries = [summarise(r) for r in results[:len(cells)]]
     for summary in summaries:
         write_result(summary, build)
 
-    transient_result = transient_direct = None
-    if with_transient:
-        transient_result = results[-1]
-        inverter = summaries[cells.index(TRANSIENT_CELL)]
-        transient_direct = inverter["pins"][TRANSIENT_PIN]["states"][0]["direct"]
-        transient_result["misses"] = transient_misses(transient_direct, transient_result)
-        path = Path(build) / "pincap" / corner_name / "transient.json"
-        path.write_text(json.dumps({**transient_result, "direct": transient_direct}, indent=1))
+    transient_result = results[-1]
+    cell_name, pin, side_state = target
+    rows = summaries[cells.index(cell_name)]["pins"][pin]["states"]
+    (transient_direct,) = [r["direct"] for r in rows if r["side_state"] == side_state]
+    transient_result["misses"] = transient_misses(transient_direct, transient_result)
+    path = transient_path(corner_name, build)
+    path.write_text(json.dumps({**transient_result, "direct": transient_direct}, indent=1))
 
     command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
     text = report(summaries, corner_name, command, transient_result, transient_direct)
@@ -667,8 +706,7 @@ def run(cells, corner_name, build="build", workers=None, reports=None, command=N
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
-    missed = sum(len(s["misses"]) for s in summaries)
-    missed += len(transient_result["misses"]) if transient_result else 0
+    missed = sum(len(s["misses"]) for s in summaries) + len(transient_result["misses"])
     print(f"pin capacitance {corner_name}: {len(cells)} cells, {missed} misses, "
           f"{time.monotonic() - started:.1f} s")
     return summaries, transient_result
@@ -685,7 +723,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "flintcv.pincap"] + (sys.argv[1:] if argv is None else argv))
     summaries, transient_result = run(args.cells, args.corner, args.build, args.workers, command=command)
-    failed = any(s["misses"] for s in summaries) or bool(transient_result and transient_result["misses"])
+    failed = any(s["misses"] for s in summaries) or bool(transient_result["misses"])
     return 1 if failed else 0
 
 

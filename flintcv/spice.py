@@ -2,9 +2,10 @@
 
 One process holds one libngspice, driven through ctypes. A deck is loaded once and rerun
 with `alter` and `alterparam`; the session keeps each circuit's intended state (parameters,
-temperature, sources) and `Circuit.apply()` writes all of it again after every `reset`,
-because `reset` silently returns the temperature to 27 C. Every plot is destroyed once its
-vectors are read, and every line that ngspice prints as an error raises SpiceError.
+temperature, DC sources and AC magnitudes) and `Circuit.apply()` writes all of it again
+after every `reset`, because `reset` silently returns the temperature to 27 C and every
+source to the deck's DC value and AC magnitude. Every plot is destroyed once its vectors are
+read, and every line that ngspice prints as an error raises SpiceError.
 """
 
 import ctypes
@@ -172,6 +173,7 @@ class Circuit:
         self.params = {}
         self.temp = 27.0
         self.sources = {}
+        self.ac = {}
         self.runs = 0
 
     @property
@@ -184,15 +186,19 @@ class Circuit:
         return library().command(text, self.deck_path)
 
     def apply(self):
-        """Write parameters, temperature and sources, in that order, after a reset."""
+        """Write parameters, temperature, DC sources and AC magnitudes, in that order, after a
+        reset."""
         for name, value in self.params.items():
             self.command(f"alterparam {name}={_number(value)}")
         self.command("reset")
         self.command(f"option temp={_number(self.temp)}")
         for name, value in self.sources.items():
             self.command(f"alter @{name}[dc]={_number(value)}")
+        for name, value in self.ac.items():
+            self.command(f"alter @{name}[acmag]={_number(value)}")
 
-    def set(self, params=None, temp=None, sources=None):
+    def set(self, params=None, temp=None, sources=None, ac=None):
+        """Change the state; `sources` are DC values and `ac` AC magnitudes, by source name."""
         changed = bool(params) and any(self.params.get(k) != v for k, v in params.items())
         if params:
             self.params.update(params)
@@ -200,6 +206,8 @@ class Circuit:
             self.temp = float(temp)
         if sources:
             self.sources.update(sources)
+        if ac:
+            self.ac.update(ac)
         if changed:
             self.apply()
             return
@@ -207,10 +215,12 @@ class Circuit:
             self.command(f"option temp={_number(self.temp)}")
         for name, value in (sources or {}).items():
             self.command(f"alter @{name}[dc]={_number(value)}")
+        for name, value in (ac or {}).items():
+            self.command(f"alter @{name}[acmag]={_number(value)}")
 
     def state(self):
         return {"params": dict(sorted(self.params.items())), "temp": self.temp,
-                "sources": dict(sorted(self.sources.items()))}
+                "sources": dict(sorted(self.sources.items())), "ac": dict(sorted(self.ac.items()))}
 
     def run(self, analysis, names=None):
         """Run one analysis and return its vectors, then destroy the plot."""

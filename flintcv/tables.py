@@ -10,6 +10,7 @@ and gmbs saved. Lookups read the written files back, never the sweep's memory.
 import bisect
 import hashlib
 import json
+import math
 import string
 import time
 from pathlib import Path
@@ -41,9 +42,18 @@ SLICE_TEMPS = (-40.0, 27.0)
 
 DECKS = Path(__file__).parent / "decks"
 SIDECAR_KEYS = ("format", "grid", "flavour", "polarity", "w", "l", "process", "temperature",
-                "axes", "columns", "rows", "csv", "csv_sha256", "cache_key", "models",
+                "axes", "columns", "rows", "failed", "csv", "csv_sha256", "cache_key", "models",
                 "ngspice", "instance", "bin")
 FORMAT = "flint-cv device table 1"
+
+# The sign and order of the admittance that `sweep_ac` makes and the cache stores. It is part
+# of the AC cache key, so a change here must change the version, and no entry written under
+# another convention is ever read.
+ADMITTANCE_FORMAT = ("Y[i, j] = current into terminal i per volt on terminal j, terminals d g s b; "
+                     "version 1")
+
+# the key=value words of an instance line that `check_instance` leaves out
+INSTANCE_IGNORED = ("m",)
 
 
 class TableError(RuntimeError):
@@ -186,6 +196,61 @@ def _instance_line(deck):
     raise TableError("deck holds no device instance")
 
 
+def _instance_words(line, where, which):
+    """The key=value words of an instance line as numbers, keys in lower case."""
+    words = line.split() if isinstance(line, str) else []
+    if words and "=" in words[0]:
+        raise TableError(f"{where}: {which} '{line}' has no instance name")
+    found = {}
+    for word in words[1:]:
+        if "=" not in word:
+            if found:
+                raise TableError(f"{where}: {which} '{line}' has the word '{word}' after its "
+                                 "parameters")
+            continue
+        key, value = word.split("=", 1)
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if not key or number is None or not np.isfinite(number):
+            raise TableError(f"{where}: {which} '{line}' has '{word}', not key=number")
+        if key.lower() in found:
+            raise TableError(f"{where}: {which} '{line}' sets {key.lower()} twice")
+        found[key.lower()] = number
+    if not found:
+        raise TableError(f"{where}: {which} {line!r} is not an instance line with parameters")
+    return found
+
+
+def check_instance(table_line, device_line, where):
+    """Refuse a device whose instance line differs from the line its table was swept with.
+
+    Both lines are read as the `key=value` words that `devices.instance()` writes (w, l, ad,
+    as, pd, ps, sa, sb, sd), compared as numbers to a relative 1e-9. Node names, the
+    instance name, the model and m are left out. A key in one line and not the other is a
+    difference, and so is any further key whose values differ.
+    """
+    _same_instance((device_line, "the device line"), (table_line, "the table's line"), where)
+
+
+def _same_instance(first, second, where):
+    (line_a, name_a), (line_b, name_b) = first, second
+    a = _instance_words(line_a, where, name_a)
+    b = _instance_words(line_b, where, name_b)
+    differences = []
+    for key in sorted((set(a) | set(b)) - set(INSTANCE_IGNORED)):
+        if key not in a or key not in b:
+            holder, other = (name_a, name_b) if key in a else (name_b, name_a)
+            value = a.get(key, b.get(key))
+            differences.append(f"{key}={value:.9g} in {holder}, absent from {other}")
+        elif not math.isclose(a[key], b[key], rel_tol=1e-9, abs_tol=0):
+            differences.append(f"{key}={a[key]:.9g} in {name_a}, {b[key]:.9g} in {name_b}")
+    if differences:
+        raise TableError(f"{where}: {name_a} and {name_b} differ: {'; '.join(differences)}"
+                         f"\n  {name_a}: {line_a}\n  {name_b}: {line_b}")
+
+
 # sweeps
 
 def _size_check(circuit, flavour, w, l, device):
@@ -209,7 +274,8 @@ def _ac_names(count):
 def sweep_ac(circuit, flavour):
     """The admittance Y[gs, ds, sb, frequency, i, j] at the circuit's temperature.
 
-    Y[..., i, j] is the AC current into terminal i per volt on terminal j.
+    Y[..., i, j] is the AC current into terminal i per volt on terminal j, the convention
+    that ADMITTANCE_FORMAT names in the cache key: a change to it here must change its version.
     """
     fl = kit.flavour(flavour)
     gs, ds, sb = axes(fl.name, "ac")
@@ -312,8 +378,17 @@ def _first(mask, grid, names):
 
 def sweep_description(flavour, grid):
     gs, ds, sb = axes(flavour, grid)
-    return {"what": "device table sweep", "grid": grid, "axes": [gs.tolist(), ds.tolist(), sb.tolist()],
-            "frequencies": list(FREQUENCIES) if grid == "ac" else None}
+    description = {"what": "device table sweep", "grid": grid,
+                   "axes": [gs.tolist(), ds.tolist(), sb.tolist()],
+                   "frequencies": list(FREQUENCIES) if grid == "ac" else None}
+    if grid == "ac":
+        description["admittance"] = ADMITTANCE_FORMAT
+    return description
+
+
+def cache_key(cache, deck, flavour, process, grid, temp):
+    """The cache key of one grid's sweep at one temperature."""
+    return cache.key(deck, {"temp": float(temp)}, process, sweep_description(flavour, grid))
 
 
 def job_name(flavour, w, l, process, grid):
@@ -331,14 +406,13 @@ def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
     sweep = sweep_ac if grid == "ac" else sweep_dc
     device = devices.device_path(_ac_device(0, "d") if grid == "ac" else "m", fl.name)
     cache = spice.Cache(Path(build) / "cache")
-    description = sweep_description(fl.name, grid)
     label = f"{fl.short} {w:g}/{l:g} {process} {grid}"
     times = {"load": 0.0}
     circuit = None
     files = []
     failed = {}
     for temp in temps:
-        key = cache.key(deck, {"temp": temp}, process, description)
+        key = cache_key(cache, deck, fl.name, process, grid, temp)
         arrays = cache.load(key)
         cached = arrays is not None
         start = time.perf_counter()
@@ -373,7 +447,7 @@ def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
                           _grid_data(grid, arrays), provenance)
         times[f"{temp:g} C write"] = time.perf_counter() - start
         files.append(str(path))
-        failed[temp] = json.loads(path.with_suffix(".json").read_text()).get("failed", 0)
+        failed[temp] = written_failures(path)
     biases = int(np.prod([len(a) for a in axes(fl.name, grid)]))
     swept = [times[f"{t:g} C"] for t in temps]
     print(f"{label}: load {times['load']:.1f} s, "
@@ -471,6 +545,25 @@ def write_grid(build, flavour, w, l, process, temp, grid, grid_axes, data, prove
     return path
 
 
+def _failed_count(meta, side):
+    value = meta["failed"]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise TableError(f"{side}: failed is {value!r}, not a whole number of biases")
+    return value
+
+
+def written_failures(path):
+    """The failed-bias count of a written grid, read from its sidecar, which must hold it."""
+    side = Path(path).with_suffix(".json")
+    try:
+        meta = json.loads(side.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise TableError(f"{side}: not a readable JSON sidecar ({error})") from None
+    if not isinstance(meta, dict) or "failed" not in meta:
+        raise TableError(f"{side}: sidecar has no failed")
+    return _failed_count(meta, side)
+
+
 def read_grid(flavour, w, l, process, temp, grid, build="build"):
     """One written grid as (sidecar, axes, arrays), every field checked against its sidecar.
 
@@ -519,6 +612,9 @@ def read_grid(flavour, w, l, process, temp, grid, build="build"):
     count = int(np.prod(shape))
     if meta["rows"] != count:
         raise TableError(f"{side}: {meta['rows']} rows do not fit axes of shape {shape}")
+    failed_count = _failed_count(meta, side)
+    if grid == "dc" and failed_count != 0:
+        raise TableError(f"{side}: failed is {failed_count}, a DC grid has no failed biases")
 
     try:
         table = pd.read_csv(path, dtype=np.float64)
@@ -542,6 +638,9 @@ def read_grid(flavour, w, l, process, temp, grid, build="build"):
         failed = flags.reshape(shape).astype(bool)
         if (frequency_failures(c) != failed).any():
             raise TableError(f"{path}: failed flags disagree with the frequency rule")
+        if failed_count != int(failed.sum()):
+            raise TableError(f"{side}: failed is {failed_count}, but the failed column of "
+                             f"{path.name} sums to {int(failed.sum())}")
         good = ~failed
         if not (np.isfinite(c[good]).all() and np.isfinite(g[good]).all()):
             raise TableError(f"{path}: a bias that is not failed holds a value that is not finite")
@@ -594,6 +693,9 @@ class Table:
     Vds = 0, where Id is zero. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id
     it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their values.
 
+    `instance` is the DC grid's device line. The AC grid's line must hold the same sizes,
+    junction geometry and stress parameters (`check_instance`), or the table is refused.
+
     Note that the saved gm, gds and gmb are BSIM4's derivatives at the internal drain and
     source nodes, behind the series resistance that the kit's nrd and nrs add. At high
     current they exceed the terminal conductance (the AC grid's Re Y, and the slopes of the
@@ -611,6 +713,10 @@ class Table:
         self.g_ac = ac_arrays["g"]
         self.failed = ac_arrays["failed"]
         self.label = (f"{self.flavour.short} {self.w:g}/{self.l:g} {process} {self.temp:g} C")
+        # the AC deck's first copy and the DC deck's device differ in name and nodes only
+        _same_instance((self.ac_meta["instance"], "the AC grid's instance line"),
+                       (self.dc_meta["instance"], "the DC grid's instance line"), self.label)
+        self.instance = self.dc_meta["instance"]
         gs, ds, sb = self.dc_axes
         if ds[0] != 0:
             raise TableError(f"{self.label}: the DC {self.names[1]} axis does not start at 0")
@@ -785,11 +891,9 @@ def direct(session, flavour, w, l, process, temps, biases):
         circuit.set(temp=temp)
         for vd, vg, vs, vb in biases:
             circuit.set(sources={"vd": vd, "vg": vg, "vs": vs, "vb": vb})
-            circuit.command("alter @vd[acmag]=0")
-            circuit.command("alter @vg[acmag]=1")
+            circuit.set(ac={"vd": 0.0, "vg": 1.0})
             cgg = -circuit.run(analysis, ["vg#branch"])["vg#branch"][0].imag / omega
-            circuit.command("alter @vg[acmag]=0")
-            circuit.command("alter @vd[acmag]=1")
+            circuit.set(ac={"vg": 0.0, "vd": 1.0})
             cgd = circuit.run(analysis, ["vg#branch"])["vg#branch"][0].imag / omega
             current = circuit.run("op", [f"@{device}[id]"])[f"@{device}[id]"][0]
             found.append({"temp": float(temp), "bias": (vd, vg, vs, vb), "cgg": float(cgg),

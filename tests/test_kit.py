@@ -6,6 +6,14 @@ from conftest import CORNER, place
 from flintcv import kit
 
 CASES = Path(__file__).parent / "cases"
+KIT_THRESHOLDS = kit.thresholds(CORNER)
+
+
+def place_header(kit_dir, thresholds, corner=CORNER):
+    """A kit Liberty for one corner that holds only a header with the given keys."""
+    lines = [f"    {key} : {value};" for key, value in thresholds.items()]
+    text = 'library ("nokit") {\n' + "\n".join(lines) + '\n    cell ("nokit") {\n    }\n}\n'
+    return place(kit_dir, f"libs.ref/{kit.LIBRARY}/lib/{kit.LIBRARY}__{corner}.lib", text)
 
 
 # header thresholds
@@ -18,6 +26,23 @@ def test_thresholds_of_tt_liberty():
         assert found[f"slew_lower_threshold_pct_{edge}"] == 20.0
         assert found[f"slew_upper_threshold_pct_{edge}"] == 80.0
     assert found["slew_derate_from_library"] == 1.0
+    assert found["default_max_transition"] == 1.5
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+def test_default_max_transition_of_every_corner(corner):
+    assert kit.thresholds(corner)["default_max_transition"] == 1.5
+
+
+def test_default_max_transition_follows_the_header(fake_kit):
+    place_header(fake_kit, {**KIT_THRESHOLDS, "default_max_transition": 1.2})
+    assert kit.thresholds(CORNER) == {**KIT_THRESHOLDS, "default_max_transition": 1.2}
+
+
+def test_header_without_default_max_transition_fails(fake_kit):
+    place_header(fake_kit, {k: v for k, v in KIT_THRESHOLDS.items() if k != "default_max_transition"})
+    with pytest.raises(kit.KitError, match="header has no default_max_transition"):
+        kit.thresholds(CORNER)
 
 
 def test_header_missing_a_key_fails(fake_kit):
@@ -35,10 +60,10 @@ def test_missing_liberty_fails(fake_kit):
 # corners and flavours
 
 def test_unknown_corner_fails():
-    with pytest.raises(kit.KitError, match="unknown corner 'nokit_025C_1v80'"):
-        kit.corner("nokit_025C_1v80")
-    with pytest.raises(kit.KitError, match="kit file not found: .*nokit_025C_1v80"):
-        kit.thresholds("nokit_025C_1v80")
+    with pytest.raises(kit.KitError, match="unknown corner 'nokit'"):
+        kit.corner("nokit")
+    with pytest.raises(kit.KitError, match=rf"kit file not found: .*{kit.LIBRARY}__nokit\.lib"):
+        kit.thresholds("nokit")
 
 
 def test_known_corner():
@@ -65,8 +90,8 @@ def test_lef_macro_without_size_fails():
     assert kit.lef_area("base_sized", path) == pytest.approx(1.38 * 2.72, rel=1e-12)
     with pytest.raises(kit.KitError, match="MACRO base_nosize has no SIZE"):
         kit.lef_area("base_nosize", path)
-    with pytest.raises(kit.KitError, match="no MACRO nokit_cell"):
-        kit.lef_area("nokit_cell", path)
+    with pytest.raises(kit.KitError, match="no MACRO nokit$"):
+        kit.lef_area("nokit", path)
 
 
 # model files

@@ -4,8 +4,10 @@ import subprocess
 import pytest
 
 from flintcv import kit, liberty
+from test_kit import place_header
 
 CORNER = "tt_025C_1v80"
+THRESHOLDS = kit.thresholds(CORNER)
 
 
 def _table(scale):
@@ -35,6 +37,19 @@ def test_text_holds_values_and_index():
     assert 'index_1 ("0.005, 0.05, 1.5");' in text
     assert "slew_lower_threshold_pct_rise : 20;" in text
     assert "when" not in text
+
+
+def test_max_transition_from_the_kit_header(fake_kit):
+    place_header(fake_kit, {**THRESHOLDS, "default_max_transition": 1.2})
+    lines = liberty.library_text(CORNER, kit.thresholds(CORNER), [_model()]).splitlines()
+    assert [line.strip() for line in lines if "max_transition" in line] == (
+        ["default_max_transition : 1.2;"] + ["max_transition : 1.2;"] * 3)
+
+
+def test_thresholds_without_default_max_transition_fail():
+    thresholds = {k: v for k, v in THRESHOLDS.items() if k != "default_max_transition"}
+    with pytest.raises(liberty.LibertyError, match="lack default_max_transition"):
+        liberty.library_text(CORNER, thresholds, [_model()])
 
 
 def test_side_states_get_their_own_groups():

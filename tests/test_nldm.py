@@ -1,11 +1,17 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
+from conftest import place
 from flintcv import jobs, kit, logic, netlist, nldm
+from test_kit import place_header
 
 CORNER = "tt_025C_1v80"
 VDD = kit.corner(CORNER).vdd
-LEVELS = nldm.Levels.read(kit.thresholds(CORNER))
+THRESHOLDS = kit.thresholds(CORNER)
+LEVELS = nldm.Levels.read(THRESHOLDS)
 LIMIT = nldm.SETTLE_SHARE * VDD
 RAMP = nldm.Ramp(rise=100e-12, fall=150e-12, hold=1e-9, tail=1e-9)
 
@@ -183,6 +189,32 @@ def test_gate_just_past_five_percent_and_the_floor():
     assert nldm.gate_met(0.02, 0.02 - 0.00199)
 
 
+GATE_FROM_LIMITS = """
+import sys
+from flintcv import limits
+read = limits.read
+limits.read = lambda path=None: read(sys.argv[1])
+from flintcv import nldm
+print(nldm.GATE_SHARE, nldm.GATE_FLOOR, nldm.REFINE_SHARE, nldm.REFINE_FLOOR,
+      nldm.gate_met(0.1, 0.1 + 0.0099), nldm.gate_met(0.1, 0.1 + 0.0101),
+      nldm.refine_needed(0.02, 0.02 + 0.0023), nldm.refine_needed(0.02, 0.02 + 0.0025))
+"""
+
+
+def test_gate_and_refinement_follow_the_limits_file(tmp_path):
+    # a fresh process imports nldm against a limits file of 10% and 3 ps
+    path = tmp_path / "limits.toml"
+    path.write_text("[limits]\nreference_plain_pct = 25\narc_error_pct = 10\narc_error_ps = 3\n")
+    done = subprocess.run([sys.executable, "-c", GATE_FROM_LIMITS, str(path)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    share, floor, refine_share, refine_floor, *rules = done.stdout.split()
+    assert float(share) == pytest.approx(0.1) and float(floor) == pytest.approx(0.003)
+    # four fifths of the gate: 8% and 2.4 ps
+    assert float(refine_share) == pytest.approx(0.08) and float(refine_floor) == pytest.approx(0.0024)
+    assert rules == ["True", "False", "False", "True"]
+
+
 def test_worst_picks_the_largest_ratio_in_either_order():
     small = nldm.error_record(0.1, 0.01, 0.5, 0.51)
     large = nldm.error_record(0.2, 0.02, 0.03, 0.0315)
@@ -222,10 +254,10 @@ def test_max_load_that_never_reaches_the_target_raises():
 
 
 def test_index_points():
-    slews = nldm.slew_index()
+    slews = nldm.slew_index(1.5)
     assert len(slews) == nldm.SLEW_POINTS + nldm.SLEW_EXTRA
-    assert slews[0] == nldm.SLEW_FIRST and slews[-1] == nldm.SLEW_LAST
-    base = nldm.geometric(nldm.SLEW_FIRST, nldm.SLEW_LAST, nldm.SLEW_POINTS)
+    assert slews[0] == nldm.SLEW_FIRST and slews[-1] == 1.5
+    base = nldm.geometric(nldm.SLEW_FIRST, 1.5, nldm.SLEW_POINTS)
     assert len([s for s in slews if base[-2] * 1.0001 < s < base[-1]]) == nldm.SLEW_EXTRA
     loads = nldm.load_index(0.33)
     assert len(loads) == nldm.LOAD_POINTS and loads[0] == nldm.LOAD_FIRST and loads[-1] == 0.33
@@ -234,7 +266,7 @@ def test_index_points():
 
 
 def test_probes_and_unseen_points_differ():
-    slews, loads = nldm.slew_index(), nldm.load_index(0.33)
+    slews, loads = nldm.slew_index(1.5), nldm.load_index(0.33)
     probes = {(s, l) for s in nldm.centres(slews) for l in nldm.centres(loads)}
     unseen = {(s, l) for s in nldm.thirds(slews) for l in nldm.thirds(loads)}
     assert not probes & unseen
@@ -247,7 +279,7 @@ def _cell(inputs, output="Y"):
     ports = inputs + ["VGND", "VNB", "VPB", "VPWR", output]
     directions = {p: "I" for p in ports if p != output}
     directions[output] = "O"
-    return netlist.Cell("nokit_cell", ports, directions, [])
+    return netlist.Cell("nokit", ports, directions, [])
 
 
 def _logic(inputs, function):
@@ -285,7 +317,7 @@ def test_side_state_that_does_not_sensitise_raises():
 
 
 def test_three_state_output_is_not_built():
-    cell_logic = logic.CellLogic("nokit_cell", ["A", "TE_B"], ["Z"], {}, {"Z": "(A)"},
+    cell_logic = logic.CellLogic("nokit", ["A", "TE_B"], ["Z"], {}, {"Z": "(A)"},
                                  {"Z": "(TE_B)"}, [])
     with pytest.raises(nldm.NldmError, match="three-state output Z.*not built"):
         nldm.refuse_three_state(cell_logic)
@@ -296,7 +328,7 @@ def test_three_state_output_is_not_built():
 def _result(error_ps=1.0):
     unseen = {name: nldm.error_record(0.1, 0.01, 0.02, 0.02 + error_ps * 1e-3) for name in nldm.TABLES}
     arc = {"pin": "A", "output": "Y", "when": "", "unseen_points": 48, "unseen": unseen}
-    return {"cell": "nokit_cell", "arcs": [arc]}
+    return {"cell": "nokit", "arcs": [arc]}
 
 
 def test_misses_just_past_the_gate():
@@ -309,17 +341,17 @@ def test_misses_just_past_the_gate():
 def test_misses_on_missing_or_garbled_results():
     result = _result()
     del result["arcs"][0]["unseen"]["fall_transition"]
-    assert nldm.misses(result) == ["nokit_cell A to Y (no side inputs) fall_transition: "
+    assert nldm.misses(result) == ["nokit A to Y (no side inputs) fall_transition: "
                                    "no unseen-point error"]
     result = _result()
     result["arcs"][0]["unseen_points"] = 0
     assert "no unseen points were run" in nldm.misses(result)[0]
-    assert nldm.misses({"cell": "nokit_cell", "arcs": []}) == ["nokit_cell: no NLDM arcs"]
+    assert nldm.misses({"cell": "nokit", "arcs": []}) == ["nokit: no NLDM arcs"]
 
 
 def test_check_reports_a_missing_result(tmp_path):
-    assert nldm.check(["nokit_cell"], CORNER, build=tmp_path) == [
-        f"nokit_cell: no NLDM result at {nldm.result_path('nokit_cell', CORNER, tmp_path)}"]
+    assert nldm.check(["nokit"], CORNER, build=tmp_path) == [
+        f"nokit: no NLDM result at {nldm.result_path('nokit', CORNER, tmp_path)}"]
 
 
 # second simulation
@@ -385,14 +417,15 @@ def test_nearest_point_on_log_axes_in_either_order():
     assert nldm.nearest(points[::-1], 0.02, 0.003) == (0.01, 0.001)
 
 
-def _limited(corner_slews, limits):
+def _limited(corner_slews, limits, max_transition=1.5):
     arcs = []
     for pin, (rise, fall), limit in zip("AB", corner_slews, limits):
         arcs.append({"pin": pin, "output": "Y", "when": "", "max_capacitance": limit,
-                     "index_1": [0.005, nldm.SLEW_LAST], "index_2": [0.0005, limit],
+                     "index_1": [0.005, max_transition], "index_2": [0.0005, limit],
                      "rise_transition": [[0.01, 0.1], [0.2, rise]],
                      "fall_transition": [[0.01, 0.1], [0.2, fall]]})
-    return {"cell": "c", "arcs": arcs, "max_capacitance": {"Y": min(limits)}}
+    return {"cell": "c", "arcs": arcs, "max_capacitance": {"Y": min(limits)},
+            "thresholds": {**kit.thresholds(CORNER), "default_max_transition": max_transition}}
 
 
 def test_max_capacitance_at_the_table_corner_just_past_one_percent():
@@ -410,5 +443,87 @@ def test_max_capacitance_of_the_pin_is_the_least_in_either_order():
     assert "not the least" in nldm.max_capacitance_misses(result)[0]
 
 
+def test_max_capacitance_against_the_stored_default_max_transition():
+    result = _limited([(1.19, 0.5), (0.6, 1.2)], [0.1, 0.2], max_transition=1.2)
+    assert nldm.max_capacitance_misses(result) == []
+    result["thresholds"]["default_max_transition"] = 1.5
+    found = nldm.max_capacitance_misses(result)
+    assert len(found) == 4 and "does not end at (1.5 ns, max_capacitance)" in found[0]
+    del result["thresholds"]["default_max_transition"]
+    assert nldm.max_capacitance_misses(result) == [
+        "c: max_capacitance cannot be checked, the result's thresholds lack default_max_transition"]
+
+
 def test_max_capacitance_of_a_garbled_result():
-    assert "garbled" in nldm.max_capacitance_misses({"cell": "c", "arcs": [{"pin": "A"}]})[0]
+    garbled = {"cell": "c", "thresholds": THRESHOLDS, "arcs": [{"pin": "A"}]}
+    assert "garbled" in nldm.max_capacitance_misses(garbled)[0]
+
+
+# default_max_transition from the kit header
+
+NOKIT_CDL = """.SUBCKT nokit A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MMIN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15
+MMIP1 Y A VPWR VPB pfet_01v8_hvt m=1 w=1.0 l=0.15
+.ENDS nokit
+"""
+
+
+class Circuit:
+    def __init__(self, name):
+        self.deck_path = name
+
+    def set(self, **state):
+        pass
+
+
+class Session:
+    def load(self, name, text):
+        return Circuit(name)
+
+
+class PlaneBench(nldm.Bench):
+    """A bench whose values are planes in slew and load, so interpolation never misses."""
+
+    def point(self, slew, load):
+        key = (nldm.significant(slew), nldm.significant(load))
+        if key not in self.results:
+            self.runs += 1
+            s, c = key
+            self.results[key] = {"cell_rise": 0.02 + 0.3 * s + 2.0 * c,
+                                 "cell_fall": 0.015 + 0.25 * s + 1.5 * c,
+                                 "rise_transition": 0.01 + 0.2 * s + 5.0 * c,
+                                 "fall_transition": 0.01 + 0.1 * s + 4.0 * c}
+        return self.results[key]
+
+
+def test_index_and_max_capacitance_follow_the_header(fake_kit, tmp_path):
+    place_header(fake_kit, {**THRESHOLDS, "default_max_transition": 1.2})
+    place(fake_kit, f"libs.ref/{kit.LIBRARY}/cdl/{kit.LIBRARY}.cdl", NOKIT_CDL)
+    place(fake_kit, "libs.tech/combined/sky130.lib.spice", "* models\n")
+    build = tmp_path / "build"
+    netlist.write("nokit", build)
+
+    bench = PlaneBench(Session(), "nokit", CORNER, "A", "Y", build)
+    bench.use({}, "negative_unate")
+    result = nldm.characterise(bench)
+    assert bench.max_transition == 1.2
+    assert result["index_1"] == nldm.slew_index(1.2) and result["index_1"][-1] == 1.2
+    # the slower edge at 1.2 ns is 0.01 + 0.24 + 5 C, which reaches 1.2 ns at C = 0.19 pF
+    assert 0.19 * (1 - 1e-3) <= result["max_capacitance"] <= 0.19
+    assert result["index_2"][-1] == result["max_capacitance"]
+    assert result["rise_transition"][-1][-1] == pytest.approx(1.2, rel=1e-3)
+
+    record = {"cell": "nokit", "thresholds": kit.thresholds(CORNER), "arcs": [result],
+              "max_capacitance": nldm.output_capacitance([result])}
+    assert nldm.misses(record) == [] and nldm.max_capacitance_misses(record) == []
+    record["thresholds"] = THRESHOLDS
+    assert len(nldm.max_capacitance_misses(record)) == 2
+
+
+def test_slew_index_refuses_a_last_slew_below_the_first():
+    assert nldm.slew_index(1.2)[-1] == 1.2
+    with pytest.raises(nldm.NldmError, match="not above the first slew"):
+        nldm.slew_index(nldm.SLEW_FIRST)
+    with pytest.raises(nldm.NldmError, match="thresholds lack default_max_transition"):
+        nldm.max_transition({k: v for k, v in THRESHOLDS.items() if k != "default_max_transition"})

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flintcv import devices, gates, jobs, kit, netlist, pincap, tables
+from flintcv import devices, gates, jobs, kit, netlist, pincap, provenance, tables
 from flintcv.netlist import Cell, Device
 
 CASES = Path(__file__).parent / "cases"
@@ -148,6 +148,37 @@ def test_table_model_without_tables_fails(tmp_path):
         pincap.table_model(cell, CORNER, tmp_path / "build")
 
 
+class LinedTable:
+    def __init__(self, line):
+        self.instance, self.label = line, "case table"
+
+
+class LinedSet:
+    """A table set whose tables carry an instance line and nothing else."""
+
+    def __init__(self, flavour, w, l, stress, temps):
+        line = devices.instance("m", "d", "g", "0", "b", flavour, w, l, stress=stress)
+        self.tables = {t: LinedTable(line) for t in temps}
+
+    def extrapolates(self, temp):
+        return False
+
+
+@pytest.mark.parametrize("table_stress, device_stress", [
+    ({"sa": 0.3, "sb": 0.265, "sd": 0.28}, {"sa": 0.265, "sb": 0.265, "sd": 0.28}),
+    ({"sa": 0.265, "sb": 0.265, "sd": 0.28}, {"sa": 0.3, "sb": 0.265, "sd": 0.28}),
+    ({"sa": 0.265, "sb": 0.265}, {"sa": 0.265, "sb": 0.265, "sd": 0.28}),
+])
+def test_table_model_refuses_other_stress_parameters(monkeypatch, table_stress, device_stress):
+    cell = cell_of([Device("MN0", "Y", "A", "VGND", "VNB", NFET, 0.65, 0.15, 1, device_stress)])
+    monkeypatch.setattr(tables.TableSet, "load", lambda f, w, l, process, temps, build:
+                        LinedSet(f, w, l, table_stress, temps))
+    with pytest.raises(tables.TableError, match="MN0"):
+        pincap.table_model(cell, CORNER)
+    same = cell_of([Device("MN0", "Y", "A", "VGND", "VNB", NFET, 0.65, 0.15, 1, table_stress)])
+    assert pincap.table_model(same, CORNER).files
+
+
 # sweep points and swing
 
 def test_refine_flat_curve_keeps_the_base_grid():
@@ -285,7 +316,7 @@ def test_bench_text():
 
 # results and report
 
-def summary_case(predicted_b=1.55 * FF):
+def summary_case(predicted_b=1.55 * FF, inputs=None):
     kit_values = {"capacitance": 2.4 * FF, "rise_capacitance": 2.5 * FF, "fall_capacitance": 2.3 * FF}
     rows = []
     for state, side, direct, predicted in (("!B", {"B": 0}, 2.0 * FF, 2.05 * FF),
@@ -294,18 +325,21 @@ def summary_case(predicted_b=1.55 * FF):
                      "predicted": predicted, "error": predicted / direct - 1, "points": 73,
                      "least_vgs": {"volts": -0.012, "device": "MN0", "pin_volts": 1.8},
                      "kit": kit_values})
-    return pincap.summarise({"cell": INV, "corner": CORNER, "rows": rows})
+    return pincap.summarise({"cell": INV, "corner": CORNER, "rows": rows, "inputs": inputs})
 
 
 def test_results_read_by_the_gate_check(tmp_path):
     build = tmp_path / "build"
-    summary = summary_case()
+    source = tmp_path / "source.spice"
+    source.write_text("* source\n")
+    inputs = provenance.hashes([source])
+    summary = summary_case(inputs=inputs)
     assert summary["pins"]["A"]["liberty"] == 2.05 * FF and summary["misses"] == []
     pincap.write_result(summary, build)
     assert gates.pincap_misses(INV, CORNER, build) == []
     assert pincap.load_result(INV, CORNER, build)["pins"]["A"]["liberty"] == 2.05 * FF
 
-    missed = summary_case(predicted_b=1.5 * FF + 0.1 * FF * (1 + 1e-6))
+    missed = summary_case(predicted_b=1.5 * FF + 0.1 * FF * (1 + 1e-6), inputs=inputs)
     assert [m["state"] for m in missed["misses"]] == ["B"]
     pincap.write_result(missed, build)
     (line,) = gates.pincap_misses(INV, CORNER, build)
@@ -397,12 +431,30 @@ def test_transient_bound(factor, missed):
 
 # ngspice
 
+def test_transient_target_is_the_first_input_of_the_first_cell(tmp_path):
+    build = tmp_path / "build"
+    nor3 = "sky130_fd_sc_hd__nor3_1"
+    for name in (INV, nor3):
+        netlist.write(name, build)
+    assert pincap.transient_target([INV, nor3], build) == (INV, "A", {})
+    assert pincap.transient_target([nor3, INV], build) == (nor3, "A", {"B": 0, "C": 0})
+    with pytest.raises(pincap.PinCapError, match="no cell"):
+        pincap.transient_target([], build)
+
+
+def test_transient_refuses_a_side_state_that_does_not_fit(tmp_path):
+    build = tmp_path / "build"
+    netlist.write("sky130_fd_sc_hd__nor3_1", build)
+    with pytest.raises(pincap.PinCapError, match="a level for each of B, C"):
+        pincap.transient(None, CORNER, "sky130_fd_sc_hd__nor3_1", "A", {"B": 0}, build)
+
+
 @pytest.mark.slow
 def test_transient_charge_against_ac_sweep_of_inv_2(tmp_path):
     build = tmp_path / "build"
     netlist.write(INV, build)
     work = [jobs.Job("direct", pincap.cell_job, (INV, CORNER, str(build)), {"predicted": False}),
-            jobs.Job("transient", pincap.transient_job, (CORNER, str(build)))]
+            jobs.Job("transient", pincap.transient_job, (CORNER, INV, "A", {}, str(build)))]
     result, transient = jobs.run(work, build=build, workers=2)
     (inverter,) = result["rows"]
     assert inverter["least_vgs"]["volts"] == pytest.approx(0.0, abs=1e-6)
@@ -410,6 +462,29 @@ def test_transient_charge_against_ac_sweep_of_inv_2(tmp_path):
     assert curve[0] == 0.0 and curve[-1] == pytest.approx(1.8)
     assert np.diff(curve).max() == pytest.approx(0.025)
     assert pincap.transient_misses(inverter["direct"], transient) == []
+
+
+def one_state_job(session, cell_name, build, pin, side_state):
+    """The direct sweep of one pin at one side state."""
+    cell = netlist.load_cell(cell_name, build)
+    c = kit.corner(CORNER)
+    circuit = session.load("one_state", pincap.bench(cell, CORNER, netlist.netlist_path(cell_name, build)))
+    circuit.set(temp=c.temp)
+    return pincap.sweep(circuit, cell, pin, side_state, c.vdd).direct_swing
+
+
+@pytest.mark.slow
+def test_transient_charge_on_a_side_input_cell(tmp_path):
+    # the check of a run without inv_2 holds the other inputs at their side state
+    build = tmp_path / "build"
+    nor3 = "sky130_fd_sc_hd__nor3_1"
+    netlist.write(nor3, build)
+    side = {"B": 0, "C": 1}
+    work = [jobs.Job("direct", one_state_job, (nor3, str(build), "A", side)),
+            jobs.Job("transient", pincap.transient_job, (CORNER, nor3, "A", side, str(build)))]
+    direct, transient = jobs.run(work, build=build, workers=2)
+    assert transient["state"] == "!B&C"
+    assert pincap.transient_misses(direct, transient) == []
 
 
 def direct_job(session, cell_name, build, pin):

@@ -220,7 +220,8 @@ def test_unknown_command_raises(tiny):
 
 
 @pytest.mark.parametrize("change, line", [
-    ({"sources": {"vnokit": 1.0}}, "no such device or model name vnokit"),
+    ({"sources": {"nokit": 1.0}}, "no such device or model name nokit"),
+    ({"ac": {"nokit": 1.0}}, "no such device or model name nokit"),
     ({"params": {"nokit": 1.0}}, "parameter 'nokit' not found"),
 ])
 def test_bad_alter_raises(tiny, change, line):
@@ -228,6 +229,30 @@ def test_bad_alter_raises(tiny, change, line):
         tiny.set(**change)
     assert line in str(error.value)
     assert str(tiny.deck_path) in str(error.value)
+
+
+# a divider whose output is v1's AC magnitude times 1k / (r + 1k)
+DIVIDER = "* AC magnitude probe\n.param r=1k\nv1 a 0 dc 0 ac 1\nr1 a b {r}\nr2 b 0 1k\n.end\n"
+
+
+def divided(circuit):
+    return abs(circuit.run("ac lin 1 1e3 1e3", ["b"])["b"][0])
+
+
+def test_ac_magnitude_is_reapplied_after_a_reset(tmp_path):
+    circuit = spice.Session(tmp_path / "run").load("divider", DIVIDER)
+    assert divided(circuit) == pytest.approx(0.5, rel=1e-12)
+    circuit.set(ac={"v1": 2.5})
+    assert divided(circuit) == pytest.approx(1.25, rel=1e-12)
+    # a parameter change by hand: the reset keeps the parameter and drops the magnitude
+    circuit.command("alterparam r=3000")
+    circuit.command("reset")
+    assert divided(circuit) == pytest.approx(0.25, rel=1e-12)
+    circuit.set(params={"r": 3000.0})
+    assert divided(circuit) == pytest.approx(0.625, rel=1e-12)
+    circuit.set(params={"r": 1000.0})
+    assert divided(circuit) == pytest.approx(1.25, rel=1e-12)
+    assert circuit.state()["ac"] == {"v1": 2.5}
 
 
 def test_missing_vector_raises(tiny):

@@ -1,11 +1,13 @@
 import hashlib
 import json
+import re
+import types
 
 import numpy as np
 import pytest
 from scipy.interpolate import make_interp_spline
 
-from flintcv import devices, jobs, kit, tables
+from flintcv import devices, jobs, kit, spice, tables
 from flintcv.tables import TableError
 
 W, L, PROCESS = 0.65, 0.15, "tt"
@@ -15,8 +17,7 @@ AC_AXES = (np.array([-0.3, 0.2, 0.9, 1.95]), np.array([0.0, 0.5, 1.2, 1.95]),
            np.array([-0.1, 0.6, 1.95]))
 DC_AXES = (np.array([-0.3, 0.1, 0.5, 1.0, 1.4, 1.95]), np.array([0.0, 0.1, 0.4, 0.9, 1.5, 1.95]),
            np.array([-0.1, 0.3, 0.8, 1.4, 1.95]))
-PROVENANCE = {"cache_key": "synthetic", "models": {}, "ngspice": "none", "instance": "synthetic",
-              "bin": "synthetic"}
+PROVENANCE = {"cache_key": "synthetic", "models": {}, "ngspice": "none", "bin": "synthetic"}
 
 rng = np.random.default_rng(7)
 COEFFICIENTS = rng.uniform(0.5, 2.0, size=(4, 4, 8))
@@ -43,6 +44,12 @@ def gmb_of(gs, ds, sb):
     return 1e-6 * (1 + 0.5 * gs - 0.3 * sb + 0.2 * sb ** 3 + 0.1 * ds ** 2 * gs)
 
 
+def provenance(flavour, grid):
+    """Synthetic provenance with the instance line that the grid's deck would hold."""
+    name, nodes = ("d0", ("d_0_d", "g_0_d", "s_0_d", "b_0_d")) if grid == "ac" else ("m", "dg0b")
+    return {**PROVENANCE, "instance": devices.instance(name, *nodes, flavour, W, L)}
+
+
 def write_synthetic(build, flavour="nfet_01v8", temp=27.0, scale=1.0, spoil=None):
     """Both grids of a synthetic table; `spoil` moves Cgg at 0.9 MHz by 5% at one AC index."""
     gs, ds, sb = np.meshgrid(*AC_AXES, indexing="ij")
@@ -50,13 +57,14 @@ def write_synthetic(build, flavour="nfet_01v8", temp=27.0, scale=1.0, spoil=None
     g = np.repeat((2e-6 * multilinear(gs, ds, sb) / 1e-16)[..., None, :, :], 3, axis=-3)
     if spoil is not None:
         c[spoil + (0, 1, 1)] *= 1.05
-    tables.write_grid(build, flavour, W, L, PROCESS, temp, "ac", AC_AXES, {"c": c, "g": g}, PROVENANCE)
+    tables.write_grid(build, flavour, W, L, PROCESS, temp, "ac", AC_AXES, {"c": c, "g": g},
+                      provenance(flavour, "ac"))
     gs, ds, sb = np.meshgrid(*DC_AXES, indexing="ij")
     ratio = np.exp(ln_ratio(gs, ds, sb))
     dc = {"id": scale * ds * ratio, "gm": scale * gm_of(gs, ds, sb),
           "gds": scale * np.exp(ln_ratio(gs, 0 * ds, sb)) * (1 + 0.3 * ds ** 2),
           "gmb": scale * gmb_of(gs, ds, sb)}
-    tables.write_grid(build, flavour, W, L, PROCESS, temp, "dc", DC_AXES, dc, PROVENANCE)
+    tables.write_grid(build, flavour, W, L, PROCESS, temp, "dc", DC_AXES, dc, provenance(flavour, "dc"))
     return dc
 
 
@@ -306,9 +314,9 @@ def test_missing_or_garbled_files_fail_clearly(tmp_path):
     ac.with_suffix(".json").write_text(json.dumps(meta))
     fails("temperature is -40.0, expected 27")
     meta = json.loads(original[dc][1])
-    meta["flavour"] = "sky130_fd_pr__nokit"
+    meta["flavour"] = "nokit"
     dc.with_suffix(".json").write_text(json.dumps(meta))
-    fails("flavour is 'sky130_fd_pr__nokit'")
+    fails("flavour is 'nokit'")
     ac.write_bytes(original[ac][0].replace(b"\n0.2,", b"\n0.3,", 1))
     fails("contents differ from the SHA-256")
 
@@ -336,6 +344,148 @@ def test_missing_or_garbled_files_fail_clearly(tmp_path):
     ac.write_text("\n".join(text[:1] + [",".join(words)] + text[2:]) + "\n")
     _rehash(ac)
     fails("failed flags disagree with the frequency rule")
+
+
+def write_sidecar(path, meta):
+    path.with_suffix(".json").write_text(json.dumps(meta))
+
+
+def test_failed_count_is_required(tmp_path):
+    write_synthetic(tmp_path, spoil=(2, 1, 1))
+    ac = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+    meta = json.loads(ac.with_suffix(".json").read_text())
+    assert meta["failed"] == 1
+    del meta["failed"]
+    write_sidecar(ac, meta)
+    with pytest.raises(TableError, match=r"27C/nfet_01v8_w0.65_l0.15_ac.json: sidecar has no failed"):
+        tables.read_grid("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+    # what sweep_job reads after writing a grid
+    with pytest.raises(TableError, match=r"_ac.json: sidecar has no failed"):
+        tables.written_failures(ac)
+    for value in (1.0, "1", True, -1, None):
+        meta["failed"] = value
+        write_sidecar(ac, meta)
+        for read in (lambda: tables.read_grid("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path),
+                     lambda: tables.written_failures(ac)):
+            with pytest.raises(TableError, match=r"_ac.json: failed is .* not a whole number"):
+                read()
+    meta["failed"] = 1
+    write_sidecar(ac, meta)
+    assert tables.written_failures(ac) == 1
+    tables.read_grid("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+
+
+def test_failed_count_must_match_the_flags(tmp_path):
+    write_synthetic(tmp_path, spoil=(2, 1, 1))
+    ac = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+    dc = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "dc", tmp_path)
+    meta = json.loads(ac.with_suffix(".json").read_text())
+    for wrong in (0, 2):
+        meta["failed"] = wrong
+        write_sidecar(ac, meta)
+        with pytest.raises(TableError, match=rf"_ac.json: failed is {wrong}, but the failed column "
+                                             r"of nfet_01v8_w0.65_l0.15_ac.csv sums to 1"):
+            tables.read_grid("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+    meta = json.loads(dc.with_suffix(".json").read_text())
+    assert meta["failed"] == 0
+    meta["failed"] = 1
+    write_sidecar(dc, meta)
+    with pytest.raises(TableError, match=r"_dc.json: failed is 1, a DC grid has no failed biases"):
+        tables.read_grid("nfet_01v8", W, L, PROCESS, 27, "dc", tmp_path)
+
+
+# cache key
+
+def test_cache_key_changes_with_the_admittance_format(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "library", lambda: types.SimpleNamespace(version="45"))
+    monkeypatch.setattr(spice, "model_hashes", lambda process: {"models_fet.spice": "a" * 64})
+    cache = spice.Cache(tmp_path / "cache")
+    flavour = "sky130_fd_pr__nfet_01v8"
+    decks = {grid: deck(flavour, W, L, PROCESS) for grid, deck in (("ac", tables.ac_deck),
+                                                                   ("dc", tables.dc_deck))}
+
+    def keys():
+        return {grid: tables.cache_key(cache, decks[grid], flavour, PROCESS, grid, 27.0)
+                for grid in tables.GRIDS}
+
+    old = keys()
+    assert keys() == old
+    cache.store(old["ac"], {"y": np.ones((2, 4, 4), dtype=complex)})
+    assert cache.load(old["ac"]) is not None
+    assert tables.ADMITTANCE_FORMAT.endswith("version 1")
+    monkeypatch.setattr(tables, "ADMITTANCE_FORMAT",
+                        tables.ADMITTANCE_FORMAT.replace("version 1", "version 2"))
+    new = keys()
+    assert new["ac"] != old["ac"]
+    assert cache.load(new["ac"]) is None
+    # the DC grid stores no admittance
+    assert new["dc"] == old["dc"]
+
+
+# instance lines
+
+LINE = ("Xm d g 0 b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 "
+        "sa=0.265 sb=0.265 sd=0.28")
+WHERE = "inv_1 N0 against nfet_01v8 0.65/0.15 tt 27 C"
+
+
+def test_equal_instance_lines_pass():
+    assert devices.instance("m", "d", "g", "0", "b", "nfet_01v8", 0.65, 0.15) == LINE
+    tables.check_instance(LINE, LINE, WHERE)
+    # names, nodes, m, case and spelling of the numbers are not compared
+    cell = devices.instance("N0", "Y", "A", "VGND", "VNB", "nfet_01v8", 0.65, 0.15, m=2)
+    tables.check_instance(LINE, cell, WHERE)
+    tables.check_instance(LINE, LINE.replace("w=0.65", "W=6.5e-1").replace("Xm d g 0 b", "Xn y a s b"),
+                          WHERE)
+    tables.check_instance(LINE, LINE.replace("w=0.65", "w=0.6500000003"), WHERE)
+
+
+@pytest.mark.parametrize("table, device, pattern", [
+    (LINE, LINE.replace("sa=0.265", "sa=0.3"),
+     "sa=0.3 in the device line, 0.265 in the table's line"),
+    (LINE.replace("sa=0.265", "sa=0.3"), LINE,
+     "sa=0.265 in the device line, 0.3 in the table's line"),
+    (LINE, LINE.replace(" sd=0.28", ""), "sd=0.28 in the table's line, absent from the device line"),
+    (LINE.replace(" sd=0.28", ""), LINE, "sd=0.28 in the device line, absent from the table's line"),
+    (LINE, LINE.replace("w=0.65", "w=0.6500000013"), "w=0.650000001 in the device line"),
+    (LINE.replace("w=0.65", "w=0.6500000013"), LINE, "w=0.65 in the device line"),
+    (LINE, LINE.replace("ad=0.1885", "ad=0.2").replace("pd=1.88", "pd=2"),
+     "ad=0.2 in the device line, 0.1885 in the table's line; pd=2 in the device line"),
+])
+def test_differing_instance_lines_fail(table, device, pattern):
+    with pytest.raises(TableError, match=re.escape(f"{WHERE}: ") + ".*" + re.escape(pattern)):
+        tables.check_instance(table, device, WHERE)
+
+
+@pytest.mark.parametrize("garbled, pattern", [
+    (LINE.replace("l=0.15", "l="), "has 'l=', not key=number"),
+    (LINE.replace("w=0.65", "w={w}"), "has 'w={w}', not key=number"),
+    (LINE.replace("w=0.65", "w=0.65u"), "has 'w=0.65u', not key=number"),
+    (LINE.replace("w=0.65", "w = 0.65"), "has '=', not key=number"),
+    (LINE + " w=0.65", "sets w twice"),
+    (LINE + " nokit", "has the word 'nokit' after its parameters"),
+    ("w=0.65 l=0.15", "has no instance name"),
+    ("synthetic", "is not an instance line with parameters"),
+    ("", "is not an instance line with parameters"),
+    (None, "is not an instance line with parameters"),
+])
+def test_garbled_instance_line_fails(garbled, pattern):
+    for table, device in ((garbled, LINE), (LINE, garbled)):
+        with pytest.raises(TableError, match=re.escape(pattern)):
+            tables.check_instance(table, device, WHERE)
+
+
+def test_table_holds_the_instance_line_of_both_grids(tmp_path):
+    write_synthetic(tmp_path)
+    table = tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
+    assert table.instance == LINE
+    ac = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
+    meta = json.loads(ac.with_suffix(".json").read_text())
+    meta["instance"] = meta["instance"].replace("sa=0.265", "sa=0.3")
+    write_sidecar(ac, meta)
+    with pytest.raises(TableError, match="nfet_01v8 0.65/0.15 tt 27 C: the AC grid's instance line "
+                                         "and the DC grid's instance line differ: sa=0.3"):
+        tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
 
 
 # against ngspice
@@ -374,6 +524,9 @@ def test_written_tables_match_direct_runs(tmp_path):
         assert meta["size_read_back"] == pytest.approx([w, l], rel=1e-9)
         assert meta["ngspice"] and meta["models"]
         assert f"w={w:g} l={l:g}" in meta["instance"]
+        for table in tset.tables.values():
+            tables.check_instance(table.instance, devices.instance("n0", "y", "a", "vgnd", "vnb",
+                                                                   flavour, w, l), table.label)
 
     # the same job again is served from the cache and writes the same file
     first = tables.table_path(*NFET, PROCESS, 27.0, "ac", build).read_bytes()

@@ -1,0 +1,108 @@
+"""The held-out draw of 120 biases at 0 C, scored against the tables of the first slice.
+
+The draw is a score, not a gate. Its misses stand on the pending list under
+`heldout:temperature-current`, and this test keeps that row honest: the row must be there
+while any point misses, and must go once none does.
+"""
+
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from flintcv import gates, jobs, kit, tables
+
+FIXTURE = Path(__file__).parent / "fixtures" / "temperature-current-0C.csv"
+PENDING = Path(__file__).parents[1] / "signoff" / "pending"
+ROW = "heldout:temperature-current"
+PROCESS = "tt"
+TEMPS = (-40.0, 27.0)
+
+# the draw's own bound
+SHARE = 0.03
+FLOOR = 1e-12
+
+
+def draw():
+    data = pd.read_csv(FIXTURE)
+    if len(data) != 120 or set(data["temp_c"]) != {0}:
+        raise AssertionError(f"{FIXTURE}: expected 120 points at 0 C")
+    return data
+
+
+def node_voltages(polarity, own):
+    """(vd, vg, vs, vb) with the source at ground, from own-frame magnitudes."""
+    vgs, vds, vsb = own
+    sign = 1 if polarity == "n" else -1
+    return sign * vds, sign * vgs, 0.0, -sign * vsb
+
+
+def direct_job(session, flavour, w, l, points):
+    """|Id| at 0 C and at each table temperature, a list per temperature."""
+    polarity = kit.flavour(flavour).polarity
+    biases = [node_voltages(polarity, p) for p in points]
+    temps = (0.0,) + TEMPS
+    found = tables.direct(session, flavour, w, l, PROCESS, temps, biases)
+    return [[abs(r["id"]) for r in found if r["temp"] == t] for t in temps]
+
+
+@pytest.fixture(scope="module")
+def scored(tmp_path_factory):
+    build = tmp_path_factory.mktemp("heldout")
+    data = draw()
+    devices = sorted({(r.flavour, r.w_um, r.l_um) for r in data.itertuples()})
+    work = [jobs.Job(tables.job_name(f, w, l, PROCESS, grid), tables.sweep_job,
+                     (f, w, l, PROCESS, grid, TEMPS, str(build)))
+            for f, w, l in devices for grid in tables.GRIDS]
+    groups = {d: data[(data.flavour == d[0]) & (data.w_um == d[1]) & (data.l_um == d[2])]
+              for d in devices}
+    work += [jobs.Job(f"direct-{kit.flavour(f).short}", direct_job,
+                      (f, w, l, groups[(f, w, l)][["vgs_own_v", "vds_own_v", "vsb_own_v"]].to_numpy()
+                       .tolist()))
+             for f, w, l in devices]
+    results = jobs.run(work, build=build, workers=4)
+    rerun = dict(zip(devices, results[len(devices) * len(tables.GRIDS):]))
+    rows = []
+    for (flavour, w, l), group in groups.items():
+        table_set = tables.TableSet.load(flavour, w, l, PROCESS, TEMPS, build)
+        polarity = kit.flavour(flavour).polarity
+        at_zero, cold, warm = rerun[(flavour, w, l)]
+        share = (0.0 - TEMPS[0]) / (TEMPS[1] - TEMPS[0])
+        for point, again, low, high in zip(group.itertuples(), at_zero, cold, warm):
+            own = (point.vgs_own_v, point.vds_own_v, point.vsb_own_v)
+            looked_up = abs(table_set.current(0.0, *node_voltages(polarity, own)))
+            rows.append({"flavour": flavour, "own": own, "direct": point.id_direct_a,
+                         "rerun": again, "table": looked_up, "mixed": (1 - share) * low + share * high})
+    return rows
+
+
+def outside(rows, key):
+    return [r for r in rows if abs(r[key] - r["direct"]) > max(SHARE * r["direct"], FLOOR)]
+
+
+@pytest.mark.slow
+def test_draw_reruns_to_its_recorded_direct_current(scored):
+    for row in scored:
+        assert row["rerun"] == pytest.approx(row["direct"], rel=1e-4, abs=1e-24), row
+
+
+@pytest.mark.slow
+def test_direct_runs_mixed_linearly_miss_as_well(scored):
+    # the linear temperature rule, not the voltage grid, puts the draw outside its bound
+    mixed = outside(scored, "mixed")
+    print(f"direct runs at {TEMPS[0]:g} and {TEMPS[1]:g} C mixed linearly: {len(mixed)} of "
+          f"{len(scored)} points outside {SHARE:.0%} or {FLOOR:g} A")
+    assert mixed
+
+
+@pytest.mark.slow
+def test_pending_row_stands_while_the_draw_misses(scored):
+    misses = outside(scored, "table")
+    ratio = [abs(r["table"] - r["direct"]) / max(SHARE * r["direct"], FLOOR) for r in scored]
+    worst = scored[int(np.argmax(ratio))]
+    print(f"held-out draw at 0 C: {len(misses)} of {len(scored)} points outside "
+          f"{SHARE:.0%} or {FLOOR:g} A; worst {worst['table'] / worst['direct'] - 1:+.0%} "
+          f"({max(ratio):.0f} times its bound) for {worst['flavour']} at {worst['own']}")
+    keys = {key for key, _ in gates.read_pending(PENDING)}
+    assert (ROW in keys) == bool(misses)
