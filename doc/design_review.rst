@@ -102,7 +102,7 @@ The landed first slice was run from a clean clone, probed at 120 random biases a
      - ``tests/test_gates.py``, ``tests/test_pincap.py`` (transient), ``tests/test_tables.py`` (sidecar)
    * - 2
      - The kit's header is symmetric (50% in and out, 20/80 on both edges, derate 1), so a swapped threshold key or an inverted derate changed no number and no test failed.
-     - Tests on a synthetic header with a distinct value for every key and a derate of 0.5, worked out by hand on straight ramps, and a test in which each pair of keys is exchanged.
+     - Tests on a synthetic header with a distinct value for every key and a derate of 0.5, worked out in closed form on straight ramps, and a test in which each pair of keys is exchanged.
      - ``tests/test_levels.py``
    * - 3
      - ``default_max_transition`` was written as 1.5 in ``liberty.py`` and ``nldm.py``, the arc gate (5% or 2 ps) and the plain reference bound (25%) were written again in the code, and the second-review probe had its own supply, temperature and process.
@@ -122,8 +122,8 @@ The landed first slice was run from a clean clone, probed at 120 random biases a
      - ``tests/test_kit.py``, ``tests/test_spice.py``, ``tests/test_tables.py``, ``tests/test_nldm.py``
    * - 7
      - Figures in the documents and docstrings did not name the run that made them, ``doc/method.rst`` said ln|Id| where the code interpolates ln(Id / Vds), and the review page did not state what its disable test asserts.
-     - Each figure names its command and commit, and the method page and this page say what the code and the tests do.
-     - read in full
+     - ``doc/``, ``reports/`` and the module docstrings were searched for measured figures, and each one found now names its command and commit. Four figures were measured again by probes kept in ``tests/cases/`` (deck reloads, the NLDM time step, gm and gds against the terminal conductance, the second-review transients), and the conductance figure changed from 11% to 23%. The method page and this page say what the code and the tests do.
+     - none (a reading)
    * - 8
      - At 0 C, between the -40 and 27 C tables, 36 of 120 random biases missed 3% in Id, worst +475% against its bound (pfet_01v8_hvt 1.0/0.15 at Vsg 0.404, Vsd 1.635, Vbs 0.573 V). The draw was made at review, and its points are kept in ``tests/fixtures/temperature-current-0C.csv``.
      - Current is to be interpolated as ln|Id| in 1/T, with temperature tables added where the probe misses. Until then the miss stands on the pending list.

@@ -8,7 +8,7 @@ Simulation set-up
 
 Every run uses the kit's combined model library (``libs.tech/combined/sky130.lib.spice``, sections ``tt``, ``ss`` and ``ff``) with ``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread. libngspice is driven in-process. A deck is loaded once per process and rerun with ``alter`` and ``alterparam``, and after every ``reset`` the session writes the parameters, the temperature and the sources again, because ``reset`` returns the temperature to 27 C without a message. Each plot is destroyed as soon as its vectors are read. Any line that ngspice prints as an error stops the run.
 
-A second deck load in one process parses the models more slowly than the first. A probe that loaded the same one-device deck four times in one process with ngspice 45 took 6, 19, 40 and 65 s, even with ``remcirc`` between the loads. Every job therefore runs in a fresh process with its own run folder under ``build/runs``.
+A second deck load in one process parses the models more slowly than the first. Four loads of the same one-device deck in one process with ngspice 45 took 9.7, 26.0, 45.4 and 77.8 s, even with ``remcirc`` between the loads (``python tests/cases/reload_probe.py FOLDER`` at commit 580ca4b). Every job therefore runs in a fresh process with its own run folder under ``build/runs``.
 
 Cell netlists
 -------------
@@ -37,11 +37,11 @@ As a second simulation of the same figure, the first input of the first cell of 
 NLDM tables
 -----------
 
-Delay and slew come from transient runs with a straight input ramp and a capacitive load, at the thresholds of the kit's Liberty header (50% for delay, 20% and 80% for slew). Each sensitising side state of an arc is a timing group of its own, with an exclusive ``when``, and is gated against its own direct runs. A single table at the slowest state would make the earliest arrival too late for hold checks (in ``tests/test_review_cases.py``, a21oi_2 B1 falling is about 25% faster at A1A2 = 00 than at 01 or 10).
+Delay and slew come from transient runs with a straight input ramp and a capacitive load, at the thresholds of the kit's Liberty header (50% for delay, 20% and 80% for slew). Each sensitising side state of an arc is a timing group of its own, with an exclusive ``when``, and is gated against its own direct runs. A single table at the slowest state would make the earliest arrival too late for hold checks (a21oi_2 B1 falling into 100 fF at a 100 ps slew took 542 ps at A1A2 = 00 against 720 and 742 ps at 01 and 10, in ``python tests/cases/second_review_probe.py FOLDER`` at commit e2d3e4c, which ``tests/test_review_cases.py`` runs).
 
 The slew index ends at the ``default_max_transition`` of the kit's header, and ``max_capacitance`` is the load at which the slower output edge reaches it at that slew. The index is refined at the geometric centres of its intervals where bilinear interpolation misses the direct run by more than four fifths of the arc error, and then gated at one third of every interval in both axes, including the last, at the arc error itself. The arc error is read from the specification's limits file (``arc_error_pct`` and ``arc_error_ps`` in ``signoff/flint-cv.limits.toml``, the larger of the two applying), the same figures that the sign-off uses.
 
 Three-state arcs
 ~~~~~~~~~~~~~~~~
 
-Three-state cells are not built yet. The enable arc starts the output at the rail opposite to the one it will be driven to. The disable arc cannot be measured on a capacitive load alone, because the output keeps its level once the driver turns off. It is measured with the output pulled through a resistor to the opposite rail (the pull and its value are stated in the cell's report), from the 50% point of the enable input to the output moving 10% of VDD away from its driven level. Both ``three_state_enable`` and ``three_state_disable`` arcs are written, and a test requires both on every three-state output.
+Three-state cells are not built yet. The enable arc starts the output at the rail opposite to the one it will be driven to. The disable arc cannot be measured on a capacitive load alone, because the output keeps its level once the driver turns off. It is measured with the output pulled through a resistor to the opposite rail (the pull and its value are stated in the cell's report), from the 50% point of the enable input to the output moving 10% of VDD away from its driven level. Both ``three_state_enable`` and ``three_state_disable`` arcs will be written, and a test will require both on every three-state output.

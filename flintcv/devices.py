@@ -5,7 +5,8 @@ so both see the same junction geometry and stress parameters. Bins follow ngspic
 half-open rule, compared with a relative tolerance because the cells sit on lower edges.
 Note that ngspice 45 applies that rule only to a size written as a number. A size written
 as an expression (`w={wp}`) is binned as a closed range with a 1 nm tolerance, and on a
-shared edge it lands in the lower bin (pfet_01v8_hvt W = 1.0 in phighvt_model.40, not .32).
+shared edge it lands in the lower bin (pfet_01v8_hvt W = 1.0 in phighvt_model.40, not .32,
+as the bin probe of tests/test_devices.py reads back).
 """
 
 import re

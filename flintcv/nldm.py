@@ -53,9 +53,10 @@ FIRST_GUESS = 0.1
 MAX_POINTS = 200_000
 
 # The time step limit is a twentieth of the faster output transition of the run itself.
-# Against runs at a 0.05 ps limit on inv_2 this moved no delay or slew by more than 0.11%,
-# and halving it moves them by less than 0.07%. The input ramps need no limit of their own
-# because their corners are breakpoints.
+# On inv_2 at tt, at slews of 5 and 100 ps into 0.5 and 10 fF, no delay or slew moved by more
+# than 0.054% against a 0.05 ps step, and halving the step moved them by less than 0.02%
+# (`python tests/cases/step_probe.py FOLDER` at commit 580ca4b). The input ramps need no
+# limit of their own because their corners are breakpoints.
 STEPS_PER_EDGE = 20
 STEP_MARGIN = 0.8
 

@@ -493,8 +493,8 @@ def transient_misses(direct_value, measured):
     Both figures are the charge between the same two settled states: the gate current of the
     kit's models is purely capacitive (igcmod = igbmod = 0), so the charge is path-independent,
     and at 1 MHz every driven node follows the input. What is left is the trapezoid sum over
-    the refined C(V) and the simulator's tolerances (inv_2 A at tt agreed to 0.04% on both
-    edges). A 2% bound leaves room for those on other cells and corners and still catches a
+    the refined C(V) and the simulator's tolerances (inv_2 A at tt agreed to +0.04% rising and
+    +0.03% falling in `flint-cv pincap --reports reports` at commit 580ca4b). A 2% bound leaves room for those on other cells and corners and still catches a
     factor of 2, or 2 f in place of 2 pi f, with a wide margin.
     """
     found = []

@@ -266,9 +266,10 @@ _DECK_TEMPERATURE = re.compile(r"^\s*(\.temp\b|\.options?\b.*\btemp\s*=)", re.I)
 class Session:
     """The process's libngspice and the one circuit loaded in it.
 
-    Each further load in a process parses the model library more slowly than the last (a
-    probe loading one deck four times with ngspice 45 took 6, 19, 40 and 65 s, even with
-    `remcirc` between), so a job loads one deck and the job runner gives it a fresh process.
+    Each further load in a process parses the model library more slowly than the last (four
+    loads of one deck with ngspice 45 took 9.7, 26.0, 45.4 and 77.8 s, even with `remcirc`
+    between, in `python tests/cases/reload_probe.py FOLDER` at commit 580ca4b), so a job loads
+    one deck and the job runner gives it a fresh process.
     """
 
     def __init__(self, run_dir):

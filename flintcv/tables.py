@@ -699,7 +699,9 @@ class Table:
     Note that the saved gm, gds and gmb are BSIM4's derivatives at the internal drain and
     source nodes, behind the series resistance that the kit's nrd and nrs add. At high
     current they exceed the terminal conductance (the AC grid's Re Y, and the slopes of the
-    Id spline) by up to 11% for the 0.65/0.15 nfet at tt and 27 C. For the same reason the
+    Id spline). For the 0.65/0.15 nfet at tt and 27 C, over the AC grid points above 1 uA,
+    gm and gds exceed it by up to 23%, at Vgs = 1.95 V and Vds = 10 mV
+    (`python tests/cases/conductance_probe.py FOLDER` at commit 580ca4b). For the same reason the
     saved gds at Vds = 0 is kept out of the Id spline, where it would put in a step.
     """
 

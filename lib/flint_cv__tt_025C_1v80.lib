@@ -22,6 +22,7 @@ library ("flint_cv__tt_025C_1v80") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.8);
   voltage_map ("VNB", 0);
+  default_max_transition : 1.5;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -31,7 +32,6 @@ library ("flint_cv__tt_025C_1v80") {
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_upper_threshold_pct_rise : 80;
-  default_max_transition : 1.5;
   lu_table_template ("flint_delay") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";

@@ -1,4 +1,4 @@
-"""The held-out draw of 120 biases at 0 C, scored against the tables of the first slice.
+"""The review's random draw of 120 biases at 0 C, scored against the tables of the first slice.
 
 The draw is a score, not a gate. Its misses stand on the pending list under
 `heldout:temperature-current`, and this test keeps that row honest: the row must be there
@@ -101,7 +101,7 @@ def test_pending_row_stands_while_the_draw_misses(scored):
     misses = outside(scored, "table")
     ratio = [abs(r["table"] - r["direct"]) / max(SHARE * r["direct"], FLOOR) for r in scored]
     worst = scored[int(np.argmax(ratio))]
-    print(f"held-out draw at 0 C: {len(misses)} of {len(scored)} points outside "
+    print(f"review draw at 0 C: {len(misses)} of {len(scored)} points outside "
           f"{SHARE:.0%} or {FLOOR:g} A; worst {worst['table'] / worst['direct'] - 1:+.0%} "
           f"({max(ratio):.0f} times its bound) for {worst['flavour']} at {worst['own']}")
     keys = {key for key, _ in gates.read_pending(PENDING)}

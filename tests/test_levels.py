@@ -1,4 +1,5 @@
-"""Delay and slew thresholds and the slew derate, worked by hand on asymmetric levels."""
+"""Delay and slew thresholds and the slew derate, against values worked out in closed form on
+asymmetric levels."""
 
 import itertools
 
@@ -161,7 +162,7 @@ def test_hand_worked_outcome_of_the_levels():
 
 
 # Exchanging the values of two keys has the same effect as reading those two keys the wrong
-# way round, so every exchange must either be refused or move a hand-worked number.
+# way round, so every exchange must either be refused or move a number worked out above.
 @pytest.mark.parametrize("first, second", list(itertools.combinations(THRESHOLDS, 2)))
 def test_no_two_keys_are_interchangeable(first, second):
     swapped = {**THRESHOLDS, first: THRESHOLDS[second], second: THRESHOLDS[first]}
@@ -171,4 +172,4 @@ def test_no_two_keys_are_interchangeable(first, second):
         return
     found, hand = outcome(levels), hand_outcome()
     moved = [name for name in hand if abs(found[name] - hand[name]) > 1e-3]
-    assert moved, f"{first} and {second} give the hand-worked numbers either way round"
+    assert moved, f"{first} and {second} give the worked-out numbers either way round"

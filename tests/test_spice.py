@@ -244,7 +244,7 @@ def test_ac_magnitude_is_reapplied_after_a_reset(tmp_path):
     assert divided(circuit) == pytest.approx(0.5, rel=1e-12)
     circuit.set(ac={"v1": 2.5})
     assert divided(circuit) == pytest.approx(1.25, rel=1e-12)
-    # a parameter change by hand: the reset keeps the parameter and drops the magnitude
+    # a parameter change as raw commands: the reset keeps the parameter and drops the magnitude
     circuit.command("alterparam r=3000")
     circuit.command("reset")
     assert divided(circuit) == pytest.approx(0.25, rel=1e-12)

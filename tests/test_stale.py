@@ -47,7 +47,7 @@ def build(tmp_path, monkeypatch):
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(caps))
 
-    # the arcs are made by hand, the record is written by nldm.run itself
+    # the arcs are written here, the record is written by nldm.run itself
     monkeypatch.setattr(jobs, "run", lambda job_list, **options: [[arc()] for _ in job_list])
     nldm.run([CELL], CORNER, build, workers=1)
     return build
