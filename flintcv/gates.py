@@ -61,8 +61,9 @@ def stale(cell, what, data):
 def pincap_misses(cell, corner, build="build"):
     """Pin and side-state rows outside the pin capacitance gate, read from the written results."""
     data = _load(Path(build) / "pincap" / corner / f"{cell}.json", "pin capacitance results")
-    if stale(cell, "pin capacitance", data):
-        return stale(cell, "pin capacitance", data)
+    problems = stale(cell, "pin capacitance", data)
+    if problems:
+        return problems
     try:
         rows = [dict(row, pin=pin) for pin, record in data["pins"].items() for row in record["states"]]
         found = pincap.misses(rows)
@@ -114,8 +115,9 @@ def kit_median_misses(cells, corner, build="build"):
 def nldm_misses(cell, corner, build="build"):
     """Arcs outside the unseen-point gate or off their max_capacitance, from the written results."""
     result = _load(nldm.result_path(cell, corner, build), "NLDM results")
-    if stale(cell, "NLDM", result):
-        return stale(cell, "NLDM", result)
+    problems = stale(cell, "NLDM", result)
+    if problems:
+        return problems
     return nldm.misses(result) + nldm.max_capacitance_misses(result)
 
 

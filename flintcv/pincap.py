@@ -494,8 +494,9 @@ def transient_misses(direct_value, measured):
     kit's models is purely capacitive (igcmod = igbmod = 0), so the charge is path-independent,
     and at 1 MHz every driven node follows the input. What is left is the trapezoid sum over
     the refined C(V) and the simulator's tolerances (inv_2 A at tt agreed to +0.04% rising and
-    +0.03% falling in `flint-cv pincap --reports reports` at commit 580ca4b). A 2% bound leaves room for those on other cells and corners and still catches a
-    factor of 2, or 2 f in place of 2 pi f, with a wide margin.
+    +0.03% falling in `flint-cv pincap --reports reports` at commit 580ca4b). A 2% bound
+    leaves room for those on other cells and corners and still catches a factor of 2, or 2 f
+    in place of 2 pi f, with a wide margin.
     """
     found = []
     for edge in ("rising", "falling"):
@@ -620,8 +621,8 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
              "AC input capacitance over a DC sweep of the pin in ngspice. The predicted value solves "
              f"the cell's small-signal network from the device tables, interpolated between "
              f"{' and '.join(f'{t:g}' for t in c.table_temps)} C. The gate is {BOUND_SHARE:.0%} or "
-             f"{BOUND_FLOOR * 1e15:g} fF, whichever is larger. The kit columns are the shipped Liberty's capacitance, rise_capacitance "
-             "and fall_capacitance, for comparison only. Capacitances are in fF. The least Vgs is the "
+             f"{BOUND_FLOOR * 1e15:g} fF, whichever is larger. The kit columns are the shipped "
+             "Liberty's capacitance, rise_capacitance and fall_capacitance, for comparison only. Capacitances are in fF. The least Vgs is the "
              "lowest Vgs (Vsg for a PMOS) that any device sees over the sweep, with its device.", "",
              "| cell | pin | side state | direct | predicted | error | kit | kit rise | kit fall "
              "| least Vgs (mV) | points |",
