@@ -3,6 +3,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+# make run WORKERS=4 and make test WORKERS=4 set the worker processes (default: up to 8)
+WORKERS ?=
+FLINT := $(BIN)/flint-cv $(if $(WORKERS),--workers $(WORKERS))
 
 .PHONY: run test venv
 
@@ -14,7 +17,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 run: venv
-	$(BIN)/flint-cv run
+	$(FLINT) run
 
 # Each step prints its wall time; the sample prints its own stage times too.
 test: venv
@@ -23,7 +26,7 @@ test: venv
 	  "$$@" || { echo "== step $$name failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "== step $$name: $$(( $$(date +%s) - start )) s"; }; \
 	step pytest $(BIN)/pytest -q -p no:cacheprovider; \
-	step sample $(BIN)/flint-cv sample; \
+	step sample $(FLINT) sample; \
 	step pending cat signoff/pending; \
 	step signoff signoff run signoff/flint-cv.toml; \
 	echo "== make test: $$(( $$(date +%s) - total )) s"

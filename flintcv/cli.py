@@ -1,4 +1,9 @@
-"""The flint-cv command: one subcommand a stage, and `sample` for the CI sample in order."""
+"""The flint-cv command: one subcommand a stage, `run` for any cells and `sample` for the CI sample.
+
+Every error of the package ends the command with one line on stderr and exit status 2. In
+`run` and `sample` a cell that fails a stage or misses a gate is left out of the library
+and the others go on; the check at the end says which pending rows the left-out cells need.
+"""
 
 import argparse
 import sys
@@ -8,6 +13,7 @@ from . import jobs, kit
 
 SLICE_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nor3_1")
 SLICE_CORNERS = ("tt_025C_1v80",)
+STAGE_COMMANDS = ("netlist", "logic", "tables", "pincap", "nldm", "liberty", "check")
 
 
 class Stages:
@@ -32,119 +38,245 @@ class Stages:
         print(f"  {'total':<12} {sum(s for _, s in self.times):8.1f} s", flush=True)
 
 
+class MissingInput(RuntimeError):
+    pass
+
+
+def one_line(error):
+    return " ".join(str(error).split())
+
+
+def require(cells, corner, build, logic_results=False, table_files=False):
+    """Refuse to start a stage before the files it reads are there, saying which stage makes them."""
+    from . import logic, netlist, tables
+    names = " ".join(cells)
+    for cell in cells:
+        path = netlist.netlist_path(cell, build)
+        if not path.exists():
+            raise MissingInput(f"netlist not written yet: {path}; run `flint-cv netlist {names}` first")
+        if logic_results and not logic.logic_path(cell, build).exists():
+            raise MissingInput(f"logic not derived yet: {logic.logic_path(cell, build)}; run "
+                               f"`flint-cv logic {names} --corner {corner}` first")
+    if not table_files:
+        return
+    c = kit.corner(corner)
+    for cell in cells:
+        for device in netlist.load_cell(cell, build).devices:
+            for temp in c.table_temps:
+                for grid in tables.GRIDS:
+                    path = tables.table_path(device.flavour, device.w, device.l, c.process, temp,
+                                             grid, build)
+                    if not path.exists():
+                        raise MissingInput(f"table file not found: {path} (for {cell} "
+                                           f"{device.name}); run `flint-cv tables {names} "
+                                           f"--corners {corner}` first")
+
+
 def _logic_job(session, cell, corner, build):
     from . import logic
     logic.analyse(session, cell, corner, build)
     return cell
 
 
+# stages
+
 def stage_netlist(cells, build):
     from . import netlist
+    netlist.refuse_unknown_devices(cells)
     for cell in cells:
         print(f"  {netlist.write(cell, build)}")
 
 
 def stage_logic(cells, corner, build, workers):
-    from . import logic
-    jobs.run([jobs.Job(f"logic-{corner}-{c}", _logic_job, (c, corner, build)) for c in cells],
-             build, workers, desc="logic")
+    """Logic of every cell; a cell whose analysis fails gets failure records in the later stages."""
+    from . import logic, nldm, pincap
+    require(cells, corner, build)
+    work = [jobs.Job(f"logic-{corner}-{c}", _logic_job, (c, corner, build)) for c in cells]
+    results = jobs.run(work, build, workers, desc="logic", keep_going=True)
+    failed = {}
+    for cell, result in zip(cells, results):
+        if isinstance(result, jobs.Failed):
+            failed[cell] = f"logic: {result.error}"
+            pincap.write_failure(cell, corner, failed[cell], build)
+            nldm.write_failure(cell, corner, failed[cell], build)
+            print(f"  {cell}: left out, {failed[cell]}")
+            continue
+        function = logic.load(cell, build).function
+        print(f"  {cell}: {', '.join(f'{o} = {f}' for o, f in function.items())}")
+    return failed
+
+
+def stage_tables(cells, corners, build, workers):
+    """Tables of the cells' devices; returns {cell: what failed} for cells with a failed sweep."""
+    from . import netlist, tables
+    for corner in corners:
+        require(cells, corner, build)
+    _, failed = tables.run_cells(cells, corners, build=build, workers=workers)
+    hit = {}
     for cell in cells:
-        result = logic.load(cell, build)
-        print(f"  {cell}: {', '.join(f'{o} = {f}' for o, f in result.function.items())}")
-
-
-def stage_tables(build, workers):
-    from . import tables
-    tables.run_slice(build=build, workers=workers)
+        for device in netlist.load_cell(cell, build).devices:
+            for (flavour, w, l, process), error in failed.items():
+                if (device.flavour, device.w, device.l) == (flavour, w, l):
+                    hit.setdefault(cell, {})[process] = (f"device tables of {device.name} "
+                                                         f"({w:g}/{l:g}, {process}): {error}")
+    return hit
 
 
 def stage_pincap(cells, corner, build, workers, reports=None):
     from . import pincap
-    pincap.run(cells, corner, build=build, workers=workers, reports=reports)
+    require(cells, corner, build, table_files=True)
+    _, _, failed = pincap.run(cells, corner, build=build, workers=workers, reports=reports)
+    return failed
 
 
 def stage_nldm(cells, corner, build, workers):
     from . import nldm
-    nldm.run(cells, corner, build=build, workers=workers)
+    require(cells, corner, build, logic_results=True)
+    _, failed = nldm.run(cells, corner, build=build, workers=workers)
+    return failed
 
 
 def stage_liberty(cells, corner, build):
-    from . import liberty
-    for path in liberty.write(cells, corner, build):
+    """The library of the cells that meet every gate; the others are left out and named."""
+    from . import gates, liberty
+    good, left_out = gates.sort(cells, corner, build)
+    for cell, problems in left_out.items():
+        liberty.remove(cell, corner, build)
+        print(f"  left out {cell}: {'; '.join(problems)}")
+    if not good:
+        raise liberty.LibertyError(f"no cell of {', '.join(cells)} meets its gates at {corner}, "
+                                   "so no library is written")
+    for path in liberty.write(good, corner, build):
         print(f"  {path}")
+    others = liberty.not_merged(good, corner, build)
+    if others:
+        print(f"  the merged library holds only {', '.join(good)}; the per-cell files of "
+              f"{', '.join(others)} in {build}/lib/{corner} are not in it")
+    return left_out
 
 
 def stage_check(cells, corner, build):
+    """The problems the gate check finds, printed; the caller decides the exit."""
     from . import gates
     problems = gates.check(cells, corner, build)
     for line in problems:
         print(f"  {line}")
+    if not problems:
+        print("  every written cell meets its gates, every left-out cell stands on the pending "
+              "list, and the list holds no accuracy row")
+    return problems
+
+
+def characterise(args):
+    """Every stage for the cells at every corner, each cell on its own from the tables stage on."""
+    from . import gates, pincap
+    stages = Stages()
+    cells, build, workers = list(dict.fromkeys(args.cells)), args.build, args.workers
+    for corner in args.corners:
+        kit.corner(corner)
+    stages.run("netlist", stage_netlist, cells, build)
+    no_tables = stages.run("tables", stage_tables, cells, args.corners, build, workers)
+    left_out = {}
+    for corner in args.corners:
+        failed = stages.run("logic", stage_logic, cells, corner, build, workers)
+        running = [c for c in cells if c not in failed]
+        measured = []
+        for cell in running:
+            error = no_tables.get(cell, {}).get(kit.corner(corner).process)
+            if error:
+                pincap.write_failure(cell, corner, error, build)
+                print(f"  {cell}: no pin capacitance at {corner}, {error}")
+            else:
+                measured.append(cell)
+        if measured:
+            stages.run("pincap", stage_pincap, measured, corner, build, workers)
+        if running:
+            stages.run("nldm", stage_nldm, running, corner, build, workers)
+        left_out[corner] = stages.run("liberty", stage_liberty, cells, corner, build)
+    problems = sum((stages.run("check", stage_check, cells, corner, build)
+                    for corner in args.corners), [])
+    stages.summary()
+    for corner, cells_out in left_out.items():
+        for cell, misses in cells_out.items():
+            print(f"left out at {corner}: {cell}, pending row {gates.pending_key(cell, corner)}: "
+                  f"{'; '.join(misses)}")
     if problems:
         raise SystemExit(f"check: {len(problems)} problem(s)")
-    print("  every accuracy gate met; pending list holds no accuracy row")
 
 
-def sample(args):
-    stages = Stages()
-    cells, build, workers = list(args.cells), args.build, args.workers
-    stages.run("netlist", stage_netlist, cells, build)
-    for corner in args.corners:
-        stages.run("logic", stage_logic, cells, corner, build, workers)
-    stages.run("tables", stage_tables, build, workers)
-    for corner in args.corners:
-        stages.run("pincap", stage_pincap, cells, corner, build, workers)
-        stages.run("nldm", stage_nldm, cells, corner, build, workers)
-        stages.run("liberty", stage_liberty, cells, corner, build)
-        stages.run("check", stage_check, cells, corner, build)
-    stages.summary()
+# arguments
+
+def parser():
+    top = argparse.ArgumentParser(prog="flint-cv", description=__doc__.splitlines()[0])
+    top.add_argument("--build", default="build", help="build folder (default: build)")
+    top.add_argument("--workers", type=int, default=None, help="worker processes")
+    # the same options after the subcommand; SUPPRESS keeps the value given before it
+    common = argparse.ArgumentParser(add_help=False, argument_default=argparse.SUPPRESS)
+    common.add_argument("--build", help="build folder (default: build)")
+    common.add_argument("--workers", type=int, help="worker processes")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    def stage(name, text):
+        return sub.add_parser(name, help=text, parents=[common])
+
+    def with_cells(p, corner=True):
+        p.add_argument("cells", nargs="*", default=list(SLICE_CELLS))
+        if corner:
+            p.add_argument("--corner", default=SLICE_CORNERS[0], choices=sorted(kit.CORNERS))
+        return p
+
+    with_cells(stage("netlist", "write the cells' netlists from the kit CDL"), corner=False)
+    for name in ("logic", "nldm", "liberty", "check"):
+        with_cells(stage(name, f"the {name} stage"))
+    p = with_cells(stage("pincap", "the pincap stage"))
+    p.add_argument("--reports", default=None,
+                   help="folder for the report (default: BUILD/reports; reports/ is the committed one)")
+    p = with_cells(stage("tables", "the device tables of the cells' transistors"), corner=False)
+    p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
+    for name, text in (("sample", "every stage of the CI sample, with stage times"),
+                       ("run", "every stage for any cells (default: the first slice)")):
+        p = stage(name, text)
+        p.add_argument("--cells", nargs="+", default=list(SLICE_CELLS))
+        p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
+    return top
+
+
+def dispatch(args):
+    if args.command == "netlist":
+        stage_netlist(args.cells, args.build)
+    elif args.command == "logic":
+        failed = stage_logic(args.cells, args.corner, args.build, args.workers)
+        return 1 if failed else 0
+    elif args.command == "tables":
+        hit = stage_tables(args.cells, args.corners, args.build, args.workers)
+        return 1 if hit else 0
+    elif args.command == "pincap":
+        failed = stage_pincap(args.cells, args.corner, args.build, args.workers, args.reports)
+        return 1 if failed else 0
+    elif args.command == "nldm":
+        failed = stage_nldm(args.cells, args.corner, args.build, args.workers)
+        return 1 if failed else 0
+    elif args.command == "liberty":
+        stage_liberty(args.cells, args.corner, args.build)
+    elif args.command == "check":
+        problems = stage_check(args.cells, args.corner, args.build)
+        if problems:
+            raise SystemExit(f"check: {len(problems)} problem(s) at {args.corner}")
+    elif args.command in ("sample", "run"):
+        characterise(args)
+    return 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="flint-cv", description=__doc__)
-    parser.add_argument("--build", default="build", help="build folder (default: build)")
-    parser.add_argument("--workers", type=int, default=None, help="worker processes")
-    sub = parser.add_subparsers(dest="command", required=True)
-
-    def with_cells(p):
-        p.add_argument("cells", nargs="*", default=list(SLICE_CELLS))
-        p.add_argument("--corner", default=SLICE_CORNERS[0], choices=sorted(kit.CORNERS))
-        return p
-
-    for name in ("netlist", "logic", "nldm", "liberty", "check"):
-        with_cells(sub.add_parser(name, help=f"the {name} stage"))
-    p = with_cells(sub.add_parser("pincap", help="the pincap stage"))
-    p.add_argument("--reports", default=None,
-                   help="folder for the report (default: BUILD/reports; reports/ is the committed one)")
-    sub.add_parser("tables", help="the device tables of the first slice")
-    p = sub.add_parser("sample", help="every stage of the CI sample, with stage times")
-    p.add_argument("--cells", nargs="+", default=list(SLICE_CELLS))
-    p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS))
-    p = sub.add_parser("run", help="the default job (the first slice for now)")
-    p.add_argument("--cells", nargs="+", default=list(SLICE_CELLS))
-    p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS))
-    args = parser.parse_args(argv)
-
+    args = parser().parse_args(argv)
     try:
-        if args.command == "netlist":
-            stage_netlist(args.cells, args.build)
-        elif args.command == "logic":
-            stage_logic(args.cells, args.corner, args.build, args.workers)
-        elif args.command == "tables":
-            stage_tables(args.build, args.workers)
-        elif args.command == "pincap":
-            stage_pincap(args.cells, args.corner, args.build, args.workers, args.reports)
-        elif args.command == "nldm":
-            stage_nldm(args.cells, args.corner, args.build, args.workers)
-        elif args.command == "liberty":
-            stage_liberty(args.cells, args.corner, args.build)
-        elif args.command == "check":
-            stage_check(args.cells, args.corner, args.build)
-        elif args.command in ("sample", "run"):
-            sample(args)
-    except kit.KitError as error:
-        print(f"flint-cv: {error}", file=sys.stderr)
+        return dispatch(args)
+    except Exception as error:
+        # errors of the package are for the user; anything else is a fault of ours
+        if not type(error).__module__.startswith("flintcv"):
+            raise
+        print(f"flint-cv {args.command}: {one_line(error)}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

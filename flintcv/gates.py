@@ -1,17 +1,20 @@
 """The project's accuracy gates over the built results, and the rules of the pending list.
 
-A gate that is missed fails the check unless the cell is left out of the written library
-and stands on the pending list by name. An accuracy figure itself never stands on the
-pending list: a row whose key names one fails the check.
+A cell whose run failed or that misses a gate is left out of the written library and must
+stand on the pending list by name, under signoff's key when the sign-off configuration
+judges the cell and under our own `left-out:` key otherwise. An accuracy figure itself
+never stands on the pending list: a row whose key names one fails the check.
 """
 
 import json
 import re
+import tomllib
 from pathlib import Path
 
-from . import liberty, nldm, pincap, provenance
+from . import liberty, limits, nldm, pincap, provenance
 
-PENDING = Path("signoff/pending")
+PENDING = limits.ROOT / "signoff" / "pending"
+SIGNOFF_CONFIG = limits.ROOT / "signoff" / "flint-cv.toml"
 
 # rows that would waive an accuracy figure: signoff's timing checks and our own gates
 ACCURACY_KEY = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)|^(gate|accuracy):", re.I)
@@ -21,11 +24,12 @@ class GateError(RuntimeError):
     pass
 
 
-def read_pending(path=PENDING):
+def read_pending(path=None):
     """Rows of the pending list as (key, reason); a row without a reason is refused."""
-    path = Path(path)
+    path = Path(path or PENDING)
     if not path.exists():
-        raise GateError(f"pending list not found: {path}")
+        raise GateError(f"pending list not found: {path}; it is kept at signoff/pending in the "
+                        "project, one row a key and its reason")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()
@@ -42,14 +46,42 @@ def accuracy_rows(rows):
     return [(key, reason) for key, reason in rows if ACCURACY_KEY.search(key)]
 
 
-def _load(path, what):
+def _load(path, what, stage=None, cell=None, corner=None):
     path = Path(path)
     if not path.exists():
-        raise GateError(f"{what} not found: {path}")
+        hint = f"; run `flint-cv {stage} {cell} --corner {corner}` first" if stage else ""
+        raise GateError(f"{what} not found: {path}{hint}")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise GateError(f"{path}: not readable JSON ({error})") from None
+
+
+def signoff_cells(config=None):
+    """The cells that the sign-off configuration judges."""
+    config = Path(config or SIGNOFF_CONFIG)
+    if not config.exists():
+        raise GateError(f"sign-off configuration not found: {config}")
+    try:
+        with open(config, "rb") as f:
+            cells = tomllib.load(f)["library"]["cells"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise GateError(f"{config}: no readable [library] cells ({error!r})") from None
+    return set(cells)
+
+
+def pending_key(cell, corner, config=None):
+    """The pending row a left-out cell needs: signoff's key for a cell it judges, else our own."""
+    if cell in signoff_cells(config):
+        return f"flint-cv:liberty:{cell}/{corner}/present"
+    return f"left-out:{cell}/{corner}"
+
+
+def failed(cell, what, data):
+    """A stage's failure record: the cell's run raised, so it has no results."""
+    if isinstance(data, dict) and "failed" in data:
+        return [f"{cell}: the {what} run failed: {data['failed']}"]
+    return []
 
 
 def stale(cell, what, data):
@@ -60,8 +92,9 @@ def stale(cell, what, data):
 
 def pincap_misses(cell, corner, build="build"):
     """Pin and side-state rows outside the pin capacitance gate, read from the written results."""
-    data = _load(Path(build) / "pincap" / corner / f"{cell}.json", "pin capacitance results")
-    problems = stale(cell, "pin capacitance", data)
+    data = _load(Path(build) / "pincap" / corner / f"{cell}.json", "pin capacitance results",
+                 "pincap", cell, corner)
+    problems = failed(cell, "pin capacitance", data) or stale(cell, "pin capacitance", data)
     if problems:
         return problems
     try:
@@ -73,26 +106,50 @@ def pincap_misses(cell, corner, build="build"):
             f"{m['predicted'] * 1e15:.4f} fF against direct {m['direct'] * 1e15:.4f} fF" for m in found]
 
 
-def transient_misses(cells, corner, build="build"):
-    """Edges of the transient charge check outside its bound, read from the written results.
-
-    The check must have run on a cell of this run, so a missing result is a problem too.
-    """
+def _transient(corner, build):
+    """The transient charge record, or None when the check has not run."""
     path = pincap.transient_path(corner, build)
     if not path.exists():
-        return [f"not run: the transient charge check of swing capacitance at {corner} "
-                f"({path} not found)"]
+        return None
     data = _load(path, "transient charge results")
+    if not isinstance(data, dict):
+        raise GateError(f"{path}: transient charge results are garbled (not a record)")
+    return data
+
+
+def transient_cell_misses(cell, corner, build="build"):
+    """Edges outside the bound when the transient charge check ran on this cell.
+
+    A missed edge is a measured figure of the cell, so it leaves the cell out of the library;
+    a check that did not run or that raised is a problem of the run (`transient_misses`).
+    """
+    data = _transient(corner, build)
+    if data is None or "failed" in data or data.get("cell") != cell:
+        return []
     try:
-        cell, pin = data["cell"], data["pin"]
         found = pincap.transient_misses(float(data["direct"]), data)
+        pin, state = data["pin"], data.get("state") or "no side inputs"
     except (KeyError, TypeError, ValueError, pincap.PinCapError) as error:
         raise GateError(f"transient charge results are garbled ({error!r})") from None
+    return [f"{cell} {pin} at {state} {m['edge']}: transient charge gives "
+            f"{m['transient'] * 1e15:.4f} fF against {m['direct'] * 1e15:.4f} fF from the AC sweep "
+            f"({m['error']:+.2%}, bound {pincap.TRANSIENT_BOUND:.0%})" for m in found]
+
+
+def transient_misses(cells, corner, build="build"):
+    """The transient charge check must have run, without raising, on a cell of this run."""
+    path = pincap.transient_path(corner, build)
+    data = _transient(corner, build)
+    if data is None:
+        return [f"not run: the transient charge check of swing capacitance at {corner} "
+                f"({path} not found)"]
+    if "failed" in data:
+        return [f"the transient charge check at {corner} failed: {data['failed']}"]
+    cell = data.get("cell")
     if cell not in cells:
         return [f"not run: the transient charge check at {corner} ran on {cell}, which is not "
                 f"among the cells {', '.join(cells)}"]
-    return [f"{cell} {pin} {m['edge']}: transient charge gives {m['transient'] * 1e15:.4f} fF "
-            f"against {m['direct'] * 1e15:.4f} fF" for m in found]
+    return []
 
 
 def kit_median_misses(cells, corner, build="build"):
@@ -114,15 +171,34 @@ def kit_median_misses(cells, corner, build="build"):
 
 def nldm_misses(cell, corner, build="build"):
     """Arcs outside the unseen-point gate or off their max_capacitance, from the written results."""
-    result = _load(nldm.result_path(cell, corner, build), "NLDM results")
-    problems = stale(cell, "NLDM", result)
+    result = _load(nldm.result_path(cell, corner, build), "NLDM results", "nldm", cell, corner)
+    problems = failed(cell, "NLDM", result) or stale(cell, "NLDM", result)
     if problems:
         return problems
     return nldm.misses(result) + nldm.max_capacitance_misses(result)
 
 
-def check(cells, corner, build="build", pending=PENDING):
-    """Every problem found: a missed gate on a written cell, or an accuracy row on the list."""
+def judge(cell, corner, build="build"):
+    """Every gate a cell misses, or its failed run; empty when it may be written."""
+    return (pincap_misses(cell, corner, build) + transient_cell_misses(cell, corner, build)
+            + nldm_misses(cell, corner, build))
+
+
+def sort(cells, corner, build="build"):
+    """The cells that meet every gate, and the others with what they miss, in the given order."""
+    good, left_out = [], {}
+    for cell in cells:
+        problems = judge(cell, corner, build)
+        if problems:
+            left_out[cell] = problems
+        else:
+            good.append(cell)
+    return good, left_out
+
+
+def check(cells, corner, build="build", pending=None, config=None):
+    """Every problem found: a missed gate on a written cell, a left-out cell with no row or a
+    row with nothing under it, or an accuracy row on the list."""
     problems = []
     rows = read_pending(pending)
     for key, reason in accuracy_rows(rows):
@@ -134,13 +210,20 @@ def check(cells, corner, build="build", pending=PENDING):
     keys = {key for key, _ in rows}
     written_cells = []
     for cell in cells:
-        misses = pincap_misses(cell, corner, build) + nldm_misses(cell, corner, build)
+        misses = judge(cell, corner, build)
         written = f'cell ("{cell}")' in text
-        listed = f"flint-cv:liberty:{cell}/{corner}/present" in keys
-        if misses and (written or not listed):
+        key = pending_key(cell, corner, config)
+        listed = key in keys
+        if misses and written:
             problems += misses
+        elif misses and not listed:
+            problems.append(f"{cell} is left out at {corner} ({'; '.join(misses)}), and the pending "
+                            f"list has no row {key}; add it with the figure as its reason")
         if not misses and not written:
             problems.append(f"{cell} meets every gate but is missing from {merged}")
+        if not misses and listed:
+            problems.append(f"{cell} meets every gate, so nothing stands under the pending row {key}; "
+                            "remove the row")
         if written:
             written_cells.append(cell)
     problems += kit_median_misses(written_cells, corner, build)

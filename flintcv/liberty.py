@@ -249,7 +249,13 @@ def cell_model(cell_name, corner, build="build"):
 
 
 def write(cells, corner, build="build"):
-    """Write build/lib/CORNER/CELL.lib for each cell and the merged library."""
+    """Write build/lib/CORNER/CELL.lib for each cell and the merged library of exactly these cells.
+
+    Per-cell files of other cells, built before, stay in the folder but are not merged;
+    `not_merged` names them so the caller can say so.
+    """
+    if not cells:
+        raise LibertyError(f"no cell to write at {corner}")
     thresholds = kit.thresholds(corner)
     models = [cell_model(c, corner, build) for c in cells]
     folder = Path(build) / "lib" / corner
@@ -263,3 +269,16 @@ def write(cells, corner, build="build"):
     merged.write_text(library_text(corner, thresholds, models))
     written.append(merged)
     return written
+
+
+def not_merged(cells, corner, build="build"):
+    """Cells with a per-cell file at the corner that are not among `cells`."""
+    folder = Path(build) / "lib" / corner
+    return sorted(p.stem for p in folder.glob("*.lib") if p.stem not in set(cells))
+
+
+def remove(cell, corner, build="build"):
+    """Delete a left-out cell's per-cell file, so no older copy of it stays beside the others."""
+    path = Path(build) / "lib" / corner / f"{cell}.lib"
+    path.unlink(missing_ok=True)
+    return path

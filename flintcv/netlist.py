@@ -106,10 +106,11 @@ def parse_cell(text, cell_name, source="CDL"):
             start = i
             break
     if start is None:
-        raise NetlistError(f"{source}: no subcircuit {cell_name}")
+        raise NetlistError(f"no subcircuit {cell_name} in {source}; check the cell name")
     ports = lines[start][1].split()[2:]
     directions = {}
     cell_devices = []
+    unknown = []
     for number, line in lines[start + 1:]:
         where = f"{source} line {number}"
         words = line.split()
@@ -145,8 +146,9 @@ def parse_cell(text, cell_name, source="CDL"):
                 raise NetlistError(f"{where}: {name} has no {key}")
         try:
             fl = kit.flavour(model)
-        except kit.KitError as error:
-            raise NetlistError(f"{where}: {error}") from None
+        except kit.KitError:
+            unknown.append((name, model, number))
+            continue
         mult = _number(params.get("mult", "1"), where)
         m = _number(params.get("m", "1"), where)
         nf = _number(params.get("nf", "1"), where)
@@ -159,6 +161,8 @@ def parse_cell(text, cell_name, source="CDL"):
                                    int(m), stress or dict(devices.STRESS)))
     else:
         raise NetlistError(f"{source}: subcircuit {cell_name} has no .ENDS")
+    if unknown:
+        raise NetlistError(f"{_unknown_devices(cell_name, unknown)} ({source} line {unknown[0][2]})")
     if not cell_devices:
         raise NetlistError(f"{source}: subcircuit {cell_name} holds no transistors")
     for port in ports:
@@ -167,11 +171,52 @@ def parse_cell(text, cell_name, source="CDL"):
     return Cell(cell_name, ports, directions, cell_devices)
 
 
+def _unknown_devices(cell_name, unknown):
+    """One line naming every device of a cell whose model is not a flavour we sweep."""
+    by_model = {}
+    for name, model, _ in unknown:
+        full = model if model.startswith("sky130_fd_pr__") else "sky130_fd_pr__" + model
+        by_model.setdefault(full, []).append(name)
+    parts = []
+    for model, names in by_model.items():
+        listed = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+        parts.append(f"{listed} {'is' if len(names) == 1 else 'are'} {model}")
+    known = ", ".join(f.short for f in kit.FLAVOURS.values())
+    verb = "is" if len(by_model) == 1 else "are"
+    return (f"{cell_name}: {' and '.join(parts)}, which {verb} not among the device flavours "
+            f"flint-cv sweeps ({known}); pick a cell whose devices are all among them")
+
+
 def read_cell(cell_name, cdl_path=None):
     path = Path(cdl_path) if cdl_path else kit.cdl()
     if not path.exists():
         raise kit.KitError(f"kit file not found: {path}")
-    return parse_cell(path.read_text(), cell_name, source=str(path))
+    source = str(path) if cdl_path else f"the kit CDL {path}"
+    return parse_cell(path.read_text(), cell_name, source=source)
+
+
+def refuse_unknown_devices(cells, cdl_path=None):
+    """Read every cell from the CDL before any stage runs, and refuse the list if any fails.
+
+    Every cell that can't be read is named in the one error, so a mistyped
+    name or a cell with a device we do not sweep is found before the first ngspice run.
+    Returns the cells as read.
+    """
+    cells = list(dict.fromkeys(cells))
+    if not cells:
+        raise NetlistError("no cells given")
+    found = []
+    problems = []
+    for cell_name in cells:
+        try:
+            found.append(read_cell(cell_name, cdl_path))
+        except NetlistError as error:
+            problems.append(str(error))
+    if len(problems) == 1:
+        raise NetlistError(problems[0])
+    if problems:
+        raise NetlistError(f"{len(problems)} of {len(cells)} cells refused: " + " | ".join(problems))
+    return found
 
 
 def netlist_path(cell_name, build="build"):

@@ -782,7 +782,8 @@ def max_capacitance_misses(result):
 
 
 def check(cells, corner, build="build"):
-    """The misses of every cell's written result; a missing, unreadable or stale file is a miss."""
+    """The misses of every cell's written result; a missing, unreadable, stale or failed
+    result is a miss."""
     found = []
     for cell_name in cells:
         path = result_path(cell_name, corner, build)
@@ -793,6 +794,9 @@ def check(cells, corner, build="build"):
             result = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             found.append(f"{cell_name}: {path} is not readable JSON ({error})")
+            continue
+        if isinstance(result, dict) and "failed" in result:
+            found.append(f"{cell_name}: the NLDM run failed: {result['failed']}")
             continue
         inputs = result.get("inputs") if isinstance(result, dict) else None
         found += [f"{cell_name}: {path} is stale, {line}" for line in provenance.changed(inputs)]
@@ -809,32 +813,87 @@ def input_files(cell_name, corner, build="build"):
     return found
 
 
+def _write_json(path, data):
+    """Write by rename, so a reader never sees half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)
+    return path
+
+
+def write_failure(cell_name, corner, error, build="build"):
+    """The failure record of a cell whose run raised, with the error (an exception or its line)
+    on one line. It replaces any older result of the cell."""
+    if isinstance(error, BaseException):
+        line = jobs.one_line(error)
+    else:
+        line = " ".join(str(error).split())
+    return _write_json(result_path(cell_name, corner, build),
+                       {"cell": cell_name, "corner": corner, "failed": line})
+
+
+# errors of a cell's own inputs, which fail that cell and no other
+CELL_ERRORS = (NldmError, kit.KitError, netlist.NetlistError, logic.LogicError,
+               provenance.StaleError, spice.SpiceError)
+
+
 def run(cells, corner, build="build", workers=None):
-    """NLDM tables of every arc of the cells, one job per logic arc, written per cell."""
+    """NLDM tables of every arc of the cells, one job per logic arc, written per cell.
+
+    A cell that can't be prepared, has an arc that fails or whose inputs change during the
+    run gets a failure record in place of its result, and the others go on. Returns the
+    paths of the written results and {cell: error line} of the failed cells.
+    """
     c = kit.corner(corner)
     thresholds = kit.thresholds(corner)
+    cells = list(dict.fromkeys(cells))
     job_list = []
     inputs = {}
+    failed = {}
     for cell_name in cells:
-        netlist.load_cell(cell_name, build)
-        cell_logic = logic.load(cell_name, build)
-        refuse_three_state(cell_logic)
-        inputs[cell_name] = input_files(cell_name, corner, build)
+        try:
+            netlist.load_cell(cell_name, build)
+            cell_logic = logic.load(cell_name, build)
+            refuse_three_state(cell_logic)
+            inputs[cell_name] = input_files(cell_name, corner, build)
+        except CELL_ERRORS as error:
+            failed[cell_name] = jobs.one_line(error)
+            continue
         for arc in cell_logic.arcs:
             job_list.append(jobs.Job(f"nldm-{corner}-{cell_name}-{arc.pin}-{arc.output}", arc_job,
                                      (cell_name, corner, arc.pin, arc.output), {"build": build}))
     started = time.monotonic()
-    results = jobs.run(job_list, build=build, workers=workers, desc="nldm")
-    by_cell = {cell_name: [] for cell_name in cells}
+    results = jobs.run(job_list, build=build, workers=workers, desc="nldm", keep_going=True)
+    by_cell = {cell_name: [] for cell_name in cells if cell_name not in failed}
+    arc_errors = {}
     for job, arcs in zip(job_list, results):
-        by_cell[job.args[0]].extend(arcs)
+        cell_name, _, pin, output = job.args
+        if isinstance(arcs, jobs.Failed):
+            arc_errors.setdefault(cell_name, []).append(f"{pin} to {output}: {arcs.error}")
+        else:
+            by_cell[cell_name].extend(arcs)
+    for cell_name, errors in arc_errors.items():
+        failed[cell_name] = "; ".join(errors)
 
-    for cell_name in cells:
-        if input_files(cell_name, corner, build) != inputs[cell_name]:
-            raise NldmError(f"{cell_name}: an input file changed while its arcs were run")
+    for cell_name in by_cell:
+        if cell_name in failed:
+            continue
+        try:
+            changed = input_files(cell_name, corner, build) != inputs[cell_name]
+        except CELL_ERRORS as error:
+            failed[cell_name] = (f"an input file is gone after its arcs were run "
+                                 f"({jobs.one_line(error)})")
+            continue
+        if changed:
+            failed[cell_name] = "an input file changed while its arcs were run"
 
     written = []
-    for cell_name, arcs in by_cell.items():
+    for cell_name in cells:
+        if cell_name in failed:
+            write_failure(cell_name, corner, failed[cell_name], build)
+            continue
+        arcs = by_cell[cell_name]
         capacitance = output_capacitance(arcs)
         record = {"cell": cell_name, "corner": corner, "units": {"time": "ns", "capacitance": "pF"},
                   "process": c.process, "vdd": c.vdd,
@@ -844,15 +903,14 @@ def run(cells, corner, build="build", workers=None):
                                "hold_edges": HOLD_EDGES, "refine": [REFINE_SHARE, REFINE_FLOOR],
                                "gate": [GATE_SHARE, GATE_FLOOR]},
                   "inputs": inputs[cell_name], "max_capacitance": capacitance, "arcs": arcs}
-        path = result_path(cell_name, corner, build)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(".tmp")
-        tmp.write_text(json.dumps(record, indent=1))
-        tmp.replace(path)
-        written.append(path)
+        written.append(_write_json(result_path(cell_name, corner, build), record))
         for arc in arcs:
             print(summary(cell_name, arc))
-    print(f"nldm {corner}: {sum(len(a) for a in by_cell.values())} arcs, "
-          f"{sum(arc['runs'] for a in by_cell.values() for arc in a)} runs in "
+    failed = {cell_name: failed[cell_name] for cell_name in cells if cell_name in failed}
+    for cell_name, error in failed.items():
+        print(f"nldm {corner}: {cell_name} failed: {error}")
+    arcs = [arc for cell_name, a in by_cell.items() if cell_name not in failed for arc in a]
+    print(f"nldm {corner}: {len(written)} of {len(cells)} cells written, {len(failed)} failed, "
+          f"{len(arcs)} arcs, {sum(arc['runs'] for arc in arcs)} runs in "
           f"{time.monotonic() - started:.1f} s on {workers or jobs.workers_default()} workers")
-    return written
+    return written, failed

@@ -108,6 +108,19 @@ def swing(volts, capacitance):
     return float(np.trapezoid(capacitance, volts) / (volts[-1] - volts[0]))
 
 
+def percents(share, limit):
+    """A share and its limit as percentage texts, the share with the fewest decimals (two at
+    least) at which it does not read as the limit: ("1.003%", "1%") for 0.01003 against 0.01."""
+    if not (np.isfinite(share) and np.isfinite(limit)):
+        raise PinCapError(f"share {share} or limit {limit} is not a number")
+    percent, bound = 100 * float(share), round(100 * float(limit), 12)
+    decimals = 2
+    # a share exactly at its limit reads as the limit at any precision
+    while float(f"{percent:.{decimals}f}") == bound and percent != bound and decimals < 15:
+        decimals += 1
+    return f"{percent:.{decimals}f}%", f"{bound:g}%"
+
+
 def check_frequencies(values, where):
     """C at the three frequencies must agree within FREQUENCY_AGREEMENT of C at 1 MHz."""
     values = np.asarray(values, float)
@@ -116,9 +129,10 @@ def check_frequencies(values, where):
         raise PinCapError(f"{where}: capacitance {values} is not a positive number")
     spread = (values.max() - values.min()) / middle
     if spread > FREQUENCY_AGREEMENT:
+        spread_text, limit_text = percents(spread, FREQUENCY_AGREEMENT)
         table = ", ".join(f"{f / 1e6:g} MHz {c * 1e15:.5f} fF" for f, c in zip(FREQUENCIES, values))
-        raise PinCapError(f"{where}: the three frequencies disagree by {spread:.2%} "
-                          f"(limit {FREQUENCY_AGREEMENT:.0%}): {table}")
+        raise PinCapError(f"{where}: the three frequencies disagree by {spread_text} of C at "
+                          f"{SOLVE_FREQUENCY / 1e6:g} MHz (limit {limit_text}): {table}")
 
 
 # direct measurement
@@ -490,10 +504,12 @@ def transient(session, corner_name, cell_name, pin, side_state, build="build"):
 def transient_misses(direct_value, measured):
     """Edges whose transient charge differs from the AC swing capacitance by more than TRANSIENT_BOUND.
 
-    Both figures are the charge between the same two settled states: the gate current of the
-    kit's models is purely capacitive (igcmod = igbmod = 0), so the charge is path-independent,
-    and at 1 MHz every driven node follows the input. What is left is the trapezoid sum over
-    the refined C(V) and the simulator's tolerances (inv_2 A at tt agreed to +0.04% rising and
+    Both figures are the charge between the same two states when every internal node is
+    driven: the gate current of the kit's models is purely capacitive (igcmod = igbmod = 0),
+    so the charge is path-independent, and at 1 MHz every driven node follows the input. A
+    stack node held only by leakage breaks this, because the edge then starts from wherever
+    the node was left (nand2_1 A with B low, tests/cases/nand2_1_a_transient.py). What is left
+    on driven nodes is the trapezoid sum over the refined C(V) and the simulator's tolerances (inv_2 A at tt agreed to +0.04% rising and
     +0.03% falling in `flint-cv pincap --reports reports` at commit 580ca4b). A 2% bound
     leaves room for those on other cells and corners and still catches a factor of 2, or 2 f
     in place of 2 pi f, with a wide margin.
@@ -573,13 +589,28 @@ def summarise(result):
                        for m in misses(result["rows"])]}
 
 
-def write_result(summary, build="build"):
-    path = result_path(summary["cell"], summary["corner"], build)
+def _write_json(path, data):
+    """Write by rename, so a reader never sees half a file."""
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(summary, indent=1))
+    tmp.write_text(json.dumps(data, indent=1))
     tmp.replace(path)
     return path
+
+
+def write_result(summary, build="build"):
+    return _write_json(result_path(summary["cell"], summary["corner"], build), summary)
+
+
+def write_failure(cell_name, corner_name, error, build="build"):
+    """The failure record of a cell whose run raised, with the error (an exception or its line)
+    on one line. It replaces any older result of the cell."""
+    if isinstance(error, BaseException):
+        line = jobs.one_line(error)
+    else:
+        line = " ".join(str(error).split())
+    return _write_json(result_path(cell_name, corner_name, build),
+                       {"cell": cell_name, "corner": corner_name, "failed": line})
 
 
 def transient_path(corner_name, build="build"):
@@ -595,25 +626,44 @@ def load_result(cell_name, corner_name, build="build"):
 
 # report
 
-def commit():
-    """The short commit of the project in the working folder, with '+changes' when it is dirty."""
+def _git(arguments, where):
+    return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True,
+                          cwd=where).stdout.strip()
+
+
+def commit(build="build"):
+    """The short commit of the project in the working folder, with '+changes' when it is dirty.
+
+    Every tracked change counts. Untracked files count too, except those under build/ and
+    under the run's own build folder, because a run inside the clone writes its results there.
+    """
     where = Path.cwd()
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True, cwd=where).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True,
-                               text=True, check=True, cwd=where).stdout.strip()
+        head = _git(["rev-parse", "--short", "HEAD"], where)
+        top = Path(_git(["rev-parse", "--show-toplevel"], where)).resolve()
+        excluded = [":(top,exclude)build"]
+        folder = (where / build).resolve()
+        if folder.is_relative_to(top) and folder != top:
+            excluded.append(f":(top,exclude){folder.relative_to(top).as_posix()}")
+        tracked = _git(["status", "--porcelain", "--untracked-files=no"], where)
+        untracked = _git(["ls-files", "--others", "--exclude-standard", "--", ":(top)"] + excluded,
+                         where)
     except (OSError, subprocess.CalledProcessError) as error:
         raise PinCapError(f"cannot read the git commit for the report: {error}") from None
-    return head + ("+changes" if dirty else "")
+    return head + ("+changes" if tracked or untracked else "")
 
 
 def _ff(value):
     return f"{value * 1e15:.3f}"
 
 
-def report(summaries, corner_name, command, transient_result=None, transient_direct=None):
-    """The short Markdown report of predicted against direct pin capacitance."""
+def report(summaries, corner_name, command, transient_result=None, transient_direct=None,
+           failed=None, build="build"):
+    """The short Markdown report of predicted against direct pin capacitance.
+
+    Only the measured cells stand in the tables. The cells whose run failed are listed with
+    their error at the end.
+    """
     c = kit.corner(corner_name)
     lines = [f"# Pin capacitance at {corner_name}", "",
              f"Swing capacitance of every input pin at every side state, at {c.process}, "
@@ -646,9 +696,12 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
         for pin, values in summary["pins"].items():
             kit_value = values["states"][0]["kit"]["capacitance"]
             lines.append(f"| {short} | {pin} | {_ff(values['capacitance'])} | {_ff(kit_value)} |")
-    median, pairs = kit_median(summaries)
-    lines += ["", f"The median difference from the kit over these {len(pairs)} pins is {median:.1%} "
-              f"(bound {KIT_MEDIAN_BOUND:.0%})."]
+    if summaries:
+        median, pairs = kit_median(summaries)
+        lines += ["", f"The median difference from the kit over these {len(pairs)} pins is "
+                  f"{median:.1%} (bound {KIT_MEDIAN_BOUND:.0%})."]
+    else:
+        lines += ["", "No cell was measured, so there is no median against the kit."]
     missed = [(s["cell"], m) for s in summaries for m in s["misses"]]
     lines.append("")
     if missed:
@@ -658,10 +711,13 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
             lines.append(f"- {cell_name} {m['pin']} ({m['state'] or 'no side inputs'}): predicted "
                          f"{_ff(m['predicted'])} fF against {_ff(m['direct'])} fF, allowed "
                          f"{_ff(m['allowed'])} fF")
-    else:
+    elif summaries:
         lines.append("Every pin and side state is within the gate.")
-    if transient_result is not None:
-        t = transient_result
+    t = transient_result
+    if t is not None and "failed" in t:
+        on = " ".join(x for x in (t["cell"], t.get("pin")) if x)
+        lines += ["", f"The transient charge check on {on} failed: {t['failed']}"]
+    elif t is not None:
         held = f" with {t['state']}" if t.get("state") else ""
         lines += ["", f"The second simulation ramps {t['cell'].removeprefix(kit.LIBRARY + '__')} "
                   f"{t['pin']}{held} from 0 to {c.vdd:.2f} V and back in {t['ramp'] * 1e6:g} us each "
@@ -670,47 +726,112 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
                   f"against {_ff(transient_direct)} fF from the AC sweep "
                   f"({t['rising'] / transient_direct - 1:+.2%} and {t['falling'] / transient_direct - 1:+.2%}, "
                   f"bound {TRANSIENT_BOUND:.0%})."]
-    lines += ["", f"Made by `{command}` at commit {commit()}.", ""]
+    if failed:
+        lines += ["", "Left out, because their run failed:", ""]
+        lines += [f"- {cell_name}: {error}" for cell_name, error in failed.items()]
+    lines += ["", f"Made by `{command}` at commit {commit(build)}.", ""]
     return "\n".join(lines)
+
+
+# errors of a cell's own inputs, which fail that cell and no other
+CELL_ERRORS = (PinCapError, kit.KitError, netlist.NetlistError, tables.TableError,
+               provenance.StaleError, spice.SpiceError)
+
+
+def _transient_record(cell_name, pin, side_state, summaries, result):
+    """The transient result with its direct value and misses, or a failure record."""
+    if isinstance(result, jobs.Failed):
+        return {"failed": result.error, "cell": cell_name, "pin": pin}, None
+    try:
+        (summary,) = [s for s in summaries if s["cell"] == cell_name]
+        rows = summary["pins"][pin]["states"]
+        (direct_value,) = [r["direct"] for r in rows if r["side_state"] == side_state]
+        result["misses"] = transient_misses(direct_value, result)
+    except (ValueError, KeyError, PinCapError) as error:
+        return {"failed": jobs.one_line(error), "cell": cell_name, "pin": pin}, None
+    return {**result, "direct": direct_value}, direct_value
 
 
 def run(cells, corner_name, build="build", workers=None, reports=None, command=None):
     """Pin capacitance of cells at a corner: JSON per cell under build/pincap and the report.
 
-    The report goes to build/reports unless another folder is named; the committed copy in
-    reports/ is written only when asked for, so a CI run leaves the tree as it found it.
+    A cell whose job fails gets a failure record in place of its result, and the others go
+    on. The transient charge check runs on the first input of the first cell, or of the
+    first measured cell when the first one failed. Returns the summaries of the measured
+    cells, the transient result (None when no cell was measured) and {cell: error line} of
+    the failed ones. The report goes to build/reports unless another folder is named; the
+    committed copy in reports/ is written only when asked for, so a CI run leaves the tree as
+    it found it.
     """
     started = time.monotonic()
     kit.corner(corner_name)
-    cells = list(cells)
-    target = transient_target(cells, build)
+    cells = list(dict.fromkeys(cells))
+    if not cells:
+        raise PinCapError("no cells given")
+    transient_file = transient_path(corner_name, build)
+    transient_file.unlink(missing_ok=True)
+
+    # a first cell whose netlist can't be read fails its own job too, so the check waits
+    try:
+        target = transient_target(cells, build)
+    except CELL_ERRORS:
+        target = None
     work = [jobs.Job(f"pincap-{corner_name}-{name}", cell_job, (name, corner_name, build))
             for name in cells]
-    work.append(jobs.Job(f"pincap-{corner_name}-transient", transient_job,
-                         (corner_name, *target, build)))
-    results = jobs.run(work, build=build, workers=workers, desc="pin capacitance")
-    summaries = [summarise(r) for r in results[:len(cells)]]
-    for summary in summaries:
-        write_result(summary, build)
+    if target:
+        work.append(jobs.Job(f"pincap-{corner_name}-transient", transient_job,
+                             (corner_name, *target, build)))
+    results = jobs.run(work, build=build, workers=workers, desc="pin capacitance", keep_going=True)
 
-    transient_result = results[-1]
-    cell_name, pin, side_state = target
-    rows = summaries[cells.index(cell_name)]["pins"][pin]["states"]
-    (transient_direct,) = [r["direct"] for r in rows if r["side_state"] == side_state]
-    transient_result["misses"] = transient_misses(transient_direct, transient_result)
-    path = transient_path(corner_name, build)
-    path.write_text(json.dumps({**transient_result, "direct": transient_direct}, indent=1))
+    summaries, failed = [], {}
+    for name, result in zip(cells, results):
+        if not isinstance(result, jobs.Failed):
+            try:
+                summary = summarise(result)
+            except (KeyError, TypeError, PinCapError) as error:
+                result = jobs.Failed(name, jobs.one_line(error))
+        if isinstance(result, jobs.Failed):
+            failed[name] = result.error
+            write_failure(name, corner_name, result.error, build)
+            continue
+        write_result(summary, build)
+        summaries.append(summary)
+
+    transient_result = transient_direct = None
+    if summaries:
+        measured = [s["cell"] for s in summaries]
+        if target and target[0] == measured[0]:
+            transient = results[len(cells)]
+        else:
+            try:
+                target = transient_target(measured, build)
+                (transient,) = jobs.run([jobs.Job(f"pincap-{corner_name}-transient-{measured[0]}",
+                                                  transient_job, (corner_name, *target, build))],
+                                        build=build, workers=1, desc="pin capacitance transient",
+                                        keep_going=True)
+            except CELL_ERRORS as error:
+                target = (measured[0], None, None)
+                transient = jobs.Failed("transient", jobs.one_line(error))
+        transient_result, transient_direct = _transient_record(*target, summaries, transient)
+        _write_json(transient_file, transient_result)
 
     command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
-    text = report(summaries, corner_name, command, transient_result, transient_direct)
+    text = report(summaries, corner_name, command, transient_result, transient_direct, failed,
+                  build)
     path = Path(reports or Path(build) / "reports") / f"pincap_{corner_name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
-    missed = sum(len(s["misses"]) for s in summaries) + len(transient_result["misses"])
-    print(f"pin capacitance {corner_name}: {len(cells)} cells, {missed} misses, "
-          f"{time.monotonic() - started:.1f} s")
-    return summaries, transient_result
+    for name, error in failed.items():
+        print(f"pin capacitance {corner_name}: {name} failed: {error}")
+    if transient_result and "failed" in transient_result:
+        print(f"pin capacitance {corner_name}: the transient charge check on "
+              f"{transient_result['cell']} failed: {transient_result['failed']}")
+    missed = sum(len(s["misses"]) for s in summaries)
+    missed += len(transient_result.get("misses", [])) if transient_result else 0
+    print(f"pin capacitance {corner_name}: {len(summaries)} of {len(cells)} cells measured, "
+          f"{len(failed)} failed, {missed} misses, {time.monotonic() - started:.1f} s")
+    return summaries, transient_result, failed
 
 
 def main(argv=None):
@@ -723,9 +844,11 @@ def main(argv=None):
     parser.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "flintcv.pincap"] + (sys.argv[1:] if argv is None else argv))
-    summaries, transient_result = run(args.cells, args.corner, args.build, args.workers, command=command)
-    failed = any(s["misses"] for s in summaries) or bool(transient_result["misses"])
-    return 1 if failed else 0
+    summaries, transient_result, failed = run(args.cells, args.corner, args.build, args.workers,
+                                              command=command)
+    unsound = (transient_result is None or "failed" in transient_result
+               or bool(transient_result["misses"]))
+    return 1 if failed or unsound or any(s["misses"] for s in summaries) else 0
 
 
 if __name__ == "__main__":

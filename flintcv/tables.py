@@ -19,7 +19,7 @@ import numpy as np
 import pandas as pd
 from scipy.interpolate import NdBSpline, make_interp_spline
 
-from . import devices, jobs, kit, spice
+from . import devices, jobs, kit, netlist, spice
 
 GRIDS = ("ac", "dc")
 TERMINALS = ("d", "g", "s", "b")
@@ -35,10 +35,6 @@ NODE_SIGN = {"n": (1, 1, -1), "p": (-1, -1, 1)}
 
 # drain and source exchanged, terminal order (d, g, s, b)
 SWAP = [2, 1, 0, 3]
-
-SLICE = (("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15))
-SLICE_PROCESS = "tt"
-SLICE_TEMPS = (-40.0, 27.0)
 
 DECKS = Path(__file__).parent / "decks"
 SIDECAR_KEYS = ("format", "grid", "flavour", "polarity", "w", "l", "process", "temperature",
@@ -466,20 +462,68 @@ def _grid_data(grid, arrays):
     return {name: arrays[name] for name, _ in DC_QUANTITIES}
 
 
-def run_slice(build="build", workers=None):
-    """Device tables of the first slice: both grids of its two devices at tt, -40 and 27 C."""
+def devices_of(cells, build="build"):
+    """The sorted (flavour, w, l) of every transistor of the cells, from their written netlists."""
+    cells = list(cells)
+    if not cells:
+        raise TableError("no cells given, so no devices to sweep")
+    found = set()
+    for cell in cells:
+        for device in netlist.load_cell(cell, build).devices:
+            found.add((device.flavour, device.w, device.l))
+    return sorted(found)
+
+
+def process_temps(corners):
+    """{process: sorted table temperatures}, the union over the corners of each process."""
+    corners = list(corners)
+    if not corners:
+        raise TableError("no corners given, so no process or temperature to sweep at")
+    temps = {}
+    for name in corners:
+        c = kit.corner(name)
+        temps.setdefault(c.process, set()).update(float(t) for t in c.table_temps)
+    return {process: tuple(sorted(t)) for process, t in temps.items()}
+
+
+def table_jobs(sizes, corners, build="build"):
+    """One job a (device, process, grid), each at every table temperature of its process."""
+    sizes = list(sizes)
+    if not sizes:
+        raise TableError("no devices given to sweep")
+    temps = process_temps(corners)
+    return [jobs.Job(job_name(f, w, l, process, grid), sweep_job,
+                     (f, w, l, process, grid, temps[process], str(build)))
+            for f, w, l in sizes for process in temps for grid in GRIDS]
+
+
+def run_cells(cells, corners, build="build", workers=None):
+    """Device tables of every transistor size in the cells, for every process of the corners.
+
+    A job that fails is printed and the others go on. Returns the results of the jobs that ran
+    and {(flavour, w, l, process): error} of the devices whose sweep failed.
+    """
     start = time.perf_counter()
-    work = [jobs.Job(job_name(f, w, l, SLICE_PROCESS, grid), sweep_job,
-                     (f, w, l, SLICE_PROCESS, grid, SLICE_TEMPS, str(build)))
-            for f, w, l in SLICE for grid in GRIDS]
-    results = jobs.run(work, build=build, workers=workers, desc="device tables")
-    for r in results:
+    # the corners are refused before any netlist is read
+    process_temps(corners)
+    work = table_jobs(devices_of(cells, build), corners, build)
+    outcome = jobs.run(work, build=build, workers=workers, desc="device tables", keep_going=True)
+    results, failed = [], {}
+    for job, r in zip(work, outcome):
+        if isinstance(r, jobs.Failed):
+            flavour, w, l, process = job.args[:4]
+            failed[(flavour, w, l, process)] = f"{job.args[4]} sweep failed: {r.error}"
+            print(f"  {kit.flavour(flavour).short} {w:g}/{l:g} {process} {job.args[4]}: {r.error}")
+            continue
+        results.append(r)
         times = r["times"]
         temps = ", ".join(f"{t:g} C {times[f'{t:g} C']:.1f} s" for t in r["temps"])
-        print(f"  {kit.flavour(r['flavour']).short} {r['w']:g}/{r['l']:g} {r['grid']}: "
-              f"load {times['load']:.1f} s, {temps}, failed biases {sum(r['failed'].values())}")
-    print(f"device tables: {len(results)} jobs in {time.perf_counter() - start:.1f} s", flush=True)
-    return results
+        print(f"  {kit.flavour(r['flavour']).short} {r['w']:g}/{r['l']:g} {r['process']} "
+              f"{r['grid']}: load {times['load']:.1f} s, {temps}, "
+              f"failed biases {sum(r['failed'].values())}")
+    print(f"device tables: {len(work)} jobs in {time.perf_counter() - start:.1f} s, "
+          f"{len(work) - len(results)} failed", flush=True)
+    return results, failed
 
 
 # files

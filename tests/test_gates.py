@@ -193,3 +193,125 @@ def test_check_stale_results(tmp_path):
     del record["inputs"]
     (build / "nldm" / CORNER / f"{CELL}.json").write_text(json.dumps(record))
     assert "no input hashes recorded" in gates.check([CELL], CORNER, build, pending)[1]
+
+
+# left-out cells and their rows
+
+OUTSIDE = "sky130_fd_sc_hd__a2bb2o_1"
+
+
+def _config(tmp_path, cells):
+    path = tmp_path / "flint-cv.toml"
+    path.write_text("[library]\ncells = [" + ", ".join(f'"{c}"' for c in cells) + "]\n")
+    return path
+
+
+def test_pending_key_follows_the_signoff_configuration(tmp_path):
+    config = _config(tmp_path, [CELL])
+    assert gates.pending_key(CELL, CORNER, config) == f"flint-cv:liberty:{CELL}/{CORNER}/present"
+    assert gates.pending_key(OUTSIDE, CORNER, config) == f"left-out:{OUTSIDE}/{CORNER}"
+    # the project's own configuration judges the CI sample's cells
+    assert gates.pending_key(CELL, CORNER).startswith("flint-cv:liberty:")
+    assert gates.pending_key(OUTSIDE, CORNER).startswith("left-out:")
+
+
+def test_pending_key_without_a_readable_configuration_fails(tmp_path):
+    with pytest.raises(gates.GateError, match="not found"):
+        gates.pending_key(CELL, CORNER, tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[library\ncells = 3\n")
+    with pytest.raises(gates.GateError, match="no readable"):
+        gates.pending_key(CELL, CORNER, garbled)
+    garbled.write_text("[library]\nnetlist = 'x'\n")
+    with pytest.raises(gates.GateError, match="no readable"):
+        gates.pending_key(CELL, CORNER, garbled)
+
+
+def _fail(build, cell, stage, text):
+    folder = "pincap" if stage == "pincap" else "nldm"
+    (build / folder / CORNER / f"{cell}.json").write_text(json.dumps(
+        {"cell": cell, "corner": CORNER, "failed": text}))
+
+
+def test_failed_run_is_left_out_and_needs_its_own_row(tmp_path):
+    figure = "pin B1 at !A1_N&A2_N&B2: the three frequencies disagree by 1.003% (limit 1%)"
+    build, pending = _build(tmp_path, written=False, others=[OTHER], transient_cell=OTHER)
+    config = _config(tmp_path, [OTHER])
+    _fail(build, CELL, "pincap", figure)
+    problems = gates.check([CELL, OTHER], CORNER, build, pending, config)
+    assert len(problems) == 1
+    assert f"left-out:{CELL}/{CORNER}" in problems[0] and "1.003%" in problems[0]
+    pending.write_text(f"left-out:{CELL}/{CORNER}  {figure}\n")
+    assert gates.check([CELL, OTHER], CORNER, build, pending, config) == []
+    # signoff's key does not stand for a cell that signoff does not judge
+    pending.write_text(f"flint-cv:liberty:{CELL}/{CORNER}/present  {figure}\n")
+    assert len(gates.check([CELL, OTHER], CORNER, build, pending, config)) == 1
+
+
+def test_failed_nldm_run_is_a_miss_of_a_written_cell(tmp_path):
+    build, pending = _build(tmp_path)
+    _fail(build, CELL, "nldm", "arc A to Y: NldmError: meas tpd printed no value")
+    (problem,) = gates.check([CELL], CORNER, build, pending)
+    assert problem == f"{CELL}: the NLDM run failed: arc A to Y: NldmError: meas tpd printed no value"
+
+
+def test_row_with_nothing_under_it_must_go(tmp_path):
+    row = f"flint-cv:liberty:{CELL}/{CORNER}/present  pin A predicted 7.5% high\n"
+    build, pending = _build(tmp_path, pending=row)
+    (problem,) = gates.check([CELL], CORNER, build, pending)
+    assert "nothing stands under the pending row" in problem
+
+
+def test_failed_transient_check_is_a_problem(tmp_path):
+    build, pending = _build(tmp_path)
+    (build / "pincap" / CORNER / "transient.json").write_text(json.dumps(
+        {"cell": CELL, "pin": "A", "failed": "PinCapError: time axis has no point at 1e-06 s"}))
+    (problem,) = gates.check([CELL], CORNER, build, pending)
+    assert problem.startswith(f"the transient charge check at {CORNER} failed: PinCapError")
+
+
+@pytest.mark.parametrize("order", [(CELL, OTHER), (OTHER, CELL)])
+def test_sort_keeps_the_order_and_names_each_miss(tmp_path, order):
+    build, pending = _build(tmp_path, predicted=4.3e-15, others=[OTHER])
+    good, left_out = gates.sort(list(order), CORNER, build)
+    assert good == [OTHER]
+    assert list(left_out) == [CELL] and "pin A" in left_out[CELL][0]
+
+
+def test_missing_result_names_the_stage_to_run(tmp_path):
+    build, pending = _build(tmp_path)
+    (build / "pincap" / CORNER / f"{CELL}.json").unlink()
+    with pytest.raises(gates.GateError, match=rf"run `flint-cv pincap {CELL} --corner {CORNER}` first"):
+        gates.sort([CELL], CORNER, build)
+
+
+def test_pending_list_is_found_from_the_project_root(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    rows = gates.read_pending()
+    assert gates.PENDING.is_absolute() and gates.PENDING.parent.name == "signoff"
+    assert any(key.startswith("part:") for key, _ in rows)
+
+
+def test_transient_miss_leaves_its_cell_out(tmp_path):
+    build, pending = _build(tmp_path, transient=4.0e-15 * 0.942, written=False, others=[OTHER])
+    good, left_out = gates.sort([CELL, OTHER], CORNER, build)
+    assert good == [OTHER]
+    assert left_out[CELL] == [f"{CELL} A at no side inputs rising: transient charge gives 3.7680 fF "
+                              "against 4.0000 fF from the AC sweep (-5.80%, bound 2%)"]
+    problems = gates.check([CELL, OTHER], CORNER, build, pending)
+    assert len(problems) == 1 and "has no row" in problems[0]
+    pending.write_text(f"flint-cv:liberty:{CELL}/{CORNER}/present  A rising -5.8% by charge\n")
+    assert gates.check([CELL, OTHER], CORNER, build, pending) == []
+    # the other cell never carries the miss
+    assert gates.transient_cell_misses(OTHER, CORNER, build) == []
+
+
+def test_garbled_transient_record_fails(tmp_path):
+    build, pending = _build(tmp_path)
+    (build / "pincap" / CORNER / "transient.json").write_text(json.dumps(
+        {"cell": CELL, "pin": "A", "rising": "x", "falling": 4.0e-15, "direct": 4.0e-15}))
+    with pytest.raises(gates.GateError, match="garbled"):
+        gates.check([CELL], CORNER, build, pending)
+    (build / "pincap" / CORNER / "transient.json").write_text("[1, 2]")
+    with pytest.raises(gates.GateError, match="garbled"):
+        gates.check([CELL], CORNER, build, pending)

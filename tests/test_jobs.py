@@ -70,3 +70,54 @@ def test_crashed_worker_propagates(tmp_path):
 
 def test_no_jobs(tmp_path):
     assert jobs.run([], build=tmp_path) == []
+
+
+def test_keep_going_gives_the_failed_job_its_error_and_runs_the_rest(tmp_path):
+    work = [jobs.Job("failing", failing_job, ("planted job failure\nsecond line",)),
+            jobs.Job("fine", marked_job, (1,))]
+    results = jobs.run(work, build=tmp_path, workers=2, keep_going=True)
+    assert isinstance(results[0], jobs.Failed)
+    assert results[0].name == "failing"
+    assert results[0].error == "ValueError: planted job failure second line"
+    assert results[1][0] == 1
+
+
+def test_keep_going_finds_the_job_whose_process_died(tmp_path):
+    work = [jobs.Job(f"job-{i}", marked_job, (i,)) for i in range(2)]
+    work.insert(1, jobs.Job("crash", crashing_job))
+    results = jobs.run(work, build=tmp_path, workers=3, keep_going=True)
+    assert [type(r).__name__ for r in results] == ["tuple", "Failed", "tuple"]
+    assert results[1].name == "crash" and "died" in results[1].error
+    assert [results[0][0], results[2][0]] == [0, 1]
+
+
+@pytest.mark.parametrize("total, step", [(1, 1), (10, 1), (11, 2), (100, 10), (499, 50), (501, 50),
+                                         (5000, 50)])
+def test_progress_step_is_at_most_fifty_and_a_tenth(total, step):
+    assert jobs.progress_step(total) == step
+
+
+def test_progress_lines_when_the_output_is_not_a_terminal(tmp_path, capsys):
+    import io
+    work = [jobs.Job(f"job-{i}", marked_job, (i,)) for i in range(12)]
+    work.append(jobs.Job("failing", failing_job, ("planted job failure",)))
+    jobs.run(work, build=tmp_path, workers=3, desc="probe", keep_going=True, stream=io.StringIO())
+    lines = capsys.readouterr().out.splitlines()
+    counts = [line for line in lines if line.startswith("probe: ") and " jobs done" in line]
+    assert [line.split()[1] for line in counts] == ["2", "4", "6", "8", "10", "12", "13"]
+    assert all(line.endswith(" s") for line in counts)
+    assert "probe: failing: ValueError: planted job failure" in lines
+
+
+def test_a_terminal_gets_a_bar_and_no_lines(tmp_path, capsys):
+    import io
+
+    class Terminal(io.StringIO):
+        def isatty(self):
+            return True
+
+    stream = Terminal()
+    jobs.run([jobs.Job(f"job-{i}", marked_job, (i,)) for i in range(3)], build=tmp_path, workers=3,
+             desc="probe", stream=stream)
+    assert "jobs done" not in capsys.readouterr().out
+    assert "probe" in stream.getvalue() and "3/3" in stream.getvalue()

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -54,10 +55,13 @@ GARBLED = [
     ("netlist_garbled.cdl", "garbled_model", r"line 5: a transistor needs four nets and a model"),
     ("netlist_garbled.cdl", "garbled_width", r"line 11: 'wide' is not a number"),
     ("netlist_garbled.cdl", "garbled_parameter", r"line 17: unknown parameter 'stretch'"),
-    ("netlist_garbled.cdl", "garbled_flavour", r"line 23: unknown device flavour 'nokit'"),
+    ("netlist_garbled.cdl", "garbled_flavour",
+     r"garbled_flavour: MMIN1 is sky130_fd_pr__nokit, which is not among the device flavours "
+     r"flint-cv sweeps \(nfet_01v8, .*\); pick a cell whose devices are all among them "
+     r"\(.* line 23\)"),
     ("netlist_garbled.cdl", "garbled_ends", r"line 32: subcircuit garbled_ends has no \.ENDS"),
     ("netlist_garbled.cdl", "garbled_pininfo", r"garbled_pininfo port VPWR has no PININFO direction"),
-    ("netlist_garbled.cdl", "garbled_nokit", r"no subcircuit garbled_nokit"),
+    ("netlist_garbled.cdl", "garbled_nokit", r"no subcircuit garbled_nokit in .*; check the cell name"),
     ("netlist_garbled_comment.cdl", "garbled_comment", r"line 7: continuation with nothing to continue"),
     ("netlist_garbled_start.cdl", "garbled_start", r"line 1: continuation with nothing to continue"),
 ]
@@ -98,6 +102,92 @@ def test_cdl_cell_from_a_scratch_kit(tmp_path, fake_kit):
     with pytest.raises(netlist.NetlistError, match="unknown parameter 'stretch'"):
         netlist.write("garbled_parameter", build=tmp_path / "build")
     assert not (tmp_path / "build").exists()
+
+
+# cells refused before any stage runs
+
+DFRTP = "sky130_fd_sc_hd__dfrtp_1"
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+KNOWN = "nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5, pfet_g5v0d10v5"
+# the special_nfet_01v8 devices of each, read from its subcircuit in the kit CDL
+DFRTP_LINE = (f"{DFRTP}: MI42, MI4, MI655 and MI649 are sky130_fd_pr__special_nfet_01v8, which is "
+              f"not among the device flavours flint-cv sweeps ({KNOWN}); pick a cell whose devices "
+              "are all among them")
+DFXTP_LINE = f"{DFXTP}: MI657, MI648, MI642 and MI652 are sky130_fd_pr__special_nfet_01v8, which"
+
+
+def test_known_cells_pass_and_come_back_read():
+    cells = netlist.refuse_unknown_devices([INV, NOR, INV])
+    assert [c.name for c in cells] == [INV, NOR]
+    assert cells[0].devices == netlist.read_cell(INV).devices
+
+
+def test_unknown_device_names_cell_instance_and_device(tmp_path):
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.refuse_unknown_devices([INV, DFRTP])
+    text = str(error.value)
+    assert text.startswith(DFRTP_LINE + " (the kit CDL ") and text.endswith(".cdl line 5672)")
+    assert "\n" not in text
+    out = tmp_path / "build"
+    with pytest.raises(netlist.NetlistError, match="^" + re.escape(DFRTP_LINE)):
+        netlist.write(DFRTP, build=out)
+    assert not out.exists()
+
+
+def test_every_refused_cell_is_named_in_one_error():
+    for cells in ([DFRTP, INV, DFXTP], [DFXTP, INV, DFRTP]):
+        with pytest.raises(netlist.NetlistError) as error:
+            netlist.refuse_unknown_devices(cells)
+        text = str(error.value)
+        assert "\n" not in text and text.startswith("2 of 3 cells refused: ")
+        lines = text.removeprefix("2 of 3 cells refused: ").split(" | ")
+        assert len(lines) == 2
+        order = [DFRTP_LINE, DFXTP_LINE] if cells[0] == DFRTP else [DFXTP_LINE, DFRTP_LINE]
+        for line, start in zip(lines, order):
+            assert line.startswith(start)
+
+
+TWO_MODELS = """.SUBCKT two_models A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MMN0 Y A VGND VNB nokit m=1 w=0.65 l=0.15
+MMP0 Y A VPWR VPB pfet_nokit m=1 w=1.0 l=0.15
+MMN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15
+MMN2 Y A VGND VNB nokit m=1 w=0.65 l=0.15
+.ENDS two_models
+"""
+
+
+def test_two_unknown_models_in_one_cell(tmp_path):
+    path = tmp_path / "two_models.cdl"
+    path.write_text(TWO_MODELS)
+    with pytest.raises(netlist.NetlistError, match="^" + re.escape(
+            "two_models: MMN0 and MMN2 are sky130_fd_pr__nokit and MMP0 is "
+            "sky130_fd_pr__pfet_nokit, which are not among the device flavours") + r".* line 3\)$"):
+        netlist.refuse_unknown_devices(["two_models"], cdl_path=path)
+
+
+def test_mistyped_cell_name_gives_one_line():
+    name = "sky130_fd_sc_hd__nand2_9"
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.refuse_unknown_devices([INV, name])
+    assert re.fullmatch(f"no subcircuit {name} in the kit CDL /.*/sky130_fd_sc_hd.cdl; "
+                        "check the cell name", str(error.value))
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.refuse_unknown_devices([name, DFRTP])
+    text = str(error.value)
+    assert "\n" not in text and text.startswith("2 of 2 cells refused: ")
+    first, second = text.removeprefix("2 of 2 cells refused: ").split(" | ")
+    assert first.startswith(f"no subcircuit {name} in the kit CDL")
+    assert second.startswith(DFRTP_LINE)
+
+
+def test_refusal_of_no_cells_and_of_a_missing_or_garbled_cdl(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no cells given"):
+        netlist.refuse_unknown_devices([])
+    with pytest.raises(kit.KitError, match="kit file not found: .*nokit.cdl"):
+        netlist.refuse_unknown_devices([INV], cdl_path=tmp_path / "nokit.cdl")
+    with pytest.raises(netlist.NetlistError, match="line 17: unknown parameter 'stretch'"):
+        netlist.refuse_unknown_devices(["garbled_parameter"], cdl_path=CASES / "netlist_garbled.cdl")
 
 
 # comparison with the kit CDL in Netgen

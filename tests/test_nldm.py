@@ -1,3 +1,5 @@
+import itertools
+import json
 import subprocess
 import sys
 
@@ -7,6 +9,7 @@ import pytest
 from conftest import place
 from flintcv import jobs, kit, logic, netlist, nldm
 from test_kit import place_header
+from test_stale import arc
 
 CORNER = "tt_025C_1v80"
 VDD = kit.corner(CORNER).vdd
@@ -527,3 +530,132 @@ def test_slew_index_refuses_a_last_slew_below_the_first():
         nldm.slew_index(nldm.SLEW_FIRST)
     with pytest.raises(nldm.NldmError, match="thresholds lack default_max_transition"):
         nldm.max_transition({k: v for k, v in THRESHOLDS.items() if k != "default_max_transition"})
+
+
+# one failed cell
+
+INV = "sky130_fd_sc_hd__inv_2"
+NOR3 = "sky130_fd_sc_hd__nor3_1"
+O21AI = "sky130_fd_sc_hd__o21ai_1"
+
+
+def write_logic(cell_name, build, function):
+    """The logic record a truth table from `function` gives, written as the logic stage does."""
+    cell = netlist.load_cell(cell_name, build)
+    table = {}
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+        values = dict(zip(cell.inputs, bits))
+        table[logic.vector_key(cell.inputs, values)] = {"Y": str(function(*bits))}
+    path = logic.logic_path(cell_name, build)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(logic.derive(cell, table).to_json())
+    return path
+
+
+@pytest.fixture
+def three_cells(tmp_path):
+    """inv_2 and nor3_1 with netlist and logic, o21ai_1 with its netlist only."""
+    build = tmp_path / "build"
+    for name in (INV, NOR3, O21AI):
+        netlist.write(name, build)
+    write_logic(INV, build, lambda a: 1 - a)
+    write_logic(NOR3, build, lambda a, b, c: int(not (a or b or c)))
+    return build
+
+
+def record(cell_name, build):
+    return json.loads(nldm.result_path(cell_name, CORNER, build).read_text())
+
+
+class FakeJobs:
+    """Stands in for jobs.run: the named arc jobs fail, the others give one plain arc."""
+
+    def __init__(self, failing=(), during=None):
+        self.failing, self.during = set(failing), during
+        self.names = []
+
+    def __call__(self, job_list, build="build", workers=None, desc="jobs", keep_going=False,
+                 stream=None):
+        assert keep_going
+        self.names += [job.name for job in job_list]
+        if self.during:
+            self.during()
+        return [jobs.Failed(job.name, "NldmError: case failure")
+                if (job.args[0], job.args[2]) in self.failing else [arc()] for job in job_list]
+
+
+def test_failed_arc_or_preparation_fails_only_its_cell(three_cells, monkeypatch, capsys):
+    build = three_cells
+    fake = FakeJobs(failing=[(NOR3, "B")])
+    monkeypatch.setattr(jobs, "run", fake)
+    path = nldm.result_path(NOR3, CORNER, build)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": NOR3, "corner": CORNER, "arcs": [arc()]}))
+
+    written, failed = nldm.run([INV, NOR3, O21AI], CORNER, build, workers=1)
+    assert fake.names == [f"nldm-{CORNER}-{INV}-A-Y"] + [f"nldm-{CORNER}-{NOR3}-{p}-Y" for p in "ABC"]
+    assert written == [nldm.result_path(INV, CORNER, build)]
+    assert record(INV, build)["arcs"] == [arc()]
+    assert failed == {NOR3: "B to Y: NldmError: case failure",
+                      O21AI: f"LogicError: logic not derived yet: {logic.logic_path(O21AI, build)}"}
+    for cell_name, error in failed.items():
+        assert record(cell_name, build) == {"cell": cell_name, "corner": CORNER, "failed": error}
+    out = capsys.readouterr().out
+    assert f"nldm {CORNER}: {NOR3} failed: B to Y: NldmError: case failure" in out
+    assert f"nldm {CORNER}: 1 of 3 cells written, 2 failed, 1 arcs" in out
+
+
+def test_three_state_cell_fails_alone(three_cells, monkeypatch):
+    path = logic.logic_path(NOR3, three_cells)
+    data = json.loads(path.read_text())
+    data["three_state"] = {"Y": "(A)"}
+    path.write_text(json.dumps(data))
+    monkeypatch.setattr(jobs, "run", FakeJobs())
+    written, failed = nldm.run([NOR3, INV], CORNER, three_cells)
+    assert written == [nldm.result_path(INV, CORNER, three_cells)]
+    assert list(failed) == [NOR3] and "three-state output Y" in failed[NOR3]
+
+
+def test_input_changed_during_the_run_fails_only_that_cell(three_cells, monkeypatch):
+    path = logic.logic_path(NOR3, three_cells)
+    monkeypatch.setattr(jobs, "run", FakeJobs(during=lambda: path.write_text(path.read_text() + "\n")))
+    written, failed = nldm.run([NOR3, INV], CORNER, three_cells)
+    assert written == [nldm.result_path(INV, CORNER, three_cells)]
+    assert failed == {NOR3: "an input file changed while its arcs were run"}
+    assert record(NOR3, three_cells)["failed"] == failed[NOR3]
+
+
+def test_failure_record_replaces_an_older_result(tmp_path):
+    path = nldm.result_path(INV, CORNER, tmp_path)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": INV, "corner": CORNER, "arcs": [arc()]}))
+    assert nldm.write_failure(INV, CORNER, nldm.NldmError("A to Y:\n no run"), tmp_path) == path
+    assert record(INV, tmp_path) == {"cell": INV, "corner": CORNER, "failed": "NldmError: A to Y: no run"}
+    assert not list(path.parent.glob("*.tmp"))
+    assert nldm.check([INV], CORNER, tmp_path) == [
+        f"{INV}: the NLDM run failed: NldmError: A to Y: no run"]
+
+
+@pytest.mark.slow
+def test_failed_arcs_leave_the_other_cell_written(three_cells):
+    # nor3_1's row with every input low is turned to 0, so no arc of it is sensitised there
+    path = logic.logic_path(NOR3, three_cells)
+    data = json.loads(path.read_text())
+    data["table"]["000"]["Y"] = "0"
+    path.write_text(json.dumps(data))
+
+    # inv_2's one arc takes the longest, so it goes first
+    written, failed = nldm.run([INV, NOR3, O21AI], CORNER, three_cells, workers=2)
+    assert written == [nldm.result_path(INV, CORNER, three_cells)]
+    assert nldm.check([INV], CORNER, three_cells) == []
+    (arc_record,) = record(INV, three_cells)["arcs"]
+    assert arc_record["sense"] == "negative_unate" and arc_record["runs"] > 0
+
+    assert list(failed) == [NOR3, O21AI]
+    lines = failed[NOR3].split("; ")
+    assert [line.split(":")[0] for line in lines] == ["A to Y", "B to Y", "C to Y"]
+    assert all("NldmError" in line and "does not sensitise" in line for line in lines)
+    assert failed[O21AI].startswith("LogicError: logic not derived yet")
+    for cell_name in failed:
+        assert record(cell_name, three_cells) == {"cell": cell_name, "corner": CORNER,
+                                                  "failed": failed[cell_name]}

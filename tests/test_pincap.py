@@ -1,4 +1,6 @@
 import itertools
+import json
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -241,6 +243,30 @@ def test_frequency_agreement_limit():
         pincap.check_frequencies([1.0, np.nan, 1.0], "case")
 
 
+@pytest.mark.parametrize("share, text", [
+    (0.01003, "1.003%"), (0.015, "1.50%"), (0.0100001, "1.00001%"), (0.02, "2.00%"),
+    (0.0099999, "0.99999%"), (0.01, "1.00%"),
+])
+def test_share_printed_with_the_digits_that_part_it_from_its_limit(share, text):
+    assert pincap.percents(share, 0.01) == (text, "1%")
+
+
+def test_share_that_is_not_a_number_is_refused():
+    with pytest.raises(pincap.PinCapError, match="not a number"):
+        pincap.percents(float("nan"), 0.01)
+
+
+def test_frequency_message_just_past_the_limit():
+    # 1.003% of the 1 MHz value, the spread of the first use on a2bb2o_1 B1
+    for values in ([1.0, 1.0, 1.01003], [1.01003, 1.0, 1.0], [0.99, 1.0, 1.00003]):
+        with pytest.raises(pincap.PinCapError,
+                           match=r"case: the three frequencies disagree by 1\.003% of C at 1 MHz "
+                                 r"\(limit 1%\)"):
+            pincap.check_frequencies(values, "case")
+    for values in ([1.0, 1.0, 1.00999], [0.99001, 1.0, 1.0]):
+        pincap.check_frequencies(values, "case")
+
+
 # least Vgs
 
 def test_least_vgs_frames_and_pick():
@@ -348,6 +374,50 @@ def test_results_read_by_the_gate_check(tmp_path):
         pincap.load_result(INV, "ss_100C_1v60", build)
 
 
+def git(repo, *arguments):
+    subprocess.run(["git", "-c", "user.name=flint-cv", "-c", "user.email=flint-cv@localhost",
+                    *arguments], cwd=repo, check=True, capture_output=True)
+
+
+def test_commit_leaves_out_untracked_files_of_build_folders(tmp_path, monkeypatch):
+    repo = tmp_path / "clone"
+    repo.mkdir()
+    (repo / "README").write_text("clone\n")
+    (repo / "build").mkdir()
+    (repo / "build" / "kept").write_text("tracked\n")
+    git(repo, "init", "-q")
+    git(repo, "add", ".")
+    git(repo, "commit", "-q", "-m", "first")
+    monkeypatch.chdir(repo)
+    head = pincap.commit("run3")
+    assert "+" not in head
+
+    (repo / "build" / "pincap.json").write_text("{}\n")
+    (repo / "run3" / "reports").mkdir(parents=True)
+    (repo / "run3" / "reports" / "pincap.md").write_text("report\n")
+    assert pincap.commit("run3") == head
+    assert pincap.commit(repo / "run3") == head
+    assert pincap.commit(tmp_path / "elsewhere") == head + "+changes"
+    assert pincap.commit() == head + "+changes"
+
+    (repo / "notes").write_text("untracked\n")
+    assert pincap.commit("run3") == head + "+changes"
+    (repo / "notes").unlink()
+    (repo / "build" / "kept").write_text("changed\n")
+    assert pincap.commit("run3") == head + "+changes"
+    (repo / "build" / "kept").write_text("tracked\n")
+    assert pincap.commit("run3") == head
+    (repo / "README").write_text("changed\n")
+    assert pincap.commit("run3") == head + "+changes"
+
+
+def test_commit_outside_a_clone_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(pincap.PinCapError, match="cannot read the git commit"):
+        pincap.commit()
+
+
 def test_report_lists_rows_and_misses():
     missed = summary_case(predicted_b=1.7 * FF)
     transient = {"cell": INV, "pin": "A", "rising": 2.01 * FF, "falling": 1.99 * FF, "ramp": 1e-6}
@@ -449,21 +519,6 @@ def test_transient_refuses_a_side_state_that_does_not_fit(tmp_path):
         pincap.transient(None, CORNER, "sky130_fd_sc_hd__nor3_1", "A", {"B": 0}, build)
 
 
-@pytest.mark.slow
-def test_transient_charge_against_ac_sweep_of_inv_2(tmp_path):
-    build = tmp_path / "build"
-    netlist.write(INV, build)
-    work = [jobs.Job("direct", pincap.cell_job, (INV, CORNER, str(build)), {"predicted": False}),
-            jobs.Job("transient", pincap.transient_job, (CORNER, INV, "A", {}, str(build)))]
-    result, transient = jobs.run(work, build=build, workers=2)
-    (inverter,) = result["rows"]
-    assert inverter["least_vgs"]["volts"] == pytest.approx(0.0, abs=1e-6)
-    curve = np.array(inverter["curve"]["volts"])
-    assert curve[0] == 0.0 and curve[-1] == pytest.approx(1.8)
-    assert np.diff(curve).max() == pytest.approx(0.025)
-    assert pincap.transient_misses(inverter["direct"], transient) == []
-
-
 def one_state_job(session, cell_name, build, pin, side_state):
     """The direct sweep of one pin at one side state."""
     cell = netlist.load_cell(cell_name, build)
@@ -556,3 +611,183 @@ def test_kit_median_refuses_a_missing_or_garbled_value():
         pincap.kit_median([])
     with pytest.raises(pincap.PinCapError, match="not a positive number"):
         pincap.kit_median([_kit_summary("a", {"A": (1.0, float("nan"))})])
+
+
+# one failed cell
+
+NOR3 = "sky130_fd_sc_hd__nor3_1"
+KIT_ROW = {"capacitance": 4.459 * FF, "rise_capacitance": 4.642 * FF, "fall_capacitance": 4.276 * FF}
+
+
+def cell_result(cell_name, direct=4.2 * FF):
+    row = {"pin": "A", "state": "", "side_state": {}, "direct": direct, "predicted": direct,
+           "error": 0.0, "points": 73, "least_vgs": {"volts": 0.0, "device": "MN0", "pin_volts": 0.0},
+           "kit": KIT_ROW}
+    return {"cell": cell_name, "corner": CORNER, "rows": [row], "inputs": {}}
+
+
+def transient_result(cell_name, charge=4.2 * FF):
+    return {"cell": cell_name, "pin": "A", "side_state": {}, "state": "", "rising": charge,
+            "falling": charge, "ramp": pincap.RAMP, "hold": pincap.HOLD, "step": 5e-10, "points": 2400}
+
+
+class FakeJobs:
+    """Stands in for jobs.run: named cells fail, the others give a one-row result."""
+
+    def __init__(self, failing=(), transient_error=None):
+        self.failing, self.transient_error = set(failing), transient_error
+        self.calls = []
+
+    def __call__(self, work, build="build", workers=None, desc="jobs", keep_going=False, stream=None):
+        assert keep_going
+        self.calls.append([(job.function, job.args) for job in work])
+        results = []
+        for job in work:
+            if job.function is pincap.cell_job and job.args[0] in self.failing:
+                results.append(jobs.Failed(job.name, f"PinCapError: {job.args[0]} case failure"))
+            elif job.function is pincap.cell_job:
+                results.append(cell_result(job.args[0]))
+            elif self.transient_error:
+                results.append(jobs.Failed(job.name, self.transient_error))
+            else:
+                results.append(transient_result(job.args[1]))
+        return results
+
+
+@pytest.fixture
+def two_cells(tmp_path):
+    build = tmp_path / "build"
+    for name in (INV, NOR3):
+        netlist.write(name, build)
+    return build
+
+
+def record(cell_name, build):
+    return json.loads(pincap.result_path(cell_name, CORNER, build).read_text())
+
+
+def test_failed_cell_gets_its_record_and_the_other_is_written(two_cells, monkeypatch, capsys):
+    build = two_cells
+    fake = FakeJobs(failing=[NOR3])
+    monkeypatch.setattr(jobs, "run", fake)
+    pincap.write_result({**pincap.summarise(cell_result(NOR3)), "cell": NOR3}, build)
+    summaries, transient, failed = pincap.run([INV, NOR3], CORNER, build, command="flint-cv pincap")
+
+    # the transient check goes in the same batch as the cells
+    assert [[(f, a[0]) for f, a in call] for call in fake.calls] == [
+        [(pincap.cell_job, INV), (pincap.cell_job, NOR3), (pincap.transient_job, CORNER)]]
+    assert fake.calls[0][2][1][1:4] == (INV, "A", {})
+    assert failed == {NOR3: f"PinCapError: {NOR3} case failure"}
+    assert record(NOR3, build) == {"cell": NOR3, "corner": CORNER,
+                                   "failed": f"PinCapError: {NOR3} case failure"}
+    assert [s["cell"] for s in summaries] == [INV] and record(INV, build) == summaries[0]
+    assert transient["cell"] == INV and transient["direct"] == 4.2 * FF and transient["misses"] == []
+    assert json.loads(pincap.transient_path(CORNER, build).read_text()) == transient
+
+    text = (build / "reports" / f"pincap_{CORNER}.md").read_text()
+    assert "| inv_2 | A | - | 4.200 |" in text and "| nor3_1 |" not in text
+    left_out = text.index("Left out, because their run failed:")
+    assert f"- {NOR3}: PinCapError: {NOR3} case failure" in text[left_out:]
+    assert text.index("Made by `flint-cv pincap`") > left_out
+    assert f"{NOR3} failed: PinCapError: {NOR3} case failure" in capsys.readouterr().out
+    assert pincap.main([INV, NOR3, "--build", str(build)]) == 1
+
+
+def test_first_cell_failed_so_the_transient_check_runs_on_the_next(two_cells, monkeypatch):
+    fake = FakeJobs(failing=[NOR3])
+    monkeypatch.setattr(jobs, "run", fake)
+    summaries, transient, failed = pincap.run([NOR3, INV], CORNER, two_cells, command="case")
+    assert [(f, a[1:4]) for f, a in fake.calls[1]] == [(pincap.transient_job, (INV, "A", {}))]
+    assert transient["cell"] == INV and list(failed) == [NOR3]
+
+
+def test_transient_check_that_raises_leaves_its_failure(two_cells, monkeypatch):
+    monkeypatch.setattr(jobs, "run", FakeJobs(transient_error="SpiceError: case failure"))
+    summaries, transient, failed = pincap.run([INV, NOR3], CORNER, two_cells, command="case")
+    expected = {"failed": "SpiceError: case failure", "cell": INV, "pin": "A"}
+    assert transient == expected and failed == {} and len(summaries) == 2
+    assert json.loads(pincap.transient_path(CORNER, two_cells).read_text()) == expected
+    text = (two_cells / "reports" / f"pincap_{CORNER}.md").read_text()
+    assert f"The transient charge check on {INV} A failed: SpiceError: case failure" in text
+    assert pincap.main([INV, NOR3, "--build", str(two_cells)]) == 1
+    monkeypatch.setattr(jobs, "run", FakeJobs())
+    assert pincap.main([INV, NOR3, "--build", str(two_cells)]) == 0
+
+
+def test_no_measured_cell_leaves_no_transient_result(two_cells, monkeypatch):
+    path = pincap.transient_path(CORNER, two_cells)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({**transient_result(INV), "direct": 4.2 * FF, "misses": []}))
+    monkeypatch.setattr(jobs, "run", FakeJobs(failing=[INV, NOR3]))
+    summaries, transient, failed = pincap.run([INV, NOR3], CORNER, two_cells, command="case")
+    assert (summaries, transient, list(failed)) == ([], None, [INV, NOR3])
+    assert not path.exists()
+    text = (two_cells / "reports" / f"pincap_{CORNER}.md").read_text()
+    assert "No cell was measured" in text and f"- {INV}: PinCapError" in text
+
+
+def test_failure_record_replaces_an_older_result(tmp_path):
+    pincap.write_result(summary_case(), tmp_path)
+    path = pincap.write_failure(INV, CORNER, pincap.PinCapError("pin A at 0.35 V:\n  no answer"),
+                                tmp_path)
+    assert path == pincap.result_path(INV, CORNER, tmp_path)
+    assert record(INV, tmp_path) == {"cell": INV, "corner": CORNER,
+                                     "failed": "PinCapError: pin A at 0.35 V: no answer"}
+    assert not list(path.parent.glob("*.tmp"))
+    (line,) = gates.pincap_misses(INV, CORNER, tmp_path)
+    assert line == f"{INV}: the pin capacitance run failed: PinCapError: pin A at 0.35 V: no answer"
+
+
+def write_flat_tables(cell_name, build):
+    """Device tables of one constant C and G for every transistor size of a cell. They stand in
+    for swept tables, so a prediction made from them is not checked."""
+    c = kit.corner(CORNER)
+    axes = (np.array([-0.3, 0.4, 1.0, 1.5, 1.95]), np.array([0.0, 0.1, 0.6, 1.2, 1.95]),
+            np.array([-0.1, 0.5, 1.0, 1.95]))
+    shape = tuple(len(a) for a in axes)
+    capacitance = two_terminal(1, 2, FF) + two_terminal(1, 0, 0.5 * FF) + two_terminal(1, 3, 0.2 * FF)
+    ac = {name: np.broadcast_to(matrix, shape + (3, 4, 4)).copy()
+          for name, matrix in (("c", capacitance), ("g", two_terminal(0, 2, 1e-6)))}
+    dc = {"id": 1e-6 * np.broadcast_to(axes[1][None, :, None], shape), "gm": np.full(shape, 1e-5),
+          "gds": np.full(shape, 1e-6), "gmb": np.full(shape, 1e-7)}
+    for flavour, w, l in {(d.flavour, d.w, d.l) for d in netlist.load_cell(cell_name, build).devices}:
+        sidecar = {"cache_key": "flat", "models": {}, "ngspice": "none", "bin": "flat",
+                   "instance": devices.instance("m", "d", "g", "s", "b", flavour, w, l)}
+        for temp in c.table_temps:
+            tables.write_grid(build, flavour, w, l, c.process, temp, "ac", axes, ac, sidecar)
+            tables.write_grid(build, flavour, w, l, c.process, temp, "dc", axes, dc, sidecar)
+
+
+@pytest.mark.slow
+def test_refused_first_cell_leaves_the_second_measured(tmp_path):
+    # nor3_1's written netlist no longer matches the kit CDL, so its own job raises
+    build = tmp_path / "build"
+    for name in (NOR3, INV):
+        netlist.write(name, build)
+    path = netlist.netlist_path(NOR3, build)
+    path.write_text(path.read_text() + "* changed after writing\n")
+    write_flat_tables(INV, build)
+    pincap.write_result({**pincap.summarise(cell_result(NOR3)), "cell": NOR3}, build)
+    stale = pincap.transient_path(CORNER, build)
+    stale.write_text(json.dumps({**transient_result(NOR3), "direct": 4.2 * FF, "misses": []}))
+
+    summaries, transient, failed = pincap.run([NOR3, INV], CORNER, build, workers=2,
+                                              reports=tmp_path / "reports", command="case")
+    error = f"NetlistError: {path} differs from what the kit CDL gives now; rerun the netlist stage"
+    assert failed == {NOR3: error}
+    assert record(NOR3, build) == {"cell": NOR3, "corner": CORNER, "failed": error}
+
+    (summary,) = summaries
+    assert record(INV, build) == summary
+    (row,) = summary["pins"]["A"]["states"]
+    assert row["side_state"] == {} and row["points"] > 73
+    assert row["least_vgs"]["volts"] == pytest.approx(0.0, abs=1e-6)
+    curve = np.array(row["curve"]["volts"])
+    assert curve[0] == 0.0 and curve[-1] == pytest.approx(1.8)
+    assert np.diff(curve).max() == pytest.approx(0.025)
+    assert np.isfinite(row["predicted"]) and row["predicted"] > 0
+    # the direct value is held to the transient charge and, loosely, to the kit
+    assert transient["cell"] == INV and transient["pin"] == "A" and transient["side_state"] == {}
+    assert transient["direct"] == row["direct"] and transient["misses"] == []
+    assert abs(row["direct"] / row["kit"]["capacitance"] - 1) < pincap.KIT_MEDIAN_BOUND
+    assert json.loads(stale.read_text()) == transient

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import make_interp_spline
 
-from flintcv import devices, jobs, kit, spice, tables
+from flintcv import devices, jobs, kit, netlist, spice, tables
 from flintcv.tables import TableError
 
 W, L, PROCESS = 0.65, 0.15, "tt"
@@ -488,6 +488,150 @@ def test_table_holds_the_instance_line_of_both_grids(tmp_path):
         tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
 
 
+# devices of the cells
+
+HD = "sky130_fd_sc_hd__"
+NFET_01V8, PFET_HVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+SLICE_DEVICES = [(NFET_01V8, 0.65, 0.15), (PFET_HVT, 1.0, 0.15)]
+
+# sizes read from each cell's subcircuit in the kit CDL
+CELL_DEVICES = [
+    (["nand2_1"], SLICE_DEVICES),
+    (["o21ai_1"], [(NFET_01V8, 0.65, 0.15), (PFET_HVT, 0.7, 0.15), (PFET_HVT, 1.0, 0.15)]),
+    (["a2bb2o_1"], [(NFET_01V8, 0.42, 0.15), (NFET_01V8, 0.65, 0.15), (PFET_HVT, 0.42, 0.15),
+                    (PFET_HVT, 1.0, 0.15)]),
+    (["inv_2", "nor3_1"], SLICE_DEVICES),
+]
+
+
+def written(build, names):
+    cells = [HD + name for name in names]
+    for cell in cells:
+        netlist.write(cell, build=build)
+    return cells
+
+
+@pytest.mark.parametrize("names, expected", CELL_DEVICES, ids=["+".join(c[0]) for c in CELL_DEVICES])
+def test_devices_of_the_cells(tmp_path, names, expected):
+    assert tables.devices_of(written(tmp_path, names), build=tmp_path) == expected
+
+
+def test_devices_of_refuses_no_cells_and_unwritten_netlists(tmp_path):
+    with pytest.raises(TableError, match="no cells given"):
+        tables.devices_of([], build=tmp_path)
+    cells = written(tmp_path, ["inv_2"])
+    with pytest.raises(netlist.NetlistError, match="netlist not written yet: .*nor3_1.spice"):
+        tables.devices_of(cells + [HD + "nor3_1"], build=tmp_path)
+
+
+def names_and_temps(work):
+    return [(job.name, job.args[3], job.args[5]) for job in work]
+
+
+def test_jobs_of_the_ci_sample_are_the_first_slice_jobs(tmp_path):
+    work = tables.table_jobs(SLICE_DEVICES, ["tt_025C_1v80"], build=tmp_path)
+    assert names_and_temps(work) == [
+        ("tables_nfet_01v8_w0.65_l0.15_tt_ac", "tt", (-40.0, 27.0)),
+        ("tables_nfet_01v8_w0.65_l0.15_tt_dc", "tt", (-40.0, 27.0)),
+        ("tables_pfet_01v8_hvt_w1_l0.15_tt_ac", "tt", (-40.0, 27.0)),
+        ("tables_pfet_01v8_hvt_w1_l0.15_tt_dc", "tt", (-40.0, 27.0)),
+    ]
+    assert work[0].function is tables.sweep_job
+    assert work[0].args == (NFET_01V8, 0.65, 0.15, "tt", "ac", (-40.0, 27.0), str(tmp_path))
+    assert [job.args[4] for job in work] == ["ac", "dc", "ac", "dc"]
+    # the sizes as read from the written netlists give the same jobs
+    cells = written(tmp_path, ["inv_2", "nor3_1"])
+    again = tables.table_jobs(tables.devices_of(cells, tmp_path), ["tt_025C_1v80"], build=tmp_path)
+    assert [(j.name, j.args) for j in again] == [(j.name, j.args) for j in work]
+
+
+def test_jobs_at_the_temperatures_of_each_process(monkeypatch):
+    device = [(PFET_HVT, 0.7, 0.15)]
+    both = ["ss_100C_1v60", "tt_025C_1v80"]
+    for corners in (both, both[::-1]):
+        assert sorted(names_and_temps(tables.table_jobs(device, corners))) == [
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_ac", "ss", (27.0, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_dc", "ss", (27.0, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, 27.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, 27.0)),
+        ]
+    assert tables.process_temps(["ff_n40C_1v95", "tt_025C_1v80", "ff_n40C_1v95"]) == {
+        "ff": (-40.0,), "tt": (-40.0, 27.0)}
+    # a second tt corner: one job a grid, at the union of both corners' temperatures
+    hot = kit.Corner("tt_100C_1v80", "tt", 1.80, 100.0, (125.0, 27.0))
+    monkeypatch.setitem(kit.CORNERS, hot.name, hot)
+    for corners in (["tt_025C_1v80", hot.name], [hot.name, "tt_025C_1v80"]):
+        assert names_and_temps(tables.table_jobs(device, corners)) == [
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, 27.0, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, 27.0, 125.0)),
+        ]
+
+
+def test_unknown_corner_and_empty_lists_are_refused(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("jobs ran")
+
+    monkeypatch.setattr(jobs, "run", no_run)
+    cells = written(tmp_path, ["inv_2"])
+    with pytest.raises(kit.KitError, match="unknown corner 'tt_nokit'"):
+        tables.run_cells(cells, ["tt_025C_1v80", "tt_nokit"], build=tmp_path)
+    # the corner is refused before the missing netlist is read
+    with pytest.raises(kit.KitError, match="unknown corner 'tt_nokit'"):
+        tables.run_cells([HD + "nor3_1"], ["tt_nokit"], build=tmp_path)
+    with pytest.raises(TableError, match="no corners given"):
+        tables.run_cells(cells, [], build=tmp_path)
+    with pytest.raises(TableError, match="no cells given"):
+        tables.run_cells([], ["tt_025C_1v80"], build=tmp_path)
+    with pytest.raises(TableError, match="no devices given"):
+        tables.table_jobs([], ["tt_025C_1v80"])
+
+
+def test_run_cells_runs_the_job_list_and_prints_each_job(tmp_path, monkeypatch, capsys):
+    seen = {}
+
+    def fake_run(work, build, workers, desc, keep_going):
+        seen.update(work=work, build=build, workers=workers, keep_going=keep_going)
+        return [{"flavour": j.args[0], "w": j.args[1], "l": j.args[2], "process": j.args[3],
+                 "grid": j.args[4], "temps": list(j.args[5]),
+                 "times": {"load": 1.0, **{f"{t:g} C": 2.0 for t in j.args[5]}},
+                 "failed": {t: 3 if j.args[4] == "ac" else 0 for t in j.args[5]}} for j in work]
+
+    monkeypatch.setattr(jobs, "run", fake_run)
+    cells = written(tmp_path, ["o21ai_1"])
+    corners = ["tt_025C_1v80", "ss_100C_1v60"]
+    results, failed = tables.run_cells(cells, corners, build=tmp_path, workers=2)
+    expected = tables.table_jobs(tables.devices_of(cells, tmp_path), corners, tmp_path)
+    assert [(j.name, j.args) for j in seen["work"]] == [(j.name, j.args) for j in expected]
+    assert len(results) == 12 and seen["build"] == tmp_path and seen["workers"] == 2
+    assert seen["keep_going"] and failed == {}
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == ("  nfet_01v8 0.65/0.15 tt ac: load 1.0 s, -40 C 2.0 s, 27 C 2.0 s, "
+                        "failed biases 6")
+    assert lines[3] == ("  nfet_01v8 0.65/0.15 ss dc: load 1.0 s, 27 C 2.0 s, 125 C 2.0 s, "
+                        "failed biases 0")
+    assert re.fullmatch(r"device tables: 12 jobs in \d+\.\d s, 0 failed", lines[-1])
+
+
+def test_a_failed_sweep_names_its_device_and_the_others_go_on(tmp_path, monkeypatch, capsys):
+    def fake_run(work, build, workers, desc, keep_going):
+        return [jobs.Failed(j.name, "TableError: planted sweep failure") if j.args[4] == "dc"
+                and j.args[1] == 0.7 else
+                {"flavour": j.args[0], "w": j.args[1], "l": j.args[2], "process": j.args[3],
+                 "grid": j.args[4], "temps": list(j.args[5]),
+                 "times": {"load": 1.0, **{f"{t:g} C": 2.0 for t in j.args[5]}},
+                 "failed": {t: 0 for t in j.args[5]}} for j in work]
+
+    monkeypatch.setattr(jobs, "run", fake_run)
+    cells = written(tmp_path, ["o21ai_1"])
+    results, failed = tables.run_cells(cells, ["tt_025C_1v80"], build=tmp_path)
+    assert len(results) == 5
+    assert failed == {("sky130_fd_pr__pfet_01v8_hvt", 0.7, 0.15, "tt"):
+                      "dc sweep failed: TableError: planted sweep failure"}
+    out = capsys.readouterr().out
+    assert "  pfet_01v8_hvt 0.7/0.15 tt dc: TableError: planted sweep failure" in out
+    assert out.splitlines()[-1].endswith(", 1 failed")
+
+
 # against ngspice
 
 N_BIAS = (0.6457, 0.8314, 0.0, -0.2131)
@@ -534,3 +678,30 @@ def test_written_tables_match_direct_runs(tmp_path):
                      build=build, workers=1)[0]
     assert again["times"]["load"] == 0.0
     assert tables.table_path(*NFET, PROCESS, 27.0, "ac", build).read_bytes() == first
+
+
+@pytest.mark.slow
+def test_a_size_outside_the_first_slice_end_to_end(tmp_path, monkeypatch):
+    build = str(tmp_path)
+    cell = netlist.load_cell(written(tmp_path, ["a2bb2o_1"])[0], build)
+    device = next(d for d in cell.devices if d.name == "MPnor0")
+    size = (device.flavour, device.w, device.l)
+    assert size == (PFET_HVT, 0.42, 0.15)
+    # one table temperature keeps the sweep short
+    corner = kit.corner("tt_025C_1v80")
+    monkeypatch.setitem(kit.CORNERS, corner.name, kit.Corner(corner.name, corner.process, corner.vdd,
+                                                             corner.temp, (27.0,)))
+    work = tables.table_jobs([size], [corner.name], build)
+    assert [job.name for job in work] == ["tables_pfet_01v8_hvt_w0.42_l0.15_tt_ac",
+                                          "tables_pfet_01v8_hvt_w0.42_l0.15_tt_dc"]
+    work.append(jobs.Job("direct_pfet", tables.direct, size + (PROCESS, (27.0,), [P_BIAS])))
+    results = jobs.run(work, build=build, workers=3)
+    assert [sum(r["failed"].values()) for r in results[:2]] == [0, 0]
+
+    tset = tables.TableSet.load(*size, PROCESS, [27.0], build)
+    tables.check_instance(tset.tables[27.0].instance, device.line(), f"{cell.name} {device.name}")
+    found = results[2][0]
+    c, _ = tset.small_signal(27.0, *P_BIAS)
+    assert c[1, 1] == pytest.approx(found["cgg"], rel=0.05)
+    assert -c[1, 0] == pytest.approx(found["cgd"], rel=0.05)
+    assert -tset.current(27.0, *P_BIAS) == pytest.approx(found["id"], rel=0.03)

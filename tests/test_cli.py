@@ -1,0 +1,99 @@
+import subprocess
+import sys
+
+import pytest
+
+from flintcv import cli, gates, netlist
+
+INV = "sky130_fd_sc_hd__inv_2"
+CORNER = "tt_025C_1v80"
+
+
+# arguments
+
+@pytest.mark.parametrize("argv", [
+    ["--build", "b", "--workers", "3", "pincap", INV],
+    ["pincap", INV, "--build", "b", "--workers", "3"],
+    ["--build", "a", "pincap", "--build", "b", INV, "--workers", "3"],
+])
+def test_build_and_workers_before_or_after_the_subcommand(argv):
+    args = cli.parser().parse_args(argv)
+    assert (args.build, args.workers, args.cells) == ("b", 3, [INV])
+
+
+def test_defaults_without_build_or_workers():
+    args = cli.parser().parse_args(["run", "--cells", INV])
+    assert (args.build, args.workers, args.corners) == ("build", None, list(cli.SLICE_CORNERS))
+
+
+def test_netlist_refuses_a_corner(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.parser().parse_args(["netlist", INV, "--corner", CORNER])
+    assert stop.value.code == 2
+    assert "unrecognized arguments: --corner" in capsys.readouterr().err
+
+
+# one-line errors
+
+def _error_line(capsys, argv):
+    assert cli.main(argv) == 2
+    captured = capsys.readouterr()
+    lines = captured.err.splitlines()
+    assert len(lines) == 1, captured.err
+    assert lines[0].startswith(f"flint-cv {argv[0]}: ")
+    return lines[0]
+
+
+def test_mistyped_cell_name(tmp_path, capsys):
+    line = _error_line(capsys, ["netlist", "sky130_fd_sc_hd__nand2_9", "--build", str(tmp_path)])
+    assert "sky130_fd_sc_hd__nand2_9" in line and "cell name" in line
+
+
+def test_cell_with_a_device_outside_the_flavours(tmp_path, capsys):
+    line = _error_line(capsys, ["netlist", INV, "sky130_fd_sc_hd__dfrtp_1", "--build", str(tmp_path)])
+    assert "sky130_fd_sc_hd__dfrtp_1" in line and "special_nfet_01v8" in line
+    assert not (tmp_path / "netlist").exists()
+
+
+def test_missing_table(tmp_path, capsys):
+    netlist.write(INV, tmp_path)
+    line = _error_line(capsys, ["pincap", INV, "--build", str(tmp_path)])
+    assert "table file not found" in line and f"run `flint-cv tables {INV} --corners {CORNER}` first" in line
+
+
+def test_missing_logic(tmp_path, capsys):
+    netlist.write(INV, tmp_path)
+    line = _error_line(capsys, ["nldm", INV, "--build", str(tmp_path)])
+    assert "logic not derived yet" in line and f"run `flint-cv logic {INV} --corner {CORNER}` first" in line
+
+
+def test_missing_netlist(tmp_path, capsys):
+    line = _error_line(capsys, ["logic", INV, "--build", str(tmp_path)])
+    assert "netlist not written yet" in line and f"run `flint-cv netlist {INV}` first" in line
+
+
+def test_missing_pin_capacitance_result(tmp_path, capsys):
+    line = _error_line(capsys, ["liberty", INV, "--build", str(tmp_path)])
+    assert "pin capacitance results not found" in line
+    assert f"run `flint-cv pincap {INV} --corner {CORNER}` first" in line
+
+
+def test_missing_pending_list(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(gates, "PENDING", tmp_path / "signoff" / "pending")
+    line = _error_line(capsys, ["check", INV, "--build", str(tmp_path)])
+    assert f"pending list not found: {tmp_path / 'signoff' / 'pending'}" in line
+
+
+def test_an_error_that_is_not_the_package_s_keeps_its_traceback(tmp_path, monkeypatch):
+    def broken(*args):
+        raise ZeroDivisionError("a fault of ours")
+    monkeypatch.setattr(cli, "stage_netlist", broken)
+    with pytest.raises(ZeroDivisionError):
+        cli.main(["netlist", INV, "--build", str(tmp_path)])
+
+
+def test_the_command_prints_no_traceback(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "flintcv.cli", "netlist", "sky130_fd_sc_hd__nand2_9",
+                           "--build", str(tmp_path)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 2
+    assert "Traceback" not in done.stderr and len(done.stderr.splitlines()) == 1

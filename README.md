@@ -24,6 +24,16 @@ On a fresh machine:
 
 The slice characterises `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__nor3_1` at `tt_025C_1v80`, from device tables of nfet_01v8 (W/L 0.65/0.15) and pfet_01v8_hvt (1.0/0.15) at tt, -40 C and 27 C. The merged library is committed as `lib/flint_cv__tt_025C_1v80.lib`, and sign-off rebuilds and compares it. The pin capacitance report is `reports/pincap_tt_025C_1v80.md`. The method is described in `doc/method.rst` and the design review table in `doc/design_review.rst`.
 
+## Other cells
+
+Any hd cell whose transistors are among the six flavours can be characterised into a build folder of its own:
+
+    flint-cv run --cells sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o21ai_1 --build run3
+
+The device tables come from the sizes in the cells' CDL, and a cell with another device (for example the `special_nfet_01v8` of the flip-flops) is refused before anything runs. Each stage can also be run on its own (`flint-cv netlist`, `tables`, `logic`, `pincap`, `nldm`, `liberty`, `check`), with `--build` and `--workers` before or after the stage name. `make run WORKERS=4` and `make test WORKERS=4` set the worker count.
+
+A cell whose run fails, or that misses a gate, is left out of the written library, and the other cells go on. The `check` stage then asks for a row on the pending list that names the cell and holds its figure, under signoff's key `flint-cv:liberty:CELL/CORNER/present` for a cell of the sign-off configuration and under `left-out:CELL/CORNER` for any other cell. The `liberty` stage writes a merged library of exactly the cells it is given and names any per-cell file of the folder that it did not merge. An error of use (a mistyped cell, a stage run before the one that makes its inputs, a missing pending list) ends the command with one line and exit status 2.
+
 ## Layout
 
 | path | contents |
