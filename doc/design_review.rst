@@ -132,3 +132,49 @@ The landed first slice was run from a clean clone, probed at 120 random biases a
      - The fourth case of the second review was not in its table.
      - Added above as case 4.
      - pending ``second-review:4``
+
+First use on other cells
+------------------------
+
+The first slice was tried on three hd cells outside its list (nand2_1, o21ai_1 and a2bb2o_1) at tt_025C_1v80, as a new user would run it. The cases below stopped or misled that run. Each is fixed at its cause with a test, or kept as a case and listed on the pending list where the method cannot meet it yet. The figures of cases 2 and 8 come from the probes named in the table, run as ``python tests/cases/PROBE.py FOLDER`` from a clean clone at commit 7207730, and ``tests/test_frequency_case.py`` and ``tests/test_transient_case.py`` run both probes in every test pass.
+
+.. list-table:: Cases of the first use
+   :header-rows: 1
+   :widths: 4 36 40 20
+
+   * - #
+     - case
+     - what was run and what changed
+     - test or status
+   * - 1
+     - Only the two first-slice devices were swept, so o21ai_1 (pfet_01v8_hvt 0.7/0.15) and a2bb2o_1 (nfet_01v8 and pfet_01v8_hvt 0.42/0.15) failed in ``pincap`` with "table file not found".
+     - The set of tables is the set of (flavour, W, L) in the cells' netlists, swept at every table temperature of each corner's process. A cell with a device outside the six flavours (such as the ``special_nfet_01v8`` of dfrtp_1) is refused before anything runs, with the cell, instance and device named.
+     - ``tests/test_tables.py``, ``tests/test_netlist.py``, ``tests/test_cli.py``
+   * - 2
+     - a2bb2o_1 pin B1 at !A1_N&A2_N&B2, B1 = 0.35 V: the three frequencies disagree by 1.003% of C at 1 MHz (0.96097, 0.95598 and 0.95138 fF at 0.9, 1.0 and 1.1 MHz), over the 1% rule.
+     - The probe ``a2bb2o_1_b1_frequency`` injects a test current into the stack node sndNB1, which sits at 1.238 V held only by subthreshold conduction. The node has 4.26 nS and 0.611 fF, so its pole lies at 1.109 MHz. B1 moves the node through MMNaoi10's transconductance and the gate couples it back, so the input capacitance falls by about a tenth across the pole. A single-pole fit from 10 kHz to 100 MHz puts the pole at the same frequency. At 0.30 and 0.40 V the pole moves to 0.32 and 4.0 MHz and the spread falls to 0.34% and 0.22%. The rule stays, so the cell is left out of the run's library.
+     - ``tests/test_frequency_case.py``; pending ``left-out:sky130_fd_sc_hd__a2bb2o_1/tt_025C_1v80`` and ``first-use:1`` (the rule sees a pole only near 1 MHz)
+   * - 3
+     - That one point aborted the stage and threw away the finished nand2_1 and o21ai_1 results.
+     - Jobs run on when one fails (``jobs.run(keep_going=True)``), and a process that dies is found by running the unfinished jobs again one at a time. A failed cell gets a failure record in place of its result. The ``liberty`` stage writes the cells that meet every gate and leaves out the others by name with their figures, and ``check`` asks for the pending row each left-out cell needs (signoff's key for a cell of the sign-off configuration, ``left-out:CELL/CORNER`` for any other).
+     - ``tests/test_jobs.py``, ``tests/test_pincap.py``, ``tests/test_nldm.py``, ``tests/test_gates.py``
+   * - 4
+     - The frequency message printed "1.00% (limit 1%)" for a figure over its limit.
+     - The spread is printed with the fewest decimals, two at least, at which it no longer reads as the limit ("1.003% (limit 1%)").
+     - ``tests/test_pincap.py``
+   * - 5
+     - A mistyped cell, a missing table, a missing pin capacitance result or a missing pending list gave a 40-line traceback. ``--build`` and ``--workers`` were refused after the stage name, ``check`` read ``signoff/pending`` from the current folder, and ``make`` had no worker count.
+     - Every error of the package ends the command with one line that names the file or cell and the stage to run, and exit status 2. Both options are accepted on either side of the stage name, the pending list is read at the project root, and ``make run`` and ``make test`` take ``WORKERS=N``.
+     - ``tests/test_cli.py``, ``tests/test_gates.py``
+   * - 6
+     - The ``nldm`` stage was silent for 308 s in a log.
+     - With no terminal, every long stage prints a line at least every 50 jobs or every tenth of its jobs, and a bar on a terminal.
+     - ``tests/test_jobs.py``
+   * - 7
+     - ``netlist`` accepted ``--corner`` and ignored it, ``liberty`` with some cells silently rewrote the merged library with only those cells, and a report footer called a clean commit changed when the run's build folder sat untracked in the clone.
+     - ``netlist`` refuses ``--corner``. The merged library holds exactly the cells given, and the stage names every per-cell file of the folder that it did not merge. The footer ignores untracked files under ``build/`` and under the run's own build folder.
+     - ``tests/test_cli.py``, ``tests/test_pincap.py``
+   * - 8
+     - After the repairs the same run put its transient charge check on nand2_1 pin A at !B, the first side state of the first input of the first cell. The rising edge gave 1.4372 fF by charge against 1.5259 fF from the AC sweep (-5.81%, bound 2%).
+     - The probe ``nand2_1_a_transient`` shows that with B low the stack node sndA is held only by leakage (time constant 0.40 ms at A = 0 and 8.9 us at A = VDD). The first rise lifts sndA from its settled 0.013 V and the fall leaves it at 0.95 V, so the charge at the pin depends on where sndA starts. A second cycle of the same ramp agrees within 0.5%, and a ramp ten times slower still misses by 6.2%. With B high both edges agree within 0.01%. The check stays at 2%, and a miss now leaves out the cell it ran on, with its figure.
+     - ``tests/test_transient_case.py``; pending ``left-out:sky130_fd_sc_hd__nand2_1/tt_025C_1v80`` and ``first-use:2``

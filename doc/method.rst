@@ -32,7 +32,11 @@ A pin's capacitance is its swing capacitance: the AC input capacitance averaged 
 
 Before any lookup, each cell device's instance line is compared with the line its tables were swept with, and a device whose size, junction geometry or stress parameters (``sa``, ``sb``, ``sd``) differ is refused. A result records the SHA-256 of every file it was made from (the model files, the cell netlist and the device tables), and the Liberty writer and the gate check refuse it once any of them has changed.
 
-As a second simulation of the same figure, the first input of the first cell of every run is ramped from 0 to VDD and back, 1 us each way, with the other inputs held at their first side state. The charge into the pin over each ramp, divided by VDD, must agree with the AC swing capacitance of that side state within 2%. A run in which this check did not run fails the gate check.
+As a second simulation of the same figure, the first input of the first cell of every run is ramped from 0 to VDD and back, 1 us each way, with the other inputs held at their first side state. The charge into the pin over each ramp, divided by VDD, must agree with the AC swing capacitance of that side state within 2%. A run in which this check did not run, or raised, fails the gate check, and a missed edge leaves out the cell it ran on. The two figures agree only when every internal node is driven. With a stack node held only by leakage (nand2_1 A with B low), the first edge starts from the node's settled voltage and later edges from wherever the previous one left it, so the charge of one edge differs from the AC figure. This case stands on the pending list as ``first-use:2``.
+
+The three frequencies of every point must agree within 1% of C at 1 MHz, which catches an internal node whose pole lies near 1 MHz (a2bb2o_1 B1 at 0.35 V, ``first-use:1``). A point that misses fails its cell's run.
+
+A cell whose run fails or that misses a gate is left out of the written library, and the other cells go on. It must stand on the pending list by name with its figure, under signoff's key ``flint-cv:liberty:CELL/CORNER/present`` when the sign-off configuration judges the cell and under ``left-out:CELL/CORNER`` otherwise.
 
 NLDM tables
 -----------
