@@ -813,24 +813,10 @@ def input_files(cell_name, corner, build="build"):
     return found
 
 
-def _write_json(path, data):
-    """Write by rename, so a reader never sees half a file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1))
-    tmp.replace(path)
-    return path
-
-
 def write_failure(cell_name, corner, error, build="build"):
-    """The failure record of a cell whose run raised, with the error (an exception or its line)
-    on one line. It replaces any older result of the cell."""
-    if isinstance(error, BaseException):
-        line = jobs.one_line(error)
-    else:
-        line = " ".join(str(error).split())
-    return _write_json(result_path(cell_name, corner, build),
-                       {"cell": cell_name, "corner": corner, "failed": line})
+    """The failure record of a cell whose run raised; it replaces any older result of the cell."""
+    return provenance.write_record(result_path(cell_name, corner, build),
+                                   provenance.failure(cell_name, corner, error))
 
 
 # errors of a cell's own inputs, which fail that cell and no other
@@ -903,7 +889,7 @@ def run(cells, corner, build="build", workers=None):
                                "hold_edges": HOLD_EDGES, "refine": [REFINE_SHARE, REFINE_FLOOR],
                                "gate": [GATE_SHARE, GATE_FLOOR]},
                   "inputs": inputs[cell_name], "max_capacitance": capacitance, "arcs": arcs}
-        written.append(_write_json(result_path(cell_name, corner, build), record))
+        written.append(provenance.write_record(result_path(cell_name, corner, build), record))
         for arc in arcs:
             print(summary(cell_name, arc))
     failed = {cell_name: failed[cell_name] for cell_name in cells if cell_name in failed}

@@ -589,28 +589,14 @@ def summarise(result):
                        for m in misses(result["rows"])]}
 
 
-def _write_json(path, data):
-    """Write by rename, so a reader never sees half a file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1))
-    tmp.replace(path)
-    return path
-
-
 def write_result(summary, build="build"):
-    return _write_json(result_path(summary["cell"], summary["corner"], build), summary)
+    return provenance.write_record(result_path(summary["cell"], summary["corner"], build), summary)
 
 
 def write_failure(cell_name, corner_name, error, build="build"):
-    """The failure record of a cell whose run raised, with the error (an exception or its line)
-    on one line. It replaces any older result of the cell."""
-    if isinstance(error, BaseException):
-        line = jobs.one_line(error)
-    else:
-        line = " ".join(str(error).split())
-    return _write_json(result_path(cell_name, corner_name, build),
-                       {"cell": cell_name, "corner": corner_name, "failed": line})
+    """The failure record of a cell whose run raised; it replaces any older result of the cell."""
+    return provenance.write_record(result_path(cell_name, corner_name, build),
+                                   provenance.failure(cell_name, corner_name, error))
 
 
 def transient_path(corner_name, build="build"):
@@ -813,7 +799,7 @@ def run(cells, corner_name, build="build", workers=None, reports=None, command=N
                 target = (measured[0], None, None)
                 transient = jobs.Failed("transient", jobs.one_line(error))
         transient_result, transient_direct = _transient_record(*target, summaries, transient)
-        _write_json(transient_file, transient_result)
+        provenance.write_record(transient_file, transient_result)
 
     command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
     text = report(summaries, corner_name, command, transient_result, transient_direct, failed,

@@ -2,10 +2,12 @@
 
 A pin capacitance or NLDM result records the SHA-256 of every file it read (model files,
 the cell netlist, device tables). A later stage recomputes them and refuses the result when
-any file is missing or has changed since.
+any file is missing or has changed since. Results, and the failure records that stand in
+their place, are written here by rename.
 """
 
 import hashlib
+import json
 from pathlib import Path
 
 
@@ -46,3 +48,22 @@ def check(recorded, what):
     lines = changed(recorded)
     if lines:
         raise StaleError(f"{what} is stale: {'; '.join(lines)}; rerun its stage")
+
+
+def write_record(path, data):
+    """Write a JSON result by rename, so a reader never sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)
+    return path
+
+
+def failure(cell_name, corner, error):
+    """The record that stands in place of a cell's result when its run raised, the error
+    (an exception or its text) on one line."""
+    text = " ".join(str(error).split())
+    if isinstance(error, BaseException):
+        text = f"{type(error).__name__}: {text}" if text else type(error).__name__
+    return {"cell": cell_name, "corner": corner, "failed": text}
