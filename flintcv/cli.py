@@ -8,12 +8,12 @@ and the others go on; the check at the end says which pending rows the left-out 
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from . import jobs, kit
 
 SLICE_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nor3_1")
 SLICE_CORNERS = ("tt_025C_1v80",)
-STAGE_COMMANDS = ("netlist", "logic", "tables", "pincap", "nldm", "liberty", "check")
 
 
 class Stages:
@@ -144,8 +144,10 @@ def stage_liberty(cells, corner, build):
         liberty.remove(cell, corner, build)
         print(f"  left out {cell}: {'; '.join(problems)}")
     if not good:
+        merged = Path(build) / "lib" / f"{liberty.library_name(corner)}.lib"
+        merged.unlink(missing_ok=True)
         raise liberty.LibertyError(f"no cell of {', '.join(cells)} meets its gates at {corner}, "
-                                   "so no library is written")
+                                   f"so no library is written and {merged} is removed")
     for path in liberty.write(good, corner, build):
         print(f"  {path}")
     others = liberty.not_merged(good, corner, build)

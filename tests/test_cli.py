@@ -97,3 +97,43 @@ def test_the_command_prints_no_traceback(tmp_path):
                            "--build", str(tmp_path)], capture_output=True, text=True, timeout=120)
     assert done.returncode == 2
     assert "Traceback" not in done.stderr and len(done.stderr.splitlines()) == 1
+
+
+# liberty stage
+
+def test_liberty_stage_leaves_out_and_names_what_it_did_not_merge(tmp_path, monkeypatch, capsys):
+    from flintcv import liberty
+    other, failing = "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__a2bb2o_1"
+    folder = tmp_path / "lib" / CORNER
+    folder.mkdir(parents=True)
+    for cell in (other, failing, "sky130_fd_sc_hd__nand2_1"):
+        (folder / f"{cell}.lib").write_text("library (x) { }\n")
+    judged = {INV: [], other: [], failing: [f"{failing}: the pin capacitance run failed: 1.003%"]}
+    monkeypatch.setattr(gates, "judge", lambda cell, corner, build: judged[cell])
+    written = []
+
+    def fake_write(cells, corner, build):
+        written.append(list(cells))
+        (folder / f"{INV}.lib").write_text("library (x) { }\n")
+        return [folder / f"{c}.lib" for c in cells]
+
+    monkeypatch.setattr(liberty, "write", fake_write)
+    left_out = cli.stage_liberty([failing, INV], CORNER, tmp_path)
+    assert written == [[INV]] and list(left_out) == [failing]
+    assert not (folder / f"{failing}.lib").exists()
+    out = capsys.readouterr().out
+    assert f"left out {failing}: {failing}: the pin capacitance run failed: 1.003%" in out
+    assert (f"the merged library holds only {INV}; the per-cell files of "
+            f"sky130_fd_sc_hd__nand2_1, {other} in {tmp_path}/lib/{CORNER} are not in it") in out
+
+
+def test_liberty_stage_with_no_cell_to_write_removes_the_old_library(tmp_path, monkeypatch, capsys):
+    from flintcv import liberty
+    merged = tmp_path / "lib" / f"flint_cv__{CORNER}.lib"
+    merged.parent.mkdir(parents=True)
+    merged.write_text("library (old) { }\n")
+    monkeypatch.setattr(gates, "judge", lambda cell, corner, build: ["planted miss"])
+    line = _error_line(capsys, ["liberty", INV, "--build", str(tmp_path)])
+    assert "no cell of" in line and "removed" in line
+    assert not merged.exists()
+    assert liberty.not_merged([], CORNER, tmp_path) == []
