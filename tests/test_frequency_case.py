@@ -1,25 +1,15 @@
 """The a2bb2o_1 B1 point refused by the three-frequency check, kept as a run of the kit's cell."""
 
-import json
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
+from conftest import run_probe
 
 from flintcv import pincap
-
-PROBE = Path(__file__).parent / "cases" / "a2bb2o_1_b1_frequency.py"
 
 
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
-    build = tmp_path_factory.mktemp("frequency")
-    done = subprocess.run([sys.executable, str(PROBE), str(build)], capture_output=True, text=True,
-                          timeout=600)
-    assert done.returncode == 0, done.stderr[-2000:]
-    return json.loads(done.stdout.strip().splitlines()[-1])
+    return run_probe("a2bb2o_1_b1_frequency", tmp_path_factory.mktemp("frequency"))
 
 
 @pytest.mark.slow

@@ -1,24 +1,14 @@
 """Cases of the second design review, kept as runs of the kit's own cells."""
 
-import json
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
+from conftest import run_probe
 
 from flintcv import kit
-
-PROBE = Path(__file__).parent / "cases" / "second_review_probe.py"
 
 
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
-    build = tmp_path_factory.mktemp("review")
-    done = subprocess.run([sys.executable, str(PROBE), str(build)], capture_output=True, text=True,
-                          timeout=600)
-    assert done.returncode == 0, done.stderr[-2000:]
-    return json.loads(done.stdout.strip().splitlines()[-1])
+    return run_probe("second_review_probe", tmp_path_factory.mktemp("review"))
 
 
 @pytest.mark.slow

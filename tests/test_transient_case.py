@@ -1,25 +1,15 @@
 """The nand2_1 A rising edge at !B that misses the transient charge bound, kept as a run of the
 kit's cell. The tests pass while the miss stands."""
 
-import json
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
+from conftest import run_probe
 
 from flintcv import pincap
-
-PROBE = Path(__file__).parent / "cases" / "nand2_1_a_transient.py"
 
 
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
-    build = tmp_path_factory.mktemp("transient")
-    done = subprocess.run([sys.executable, str(PROBE), str(build)], capture_output=True, text=True,
-                          timeout=600)
-    assert done.returncode == 0, done.stderr[-2000:]
-    return json.loads(done.stdout.strip().splitlines()[-1])
+    return run_probe("nand2_1_a_transient", tmp_path_factory.mktemp("transient"))
 
 
 @pytest.mark.slow
