@@ -46,7 +46,7 @@ flint-cv predicts pin capacitance from device tables and takes delay and slew fr
      - The lab's junction formula could not tell a clean netlist from one without junction geometry.
      - medium
      - The BSIM4 ``permod = 1`` form CJ AD + CJSW (PD - Weff) + CJSWG Weff.
-     - Comes with ``analytic.py`` and its planted fault (pending ``review:7``).
+     - The BSIM4 form against a hand sum in ``tests/test_analytic.py``; the ``analytic`` stage of ``make test``, which holds the zero-bias junction of nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1.0/0.15 to it within 3%; and the sign-off fault ``drop-junction-geometry`` (``tests/faults/drop_junction_geometry.patch``), caught by that stage.
    * - 8
      - NLDM refinement at 2% with no floor grew each arc to about 456 runs.
      - medium

@@ -20,6 +20,20 @@ Device tables
 
 A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck with four copies of the device per Vgs point, one terminal excited in each copy. The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Temperatures between table temperatures are interpolated linearly, current included. That rule misses subthreshold current, which is exponential in 1/T, and stands on the pending list as ``heldout:temperature-current`` until current is interpolated as ln|Id| in 1/T.
 
+Junction tables
+~~~~~~~~~~~~~~~
+
+A junction table holds -C[d,b] of one device against the reverse bias of its drain, from 0 V to the swept supply in 50 mV steps (100 mV for the 5 V devices). The gate and source sit on the body's potential, so the channel is off, and the body carries the 1 V AC source. The three frequencies must agree within 1% at each point, as on the AC grid. Every device that the tables stage sweeps gets one, at each table temperature.
+
+Hand reference
+~~~~~~~~~~~~~~
+
+The analytic calculator (``flint-cv analytic``) gives each gate capacitance as the Meyer share of Cox Weff Leff in the region that Vgs, Vds and Vt select, plus the overlap terms CGSO Weff, CGDO Weff and CGBO Leff, as in Table 1 of section I of the IISME laboratory on the dynamic regime of CMOS gates. The region is cutoff for Vgs at or below Vt, linear while Vds is below Vgs - Vt, and saturation from there on. In cutoff the whole channel term goes to the body, in the linear region half to the source and half to the drain, and in saturation two thirds to the source. Leff is L - 2 DLC and Weff is W - 2 DWC.
+
+The kit's models use ``permod = 1``, so their perimeter PD includes the gate edge, which has its own sidewall term. The calculator's junction is therefore CJ AD + CJSW (PD - Weff) + CJSWG Weff, each term graded by (1 + V/PB)^-M with its own M and PB, and CJ and PB moved linearly from TNOM by TCJ and TPB. The lab's CJ AD + CJSW PD reads 0.324 fF for the 0.65/0.15 nfet against 0.455 fF from the BSIM4 form, and no tolerance would separate a clean netlist from one that lost its junction geometry.
+
+For a sky130 device the calculator loads one instance written by ``devices.instance()``, reads the bin's parameters with ``showmod`` and Vt with ``show`` at the bias, and refuses any parameter that ngspice does not print as a number. The geometry is the kit's single-finger rule, never the instance line, so a device line that lost its geometry is caught. The ``analytic`` stage of every run holds the tables of the cells' devices against it at each table temperature. Cgg at Vgs = VDD and Vds = 0 must agree within 15%, which catches a factor of 2, and the zero-bias junction within 3%. Cgg in cutoff and saturation is printed and not gated, because the Meyer partition leaves out the depletion charge under the gate and the charge sharing of a short channel. ``reports/analytic.md`` lists the comparison for one size of each of the six flavours.
+
 Off-grid check
 ~~~~~~~~~~~~~~
 

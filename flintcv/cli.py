@@ -106,12 +106,13 @@ def stage_logic(cells, corner, build, workers):
     return failed
 
 
-def stage_tables(cells, corners, build, workers):
+def stage_tables(cells, corners, build, workers, grids=None):
     """Tables of the cells' devices; returns {cell: what failed} for cells with a failed sweep."""
     from . import netlist, tables
     for corner in corners:
         require(cells, corner, build)
-    _, failed = tables.run_cells(cells, corners, build=build, workers=workers)
+    _, failed = tables.run_cells(cells, corners, build=build, workers=workers,
+                                 grids=grids or tables.SWEEPS)
     hit = {}
     for cell in cells:
         for device in netlist.load_cell(cell, build).devices:
@@ -122,11 +123,83 @@ def stage_tables(cells, corners, build, workers):
     return hit
 
 
+def parse_devices(words):
+    """FLAVOUR:W:L words, W and L in um, as (flavour, w, l)."""
+    found = []
+    for word in words:
+        parts = word.split(":")
+        try:
+            if len(parts) != 3:
+                raise ValueError
+            flavour, w, l = kit.flavour(parts[0]).name, float(parts[1]), float(parts[2])
+        except ValueError:
+            raise MissingInput(f"device '{word}' is not FLAVOUR:W:L with W and L in um") from None
+        found.append((flavour, w, l))
+    return found
+
+
+def stage_analytic_check(cells, corner, build, workers, devices=None, reports=None):
+    """The tables of the cells' devices (or of the devices named) held against the calculator."""
+    from . import analytic, pincap
+    if devices:
+        c = kit.corner(corner)
+        points = [(f, w, l, c.process, t) for f, w, l in devices for t in c.table_temps]
+    else:
+        require(cells, corner, build)
+        points = analytic.check_devices(cells, corner, build)
+    problems, record = analytic.check(points, corner, build, workers)
+    command = " ".join(["flint-cv"] + sys.argv[1:]) if sys.argv[1:] else "flint-cv analytic --check"
+    path = Path(reports or Path(build) / "reports") / "analytic.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(analytic.report(record, command, pincap.commit(build)))
+    print(f"  {path}")
+    return problems
+
+
+CALCULATOR = ("tox", "cgso", "cgdo", "cgbo", "cj", "cjsw", "cjswg", "mj", "mjsw", "mjswg", "pb",
+              "pbsw", "pbswg", "epsrox", "dlc", "dwc", "permod")
+
+
+def stage_analytic(args):
+    """The calculator's terms at one bias, for given parameters or for a sky130 device."""
+    from . import analytic, spice
+    if args.w is None or args.l is None:
+        raise MissingInput("give --w and --l in um")
+    given = {name: getattr(args, name) for name in CALCULATOR if getattr(args, name) is not None}
+    if args.flavour:
+        if given or args.vt is not None:
+            raise MissingInput("--flavour reads every model parameter and Vt from ngspice; "
+                               f"leave out --{', --'.join(sorted(given) or ['vt'])}")
+        session = spice.Session(Path(args.build) / "runs" / "analytic")
+        result = analytic.sky130(session, args.flavour, args.w, args.l, args.process, args.temp,
+                                 [(args.vgs, args.vds, args.vsb)])
+        found = result["points"][0]
+        heading = (f"{kit.flavour(args.flavour).short} W {args.w:g} um L {args.l:g} um, bin "
+                   f"{result['bin']}, {args.process} {args.temp:g} C, Vgs {args.vgs:g} V, Vds "
+                   f"{args.vds:g} V, Vsb {args.vsb:g} V, Vt {found['vt']:.4g} V from ngspice")
+    else:
+        missing = [name for name in ("tox", "cgso", "cgdo", "cj", "cjsw")
+                   if name not in given] + [name for name in ("ad", "as_", "pd", "ps", "vt")
+                                            if getattr(args, name) is None]
+        if missing:
+            raise MissingInput("without --flavour the calculator needs "
+                               f"--{', --'.join(m.rstrip('_') for m in missing)}")
+        if "permod" in given:
+            given["permod"] = int(given["permod"])
+        params = analytic.Params(**given)
+        geometry = analytic.Geometry(args.w * 1e-6, args.l * 1e-6, args.ad * 1e-12,
+                                     args.as_ * 1e-12, args.pd * 1e-6, args.ps * 1e-6)
+        found = analytic.terms(params, geometry, args.vgs, args.vds, args.vt, args.vsb)
+        heading = (f"W {args.w:g} um L {args.l:g} um, Vgs {args.vgs:g} V, Vds {args.vds:g} V, "
+                   f"Vsb {args.vsb:g} V, Vt {args.vt:g} V")
+    for line in analytic.describe(found, heading):
+        print(line)
+
+
 def stage_pincap(cells, corner, build, workers, reports=None):
     from . import pincap
     require(cells, corner, build, table_files=True)
-    _, _, failed = pincap.run(cells, corner, build=build, workers=workers, reports=reports)
-    return failed
+    return pincap.run(cells, corner, build=build, workers=workers, reports=reports)
 
 
 def stage_nldm(cells, corner, build, workers):
@@ -178,6 +251,11 @@ def characterise(args):
         kit.corner(corner)
     stages.run("netlist", stage_netlist, cells, build)
     no_tables = stages.run("tables", stage_tables, cells, args.corners, build, workers)
+    problems = []
+    for corner in args.corners:
+        measured = [c for c in cells if kit.corner(corner).process not in no_tables.get(c, {})]
+        if measured:
+            problems += stages.run("analytic", stage_analytic_check, measured, corner, build, workers)
     left_out = {}
     for corner in args.corners:
         failed = stages.run("logic", stage_logic, cells, corner, build, workers)
@@ -195,8 +273,8 @@ def characterise(args):
         if running:
             stages.run("nldm", stage_nldm, running, corner, build, workers)
         left_out[corner] = stages.run("liberty", stage_liberty, cells, corner, build)
-    problems = sum((stages.run("check", stage_check, cells, corner, build)
-                    for corner in args.corners), [])
+    problems += sum((stages.run("check", stage_check, cells, corner, build)
+                     for corner in args.corners), [])
     stages.summary()
     for corner, cells_out in left_out.items():
         for cell, misses in cells_out.items():
@@ -235,6 +313,31 @@ def parser():
                    help="folder for the report (default: BUILD/reports; reports/ is the committed one)")
     p = with_cells(stage("tables", "the device tables of the cells' transistors"), corner=False)
     p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
+    p.add_argument("--grids", nargs="+", choices=["ac", "dc", "junction"], default=None,
+                   help="sweep only these (default: all three)")
+    p.add_argument("--devices", nargs="+", metavar="FLAVOUR:W:L", default=None,
+                   help="sweep these devices (W and L in um) in place of the cells' own")
+    p = with_cells(stage("analytic", "the analytic calculator, or with --check the tables held "
+                                     "against it"))
+    p.add_argument("--check", action="store_true",
+                   help="hold the tables of the cells' devices against the calculator")
+    p.add_argument("--devices", nargs="+", metavar="FLAVOUR:W:L", default=None,
+                   help="with --check: these devices in place of the cells' own")
+    p.add_argument("--reports", default=None, help="with --check: folder for analytic.md")
+    p.add_argument("--flavour", help="a sky130 flavour, whose bin parameters ngspice gives")
+    p.add_argument("--w", type=float, help="W in um")
+    p.add_argument("--l", type=float, help="L in um")
+    p.add_argument("--process", default="tt", choices=list(kit.PROCESSES))
+    p.add_argument("--temp", type=float, default=27.0, help="temperature in C (default 27)")
+    for name in ("vgs", "vds", "vsb"):
+        p.add_argument(f"--{name}", type=float, default=0.0, help=f"{name} in V, own frame")
+    p.add_argument("--vt", type=float, help="Vt in V, without --flavour")
+    for name in CALCULATOR:
+        p.add_argument(f"--{name}", type=float, help="model parameter in SI units")
+    p.add_argument("--ad", type=float, help="drain area in um2")
+    p.add_argument("--as", dest="as_", type=float, help="source area in um2")
+    p.add_argument("--pd", type=float, help="drain perimeter in um")
+    p.add_argument("--ps", type=float, help="source perimeter in um")
     for name, text in (("sample", "every stage of the CI sample, with stage times"),
                        ("run", "every stage for any cells (default: the first slice)")):
         p = stage(name, text)
@@ -250,11 +353,27 @@ def dispatch(args):
         failed = stage_logic(args.cells, args.corner, args.build, args.workers)
         return 1 if failed else 0
     elif args.command == "tables":
-        hit = stage_tables(args.cells, args.corners, args.build, args.workers)
+        if args.devices:
+            from . import tables
+            _, failed = tables.run_devices(parse_devices(args.devices), args.corners, args.build,
+                                           args.workers, args.grids or tables.SWEEPS)
+            return 1 if failed else 0
+        hit = stage_tables(args.cells, args.corners, args.build, args.workers, args.grids)
         return 1 if hit else 0
+    elif args.command == "analytic":
+        if not args.check:
+            stage_analytic(args)
+            return 0
+        devices = parse_devices(args.devices) if args.devices else None
+        problems = stage_analytic_check(args.cells, args.corner, args.build, args.workers,
+                                        devices, args.reports)
+        if problems:
+            raise SystemExit(f"analytic check: {len(problems)} problem(s) at {args.corner}")
     elif args.command == "pincap":
-        failed = stage_pincap(args.cells, args.corner, args.build, args.workers, args.reports)
-        return 1 if failed else 0
+        summaries, transient, failed = stage_pincap(args.cells, args.corner, args.build,
+                                                    args.workers, args.reports)
+        unsound = transient is None or "failed" in transient or bool(transient["misses"])
+        return 1 if failed or unsound or any(s["misses"] for s in summaries) else 0
     elif args.command == "nldm":
         failed = stage_nldm(args.cells, args.corner, args.build, args.workers)
         return 1 if failed else 0

@@ -204,7 +204,7 @@ def sweep(circuit, cell, pin, side_state, vdd):
             wanted = 1.0 if p == pin else 0.0
             if not np.allclose(ac[p.lower()], wanted, atol=1e-12):
                 raise PinCapError(f"{where}: AC voltage of {p} is {ac[p.lower()]}, not {wanted:g}")
-        values = -ac[f"{source(pin)}#branch"].imag / (2 * np.pi * frequency)
+        values = -spice.capacitance(ac[f"{source(pin)}#branch"].imag, frequency)
         check_frequencies(values, where)
         records[v] = (values, {n: float(op[name][0]) for n, name in zip(nets, op_names)})
         return values[FREQUENCIES.index(SOLVE_FREQUENCY)]
@@ -813,6 +813,11 @@ def run(cells, corner_name, build="build", workers=None, reports=None, command=N
     if transient_result and "failed" in transient_result:
         print(f"pin capacitance {corner_name}: the transient charge check on "
               f"{transient_result['cell']} failed: {transient_result['failed']}")
+    for miss in (transient_result or {}).get("misses", []):
+        print(f"pin capacitance {corner_name}: the transient charge check on "
+              f"{transient_result['cell']} {transient_result['pin']} missed: {miss['edge']} "
+              f"{_ff(miss['transient'])} fF against {_ff(miss['direct'])} fF from the AC sweep "
+              f"({miss['error']:+.2%}, bound {TRANSIENT_BOUND:.0%})")
     missed = sum(len(s["misses"]) for s in summaries)
     missed += len(transient_result.get("misses", [])) if transient_result else 0
     print(f"pin capacitance {corner_name}: {len(summaries)} of {len(cells)} cells measured, "

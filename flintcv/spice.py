@@ -258,6 +258,11 @@ def _number(value):
     return repr(float(value)) if not isinstance(value, str) else value
 
 
+def capacitance(imaginary, frequency):
+    """C from the imaginary part of an AC current per volt of excitation, Im(Y) / (2 pi f)."""
+    return np.asarray(imaginary) / (2 * np.pi * np.asarray(frequency))
+
+
 # A deck that sets its own temperature would disagree with the circuit's state after the
 # first `option temp`, and `reset` brings the deck's value back.
 _DECK_TEMPERATURE = re.compile(r"^\s*(\.temp\b|\.options?\b.*\btemp\s*=)", re.I)

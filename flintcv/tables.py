@@ -22,6 +22,8 @@ from scipy.interpolate import NdBSpline, make_interp_spline
 from . import devices, jobs, kit, netlist, spice
 
 GRIDS = ("ac", "dc")
+# every sweep of a device: the two grids and the junction table
+SWEEPS = GRIDS + ("junction",)
 TERMINALS = ("d", "g", "s", "b")
 FREQUENCIES = (0.9e6, 1.0e6, 1.1e6)
 MIDDLE = 1
@@ -457,8 +459,7 @@ def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
 def _grid_data(grid, arrays):
     if grid == "ac":
         y = arrays["y"]
-        omega = 2 * np.pi * np.array(FREQUENCIES)[:, None, None]
-        return {"c": y.imag / omega, "g": y.real}
+        return {"c": spice.capacitance(y.imag, np.array(FREQUENCIES)[:, None, None]), "g": y.real}
     return {name: arrays[name] for name, _ in DC_QUANTITIES}
 
 
@@ -486,34 +487,50 @@ def process_temps(corners):
     return {process: tuple(sorted(t)) for process, t in temps.items()}
 
 
-def table_jobs(sizes, corners, build="build"):
+def table_jobs(sizes, corners, build="build", grids=SWEEPS):
     """One job a (device, process, grid), each at every table temperature of its process."""
+    from . import junction
     sizes = list(sizes)
     if not sizes:
         raise TableError("no devices given to sweep")
+    unknown = [g for g in grids if g not in SWEEPS]
+    if unknown or not grids:
+        raise TableError(f"unknown grids {unknown or grids} (known: {', '.join(SWEEPS)})")
     temps = process_temps(corners)
-    return [jobs.Job(job_name(f, w, l, process, grid), sweep_job,
-                     (f, w, l, process, grid, temps[process], str(build)))
-            for f, w, l in sizes for process in temps for grid in GRIDS]
+    work = []
+    for f, w, l in sizes:
+        for process in temps:
+            for grid in grids:
+                if grid == junction.GRID:
+                    work.append(junction.job(f, w, l, process, temps[process], build))
+                else:
+                    work.append(jobs.Job(job_name(f, w, l, process, grid), sweep_job,
+                                         (f, w, l, process, grid, temps[process], str(build))))
+    return work
 
 
-def run_cells(cells, corners, build="build", workers=None):
-    """Device tables of every transistor size in the cells, for every process of the corners.
+def run_cells(cells, corners, build="build", workers=None, grids=SWEEPS):
+    """Device tables of every transistor size in the cells, for every process of the corners."""
+    # the corners are refused before any netlist is read
+    process_temps(corners)
+    return run_devices(devices_of(cells, build), corners, build, workers, grids)
+
+
+def run_devices(sizes, corners, build="build", workers=None, grids=SWEEPS):
+    """Device tables of (flavour, w, l) sizes, for every process of the corners.
 
     A job that fails is printed and the others go on. Returns the results of the jobs that ran
     and {(flavour, w, l, process): error} of the devices whose sweep failed.
     """
     start = time.perf_counter()
-    # the corners are refused before any netlist is read
-    process_temps(corners)
-    work = table_jobs(devices_of(cells, build), corners, build)
+    work = table_jobs(sizes, corners, build, grids)
     outcome = jobs.run(work, build=build, workers=workers, desc="device tables", keep_going=True)
     results, failed = [], {}
     for job, r in zip(work, outcome):
         if isinstance(r, jobs.Failed):
-            flavour, w, l, process = job.args[:4]
-            failed[(flavour, w, l, process)] = f"{job.args[4]} sweep failed: {r.error}"
-            print(f"  {kit.flavour(flavour).short} {w:g}/{l:g} {process} {job.args[4]}: {r.error}")
+            flavour, w, l, process, grid = job.args[:5]
+            failed[(flavour, w, l, process)] = f"{grid} sweep failed: {r.error}"
+            print(f"  {kit.flavour(flavour).short} {w:g}/{l:g} {process} {grid}: {r.error}")
             continue
         results.append(r)
         times = r["times"]
@@ -930,7 +947,7 @@ def direct(session, flavour, w, l, process, temps, biases):
         ".end", ""])
     circuit = session.load(f"direct_{fl.short}", deck)
     _size_check(circuit, fl.name, float(w), float(l), device)
-    omega = 2 * np.pi * FREQUENCIES[MIDDLE]
+    frequency = FREQUENCIES[MIDDLE]
     analysis = f"ac lin 1 {FREQUENCIES[MIDDLE]:g} {FREQUENCIES[MIDDLE]:g}"
     found = []
     for temp in temps:
@@ -938,9 +955,11 @@ def direct(session, flavour, w, l, process, temps, biases):
         for vd, vg, vs, vb in biases:
             circuit.set(sources={"vd": vd, "vg": vg, "vs": vs, "vb": vb})
             circuit.set(ac={"vd": 0.0, "vg": 1.0})
-            cgg = -circuit.run(analysis, ["vg#branch"])["vg#branch"][0].imag / omega
+            cgg = -spice.capacitance(circuit.run(analysis, ["vg#branch"])["vg#branch"][0].imag,
+                                     frequency)
             circuit.set(ac={"vg": 0.0, "vd": 1.0})
-            cgd = circuit.run(analysis, ["vg#branch"])["vg#branch"][0].imag / omega
+            cgd = spice.capacitance(circuit.run(analysis, ["vg#branch"])["vg#branch"][0].imag,
+                                    frequency)
             current = circuit.run("op", [f"@{device}[id]"])[f"@{device}[id]"][0]
             found.append({"temp": float(temp), "bias": (vd, vg, vs, vb), "cgg": float(cgg),
                           "cgd": float(cgd), "id": float(current)})

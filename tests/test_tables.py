@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import make_interp_spline
 
-from flintcv import devices, jobs, kit, netlist, spice, tables
+from flintcv import devices, jobs, junction, kit, netlist, spice, tables
 from flintcv.tables import TableError
 
 W, L, PROCESS = 0.65, 0.15, "tt"
@@ -533,12 +533,15 @@ def test_jobs_of_the_ci_sample_are_the_first_slice_jobs(tmp_path):
     assert names_and_temps(work) == [
         ("tables_nfet_01v8_w0.65_l0.15_tt_ac", "tt", (-40.0, 27.0)),
         ("tables_nfet_01v8_w0.65_l0.15_tt_dc", "tt", (-40.0, 27.0)),
+        ("tables_nfet_01v8_w0.65_l0.15_tt_junction", "tt", (-40.0, 27.0)),
         ("tables_pfet_01v8_hvt_w1_l0.15_tt_ac", "tt", (-40.0, 27.0)),
         ("tables_pfet_01v8_hvt_w1_l0.15_tt_dc", "tt", (-40.0, 27.0)),
+        ("tables_pfet_01v8_hvt_w1_l0.15_tt_junction", "tt", (-40.0, 27.0)),
     ]
-    assert work[0].function is tables.sweep_job
+    assert work[0].function is tables.sweep_job and work[2].function is junction.sweep_job
     assert work[0].args == (NFET_01V8, 0.65, 0.15, "tt", "ac", (-40.0, 27.0), str(tmp_path))
-    assert [job.args[4] for job in work] == ["ac", "dc", "ac", "dc"]
+    assert work[2].args == (NFET_01V8, 0.65, 0.15, "tt", "junction", (-40.0, 27.0), str(tmp_path))
+    assert [job.args[4] for job in work] == ["ac", "dc", "junction"] * 2
     # the sizes as read from the written netlists give the same jobs
     cells = written(tmp_path, ["inv_2", "nor3_1"])
     again = tables.table_jobs(tables.devices_of(cells, tmp_path), ["tt_025C_1v80"], build=tmp_path)
@@ -552,8 +555,10 @@ def test_jobs_at_the_temperatures_of_each_process(monkeypatch):
         assert sorted(names_and_temps(tables.table_jobs(device, corners))) == [
             ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_ac", "ss", (27.0, 125.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_dc", "ss", (27.0, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_junction", "ss", (27.0, 125.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, 27.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, 27.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_junction", "tt", (-40.0, 27.0)),
         ]
     assert tables.process_temps(["ff_n40C_1v95", "tt_025C_1v80", "ff_n40C_1v95"]) == {
         "ff": (-40.0,), "tt": (-40.0, 27.0)}
@@ -564,6 +569,7 @@ def test_jobs_at_the_temperatures_of_each_process(monkeypatch):
         assert names_and_temps(tables.table_jobs(device, corners)) == [
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, 27.0, 125.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, 27.0, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_junction", "tt", (-40.0, 27.0, 125.0)),
         ]
 
 
@@ -602,14 +608,15 @@ def test_run_cells_runs_the_job_list_and_prints_each_job(tmp_path, monkeypatch, 
     results, failed = tables.run_cells(cells, corners, build=tmp_path, workers=2)
     expected = tables.table_jobs(tables.devices_of(cells, tmp_path), corners, tmp_path)
     assert [(j.name, j.args) for j in seen["work"]] == [(j.name, j.args) for j in expected]
-    assert len(results) == 12 and seen["build"] == tmp_path and seen["workers"] == 2
+    assert len(results) == 18 and seen["build"] == tmp_path and seen["workers"] == 2
     assert seen["keep_going"] and failed == {}
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == ("  nfet_01v8 0.65/0.15 tt ac: load 1.0 s, -40 C 2.0 s, 27 C 2.0 s, "
                         "failed biases 6")
-    assert lines[3] == ("  nfet_01v8 0.65/0.15 ss dc: load 1.0 s, 27 C 2.0 s, 125 C 2.0 s, "
+    assert lines[4] == ("  nfet_01v8 0.65/0.15 ss dc: load 1.0 s, 27 C 2.0 s, 125 C 2.0 s, "
                         "failed biases 0")
-    assert re.fullmatch(r"device tables: 12 jobs in \d+\.\d s, 0 failed", lines[-1])
+    assert lines[5].startswith("  nfet_01v8 0.65/0.15 ss junction: ")
+    assert re.fullmatch(r"device tables: 18 jobs in \d+\.\d s, 0 failed", lines[-1])
 
 
 def test_a_failed_sweep_names_its_device_and_the_others_go_on(tmp_path, monkeypatch, capsys):
@@ -624,7 +631,7 @@ def test_a_failed_sweep_names_its_device_and_the_others_go_on(tmp_path, monkeypa
     monkeypatch.setattr(jobs, "run", fake_run)
     cells = written(tmp_path, ["o21ai_1"])
     results, failed = tables.run_cells(cells, ["tt_025C_1v80"], build=tmp_path)
-    assert len(results) == 5
+    assert len(results) == 8
     assert failed == {("sky130_fd_pr__pfet_01v8_hvt", 0.7, 0.15, "tt"):
                       "dc sweep failed: TableError: planted sweep failure"}
     out = capsys.readouterr().out
@@ -691,7 +698,7 @@ def test_a_size_outside_the_first_slice_end_to_end(tmp_path, monkeypatch):
     corner = kit.corner("tt_025C_1v80")
     monkeypatch.setitem(kit.CORNERS, corner.name, kit.Corner(corner.name, corner.process, corner.vdd,
                                                              corner.temp, (27.0,)))
-    work = tables.table_jobs([size], [corner.name], build)
+    work = tables.table_jobs([size], [corner.name], build, grids=tables.GRIDS)
     assert [job.name for job in work] == ["tables_pfet_01v8_hvt_w0.42_l0.15_tt_ac",
                                           "tables_pfet_01v8_hvt_w0.42_l0.15_tt_dc"]
     work.append(jobs.Job("direct_pfet", tables.direct, size + (PROCESS, (27.0,), [P_BIAS])))

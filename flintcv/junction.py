@@ -1,0 +1,212 @@
+"""Junction tables: -C[d,b] of one device against the reverse bias of its drain.
+
+The gate is tied to the source and both sit at the body's potential, so the channel is off
+and the drain charge answers the body through the drain junction alone. The body carries a
+1 V AC source and the drain current is read at the three frequencies of the AC grid at every
+reverse bias from 0 V to the flavour's swept supply.
+"""
+
+import hashlib
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import devices, jobs, kit, spice, tables
+
+FORMAT = "flint-cv junction table 1"
+GRID = "junction"
+COLUMNS = ["v_reverse", "failed"] + [f"junction_{tables._khz(f)}" for f in tables.FREQUENCIES]
+SIDECAR_KEYS = ("format", "grid", "flavour", "polarity", "w", "l", "process", "temperature",
+                "axis", "columns", "rows", "failed", "csv", "csv_sha256", "cache_key", "models",
+                "ngspice", "instance", "bin")
+
+# the sign of the current that the cache stores; part of the cache key
+CURRENT_FORMAT = "Y[d, b] = AC current into the drain per volt on the body; version 1"
+
+
+class JunctionError(RuntimeError):
+    pass
+
+
+def axis(flavour):
+    """Reverse bias from 0 V to the swept supply, 50 mV apart (100 mV for the 5 V devices)."""
+    fl = kit.flavour(flavour)
+    step = 0.1 if fl.supply > 2.0 else 0.05
+    return np.round(np.array(tables._ladder(0.0, step, fl.supply)), 9)
+
+
+def deck(flavour, w, l, process):
+    fl = kit.flavour(flavour)
+    kit.model_files(process)
+    return tables._template("junction.spice").substitute(
+        flavour=fl.name, models=kit.models_lib(), process=process,
+        drain="vd d 0 dc 0",
+        device=devices.instance("m", "d", "0", "0", "b", fl.name, w, l))
+
+
+def sweep(circuit, flavour):
+    """Y[d, b] at every reverse bias and frequency, (bias, frequency), complex."""
+    fl = kit.flavour(flavour)
+    ds_sign = tables.NODE_SIGN[fl.polarity][1]
+    frequencies = tables.FREQUENCIES
+    analysis = f"ac lin {len(frequencies)} {frequencies[0]:g} {frequencies[-1]:g}"
+    values = axis(fl.name)
+    y = np.empty((len(values), len(frequencies)), dtype=complex)
+    for i, v in enumerate(values):
+        circuit.set(sources={"vd": ds_sign * v})
+        result = circuit.run(analysis, ["frequency", "vd#branch"])
+        if not np.allclose(result["frequency"].real, frequencies, rtol=1e-9, atol=0):
+            raise JunctionError(f"{circuit.deck_path}: AC frequencies {result['frequency'].real} "
+                                f"are not {frequencies}")
+        # the branch current flows from the drain node into the source, whatever the polarity
+        y[i] = -result["vd#branch"]
+    return y
+
+
+def failures(c):
+    """Biases whose three frequencies disagree by more than 1% of C at 1 MHz, or whose C at
+    1 MHz is not positive."""
+    c = np.asarray(c, dtype=float)
+    middle = c[:, tables.MIDDLE]
+    with np.errstate(invalid="ignore"):
+        spread = c.max(axis=1) - c.min(axis=1)
+        return ~np.isfinite(c).all(axis=1) | ~(middle > 0) | (spread > tables.AGREEMENT * np.abs(middle))
+
+
+def description(flavour):
+    return {"what": "junction sweep", "axis": axis(flavour).tolist(),
+            "frequencies": list(tables.FREQUENCIES), "current": CURRENT_FORMAT}
+
+
+def path_of(flavour, w, l, process, temp, build="build"):
+    return tables.table_path(flavour, w, l, process, temp, GRID, build)
+
+
+def write(build, flavour, w, l, process, temp, reverse, c, provenance):
+    """Write the CSV file and its JSON sidecar, each by rename; `c` is -C[d,b] (bias, frequency)."""
+    fl = kit.flavour(flavour)
+    path = path_of(fl.name, w, l, process, temp, build)
+    c = np.asarray(c, dtype=float)
+    if c.shape != (len(reverse), len(tables.FREQUENCIES)):
+        raise JunctionError(f"junction data of shape {c.shape} does not fit {len(reverse)} biases")
+    flags = failures(c)
+    table = pd.DataFrame({"v_reverse": reverse, "failed": flags.astype(int)})
+    table = pd.concat([table, pd.DataFrame(c, columns=COLUMNS[2:])], axis=1)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".csv.tmp")
+    table.to_csv(tmp, index=False, float_format="%.7g")
+    sidecar = {
+        "format": FORMAT, "grid": GRID, "flavour": fl.name, "polarity": fl.polarity,
+        "w": float(w), "l": float(l), "process": process, "temperature": float(temp),
+        "axis": [float(v) for v in reverse], "frequencies": list(tables.FREQUENCIES),
+        "columns": COLUMNS, "rows": len(reverse), "failed": int(flags.sum()),
+        "csv": path.name, "csv_sha256": hashlib.sha256(tmp.read_bytes()).hexdigest(),
+        "quantity": "-C[d,b] with the gate tied to the source, in farads",
+    }
+    sidecar.update(provenance)
+    side_tmp = path.with_suffix(".json.tmp")
+    side_tmp.write_text(json.dumps(sidecar, indent=1, sort_keys=True) + "\n")
+    tmp.replace(path)
+    side_tmp.replace(path.with_suffix(".json"))
+    return path
+
+
+def read(flavour, w, l, process, temp, build="build"):
+    """(sidecar, reverse bias, {"junction": C at 1 MHz, "failed": flags}), checked against its sidecar."""
+    fl = kit.flavour(flavour)
+    path = path_of(fl.name, w, l, process, temp, build)
+    side = path.with_suffix(".json")
+    for p in (path, side):
+        if not p.exists():
+            raise JunctionError(f"junction table not found: {p}; run `flint-cv tables` first")
+    try:
+        meta = json.loads(side.read_text())
+    except json.JSONDecodeError as error:
+        raise JunctionError(f"{side}: not a JSON sidecar ({error})") from None
+    if not isinstance(meta, dict):
+        raise JunctionError(f"{side}: not a JSON sidecar object")
+    missing = [k for k in SIDECAR_KEYS if k not in meta]
+    if missing:
+        raise JunctionError(f"{side}: sidecar has no {', '.join(missing)}")
+    wanted = {"format": FORMAT, "grid": GRID, "flavour": fl.name, "polarity": fl.polarity,
+              "process": process, "csv": path.name, "columns": COLUMNS}
+    for k, v in wanted.items():
+        if meta[k] != v:
+            raise JunctionError(f"{side}: {k} is {meta[k]!r}, expected {v!r}")
+    for k, v in (("w", w), ("l", l), ("temperature", temp)):
+        if not isinstance(meta[k], (int, float)) or abs(meta[k] - float(v)) > 1e-9:
+            raise JunctionError(f"{side}: {k} is {meta[k]!r}, expected {float(v):g}")
+    if hashlib.sha256(path.read_bytes()).hexdigest() != meta["csv_sha256"]:
+        raise JunctionError(f"{path}: contents differ from the SHA-256 in {side.name} "
+                            "(changed after writing)")
+    try:
+        table = pd.read_csv(path, dtype=np.float64)
+    except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise JunctionError(f"{path}: not a readable table ({error})") from None
+    if list(table.columns) != COLUMNS or len(table) != meta["rows"]:
+        raise JunctionError(f"{path}: header or row count differs from its sidecar")
+    reverse = table["v_reverse"].to_numpy()
+    if not np.allclose(reverse, meta["axis"], rtol=0, atol=1e-9):
+        raise JunctionError(f"{path}: column v_reverse differs from the sidecar's axis")
+    c = table[COLUMNS[2:]].to_numpy()
+    flags = table["failed"].to_numpy()
+    if not np.isin(flags, (0, 1)).all() or (failures(c) != flags.astype(bool)).any():
+        raise JunctionError(f"{path}: failed flags disagree with the frequency rule")
+    if int(flags.sum()) != meta["failed"]:
+        raise JunctionError(f"{side}: failed is {meta['failed']!r}, the column sums to {int(flags.sum())}")
+    return meta, reverse, {"junction": c[:, tables.MIDDLE], "failed": flags.astype(bool)}
+
+
+def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
+    """Sweep one device's junction at every temperature and write a table for each."""
+    if grid != GRID:
+        raise JunctionError(f"the junction sweep makes the {GRID} grid, not '{grid}'")
+    fl = kit.flavour(flavour)
+    w, l = float(w), float(l)
+    text = deck(fl.name, w, l, process)
+    device = devices.device_path("m", fl.name)
+    cache = spice.Cache(Path(build) / "cache")
+    reverse = axis(fl.name)
+    circuit = None
+    files, failed, times = [], {}, {"load": 0.0}
+    for temp in temps:
+        key = cache.key(text, {"temp": float(temp)}, process, description(fl.name))
+        arrays = cache.load(key)
+        cached = arrays is not None
+        start = time.perf_counter()
+        if not cached:
+            if circuit is None:
+                circuit = session.load(f"junction_{fl.short}", text)
+                times["load"] = time.perf_counter() - start
+                start = time.perf_counter()
+            circuit.set(temp=temp)
+            chosen, read_back = tables._size_check(circuit, fl.name, w, l, device)
+            arrays = {"y": sweep(circuit, fl.name), "bin": np.array(chosen), "size": np.array(read_back)}
+            cache.store(key, arrays)
+        elif str(arrays["bin"]) != devices.bin_for(fl.name, w, l):
+            raise JunctionError(f"{fl.short} {w:g}/{l:g}: the cached junction sweep ran in bin "
+                                f"{arrays['bin']}, devices.bin_for now gives {devices.bin_for(fl.name, w, l)}")
+        # -C[d,b] from Y[d,b]
+        c = -spice.capacitance(arrays["y"].imag, np.array(tables.FREQUENCIES)[None, :])
+        provenance = {
+            "cache_key": key,
+            "models": {str(Path(p).relative_to(kit.pdk_root())): h
+                       for p, h in spice.model_hashes(process).items()},
+            "ngspice": session.version, "spiceinit": list(spice.SPICEINIT),
+            "instance": tables._instance_line(text), "bin": str(arrays["bin"]),
+            "size_read_back": [float(x) for x in arrays["size"]], "cached": cached,
+        }
+        times[f"{float(temp):g} C"] = time.perf_counter() - start
+        path = write(build, fl.name, w, l, process, temp, reverse, c, provenance)
+        files.append(str(path))
+        failed[float(temp)] = int(failures(c).sum())
+    return {"flavour": fl.name, "w": w, "l": l, "process": process, "grid": GRID,
+            "temps": [float(t) for t in temps], "files": files, "failed": failed, "times": times}
+
+
+def job(flavour, w, l, process, temps, build="build"):
+    return jobs.Job(tables.job_name(flavour, w, l, process, GRID), sweep_job,
+                    (flavour, w, l, process, GRID, tuple(temps), str(build)))

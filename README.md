@@ -30,9 +30,13 @@ Any hd cell whose transistors are among the six flavours can be characterised in
 
     flint-cv run --cells sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o21ai_1 --build run3
 
-The device tables come from the sizes in the cells' CDL, and a cell with another device (for example the `special_nfet_01v8` of the flip-flops) is refused before anything runs. Each stage can also be run on its own (`flint-cv netlist`, `tables`, `logic`, `pincap`, `nldm`, `liberty`, `check`), with `--build` and `--workers` before or after the stage name. `make run WORKERS=4` and `make test WORKERS=4` set the worker count.
+The device tables come from the sizes in the cells' CDL, and a cell with another device (for example the `special_nfet_01v8` of the flip-flops) is refused before anything runs. Each stage can also be run on its own (`flint-cv netlist`, `tables`, `analytic --check`, `logic`, `pincap`, `nldm`, `liberty`, `check`), with `--build` and `--workers` before or after the stage name. `make run WORKERS=4` and `make test WORKERS=4` set the worker count.
 
 A cell whose run fails, or that misses a gate, is left out of the written library, and the other cells go on. The `check` stage then asks for a row on the pending list that names the cell and holds its figure, under signoff's key `flint-cv:liberty:CELL/CORNER/present` for a cell of the sign-off configuration and under `left-out:CELL/CORNER` for any other cell. The `liberty` stage writes a merged library of exactly the cells it is given and names any per-cell file of the folder that it did not merge. An error of use (a mistyped cell, a stage run before the one that makes its inputs, a missing pending list) ends the command with one line and exit status 2.
+
+## The hand reference
+
+`flint-cv analytic` prints the overlap, channel and junction terms of one transistor at one bias, by operating region. It takes W, L and the model parameters on the command line (the worked 0.35 um example of the IISME laboratory on the dynamic regime of CMOS gates, section I, is `--w 2 --l 0.35 --tox 8e-9 --cgso 0.296e-9 --cgdo 0.296e-9 --cj 1.06e-3 --cjsw 0.47e-9 --ad 1 --as 1 --pd 3 --ps 3 --vt 0.5` with a bias), or a sky130 flavour and size (`--flavour nfet_01v8 --w 0.65 --l 0.15 --process tt --temp 27 --vgs 1.8`), whose bin parameters and Vt it reads from ngspice. Every run holds the device tables against it in its `analytic` stage, and a miss fails the run.
 
 ## Layout
 
@@ -40,7 +44,7 @@ A cell whose run fails, or that misses a gate, is left out of the written librar
 |---|---|
 | `flintcv/` | the package, one module per stage |
 | `flintcv/decks/` | SPICE deck templates |
-| `tests/` | pytest tests, with `cases/` for inputs we write and `fixtures/` for files from elsewhere |
+| `tests/` | pytest tests, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for the planted faults that sign-off applies to a copy |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the committed Liberty sample |
 | `reports/` | short committed reports |
