@@ -119,29 +119,10 @@ def read(flavour, w, l, process, temp, build="build"):
     fl = kit.flavour(flavour)
     path = path_of(fl.name, w, l, process, temp, build)
     side = path.with_suffix(".json")
-    for p in (path, side):
-        if not p.exists():
-            raise JunctionError(f"junction table not found: {p}; run `flint-cv tables` first")
-    try:
-        meta = json.loads(side.read_text())
-    except json.JSONDecodeError as error:
-        raise JunctionError(f"{side}: not a JSON sidecar ({error})") from None
-    if not isinstance(meta, dict):
-        raise JunctionError(f"{side}: not a JSON sidecar object")
-    missing = [k for k in SIDECAR_KEYS if k not in meta]
-    if missing:
-        raise JunctionError(f"{side}: sidecar has no {', '.join(missing)}")
-    wanted = {"format": FORMAT, "grid": GRID, "flavour": fl.name, "polarity": fl.polarity,
-              "process": process, "csv": path.name, "columns": COLUMNS}
-    for k, v in wanted.items():
-        if meta[k] != v:
-            raise JunctionError(f"{side}: {k} is {meta[k]!r}, expected {v!r}")
-    for k, v in (("w", w), ("l", l), ("temperature", temp)):
-        if not isinstance(meta[k], (int, float)) or abs(meta[k] - float(v)) > 1e-9:
-            raise JunctionError(f"{side}: {k} is {meta[k]!r}, expected {float(v):g}")
-    if hashlib.sha256(path.read_bytes()).hexdigest() != meta["csv_sha256"]:
-        raise JunctionError(f"{path}: contents differ from the SHA-256 in {side.name} "
-                            "(changed after writing)")
+    meta = tables.checked_sidecar(path, SIDECAR_KEYS,
+                                  {"format": FORMAT, "grid": GRID, "flavour": fl.name,
+                                   "polarity": fl.polarity, "process": process, "columns": COLUMNS},
+                                  {"w": w, "l": l, "temperature": temp}, JunctionError)
     try:
         table = pd.read_csv(path, dtype=np.float64)
     except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
@@ -149,7 +130,11 @@ def read(flavour, w, l, process, temp, build="build"):
     if list(table.columns) != COLUMNS or len(table) != meta["rows"]:
         raise JunctionError(f"{path}: header or row count differs from its sidecar")
     reverse = table["v_reverse"].to_numpy()
-    if not np.allclose(reverse, meta["axis"], rtol=0, atol=1e-9):
+    try:
+        axis_values = np.array(meta["axis"], dtype=float)
+    except (TypeError, ValueError):
+        raise JunctionError(f"{side}: axis is not a list of numbers") from None
+    if axis_values.shape != reverse.shape or not np.allclose(reverse, axis_values, rtol=0, atol=1e-9):
         raise JunctionError(f"{path}: column v_reverse differs from the sidecar's axis")
     c = table[COLUMNS[2:]].to_numpy()
     flags = table["failed"].to_numpy()

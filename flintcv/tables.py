@@ -625,6 +625,34 @@ def written_failures(path):
     return _failed_count(meta, side)
 
 
+def checked_sidecar(path, keys, wanted, numbers, error):
+    """The JSON sidecar of a written table, refused unless it holds every key, the wanted
+    values, the numbers to 1e-9 and the SHA-256 of the CSV file as it is now."""
+    side = path.with_suffix(".json")
+    for p in (path, side):
+        if not p.exists():
+            raise error(f"table file not found: {p}")
+    try:
+        meta = json.loads(side.read_text())
+    except json.JSONDecodeError as problem:
+        raise error(f"{side}: not a JSON sidecar ({problem})") from None
+    if not isinstance(meta, dict):
+        raise error(f"{side}: not a JSON sidecar object")
+    missing = [k for k in keys if k not in meta]
+    if missing:
+        raise error(f"{side}: sidecar has no {', '.join(missing)}")
+    for k, v in {**wanted, "csv": path.name}.items():
+        if meta[k] != v:
+            raise error(f"{side}: {k} is {meta[k]!r}, expected {v!r}")
+    for k, v in numbers.items():
+        if not isinstance(meta[k], (int, float)) or abs(meta[k] - float(v)) > 1e-9:
+            raise error(f"{side}: {k} is {meta[k]!r}, expected {float(v):g}")
+    if hashlib.sha256(path.read_bytes()).hexdigest() != meta["csv_sha256"]:
+        raise error(f"{path}: contents differ from the SHA-256 in {side.name} "
+                    "(changed after writing)")
+    return meta
+
+
 def read_grid(flavour, w, l, process, temp, grid, build="build"):
     """One written grid as (sidecar, axes, arrays), every field checked against its sidecar.
 
@@ -634,31 +662,9 @@ def read_grid(flavour, w, l, process, temp, grid, build="build"):
     fl = kit.flavour(flavour)
     path = table_path(fl.name, w, l, process, temp, grid, build)
     side = path.with_suffix(".json")
-    for p in (path, side):
-        if not p.exists():
-            raise TableError(f"table file not found: {p}")
-    try:
-        meta = json.loads(side.read_text())
-    except json.JSONDecodeError as error:
-        raise TableError(f"{side}: not a JSON sidecar ({error})") from None
-    if not isinstance(meta, dict):
-        raise TableError(f"{side}: not a JSON sidecar object")
-    missing = [k for k in SIDECAR_KEYS if k not in meta]
-    if missing:
-        raise TableError(f"{side}: sidecar has no {', '.join(missing)}")
-    if meta["format"] != FORMAT:
-        raise TableError(f"{side}: format '{meta['format']}' is not '{FORMAT}'")
-    wanted = {"grid": grid, "flavour": fl.name, "polarity": fl.polarity, "process": process,
-              "csv": path.name}
-    for k, v in wanted.items():
-        if meta[k] != v:
-            raise TableError(f"{side}: {k} is {meta[k]!r}, expected {v!r}")
-    for k, v in (("w", w), ("l", l), ("temperature", temp)):
-        if not isinstance(meta[k], (int, float)) or abs(meta[k] - float(v)) > 1e-9:
-            raise TableError(f"{side}: {k} is {meta[k]!r}, expected {float(v):g}")
-    if hashlib.sha256(path.read_bytes()).hexdigest() != meta["csv_sha256"]:
-        raise TableError(f"{path}: contents differ from the SHA-256 in {side.name} "
-                         "(changed after writing)")
+    meta = checked_sidecar(path, SIDECAR_KEYS, {"format": FORMAT, "grid": grid, "flavour": fl.name,
+                                                "polarity": fl.polarity, "process": process},
+                           {"w": w, "l": l, "temperature": temp}, TableError)
     names = columns(fl.polarity, grid)
     if meta["columns"] != names:
         raise TableError(f"{side}: columns differ from the {grid} layout")

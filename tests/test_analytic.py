@@ -1,6 +1,7 @@
 """The analytic calculator: the worked example, regions, junction forms, the comparison rule
 and its refusals."""
 
+import json
 import math
 import re
 
@@ -285,3 +286,19 @@ def test_check_without_tables_fails(tmp_path, capsys):
     assert "failed" in record[0]
     with pytest.raises(analytic.AnalyticError, match="no devices"):
         analytic.check([], "tt_025C_1v80", tmp_path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("axis", "garbled", "axis is not a list of numbers"),
+    ("axis", [0.0, 1.0], "differs from the sidecar's axis"),
+    ("flavour", "sky130_fd_pr__nokit", "flavour is"),
+    ("temperature", 125.0, "temperature is 125"),
+])
+def test_junction_sidecar_garbled_fails(tmp_path, key, value, message):
+    path = _written(tmp_path)
+    side = path.with_suffix(".json")
+    meta = json.loads(side.read_text())
+    meta[key] = value
+    side.write_text(json.dumps(meta))
+    with pytest.raises(junction.JunctionError, match=message):
+        junction.read("sky130_fd_pr__nfet_01v8", 0.65, 0.15, "tt", 27.0, tmp_path)
