@@ -8,8 +8,6 @@ reverse bias from 0 V to the flavour's swept supply.
 
 import hashlib
 import json
-import time
-from pathlib import Path
 
 import numpy as np
 import pandas as pd
@@ -153,41 +151,17 @@ def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
     w, l = float(w), float(l)
     text = deck(fl.name, w, l, process)
     device = devices.device_path("m", fl.name)
-    cache = spice.Cache(Path(build) / "cache")
     reverse = axis(fl.name)
-    circuit = None
-    files, failed, times = [], {}, {"load": 0.0}
-    for temp in temps:
-        key = cache.key(text, {"temp": float(temp)}, process, description(fl.name))
-        arrays = cache.load(key)
-        cached = arrays is not None
-        start = time.perf_counter()
-        if not cached:
-            if circuit is None:
-                circuit = session.load(f"junction_{fl.short}", text)
-                times["load"] = time.perf_counter() - start
-                start = time.perf_counter()
-            circuit.set(temp=temp)
-            chosen, read_back = tables._size_check(circuit, fl.name, w, l, device)
-            arrays = {"y": sweep(circuit, fl.name), "bin": np.array(chosen), "size": np.array(read_back)}
-            cache.store(key, arrays)
-        elif str(arrays["bin"]) != devices.bin_for(fl.name, w, l):
-            raise JunctionError(f"{fl.short} {w:g}/{l:g}: the cached junction sweep ran in bin "
-                                f"{arrays['bin']}, devices.bin_for now gives {devices.bin_for(fl.name, w, l)}")
+    files, failed, times = [], {}, {}
+    for temp, arrays, provenance in tables.cached_sweeps(
+            session, f"junction {fl.short}", text, fl.name, w, l, process, temps,
+            description(fl.name), device, lambda circuit: {"y": sweep(circuit, fl.name)}, times,
+            build, JunctionError):
         # -C[d,b] from Y[d,b]
         c = -spice.capacitance(arrays["y"].imag, np.array(tables.FREQUENCIES)[None, :])
-        provenance = {
-            "cache_key": key,
-            "models": {str(Path(p).relative_to(kit.pdk_root())): h
-                       for p, h in spice.model_hashes(process).items()},
-            "ngspice": session.version, "spiceinit": list(spice.SPICEINIT),
-            "instance": tables._instance_line(text), "bin": str(arrays["bin"]),
-            "size_read_back": [float(x) for x in arrays["size"]], "cached": cached,
-        }
-        times[f"{float(temp):g} C"] = time.perf_counter() - start
         path = write(build, fl.name, w, l, process, temp, reverse, c, provenance)
         files.append(str(path))
-        failed[float(temp)] = int(failures(c).sum())
+        failed[temp] = int(failures(c).sum())
     return {"flavour": fl.name, "w": w, "l": l, "process": process, "grid": GRID,
             "temps": [float(t) for t in temps], "files": files, "failed": failed, "times": times}
 

@@ -393,43 +393,37 @@ def job_name(flavour, w, l, process, grid):
     return f"tables_{kit.flavour(flavour).short}_w{w:g}_l{l:g}_{process}_{grid}"
 
 
-def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
-    """Sweep one grid of one device at every temperature and write a table file for each."""
+def cached_sweeps(session, label, deck, flavour, w, l, process, temps, description, device,
+                  sweep, times, build="build", error=TableError):
+    """(temp, arrays, provenance) of one deck's sweep at each temperature, from the cache or run.
+
+    `sweep(circuit)` returns the arrays to cache. The deck is loaded only when an entry is
+    missing, and the bin and sizes are read back from ngspice before each sweep. `times`
+    gains the load time and each temperature's sweep time.
+    """
     fl = kit.flavour(flavour)
-    w, l = float(w), float(l)
-    temps = [float(t) for t in temps]
-    if len(set(temps)) != len(temps):
-        raise TableError(f"temperatures {temps} repeat")
-    deck = (ac_deck if grid == "ac" else dc_deck)(fl.name, w, l, process)
-    sweep = sweep_ac if grid == "ac" else sweep_dc
-    device = devices.device_path(_ac_device(0, "d") if grid == "ac" else "m", fl.name)
     cache = spice.Cache(Path(build) / "cache")
-    label = f"{fl.short} {w:g}/{l:g} {process} {grid}"
-    times = {"load": 0.0}
+    times.setdefault("load", 0.0)
     circuit = None
-    files = []
-    failed = {}
     for temp in temps:
-        key = cache_key(cache, deck, fl.name, process, grid, temp)
+        key = cache.key(deck, {"temp": float(temp)}, process, description)
         arrays = cache.load(key)
         cached = arrays is not None
         start = time.perf_counter()
         if not cached:
             if circuit is None:
-                circuit = session.load(f"{grid}_{fl.short}", deck)
+                circuit = session.load(label.replace(" ", "_"), deck)
                 times["load"] = time.perf_counter() - start
                 start = time.perf_counter()
             circuit.set(temp=temp)
             chosen, read = _size_check(circuit, fl.name, w, l, device)
-            result = sweep(circuit, fl.name)
-            arrays = {"y": result} if grid == "ac" else dict(result)
+            arrays = dict(sweep(circuit))
             arrays.update(bin=np.array(chosen), size=np.array(read))
             cache.store(key, arrays)
         elif str(arrays["bin"]) != devices.bin_for(fl.name, w, l):
-            raise TableError(f"{label}: the cached sweep ran in bin {arrays['bin']}, "
-                             f"devices.bin_for now gives {devices.bin_for(fl.name, w, l)}")
-        times[f"{temp:g} C"] = time.perf_counter() - start
-        start = time.perf_counter()
+            raise error(f"{fl.short} {w:g}/{l:g} {process}: the cached {label} sweep ran in bin "
+                        f"{arrays['bin']}, devices.bin_for now gives {devices.bin_for(fl.name, w, l)}")
+        times[f"{float(temp):g} C"] = time.perf_counter() - start
         provenance = {
             "cache_key": key,
             "models": {str(Path(p).relative_to(kit.pdk_root())): h
@@ -441,6 +435,32 @@ def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
             "size_read_back": [float(x) for x in arrays["size"]],
             "cached": cached,
         }
+        yield float(temp), arrays, provenance
+
+
+def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
+    """Sweep one grid of one device at every temperature and write a table file for each."""
+    fl = kit.flavour(flavour)
+    w, l = float(w), float(l)
+    temps = [float(t) for t in temps]
+    if len(set(temps)) != len(temps):
+        raise TableError(f"temperatures {temps} repeat")
+    deck = (ac_deck if grid == "ac" else dc_deck)(fl.name, w, l, process)
+    if grid == "ac":
+        def sweep(circuit):
+            return {"y": sweep_ac(circuit, fl.name)}
+    else:
+        def sweep(circuit):
+            return sweep_dc(circuit, fl.name)
+    device = devices.device_path(_ac_device(0, "d") if grid == "ac" else "m", fl.name)
+    label = f"{fl.short} {w:g}/{l:g} {process} {grid}"
+    times = {}
+    files = []
+    failed = {}
+    for temp, arrays, provenance in cached_sweeps(
+            session, f"{grid} {fl.short}", deck, fl.name, w, l, process, temps,
+            sweep_description(fl.name, grid), device, sweep, times, build):
+        start = time.perf_counter()
         path = write_grid(build, fl.name, w, l, process, temp, grid, axes(fl.name, grid),
                           _grid_data(grid, arrays), provenance)
         times[f"{temp:g} C write"] = time.perf_counter() - start
