@@ -380,7 +380,7 @@ def check_devices(cells, corner, build="build"):
     """(flavour, w, l, process, temp) of the check: the cells' devices at the corner's table
     temperatures."""
     c = kit.corner(corner)
-    return [(f, w, l, c.process, t) for f, w, l in tables.devices_of(cells, build)
+    return [(f, w, l, c.process, t) for f, w, l in jobs.devices_of(cells, build)
             for t in c.table_temps]
 
 

@@ -4,6 +4,7 @@ A job is a module-level function called as `function(session, *args)` in its own
 so a job's second deck load never pays ngspice's growing reload time and no state leaks
 from one job into the next. Results come back in job order, whatever the worker count.
 With `keep_going`, a job that raises gives a `Failed` in its place and the others go on.
+The device and junction table jobs of a set of cells or device sizes are planned here too.
 """
 
 import math
@@ -18,9 +19,15 @@ from pathlib import Path
 
 from tqdm import tqdm
 
+from . import junction, kit, netlist, tables
+
 # a progress line at least this often when the output is not a terminal
 PROGRESS_JOBS = 50
 PROGRESS_SHARE = 10
+
+
+class JobError(ValueError):
+    pass
 
 
 @dataclass
@@ -53,7 +60,21 @@ def _call(job, runs):
 
 
 def workers_default():
-    return max(1, min(len(os.sched_getaffinity(0)), 8))
+    """FLINTCV_WORKERS when it is set, otherwise the cores we may use, at most 8.
+
+    The tests set FLINTCV_WORKERS to a small count, because pytest-xdist already runs one
+    test process per core and a pool of one process per core in each would multiply.
+    """
+    text = os.environ.get("FLINTCV_WORKERS")
+    if text is None:
+        return max(1, min(len(os.sched_getaffinity(0)), 8))
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise JobError(f"FLINTCV_WORKERS must be a whole number of at least 1, not {text!r}")
+    return count
 
 
 def progress_step(total):
@@ -150,3 +171,87 @@ def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream
     finally:
         progress.close()
     return results
+
+
+# device table jobs
+
+def job_name(flavour, w, l, process, grid):
+    return f"tables_{kit.flavour(flavour).short}_w{w:g}_l{l:g}_{process}_{grid}"
+
+
+def devices_of(cells, build="build"):
+    """The sorted (flavour, w, l) of every transistor of the cells, from their written netlists."""
+    cells = list(cells)
+    if not cells:
+        raise tables.TableError("no cells given, so no devices to sweep")
+    found = set()
+    for cell in cells:
+        for device in netlist.load_cell(cell, build).devices:
+            found.add((device.flavour, device.w, device.l))
+    return sorted(found)
+
+
+def process_temps(corners):
+    """{process: sorted table temperatures}, the union over the corners of each process."""
+    corners = list(corners)
+    if not corners:
+        raise tables.TableError("no corners given, so no process or temperature to sweep at")
+    temps = {}
+    for name in corners:
+        c = kit.corner(name)
+        temps.setdefault(c.process, set()).update(float(t) for t in c.table_temps)
+    return {process: tuple(sorted(t)) for process, t in temps.items()}
+
+
+def table_jobs(sizes, corners, build="build", grids=tables.SWEEPS):
+    """One job a (device, process, grid), each at every table temperature of its process."""
+    sizes = list(sizes)
+    if not sizes:
+        raise tables.TableError("no devices given to sweep")
+    unknown = [g for g in grids if g not in tables.SWEEPS]
+    if unknown or not grids:
+        raise tables.TableError(f"unknown grids {unknown or grids} "
+                                f"(known: {', '.join(tables.SWEEPS)})")
+    temps = process_temps(corners)
+    work = []
+    for f, w, l in sizes:
+        for process in temps:
+            for grid in grids:
+                sweep = junction.sweep_job if grid == junction.GRID else tables.sweep_job
+                work.append(Job(job_name(f, w, l, process, grid), sweep,
+                                (f, w, l, process, grid, temps[process], str(build))))
+    return work
+
+
+def run_cells(cells, corners, build="build", workers=None, grids=tables.SWEEPS):
+    """Device tables of every transistor size in the cells, for every process of the corners."""
+    # the corners are refused before any netlist is read
+    process_temps(corners)
+    return run_devices(devices_of(cells, build), corners, build, workers, grids)
+
+
+def run_devices(sizes, corners, build="build", workers=None, grids=tables.SWEEPS):
+    """Device tables of (flavour, w, l) sizes, for every process of the corners.
+
+    A job that fails is printed and the others go on. Returns the results of the jobs that ran
+    and {(flavour, w, l, process): error} of the devices whose sweep failed.
+    """
+    start = time.perf_counter()
+    work = table_jobs(sizes, corners, build, grids)
+    outcome = run(work, build=build, workers=workers, desc="device tables", keep_going=True)
+    results, failed = [], {}
+    for job, r in zip(work, outcome):
+        if isinstance(r, Failed):
+            flavour, w, l, process, grid = job.args[:5]
+            failed[(flavour, w, l, process)] = f"{grid} sweep failed: {r.error}"
+            print(f"  {kit.flavour(flavour).short} {w:g}/{l:g} {process} {grid}: {r.error}")
+            continue
+        results.append(r)
+        times = r["times"]
+        temps = ", ".join(f"{t:g} C {times[f'{t:g} C']:.1f} s" for t in r["temps"])
+        print(f"  {kit.flavour(r['flavour']).short} {r['w']:g}/{r['l']:g} {r['process']} "
+              f"{r['grid']}: load {times['load']:.1f} s, {temps}, "
+              f"failed biases {sum(r['failed'].values())}")
+    print(f"device tables: {len(work)} jobs in {time.perf_counter() - start:.1f} s, "
+          f"{len(work) - len(results)} failed", flush=True)
+    return results, failed

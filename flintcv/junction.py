@@ -12,11 +12,13 @@ import json
 import numpy as np
 import pandas as pd
 
-from . import devices, jobs, kit, spice, tables
+from . import devices, kit, spice
+from .sweep import (AGREEMENT, FREQUENCIES, MIDDLE, NODE_SIGN, cached_sweeps, checked_sidecar,
+                    frequency_label, ladder, table_path, template)
 
 FORMAT = "flint-cv junction table 1"
 GRID = "junction"
-COLUMNS = ["v_reverse", "failed"] + [f"junction_{tables._khz(f)}" for f in tables.FREQUENCIES]
+COLUMNS = ["v_reverse", "failed"] + [f"junction_{frequency_label(f)}" for f in FREQUENCIES]
 SIDECAR_KEYS = ("format", "grid", "flavour", "polarity", "w", "l", "process", "temperature",
                 "axis", "columns", "rows", "failed", "csv", "csv_sha256", "cache_key", "models",
                 "ngspice", "instance", "bin")
@@ -33,13 +35,13 @@ def axis(flavour):
     """Reverse bias from 0 V to the swept supply, 50 mV apart (100 mV for the 5 V devices)."""
     fl = kit.flavour(flavour)
     step = 0.1 if fl.supply > 2.0 else 0.05
-    return np.round(np.array(tables._ladder(0.0, step, fl.supply)), 9)
+    return np.round(np.array(ladder(0.0, step, fl.supply)), 9)
 
 
 def deck(flavour, w, l, process):
     fl = kit.flavour(flavour)
     kit.model_files(process)
-    return tables._template("junction.spice").substitute(
+    return template("junction.spice").substitute(
         flavour=fl.name, models=kit.models_lib(), process=process,
         drain="vd d 0 dc 0",
         device=devices.instance("m", "d", "0", "0", "b", fl.name, w, l))
@@ -48,8 +50,8 @@ def deck(flavour, w, l, process):
 def sweep(circuit, flavour):
     """Y[d, b] at every reverse bias and frequency, (bias, frequency), complex."""
     fl = kit.flavour(flavour)
-    ds_sign = tables.NODE_SIGN[fl.polarity][1]
-    frequencies = tables.FREQUENCIES
+    ds_sign = NODE_SIGN[fl.polarity][1]
+    frequencies = FREQUENCIES
     analysis = f"ac lin {len(frequencies)} {frequencies[0]:g} {frequencies[-1]:g}"
     values = axis(fl.name)
     y = np.empty((len(values), len(frequencies)), dtype=complex)
@@ -68,19 +70,19 @@ def failures(c):
     """Biases whose three frequencies disagree by more than 1% of C at 1 MHz, or whose C at
     1 MHz is not positive."""
     c = np.asarray(c, dtype=float)
-    middle = c[:, tables.MIDDLE]
+    middle = c[:, MIDDLE]
     with np.errstate(invalid="ignore"):
         spread = c.max(axis=1) - c.min(axis=1)
-        return ~np.isfinite(c).all(axis=1) | ~(middle > 0) | (spread > tables.AGREEMENT * np.abs(middle))
+        return ~np.isfinite(c).all(axis=1) | ~(middle > 0) | (spread > AGREEMENT * np.abs(middle))
 
 
 def description(flavour):
     return {"what": "junction sweep", "axis": axis(flavour).tolist(),
-            "frequencies": list(tables.FREQUENCIES), "current": CURRENT_FORMAT}
+            "frequencies": list(FREQUENCIES), "current": CURRENT_FORMAT}
 
 
 def path_of(flavour, w, l, process, temp, build="build"):
-    return tables.table_path(flavour, w, l, process, temp, GRID, build)
+    return table_path(flavour, w, l, process, temp, GRID, build)
 
 
 def write(build, flavour, w, l, process, temp, reverse, c, provenance):
@@ -88,7 +90,7 @@ def write(build, flavour, w, l, process, temp, reverse, c, provenance):
     fl = kit.flavour(flavour)
     path = path_of(fl.name, w, l, process, temp, build)
     c = np.asarray(c, dtype=float)
-    if c.shape != (len(reverse), len(tables.FREQUENCIES)):
+    if c.shape != (len(reverse), len(FREQUENCIES)):
         raise JunctionError(f"junction data of shape {c.shape} does not fit {len(reverse)} biases")
     flags = failures(c)
     table = pd.DataFrame({"v_reverse": reverse, "failed": flags.astype(int)})
@@ -99,7 +101,7 @@ def write(build, flavour, w, l, process, temp, reverse, c, provenance):
     sidecar = {
         "format": FORMAT, "grid": GRID, "flavour": fl.name, "polarity": fl.polarity,
         "w": float(w), "l": float(l), "process": process, "temperature": float(temp),
-        "axis": [float(v) for v in reverse], "frequencies": list(tables.FREQUENCIES),
+        "axis": [float(v) for v in reverse], "frequencies": list(FREQUENCIES),
         "columns": COLUMNS, "rows": len(reverse), "failed": int(flags.sum()),
         "csv": path.name, "csv_sha256": hashlib.sha256(tmp.read_bytes()).hexdigest(),
         "quantity": "-C[d,b] with the gate tied to the source, in farads",
@@ -117,10 +119,10 @@ def read(flavour, w, l, process, temp, build="build"):
     fl = kit.flavour(flavour)
     path = path_of(fl.name, w, l, process, temp, build)
     side = path.with_suffix(".json")
-    meta = tables.checked_sidecar(path, SIDECAR_KEYS,
-                                  {"format": FORMAT, "grid": GRID, "flavour": fl.name,
-                                   "polarity": fl.polarity, "process": process, "columns": COLUMNS},
-                                  {"w": w, "l": l, "temperature": temp}, JunctionError)
+    meta = checked_sidecar(path, SIDECAR_KEYS,
+                           {"format": FORMAT, "grid": GRID, "flavour": fl.name,
+                            "polarity": fl.polarity, "process": process, "columns": COLUMNS},
+                           {"w": w, "l": l, "temperature": temp}, JunctionError)
     try:
         table = pd.read_csv(path, dtype=np.float64)
     except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
@@ -140,7 +142,7 @@ def read(flavour, w, l, process, temp, build="build"):
         raise JunctionError(f"{path}: failed flags disagree with the frequency rule")
     if int(flags.sum()) != meta["failed"]:
         raise JunctionError(f"{side}: failed is {meta['failed']!r}, the column sums to {int(flags.sum())}")
-    return meta, reverse, {"junction": c[:, tables.MIDDLE], "failed": flags.astype(bool)}
+    return meta, reverse, {"junction": c[:, MIDDLE], "failed": flags.astype(bool)}
 
 
 def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
@@ -153,19 +155,14 @@ def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
     device = devices.device_path("m", fl.name)
     reverse = axis(fl.name)
     files, failed, times = [], {}, {}
-    for temp, arrays, provenance in tables.cached_sweeps(
+    for temp, arrays, provenance in cached_sweeps(
             session, f"junction {fl.short}", text, fl.name, w, l, process, temps,
             description(fl.name), device, lambda circuit: {"y": sweep(circuit, fl.name)}, times,
             build, JunctionError):
         # -C[d,b] from Y[d,b]
-        c = -spice.capacitance(arrays["y"].imag, np.array(tables.FREQUENCIES)[None, :])
+        c = -spice.capacitance(arrays["y"].imag, np.array(FREQUENCIES)[None, :])
         path = write(build, fl.name, w, l, process, temp, reverse, c, provenance)
         files.append(str(path))
         failed[temp] = int(failures(c).sum())
     return {"flavour": fl.name, "w": w, "l": l, "process": process, "grid": GRID,
             "temps": [float(t) for t in temps], "files": files, "failed": failed, "times": times}
-
-
-def job(flavour, w, l, process, temps, build="build"):
-    return jobs.Job(tables.job_name(flavour, w, l, process, GRID), sweep_job,
-                    (flavour, w, l, process, GRID, tuple(temps), str(build)))

@@ -11,7 +11,6 @@ import bisect
 import hashlib
 import json
 import math
-import string
 import time
 from pathlib import Path
 
@@ -19,26 +18,19 @@ import numpy as np
 import pandas as pd
 from scipy.interpolate import NdBSpline, make_interp_spline
 
-from . import devices, jobs, kit, netlist, spice
+from . import devices, kit, spice
+from .sweep import (AGREEMENT, FRAME, FREQUENCIES, MIDDLE, NODE_SIGN, TableError, cached_sweeps,
+                    checked_sidecar, frequency_label, ladder, size_check, table_path, template)
 
 GRIDS = ("ac", "dc")
 # every sweep of a device: the two grids and the junction table
 SWEEPS = GRIDS + ("junction",)
 TERMINALS = ("d", "g", "s", "b")
-FREQUENCIES = (0.9e6, 1.0e6, 1.1e6)
-MIDDLE = 1
-AGREEMENT = 0.01
 SNAP = 1e-6
-
-# own-frame axis names, and the sign that turns an axis value into the voltage of the
-# gate, drain or body node with the source at ground
-FRAME = {"n": ("vgs", "vds", "vsb"), "p": ("vsg", "vsd", "vbs")}
-NODE_SIGN = {"n": (1, 1, -1), "p": (-1, -1, 1)}
 
 # drain and source exchanged, terminal order (d, g, s, b)
 SWAP = [2, 1, 0, 3]
 
-DECKS = Path(__file__).parent / "decks"
 SIDECAR_KEYS = ("format", "grid", "flavour", "polarity", "w", "l", "process", "temperature",
                 "axes", "columns", "rows", "failed", "csv", "csv_sha256", "cache_key", "models",
                 "ngspice", "instance", "bin")
@@ -54,36 +46,54 @@ ADMITTANCE_FORMAT = ("Y[i, j] = current into terminal i per volt on terminal j, 
 INSTANCE_IGNORED = ("m",)
 
 
-class TableError(RuntimeError):
-    pass
-
-
 # axes
 
-def _ladder(start, step, top):
-    points = []
-    k = 0
-    while start + k * step < top - 1e-9:
-        points.append(round(start + k * step, 9))
-        k += 1
-    return points + [top]
+# Vgs runs from minus the swept supply to plus it. Below FINE_START only devices that are
+# off in stacks sit there, so the axis takes COARSE steps (times the flavour's scale).
+FINE_START = -0.3
+COARSE = 0.1
+
+
+def scale_of(flavour):
+    """The step scale of a flavour's grids: 2 for the 5 V devices, 1 for the others."""
+    return 2.0 if kit.flavour(flavour).supply > 2.0 else 1.0
+
+
+def gs_pieces(flavour, grid):
+    """The Vgs axis of a grid as its evenly stepped runs: (first, last, step), coarse first.
+
+    The coarse run climbs from minus the swept supply in COARSE steps and stops short of
+    FINE_START; the fine run starts there and ends at the supply.
+    """
+    fl = kit.flavour(flavour)
+    scale = scale_of(fl.name)
+    fine = {"ac": 0.05, "dc": 0.0125}.get(grid)
+    if fine is None:
+        raise TableError(f"unknown grid '{grid}' (known: {', '.join(GRIDS)})")
+    coarse = [x for x in ladder(-fl.supply, COARSE * scale, FINE_START) if x < FINE_START - 1e-9]
+    pieces = [(coarse[0], coarse[-1], round(COARSE * scale, 9)),
+              (FINE_START, fl.supply, round(fine * scale, 9))]
+    for first, last, step in pieces:
+        count = (last - first) / step
+        if abs(count - round(count)) > 1e-6:
+            raise TableError(f"{fl.short}: {first:g} to {last:g} V is not a whole number of "
+                             f"{step:g} V steps")
+    return pieces
 
 
 def axes(flavour, grid):
     """The (Vgs, Vds, Vsb) axes of one grid in the device's own frame, in volts."""
     fl = kit.flavour(flavour)
-    scale = 2.0 if fl.supply > 2.0 else 1.0
+    scale = scale_of(fl.name)
     top = fl.supply
+    gs = [round(first + k * step, 9) for first, last, step in gs_pieces(fl.name, grid)
+          for k in range(int(round((last - first) / step)) + 1)]
     if grid == "ac":
-        gs = _ladder(-0.3, 0.05 * scale, top)
-        ds = [0.0, 0.01 * scale, 0.025 * scale, 0.05 * scale] + _ladder(0.1 * scale, 0.1 * scale, top)
-        sb = [-0.1, 0.0] + _ladder(0.4 * scale, 0.4 * scale, top)
-    elif grid == "dc":
-        gs = _ladder(-0.3, 0.0125 * scale, top)
-        ds = [0.0, 0.01 * scale] + _ladder(0.025 * scale, 0.025 * scale, top)
-        sb = [-0.1] + _ladder(0.0, 0.1 * scale, top)
+        ds = [0.0, 0.01 * scale, 0.025 * scale, 0.05 * scale] + ladder(0.1 * scale, 0.1 * scale, top)
+        sb = [-0.1, 0.0] + ladder(0.4 * scale, 0.4 * scale, top)
     else:
-        raise TableError(f"unknown grid '{grid}' (known: {', '.join(GRIDS)})")
+        ds = [0.0, 0.01 * scale] + ladder(0.025 * scale, 0.025 * scale, top)
+        sb = [-0.1] + ladder(0.0, 0.1 * scale, top)
     return tuple(np.round(np.array(a, dtype=float), 9) for a in (gs, ds, sb))
 
 
@@ -91,15 +101,13 @@ def columns(polarity, grid):
     names = list(FRAME[polarity])
     if grid == "ac":
         names.append("failed")
-        names += [f"c{t}{u}_{_khz(f)}" for f in FREQUENCIES for t in TERMINALS for u in TERMINALS]
-        names += [f"g{t}{u}_{_khz(FREQUENCIES[MIDDLE])}" for t in TERMINALS for u in TERMINALS]
+        names += [f"c{t}{u}_{frequency_label(f)}"
+                  for f in FREQUENCIES for t in TERMINALS for u in TERMINALS]
+        names += [f"g{t}{u}_{frequency_label(FREQUENCIES[MIDDLE])}"
+                  for t in TERMINALS for u in TERMINALS]
     else:
         names += ["id", "gm", "gds", "gmb"]
     return names
-
-
-def _khz(f):
-    return f"{f / 1e3:g}k"
 
 
 def frequency_failures(c):
@@ -126,13 +134,6 @@ def frequency_failures(c):
 
 def _number(value):
     return f"{float(value):.9g}"
-
-
-def _template(name):
-    path = DECKS / name
-    if not path.exists():
-        raise TableError(f"deck template not found: {path}")
-    return string.Template(path.read_text())
 
 
 def _source(name, node, sign, value):
@@ -163,7 +164,7 @@ def ac_deck(flavour, w, l, process):
                 rows.append(f"vm{t}_{i}_{excited} {nodes[t]} {shared[t]} dc 0{ac}")
             rows.append(devices.instance(_ac_device(i, excited), nodes["d"], nodes["g"], nodes["s"],
                                          nodes["b"], fl.name, w, l))
-    return _template("ac_batched.spice").substitute(
+    return template("ac_batched.spice").substitute(
         flavour=fl.name, models=kit.models_lib(), process=process,
         drain=_source(ds_name, "nd", ds_sign, 0.0), body=_source(sb_name, "nb", sb_sign, 0.0),
         rows="\n".join(rows))
@@ -179,19 +180,12 @@ def dc_deck(flavour, w, l, process):
     signs = NODE_SIGN[fl.polarity]
     device = devices.device_path("m", fl.name)
     saves = [f"@{device}[{p}]" for _, p in DC_QUANTITIES] + ["v(g)", "v(d)", "v(b)"]
-    return _template("dc_sweep.spice").substitute(
+    return template("dc_sweep.spice").substitute(
         flavour=fl.name, models=kit.models_lib(), process=process,
         gate=_source(names[0], "g", signs[0], 0.0), drain=_source(names[1], "d", signs[1], 0.0),
         body=_source(names[2], "b", signs[2], 0.0),
         device=devices.instance("m", "d", "g", "0", "b", fl.name, w, l),
         saves=" ".join(saves))
-
-
-def _instance_line(deck):
-    for line in deck.splitlines():
-        if line.startswith("X"):
-            return line
-    raise TableError("deck holds no device instance")
 
 
 def _instance_words(line, where, which):
@@ -251,20 +245,6 @@ def _same_instance(first, second, where):
 
 # sweeps
 
-def _size_check(circuit, flavour, w, l, device):
-    """Read the chosen bin and the sizes back from ngspice and refuse any mismatch."""
-    chosen = devices.read_bin(circuit, device)
-    expected = devices.bin_for(flavour, w, l)
-    if chosen != expected:
-        raise TableError(f"{device}: ngspice chose bin {chosen} for W={w} L={l} um, "
-                         f"devices.bin_for gives {expected}")
-    shown = circuit.show(device, ["w", "l"])
-    read = (float(shown["w"]) * 1e6, float(shown["l"]) * 1e6)
-    if not np.allclose(read, (w, l), rtol=1e-9, atol=0):
-        raise TableError(f"{device}: ngspice holds W={read[0]} L={read[1]} um, not W={w} L={l}")
-    return chosen, read
-
-
 def _ac_names(count):
     return [f"vm{t}_{i}_{e}#branch" for i in range(count) for e in TERMINALS for t in TERMINALS]
 
@@ -318,31 +298,39 @@ def sweep_dc(circuit, flavour):
     signs = NODE_SIGN[fl.polarity]
     device = devices.device_path("m", fl.name)
     wanted = [f"@{device}[{p}]" for _, p in DC_QUANTITIES] + ["g", "d", "b"]
-    gs_step = round(gs[1] - gs[0], 9)
-    if not np.allclose(np.diff(gs), gs_step, atol=1e-9):
-        raise TableError(f"the DC {gs_name} axis is not evenly stepped")
+    pieces = []
+    for first, last, step in gs_pieces(fl.name, "dc"):
+        rows = np.flatnonzero((gs > first - 1e-9) & (gs < last + 1e-9))
+        if len(rows) < 2 or not np.allclose(np.diff(gs[rows]), step, atol=1e-9):
+            raise TableError(f"the DC {gs_name} axis is not evenly stepped from {first:g} to {last:g} V")
+        pieces.append((rows, f"{gs_name} {_number(first)} {_number(last)} {_number(step)}"))
+    if sorted(np.concatenate([rows for rows, _ in pieces]).tolist()) != list(range(len(gs))):
+        raise TableError(f"the DC {gs_name} runs do not cover its axis once")
     run, singles, ds_step = _lattice(ds)
-    inner = f"{gs_name} {_number(gs[0])} {_number(gs[-1])} {_number(gs_step)}"
     data = {name: np.empty((len(gs), len(ds), len(sb))) for name, _ in DC_QUANTITIES}
 
-    def take(result, columns, vds_values, k, vsb):
-        expected = {"g": np.tile(gs, len(columns)), "d": np.repeat(vds_values, len(gs)),
-                    "b": np.full(len(gs) * len(columns), vsb)}
+    def take(result, rows, columns, vds_values, k, vsb):
+        expected = {"g": np.tile(gs[rows], len(columns)), "d": np.repeat(vds_values, len(rows)),
+                    "b": np.full(len(rows) * len(columns), vsb)}
         for node, sign in zip("gdb", signs):
             got = result[node] * sign
             if got.shape != expected[node].shape or not np.allclose(got, expected[node], atol=1e-7):
                 raise TableError(f"{circuit.deck_path}: the .dc sweep did not step {node} over the "
                                  f"expected {len(expected[node])} points")
         for (name, _), vector in zip(DC_QUANTITIES, wanted):
-            data[name][:, columns, k] = result[vector].reshape(len(columns), len(gs)).T
+            data[name][np.ix_(rows, columns, [k])] = result[vector].reshape(
+                len(columns), len(rows)).T[:, :, None]
 
+    # each Vgs run is its own inner sweep, nested in the evenly stepped Vds run
     for k, vsb in enumerate(sb):
         circuit.set(sources={sb_name: vsb})
         outer = f"{ds_name} {_number(ds[run[0]])} {_number(ds[run[-1]])} {_number(ds_step)}"
-        take(circuit.run(f"dc {inner} {outer}", wanted), run, ds[run], k, vsb)
+        for rows, inner in pieces:
+            take(circuit.run(f"dc {inner} {outer}", wanted), rows, run, ds[run], k, vsb)
         for j in singles:
             circuit.set(sources={ds_name: ds[j]})
-            take(circuit.run(f"dc {inner}", wanted), [j], ds[[j]], k, vsb)
+            for rows, inner in pieces:
+                take(circuit.run(f"dc {inner}", wanted), rows, [j], ds[[j]], k, vsb)
     _check_dc(data, (gs, ds, sb), FRAME[fl.polarity], circuit.deck_path)
     return data
 
@@ -387,55 +375,6 @@ def sweep_description(flavour, grid):
 def cache_key(cache, deck, flavour, process, grid, temp):
     """The cache key of one grid's sweep at one temperature."""
     return cache.key(deck, {"temp": float(temp)}, process, sweep_description(flavour, grid))
-
-
-def job_name(flavour, w, l, process, grid):
-    return f"tables_{kit.flavour(flavour).short}_w{w:g}_l{l:g}_{process}_{grid}"
-
-
-def cached_sweeps(session, label, deck, flavour, w, l, process, temps, description, device,
-                  sweep, times, build="build", error=TableError):
-    """(temp, arrays, provenance) of one deck's sweep at each temperature, from the cache or run.
-
-    `sweep(circuit)` returns the arrays to cache. The deck is loaded only when an entry is
-    missing, and the bin and sizes are read back from ngspice before each sweep. `times`
-    gains the load time and each temperature's sweep time.
-    """
-    fl = kit.flavour(flavour)
-    cache = spice.Cache(Path(build) / "cache")
-    times.setdefault("load", 0.0)
-    circuit = None
-    for temp in temps:
-        key = cache.key(deck, {"temp": float(temp)}, process, description)
-        arrays = cache.load(key)
-        cached = arrays is not None
-        start = time.perf_counter()
-        if not cached:
-            if circuit is None:
-                circuit = session.load(label.replace(" ", "_"), deck)
-                times["load"] = time.perf_counter() - start
-                start = time.perf_counter()
-            circuit.set(temp=temp)
-            chosen, read = _size_check(circuit, fl.name, w, l, device)
-            arrays = dict(sweep(circuit))
-            arrays.update(bin=np.array(chosen), size=np.array(read))
-            cache.store(key, arrays)
-        elif str(arrays["bin"]) != devices.bin_for(fl.name, w, l):
-            raise error(f"{fl.short} {w:g}/{l:g} {process}: the cached {label} sweep ran in bin "
-                        f"{arrays['bin']}, devices.bin_for now gives {devices.bin_for(fl.name, w, l)}")
-        times[f"{float(temp):g} C"] = time.perf_counter() - start
-        provenance = {
-            "cache_key": key,
-            "models": {str(Path(p).relative_to(kit.pdk_root())): h
-                       for p, h in spice.model_hashes(process).items()},
-            "ngspice": session.version,
-            "spiceinit": list(spice.SPICEINIT),
-            "instance": _instance_line(deck),
-            "bin": str(arrays["bin"]),
-            "size_read_back": [float(x) for x in arrays["size"]],
-            "cached": cached,
-        }
-        yield float(temp), arrays, provenance
 
 
 def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
@@ -483,93 +422,7 @@ def _grid_data(grid, arrays):
     return {name: arrays[name] for name, _ in DC_QUANTITIES}
 
 
-def devices_of(cells, build="build"):
-    """The sorted (flavour, w, l) of every transistor of the cells, from their written netlists."""
-    cells = list(cells)
-    if not cells:
-        raise TableError("no cells given, so no devices to sweep")
-    found = set()
-    for cell in cells:
-        for device in netlist.load_cell(cell, build).devices:
-            found.add((device.flavour, device.w, device.l))
-    return sorted(found)
-
-
-def process_temps(corners):
-    """{process: sorted table temperatures}, the union over the corners of each process."""
-    corners = list(corners)
-    if not corners:
-        raise TableError("no corners given, so no process or temperature to sweep at")
-    temps = {}
-    for name in corners:
-        c = kit.corner(name)
-        temps.setdefault(c.process, set()).update(float(t) for t in c.table_temps)
-    return {process: tuple(sorted(t)) for process, t in temps.items()}
-
-
-def table_jobs(sizes, corners, build="build", grids=SWEEPS):
-    """One job a (device, process, grid), each at every table temperature of its process."""
-    from . import junction
-    sizes = list(sizes)
-    if not sizes:
-        raise TableError("no devices given to sweep")
-    unknown = [g for g in grids if g not in SWEEPS]
-    if unknown or not grids:
-        raise TableError(f"unknown grids {unknown or grids} (known: {', '.join(SWEEPS)})")
-    temps = process_temps(corners)
-    work = []
-    for f, w, l in sizes:
-        for process in temps:
-            for grid in grids:
-                if grid == junction.GRID:
-                    work.append(junction.job(f, w, l, process, temps[process], build))
-                else:
-                    work.append(jobs.Job(job_name(f, w, l, process, grid), sweep_job,
-                                         (f, w, l, process, grid, temps[process], str(build))))
-    return work
-
-
-def run_cells(cells, corners, build="build", workers=None, grids=SWEEPS):
-    """Device tables of every transistor size in the cells, for every process of the corners."""
-    # the corners are refused before any netlist is read
-    process_temps(corners)
-    return run_devices(devices_of(cells, build), corners, build, workers, grids)
-
-
-def run_devices(sizes, corners, build="build", workers=None, grids=SWEEPS):
-    """Device tables of (flavour, w, l) sizes, for every process of the corners.
-
-    A job that fails is printed and the others go on. Returns the results of the jobs that ran
-    and {(flavour, w, l, process): error} of the devices whose sweep failed.
-    """
-    start = time.perf_counter()
-    work = table_jobs(sizes, corners, build, grids)
-    outcome = jobs.run(work, build=build, workers=workers, desc="device tables", keep_going=True)
-    results, failed = [], {}
-    for job, r in zip(work, outcome):
-        if isinstance(r, jobs.Failed):
-            flavour, w, l, process, grid = job.args[:5]
-            failed[(flavour, w, l, process)] = f"{grid} sweep failed: {r.error}"
-            print(f"  {kit.flavour(flavour).short} {w:g}/{l:g} {process} {grid}: {r.error}")
-            continue
-        results.append(r)
-        times = r["times"]
-        temps = ", ".join(f"{t:g} C {times[f'{t:g} C']:.1f} s" for t in r["temps"])
-        print(f"  {kit.flavour(r['flavour']).short} {r['w']:g}/{r['l']:g} {r['process']} "
-              f"{r['grid']}: load {times['load']:.1f} s, {temps}, "
-              f"failed biases {sum(r['failed'].values())}")
-    print(f"device tables: {len(work)} jobs in {time.perf_counter() - start:.1f} s, "
-          f"{len(work) - len(results)} failed", flush=True)
-    return results, failed
-
-
 # files
-
-def table_path(flavour, w, l, process, temp, grid, build="build"):
-    fl = kit.flavour(flavour)
-    return (Path(build) / "tables" / process / f"{float(temp):g}C"
-            / f"{fl.short}_w{float(w):g}_l{float(l):g}_{grid}.csv")
-
 
 def write_grid(build, flavour, w, l, process, temp, grid, grid_axes, data, provenance):
     """Write one grid's CSV file and its JSON sidecar, each by rename, and return the CSV path.
@@ -643,34 +496,6 @@ def written_failures(path):
     if not isinstance(meta, dict) or "failed" not in meta:
         raise TableError(f"{side}: sidecar has no failed")
     return _failed_count(meta, side)
-
-
-def checked_sidecar(path, keys, wanted, numbers, error):
-    """The JSON sidecar of a written table, refused unless it holds every key, the wanted
-    values, the numbers to 1e-9 and the SHA-256 of the CSV file as it is now."""
-    side = path.with_suffix(".json")
-    for p in (path, side):
-        if not p.exists():
-            raise error(f"table file not found: {p}")
-    try:
-        meta = json.loads(side.read_text())
-    except json.JSONDecodeError as problem:
-        raise error(f"{side}: not a JSON sidecar ({problem})") from None
-    if not isinstance(meta, dict):
-        raise error(f"{side}: not a JSON sidecar object")
-    missing = [k for k in keys if k not in meta]
-    if missing:
-        raise error(f"{side}: sidecar has no {', '.join(missing)}")
-    for k, v in {**wanted, "csv": path.name}.items():
-        if meta[k] != v:
-            raise error(f"{side}: {k} is {meta[k]!r}, expected {v!r}")
-    for k, v in numbers.items():
-        if not isinstance(meta[k], (int, float)) or abs(meta[k] - float(v)) > 1e-9:
-            raise error(f"{side}: {k} is {meta[k]!r}, expected {float(v):g}")
-    if hashlib.sha256(path.read_bytes()).hexdigest() != meta["csv_sha256"]:
-        raise error(f"{path}: contents differ from the SHA-256 in {side.name} "
-                    "(changed after writing)")
-    return meta
 
 
 def read_grid(flavour, w, l, process, temp, grid, build="build"):
@@ -972,7 +797,7 @@ def direct(session, flavour, w, l, process, temps, biases):
         f".save i(vg) @{device}[id]",
         ".end", ""])
     circuit = session.load(f"direct_{fl.short}", deck)
-    _size_check(circuit, fl.name, float(w), float(l), device)
+    size_check(circuit, fl.name, float(w), float(l), device)
     frequency = FREQUENCIES[MIDDLE]
     analysis = f"ac lin 1 {FREQUENCIES[MIDDLE]:g} {FREQUENCIES[MIDDLE]:g}"
     found = []

@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from flintcv import analytic, cli, junction, spice, tables
+from flintcv import analytic, cli, jobs, junction, spice, tables
 
 FF = 1e-15
 
@@ -242,12 +242,12 @@ def test_junction_axis_reaches_the_supply():
 
 
 def test_junction_grid_joins_the_table_jobs():
-    work = tables.table_jobs([("sky130_fd_pr__nfet_01v8", 0.65, 0.15)], ["tt_025C_1v80"],
-                             grids=("junction",))
+    work = jobs.table_jobs([("sky130_fd_pr__nfet_01v8", 0.65, 0.15)], ["tt_025C_1v80"],
+                           grids=("junction",))
     assert [j.name for j in work] == ["tables_nfet_01v8_w0.65_l0.15_tt_junction"]
     with pytest.raises(tables.TableError, match="unknown grids"):
-        tables.table_jobs([("sky130_fd_pr__nfet_01v8", 0.65, 0.15)], ["tt_025C_1v80"],
-                          grids=("cv",))
+        jobs.table_jobs([("sky130_fd_pr__nfet_01v8", 0.65, 0.15)], ["tt_025C_1v80"],
+                        grids=("cv",))
 
 
 def test_command_prints_the_worked_example(capsys):

@@ -52,7 +52,7 @@ def scored(tmp_path_factory):
     build = tmp_path_factory.mktemp("heldout")
     data = draw()
     devices = sorted({(r.flavour, r.w_um, r.l_um) for r in data.itertuples()})
-    work = [jobs.Job(tables.job_name(f, w, l, PROCESS, grid), tables.sweep_job,
+    work = [jobs.Job(jobs.job_name(f, w, l, PROCESS, grid), tables.sweep_job,
                      (f, w, l, PROCESS, grid, TEMPS, str(build)))
             for f, w, l in devices for grid in tables.GRIDS]
     groups = {d: data[(data.flavour == d[0]) & (data.w_um == d[1]) & (data.l_um == d[2])]

@@ -13,10 +13,10 @@ from flintcv.tables import TableError
 W, L, PROCESS = 0.65, 0.15, "tt"
 
 # small synthetic grids, unevenly stepped, with the standard axis ends
-AC_AXES = (np.array([-0.3, 0.2, 0.9, 1.95]), np.array([0.0, 0.5, 1.2, 1.95]),
+AC_AXES = (np.array([-1.95, -0.3, 0.2, 0.9, 1.95]), np.array([0.0, 0.5, 1.2, 1.95]),
            np.array([-0.1, 0.6, 1.95]))
-DC_AXES = (np.array([-0.3, 0.1, 0.5, 1.0, 1.4, 1.95]), np.array([0.0, 0.1, 0.4, 0.9, 1.5, 1.95]),
-           np.array([-0.1, 0.3, 0.8, 1.4, 1.95]))
+DC_AXES = (np.array([-1.95, -0.9, -0.3, 0.1, 0.5, 1.0, 1.4, 1.95]),
+           np.array([0.0, 0.1, 0.4, 0.9, 1.5, 1.95]), np.array([-0.1, 0.3, 0.8, 1.4, 1.95]))
 PROVENANCE = {"cache_key": "synthetic", "models": {}, "ngspice": "none", "bin": "synthetic"}
 
 rng = np.random.default_rng(7)
@@ -25,7 +25,7 @@ COEFFICIENTS = rng.uniform(0.5, 2.0, size=(4, 4, 8))
 
 def multilinear(gs, ds, sb):
     """Capacitance matrices trilinear in the three voltages, every entry its own coefficients."""
-    terms = np.stack([5 * np.ones_like(gs), gs, ds, sb, gs * ds, ds * sb, gs * sb, gs * ds * sb], -1)
+    terms = np.stack([20 * np.ones_like(gs), gs, ds, sb, gs * ds, ds * sb, gs * sb, gs * ds * sb], -1)
     return 1e-16 * np.einsum("...k,ijk->...ij", terms, COEFFICIENTS)
 
 
@@ -96,19 +96,37 @@ def splines_in_turn(values, point):
 
 def test_axes_of_both_grids():
     gs, ds, sb = tables.axes("nfet_01v8", "ac")
-    assert (len(gs), len(ds), len(sb)) == (46, 24, 7)
+    assert (len(gs), len(ds), len(sb)) == (63, 24, 7)
     assert list(ds[:5]) == [0.0, 0.01, 0.025, 0.05, 0.1] and list(ds[-2:]) == [1.9, 1.95]
     assert list(sb) == [-0.1, 0.0, 0.4, 0.8, 1.2, 1.6, 1.95]
     gs, ds, sb = tables.axes("pfet_01v8_hvt", "dc")
-    assert (len(gs), len(ds), len(sb)) == (181, 80, 22)
-    assert gs[0] == -0.3 and gs[-1] == 1.95 and ds[-1] == 1.95 and list(sb[:3]) == [-0.1, 0.0, 0.1]
+    assert (len(gs), len(ds), len(sb)) == (198, 80, 22)
+    assert gs[0] == -1.95 and gs[-1] == 1.95 and ds[-1] == 1.95 and list(sb[:3]) == [-0.1, 0.0, 0.1]
     gs, ds, sb = tables.axes("nfet_g5v0d10v5", "dc")
-    assert gs[1] - gs[0] == pytest.approx(0.025) and list(ds[:3]) == [0.0, 0.02, 0.05]
-    assert gs[-1] == ds[-1] == sb[-1] == 5.5
+    assert gs[-1] - gs[-2] == pytest.approx(0.025) and list(ds[:3]) == [0.0, 0.02, 0.05]
+    assert gs[0] == -5.5 and gs[-1] == ds[-1] == sb[-1] == 5.5
     with pytest.raises(TableError, match="unknown grid"):
         tables.axes("nfet_01v8", "tran")
     with pytest.raises(kit.KitError, match="unknown device flavour 'nokit'"):
         tables.axes("nokit", "ac")
+
+
+@pytest.mark.parametrize("flavour", sorted(kit.FLAVOURS))
+@pytest.mark.parametrize("grid", tables.GRIDS)
+def test_vgs_runs_from_minus_the_supply_coarse_below_the_fine_start(flavour, grid):
+    # a stacked device that is off sees Vgs near -VDD (o22ai_1 MNB0 at -1.36 V at tt)
+    supply = kit.flavour(flavour).supply
+    scale = 2.0 if supply > 2.0 else 1.0
+    gs = tables.axes(flavour, grid)[0]
+    assert gs[0] == -supply and gs[-1] == supply
+    coarse = gs[gs < tables.FINE_START - 1e-9]
+    fine = gs[gs >= tables.FINE_START - 1e-9]
+    assert fine[0] == tables.FINE_START
+    assert np.allclose(np.diff(coarse), tables.COARSE * scale)
+    assert np.allclose(np.diff(fine), {"ac": 0.05, "dc": 0.0125}[grid] * scale)
+    assert 0 < tables.FINE_START - coarse[-1] <= tables.COARSE * scale + 1e-9
+    pieces = tables.gs_pieces(flavour, grid)
+    assert [(p[0], p[1]) for p in pieces] == [(coarse[0], coarse[-1]), (fine[0], fine[-1])]
 
 
 # interpolation
@@ -151,7 +169,7 @@ def test_current_is_cubic_in_ln_id_off_grid(tmp_path):
 def test_snap_within_a_microvolt_and_refusal_past_it(tmp_path):
     write_synthetic(tmp_path)
     table = tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
-    ends = ((-0.3, 0.5, 0.6), (1.95, 0.5, 0.6), (0.9, 0.0, 0.6), (0.9, 1.95, 0.6), (0.9, 0.5, -0.1),
+    ends = ((-1.95, 0.5, 0.6), (1.95, 0.5, 0.6), (0.9, 0.0, 0.6), (0.9, 1.95, 0.6), (0.9, 0.5, -0.1),
             (0.9, 0.5, 1.95))
     for axis, end in enumerate(ends):
         outward = -1 if axis % 2 == 0 else 1
@@ -161,21 +179,27 @@ def test_snap_within_a_microvolt_and_refusal_past_it(tmp_path):
             assert np.allclose(lookup(*near), lookup(*end), rtol=1e-12, atol=0)
             past = list(end)
             past[axis // 2] += outward * 1.01e-6
-            with pytest.raises(TableError, match="outside the axis"):
+            with pytest.raises(TableError) as error:
                 lookup(*past)
+            name = ("vgs", "vds", "vsb")[axis // 2]
+            grid_axes = table.ac_axes if lookup == table.capacitance else table.dc_axes
+            span = grid_axes[axis // 2]
+            assert str(error.value) == (f"nfet_01v8 0.65/0.15 tt 27 C: {name} = "
+                                        f"{past[axis // 2]:.9g} V lies outside the axis "
+                                        f"{span[0]:g} to {span[-1]:g} V")
     tset = tables.TableSet({27.0: table})
     with pytest.raises(TableError, match="vgs = nan is not a voltage"):
         tset.small_signal(27, 0.5, np.nan, 0.0, 0.0)
 
 
 def test_lookup_touching_a_failed_bias_raises(tmp_path):
-    write_synthetic(tmp_path, spoil=(2, 1, 1))
+    write_synthetic(tmp_path, spoil=(3, 1, 1))
     side = json.loads(tables.table_path("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
                       .with_suffix(".json").read_text())
     assert side["failed"] == 1
     _, _, arrays = tables.read_grid("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
-    assert arrays["failed"].sum() == 1 and arrays["failed"][2, 1, 1]
-    assert np.isfinite(arrays["c"][2, 1, 1]).all()
+    assert arrays["failed"].sum() == 1 and arrays["failed"][3, 1, 1]
+    assert np.isfinite(arrays["c"][3, 1, 1]).all()
     table = tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
     for point in ((1.0, 0.8, 1.0), (0.5, 0.2, 0.3), (0.9, 0.5, 0.6)):
         with pytest.raises(TableError, match="touches the failed bias vgs = 0.9 V, vds = 0.5 V, "
@@ -351,7 +375,7 @@ def write_sidecar(path, meta):
 
 
 def test_failed_count_is_required(tmp_path):
-    write_synthetic(tmp_path, spoil=(2, 1, 1))
+    write_synthetic(tmp_path, spoil=(3, 1, 1))
     ac = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
     meta = json.loads(ac.with_suffix(".json").read_text())
     assert meta["failed"] == 1
@@ -376,7 +400,7 @@ def test_failed_count_is_required(tmp_path):
 
 
 def test_failed_count_must_match_the_flags(tmp_path):
-    write_synthetic(tmp_path, spoil=(2, 1, 1))
+    write_synthetic(tmp_path, spoil=(3, 1, 1))
     ac = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
     dc = tables.table_path("nfet_01v8", W, L, PROCESS, 27, "dc", tmp_path)
     meta = json.loads(ac.with_suffix(".json").read_text())
@@ -513,15 +537,15 @@ def written(build, names):
 
 @pytest.mark.parametrize("names, expected", CELL_DEVICES, ids=["+".join(c[0]) for c in CELL_DEVICES])
 def test_devices_of_the_cells(tmp_path, names, expected):
-    assert tables.devices_of(written(tmp_path, names), build=tmp_path) == expected
+    assert jobs.devices_of(written(tmp_path, names), build=tmp_path) == expected
 
 
 def test_devices_of_refuses_no_cells_and_unwritten_netlists(tmp_path):
     with pytest.raises(TableError, match="no cells given"):
-        tables.devices_of([], build=tmp_path)
+        jobs.devices_of([], build=tmp_path)
     cells = written(tmp_path, ["inv_2"])
     with pytest.raises(netlist.NetlistError, match="netlist not written yet: .*nor3_1.spice"):
-        tables.devices_of(cells + [HD + "nor3_1"], build=tmp_path)
+        jobs.devices_of(cells + [HD + "nor3_1"], build=tmp_path)
 
 
 def names_and_temps(work):
@@ -529,7 +553,7 @@ def names_and_temps(work):
 
 
 def test_jobs_of_the_ci_sample_are_the_first_slice_jobs(tmp_path):
-    work = tables.table_jobs(SLICE_DEVICES, ["tt_025C_1v80"], build=tmp_path)
+    work = jobs.table_jobs(SLICE_DEVICES, ["tt_025C_1v80"], build=tmp_path)
     assert names_and_temps(work) == [
         ("tables_nfet_01v8_w0.65_l0.15_tt_ac", "tt", (-40.0, 27.0)),
         ("tables_nfet_01v8_w0.65_l0.15_tt_dc", "tt", (-40.0, 27.0)),
@@ -544,7 +568,7 @@ def test_jobs_of_the_ci_sample_are_the_first_slice_jobs(tmp_path):
     assert [job.args[4] for job in work] == ["ac", "dc", "junction"] * 2
     # the sizes as read from the written netlists give the same jobs
     cells = written(tmp_path, ["inv_2", "nor3_1"])
-    again = tables.table_jobs(tables.devices_of(cells, tmp_path), ["tt_025C_1v80"], build=tmp_path)
+    again = jobs.table_jobs(jobs.devices_of(cells, tmp_path), ["tt_025C_1v80"], build=tmp_path)
     assert [(j.name, j.args) for j in again] == [(j.name, j.args) for j in work]
 
 
@@ -552,7 +576,7 @@ def test_jobs_at_the_temperatures_of_each_process(monkeypatch):
     device = [(PFET_HVT, 0.7, 0.15)]
     both = ["ss_100C_1v60", "tt_025C_1v80"]
     for corners in (both, both[::-1]):
-        assert sorted(names_and_temps(tables.table_jobs(device, corners))) == [
+        assert sorted(names_and_temps(jobs.table_jobs(device, corners))) == [
             ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_ac", "ss", (27.0, 125.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_dc", "ss", (27.0, 125.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_junction", "ss", (27.0, 125.0)),
@@ -560,13 +584,13 @@ def test_jobs_at_the_temperatures_of_each_process(monkeypatch):
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, 27.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_junction", "tt", (-40.0, 27.0)),
         ]
-    assert tables.process_temps(["ff_n40C_1v95", "tt_025C_1v80", "ff_n40C_1v95"]) == {
+    assert jobs.process_temps(["ff_n40C_1v95", "tt_025C_1v80", "ff_n40C_1v95"]) == {
         "ff": (-40.0,), "tt": (-40.0, 27.0)}
     # a second tt corner: one job a grid, at the union of both corners' temperatures
     hot = kit.Corner("tt_100C_1v80", "tt", 1.80, 100.0, (125.0, 27.0))
     monkeypatch.setitem(kit.CORNERS, hot.name, hot)
     for corners in (["tt_025C_1v80", hot.name], [hot.name, "tt_025C_1v80"]):
-        assert names_and_temps(tables.table_jobs(device, corners)) == [
+        assert names_and_temps(jobs.table_jobs(device, corners)) == [
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, 27.0, 125.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, 27.0, 125.0)),
             ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_junction", "tt", (-40.0, 27.0, 125.0)),
@@ -580,16 +604,16 @@ def test_unknown_corner_and_empty_lists_are_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(jobs, "run", no_run)
     cells = written(tmp_path, ["inv_2"])
     with pytest.raises(kit.KitError, match="unknown corner 'tt_nokit'"):
-        tables.run_cells(cells, ["tt_025C_1v80", "tt_nokit"], build=tmp_path)
+        jobs.run_cells(cells, ["tt_025C_1v80", "tt_nokit"], build=tmp_path)
     # the corner is refused before the missing netlist is read
     with pytest.raises(kit.KitError, match="unknown corner 'tt_nokit'"):
-        tables.run_cells([HD + "nor3_1"], ["tt_nokit"], build=tmp_path)
+        jobs.run_cells([HD + "nor3_1"], ["tt_nokit"], build=tmp_path)
     with pytest.raises(TableError, match="no corners given"):
-        tables.run_cells(cells, [], build=tmp_path)
+        jobs.run_cells(cells, [], build=tmp_path)
     with pytest.raises(TableError, match="no cells given"):
-        tables.run_cells([], ["tt_025C_1v80"], build=tmp_path)
+        jobs.run_cells([], ["tt_025C_1v80"], build=tmp_path)
     with pytest.raises(TableError, match="no devices given"):
-        tables.table_jobs([], ["tt_025C_1v80"])
+        jobs.table_jobs([], ["tt_025C_1v80"])
 
 
 def test_run_cells_runs_the_job_list_and_prints_each_job(tmp_path, monkeypatch, capsys):
@@ -605,8 +629,8 @@ def test_run_cells_runs_the_job_list_and_prints_each_job(tmp_path, monkeypatch, 
     monkeypatch.setattr(jobs, "run", fake_run)
     cells = written(tmp_path, ["o21ai_1"])
     corners = ["tt_025C_1v80", "ss_100C_1v60"]
-    results, failed = tables.run_cells(cells, corners, build=tmp_path, workers=2)
-    expected = tables.table_jobs(tables.devices_of(cells, tmp_path), corners, tmp_path)
+    results, failed = jobs.run_cells(cells, corners, build=tmp_path, workers=2)
+    expected = jobs.table_jobs(jobs.devices_of(cells, tmp_path), corners, tmp_path)
     assert [(j.name, j.args) for j in seen["work"]] == [(j.name, j.args) for j in expected]
     assert len(results) == 18 and seen["build"] == tmp_path and seen["workers"] == 2
     assert seen["keep_going"] and failed == {}
@@ -630,7 +654,7 @@ def test_a_failed_sweep_names_its_device_and_the_others_go_on(tmp_path, monkeypa
 
     monkeypatch.setattr(jobs, "run", fake_run)
     cells = written(tmp_path, ["o21ai_1"])
-    results, failed = tables.run_cells(cells, ["tt_025C_1v80"], build=tmp_path)
+    results, failed = jobs.run_cells(cells, ["tt_025C_1v80"], build=tmp_path)
     assert len(results) == 8
     assert failed == {("sky130_fd_pr__pfet_01v8_hvt", 0.7, 0.15, "tt"):
                       "dc sweep failed: TableError: planted sweep failure"}
@@ -650,9 +674,9 @@ NFET, PFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_
 def test_written_tables_match_direct_runs(tmp_path):
     build = str(tmp_path)
     n_temps, p_temps = (27.0, -40.0), (27.0,)
-    work = [jobs.Job(tables.job_name(*NFET, PROCESS, grid), tables.sweep_job,
+    work = [jobs.Job(jobs.job_name(*NFET, PROCESS, grid), tables.sweep_job,
                      NFET + (PROCESS, grid, n_temps, build)) for grid in tables.GRIDS]
-    work += [jobs.Job(tables.job_name(*PFET, PROCESS, grid), tables.sweep_job,
+    work += [jobs.Job(jobs.job_name(*PFET, PROCESS, grid), tables.sweep_job,
                       PFET + (PROCESS, grid, p_temps, build)) for grid in tables.GRIDS]
     work += [jobs.Job("direct_nfet", tables.direct, NFET + (PROCESS, n_temps, [N_BIAS])),
              jobs.Job("direct_pfet", tables.direct, PFET + (PROCESS, p_temps, [P_BIAS]))]
@@ -698,7 +722,7 @@ def test_a_size_outside_the_first_slice_end_to_end(tmp_path, monkeypatch):
     corner = kit.corner("tt_025C_1v80")
     monkeypatch.setitem(kit.CORNERS, corner.name, kit.Corner(corner.name, corner.process, corner.vdd,
                                                              corner.temp, (27.0,)))
-    work = tables.table_jobs([size], [corner.name], build, grids=tables.GRIDS)
+    work = jobs.table_jobs([size], [corner.name], build, grids=tables.GRIDS)
     assert [job.name for job in work] == ["tables_pfet_01v8_hvt_w0.42_l0.15_tt_ac",
                                           "tables_pfet_01v8_hvt_w0.42_l0.15_tt_dc"]
     work.append(jobs.Job("direct_pfet", tables.direct, size + (PROCESS, (27.0,), [P_BIAS])))

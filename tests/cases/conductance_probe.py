@@ -20,7 +20,7 @@ TEMP = 27.0
 
 def main(folder):
     flavour, w, l = DEVICE
-    work = [jobs.Job(tables.job_name(flavour, w, l, PROCESS, grid), tables.sweep_job,
+    work = [jobs.Job(jobs.job_name(flavour, w, l, PROCESS, grid), tables.sweep_job,
                      (flavour, w, l, PROCESS, grid, [TEMP], folder)) for grid in tables.GRIDS]
     jobs.run(work, build=folder, workers=2)
     table = tables.Table.load(flavour, w, l, PROCESS, TEMP, folder)
