@@ -111,8 +111,8 @@ def stage_tables(cells, corners, build, workers, grids=None):
     from . import netlist, tables
     for corner in corners:
         require(cells, corner, build)
-    _, failed = tables.run_cells(cells, corners, build=build, workers=workers,
-                                 grids=grids or tables.SWEEPS)
+    _, failed = jobs.run_cells(cells, corners, build=build, workers=workers,
+                               grids=grids or tables.SWEEPS)
     hit = {}
     for cell in cells:
         for device in netlist.load_cell(cell, build).devices:
@@ -209,20 +209,37 @@ def stage_nldm(cells, corner, build, workers):
     return failed
 
 
-def stage_liberty(cells, corner, build):
-    """The library of the cells that meet every gate; the others are left out and named."""
-    from . import gates, liberty
-    good, left_out = gates.sort(cells, corner, build)
+def stage_liberty(cells, corner, build, workers=None):
+    """The library of the cells that meet every gate; the others are left out and named.
+
+    Each cell that meets the pin capacitance and NLDM gates gets its own Liberty file, and the
+    transient charge check then runs on every pin that file gives a capacitance. The merged
+    library holds the cells that meet every gate. Returns {cell: what it misses}.
+    """
+    from . import charge, gates, liberty
+    candidates, left_out = gates.sort(cells, corner, build, charge_check=False)
+    written = liberty.write_cells(candidates, corner, build)
+    for cell, result in written.items():
+        if isinstance(result, liberty.LibertyError):
+            left_out[cell] = [f"{cell}: {one_line(result)}"]
+        else:
+            print(f"  {result}")
+    checked = [c for c in candidates if c not in left_out]
+    if checked:
+        charge.run(checked, corner, build, workers)
+    good, missed = gates.sort(checked, corner, build)
+    left_out.update(missed)
+    left_out = {cell: left_out[cell] for cell in cells if cell in left_out}
     for cell, problems in left_out.items():
         liberty.remove(cell, corner, build)
         print(f"  left out {cell}: {'; '.join(problems)}")
+    merged = liberty.merged_path(corner, build)
     if not good:
-        merged = Path(build) / "lib" / f"{liberty.library_name(corner)}.lib"
         merged.unlink(missing_ok=True)
-        raise liberty.LibertyError(f"no cell of {', '.join(cells)} meets its gates at {corner}, "
-                                   f"so no library is written and {merged} is removed")
-    for path in liberty.write(good, corner, build):
-        print(f"  {path}")
+        print(f"  no cell of {', '.join(cells)} meets its gates at {corner}, so no library is "
+              f"written and {merged} is removed")
+        return left_out
+    print(f"  {liberty.write_merged(good, corner, build)}")
     others = liberty.not_merged(good, corner, build)
     if others:
         print(f"  the merged library holds only {', '.join(good)}; the per-cell files of "
@@ -272,7 +289,7 @@ def characterise(args):
             stages.run("pincap", stage_pincap, measured, corner, build, workers)
         if running:
             stages.run("nldm", stage_nldm, running, corner, build, workers)
-        left_out[corner] = stages.run("liberty", stage_liberty, cells, corner, build)
+        left_out[corner] = stages.run("liberty", stage_liberty, cells, corner, build, workers)
     problems += sum((stages.run("check", stage_check, cells, corner, build)
                      for corner in args.corners), [])
     stages.summary()
@@ -296,8 +313,8 @@ def parser():
     common.add_argument("--workers", type=int, help="worker processes")
     sub = top.add_subparsers(dest="command", required=True)
 
-    def stage(name, text):
-        return sub.add_parser(name, help=text, parents=[common])
+    def stage(name, text, description):
+        return sub.add_parser(name, help=text, description=description, parents=[common])
 
     def with_cells(p, corner=True):
         p.add_argument("cells", nargs="*", default=list(SLICE_CELLS))
@@ -305,20 +322,41 @@ def parser():
             p.add_argument("--corner", default=SLICE_CORNERS[0], choices=sorted(kit.CORNERS))
         return p
 
-    with_cells(stage("netlist", "write the cells' netlists from the kit CDL"), corner=False)
-    for name in ("logic", "nldm", "liberty", "check"):
-        with_cells(stage(name, f"the {name} stage"))
-    p = with_cells(stage("pincap", "the pincap stage"))
+    with_cells(stage("netlist", "write the cells' netlists from the kit CDL",
+                     "Reads the kit CDL and writes BUILD/netlist/CELL.spice for every cell."),
+               corner=False)
+    for name, text, description in (
+            ("logic", "truth table, function and arcs of the cells",
+             "Reads the cells' netlists and writes BUILD/logic/CELL.json."),
+            ("nldm", "NLDM delay and slew tables of every arc",
+             "Reads the cells' netlists and logic and writes BUILD/nldm/CORNER/CELL.json."),
+            ("liberty", "Liberty files of the cells that meet their gates",
+             "Reads the pincap, NLDM and logic results and writes each cell's "
+             "BUILD/lib/CORNER/CELL.lib. It then runs the transient charge check of every "
+             "written pin, writes BUILD/charge/CORNER/CELL.json, and writes the merged "
+             "BUILD/lib/flint_cv__CORNER.lib of the cells that meet every gate."),
+            ("check", "every problem the gates find",
+             "Reads the pincap, NLDM, charge and logic results, the merged library and "
+             "signoff/pending, and prints every problem.")):
+        with_cells(stage(name, text, description))
+    p = with_cells(stage("pincap", "pin capacitance of the cells",
+                         "Reads the cells' netlists, logic and device tables and writes "
+                         "BUILD/pincap/CORNER/CELL.json and BUILD/reports/pincap_CORNER.md."))
     p.add_argument("--reports", default=None,
                    help="folder for the report (default: BUILD/reports; reports/ is the committed one)")
-    p = with_cells(stage("tables", "the device tables of the cells' transistors"), corner=False)
+    p = with_cells(stage("tables", "the device tables of the cells' transistors",
+                         "Reads the cells' netlists, or the sizes given with --devices, and "
+                         "writes BUILD/tables/PROCESS/TEMPC/*.csv with their JSON sidecars and "
+                         "the run cache under BUILD/cache."), corner=False)
     p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
     p.add_argument("--grids", nargs="+", choices=["ac", "dc", "junction"], default=None,
                    help="sweep only these (default: all three)")
     p.add_argument("--devices", nargs="+", metavar="FLAVOUR:W:L", default=None,
                    help="sweep these devices (W and L in um) in place of the cells' own")
     p = with_cells(stage("analytic", "the analytic calculator, or with --check the tables held "
-                                     "against it"))
+                                     "against it",
+                         "Prints the calculator's terms for one device, or with --check reads "
+                         "the device tables and writes BUILD/reports/analytic.md."))
     p.add_argument("--check", action="store_true",
                    help="hold the tables of the cells' devices against the calculator")
     p.add_argument("--devices", nargs="+", metavar="FLAVOUR:W:L", default=None,
@@ -338,9 +376,14 @@ def parser():
     p.add_argument("--as", dest="as_", type=float, help="source area in um2")
     p.add_argument("--pd", type=float, help="drain perimeter in um")
     p.add_argument("--ps", type=float, help="source perimeter in um")
-    for name, text in (("sample", "every stage of the CI sample, with stage times"),
-                       ("run", "every stage for any cells (default: the first slice)")):
-        p = stage(name, text)
+    for name, text, description in (
+            ("sample", "every stage of the CI sample, with stage times",
+             "Runs every stage on the CI sample, so it reads and writes what each stage does, "
+             "and prints the time of each stage."),
+            ("run", "every stage for any cells (default: the first slice)",
+             "Runs every stage on the cells and corners given, so it reads and writes what "
+             "each stage does, and prints the time of each stage.")):
+        p = stage(name, text, description)
         p.add_argument("--cells", nargs="+", default=list(SLICE_CELLS))
         p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
     return top
@@ -355,8 +398,8 @@ def dispatch(args):
     elif args.command == "tables":
         if args.devices:
             from . import tables
-            _, failed = tables.run_devices(parse_devices(args.devices), args.corners, args.build,
-                                           args.workers, args.grids or tables.SWEEPS)
+            _, failed = jobs.run_devices(parse_devices(args.devices), args.corners, args.build,
+                                         args.workers, args.grids or tables.SWEEPS)
             return 1 if failed else 0
         hit = stage_tables(args.cells, args.corners, args.build, args.workers, args.grids)
         return 1 if hit else 0
@@ -370,15 +413,15 @@ def dispatch(args):
         if problems:
             raise SystemExit(f"analytic check: {len(problems)} problem(s) at {args.corner}")
     elif args.command == "pincap":
-        summaries, transient, failed = stage_pincap(args.cells, args.corner, args.build,
-                                                    args.workers, args.reports)
-        unsound = transient is None or "failed" in transient or bool(transient["misses"])
-        return 1 if failed or unsound or any(s["misses"] for s in summaries) else 0
+        summaries, failed = stage_pincap(args.cells, args.corner, args.build, args.workers,
+                                         args.reports)
+        return 1 if failed or any(s["misses"] for s in summaries) else 0
     elif args.command == "nldm":
         failed = stage_nldm(args.cells, args.corner, args.build, args.workers)
         return 1 if failed else 0
     elif args.command == "liberty":
-        stage_liberty(args.cells, args.corner, args.build)
+        left_out = stage_liberty(args.cells, args.corner, args.build, args.workers)
+        return 1 if left_out else 0
     elif args.command == "check":
         problems = stage_check(args.cells, args.corner, args.build)
         if problems:

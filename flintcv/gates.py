@@ -11,7 +11,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import liberty, limits, nldm, pincap, provenance
+from . import charge, liberty, limits, nldm, pincap, provenance
 
 PENDING = limits.ROOT / "signoff" / "pending"
 SIGNOFF_CONFIG = limits.ROOT / "signoff" / "flint-cv.toml"
@@ -106,52 +106,6 @@ def pincap_misses(cell, corner, build="build"):
             f"{m['predicted'] * 1e15:.4f} fF against direct {m['direct'] * 1e15:.4f} fF" for m in found]
 
 
-def _transient(corner, build):
-    """The transient charge record, or None when the check has not run."""
-    path = pincap.transient_path(corner, build)
-    if not path.exists():
-        return None
-    data = _load(path, "transient charge results")
-    if not isinstance(data, dict):
-        raise GateError(f"{path}: transient charge results are garbled (not a record)")
-    return data
-
-
-def transient_cell_misses(cell, corner, build="build"):
-    """Edges outside the bound when the transient charge check ran on this cell.
-
-    A missed edge is a measured figure of the cell, so it leaves the cell out of the library;
-    a check that did not run or that raised is a problem of the run (`transient_misses`).
-    """
-    data = _transient(corner, build)
-    if data is None or "failed" in data or data.get("cell") != cell:
-        return []
-    try:
-        found = pincap.transient_misses(float(data["direct"]), data)
-        pin, state = data["pin"], data.get("state") or "no side inputs"
-    except (KeyError, TypeError, ValueError, pincap.PinCapError) as error:
-        raise GateError(f"transient charge results are garbled ({error!r})") from None
-    return [f"{cell} {pin} at {state} {m['edge']}: transient charge gives "
-            f"{m['transient'] * 1e15:.4f} fF against {m['direct'] * 1e15:.4f} fF from the AC sweep "
-            f"({m['error']:+.2%}, bound {pincap.TRANSIENT_BOUND:.0%})" for m in found]
-
-
-def transient_misses(cells, corner, build="build"):
-    """The transient charge check must have run, without raising, on a cell of this run."""
-    path = pincap.transient_path(corner, build)
-    data = _transient(corner, build)
-    if data is None:
-        return [f"not run: the transient charge check of swing capacitance at {corner} "
-                f"({path} not found)"]
-    if "failed" in data:
-        return [f"the transient charge check at {corner} failed: {data['failed']}"]
-    cell = data.get("cell")
-    if cell not in cells:
-        return [f"not run: the transient charge check at {corner} ran on {cell}, which is not "
-                f"among the cells {', '.join(cells)}"]
-    return []
-
-
 def kit_median_misses(cells, corner, build="build"):
     """The pin capacitance median against the shipped Liberty, over the written cells."""
     summaries = [_load(Path(build) / "pincap" / corner / f"{cell}.json", "pin capacitance results")
@@ -178,17 +132,24 @@ def nldm_misses(cell, corner, build="build"):
     return nldm.misses(result) + nldm.max_capacitance_misses(result)
 
 
-def judge(cell, corner, build="build"):
-    """Every gate a cell misses, or its failed run; empty when it may be written."""
-    return (pincap_misses(cell, corner, build) + transient_cell_misses(cell, corner, build)
-            + nldm_misses(cell, corner, build))
+def judge(cell, corner, build="build", charge_check=True):
+    """Every gate a cell misses, or its failed run; empty when it may be written.
+
+    The transient charge check reads the cell's written Liberty, so it is judged only once
+    the pin capacitance and NLDM gates are met; without `charge_check` it is left out, which
+    is how the liberty stage picks the cells whose Liberty it writes for the check.
+    """
+    problems = pincap_misses(cell, corner, build) + nldm_misses(cell, corner, build)
+    if problems or not charge_check:
+        return problems
+    return charge.problems(cell, corner, build)
 
 
-def sort(cells, corner, build="build"):
+def sort(cells, corner, build="build", charge_check=True):
     """The cells that meet every gate, and the others with what they miss, in the given order."""
     good, left_out = [], {}
     for cell in cells:
-        problems = judge(cell, corner, build)
+        problems = judge(cell, corner, build, charge_check)
         if problems:
             left_out[cell] = problems
         else:
@@ -203,7 +164,7 @@ def check(cells, corner, build="build", pending=None, config=None):
     rows = read_pending(pending)
     for key, reason in accuracy_rows(rows):
         problems.append(f"pending row {key} waives an accuracy figure: {reason}")
-    merged = Path(build) / "lib" / f"{liberty.library_name(corner)}.lib"
+    merged = liberty.merged_path(corner, build)
     if not merged.exists():
         raise GateError(f"library not written: {merged}")
     text = merged.read_text()
@@ -227,5 +188,4 @@ def check(cells, corner, build="build", pending=None, config=None):
         if written:
             written_cells.append(cell)
     problems += kit_median_misses(written_cells, corner, build)
-    problems += transient_misses(cells, corner, build)
     return problems

@@ -9,6 +9,7 @@ or have changed since it was made is refused.
 """
 
 import json
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -248,27 +249,61 @@ def cell_model(cell_name, corner, build="build"):
     return CellModel(cell_name, kit.lef_area(cell_name), pg_pins, pins)
 
 
+def cell_path(cell_name, corner, build="build"):
+    return Path(build) / "lib" / corner / f"{cell_name}.lib"
+
+
+def merged_path(corner, build="build"):
+    return Path(build) / "lib" / f"{library_name(corner)}.lib"
+
+
+def write_cells(cells, corner, build="build"):
+    """Write build/lib/CORNER/CELL.lib for each cell and return {cell: path or LibertyError}.
+
+    A cell whose views are missing, garbled or stale gets its error in place of a path, and
+    the others are written.
+    """
+    thresholds = kit.thresholds(corner)
+    written = {}
+    for cell in cells:
+        try:
+            model = cell_model(cell, corner, build)
+        except LibertyError as error:
+            written[cell] = error
+            continue
+        path = cell_path(cell, corner, build)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(library_text(corner, thresholds, [model]))
+        written[cell] = path
+    return written
+
+
+def write_merged(cells, corner, build="build"):
+    """Write the merged library of exactly these cells, in the order of their names, so that
+    the file does not depend on the order in which the cells were named."""
+    if not cells:
+        raise LibertyError(f"no cell to write at {corner}")
+    thresholds = kit.thresholds(corner)
+    models = [cell_model(c, corner, build) for c in sorted(set(cells))]
+    merged = merged_path(corner, build)
+    merged.parent.mkdir(parents=True, exist_ok=True)
+    merged.write_text(library_text(corner, thresholds, models))
+    return merged
+
+
 def write(cells, corner, build="build"):
-    """Write build/lib/CORNER/CELL.lib for each cell and the merged library of exactly these cells.
+    """Write each cell's file and the merged library of exactly these cells; any error raises.
 
     Per-cell files of other cells, built before, stay in the folder but are not merged;
     `not_merged` names them so the caller can say so.
     """
     if not cells:
         raise LibertyError(f"no cell to write at {corner}")
-    thresholds = kit.thresholds(corner)
-    models = [cell_model(c, corner, build) for c in cells]
-    folder = Path(build) / "lib" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for model in models:
-        path = folder / f"{model.name}.lib"
-        path.write_text(library_text(corner, thresholds, [model]))
-        written.append(path)
-    merged = Path(build) / "lib" / f"{library_name(corner)}.lib"
-    merged.write_text(library_text(corner, thresholds, models))
-    written.append(merged)
-    return written
+    written = write_cells(cells, corner, build)
+    for result in written.values():
+        if isinstance(result, LibertyError):
+            raise result
+    return list(written.values()) + [write_merged(cells, corner, build)]
 
 
 def not_merged(cells, corner, build="build"):
@@ -279,6 +314,81 @@ def not_merged(cells, corner, build="build"):
 
 def remove(cell, corner, build="build"):
     """Delete a left-out cell's per-cell file, so no older copy of it stays beside the others."""
-    path = Path(build) / "lib" / corner / f"{cell}.lib"
+    path = cell_path(cell, corner, build)
     path.unlink(missing_ok=True)
     return path
+
+
+# reading back
+
+def block(text, head, start=0, error=None):
+    """The text between the braces of the first group `head {` at or after start, or None."""
+    m = re.compile(head + r"\s*\{").search(text, start)
+    if not m:
+        return None
+    depth = 0
+    for i in range(m.end() - 1, len(text)):
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[m.end():i]
+    raise (error or LibertyError)(f"group '{head}' has no closing brace")
+
+
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def pin_capacitance(path, cell_name, pins=None, error=None):
+    """capacitance, rise_capacitance and fall_capacitance in farads, by pin.
+
+    With `pins`, each named pin must be there with all three. Without, every pin that has a
+    `capacitance` is read, and each must have all three. A missing group, attribute or unit,
+    or a value that is not a number, raises `error` (LibertyError unless given).
+    """
+    error = error or LibertyError
+    path = Path(path)
+    if not path.exists():
+        raise error(f"Liberty file not found: {path}")
+    text = path.read_text()
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
+    if not unit:
+        raise error(f"{path}: no capacitive_load_unit")
+    scale = {"ff": 1e-15, "pf": 1e-12}.get(unit.group(2).lower())
+    if scale is None:
+        raise error(f"{path}: unknown capacitance unit '{unit.group(2)}'")
+    scale *= float(unit.group(1))
+    body = block(text, rf'cell\s*\(\s*"?{re.escape(cell_name)}"?\s*\)', error=error)
+    if body is None:
+        raise error(f"{path}: no cell {cell_name}")
+    if pins is None:
+        pins = [m.group(1) for m in re.finditer(r'\bpin\s*\(\s*"?([^")\s]+)"?\s*\)', body)]
+        pins = [p for p in pins
+                if re.search(r"^\s*capacitance\s*:", block(body, rf'\bpin\s*\(\s*"?{re.escape(p)}"?\s*\)',
+                                                          error=error) or "", re.M)]
+    found = {}
+    for pin in pins:
+        group = block(body, rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)', error=error)
+        if group is None:
+            raise error(f"{path}: cell {cell_name} has no pin {pin}")
+        values = {}
+        for key in CAPACITANCES:
+            m = re.search(rf"^\s*{key}\s*:\s*(\S+?)\s*;", group, re.M)
+            if not m:
+                raise error(f"{path}: {cell_name} pin {pin} has no {key}")
+            try:
+                values[key] = float(m.group(1)) * scale
+            except ValueError:
+                raise error(f"{path}: {cell_name} pin {pin} {key} '{m.group(1)}' "
+                            "is not a number") from None
+        found[pin] = values
+    return found
+
+
+def read_pin_capacitance(path, cell_name):
+    """Every pin of one cell in a written Liberty file that has a capacitance, in farads."""
+    found = pin_capacitance(path, cell_name)
+    if not found:
+        raise LibertyError(f"{path}: cell {cell_name} gives no pin a capacitance")
+    return found

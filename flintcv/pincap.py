@@ -9,7 +9,6 @@ the mean of C(V) over the swing.
 
 import itertools
 import json
-import re
 import shlex
 import subprocess
 import sys
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jobs, kit, limits, logic, netlist, provenance, spice, tables
+from . import jobs, kit, liberty, limits, logic, netlist, provenance, spice, tables
 
 STEP = 0.025
 CHANGE_LIMIT = 0.05
@@ -31,12 +30,6 @@ SOLVE_FREQUENCY = 1.0e6
 # accuracy gate, predicted against direct
 BOUND_SHARE = 0.05
 BOUND_FLOOR = 0.1e-15
-
-# transient charge against the AC average (see transient_misses)
-TRANSIENT_BOUND = 0.02
-RAMP = 1e-6
-HOLD = 0.2e-6
-RAMP_STEPS = 2000
 
 
 class PinCapError(RuntimeError):
@@ -152,22 +145,26 @@ def node_name(cell, net):
     return net.lower() if net in cell.ports else f"xdut.{net.lower()}"
 
 
-def bench(cell, corner_name, netlist_file, waveforms=None):
-    """Rails, one DC source with an AC magnitude on each input, and the outputs unloaded."""
+def bench(cell, corner_name, netlist_file, sources=None, params=None, title="pin capacitance bench"):
+    """Rails, one source on each input and the outputs unloaded.
+
+    An input's source is DC with an AC magnitude unless `sources` gives its text, and an
+    output named in `sources` is driven by a source of its own. `params` become a `.param`
+    line.
+    """
     c = kit.corner(corner_name)
-    waveforms = waveforms or {}
-    lines = [f"* pin capacitance bench for {cell.name} at {corner_name}",
+    sources = sources or {}
+    lines = [f"* {title} for {cell.name} at {corner_name}",
              f".lib {kit.models_lib()} {c.process}",
              f".include {Path(netlist_file).resolve()}"]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
     for rail in netlist.SUPPLIES:
         if rail in cell.ports:
             level = c.vdd if rail in ("VPWR", "VPB") else 0.0
             lines.append(f"{source(rail)} {rail.lower()} 0 {level:g}")
-    for pin in cell.inputs:
-        if pin in waveforms:
-            lines.append(f"{source(pin)} {pin.lower()} 0 {waveforms[pin]}")
-        else:
-            lines.append(f"{source(pin)} {pin.lower()} 0 dc 0 ac 0")
+    for pin in cell.inputs + [p for p in cell.outputs if p in sources]:
+        lines.append(f"{source(pin)} {pin.lower()} 0 {sources.get(pin, 'dc 0 ac 0')}")
     lines.append(f"xdut {' '.join(p.lower() for p in cell.ports)} {cell.name}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -370,53 +367,9 @@ def liberty_values(rows):
 
 # kit Liberty, comparison only
 
-def _block(text, head, start=0):
-    """The text between the braces of the first group `head {` at or after start."""
-    m = re.compile(head + r"\s*\{").search(text, start)
-    if not m:
-        return None
-    depth = 0
-    for i in range(m.end() - 1, len(text)):
-        if text[i] == "{":
-            depth += 1
-        elif text[i] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[m.end():i]
-    raise PinCapError(f"group '{head}' has no closing brace")
-
-
 def kit_pin_capacitance(corner_name, cell_name, pins, path=None):
     """capacitance, rise_capacitance and fall_capacitance of pins in the kit Liberty, in farads."""
-    path = Path(path) if path else kit.liberty(corner_name)
-    text = path.read_text()
-    unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
-    if not unit:
-        raise PinCapError(f"{path}: no capacitive_load_unit")
-    scale = {"ff": 1e-15, "pf": 1e-12}.get(unit.group(2).lower())
-    if scale is None:
-        raise PinCapError(f"{path}: unknown capacitance unit '{unit.group(2)}'")
-    scale *= float(unit.group(1))
-    body = _block(text, rf'cell\s*\(\s*"?{re.escape(cell_name)}"?\s*\)')
-    if body is None:
-        raise PinCapError(f"{path}: no cell {cell_name}")
-    found = {}
-    for pin in pins:
-        block = _block(body, rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)')
-        if block is None:
-            raise PinCapError(f"{path}: cell {cell_name} has no pin {pin}")
-        values = {}
-        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            m = re.search(rf"^\s*{key}\s*:\s*(\S+?)\s*;", block, re.M)
-            if not m:
-                raise PinCapError(f"{path}: {cell_name} pin {pin} has no {key}")
-            try:
-                values[key] = float(m.group(1)) * scale
-            except ValueError:
-                raise PinCapError(f"{path}: {cell_name} pin {pin} {key} '{m.group(1)}' "
-                                  "is not a number") from None
-        found[pin] = values
-    return found
+    return liberty.pin_capacitance(path or kit.liberty(corner_name), cell_name, pins, PinCapError)
 
 
 # median against the kit
@@ -440,89 +393,6 @@ def kit_median(summaries):
     if not pairs:
         raise PinCapError("no pins to take a median over")
     return float(np.median([abs(ours / theirs - 1) for _, _, ours, theirs in pairs])), pairs
-
-
-# transient charge
-
-def transient_waveform(vdd):
-    """A straight ramp up and back down, each edge followed by a hold so that the cell settles."""
-    times = [0, HOLD, HOLD + RAMP, 2 * HOLD + RAMP, 2 * HOLD + 2 * RAMP, 3 * HOLD + 2 * RAMP]
-    levels = [0, 0, vdd, vdd, 0, 0]
-    return times, "pwl(" + " ".join(f"{t:g} {v:g}" for t, v in zip(times, levels)) + ")"
-
-
-def charge(time_points, current, start, end):
-    """The integral of a current between two breakpoints of the simulator's time axis."""
-    time_points = np.asarray(time_points, float)
-    indices = []
-    for t in (start, end):
-        near = np.flatnonzero(np.isclose(time_points, t, rtol=0, atol=1e-15))
-        if len(near) == 0:
-            raise PinCapError(f"time axis has no point at {t:g} s")
-        indices.append(int(near[0]))
-    first, last = indices
-    return float(np.trapezoid(current[first:last + 1], time_points[first:last + 1]))
-
-
-def transient_target(cell_names, build="build"):
-    """(cell, pin, side state) of the transient check: the first input of the first cell, with
-    every other input low."""
-    if not cell_names:
-        raise PinCapError("no cell to run the transient charge check on")
-    cell = netlist.load_cell(cell_names[0], build)
-    if not cell.inputs:
-        raise PinCapError(f"{cell.name} has no input for the transient charge check")
-    pin = cell.inputs[0]
-    return cell.name, pin, side_states(cell, pin)[0]
-
-
-def transient(session, corner_name, cell_name, pin, side_state, build="build"):
-    """Charge delivered into a pin over a slow ramp up and down, divided by VDD, with the
-    other inputs held at the side state."""
-    cell = netlist.load_cell(cell_name, build)
-    c = kit.corner(corner_name)
-    others = [p for p in cell.inputs if p != pin]
-    if pin not in cell.inputs or sorted(side_state) != sorted(others):
-        raise PinCapError(f"{cell_name}: the transient charge needs input {pin} and a level for "
-                          f"each of {', '.join(others) or 'no other inputs'}, not {side_state}")
-    times, wave = transient_waveform(c.vdd)
-    waveforms = {p: f"dc {c.vdd * int(side_state[p]):g}" for p in others}
-    waveforms[pin] = wave
-    deck = bench(cell, corner_name, netlist.netlist_path(cell_name, build), waveforms)
-    circuit = session.load(f"pincap_transient_{cell_name}", deck)
-    circuit.set(temp=c.temp)
-    step = RAMP / RAMP_STEPS
-    result = circuit.run(f"tran {step:g} {times[-1]:g} 0 {step:g}", ["time", f"{source(pin)}#branch"])
-    into_pin = -result[f"{source(pin)}#branch"].real
-    rising = charge(result["time"].real, into_pin, times[1], times[3]) / c.vdd
-    falling = -charge(result["time"].real, into_pin, times[3], times[5]) / c.vdd
-    return {"cell": cell_name, "pin": pin, "side_state": dict(side_state),
-            "state": logic.when(side_state), "rising": rising, "falling": falling,
-            "ramp": RAMP, "hold": HOLD, "step": step, "points": int(len(result["time"]))}
-
-
-def transient_misses(direct_value, measured):
-    """Edges whose transient charge differs from the AC swing capacitance by more than TRANSIENT_BOUND.
-
-    Both figures are the charge between the same two states when every internal node is
-    driven: the gate current of the kit's models is purely capacitive (igcmod = igbmod = 0),
-    so the charge is path-independent, and at 1 MHz every driven node follows the input. A
-    stack node held only by leakage breaks this, because the edge then starts from wherever
-    the node was left (nand2_1 A with B low, tests/cases/nand2_1_a_transient.py). What is left
-    on driven nodes is the trapezoid sum over the refined C(V) and the simulator's tolerances (inv_2 A at tt agreed to +0.04% rising and
-    +0.03% falling in `flint-cv pincap --reports reports` at commit 580ca4b). A 2% bound
-    leaves room for those on other cells and corners and still catches a factor of 2, or 2 f
-    in place of 2 pi f, with a wide margin.
-    """
-    found = []
-    for edge in ("rising", "falling"):
-        value = measured[edge]
-        if not np.isfinite(value) or direct_value <= 0:
-            raise PinCapError(f"transient {edge} {value} or direct {direct_value} is not a positive number")
-        error = value / direct_value - 1
-        if abs(error) > TRANSIENT_BOUND:
-            found.append({"edge": edge, "transient": value, "direct": direct_value, "error": error})
-    return found
 
 
 # jobs
@@ -569,10 +439,6 @@ def cell_job(session, cell_name, corner_name, build="build", predicted=True):
             "extrapolated": bool(model and model.extrapolated), "inputs": inputs}
 
 
-def transient_job(session, corner_name, cell_name, pin, side_state, build="build"):
-    return transient(session, corner_name, cell_name, pin, side_state, build)
-
-
 def result_path(cell_name, corner_name, build="build"):
     return Path(build) / "pincap" / corner_name / f"{cell_name}.json"
 
@@ -597,10 +463,6 @@ def write_failure(cell_name, corner_name, error, build="build"):
     """The failure record of a cell whose run raised; it replaces any older result of the cell."""
     return provenance.write_record(result_path(cell_name, corner_name, build),
                                    provenance.failure(cell_name, corner_name, error))
-
-
-def transient_path(corner_name, build="build"):
-    return Path(build) / "pincap" / corner_name / "transient.json"
 
 
 def load_result(cell_name, corner_name, build="build"):
@@ -643,8 +505,7 @@ def _ff(value):
     return f"{value * 1e15:.3f}"
 
 
-def report(summaries, corner_name, command, transient_result=None, transient_direct=None,
-           failed=None, build="build"):
+def report(summaries, corner_name, command, failed=None, build="build"):
     """The short Markdown report of predicted against direct pin capacitance.
 
     Only the measured cells stand in the tables. The cells whose run failed are listed with
@@ -699,19 +560,8 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
                          f"{_ff(m['allowed'])} fF")
     elif summaries:
         lines.append("Every pin and side state is within the gate.")
-    t = transient_result
-    if t is not None and "failed" in t:
-        on = " ".join(x for x in (t["cell"], t.get("pin")) if x)
-        lines += ["", f"The transient charge check on {on} failed: {t['failed']}"]
-    elif t is not None:
-        held = f" with {t['state']}" if t.get("state") else ""
-        lines += ["", f"The second simulation ramps {t['cell'].removeprefix(kit.LIBRARY + '__')} "
-                  f"{t['pin']}{held} from 0 to {c.vdd:.2f} V and back in {t['ramp'] * 1e6:g} us each "
-                  f"way and integrates the current into the pin. The charge over the swing divided by "
-                  f"VDD gives {_ff(t['rising'])} fF rising and {_ff(t['falling'])} fF falling, "
-                  f"against {_ff(transient_direct)} fF from the AC sweep "
-                  f"({t['rising'] / transient_direct - 1:+.2%} and {t['falling'] / transient_direct - 1:+.2%}, "
-                  f"bound {TRANSIENT_BOUND:.0%})."]
+    lines += ["", "The Liberty value of each pin is the largest predicted value over its side states. "
+              "The transient charge check of the written Liberty runs in the liberty stage."]
     if failed:
         lines += ["", "Left out, because their run failed:", ""]
         lines += [f"- {cell_name}: {error}" for cell_name, error in failed.items()]
@@ -719,54 +569,21 @@ def report(summaries, corner_name, command, transient_result=None, transient_dir
     return "\n".join(lines)
 
 
-# errors of a cell's own inputs, which fail that cell and no other
-CELL_ERRORS = (PinCapError, kit.KitError, netlist.NetlistError, tables.TableError,
-               provenance.StaleError, spice.SpiceError)
-
-
-def _transient_record(cell_name, pin, side_state, summaries, result):
-    """The transient result with its direct value and misses, or a failure record."""
-    if isinstance(result, jobs.Failed):
-        return {"failed": result.error, "cell": cell_name, "pin": pin}, None
-    try:
-        (summary,) = [s for s in summaries if s["cell"] == cell_name]
-        rows = summary["pins"][pin]["states"]
-        (direct_value,) = [r["direct"] for r in rows if r["side_state"] == side_state]
-        result["misses"] = transient_misses(direct_value, result)
-    except (ValueError, KeyError, PinCapError) as error:
-        return {"failed": jobs.one_line(error), "cell": cell_name, "pin": pin}, None
-    return {**result, "direct": direct_value}, direct_value
-
-
 def run(cells, corner_name, build="build", workers=None, reports=None, command=None):
     """Pin capacitance of cells at a corner: JSON per cell under build/pincap and the report.
 
     A cell whose job fails gets a failure record in place of its result, and the others go
-    on. The transient charge check runs on the first input of the first cell, or of the
-    first measured cell when the first one failed. Returns the summaries of the measured
-    cells, the transient result (None when no cell was measured) and {cell: error line} of
-    the failed ones. The report goes to build/reports unless another folder is named; the
-    committed copy in reports/ is written only when asked for, so a CI run leaves the tree as
-    it found it.
+    on. Returns the summaries of the measured cells and {cell: error line} of the failed ones.
+    The report goes to build/reports unless another folder is named; the committed copy in
+    reports/ is written only when asked for, so a CI run leaves the tree as it found it.
     """
     started = time.monotonic()
     kit.corner(corner_name)
     cells = list(dict.fromkeys(cells))
     if not cells:
         raise PinCapError("no cells given")
-    transient_file = transient_path(corner_name, build)
-    transient_file.unlink(missing_ok=True)
-
-    # a first cell whose netlist can't be read fails its own job too, so the check waits
-    try:
-        target = transient_target(cells, build)
-    except CELL_ERRORS:
-        target = None
     work = [jobs.Job(f"pincap-{corner_name}-{name}", cell_job, (name, corner_name, build))
             for name in cells]
-    if target:
-        work.append(jobs.Job(f"pincap-{corner_name}-transient", transient_job,
-                             (corner_name, *target, build)))
     results = jobs.run(work, build=build, workers=workers, desc="pin capacitance", keep_going=True)
 
     summaries, failed = [], {}
@@ -783,46 +600,18 @@ def run(cells, corner_name, build="build", workers=None, reports=None, command=N
         write_result(summary, build)
         summaries.append(summary)
 
-    transient_result = transient_direct = None
-    if summaries:
-        measured = [s["cell"] for s in summaries]
-        if target and target[0] == measured[0]:
-            transient = results[len(cells)]
-        else:
-            try:
-                target = transient_target(measured, build)
-                (transient,) = jobs.run([jobs.Job(f"pincap-{corner_name}-transient-{measured[0]}",
-                                                  transient_job, (corner_name, *target, build))],
-                                        build=build, workers=1, desc="pin capacitance transient",
-                                        keep_going=True)
-            except CELL_ERRORS as error:
-                target = (measured[0], None, None)
-                transient = jobs.Failed("transient", jobs.one_line(error))
-        transient_result, transient_direct = _transient_record(*target, summaries, transient)
-        provenance.write_record(transient_file, transient_result)
-
     command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
-    text = report(summaries, corner_name, command, transient_result, transient_direct, failed,
-                  build)
+    text = report(summaries, corner_name, command, failed, build)
     path = Path(reports or Path(build) / "reports") / f"pincap_{corner_name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
     for name, error in failed.items():
         print(f"pin capacitance {corner_name}: {name} failed: {error}")
-    if transient_result and "failed" in transient_result:
-        print(f"pin capacitance {corner_name}: the transient charge check on "
-              f"{transient_result['cell']} failed: {transient_result['failed']}")
-    for miss in (transient_result or {}).get("misses", []):
-        print(f"pin capacitance {corner_name}: the transient charge check on "
-              f"{transient_result['cell']} {transient_result['pin']} missed: {miss['edge']} "
-              f"{_ff(miss['transient'])} fF against {_ff(miss['direct'])} fF from the AC sweep "
-              f"({miss['error']:+.2%}, bound {TRANSIENT_BOUND:.0%})")
     missed = sum(len(s["misses"]) for s in summaries)
-    missed += len(transient_result.get("misses", [])) if transient_result else 0
     print(f"pin capacitance {corner_name}: {len(summaries)} of {len(cells)} cells measured, "
           f"{len(failed)} failed, {missed} misses, {time.monotonic() - started:.1f} s")
-    return summaries, transient_result, failed
+    return summaries, failed
 
 
 def main(argv=None):
@@ -835,11 +624,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "flintcv.pincap"] + (sys.argv[1:] if argv is None else argv))
-    summaries, transient_result, failed = run(args.cells, args.corner, args.build, args.workers,
-                                              command=command)
-    unsound = (transient_result is None or "failed" in transient_result
-               or bool(transient_result["misses"]))
-    return 1 if failed or unsound or any(s["misses"] for s in summaries) else 0
+    summaries, failed = run(args.cells, args.corner, args.build, args.workers, command=command)
+    return 1 if failed or any(s["misses"] for s in summaries) else 0
 
 
 if __name__ == "__main__":

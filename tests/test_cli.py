@@ -102,24 +102,32 @@ def test_the_command_prints_no_traceback(tmp_path):
 # liberty stage
 
 def test_liberty_stage_leaves_out_and_names_what_it_did_not_merge(tmp_path, monkeypatch, capsys):
-    from flintcv import liberty
+    from flintcv import charge, liberty
     other, failing = "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__a2bb2o_1"
     folder = tmp_path / "lib" / CORNER
     folder.mkdir(parents=True)
     for cell in (other, failing, "sky130_fd_sc_hd__nand2_1"):
         (folder / f"{cell}.lib").write_text("library (x) { }\n")
     judged = {INV: [], other: [], failing: [f"{failing}: the pin capacitance run failed: 1.003%"]}
-    monkeypatch.setattr(gates, "judge", lambda cell, corner, build: judged[cell])
-    written = []
+    monkeypatch.setattr(gates, "judge", lambda cell, corner, build, charge_check=True: judged[cell])
+    written, checked, merged = [], [], []
 
-    def fake_write(cells, corner, build):
+    def fake_write_cells(cells, corner, build):
         written.append(list(cells))
-        (folder / f"{INV}.lib").write_text("library (x) { }\n")
-        return [folder / f"{c}.lib" for c in cells]
+        for c in cells:
+            (folder / f"{c}.lib").write_text("library (x) { }\n")
+        return {c: folder / f"{c}.lib" for c in cells}
 
-    monkeypatch.setattr(liberty, "write", fake_write)
+    def fake_write_merged(cells, corner, build):
+        merged.append(list(cells))
+        return tmp_path / "lib" / "merged.lib"
+
+    monkeypatch.setattr(liberty, "write_cells", fake_write_cells)
+    monkeypatch.setattr(liberty, "write_merged", fake_write_merged)
+    monkeypatch.setattr(charge, "run", lambda cells, corner, build, workers: checked.append(list(cells)))
     left_out = cli.stage_liberty([failing, INV], CORNER, tmp_path)
-    assert written == [[INV]] and list(left_out) == [failing]
+    assert written == [[INV]] and checked == [[INV]] and merged == [[INV]]
+    assert list(left_out) == [failing]
     assert not (folder / f"{failing}.lib").exists()
     out = capsys.readouterr().out
     assert f"left out {failing}: {failing}: the pin capacitance run failed: 1.003%" in out
@@ -127,13 +135,24 @@ def test_liberty_stage_leaves_out_and_names_what_it_did_not_merge(tmp_path, monk
             f"sky130_fd_sc_hd__nand2_1, {other} in {tmp_path}/lib/{CORNER} are not in it") in out
 
 
+def test_liberty_stage_leaves_out_a_cell_whose_file_cannot_be_written(tmp_path, monkeypatch, capsys):
+    from flintcv import charge, liberty
+    monkeypatch.setattr(gates, "judge", lambda cell, corner, build, charge_check=True: [])
+    monkeypatch.setattr(liberty, "write_cells", lambda cells, corner, build: {
+        c: liberty.LibertyError(f"{c}: three-state outputs are not built yet") for c in cells})
+    monkeypatch.setattr(charge, "run", lambda *args: pytest.fail("nothing to check"))
+    assert cli.main(["liberty", INV, "--build", str(tmp_path)]) == 1
+    assert "left out" in capsys.readouterr().out
+
+
 def test_liberty_stage_with_no_cell_to_write_removes_the_old_library(tmp_path, monkeypatch, capsys):
     from flintcv import liberty
     merged = tmp_path / "lib" / f"flint_cv__{CORNER}.lib"
     merged.parent.mkdir(parents=True)
     merged.write_text("library (old) { }\n")
-    monkeypatch.setattr(gates, "judge", lambda cell, corner, build: ["planted miss"])
-    line = _error_line(capsys, ["liberty", INV, "--build", str(tmp_path)])
-    assert "no cell of" in line and "removed" in line
+    monkeypatch.setattr(gates, "judge", lambda cell, corner, build, charge_check=True: ["planted miss"])
+    assert cli.main(["liberty", INV, "--build", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "no cell of" in out and "removed" in out
     assert not merged.exists()
     assert liberty.not_merged([], CORNER, tmp_path) == []

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from flintcv import gates, provenance
+from flintcv import charge, gates, liberty, provenance
 
 
 # pending list
@@ -67,9 +67,27 @@ def _results(build, cell, predicted=4.0e-15, unseen_model=0.1, kit=4.2e-15):
          "thresholds": {"default_max_transition": 1.5}, "inputs": inputs}))
 
 
-def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending="", transient=4.0e-15,
-           kit=4.2e-15, others=(), transient_cell=CELL):
-    """Results of CELL as given, and of each of `others` clean and written."""
+def _charge(build, cell, written, rising, falling=None):
+    """The cell's own Liberty file with pin A at `written`, and a charge record of its check."""
+    lib = liberty.cell_path(cell, CORNER, build)
+    lib.parent.mkdir(parents=True, exist_ok=True)
+    value = written * 1e12
+    lib.write_text(f'library (x) {{\n capacitive_load_unit (1, "pf");\n cell ("{cell}") {{\n'
+                   f'  pin ("A") {{\n   capacitance : {value};\n   rise_capacitance : {value};\n'
+                   f'   fall_capacitance : {value};\n  }}\n }}\n}}\n')
+    row = {"state": "", "side_state": {}, "direct": 4.0e-15, "rise_capacitance": written,
+           "fall_capacitance": written, "rising": rising,
+           "falling": written if falling is None else falling, "points": 5200}
+    provenance.write_record(charge.record_path(cell, CORNER, build), {
+        "cell": cell, "corner": CORNER, "pins": {"A": row}, "misses": [],
+        "inputs": provenance.hashes([build / "netlist" / f"{cell}.spice"]),
+        "liberty": {"path": str(lib), "sha256": provenance.sha256(lib)}})
+
+
+def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending="", transient=None,
+           kit=4.2e-15, others=(), checked=None):
+    """Results of CELL as given, and of each of `others` clean and written. The cells in
+    `checked` (default: all) have a charge record; CELL's rising edge gives `transient`."""
     build = tmp_path / "build"
     (build / "pincap" / CORNER).mkdir(parents=True)
     (build / "nldm" / CORNER).mkdir(parents=True)
@@ -77,10 +95,10 @@ def _build(tmp_path, predicted=4.0e-15, unseen_model=0.1, written=True, pending=
     _results(build, CELL, predicted, unseen_model, kit)
     for other in others:
         _results(build, other)
-    if transient_cell:
-        (build / "pincap" / CORNER / "transient.json").write_text(json.dumps(
-            {"cell": transient_cell, "pin": "A", "direct": 4.0e-15, "rising": transient,
-             "falling": 4.0e-15}))
+    for cell in [CELL, *others] if checked is None else checked:
+        written_value = predicted if cell == CELL else 4.0e-15
+        rising = transient if cell == CELL and transient is not None else written_value
+        _charge(build, cell, written_value, rising)
     cells = ([CELL] if written else []) + list(others)
     text = "library (x) {\n" + "".join(f'  cell ("{c}") {{\n  }}\n' for c in cells) + "}\n"
     (build / "lib" / f"flint_cv__{CORNER}.lib").write_text(text)
@@ -132,20 +150,21 @@ def test_check_with_no_cell_written_has_nothing_to_judge(tmp_path):
                         "median against the kit has no pins"]
 
 
-def test_transient_check_that_did_not_run_fails(tmp_path):
+def test_transient_check_that_did_not_run_fails_its_own_cell(tmp_path):
     # a run without inv_2 once skipped the check without a word
-    build, pending = _build(tmp_path, others=[OTHER], transient_cell=None)
-    for cells in ([CELL, OTHER], [OTHER]):
-        problems = gates.check(cells, CORNER, build, pending)
-        assert len(problems) == 1 and problems[0].startswith("not run: the transient charge check")
+    build, pending = _build(tmp_path, others=[OTHER], checked=[OTHER])
+    (problem,) = gates.check([CELL, OTHER], CORNER, build, pending)
+    assert problem.startswith(f"{CELL}: the transient charge check has not run")
+    assert gates.check([OTHER], CORNER, build, pending) == []
 
 
-def test_transient_check_on_a_cell_outside_the_run_fails(tmp_path):
-    build, pending = _build(tmp_path, others=[OTHER])
-    (problem,) = gates.check([OTHER], CORNER, build, pending)
-    assert problem.startswith("not run:") and f"ran on {CELL}" in problem
-    build, pending = _build(tmp_path / "b", others=[OTHER], transient_cell=OTHER)
-    assert gates.check([CELL, OTHER], CORNER, build, pending) == []
+def test_each_cell_is_judged_on_its_own_record(tmp_path):
+    # the record of one cell says nothing about another, whatever the order
+    build, pending = _build(tmp_path, others=[OTHER], transient=4.0e-15 * 1.05)
+    for cells in ([CELL, OTHER], [OTHER, CELL]):
+        good, left_out = gates.sort(cells, CORNER, build)
+        assert good == [OTHER] and list(left_out) == [CELL]
+    assert gates.judge(OTHER, CORNER, build) == []
 
 
 def test_check_left_out_unlisted(tmp_path):
@@ -235,7 +254,7 @@ def _fail(build, cell, stage, text):
 
 def test_failed_run_is_left_out_and_needs_its_own_row(tmp_path):
     figure = "pin B1 at !A1_N&A2_N&B2: the three frequencies disagree by 1.003% (limit 1%)"
-    build, pending = _build(tmp_path, written=False, others=[OTHER], transient_cell=OTHER)
+    build, pending = _build(tmp_path, written=False, others=[OTHER])
     config = _config(tmp_path, [OTHER])
     _fail(build, CELL, "pincap", figure)
     problems = gates.check([CELL, OTHER], CORNER, build, pending, config)
@@ -262,12 +281,12 @@ def test_row_with_nothing_under_it_must_go(tmp_path):
     assert "nothing stands under the pending row" in problem
 
 
-def test_failed_transient_check_is_a_problem(tmp_path):
-    build, pending = _build(tmp_path)
-    (build / "pincap" / CORNER / "transient.json").write_text(json.dumps(
-        {"cell": CELL, "pin": "A", "failed": "PinCapError: time axis has no point at 1e-06 s"}))
-    (problem,) = gates.check([CELL], CORNER, build, pending)
-    assert problem.startswith(f"the transient charge check at {CORNER} failed: PinCapError")
+def test_failed_transient_check_is_a_problem_of_its_cell(tmp_path):
+    build, pending = _build(tmp_path, others=[OTHER])
+    charge.write_failure(CELL, CORNER, "ChargeError: time axis has no point at 1e-06 s", build)
+    (problem,) = gates.check([CELL, OTHER], CORNER, build, pending)
+    assert problem == (f"{CELL}: the transient charge check failed: ChargeError: time axis has no "
+                       "point at 1e-06 s")
 
 
 @pytest.mark.parametrize("order", [(CELL, OTHER), (OTHER, CELL)])
@@ -296,22 +315,34 @@ def test_transient_miss_leaves_its_cell_out(tmp_path):
     build, pending = _build(tmp_path, transient=4.0e-15 * 0.942, written=False, others=[OTHER])
     good, left_out = gates.sort([CELL, OTHER], CORNER, build)
     assert good == [OTHER]
-    assert left_out[CELL] == [f"{CELL} A at no side inputs rising: transient charge gives 3.7680 fF "
-                              "against 4.0000 fF from the AC sweep (-5.80%, bound 2%)"]
+    assert left_out[CELL] == [f"the transient charge check on {CELL} A missed: rising at no side "
+                              "inputs gives 3.7680 fF by charge against rise_capacitance 4.0000 fF "
+                              "in the written Liberty (-5.80%, bound 2%)"]
     problems = gates.check([CELL, OTHER], CORNER, build, pending)
     assert len(problems) == 1 and "has no row" in problems[0]
     pending.write_text(f"flint-cv:liberty:{CELL}/{CORNER}/present  A rising -5.8% by charge\n")
     assert gates.check([CELL, OTHER], CORNER, build, pending) == []
     # the other cell never carries the miss
-    assert gates.transient_cell_misses(OTHER, CORNER, build) == []
+    assert gates.judge(OTHER, CORNER, build) == []
 
 
-def test_garbled_transient_record_fails(tmp_path):
+def test_garbled_transient_record_fails_its_cell(tmp_path):
     build, pending = _build(tmp_path)
-    (build / "pincap" / CORNER / "transient.json").write_text(json.dumps(
-        {"cell": CELL, "pin": "A", "rising": "x", "falling": 4.0e-15, "direct": 4.0e-15}))
-    with pytest.raises(gates.GateError, match="garbled"):
-        gates.check([CELL], CORNER, build, pending)
-    (build / "pincap" / CORNER / "transient.json").write_text("[1, 2]")
-    with pytest.raises(gates.GateError, match="garbled"):
-        gates.check([CELL], CORNER, build, pending)
+    path = charge.record_path(CELL, CORNER, build)
+    record = json.loads(path.read_text())
+    record["pins"]["A"]["rising"] = "x"
+    for text in (json.dumps(record), "[1, 2]"):
+        path.write_text(text)
+        (problem,) = gates.check([CELL], CORNER, build, pending)
+        assert problem.startswith(f"{CELL}: the transient charge record") and "garbled" in problem
+
+
+def test_charge_gate_waits_for_the_other_gates(tmp_path):
+    # a cell that misses pin capacitance is left out for that, with no charge line beside it
+    build, pending = _build(tmp_path, predicted=4.3e-15, checked=[])
+    (line,) = gates.judge(CELL, CORNER, build)
+    assert "pin A" in line
+    assert gates.judge(CELL, CORNER, build, charge_check=False) == [line]
+    build, pending = _build(tmp_path / "b", checked=[])
+    assert gates.judge(CELL, CORNER, build, charge_check=False) == []
+    assert "has not run" in gates.judge(CELL, CORNER, build)[0]

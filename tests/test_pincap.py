@@ -420,13 +420,12 @@ def test_commit_outside_a_clone_fails(tmp_path, monkeypatch):
 
 def test_report_lists_rows_and_misses():
     missed = summary_case(predicted_b=1.7 * FF)
-    transient = {"cell": INV, "pin": "A", "rising": 2.01 * FF, "falling": 1.99 * FF, "ramp": 1e-6}
-    text = pincap.report([missed], CORNER, "flint-cv pincap", transient, 2.0 * FF)
+    text = pincap.report([missed], CORNER, "flint-cv pincap")
     assert text.startswith("# Pin capacitance at tt_025C_1v80\n")
     assert "| inv_2 | A | B | 1.500 | 1.700 | +13.33% | 2.400 | 2.500 | 2.300 | -12.0 (MN0) | 73 |" in text
     assert "| inv_2 | A | 2.050 | 2.400 |" in text
     assert "- sky130_fd_sc_hd__inv_2 A (B): predicted 1.700 fF against 1.500 fF" in text
-    assert "(+0.50% and -0.50%, bound 2%)" in text
+    assert "The transient charge check of the written Liberty runs in the liberty stage." in text
     assert "Made by `flint-cv pincap` at commit " in text
     assert "(extrapolated)" not in text
     missed["extrapolated"] = True
@@ -466,58 +465,7 @@ def test_kit_values_of_inv_2():
     assert found["A"]["capacitance"] == pytest.approx(4.459 * FF)
 
 
-# transient charge
-
-def test_charge_between_breakpoints():
-    time_points = np.array([0.0, 1e-9, 1.5e-9, 3e-9, 4e-9])
-    current = np.array([0.0, 2e-6, 2e-6, 2e-6, 0.0])
-    assert pincap.charge(time_points, current, 1e-9, 3e-9) == pytest.approx(4e-15)
-    with pytest.raises(pincap.PinCapError, match="no point at 2e-09"):
-        pincap.charge(time_points, current, 1e-9, 2e-9)
-
-
-def test_transient_waveform():
-    times, text = pincap.transient_waveform(1.8)
-    assert times == sorted(times) and len(times) == 6
-    assert text.startswith("pwl(0 0 ") and text.count(" 1.8") == 2
-
-
-@pytest.mark.parametrize("factor, missed", [
-    (1 + pincap.TRANSIENT_BOUND * (1 - 1e-6), False),
-    (1 - pincap.TRANSIENT_BOUND * (1 - 1e-6), False),
-    (1 + pincap.TRANSIENT_BOUND * (1 + 1e-6), True),
-    (1 - pincap.TRANSIENT_BOUND * (1 + 1e-6), True),
-    (2.0, True), (0.5, True), (np.pi, True),
-])
-def test_transient_bound(factor, missed):
-    direct = 4.2 * FF
-    for edge in ("rising", "falling"):
-        measured = {"rising": direct, "falling": direct, edge: direct * factor}
-        found = pincap.transient_misses(direct, measured)
-        assert [m["edge"] for m in found] == ([edge] if missed else [])
-    with pytest.raises(pincap.PinCapError, match="not a positive number"):
-        pincap.transient_misses(direct, {"rising": np.nan, "falling": direct})
-
-
 # ngspice
-
-def test_transient_target_is_the_first_input_of_the_first_cell(tmp_path):
-    build = tmp_path / "build"
-    nor3 = "sky130_fd_sc_hd__nor3_1"
-    for name in (INV, nor3):
-        netlist.write(name, build)
-    assert pincap.transient_target([INV, nor3], build) == (INV, "A", {})
-    assert pincap.transient_target([nor3, INV], build) == (nor3, "A", {"B": 0, "C": 0})
-    with pytest.raises(pincap.PinCapError, match="no cell"):
-        pincap.transient_target([], build)
-
-
-def test_transient_refuses_a_side_state_that_does_not_fit(tmp_path):
-    build = tmp_path / "build"
-    netlist.write("sky130_fd_sc_hd__nor3_1", build)
-    with pytest.raises(pincap.PinCapError, match="a level for each of B, C"):
-        pincap.transient(None, CORNER, "sky130_fd_sc_hd__nor3_1", "A", {"B": 0}, build)
-
 
 def one_state_job(session, cell_name, build, pin, side_state):
     """The direct sweep of one pin at one side state."""
@@ -526,20 +474,6 @@ def one_state_job(session, cell_name, build, pin, side_state):
     circuit = session.load("one_state", pincap.bench(cell, CORNER, netlist.netlist_path(cell_name, build)))
     circuit.set(temp=c.temp)
     return pincap.sweep(circuit, cell, pin, side_state, c.vdd).direct_swing
-
-
-@pytest.mark.slow
-def test_transient_charge_on_a_side_input_cell(tmp_path):
-    # the check of a run without inv_2 holds the other inputs at their side state
-    build = tmp_path / "build"
-    nor3 = "sky130_fd_sc_hd__nor3_1"
-    netlist.write(nor3, build)
-    side = {"B": 0, "C": 1}
-    work = [jobs.Job("direct", one_state_job, (nor3, str(build), "A", side)),
-            jobs.Job("transient", pincap.transient_job, (CORNER, nor3, "A", side, str(build)))]
-    direct, transient = jobs.run(work, build=build, workers=2)
-    assert transient["state"] == "!B&C"
-    assert pincap.transient_misses(direct, transient) == []
 
 
 def direct_job(session, cell_name, build, pin):
@@ -626,16 +560,11 @@ def cell_result(cell_name, direct=4.2 * FF):
     return {"cell": cell_name, "corner": CORNER, "rows": [row], "inputs": {}}
 
 
-def transient_result(cell_name, charge=4.2 * FF):
-    return {"cell": cell_name, "pin": "A", "side_state": {}, "state": "", "rising": charge,
-            "falling": charge, "ramp": pincap.RAMP, "hold": pincap.HOLD, "step": 5e-10, "points": 2400}
-
-
 class FakeJobs:
     """Stands in for jobs.run: named cells fail, the others give a one-row result."""
 
-    def __init__(self, failing=(), transient_error=None):
-        self.failing, self.transient_error = set(failing), transient_error
+    def __init__(self, failing=()):
+        self.failing = set(failing)
         self.calls = []
 
     def __call__(self, work, build="build", workers=None, desc="jobs", keep_going=False, stream=None):
@@ -643,14 +572,10 @@ class FakeJobs:
         self.calls.append([(job.function, job.args) for job in work])
         results = []
         for job in work:
-            if job.function is pincap.cell_job and job.args[0] in self.failing:
+            if job.args[0] in self.failing:
                 results.append(jobs.Failed(job.name, f"PinCapError: {job.args[0]} case failure"))
-            elif job.function is pincap.cell_job:
-                results.append(cell_result(job.args[0]))
-            elif self.transient_error:
-                results.append(jobs.Failed(job.name, self.transient_error))
             else:
-                results.append(transient_result(job.args[1]))
+                results.append(cell_result(job.args[0]))
         return results
 
 
@@ -671,18 +596,15 @@ def test_failed_cell_gets_its_record_and_the_other_is_written(two_cells, monkeyp
     fake = FakeJobs(failing=[NOR3])
     monkeypatch.setattr(jobs, "run", fake)
     pincap.write_result({**pincap.summarise(cell_result(NOR3)), "cell": NOR3}, build)
-    summaries, transient, failed = pincap.run([INV, NOR3], CORNER, build, command="flint-cv pincap")
+    summaries, failed = pincap.run([INV, NOR3], CORNER, build, command="flint-cv pincap")
 
-    # the transient check goes in the same batch as the cells
+    # one batch of cell jobs, and no transient check in this stage
     assert [[(f, a[0]) for f, a in call] for call in fake.calls] == [
-        [(pincap.cell_job, INV), (pincap.cell_job, NOR3), (pincap.transient_job, CORNER)]]
-    assert fake.calls[0][2][1][1:4] == (INV, "A", {})
+        [(pincap.cell_job, INV), (pincap.cell_job, NOR3)]]
     assert failed == {NOR3: f"PinCapError: {NOR3} case failure"}
     assert record(NOR3, build) == {"cell": NOR3, "corner": CORNER,
                                    "failed": f"PinCapError: {NOR3} case failure"}
     assert [s["cell"] for s in summaries] == [INV] and record(INV, build) == summaries[0]
-    assert transient["cell"] == INV and transient["direct"] == 4.2 * FF and transient["misses"] == []
-    assert json.loads(pincap.transient_path(CORNER, build).read_text()) == transient
 
     text = (build / "reports" / f"pincap_{CORNER}.md").read_text()
     assert "| inv_2 | A | - | 4.200 |" in text and "| nor3_1 |" not in text
@@ -691,37 +613,14 @@ def test_failed_cell_gets_its_record_and_the_other_is_written(two_cells, monkeyp
     assert text.index("Made by `flint-cv pincap`") > left_out
     assert f"{NOR3} failed: PinCapError: {NOR3} case failure" in capsys.readouterr().out
     assert pincap.main([INV, NOR3, "--build", str(build)]) == 1
-
-
-def test_first_cell_failed_so_the_transient_check_runs_on_the_next(two_cells, monkeypatch):
-    fake = FakeJobs(failing=[NOR3])
-    monkeypatch.setattr(jobs, "run", fake)
-    summaries, transient, failed = pincap.run([NOR3, INV], CORNER, two_cells, command="case")
-    assert [(f, a[1:4]) for f, a in fake.calls[1]] == [(pincap.transient_job, (INV, "A", {}))]
-    assert transient["cell"] == INV and list(failed) == [NOR3]
-
-
-def test_transient_check_that_raises_leaves_its_failure(two_cells, monkeypatch):
-    monkeypatch.setattr(jobs, "run", FakeJobs(transient_error="SpiceError: case failure"))
-    summaries, transient, failed = pincap.run([INV, NOR3], CORNER, two_cells, command="case")
-    expected = {"failed": "SpiceError: case failure", "cell": INV, "pin": "A"}
-    assert transient == expected and failed == {} and len(summaries) == 2
-    assert json.loads(pincap.transient_path(CORNER, two_cells).read_text()) == expected
-    text = (two_cells / "reports" / f"pincap_{CORNER}.md").read_text()
-    assert f"The transient charge check on {INV} A failed: SpiceError: case failure" in text
-    assert pincap.main([INV, NOR3, "--build", str(two_cells)]) == 1
     monkeypatch.setattr(jobs, "run", FakeJobs())
-    assert pincap.main([INV, NOR3, "--build", str(two_cells)]) == 0
+    assert pincap.main([INV, NOR3, "--build", str(build)]) == 0
 
 
-def test_no_measured_cell_leaves_no_transient_result(two_cells, monkeypatch):
-    path = pincap.transient_path(CORNER, two_cells)
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({**transient_result(INV), "direct": 4.2 * FF, "misses": []}))
+def test_no_measured_cell(two_cells, monkeypatch):
     monkeypatch.setattr(jobs, "run", FakeJobs(failing=[INV, NOR3]))
-    summaries, transient, failed = pincap.run([INV, NOR3], CORNER, two_cells, command="case")
-    assert (summaries, transient, list(failed)) == ([], None, [INV, NOR3])
-    assert not path.exists()
+    summaries, failed = pincap.run([INV, NOR3], CORNER, two_cells, command="case")
+    assert (summaries, list(failed)) == ([], [INV, NOR3])
     text = (two_cells / "reports" / f"pincap_{CORNER}.md").read_text()
     assert "No cell was measured" in text and f"- {INV}: PinCapError" in text
 
@@ -768,11 +667,8 @@ def test_refused_first_cell_leaves_the_second_measured(tmp_path):
     path.write_text(path.read_text() + "* changed after writing\n")
     write_flat_tables(INV, build)
     pincap.write_result({**pincap.summarise(cell_result(NOR3)), "cell": NOR3}, build)
-    stale = pincap.transient_path(CORNER, build)
-    stale.write_text(json.dumps({**transient_result(NOR3), "direct": 4.2 * FF, "misses": []}))
-
-    summaries, transient, failed = pincap.run([NOR3, INV], CORNER, build, workers=2,
-                                              reports=tmp_path / "reports", command="case")
+    summaries, failed = pincap.run([NOR3, INV], CORNER, build, workers=2,
+                                   reports=tmp_path / "reports", command="case")
     error = f"NetlistError: {path} differs from what the kit CDL gives now; rerun the netlist stage"
     assert failed == {NOR3: error}
     assert record(NOR3, build) == {"cell": NOR3, "corner": CORNER, "failed": error}
@@ -786,8 +682,5 @@ def test_refused_first_cell_leaves_the_second_measured(tmp_path):
     assert curve[0] == 0.0 and curve[-1] == pytest.approx(1.8)
     assert np.diff(curve).max() == pytest.approx(0.025)
     assert np.isfinite(row["predicted"]) and row["predicted"] > 0
-    # the direct value is held to the transient charge and, loosely, to the kit
-    assert transient["cell"] == INV and transient["pin"] == "A" and transient["side_state"] == {}
-    assert transient["direct"] == row["direct"] and transient["misses"] == []
+    # the direct value is held, loosely, to the kit
     assert abs(row["direct"] / row["kit"]["capacitance"] - 1) < pincap.KIT_MEDIAN_BOUND
-    assert json.loads(stale.read_text()) == transient

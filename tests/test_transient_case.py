@@ -4,7 +4,7 @@ kit's cell. The tests pass while the miss stands."""
 import pytest
 from conftest import run_probe
 
-from flintcv import pincap
+from flintcv import charge
 
 
 @pytest.fixture(scope="module")
@@ -18,12 +18,13 @@ def test_rising_edge_misses_with_b_low(probe):
         "tt_025C_1v80", "sky130_fd_sc_hd__nand2_1", "A")
     row = probe["states"]["!B"]
     assert row["side_state"] == {"B": 0}
-    assert (row["ramp"], row["hold"]) == (pincap.RAMP, pincap.HOLD)
+    assert (row["ramp"], row["hold"]) == (charge.RAMP, charge.HOLD)
 
-    found = pincap.transient_misses(row["direct"], row)
+    found = charge.misses("A", row, {"rise_capacitance": row["direct"],
+                                     "fall_capacitance": row["direct"]})
     assert [m["edge"] for m in found] == ["rising"]
     assert -0.10 < found[0]["error"] < -0.03
-    assert abs(row["falling"] / row["direct"] - 1) <= pincap.TRANSIENT_BOUND
+    assert abs(row["falling"] / row["direct"] - 1) <= charge.BOUND
     assert found == row["misses"]
 
     # the figures of the three-cell run
@@ -36,9 +37,10 @@ def test_rising_edge_misses_with_b_low(probe):
 def test_both_edges_agree_with_b_high(probe):
     row = probe["states"]["B"]
     assert row["side_state"] == {"B": 1}
-    assert pincap.transient_misses(row["direct"], row) == []
+    assert charge.misses("A", row, {"rise_capacitance": row["direct"],
+                                    "fall_capacitance": row["direct"]}) == []
     for edge in ("rising", "falling"):
-        assert abs(row[edge] / row["direct"] - 1) <= pincap.TRANSIENT_BOUND
+        assert abs(row[edge] / row["direct"] - 1) <= charge.BOUND
 
 
 @pytest.mark.slow
@@ -68,9 +70,9 @@ def test_snda_is_left_off_its_dc_value(probe):
 @pytest.mark.slow
 def test_miss_follows_the_start_state_not_the_ramp(probe):
     row = probe["states"]["!B"]
-    direct, bound = row["direct"], pincap.TRANSIENT_BOUND
+    direct, bound = row["direct"], charge.BOUND
     bench = probe["path"]["bench"]
-    assert bench["ramp"] == pytest.approx(pincap.RAMP, rel=1e-9)
+    assert bench["ramp"] == pytest.approx(charge.RAMP, rel=1e-9)
     first_rise, first_fall, second_rise, second_fall = bench["edges"]
     assert first_rise == pytest.approx(row["rising"], rel=1e-6)
     assert first_fall == pytest.approx(row["falling"], rel=1e-6)
@@ -83,7 +85,7 @@ def test_miss_follows_the_start_state_not_the_ramp(probe):
 
     # ten times slower still misses
     slow = probe["path"]["slow"]
-    assert slow["ramp"] == pytest.approx(10 * pincap.RAMP, rel=1e-9)
+    assert slow["ramp"] == pytest.approx(10 * charge.RAMP, rel=1e-9)
     rising, falling = slow["edges"]
     assert -0.10 < rising / direct - 1 < -0.03
     assert abs(falling / direct - 1) <= bound

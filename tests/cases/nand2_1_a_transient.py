@@ -1,7 +1,7 @@
 """The nand2_1 A transient charge that misses the AC swing capacitance with B low, and node sndA.
 
 Run as `python tests/cases/nand2_1_a_transient.py FOLDER`; it writes the cell netlist into
-FOLDER, measures pin A at !B and at B with `pincap.sweep` and `pincap.transient`, follows
+FOLDER, measures pin A at !B and at B with `pincap.sweep` and the bench of `charge.pins_job`, follows
 sndA through two cycles of the bench's ramp and one cycle ten times slower, measures the
 admittance of sndA at A = 0 and A = VDD with B low, and prints one JSON line. Each deck is
 loaded in a job of its own, two at a time.
@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flintcv import jobs, kit, logic, netlist, pincap
+from flintcv import charge, jobs, kit, logic, netlist, pincap
 
 CELL = "sky130_fd_sc_hd__nand2_1"
 CORNER = "tt_025C_1v80"
@@ -50,7 +50,7 @@ def edges(time_points, into_pin, times, vdd):
     found = []
     for k in range(1, len(times) - 2, 2):
         sign = 1 if len(found) % 2 == 0 else -1
-        found.append(sign * pincap.charge(time_points, into_pin, times[k], times[k + 2]) / vdd)
+        found.append(sign * charge.charge(time_points, into_pin, times[k], times[k + 2]) / vdd)
     return found
 
 
@@ -100,16 +100,18 @@ def sweeps_job(session, build):
 
 
 def transient_job(session, build, side_state):
-    return pincap.transient(session, CORNER, CELL, PIN, side_state, build)
+    """The liberty stage's transient charge bench on A at one side state."""
+    measured = charge.pins_job(session, CELL, CORNER, [(PIN, side_state)], build)["pins"][PIN]
+    return {**measured, "side_state": dict(side_state), "state": logic.when(side_state),
+            "ramp": charge.RAMP, "hold": charge.HOLD}
 
 
 def path_job(session, build):
     """sndA over two cycles of the bench's ramp, and a second cell copy on a ramp ten times slower."""
     cell = netlist.load_cell(CELL, build)
     corner = kit.corner(CORNER)
-    hold, ramp = pincap.HOLD, pincap.RAMP
-    _, bench_wave = pincap.transient_waveform(corner.vdd)
-    if waveform(corner.vdd, hold, ramp, 1)[1] != bench_wave:
+    hold, ramp = charge.HOLD, charge.RAMP
+    if waveform(corner.vdd, hold, ramp, 1)[1] != charge.waveform("0", f"{corner.vdd:g}"):
         raise pincap.PinCapError("the probe's ramp is no longer the bench's")
     times, wave = waveform(corner.vdd, hold, ramp, CYCLES)
     slow_times, slow_wave = waveform(corner.vdd, SLOWER * hold, SLOWER * ramp, 1)
@@ -125,8 +127,8 @@ def path_job(session, build):
 
     found = {}
     for name, source, copy, points, step in (
-            ("bench", pincap.source(PIN), "xdut", times, ramp / pincap.RAMP_STEPS),
-            ("slow", "vaslow", "xslow", slow_times, SLOWER * ramp / pincap.RAMP_STEPS)):
+            ("bench", pincap.source(PIN), "xdut", times, ramp / charge.RAMP_STEPS),
+            ("slow", "vaslow", "xslow", slow_times, SLOWER * ramp / charge.RAMP_STEPS)):
         branch, node = f"{source}#branch", f"{copy}.{NODE.lower()}"
         result = circuit.run(f"tran {step:g} {points[-1]:g} 0 {step:g}", ["time", branch, node])
         time_points = result["time"].real
@@ -152,15 +154,16 @@ def main(build):
         direct = sweeps["direct"][state]["capacitance"]
         rows[state] = {**measured, "direct": direct, "points_direct": sweeps["direct"][state]["points"],
                        "errors": {edge: measured[edge] / direct - 1 for edge in ("rising", "falling")},
-                       "misses": pincap.transient_misses(direct, measured)}
+                       "misses": charge.misses(PIN, measured, {"rise_capacitance": direct,
+                                                               "fall_capacitance": direct})}
 
     # drift of sndA over the hold after the first fall
     bench = path["bench"]
-    drift = (bench["node"][5] - bench["node"][4]) / pincap.HOLD
+    drift = (bench["node"][5] - bench["node"][4]) / charge.HOLD
 
     print(json.dumps({
         "corner": CORNER, "cell": CELL, "pin": PIN, "node": NODE, "vdd": corner.vdd,
-        "bound": pincap.TRANSIENT_BOUND, "ramp": pincap.RAMP, "hold": pincap.HOLD,
+        "bound": charge.BOUND, "ramp": charge.RAMP, "hold": charge.HOLD,
         "states": rows, "dc": sweeps["dc"], "admittance": sweeps["admittance"],
         "path": path, "drift": drift, "seconds": time.monotonic() - started}))
 
