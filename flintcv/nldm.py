@@ -1,12 +1,13 @@
 """NLDM delay and slew tables from transient runs on the cell netlist.
 
-A job loads one bench deck per arc and reruns it with `alterparam` for the ramp and the
-load. Every run drives the input up and then down, so it gives both output edges, and it
-is accepted only when the output has settled before each edge and the time step is fine
-against the run's own output transitions. The slew index ends at the kit header's
-default_max_transition, and max_capacitance is the load where the slower output edge
-reaches it. The index grows where bilinear interpolation misses a direct run at an interval
-centre, and a separate set of points at one third of each interval is the gate.
+A job loads the bench deck of one arc, sets one sensitising side state and reruns the deck
+with `alterparam` for the ramp and the load. Every run drives the input up and then down,
+so it gives both output edges, and it is accepted only when the output has settled before
+each edge and the time step is fine against the run's own output transitions. The slew
+index ends at the kit header's default_max_transition, and max_capacitance is the load
+where the slower output edge reaches it. The index grows where bilinear interpolation
+misses a direct run at an interval centre, and a separate set of points at one third of
+each interval is the gate.
 """
 
 import json
@@ -661,22 +662,30 @@ def characterise(bench):
     return result
 
 
-def arc_job(session, cell_name, corner, pin, output, build="build"):
-    """Every side state of one logic arc, on one loaded deck; a job for flintcv.jobs."""
+def arc_job(session, cell_name, corner, pin, output, side_state, build="build"):
+    """One side state of one logic arc, on the arc's own loaded deck; a job for flintcv.jobs.
+
+    The arc record holds `job_seconds`, the job's own time from its start to its end with
+    the deck load, for the stage's busy share.
+    """
+    started = time.monotonic()
     cell_logic = logic.load(cell_name, build)
     refuse_three_state(cell_logic)
     arc = find_arc(cell_logic, pin, output)
-    started = time.monotonic()
+    if side_state not in arc.side_states:
+        raise NldmError(f"{cell_name}: {side_state} is not a side state of the arc {pin} to "
+                        f"{output} in its logic")
+    sense = side_sense(cell_logic, pin, output, side_state)
+
+    loading = time.monotonic()
     bench = Bench(session, cell_name, corner, pin, output, build)
-    loaded = time.monotonic() - started
-    results = []
-    for side_state in arc.side_states:
-        bench.use(side_state, side_sense(cell_logic, pin, output, side_state))
-        results.append(characterise(bench))
-    for result in results:
-        result["deck_load_seconds"] = loaded
-        result["ngspice"] = session.version
-    return results
+    loaded = time.monotonic() - loading
+    bench.use(side_state, sense)
+    result = characterise(bench)
+    result["deck_load_seconds"] = loaded
+    result["ngspice"] = session.version
+    result["job_seconds"] = time.monotonic() - started
+    return result
 
 
 def meas_job(session, cell_name, corner, pin, output, side_state, sense, slew, load, build="build"):
@@ -824,17 +833,98 @@ CELL_ERRORS = (NldmError, kit.KitError, netlist.NetlistError, logic.LogicError,
                provenance.StaleError, spice.SpiceError)
 
 
-def run(cells, corner, build="build", workers=None):
-    """NLDM tables of every arc of the cells, one job per logic arc, written per cell.
+def job_name(corner, cell_name, pin, output, side_state):
+    """A run folder name that is unique within a stage: the arc and its side-state bits."""
+    bits = "".join(f"-{name}={value}" for name, value in side_state.items())
+    return f"nldm-{corner}-{cell_name}-{pin}-{output}{bits}"
 
-    A cell that can't be prepared, has an arc that fails or whose inputs change during the
+
+def earlier_seconds(cell_name, corner, build="build"):
+    """{(pin, output, when): seconds} of the cell's earlier result, or {} when it has none.
+
+    These times only order the jobs, so an unreadable or failed earlier result gives none.
+    """
+    try:
+        arcs = json.loads(result_path(cell_name, corner, build).read_text())["arcs"]
+        return {(a["pin"], a["output"], a["when"]): float(a["seconds"]) for a in arcs}
+    except (OSError, ValueError, KeyError, TypeError):
+        return {}
+
+
+def side_state_jobs(cell_name, cell_logic, corner, build="build"):
+    """One arc_job per arc and side state of a cell, in logic order."""
+    found = []
+    for arc in cell_logic.arcs:
+        if not arc.side_states:
+            raise NldmError(f"{cell_name}: arc {arc.pin} to {arc.output} has no side state")
+        for side_state in arc.side_states:
+            found.append(jobs.Job(job_name(corner, cell_name, arc.pin, arc.output, side_state),
+                                  arc_job, (cell_name, corner, arc.pin, arc.output, side_state),
+                                  {"build": build}))
+    names = [job.name for job in found]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise NldmError(f"{cell_name}: logic repeats an arc and side state ({', '.join(repeated)})")
+    return found
+
+
+def submission_order(estimates):
+    """Job positions, longest first; jobs with no estimate (None) go first, in their own order."""
+    return sorted(range(len(estimates)),
+                  key=lambda i: (0, 0.0) if estimates[i] is None else (1, -estimates[i]))
+
+
+def _time(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def busy_share(job_seconds, wall_seconds, workers):
+    """The jobs' own seconds over the wall time times the worker count."""
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise NldmError(f"worker count must be a positive integer, not {workers!r}")
+    if not _time(wall_seconds) or wall_seconds <= 0:
+        raise NldmError(f"wall time must be positive, not {wall_seconds!r} s")
+    job_seconds = list(job_seconds)
+    bad = [seconds for seconds in job_seconds if not _time(seconds) or seconds < 0]
+    if bad:
+        raise NldmError(f"job times missing or not times: {bad}")
+    return sum(job_seconds) / (wall_seconds * workers)
+
+
+def stage_line(corner, written, cells, failed, arcs, results, wall_seconds, workers=None):
+    """The stage summary; the busy share counts only the jobs that gave an arc record."""
+    done = [result for result in results if isinstance(result, dict)]
+    line = (f"nldm {corner}: {written} of {cells} cells written, {failed} failed, {arcs} arcs, "
+            f"{sum(result['runs'] for result in done)} runs in {wall_seconds:.1f} s")
+    if not results:
+        return line + ", no jobs"
+    used = min(workers or jobs.workers_default(), len(results))
+    line += f" on {used} workers"
+    try:
+        busy = busy_share([result.get("job_seconds") for result in done], wall_seconds, used)
+        line += f", busy {100 * busy:.0f}%"
+    except NldmError as error:
+        line += f", busy share not known ({error})"
+    if len(done) < len(results):
+        line += f", {len(results) - len(done)} failed jobs not counted"
+    return line
+
+
+def run(cells, corner, build="build", workers=None):
+    """NLDM tables of every arc of the cells, one job per arc and side state, written per cell.
+
+    Jobs are submitted longest first by the times of the cells' earlier results, and each
+    record holds its arcs in logic order, whatever the order the jobs run or end in. A cell
+    that can't be prepared, has a side state that fails or whose inputs change during the
     run gets a failure record in place of its result, and the others go on. Returns the
     paths of the written results and {cell: error line} of the failed cells.
     """
+    started = time.monotonic()
     c = kit.corner(corner)
     thresholds = kit.thresholds(corner)
     cells = list(dict.fromkeys(cells))
     job_list = []
+    estimates = []
     inputs = {}
     failed = {}
     for cell_name in cells:
@@ -842,23 +932,34 @@ def run(cells, corner, build="build", workers=None):
             netlist.load_cell(cell_name, build)
             cell_logic = logic.load(cell_name, build)
             refuse_three_state(cell_logic)
+            cell_jobs = side_state_jobs(cell_name, cell_logic, corner, build)
             inputs[cell_name] = input_files(cell_name, corner, build)
         except CELL_ERRORS as error:
             failed[cell_name] = jobs.one_line(error)
             continue
-        for arc in cell_logic.arcs:
-            job_list.append(jobs.Job(f"nldm-{corner}-{cell_name}-{arc.pin}-{arc.output}", arc_job,
-                                     (cell_name, corner, arc.pin, arc.output), {"build": build}))
-    started = time.monotonic()
-    results = jobs.run(job_list, build=build, workers=workers, desc="nldm", keep_going=True)
+        earlier = earlier_seconds(cell_name, corner, build)
+        for job in cell_jobs:
+            _, _, pin, output, side_state = job.args
+            estimates.append(earlier.get((pin, output, logic.when(side_state))))
+        job_list += cell_jobs
+
+    # results go back to logic order, whatever the submission order
+    order = submission_order(estimates)
+    returned = jobs.run([job_list[i] for i in order], build=build, workers=workers, desc="nldm",
+                        keep_going=True)
+    results = [None] * len(job_list)
+    for i, result in zip(order, returned):
+        results[i] = result
     by_cell = {cell_name: [] for cell_name in cells if cell_name not in failed}
     arc_errors = {}
-    for job, arcs in zip(job_list, results):
-        cell_name, _, pin, output = job.args
-        if isinstance(arcs, jobs.Failed):
-            arc_errors.setdefault(cell_name, []).append(f"{pin} to {output}: {arcs.error}")
-        else:
-            by_cell[cell_name].extend(arcs)
+    for job, result in zip(job_list, results):
+        cell_name, _, pin, output, side_state = job.args
+        if isinstance(result, dict):
+            by_cell[cell_name].append(result)
+            continue
+        error = result.error if isinstance(result, jobs.Failed) else "the job gave no arc record"
+        side = logic.when(side_state) or "no side inputs"
+        arc_errors.setdefault(cell_name, []).append(f"{pin} to {output} ({side}): {error}")
     for cell_name, errors in arc_errors.items():
         failed[cell_name] = "; ".join(errors)
 
@@ -896,7 +997,6 @@ def run(cells, corner, build="build", workers=None):
     for cell_name, error in failed.items():
         print(f"nldm {corner}: {cell_name} failed: {error}")
     arcs = [arc for cell_name, a in by_cell.items() if cell_name not in failed for arc in a]
-    print(f"nldm {corner}: {len(written)} of {len(cells)} cells written, {len(failed)} failed, "
-          f"{len(arcs)} arcs, {sum(arc['runs'] for arc in arcs)} runs in "
-          f"{time.monotonic() - started:.1f} s on {workers or jobs.workers_default()} workers")
+    print(stage_line(corner, len(written), len(cells), len(failed), len(arcs), results,
+                     time.monotonic() - started, workers))
     return written, failed

@@ -1,5 +1,6 @@
 import itertools
 import json
+import re
 import subprocess
 import sys
 
@@ -567,8 +568,19 @@ def record(cell_name, build):
     return json.loads(nldm.result_path(cell_name, CORNER, build).read_text())
 
 
+def state_arc(job):
+    """The plain arc record of one side-state job, with its own pin, output and side state."""
+    _, _, pin, output, side_state = job.args
+    return {**arc(), "pin": pin, "output": output, "side_state": side_state,
+            "when": logic.when(side_state), "job_seconds": 2.0}
+
+
 class FakeJobs:
-    """Stands in for jobs.run: the named arc jobs fail, the others give one plain arc."""
+    """Stands in for jobs.run: the named (cell, pin) jobs fail, the others give a plain arc.
+
+    The jobs are called last first, as a pool may finish them, and the results are returned
+    in job order, as jobs.run returns them.
+    """
 
     def __init__(self, failing=(), during=None):
         self.failing, self.during = set(failing), during
@@ -580,8 +592,14 @@ class FakeJobs:
         self.names += [job.name for job in job_list]
         if self.during:
             self.during()
-        return [jobs.Failed(job.name, "NldmError: case failure")
-                if (job.args[0], job.args[2]) in self.failing else [arc()] for job in job_list]
+        results = [None] * len(job_list)
+        for i in reversed(range(len(job_list))):
+            job = job_list[i]
+            if (job.args[0], job.args[2]) in self.failing:
+                results[i] = jobs.Failed(job.name, "NldmError: case failure")
+            else:
+                results[i] = state_arc(job)
+        return results
 
 
 def test_failed_arc_or_preparation_fails_only_its_cell(three_cells, monkeypatch, capsys):
@@ -593,16 +611,18 @@ def test_failed_arc_or_preparation_fails_only_its_cell(three_cells, monkeypatch,
     path.write_text(json.dumps({"cell": NOR3, "corner": CORNER, "arcs": [arc()]}))
 
     written, failed = nldm.run([INV, NOR3, O21AI], CORNER, build, workers=1)
-    assert fake.names == [f"nldm-{CORNER}-{INV}-A-Y"] + [f"nldm-{CORNER}-{NOR3}-{p}-Y" for p in "ABC"]
+    assert fake.names == [f"nldm-{CORNER}-{INV}-A-Y", f"nldm-{CORNER}-{NOR3}-A-Y-B=0-C=0",
+                          f"nldm-{CORNER}-{NOR3}-B-Y-A=0-C=0", f"nldm-{CORNER}-{NOR3}-C-Y-A=0-B=0"]
     assert written == [nldm.result_path(INV, CORNER, build)]
-    assert record(INV, build)["arcs"] == [arc()]
-    assert failed == {NOR3: "B to Y: NldmError: case failure",
+    assert record(INV, build)["arcs"] == [{**arc(), "job_seconds": 2.0}]
+    assert failed == {NOR3: "B to Y (!A&!C): NldmError: case failure",
                       O21AI: f"LogicError: logic not derived yet: {logic.logic_path(O21AI, build)}"}
     for cell_name, error in failed.items():
         assert record(cell_name, build) == {"cell": cell_name, "corner": CORNER, "failed": error}
     out = capsys.readouterr().out
-    assert f"nldm {CORNER}: {NOR3} failed: B to Y: NldmError: case failure" in out
-    assert f"nldm {CORNER}: 1 of 3 cells written, 2 failed, 1 arcs" in out
+    assert f"nldm {CORNER}: {NOR3} failed: B to Y (!A&!C): NldmError: case failure" in out
+    assert re.search(f"nldm {CORNER}: 1 of 3 cells written, 2 failed, 1 arcs, 12 runs in "
+                     r"[0-9.]+ s on 1 workers, busy [0-9]+%, 1 failed jobs not counted\n", out)
 
 
 def test_three_state_cell_fails_alone(three_cells, monkeypatch):
@@ -623,6 +643,115 @@ def test_input_changed_during_the_run_fails_only_that_cell(three_cells, monkeypa
     assert written == [nldm.result_path(INV, CORNER, three_cells)]
     assert failed == {NOR3: "an input file changed while its arcs were run"}
     assert record(NOR3, three_cells)["failed"] == failed[NOR3]
+
+
+# one job per side state
+
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+
+def write_earlier(build, cell_name, seconds):
+    """An earlier result whose A to Y side states B = 0 and B = 1 took `seconds`."""
+    arcs = [{"pin": "A", "output": "Y", "when": when, "seconds": s}
+            for when, s in zip(("!B", "B"), seconds)]
+    path = nldm.result_path(cell_name, CORNER, build)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": cell_name, "corner": CORNER, "arcs": arcs}))
+
+
+@pytest.mark.parametrize("seconds", [(1.0, 5.0), (5.0, 1.0)])
+def test_two_side_states_give_two_jobs_in_arc_order(tmp_path, monkeypatch, seconds):
+    # Y = !A on nand2_1's netlist, so its one arc, A to Y, is sensitised at B = 0 and B = 1
+    build = tmp_path / "build"
+    netlist.write(NAND2, build)
+    write_logic(NAND2, build, lambda a, b: 1 - a)
+    write_earlier(build, NAND2, seconds)
+    fake = FakeJobs()
+    monkeypatch.setattr(jobs, "run", fake)
+
+    written, failed = nldm.run([NAND2], CORNER, build, workers=2)
+    names = [f"nldm-{CORNER}-{NAND2}-A-Y-B=0", f"nldm-{CORNER}-{NAND2}-A-Y-B=1"]
+    assert fake.names == (names if seconds[0] > seconds[1] else names[::-1])
+    assert failed == {} and written == [nldm.result_path(NAND2, CORNER, build)]
+    arcs = record(NAND2, build)["arcs"]
+    assert [(a["pin"], a["side_state"], a["when"]) for a in arcs] == [("A", {"B": 0}, "!B"),
+                                                                      ("A", {"B": 1}, "B")]
+
+
+def test_submission_order_is_longest_first_in_either_order():
+    assert nldm.submission_order([1.0, 5.0, None, 3.0]) == [2, 1, 3, 0]
+    assert nldm.submission_order([None, 3.0, 5.0, 1.0]) == [0, 2, 1, 3]
+    assert nldm.submission_order([2.0, 2.0]) == [0, 1]
+    assert nldm.submission_order([]) == []
+
+
+def test_earlier_seconds_of_a_missing_failed_or_garbled_result(tmp_path):
+    assert nldm.earlier_seconds(INV, CORNER, tmp_path) == {}
+    write_earlier(tmp_path, INV, (1.5, 2.5))
+    assert nldm.earlier_seconds(INV, CORNER, tmp_path) == {("A", "Y", "!B"): 1.5,
+                                                          ("A", "Y", "B"): 2.5}
+    path = nldm.result_path(INV, CORNER, tmp_path)
+    for text in ('{"cell": "x", "failed": "NldmError"}', '{"arcs": [{"pin": "A"}]}', "{not json"):
+        path.write_text(text)
+        assert nldm.earlier_seconds(INV, CORNER, tmp_path) == {}
+
+
+def test_arc_without_a_side_state_or_repeated_fails_its_cell():
+    cell_logic = _logic(["A", "B"], lambda A, B: int(not A))
+    [only] = cell_logic.arcs
+    assert [job.args[4] for job in nldm.side_state_jobs("nokit", cell_logic, CORNER)] == [
+        {"B": 0}, {"B": 1}]
+    cell_logic.arcs.append(only)
+    with pytest.raises(nldm.NldmError, match="logic repeats an arc and side state"):
+        nldm.side_state_jobs("nokit", cell_logic, CORNER)
+    cell_logic.arcs = [logic.Arc("A", "Y", "negative_unate", [])]
+    with pytest.raises(nldm.NldmError, match="arc A to Y has no side state"):
+        nldm.side_state_jobs("nokit", cell_logic, CORNER)
+
+
+def test_job_refuses_a_side_state_that_is_not_the_arcs(three_cells):
+    with pytest.raises(nldm.NldmError, match="is not a side state of the arc A to Y"):
+        nldm.arc_job(Session(), NOR3, CORNER, "A", "Y", {"B": 1, "C": 0}, build=three_cells)
+
+
+# busy share
+
+def test_busy_share_of_unequal_jobs_in_either_order():
+    assert nldm.busy_share([30.0, 10.0], 25.0, 2) == pytest.approx(0.8)
+    assert nldm.busy_share([10.0, 30.0], 25.0, 2) == pytest.approx(0.8)
+    assert nldm.busy_share([], 25.0, 2) == 0.0
+    assert nldm.busy_share([1e-9], 1e-9, 1) == pytest.approx(1.0)
+
+
+def test_busy_share_refuses_a_wall_time_or_worker_count_that_is_not_positive():
+    for wall in (0, 0.0, -1.0, float("nan"), None, True):
+        with pytest.raises(nldm.NldmError, match="wall time must be positive"):
+            nldm.busy_share([1.0], wall, 2)
+    for workers in (0, -2, 1.5, None, True):
+        with pytest.raises(nldm.NldmError, match="worker count must be a positive integer"):
+            nldm.busy_share([1.0], 10.0, workers)
+
+
+def test_busy_share_refuses_a_missing_job_time():
+    for bad in (None, "3", -1.0, float("inf")):
+        with pytest.raises(nldm.NldmError, match="job times missing"):
+            nldm.busy_share([10.0, bad], 25.0, 2)
+        with pytest.raises(nldm.NldmError, match="job times missing"):
+            nldm.busy_share([bad, 10.0], 25.0, 2)
+
+
+def test_stage_line_with_failed_untimed_or_no_jobs():
+    timed = [{"runs": 10, "job_seconds": 30.0}, {"runs": 20, "job_seconds": 10.0}]
+    assert nldm.stage_line("c", 1, 1, 0, 2, timed, 25.0, workers=4) == (
+        "nldm c: 1 of 1 cells written, 0 failed, 2 arcs, 30 runs in 25.0 s on 2 workers, busy 80%")
+    failed = timed + [jobs.Failed("j", "NldmError: case failure")]
+    assert nldm.stage_line("c", 0, 1, 1, 0, failed, 25.0, workers=2).endswith(
+        "30 runs in 25.0 s on 2 workers, busy 80%, 1 failed jobs not counted")
+    untimed = [{"runs": 10, "job_seconds": 30.0}, {"runs": 20}]
+    assert "busy share not known (job times missing or not times: [None])" in nldm.stage_line(
+        "c", 1, 1, 0, 2, untimed, 25.0, workers=2)
+    assert nldm.stage_line("c", 0, 1, 1, 0, [], 0.5) == (
+        "nldm c: 0 of 1 cells written, 1 failed, 0 arcs, 0 runs in 0.5 s, no jobs")
 
 
 def test_failure_record_replaces_an_older_result(tmp_path):
@@ -653,7 +782,8 @@ def test_failed_arcs_leave_the_other_cell_written(three_cells):
 
     assert list(failed) == [NOR3, O21AI]
     lines = failed[NOR3].split("; ")
-    assert [line.split(":")[0] for line in lines] == ["A to Y", "B to Y", "C to Y"]
+    assert [line.split(":")[0] for line in lines] == ["A to Y (!B&!C)", "B to Y (!A&!C)",
+                                                      "C to Y (!A&!B)"]
     assert all("NldmError" in line and "does not sensitise" in line for line in lines)
     assert failed[O21AI].startswith("LogicError: logic not derived yet")
     for cell_name in failed:

@@ -48,7 +48,7 @@ def build(tmp_path, monkeypatch):
     path.write_text(json.dumps(caps))
 
     # the arcs are written here, the record is written by nldm.run itself
-    monkeypatch.setattr(jobs, "run", lambda job_list, **options: [[arc()] for _ in job_list])
+    monkeypatch.setattr(jobs, "run", lambda job_list, **options: [arc() for _ in job_list])
     nldm.run([CELL], CORNER, build, workers=1)
     return build
 
