@@ -3,9 +3,14 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-# make run WORKERS=4 and make test WORKERS=4 set the worker processes (default: up to 8)
+# make run WORKERS=4 and make test WORKERS=4 set the worker processes (default: up to 8).
+# pytest runs on WORKERS processes too, by default one per core.
 WORKERS ?=
 FLINT := $(BIN)/flint-cv $(if $(WORKERS),--workers $(WORKERS))
+# nproc honours taskset, but it also reports OMP_NUM_THREADS when that is set, so we unset it.
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+TEST_WORKERS := $(or $(WORKERS),$(CORES))
+PYTEST := $(BIN)/pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadgroup
 
 .PHONY: run test venv
 
@@ -21,11 +26,12 @@ run: venv
 
 # Each step prints its wall time; the sample prints its own stage times too.
 test: venv
+	@echo "== cores: $(CORES) (nproc), workers: $(TEST_WORKERS)"
 	@set -o pipefail; total=$$(date +%s); \
 	step() { local name=$$1; shift; local start=$$(date +%s); echo "== step $$name"; \
 	  "$$@" || { echo "== step $$name failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "== step $$name: $$(( $$(date +%s) - start )) s"; }; \
-	step pytest $(BIN)/pytest -q -p no:cacheprovider; \
+	step pytest $(PYTEST); \
 	step sample $(FLINT) sample; \
 	step pending cat signoff/pending; \
 	step signoff signoff run signoff/flint-cv.toml; \

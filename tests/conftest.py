@@ -1,5 +1,13 @@
 """Shared fixtures of the base-module tests."""
 
+import os
+
+# One BLAS thread and a pool of two job processes in each test process. They are set here,
+# before numpy is first imported, because pytest-xdist already runs one test process per core.
+THREADS = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
+os.environ.update(dict.fromkeys(THREADS, "1"))
+os.environ["FLINTCV_WORKERS"] = "2"
+
 import json
 import subprocess
 import sys
@@ -8,6 +16,23 @@ from pathlib import Path
 import pytest
 
 CORNER = "tt_025C_1v80"
+
+WIDE_SCOPES = ("class", "module", "package")
+
+
+def uses_a_module_fixture(item):
+    info = getattr(item, "_fixtureinfo", None)
+    if info is None:
+        return False
+    return any(defs and defs[-1].scope in WIDE_SCOPES for defs in info.name2fixturedefs.values())
+
+
+def pytest_collection_modifyitems(config, items):
+    # Tests that share a module fixture (an ngspice probe of tens of seconds) go to one
+    # xdist worker under --dist loadgroup, so that the probe runs once, not once per worker.
+    for item in items:
+        if uses_a_module_fixture(item):
+            item.add_marker(pytest.mark.xdist_group(item.nodeid.split("::")[0]))
 
 
 @pytest.fixture
