@@ -178,3 +178,41 @@ The first slice was tried on three hd cells outside its list (nand2_1, o21ai_1 a
      - After the repairs the same run put its transient charge check on nand2_1 pin A at !B, the first side state of the first input of the first cell. The rising edge gave 1.4372 fF by charge against 1.5259 fF from the AC sweep (-5.81%, bound 2%).
      - The probe ``nand2_1_a_transient`` shows that with B low the stack node sndA is held only by leakage (time constant 0.40 ms at A = 0 and 8.9 us at A = VDD). The first rise lifts sndA from its settled 0.013 V and the fall leaves it at 0.95 V, so the charge at the pin depends on where sndA starts. A second cycle of the same ramp agrees within 0.5%, and a ramp ten times slower still misses by 6.2%. With B high both edges agree within 0.01%. The check stays at 2%, and a miss now leaves out the cell it ran on, with its figure.
      - ``tests/test_transient_case.py``; pending ``left-out:sky130_fd_sc_hd__nand2_1/tt_025C_1v80`` and ``first-use:2``
+
+Second review of the landed code
+--------------------------------
+
+Main was run from a clean clone with an empty HOME (SIGNOFF PASS), four hd cells outside the six were run through every stage, the structure was drawn, and the two changes of the plan were read. Each case below failed on the code at commit 32bfca7 and is fixed at its cause. The tests named in the last column fail on that commit and pass after the fix.
+
+.. list-table:: Cases of the second review of the landed code
+   :header-rows: 1
+   :widths: 4 34 38 24
+
+   * - #
+     - case
+     - fix
+     - test
+   * - T1
+     - A cell outside the six failed in pin capacitance with ``nfet_01v8 0.65/0.15 tt -40 C: vgs = -1.36 V lies outside the axis -0.3 to 1.95 V``. In o22ai_1 with A1 and A2 low and B2 high, node pndA sits near VDD - Vt and MNB0, whose gate B1 is low, sees Vgs = -1.360 V. The table was wrong, not the cell.
+     - Vgs runs from minus the flavour's swept supply to plus it, sized from the supply and never from the cells of one run, with 0.1 V steps below -0.3 V (0.2 V for the 5 V devices) and the fine steps above. The DC grid sweeps the coarse run as a second nested ``.dc`` sweep. Negative Vds is covered by the drain-source exchange the lookup already made. A lookup just past an axis end still fails with the device, axis and value.
+     - ``tests/test_negative_vgs.py`` (the o22ai_1 state within the pin gate, its report row below -300 mV, and the coarse steps against direct runs at one third of each interval); ``tests/test_tables.py`` (the axes of every flavour and grid, and the one-line error past each end of each axis)
+   * - T2
+     - The transient charge check ran on the first input of the first cell, and its verdict lived in one file per corner that each pincap run deleted. ``--cells A B`` and ``--cells B A`` could leave out different cells, and ``pincap`` of one cell after ``pincap`` of two left the other cell written with no check behind it.
+     - The check runs in the liberty stage on every pin that a cell's own Liberty file gives a capacitance, rising and falling, and keeps its result in the cell's own record with the hashes of its inputs and of the file it read. The gate asks for a fresh, passing record that covers every written pin. The merged library lists its cells by name.
+     - ``tests/test_charge.py::test_same_library_whatever_the_order_or_rerun``, ``tests/test_gates.py::test_each_cell_is_judged_on_its_own_record``
+   * - T3
+     - The check compared the charge with the AC value of the state it ran on, so a writer that took the least side state (nor3_1 B at 1.290 fF, A&!C, instead of 2.061 fF, !A&!C) would pass.
+     - The check picks the side state of the largest direct value itself and compares each edge with the ``rise_capacitance`` or ``fall_capacitance`` read back from the written Liberty, at the same 2% bound. The least-for-largest choice is planted as the sign-off fault ``least-for-largest`` (``tests/faults/least_for_largest.patch``).
+     - ``tests/test_charge.py::test_least_for_largest_is_caught_on_a_value``, ``tests/test_charge.py::test_edges_compare_with_their_own_attribute``; the fault in ``signoff/flint-cv.toml``
+   * - T4
+     - The transient bench refused a pin that is not an input, and a check that raised failed the whole corner, so ebufn_2's Z would have taken every cell of its corner down.
+     - A check that raised or could not run fails its own cell, listed with the error. The bench of a three-state output drives it from a source and refuses a side state in which the truth table does not float the output.
+     - ``tests/test_charge.py::test_a_check_that_raised_leaves_only_its_cell_out``, ``tests/test_charge.py::test_three_state_output_is_driven_with_its_driver_off``, ``tests/test_charge.py::test_output_is_measured_only_with_its_driver_off``
+   * - T5
+     - ``WORKERS=2`` on an 8-core machine leaves signoff's fault builds on every core, and pytest ran its tests in one process.
+     - ``make test`` prints the core count first and runs pytest with pytest-xdist on ``WORKERS`` processes (default: the cores). Each test process has one BLAS thread and a job pool of two. Tests that share a module fixture run on one process. The 2-core figures come from ``taskset -c 0,1 make test``.
+     - ``tests/test_makefile.py``
+   * - T6
+     - ``junction.py`` and ``tables.py`` imported each other and junction used tables' underscore names. An NLDM job held a pin with all its side states, so one worker ran alone for the last 345 s of a 585 s stage.
+     - What the two sweeps share moved to ``flintcv/sweep.py`` below both, and the table job list to ``flintcv/jobs.py``. An NLDM job is one arc at one side state, the record keeps the logic order, and the stage prints its busy share.
+     - ``tests/test_imports.py``; ``tests/test_nldm.py::test_two_side_states_give_two_jobs_in_arc_order``, ``tests/test_nldm.py::test_busy_share_of_unequal_jobs_in_either_order``

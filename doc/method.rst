@@ -18,7 +18,24 @@ Cell netlists
 Device tables
 -------------
 
-A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck with four copies of the device per Vgs point, one terminal excited in each copy. The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Temperatures between table temperatures are interpolated linearly, current included. That rule misses subthreshold current, which is exponential in 1/T, and stands on the pending list as ``heldout:temperature-current`` until current is interpolated as ln|Id| in 1/T.
+A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The axes cover every terminal bias that a device of a cell can see between the rails, and they are sized from the flavour's swept supply (1.95 V, or 5.5 V for the 5 V devices), which is the highest corner supply, never from the cells of one run. Vgs runs from minus the swept supply to plus it, Vds from 0 to the supply and Vsb from -0.1 V to the supply. A device whose Vds would be negative in its own frame is looked up with drain and source exchanged, as BSIM4 does internally, which holds because AD equals AS, so no table needs negative Vds. A value within 1 uV of an axis end is snapped onto it, and anything further out is refused with the device, the axis and the value.
+
+Vgs well below zero is seen only by devices that are off in stacks. With A1 and A2 low, o22ai_1 holds its internal node pndA near VDD - Vt through B2, so MNB0, whose gate B1 is low, sits at Vgs = -1.360 V at tt (``tests/cases/o22ai_1_negative_vgs.py``). There the current is many decades below a picoampere and the capacitance changes slowly, so below -0.3 V the Vgs axis takes steps of 0.1 V on both grids (0.2 V for the 5 V devices), and the DC grid sweeps that run as a second nested ``.dc`` sweep. The fine steps start at -0.3 V.
+
+.. list-table:: Grid sizes of a 1.8 V table (Vgs x Vds x Vsb)
+   :header-rows: 1
+
+   * - grid
+     - Vgs step
+     - points
+   * - AC
+     - 0.1 V below -0.3 V, then 50 mV
+     - 63 x 24 x 7 = 10,584
+   * - DC
+     - 0.1 V below -0.3 V, then 12.5 mV
+     - 198 x 80 x 22 = 348,480
+
+The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck with four copies of the device per Vgs point, one terminal excited in each copy. The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Temperatures between table temperatures are interpolated linearly, current included. That rule misses subthreshold current, which is exponential in 1/T, and stands on the pending list as ``heldout:temperature-current`` until current is interpolated as ln|Id| in 1/T.
 
 Junction tables
 ~~~~~~~~~~~~~~~
@@ -42,11 +59,20 @@ The off-grid check (``verify.py``, not built yet) compares table lookups with di
 Pin capacitance
 ---------------
 
-A pin's capacitance is its swing capacitance: the AC input capacitance averaged over a DC sweep of the pin from 0 to VDD, with the other inputs at one side state and the output unloaded. The direct value runs that sweep on the whole cell with a 1 V AC source on the pin. The predicted value takes the node voltages of the same operating points, builds the cell's small-signal network from the device tables (each device's C matrix from the AC grid and its gm, gds and gmb from the DC grid, times ``m``), and solves it at 1 MHz with the rails grounded and the pin driven. Every side state of every input is run, and the Liberty value is the largest predicted value.
+A pin's capacitance is its swing capacitance: the AC input capacitance averaged over a DC sweep of the pin from 0 to VDD, with the other inputs at one side state and the output unloaded. The direct value runs that sweep on the whole cell with a 1 V AC source on the pin. The predicted value takes the node voltages of the same operating points, builds the cell's small-signal network from the device tables (each device's C matrix from the AC grid and its gm, gds and gmb from the DC grid, times ``m``), and solves it at 1 MHz with the rails grounded and the pin driven. Every side state of every input is run, and the Liberty value is the largest predicted value, written as ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` alike.
 
 Before any lookup, each cell device's instance line is compared with the line its tables were swept with, and a device whose size, junction geometry or stress parameters (``sa``, ``sb``, ``sd``) differ is refused. A result records the SHA-256 of every file it was made from (the model files, the cell netlist and the device tables), and the Liberty writer and the gate check refuse it once any of them has changed.
 
-As a second simulation of the same figure, the first input of the first cell of every run is ramped from 0 to VDD and back, 1 us each way, with the other inputs held at their first side state. The charge into the pin over each ramp, divided by VDD, must agree with the AC swing capacitance of that side state within 2%. A run in which this check did not run, or raised, fails the gate check, and a missed edge leaves out the cell it ran on. The two figures agree only when every internal node is driven. With a stack node held only by leakage (nand2_1 A with B low), the first edge starts from the node's settled voltage and later edges from wherever the previous one left it, so the charge of one edge differs from the AC figure. This case stands on the pending list as ``first-use:2``.
+Transient charge check
+~~~~~~~~~~~~~~~~~~~~~~
+
+The written capacitance is held to a second simulation of the same figure. Once a cell meets the pin capacitance and NLDM gates, the liberty stage writes its own Liberty file, and every pin to which that file gives a capacitance is ramped from 0 to VDD and back in a transient run, 1 us each way with a 0.2 us hold before and after each ramp. The other pins are held at the side state whose direct swing capacitance is the largest, which the check reads from the cell's pin capacitance result and picks itself (the first in input order on a tie). The charge into the pin over the rising ramp and its hold, divided by VDD, must agree with the pin's ``rise_capacitance`` read back from the file within 2%, and the falling edge with its ``fall_capacitance``. Because the check compares with the written file and not with the AC value of the state it ran on, a writer that took the wrong side state is caught (nor3_1 B written at its least state, 1.290 fF, against 2.061 fF at its largest).
+
+The inputs of a cell share one bench deck, and a three-state output gets a deck of its own, in which the side state must turn the driver off (the truth table gives Z there) and the output is driven by the ramp source. Each cell's result is a record of its own under ``build/charge/CORNER/CELL.json``, with the SHA-256 of the model files, the netlist and the pin capacitance result, and of the Liberty file it read. A cell is written into the merged library only with a fresh record that covers every pin of its file and misses nothing. A check that raised or could not run fails its own cell only. So the written library and the left-out list do not depend on the order in which cells are named or on which stages were rerun, and the merged library lists its cells in the order of their names.
+
+The two figures agree when every internal node is driven, because the gate current of the kit's models is purely capacitive (``igcmod = igbmod = 0``), so the charge between two settled states does not depend on the path. The written value stands for exactly that: the charge between the settled operating points at 0 and VDD, divided by VDD, which is the mean of the AC input capacitance over the DC sweep. A stack node held only by leakage settles far more slowly than any edge of interest (nand2_1 node sndA, with a time constant of 0.40 ms at A = 0 and B low). In such a state one edge from a settled start moves less charge than the settled-state figure (nand2_1 A at !B, 1.4372 fF on the first rising edge against 1.5259 fF, -5.8%), and later edges depend on where the previous edge left the node. The written value is then the slow-edge limit of the pin's charge, not the charge of one fast edge. The check runs at the largest side state, which for such a cell may be a state with every node driven. The nand2_1 case is kept in ``tests/cases/nand2_1_a_transient.py`` and on the pending list as ``first-use:2``.
+
+Beside this check, the sign-off runs its own rough pin-capacitance check: it drives the pin in its own bench, takes the charge over the swing, and accepts the written capacitance within a factor of 1.35. It catches a gross error such as a lost unit or a dropped pin, but not a 5% difference of state or of edge, which is why our 2% check stands beside it.
 
 The three frequencies of every point must agree within 1% of C at 1 MHz, which catches an internal node whose pole lies near 1 MHz (a2bb2o_1 B1 at 0.35 V, ``first-use:1``). A point that misses fails its cell's run.
 

@@ -7,7 +7,7 @@ On a fresh machine:
     make run
     make test
 
-`make run` creates `.venv`, installs the package and runs the default job. `make test` creates `.venv` the same way, runs the tests, characterises the CI sample, writes its Liberty and runs the sign-off. Each prints the time of every stage.
+`make run` creates `.venv`, installs the package and runs the default job. `make test` creates `.venv` the same way, prints the core count, runs the tests on one pytest-xdist process per core, characterises the CI sample, writes its Liberty and runs the sign-off. Each prints the time of every stage. `WORKERS=N` sets the worker count of both, and `taskset -c 0,1 make test` measures the two-core budget.
 
 ## Tools the project needs
 
@@ -32,7 +32,7 @@ Any hd cell whose transistors are among the six flavours can be characterised in
 
 The device tables come from the sizes in the cells' CDL, and a cell with another device (for example the `special_nfet_01v8` of the flip-flops) is refused before anything runs. Each stage can also be run on its own (`flint-cv netlist`, `tables`, `analytic --check`, `logic`, `pincap`, `nldm`, `liberty`, `check`), with `--build` and `--workers` before or after the stage name. `make run WORKERS=4` and `make test WORKERS=4` set the worker count.
 
-A cell whose run fails, or that misses a gate, is left out of the written library, and the other cells go on. The `check` stage then asks for a row on the pending list that names the cell and holds its figure, under signoff's key `flint-cv:liberty:CELL/CORNER/present` for a cell of the sign-off configuration and under `left-out:CELL/CORNER` for any other cell. The `liberty` stage writes a merged library of exactly the cells it is given and names any per-cell file of the folder that it did not merge. An error of use (a mistyped cell, a stage run before the one that makes its inputs, a missing pending list) ends the command with one line and exit status 2.
+The `liberty` stage writes each cell's own Liberty file and then runs the transient charge check on every pin that file gives a capacitance, at the side state with the largest direct value, against the file's `rise_capacitance` and `fall_capacitance`. Each cell keeps its own record of the check under `build/charge/CORNER/`, so the written library does not depend on the order of the cells or on which stages were rerun. A cell whose run fails, or that misses a gate, is left out of the written library, and the other cells go on. The `check` stage then asks for a row on the pending list that names the cell and holds its figure, under signoff's key `flint-cv:liberty:CELL/CORNER/present` for a cell of the sign-off configuration and under `left-out:CELL/CORNER` for any other cell. The `liberty` stage writes a merged library of exactly the cells it is given and names any per-cell file of the folder that it did not merge. An error of use (a mistyped cell, a stage run before the one that makes its inputs, a missing pending list) ends the command with one line and exit status 2.
 
 ## The hand reference
 
