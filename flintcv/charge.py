@@ -9,6 +9,8 @@ made from, so no verdict depends on which cells were run together or in which or
 """
 
 import json
+import shlex
+import sys
 import time
 from pathlib import Path
 
@@ -272,10 +274,11 @@ def write_failure(cell_name, corner_name, error, build="build"):
                                    provenance.failure(cell_name, corner_name, error))
 
 
-def run(cells, corner_name, build="build", workers=None):
+def run(cells, corner_name, build="build", workers=None, reports=None, command=None):
     """The check on every written pin of the cells, a record each under build/charge/CORNER.
 
-    A cell whose plan, jobs or record fail gets a failure record and the others go on.
+    A cell whose plan, jobs or record fail gets a failure record and the others go on. The
+    report charge_CORNER.md goes to build/reports unless another folder is named.
     Returns {cell: record}.
     """
     started = time.monotonic()
@@ -322,9 +325,51 @@ def run(cells, corner_name, build="build", workers=None):
         for miss in record.get("misses", []):
             state = record["pins"][miss["pin"]]["state"]
             print(f"transient charge {corner_name}: {miss_line(cell_name, miss, state)}")
-    print(f"transient charge {corner_name}: {len(cells)} cells, {runs} runs in "
-          f"{time.monotonic() - started:.1f} s ({busy:.1f} s in the jobs)", flush=True)
+    seconds = time.monotonic() - started
+    command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
+    path = Path(reports or Path(build) / "reports") / f"charge_{corner_name}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report(records, corner_name, command, runs, seconds, build))
+    print(f"transient charge {corner_name}: {len(cells)} cells, {runs} runs in {seconds:.1f} s "
+          f"({busy:.1f} s in the jobs)", flush=True)
     return {cell_name: records[cell_name] for cell_name in cells}
+
+
+def report(records, corner_name, command, runs, seconds, build="build"):
+    """The short Markdown report of the check: one row a pin and edge, then the failed cells."""
+    c = kit.corner(corner_name)
+    lines = [f"# Transient charge check at {corner_name}", "",
+             f"Each pin that a cell's written Liberty gives a capacitance is ramped from 0 to "
+             f"{c.vdd:.2f} V and back, {RAMP * 1e6:g} us each way with {HOLD * 1e6:g} us holds, at "
+             f"{c.process} and {c.temp:g} C, with the other pins at the side state of the largest "
+             f"direct swing capacitance. The charge of each edge divided by VDD is held to the "
+             f"pin's rise_capacitance or fall_capacitance in that Liberty within {BOUND:.0%}. "
+             "Capacitances are in fF.", "",
+             "| cell | pin | side state | direct | rise_capacitance | rising | error "
+             "| fall_capacitance | falling | error |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    failed = []
+    for cell_name, record in records.items():
+        if "failed" in record:
+            failed.append(f"- {cell_name}: {record['failed']}")
+            continue
+        short = cell_name.removeprefix(f"{kit.LIBRARY}__")
+        for pin, row in record["pins"].items():
+            rise, fall = row["rise_capacitance"], row["fall_capacitance"]
+            lines.append(f"| {short} | {pin} | {row['state'] or '-'} | {row['direct'] * 1e15:.4f} "
+                         f"| {rise * 1e15:.4f} | {row['rising'] * 1e15:.4f} "
+                         f"| {row['rising'] / rise - 1:+.2%} | {fall * 1e15:.4f} "
+                         f"| {row['falling'] * 1e15:.4f} | {row['falling'] / fall - 1:+.2%} |")
+    missed = [miss_line(cell_name, m, record["pins"][m["pin"]]["state"])
+              for cell_name, record in records.items() for m in record.get("misses", [])]
+    lines.append("")
+    lines += ([f"- {line}" for line in missed] if missed
+              else ["Every edge of every checked pin is within the bound."])
+    if failed:
+        lines += ["", "The check failed on these cells, which are left out:", ""] + failed
+    lines += ["", f"{runs} transient runs in {seconds:.1f} s.", "",
+              f"Made by `{command}` at commit {pincap.commit(build)}.", ""]
+    return "\n".join(lines)
 
 
 # gate

@@ -209,7 +209,7 @@ def stage_nldm(cells, corner, build, workers):
     return failed
 
 
-def stage_liberty(cells, corner, build, workers=None):
+def stage_liberty(cells, corner, build, workers=None, reports=None):
     """The library of the cells that meet every gate; the others are left out and named.
 
     Each cell that meets the pin capacitance and NLDM gates gets its own Liberty file, and the
@@ -226,7 +226,7 @@ def stage_liberty(cells, corner, build, workers=None):
             print(f"  {result}")
     checked = [c for c in candidates if c not in left_out]
     if checked:
-        charge.run(checked, corner, build, workers)
+        charge.run(checked, corner, build, workers, reports)
     good, missed = gates.sort(checked, corner, build)
     left_out.update(missed)
     left_out = {cell: left_out[cell] for cell in cells if cell in left_out}
@@ -333,12 +333,16 @@ def parser():
             ("liberty", "Liberty files of the cells that meet their gates",
              "Reads the pincap, NLDM and logic results and writes each cell's "
              "BUILD/lib/CORNER/CELL.lib. It then runs the transient charge check of every "
-             "written pin, writes BUILD/charge/CORNER/CELL.json, and writes the merged "
+             "written pin, writes BUILD/charge/CORNER/CELL.json and "
+             "BUILD/reports/charge_CORNER.md, and writes the merged "
              "BUILD/lib/flint_cv__CORNER.lib of the cells that meet every gate."),
             ("check", "every problem the gates find",
              "Reads the pincap, NLDM, charge and logic results, the merged library and "
              "signoff/pending, and prints every problem.")):
-        with_cells(stage(name, text, description))
+        p = with_cells(stage(name, text, description))
+        if name == "liberty":
+            p.add_argument("--reports", default=None,
+                           help="folder for charge_CORNER.md (default: BUILD/reports)")
     p = with_cells(stage("pincap", "pin capacitance of the cells",
                          "Reads the cells' netlists, logic and device tables and writes "
                          "BUILD/pincap/CORNER/CELL.json and BUILD/reports/pincap_CORNER.md."))
@@ -420,7 +424,7 @@ def dispatch(args):
         failed = stage_nldm(args.cells, args.corner, args.build, args.workers)
         return 1 if failed else 0
     elif args.command == "liberty":
-        left_out = stage_liberty(args.cells, args.corner, args.build, args.workers)
+        left_out = stage_liberty(args.cells, args.corner, args.build, args.workers, args.reports)
         return 1 if left_out else 0
     elif args.command == "check":
         problems = stage_check(args.cells, args.corner, args.build)

@@ -399,3 +399,17 @@ def test_three_state_output_is_driven_with_its_driver_off(tmp_path):
     # the charge between two settled states does not depend on direction
     assert 0.5 * FF < z["rising"] < 20 * FF
     assert abs(z["falling"] / z["rising"] - 1) <= charge.BOUND
+
+
+def test_report_lists_each_edge_misses_and_failed_cells():
+    missed = {"pins": {"A": pin_row(rising=4.3 * FF * 0.942)},
+              "misses": charge.misses("A", pin_row(rising=4.3 * FF * 0.942), pin_row())}
+    records = {INV: missed, NOR3: provenance.failure(NOR3, CORNER, "SpiceError: case failure")}
+    text = charge.report(records, CORNER, "flint-cv liberty", 1, 7.0)
+    assert text.startswith(f"# Transient charge check at {CORNER}\n")
+    assert "| inv_2 | A | - | 4.2000 | 4.3000 | 4.0506 | -5.80% | 4.1000 | 4.1000 | +0.00% |" in text
+    assert f"- the transient charge check on {INV} A missed: rising at no side inputs" in text
+    assert f"- {NOR3}: SpiceError: case failure" in text
+    assert "1 transient runs in 7.0 s." in text and "Made by `flint-cv liberty` at commit " in text
+    clean = charge.report({INV: {"pins": {"A": pin_row()}, "misses": []}}, CORNER, "case", 1, 1.0)
+    assert "Every edge of every checked pin is within the bound." in clean

@@ -124,7 +124,8 @@ def test_liberty_stage_leaves_out_and_names_what_it_did_not_merge(tmp_path, monk
 
     monkeypatch.setattr(liberty, "write_cells", fake_write_cells)
     monkeypatch.setattr(liberty, "write_merged", fake_write_merged)
-    monkeypatch.setattr(charge, "run", lambda cells, corner, build, workers: checked.append(list(cells)))
+    monkeypatch.setattr(charge, "run",
+                        lambda cells, corner, build, workers, reports: checked.append(list(cells)))
     left_out = cli.stage_liberty([failing, INV], CORNER, tmp_path)
     assert written == [[INV]] and checked == [[INV]] and merged == [[INV]]
     assert list(left_out) == [failing]
