@@ -29,6 +29,6 @@ The median difference from the kit over these 4 pins is 11.9% (bound 25%).
 
 Every pin and side state is within the gate.
 
-The second simulation ramps inv_2 A from 0 to 1.80 V and back in 1 us each way and integrates the current into the pin. The charge over the swing divided by VDD gives 4.168 fF rising and 4.168 fF falling, against 4.167 fF from the AC sweep (+0.04% and +0.03%, bound 2%).
+The Liberty value of each pin is the largest predicted value over its side states. The transient charge check of the written Liberty runs in the liberty stage.
 
-Made by `flint-cv pincap --reports reports` at commit 580ca4b.
+Made by `flint-cv pincap --reports reports` at commit 9023f5e.
