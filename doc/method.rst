@@ -20,7 +20,7 @@ Device tables
 
 A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The axes cover every terminal bias that a device of a cell can see between the rails, and they are sized from the flavour's swept supply (1.95 V, or 5.5 V for the 5 V devices), which is the highest corner supply, never from the cells of one run. Vgs runs from minus the swept supply to plus it, Vds from 0 to the supply and Vsb from -0.1 V to the supply. A device whose Vds would be negative in its own frame is looked up with drain and source exchanged, as BSIM4 does internally, which holds because AD equals AS, so no table needs negative Vds. A value within 1 uV of an axis end is snapped onto it, and anything further out is refused with the device, the axis and the value.
 
-Vgs well below zero is seen only by devices that are off in stacks. With A1 and A2 low, o22ai_1 holds its internal node pndA near VDD - Vt through B2, so MNB0, whose gate B1 is low, sits at Vgs = -1.360 V at tt (``tests/cases/o22ai_1_negative_vgs.py``). There the current is many decades below a picoampere and the capacitance changes slowly, so below -0.3 V the Vgs axis takes steps of 0.1 V on both grids (0.2 V for the 5 V devices), and the DC grid sweeps that run as a second nested ``.dc`` sweep. The fine steps start at -0.3 V.
+Vgs well below zero is seen only by devices that are off in stacks. With A1 and A2 low, o22ai_1 holds its internal node pndA near VDD - Vt through B2, so MNB0, whose gate B1 is low, sits at Vgs = -1.360 V at tt (``tests/cases/o22ai_1_negative_vgs.py``). There the current is many decades below a picoampere and the capacitance changes slowly, so below -0.3 V the Vgs axis takes steps of 0.1 V on both grids (0.2 V for the 5 V devices), and the DC grid sweeps that run as a second nested ``.dc`` sweep. The fine steps start at -0.3 V. Run directly at one third of every coarse interval, crossed with Vds and Vsb at one third of their first, a middle and their last AC interval (204 biases a device at tt, -40 and 27 C), the tables of nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1.0/0.15 held Cgg and Cgd within 0.40 and 0.67 of the off-grid bound of 5% or 0.05 fF (worst: pfet Cgg 1.153 against 1.193 fF at Vsg = -1.017 V, Vsd = 1.917 V, Vbs = 0.133 V, -40 C), and Id within 3% wherever the current is above 1 pA. Taken without a floor, Id missed by up to 30% where both figures lie below 1e-31 A, at -40 C (``python tests/cases/negative_vgs_probe.py FOLDER`` at commit 98e558c).
 
 .. list-table:: Grid sizes of a 1.8 V table (Vgs x Vds x Vsb)
    :header-rows: 1
@@ -66,11 +66,11 @@ Before any lookup, each cell device's instance line is compared with the line it
 Transient charge check
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The written capacitance is held to a second simulation of the same figure. Once a cell meets the pin capacitance and NLDM gates, the liberty stage writes its own Liberty file, and every pin to which that file gives a capacitance is ramped from 0 to VDD and back in a transient run, 1 us each way with a 0.2 us hold before and after each ramp. The other pins are held at the side state whose direct swing capacitance is the largest, which the check reads from the cell's pin capacitance result and picks itself (the first in input order on a tie). The charge into the pin over the rising ramp and its hold, divided by VDD, must agree with the pin's ``rise_capacitance`` read back from the file within 2%, and the falling edge with its ``fall_capacitance``. Because the check compares with the written file and not with the AC value of the state it ran on, a writer that took the wrong side state is caught (nor3_1 B written at its least state, 1.290 fF, against 2.061 fF at its largest).
+The written capacitance is held to a second simulation of the same figure. Once a cell meets the pin capacitance and NLDM gates, the liberty stage writes its own Liberty file, and every pin to which that file gives a capacitance is ramped from 0 to VDD and back in a transient run, 1 us each way with a 0.2 us hold before and after each ramp. The other pins are held at the side state whose direct swing capacitance is the largest, which the check reads from the cell's pin capacitance result and picks itself (the first in input order on a tie). The charge into the pin over the rising ramp and its hold, divided by VDD, must agree with the pin's ``rise_capacitance`` read back from the file within 2%, and the falling edge with its ``fall_capacitance``. Because the check compares with the written file and not with the AC value of the state it ran on, a writer that took the wrong side state is caught: nor3_1 B predicts 1.290 fF at A&!C, its least state, against 2.061 fF at !A&!C, its largest (``reports/pincap_tt_025C_1v80.md`` at commit 9023f5e), and ``tests/test_charge.py`` leaves the cell out when its file holds the least values.
 
 The inputs of a cell share one bench deck, and a three-state output gets a deck of its own, in which the side state must turn the driver off (the truth table gives Z there) and the output is driven by the ramp source. Each cell's result is a record of its own under ``build/charge/CORNER/CELL.json``, with the SHA-256 of the model files, the netlist and the pin capacitance result, and of the Liberty file it read. A cell is written into the merged library only with a fresh record that covers every pin of its file and misses nothing. A check that raised or could not run fails its own cell only. So the written library and the left-out list do not depend on the order in which cells are named or on which stages were rerun, and the merged library lists its cells in the order of their names.
 
-The two figures agree when every internal node is driven, because the gate current of the kit's models is purely capacitive (``igcmod = igbmod = 0``), so the charge between two settled states does not depend on the path. The written value stands for exactly that: the charge between the settled operating points at 0 and VDD, divided by VDD, which is the mean of the AC input capacitance over the DC sweep. A stack node held only by leakage settles far more slowly than any edge of interest (nand2_1 node sndA, with a time constant of 0.40 ms at A = 0 and B low). In such a state one edge from a settled start moves less charge than the settled-state figure (nand2_1 A at !B, 1.4372 fF on the first rising edge against 1.5259 fF, -5.8%), and later edges depend on where the previous edge left the node. The written value is then the slow-edge limit of the pin's charge, not the charge of one fast edge. The check runs at the largest side state, which for such a cell may be a state with every node driven. The nand2_1 case is kept in ``tests/cases/nand2_1_a_transient.py`` and on the pending list as ``first-use:2``.
+The two figures agree when every internal node is driven, because the gate current of the kit's models is purely capacitive (``igcmod = igbmod = 0``), so the charge between two settled states does not depend on the path. The written value stands for exactly that: the charge between the settled operating points at 0 and VDD, divided by VDD, which is the mean of the AC input capacitance over the DC sweep. A stack node held only by leakage settles far more slowly than any edge of interest (nand2_1 node sndA, with a time constant of 0.40 ms at A = 0 and B low). In such a state one edge from a settled start moves less charge than the settled-state figure (nand2_1 A at !B, 1.4372 fF on the first rising edge against 1.5259 fF, -5.8%, in ``python tests/cases/nand2_1_a_transient.py FOLDER`` at commit 7207730), and later edges depend on where the previous edge left the node. The written value is then the slow-edge limit of the pin's charge, not the charge of one fast edge. The check runs at the largest side state, which for such a cell may be a state with every node driven: for nand2_1 A it is B high (2.0841 fF), where both edges agree within 0.01% (``flint-cv pincap`` and ``flint-cv liberty`` on nand2_1, o21ai_1 and a2bb2o_1 at commit 98e558c). The nand2_1 case is kept in ``tests/cases/nand2_1_a_transient.py`` and on the pending list as ``first-use:2``.
 
 Beside this check, the sign-off runs its own rough pin-capacitance check: it drives the pin in its own bench, takes the charge over the swing, and accepts the written capacitance within a factor of 1.35. It catches a gross error such as a lost unit or a dropped pin, but not a 5% difference of state or of edge, which is why our 2% check stands beside it.
 
