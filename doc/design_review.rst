@@ -182,7 +182,7 @@ The first slice was tried on three hd cells outside its list (nand2_1, o21ai_1 a
 Second review of the landed code
 --------------------------------
 
-Main was run from a clean clone with an empty HOME (SIGNOFF PASS), four hd cells outside the six were run through every stage, the structure was drawn, and the two changes of the plan were read. Each case below failed on the code at commit 32bfca7 and is fixed at its cause. The tests named in the last column fail on that commit and pass after the fix.
+At this review, main at commit 32bfca7 was run from a clean clone with an empty HOME (SIGNOFF PASS), four hd cells outside the six were run through every stage, the structure was drawn, and the two changes of the plan were read. Each case below failed on the code at that commit and is fixed at its cause. The tests named in the last column fail on that commit and pass after the fix.
 
 .. list-table:: Cases of the second review of the landed code
    :header-rows: 1
