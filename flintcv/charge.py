@@ -402,17 +402,20 @@ def problems(cell_name, corner_name, build="build"):
     stale = provenance.changed(inputs)
     if stale:
         found.append(f"{cell_name}: the transient charge result is stale ({'; '.join(stale)})")
+    # the check stands behind a cell only as long as the file it read is there unchanged
     lib = liberty.cell_path(cell_name, corner_name, build)
-    if lib.exists():
-        try:
-            written = liberty.read_pin_capacitance(lib, cell_name)
-        except liberty.LibertyError as error:
-            return found + [f"{cell_name}: {error}"]
-        if provenance.sha256(lib) != recorded:
-            found.append(f"{cell_name}: {lib} differs from the Liberty that the transient charge "
-                         "check read")
-        unchecked = [p for p in written if p not in pins]
-        if unchecked:
-            found.append(f"{cell_name}: written pin {', '.join(unchecked)} has no transient charge "
-                         "result")
+    if not lib.exists():
+        return found + [f"{cell_name}: {lib}, the Liberty that the transient charge check read, "
+                        "is gone"]
+    try:
+        written = liberty.read_pin_capacitance(lib, cell_name)
+    except liberty.LibertyError as error:
+        return found + [f"{cell_name}: {error}"]
+    if provenance.sha256(lib) != recorded:
+        found.append(f"{cell_name}: {lib} differs from the Liberty that the transient charge "
+                     "check read")
+    unchecked = [p for p in written if p not in pins]
+    if unchecked:
+        found.append(f"{cell_name}: written pin {', '.join(unchecked)} has no transient charge "
+                     "result")
     return found

@@ -195,6 +195,10 @@ def test_stale_record_changed_liberty_and_unchecked_pin_fail(tmp_path):
     (line,) = charge.problems(INV, CORNER, tmp_path)
     assert "differs from the Liberty that the transient charge check read" in line
 
+    lib.unlink()
+    (line,) = charge.problems(INV, CORNER, tmp_path)
+    assert line == f"{INV}: {lib}, the Liberty that the transient charge check read, is gone"
+
     two_pins = liberty_case().replace('pin ("Y")', 'pin ("B") {\n capacitance : 0.004;\n '
                                       'rise_capacitance : 0.004;\n fall_capacitance : 0.004;\n }\n pin ("Y")')
     write_record(tmp_path, INV, {"A": pin_row()}, two_pins, source)
