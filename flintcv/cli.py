@@ -42,6 +42,10 @@ class MissingInput(RuntimeError):
     pass
 
 
+class TablesFailed(RuntimeError):
+    pass
+
+
 def one_line(error):
     return " ".join(str(error).split())
 
@@ -106,13 +110,20 @@ def stage_logic(cells, corner, build, workers):
     return failed
 
 
-def stage_tables(cells, corners, build, workers, grids=None):
-    """Tables of the cells' devices; returns {cell: what failed} for cells with a failed sweep."""
+def stage_tables(cells, corners, build, workers, grids=None, extra=()):
+    """Tables of the cells' devices and of the `extra` table sets; returns {cell: what failed}
+    for cells with a failed sweep, and raises if a sweep of an extra set failed."""
     from . import netlist, tables
     for corner in corners:
         require(cells, corner, build)
     _, failed = jobs.run_cells(cells, corners, build=build, workers=workers,
-                               grids=grids or tables.SWEEPS)
+                               grids=grids or tables.SWEEPS, extra=extra)
+    own = set(jobs.devices_of(cells, build))
+    others = {key: error for key, error in failed.items() if key[:3] not in own}
+    if others:
+        raise TablesFailed(f"{len(others)} device table set(s) of the job failed: "
+                           + "; ".join(f"{kit.flavour(f).short} {w:g}/{l:g} {p}: {e}"
+                                       for (f, w, l, p), e in sorted(others.items())))
     hit = {}
     for cell in cells:
         for device in netlist.load_cell(cell, build).devices:
@@ -247,6 +258,51 @@ def stage_liberty(cells, corner, build, workers=None, reports=None):
     return left_out
 
 
+def points_of(sets):
+    """(flavour, w, l, process, temp) of every table of the sets."""
+    return [(s.flavour, s.w, s.l, s.process, t) for s in sets for t in s.temps]
+
+
+def stage_invariants(sets, build, reports=None, stale=False):
+    """The region and charge rules on every written table of the sets; returns the problems.
+
+    With `stale`, which only the default job sets, a pending invariant row whose rule every
+    table of its flavour meets is a problem too.
+    """
+    from . import invariants
+    command = " ".join(["flint-cv"] + sys.argv[1:]) if sys.argv[1:] else "flint-cv invariants"
+    path = Path(reports or Path(build) / "reports") / "invariants.md"
+    return invariants.main_check(points_of(sets), build, report_path=path, command=command,
+                                 stale=stale)
+
+
+def plot_devices(sets):
+    """Per flavour, the first size with a tt table at 27 C and the processes it has at 27 C."""
+    chosen = {}
+    for s in sets:
+        if s.process == "tt" and 27.0 in s.temps and s.flavour not in chosen:
+            chosen[s.flavour] = (s.w, s.l)
+    return [(f, w, l, tuple(s.process for s in sets
+                            if (s.flavour, s.w, s.l) == (f, w, l) and 27.0 in s.temps))
+            for f, (w, l) in chosen.items()]
+
+
+def stage_plots(sets, build):
+    from . import report
+    for path in report.cgg_plots(plot_devices(sets), build, Path(build) / "reports"):
+        print(f"  {path}")
+
+
+def stage_bench(args):
+    from . import bench
+    fl = kit.flavour(args.flavour)
+    found = bench.run(fl.name, args.w, args.l, args.process, args.temp, args.build)
+    for line in bench.describe(found, f"{fl.short} {args.w:g}/{args.l:g} {args.process} "
+                                      f"{args.temp:g} C"):
+        print(line)
+    return found
+
+
 def stage_check(cells, corner, build):
     """The problems the gate check finds, printed; the caller decides the exit."""
     from . import gates
@@ -259,22 +315,29 @@ def stage_check(cells, corner, build):
     return problems
 
 
-def characterise(args):
-    """Every stage for the cells at every corner, each cell on its own from the tables stage on."""
+def characterise(cells, corners, build, workers, sets=(), reports=None, stale=False):
+    """Every stage for the cells at every corner, each cell on its own from the tables stage on.
+
+    With table sets (the default job or the CI sample), their tables are swept in the same
+    stage, and the invariants and Cgg plots run on them before the cells' stages.
+    """
     from . import gates, pincap
     stages = Stages()
-    cells, build, workers = list(dict.fromkeys(args.cells)), args.build, args.workers
-    for corner in args.corners:
+    cells = list(dict.fromkeys(cells))
+    for corner in corners:
         kit.corner(corner)
     stages.run("netlist", stage_netlist, cells, build)
-    no_tables = stages.run("tables", stage_tables, cells, args.corners, build, workers)
+    no_tables = stages.run("tables", stage_tables, cells, corners, build, workers, extra=sets)
     problems = []
-    for corner in args.corners:
+    if sets:
+        problems += stages.run("invariants", stage_invariants, sets, build, reports, stale)
+        stages.run("plots", stage_plots, sets, build)
+    for corner in corners:
         measured = [c for c in cells if kit.corner(corner).process not in no_tables.get(c, {})]
         if measured:
             problems += stages.run("analytic", stage_analytic_check, measured, corner, build, workers)
     left_out = {}
-    for corner in args.corners:
+    for corner in corners:
         failed = stages.run("logic", stage_logic, cells, corner, build, workers)
         running = [c for c in cells if c not in failed]
         measured = []
@@ -291,7 +354,7 @@ def characterise(args):
             stages.run("nldm", stage_nldm, running, corner, build, workers)
         left_out[corner] = stages.run("liberty", stage_liberty, cells, corner, build, workers)
     problems += sum((stages.run("check", stage_check, cells, corner, build)
-                     for corner in args.corners), [])
+                     for corner in corners), [])
     stages.summary()
     for corner, cells_out in left_out.items():
         for cell, misses in cells_out.items():
@@ -301,16 +364,34 @@ def characterise(args):
         raise SystemExit(f"check: {len(problems)} problem(s)")
 
 
+def characterise_job(args):
+    """`run` and `sample`: the named job of the jobs file, or the cells and corners given."""
+    name = "sample" if args.command == "sample" else "default"
+    if args.command == "run" and args.cells:
+        characterise(args.cells, args.corners or list(SLICE_CORNERS), args.build, args.workers)
+        return
+    plan = jobs.plan(name)
+    print(f"== job {name}: {len(plan.sets)} table sets, "
+          f"{sum(len(s.temps) for s in plan.sets)} temperatures of tables, cells "
+          f"{', '.join(plan.cells)} at {', '.join(args.corners or plan.corners)}", flush=True)
+    characterise(plan.cells, args.corners or plan.corners, args.build, args.workers, plan.sets,
+                 args.reports, stale=name == "default")
+
+
 # arguments
 
 def parser():
     top = argparse.ArgumentParser(prog="flint-cv", description=__doc__.splitlines()[0])
     top.add_argument("--build", default="build", help="build folder (default: build)")
     top.add_argument("--workers", type=int, default=None, help="worker processes")
+    top.add_argument("--scheduler", default=None, metavar="ADDRESS",
+                     help="run the jobs on the Dask cluster of this scheduler address")
     # the same options after the subcommand; SUPPRESS keeps the value given before it
     common = argparse.ArgumentParser(add_help=False, argument_default=argparse.SUPPRESS)
     common.add_argument("--build", help="build folder (default: build)")
     common.add_argument("--workers", type=int, help="worker processes")
+    common.add_argument("--scheduler", metavar="ADDRESS",
+                        help="run the jobs on the Dask cluster of this scheduler address")
     sub = top.add_subparsers(dest="command", required=True)
 
     def stage(name, text, description):
@@ -357,6 +438,27 @@ def parser():
                    help="sweep only these (default: all three)")
     p.add_argument("--devices", nargs="+", metavar="FLAVOUR:W:L", default=None,
                    help="sweep these devices (W and L in um) in place of the cells' own")
+    p.add_argument("--job", choices=["default", "sample"], default=None,
+                   help="sweep every table set of this job of flintcv/default.toml")
+    p = stage("invariants", "the region and charge rules on written device tables",
+              "Reads the device tables of a job of flintcv/default.toml, or of the devices "
+              "given at the corners given, and signoff/pending, and writes "
+              "BUILD/reports/invariants.md. Exits 1 on a broken rule that the pending list "
+              "does not hold.")
+    p.add_argument("--job", choices=["default", "sample"], default="sample")
+    p.add_argument("--devices", nargs="+", metavar="FLAVOUR:W:L", default=None,
+                   help="these devices at the table temperatures of --corners, in place of a job")
+    p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
+    p.add_argument("--reports", default=None, help="folder for invariants.md")
+    p = stage("bench", "the cost of the batched AC deck against bare AC analyses",
+              "Sweeps one device with the batched AC deck and with one bare single-excitation "
+              "AC analysis a bias, in run folders under BUILD/runs, and prints the cost of "
+              "each and their ratio. Writes no table.")
+    p.add_argument("--flavour", default="sky130_fd_pr__nfet_01v8")
+    p.add_argument("--w", type=float, default=0.65, help="W in um")
+    p.add_argument("--l", type=float, default=0.15, help="L in um")
+    p.add_argument("--process", default="tt", choices=list(kit.PROCESSES))
+    p.add_argument("--temp", type=float, default=27.0, help="temperature in C (default 27)")
     p = with_cells(stage("analytic", "the analytic calculator, or with --check the tables held "
                                      "against it",
                          "Prints the calculator's terms for one device, or with --check reads "
@@ -382,14 +484,20 @@ def parser():
     p.add_argument("--ps", type=float, help="source perimeter in um")
     for name, text, description in (
             ("sample", "every stage of the CI sample, with stage times",
-             "Runs every stage on the CI sample, so it reads and writes what each stage does, "
-             "and prints the time of each stage."),
-            ("run", "every stage for any cells (default: the first slice)",
-             "Runs every stage on the cells and corners given, so it reads and writes what "
-             "each stage does, and prints the time of each stage.")):
+             "Runs every stage on the CI sample of flintcv/default.toml (its device tables, "
+             "the invariants and Cgg plots on them, and its cells), so it reads and writes "
+             "what each stage does, and prints the time of each stage."),
+            ("run", "every stage of the default job, or for the cells given",
+             "Runs every stage on the default job of flintcv/default.toml (every device "
+             "table, the invariants and Cgg plots on them, and its cells), or with --cells "
+             "on those cells alone, so it reads and writes what each stage does, and prints "
+             "the time of each stage.")):
         p = stage(name, text, description)
-        p.add_argument("--cells", nargs="+", default=list(SLICE_CELLS))
-        p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
+        if name == "run":
+            p.add_argument("--cells", nargs="+", default=None,
+                           help="these cells alone, with the tables of their own devices")
+        p.add_argument("--corners", nargs="+", default=None, choices=sorted(kit.CORNERS))
+        p.add_argument("--reports", default=None, help="folder for invariants.md")
     return top
 
 
@@ -400,6 +508,11 @@ def dispatch(args):
         failed = stage_logic(args.cells, args.corner, args.build, args.workers)
         return 1 if failed else 0
     elif args.command == "tables":
+        if args.job:
+            from . import tables
+            _, failed = jobs.run_sets(jobs.plan(args.job).sets, args.build, args.workers,
+                                      args.grids or tables.SWEEPS)
+            return 1 if failed else 0
         if args.devices:
             from . import tables
             _, failed = jobs.run_devices(parse_devices(args.devices), args.corners, args.build,
@@ -430,14 +543,26 @@ def dispatch(args):
         problems = stage_check(args.cells, args.corner, args.build)
         if problems:
             raise SystemExit(f"check: {len(problems)} problem(s) at {args.corner}")
+    elif args.command == "invariants":
+        if args.devices:
+            sets = jobs.table_sets(parse_devices(args.devices), args.corners)
+        else:
+            sets = jobs.plan(args.job).sets
+        problems = stage_invariants(sets, args.build, args.reports,
+                                    stale=not args.devices and args.job == "default")
+        return 1 if problems else 0
+    elif args.command == "bench":
+        stage_bench(args)
     elif args.command in ("sample", "run"):
-        characterise(args)
+        characterise_job(args)
     return 0
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        if args.scheduler:
+            jobs.use_scheduler(args.scheduler)
         return dispatch(args)
     except Exception as error:
         # errors of the package are for the user; anything else is a fault of ours

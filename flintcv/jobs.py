@@ -1,29 +1,43 @@
-"""A thin local job runner: one fresh process, one libngspice and one run folder a job.
+"""A thin job runner: one fresh process, one libngspice and one run folder a job.
 
 A job is a module-level function called as `function(session, *args)` in its own process,
 so a job's second deck load never pays ngspice's growing reload time and no state leaks
-from one job into the next. Results come back in job order, whatever the worker count.
+from one job into the next. The processes are those of a local pool, or children of the
+workers of a Dask cluster. Results come back in job order, whatever the worker count.
 With `keep_going`, a job that raises gives a `Failed` in its place and the others go on.
 The device and junction table jobs of a set of cells or device sizes are planned here too.
 """
 
+import ctypes
+import functools
 import math
 import multiprocessing
 import os
+import pickle
+import signal
+import subprocess
 import sys
 import time
+import tomllib
+import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from tqdm import tqdm
 
-from . import junction, kit, netlist, tables
+from . import devices, junction, kit, netlist, tables
 
 # a progress line at least this often when the output is not a terminal
 PROGRESS_JOBS = 50
 PROGRESS_SHARE = 10
+
+# how long a Client waits for the Dask scheduler before we give up on it
+SCHEDULER_TIMEOUT = "10s"
+
+THREADS = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
 
 
 class JobError(ValueError):
@@ -57,6 +71,99 @@ def _call(job, runs):
     from . import spice
     session = spice.Session(Path(runs) / job.name)
     return job.function(session, *job.args, **job.kwargs)
+
+
+# a job under Dask
+
+CHILD = "from flintcv.jobs import child; child()"
+PR_SET_PDEATHSIG = 1
+
+
+def _call_alone(job, runs, folder):
+    """Run one job in a Python process of its own and return its result, for a Dask worker.
+
+    A Dask worker lives long and libngspice keeps its state per process, so each job gets a
+    fresh child. The child starts in `folder`, the working folder of the run() that sent the
+    job, so that relative paths in the job mean what they mean to a local pool. The job goes
+    in on the child's standard input, pickled after our import path so that the child can
+    find the job's module, and the outcome comes back on its output.
+    """
+    payload = pickle.dumps((os.getpid(), sys.path, pickle.dumps((job, runs))))
+    done = subprocess.run([sys.executable, "-c", CHILD], input=payload, stdout=subprocess.PIPE,
+                          cwd=folder, env={**os.environ, **dict.fromkeys(THREADS, "1")})
+    try:
+        succeeded, value = pickle.loads(done.stdout)
+    except Exception:
+        succeeded = None
+    if done.returncode or succeeded is None:
+        raise BrokenProcessPool(f"the process of job {job.name} exited with status "
+                                f"{done.returncode} and returned no result")
+    if not succeeded:
+        raise value
+    return value
+
+
+def child():
+    """The body of the child process that `_call_alone` starts."""
+    out = os.fdopen(os.dup(1), "wb")
+    # the job's prints and ngspice's own go to standard error, so the output holds only the outcome
+    os.dup2(2, 1)
+    parent, path, blob = pickle.load(sys.stdin.buffer)
+
+    # A Dask worker that is killed would leave this job running, while its rescheduled copy
+    # writes the same files, so we ask Linux to kill us when the parent goes.
+    ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, int(signal.SIGKILL))
+    if os.getppid() != parent:
+        sys.exit("the Dask worker that started this job has gone")
+
+    sys.path[:] = path + [p for p in sys.path if p not in path]
+    try:
+        job, runs = pickle.loads(blob)
+        outcome = (True, _call(job, runs))
+    except Exception as error:
+        traceback.print_exc()
+        outcome = (False, error)
+    # the outcome is unpickled here too, because an exception whose class takes other
+    # arguments pickles but fails to unpickle in the worker
+    try:
+        data = pickle.dumps(outcome)
+        pickle.loads(data)
+    except Exception as error:
+        succeeded, value = outcome
+        text = f"its result cannot be pickled: {one_line(error)}" if succeeded else one_line(value)
+        data = pickle.dumps((False, JobError(text)))
+    out.write(data)
+    out.close()
+
+
+# the scheduler address of every run() given none of its own
+default_scheduler = None
+
+
+def use_scheduler(address):
+    """Send every later run() that names no scheduler to the Dask cluster at `address`."""
+    global default_scheduler
+    default_scheduler = address
+
+
+@contextmanager
+def _cluster(address):
+    """A concurrent.futures executor on the Dask cluster of a scheduler address."""
+    from distributed import Client
+    try:
+        client = Client(address, timeout=SCHEDULER_TIMEOUT, set_as_default=False)
+    except Exception as error:
+        raise JobError(f"cannot reach the Dask scheduler at {address}: {one_line(error)}") from None
+    # pure=False, because Dask would otherwise hand back a result it still holds for an
+    # identical call instead of running the job again
+    executor = client.get_executor(pure=False)
+    try:
+        yield executor
+    except BaseException:
+        executor.shutdown(wait=False)
+        raise
+    finally:
+        client.close()
 
 
 def workers_default():
@@ -120,46 +227,47 @@ def _pool(workers, count):
                                max_tasks_per_child=1)
 
 
-def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream=None):
+def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream=None,
+        scheduler=None):
     """Run jobs in fresh processes and return their results in order.
 
     Without `keep_going` the first error is raised. With it, a job that raises gives a
     `Failed`; a process that dies breaks the pool, so the jobs it left unfinished run again
     one at a time, each in a pool of its own, to find which one died.
+
+    With `scheduler`, the address of a Dask scheduler (by default the one given to
+    `use_scheduler`), the jobs run on its cluster instead and `workers` is not used. Each job
+    then starts a process of its own inside a Dask worker, so a process that dies is known at
+    once and nothing runs again.
     """
     runs = Path(build) / "runs"
     workers = workers or workers_default()
+    scheduler = scheduler or default_scheduler
     if not jobs:
         return []
     names = [j.name for j in jobs]
     if len(set(names)) != len(names):
         raise ValueError("job names must be unique, one run folder each")
     # one thread a run: numpy's BLAS would otherwise start a thread pool in every worker
-    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    for name in THREADS:
         os.environ.setdefault(name, "1")
     results = [None] * len(jobs)
-    finished = set()
     progress = Progress(len(jobs), desc, stream)
     try:
+        if scheduler:
+            call = functools.partial(_call_alone, folder=os.getcwd())
+            with _cluster(scheduler) as executor:
+                died = _gather(executor, call, jobs, runs, results, keep_going, progress)
+            for i in died:
+                results[i] = Failed(jobs[i].name, "its worker process died")
+                progress.update(results[i])
+            return results
+
         with _pool(workers, len(jobs)) as pool:
-            futures = {pool.submit(_call, job, str(runs)): i for i, job in enumerate(jobs)}
-            for future in as_completed(futures):
-                i = futures[future]
-                try:
-                    results[i] = future.result()
-                except BrokenProcessPool:
-                    if not keep_going:
-                        raise
-                    continue
-                except Exception as error:
-                    if not keep_going:
-                        raise
-                    results[i] = Failed(jobs[i].name, one_line(error))
-                finished.add(i)
-                progress.update(results[i] if isinstance(results[i], Failed) else None)
+            unfinished = _gather(pool, _call, jobs, runs, results, keep_going, progress)
 
         # after a process died: the rest one at a time
-        for i in [i for i in range(len(jobs)) if i not in finished]:
+        for i in unfinished:
             with _pool(1, 1) as pool:
                 try:
                     results[i] = pool.submit(_call, jobs[i], str(runs)).result()
@@ -173,7 +281,38 @@ def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream
     return results
 
 
+def _gather(executor, call, jobs, runs, results, keep_going, progress):
+    """Submit every job and fill `results` in job order; return the jobs a dead process left."""
+    futures = {executor.submit(call, job, str(runs)): i for i, job in enumerate(jobs)}
+    died = []
+    for future in as_completed(futures):
+        i = futures[future]
+        try:
+            results[i] = future.result()
+        except BrokenProcessPool:
+            if not keep_going:
+                raise
+            died.append(i)
+            continue
+        except Exception as error:
+            if not keep_going:
+                raise
+            results[i] = Failed(jobs[i].name, one_line(error))
+        progress.update(results[i] if isinstance(results[i], Failed) else None)
+    return sorted(died)
+
+
 # device table jobs
+
+@dataclass(frozen=True)
+class TableSet:
+    """One device at one process corner, at each of its table temperatures."""
+    flavour: str
+    w: float
+    l: float
+    process: str
+    temps: tuple
+
 
 def job_name(flavour, w, l, process, grid):
     return f"tables_{kit.flavour(flavour).short}_w{w:g}_l{l:g}_{process}_{grid}"
@@ -203,42 +342,94 @@ def process_temps(corners):
     return {process: tuple(sorted(t)) for process, t in temps.items()}
 
 
-def table_jobs(sizes, corners, build="build", grids=tables.SWEEPS):
-    """One job a (device, process, grid), each at every table temperature of its process."""
+def table_sets(sizes, corners):
+    """The table sets of (flavour, w, l) sizes at the table temperatures of the corners."""
     sizes = list(sizes)
     if not sizes:
+        raise tables.TableError("no devices given to sweep")
+    temps = process_temps(corners)
+    return merge_sets(TableSet(kit.flavour(f).name, float(w), float(l), process, t)
+                      for f, w, l in sizes for process, t in temps.items())
+
+
+def merge_sets(sets):
+    """One set a device and process, holding the union of the temperatures, in a fixed order."""
+    merged = {}
+    for s in sets:
+        if s.process not in kit.PROCESSES:
+            raise tables.TableError(f"unknown process corner '{s.process}' "
+                                    f"(known: {', '.join(kit.PROCESSES)})")
+        if not s.temps:
+            raise tables.TableError(f"{kit.flavour(s.flavour).short} {s.w:g}/{s.l:g} {s.process}: "
+                                    "no temperature to sweep at")
+        key = (kit.flavour(s.flavour).name, float(s.w), float(s.l), s.process)
+        merged.setdefault(key, set()).update(float(t) for t in s.temps)
+    return [TableSet(*key, tuple(sorted(t))) for key, t in sorted(merged.items())]
+
+
+def set_jobs(sets, build="build", grids=tables.SWEEPS):
+    """One job a table set and grid."""
+    sets = merge_sets(sets)
+    if not sets:
         raise tables.TableError("no devices given to sweep")
     unknown = [g for g in grids if g not in tables.SWEEPS]
     if unknown or not grids:
         raise tables.TableError(f"unknown grids {unknown or grids} "
                                 f"(known: {', '.join(tables.SWEEPS)})")
-    temps = process_temps(corners)
     work = []
-    for f, w, l in sizes:
-        for process in temps:
-            for grid in grids:
-                sweep = junction.sweep_job if grid == junction.GRID else tables.sweep_job
-                work.append(Job(job_name(f, w, l, process, grid), sweep,
-                                (f, w, l, process, grid, temps[process], str(build))))
+    for s in sets:
+        for grid in grids:
+            sweep = junction.sweep_job if grid == junction.GRID else tables.sweep_job
+            work.append(Job(job_name(s.flavour, s.w, s.l, s.process, grid), sweep,
+                            (s.flavour, s.w, s.l, s.process, grid, s.temps, str(build))))
     return work
 
 
-def run_cells(cells, corners, build="build", workers=None, grids=tables.SWEEPS):
-    """Device tables of every transistor size in the cells, for every process of the corners."""
+# rough seconds a temperature of each sweep on the 1.8 V grids, for the submission order only,
+# which puts the longest jobs first so that none starts last
+SWEEP_WEIGHT = {"ac": 7.0, "dc": 8.0, "junction": 1.0}
+
+
+def _weight(job):
+    flavour, _, _, _, grid, temps = job.args[:6]
+    return SWEEP_WEIGHT[grid] * len(temps) * (2.5 if tables.scale_of(flavour) > 1 else 1.0)
+
+
+def table_jobs(sizes, corners, build="build", grids=tables.SWEEPS):
+    """One job a (device, process, grid), each at every table temperature of its process."""
+    return set_jobs(table_sets(sizes, corners), build, grids)
+
+
+def run_cells(cells, corners, build="build", workers=None, grids=tables.SWEEPS, extra=(),
+              scheduler=None):
+    """Device tables of every transistor size in the cells, for every process of the corners,
+    and of the `extra` table sets."""
     # the corners are refused before any netlist is read
     process_temps(corners)
-    return run_devices(devices_of(cells, build), corners, build, workers, grids)
+    sets = table_sets(devices_of(cells, build), corners) + list(extra)
+    return run_sets(sets, build, workers, grids, scheduler)
 
 
-def run_devices(sizes, corners, build="build", workers=None, grids=tables.SWEEPS):
-    """Device tables of (flavour, w, l) sizes, for every process of the corners.
+def run_devices(sizes, corners, build="build", workers=None, grids=tables.SWEEPS, scheduler=None):
+    """Device tables of (flavour, w, l) sizes, for every process of the corners."""
+    return run_sets(table_sets(sizes, corners), build, workers, grids, scheduler)
+
+
+def run_sets(sets, build="build", workers=None, grids=tables.SWEEPS, scheduler=None):
+    """Device tables of table sets.
 
     A job that fails is printed and the others go on. Returns the results of the jobs that ran
     and {(flavour, w, l, process): error} of the devices whose sweep failed.
     """
     start = time.perf_counter()
-    work = table_jobs(sizes, corners, build, grids)
-    outcome = run(work, build=build, workers=workers, desc="device tables", keep_going=True)
+    work = set_jobs(sets, build, grids)
+    order = sorted(range(len(work)), key=lambda i: -_weight(work[i]))
+    options = {"scheduler": scheduler} if scheduler else {}
+    ran = run([work[i] for i in order], build=build, workers=workers, desc="device tables",
+              keep_going=True, **options)
+    outcome = [None] * len(work)
+    for i, r in zip(order, ran):
+        outcome[i] = r
     results, failed = [], {}
     for job, r in zip(work, outcome):
         if isinstance(r, Failed):
@@ -255,3 +446,66 @@ def run_devices(sizes, corners, build="build", workers=None, grids=tables.SWEEPS
     print(f"device tables: {len(work)} jobs in {time.perf_counter() - start:.1f} s, "
           f"{len(work) - len(results)} failed", flush=True)
     return results, failed
+
+
+# the default job and the CI sample
+
+JOBS_FILE = Path(__file__).parent / "default.toml"
+
+
+@dataclass(frozen=True)
+class Plan:
+    """A named job of the jobs file: its table sets, cells and Liberty corners."""
+    name: str
+    sets: tuple
+    cells: tuple
+    corners: tuple
+
+
+def plan(name, path=JOBS_FILE):
+    """The `default` job or the CI `sample` from the jobs file, every entry checked."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise JobError(f"jobs file not found: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise JobError(f"{path}: not TOML ({error})") from None
+    if name not in data:
+        raise JobError(f"{path} holds no job '{name}' (known: {', '.join(sorted(data))})")
+    entry = data[name]
+    where = f"{path} [{name}]"
+    try:
+        cells = tuple(entry["cells"])
+        corners = tuple(entry["corners"])
+        for corner in corners:
+            kit.corner(corner)
+        if "device" in entry:
+            temps = tuple(float(t) for t in entry["temperatures"])
+            sets = [TableSet(d["flavour"], float(w), float(l), process, temps)
+                    for d in entry["device"] for w, l in d["sizes"]
+                    for process in entry["processes"]]
+        else:
+            sets = []
+            for group in entry["tables"]:
+                if "corners" in group:
+                    sets += table_sets([tuple(x) for x in group["sizes"]], group["corners"])
+                else:
+                    sets += [TableSet(f, float(w), float(l), group["process"],
+                                      tuple(float(t) for t in group["temperatures"]))
+                             for f, w, l in group["sizes"]]
+    except KeyError as error:
+        raise JobError(f"{where}: no {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise JobError(f"{where}: garbled entry ({error})") from None
+    except kit.KitError as error:
+        raise JobError(f"{where}: {error}") from None
+    try:
+        sets = merge_sets(sets)
+        for s in sets:
+            devices.bin_for(s.flavour, s.w, s.l)
+    except (kit.KitError, tables.TableError) as error:
+        raise JobError(f"{where}: {error}") from None
+    if not sets or not cells:
+        raise JobError(f"{where}: no table sets or no cells")
+    return Plan(name, tuple(sets), cells, corners)

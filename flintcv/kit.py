@@ -27,6 +27,8 @@ class Flavour:
     supply: float
     model: str
     lengths: tuple
+    # the nominal supply, the VDD of the region rules
+    vdd: float
 
     @property
     def short(self):
@@ -36,12 +38,12 @@ class Flavour:
 FLAVOURS = {
     f.name: f
     for f in (
-        Flavour("sky130_fd_pr__nfet_01v8", "n", 1.95, "nshort_model", (0.15, 0.35, 0.75)),
-        Flavour("sky130_fd_pr__nfet_01v8_lvt", "n", 1.95, "nlowvt_model", (0.15, 0.35, 0.75)),
-        Flavour("sky130_fd_pr__pfet_01v8", "p", 1.95, "pshort_model", (0.15, 0.35, 0.75)),
-        Flavour("sky130_fd_pr__pfet_01v8_hvt", "p", 1.95, "phighvt_model", (0.15, 0.35, 0.75)),
-        Flavour("sky130_fd_pr__nfet_g5v0d10v5", "n", 5.5, "nhv_model", (0.5, 0.7, 1.5)),
-        Flavour("sky130_fd_pr__pfet_g5v0d10v5", "p", 5.5, "phv_model", (0.5, 0.7, 1.5)),
+        Flavour("sky130_fd_pr__nfet_01v8", "n", 1.95, "nshort_model", (0.15, 0.35, 0.75), 1.8),
+        Flavour("sky130_fd_pr__nfet_01v8_lvt", "n", 1.95, "nlowvt_model", (0.15, 0.35, 0.75), 1.8),
+        Flavour("sky130_fd_pr__pfet_01v8", "p", 1.95, "pshort_model", (0.15, 0.35, 0.75), 1.8),
+        Flavour("sky130_fd_pr__pfet_01v8_hvt", "p", 1.95, "phighvt_model", (0.15, 0.35, 0.75), 1.8),
+        Flavour("sky130_fd_pr__nfet_g5v0d10v5", "n", 5.5, "nhv_model", (0.5, 0.7, 1.5), 5.0),
+        Flavour("sky130_fd_pr__pfet_g5v0d10v5", "p", 5.5, "phv_model", (0.5, 0.7, 1.5), 5.0),
     )
 }
 

@@ -14,7 +14,6 @@ import json
 import os
 import re
 import tempfile
-import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -146,11 +145,14 @@ class _Library:
             raise SpiceError(f"no vector {name}")
         v = info.contents
         n = v.length
+        # copied out whole, because ngspice frees the data with the plot
         if v.real:
-            return np.ctypeslib.as_array(v.real, shape=(n,)).copy()
-        raw = ctypes.cast(v.complex, ctypes.POINTER(ctypes.c_double))
-        pairs = np.ctypeslib.as_array(raw, shape=(2 * n,)).copy()
-        return pairs[0::2] + 1j * pairs[1::2]
+            out = np.empty(n)
+            ctypes.memmove(out.ctypes.data, v.real, out.nbytes)
+        else:
+            out = np.empty(n, dtype=complex)
+            ctypes.memmove(out.ctypes.data, v.complex, out.nbytes)
+        return out
 
 
 _library = None
@@ -328,8 +330,24 @@ def model_hashes(process):
     return _model_hashes[key]
 
 
+def contents_digest(arrays):
+    """SHA-256 of every array's name, dtype, shape and bytes, in name order."""
+    digest = hashlib.sha256()
+    for name in sorted(arrays):
+        array = np.asarray(arrays[name])
+        digest.update(json.dumps([name, array.dtype.str, list(array.shape)]).encode())
+        digest.update(array.tobytes())
+    return digest.hexdigest()
+
+
 class Cache:
-    """Results keyed by everything that can change them, written atomically."""
+    """Results keyed by everything that can change them, written atomically.
+
+    Each entry carries its key and a digest of its arrays, and an entry that does not load,
+    or whose key or digest does not match, is deleted and reported as absent, so that the
+    caller sweeps again. The zip CRC alone is not enough: a changed byte in a member name
+    or in the archive's directory can leave an entry that loads with an array missing.
+    """
 
     def __init__(self, root):
         self.root = Path(root)
@@ -352,15 +370,18 @@ class Cache:
         path = self.path(key)
         if not path.exists():
             return None
+        # numpy and zipfile raise many kinds of error on a damaged archive (BadZipFile,
+        # NotImplementedError for a changed method byte, RuntimeError for a changed flag byte)
         try:
             with np.load(path, allow_pickle=False) as data:
                 arrays = {name: data[name] for name in data.files}
-            if arrays.get("__key__", np.array("")).item() != key:
-                raise ValueError("key mismatch")
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile):
+            stored_key = arrays.pop("__key__", np.array("")).item()
+            stored_digest = arrays.pop("__sha256__", np.array("")).item()
+            if stored_key != key or stored_digest != contents_digest(arrays):
+                raise ValueError("key or contents mismatch")
+        except Exception:
             path.unlink(missing_ok=True)
             return None
-        arrays.pop("__key__")
         return arrays
 
     def store(self, key, arrays):
@@ -369,7 +390,8 @@ class Cache:
         fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=".tmp-", suffix=".npz")
         try:
             with os.fdopen(fd, "wb") as f:
-                np.savez(f, __key__=np.array(key), **arrays)
+                np.savez(f, __key__=np.array(key), __sha256__=np.array(contents_digest(arrays)),
+                         **arrays)
             os.replace(tmp, path)
         except BaseException:
             Path(tmp).unlink(missing_ok=True)

@@ -119,7 +119,6 @@ def cached_sweeps(session, label, deck, flavour, w, l, process, temps, descripti
             "instance": _instance_line(deck),
             "bin": str(arrays["bin"]),
             "size_read_back": [float(x) for x in arrays["size"]],
-            "cached": cached,
         }
         yield float(temp), arrays, provenance
 

@@ -42,6 +42,18 @@ FORMAT = "flint-cv device table 1"
 ADMITTANCE_FORMAT = ("Y[i, j] = current into terminal i per volt on terminal j, terminals d g s b; "
                      "version 1")
 
+# Vgs points a batched AC analysis holds. ngspice's cost per device of one analysis grows
+# with the circuit's size, so a few slots altered chunk by chunk beat one deck of the whole
+# axis (`flint-cv bench` prints the cost a bias).
+CHUNK = 4
+
+# The Vds = 0 row of the AC grid is taken at this small positive Vds. At exactly 0 V BSIM4
+# picks forward or reverse mode by the sign of the solver's residue on the internal drain and
+# source nodes, and the four copies of one bias did not always agree: the gate row of a
+# pfet_01v8_hvt 1.0/0.15 at ss 125 C, Vgs = Vds = 0, Vsb = -0.1 V failed to close by 30% of
+# Cgg. The forward limit is what the lookups want, since they swap drain and source below zero.
+ZERO_VDS = 1e-5
+
 # the key=value words of an instance line that `check_instance` leaves out
 INSTANCE_IGNORED = ("m",)
 
@@ -136,7 +148,7 @@ def _number(value):
     return f"{float(value):.9g}"
 
 
-def _source(name, node, sign, value):
+def source_line(name, node, sign, value):
     plus, minus = (node, "0") if sign > 0 else ("0", node)
     return f"{name} {plus} {minus} dc {_number(value)}"
 
@@ -148,14 +160,17 @@ def _ac_device(i, excited):
 
 
 def ac_deck(flavour, w, l, process):
+    """The batched AC deck: CHUNK Vgs slots of four device copies each, fed from shared sources.
+
+    The sweep sets the slots' Vgs sources to one chunk of the axis at a time.
+    """
     fl = kit.flavour(flavour)
     kit.model_files(process)
     gs_name, ds_name, sb_name = FRAME[fl.polarity]
     gs_sign, ds_sign, sb_sign = NODE_SIGN[fl.polarity]
-    gs, _, _ = axes(fl.name, "ac")
     rows = []
-    for i, vgs in enumerate(gs):
-        rows += ["", f"* {gs_name} = {vgs:g} V", _source(f"{gs_name}_{i}", f"ng_{i}", gs_sign, vgs)]
+    for i in range(CHUNK):
+        rows += ["", f"* Vgs slot {i}", source_line(f"{gs_name}_{i}", f"ng_{i}", gs_sign, 0.0)]
         shared = {"d": "nd", "g": f"ng_{i}", "s": "0", "b": "nb"}
         for excited in TERMINALS:
             nodes = {t: f"{t}_{i}_{excited}" for t in TERMINALS}
@@ -165,9 +180,19 @@ def ac_deck(flavour, w, l, process):
             rows.append(devices.instance(_ac_device(i, excited), nodes["d"], nodes["g"], nodes["s"],
                                          nodes["b"], fl.name, w, l))
     return template("ac_batched.spice").substitute(
-        flavour=fl.name, models=kit.models_lib(), process=process,
-        drain=_source(ds_name, "nd", ds_sign, 0.0), body=_source(sb_name, "nb", sb_sign, 0.0),
+        flavour=fl.name, models=kit.models_lib(), process=process, chunk=CHUNK,
+        drain=source_line(ds_name, "nd", ds_sign, 0.0), body=source_line(sb_name, "nb", sb_sign, 0.0),
         rows="\n".join(rows))
+
+
+def chunks(values):
+    """The Vgs axis in runs of CHUNK slots, the last run padded with its own last value."""
+    values = list(values)
+    runs = []
+    for start in range(0, len(values), CHUNK):
+        run = values[start:start + CHUNK]
+        runs.append((start, len(run), run + [run[-1]] * (CHUNK - len(run))))
+    return runs
 
 
 DC_QUANTITIES = (("id", "id"), ("gm", "gm"), ("gds", "gds"), ("gmb", "gmbs"))
@@ -182,8 +207,8 @@ def dc_deck(flavour, w, l, process):
     saves = [f"@{device}[{p}]" for _, p in DC_QUANTITIES] + ["v(g)", "v(d)", "v(b)"]
     return template("dc_sweep.spice").substitute(
         flavour=fl.name, models=kit.models_lib(), process=process,
-        gate=_source(names[0], "g", signs[0], 0.0), drain=_source(names[1], "d", signs[1], 0.0),
-        body=_source(names[2], "b", signs[2], 0.0),
+        gate=source_line(names[0], "g", signs[0], 0.0), drain=source_line(names[1], "d", signs[1], 0.0),
+        body=source_line(names[2], "b", signs[2], 0.0),
         device=devices.instance("m", "d", "g", "0", "b", fl.name, w, l),
         saves=" ".join(saves))
 
@@ -257,20 +282,23 @@ def sweep_ac(circuit, flavour):
     """
     fl = kit.flavour(flavour)
     gs, ds, sb = axes(fl.name, "ac")
-    _, ds_name, sb_name = FRAME[fl.polarity]
-    names = _ac_names(len(gs))
+    gs_name, ds_name, sb_name = FRAME[fl.polarity]
+    names = _ac_names(CHUNK)
     analysis = f"ac lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}"
     y = np.empty((len(gs), len(ds), len(sb), len(FREQUENCIES), 4, 4), dtype=complex)
     for k, vsb in enumerate(sb):
         for j, vds in enumerate(ds):
-            circuit.set(sources={ds_name: vds, sb_name: vsb})
-            result = circuit.run(analysis, names + ["frequency"])
-            if not np.allclose(result["frequency"].real, FREQUENCIES, rtol=1e-9, atol=0):
-                raise TableError(f"{circuit.deck_path}: AC frequencies {result['frequency'].real} "
-                                 f"are not {FREQUENCIES}")
-            # measurement sources point from the terminal to the shared node
-            currents = -np.stack([result[n] for n in names])
-            y[:, j, k] = currents.reshape(len(gs), 4, 4, len(FREQUENCIES)).transpose(0, 3, 2, 1)
+            circuit.set(sources={ds_name: vds if vds > 0 else ZERO_VDS, sb_name: vsb})
+            for start, count, slots in chunks(gs):
+                circuit.set(sources={f"{gs_name}_{i}": v for i, v in enumerate(slots)})
+                result = circuit.run(analysis, names + ["frequency"])
+                if not np.allclose(result["frequency"].real, FREQUENCIES, rtol=1e-9, atol=0):
+                    raise TableError(f"{circuit.deck_path}: AC frequencies "
+                                     f"{result['frequency'].real} are not {FREQUENCIES}")
+                # measurement sources point from the terminal to the shared node
+                currents = -np.stack([result[n] for n in names])
+                block = currents.reshape(CHUNK, 4, 4, len(FREQUENCIES)).transpose(0, 3, 2, 1)
+                y[start:start + count, j, k] = block[:count]
     return y
 
 
@@ -369,6 +397,7 @@ def sweep_description(flavour, grid):
                    "frequencies": list(FREQUENCIES) if grid == "ac" else None}
     if grid == "ac":
         description["admittance"] = ADMITTANCE_FORMAT
+        description["zero_vds_taken_at"] = ZERO_VDS
     return description
 
 
@@ -456,11 +485,14 @@ def write_grid(build, flavour, w, l, process, temp, grid, grid_axes, data, prove
     else:
         raise TableError(f"unknown grid '{grid}' (known: {', '.join(GRIDS)})")
     names = columns(fl.polarity, grid)
-    table = pd.DataFrame(frame)
-    table = pd.concat([table, pd.DataFrame(values, columns=names[len(frame):])], axis=1)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".csv.tmp")
-    table.to_csv(tmp, index=False, float_format="%.7g")
+    # formatted row by row in Python, which is twice as fast as pandas for these sizes
+    rows = np.concatenate([np.stack(list(frame.values()), axis=1).astype(float), values], axis=1)
+    line = ",".join("%d" if name == "failed" else "%.7g" for name in names)
+    with open(tmp, "w") as out:
+        out.write(",".join(names) + "\n")
+        out.writelines(line % tuple(row) + "\n" for row in rows.tolist())
     digest = hashlib.sha256(tmp.read_bytes()).hexdigest()
     sidecar = {
         "format": FORMAT, "grid": grid, "flavour": fl.name, "polarity": fl.polarity,

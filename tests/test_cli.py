@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from flintcv import cli, gates, netlist
+from flintcv import cli, gates, jobs, netlist
 
 INV = "sky130_fd_sc_hd__inv_2"
 CORNER = "tt_025C_1v80"
@@ -23,7 +23,29 @@ def test_build_and_workers_before_or_after_the_subcommand(argv):
 
 def test_defaults_without_build_or_workers():
     args = cli.parser().parse_args(["run", "--cells", INV])
-    assert (args.build, args.workers, args.corners) == ("build", None, list(cli.SLICE_CORNERS))
+    assert (args.build, args.workers, args.corners, args.scheduler) == ("build", None, None, None)
+
+
+@pytest.mark.parametrize("argv, expected", [
+    (["run", "--cells", INV], ((INV,), ("tt_025C_1v80",), (), False)),
+    (["run", "--cells", INV, "--corners", "ss_100C_1v60"], ((INV,), ("ss_100C_1v60",), (), False)),
+    (["run"], ("default", True)),
+    (["sample"], ("sample", False)),
+    (["sample", "--corners", "ff_n40C_1v95"], ("sample", False)),
+])
+def test_run_and_sample_take_their_job(monkeypatch, argv, expected):
+    seen = []
+    monkeypatch.setattr(cli, "characterise", lambda cells, corners, build, workers, sets=(),
+                        reports=None, stale=False: seen.append((tuple(cells), tuple(corners),
+                                                               tuple(sets), stale)))
+    assert cli.main(argv) == 0
+    cells, corners, sets, stale = seen[0]
+    if isinstance(expected[0], tuple):
+        assert (cells, corners, sets, stale) == expected
+        return
+    plan = jobs.plan(expected[0])
+    assert (cells, sets, stale) == (plan.cells, plan.sets, expected[1])
+    assert corners == (tuple(argv[-1:]) if "--corners" in argv else plan.corners)
 
 
 def test_netlist_refuses_a_corner(capsys):

@@ -412,6 +412,49 @@ def test_damaged_entry_is_never_used(cache, damage):
     assert not path.exists()
 
 
+def test_changed_number_in_a_sound_archive_is_never_used(cache):
+    key = cache.key("* deck", STATE, "tt")
+    _, path = stored(cache, key)
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files}
+    arrays["id"] = arrays["id"].copy()
+    arrays["id"][0] *= 1.001
+    with open(path, "wb") as f:
+        np.savez(f, **arrays)
+    assert cache.load(key) is None
+    assert not path.exists()
+
+
+def test_entry_without_a_digest_is_never_used(cache):
+    key = cache.key("* deck", STATE, "tt")
+    path = cache.path(key)
+    path.parent.mkdir(parents=True)
+    with open(path, "wb") as f:
+        np.savez(f, __key__=np.array(key), id=np.ones(3))
+    assert cache.load(key) is None
+    assert not path.exists()
+
+
+def test_one_changed_bit_anywhere_is_refused_or_harmless(cache):
+    key = cache.key("* deck", STATE, "tt")
+    arrays, path = stored(cache, key)
+    sound = path.read_bytes()
+    used = []
+    for at in range(len(sound)):
+        for bit in (0x01, 0x80):
+            damaged = bytearray(sound)
+            damaged[at] ^= bit
+            path.write_bytes(bytes(damaged))
+            loaded = cache.load(key)
+            if loaded is None:
+                continue
+            if sorted(loaded) != sorted(arrays) or any(
+                    loaded[n].dtype != arrays[n].dtype or not np.array_equal(loaded[n], arrays[n])
+                    for n in arrays):
+                used.append((at, bit))
+    assert used == []
+
+
 def test_entry_under_another_key_is_never_used(cache):
     key = cache.key("* deck", STATE, "tt")
     other = cache.key("* deck", {**STATE, "temp": 125.0}, "tt")

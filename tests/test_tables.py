@@ -631,15 +631,21 @@ def test_run_cells_runs_the_job_list_and_prints_each_job(tmp_path, monkeypatch, 
     corners = ["tt_025C_1v80", "ss_100C_1v60"]
     results, failed = jobs.run_cells(cells, corners, build=tmp_path, workers=2)
     expected = jobs.table_jobs(jobs.devices_of(cells, tmp_path), corners, tmp_path)
-    assert [(j.name, j.args) for j in seen["work"]] == [(j.name, j.args) for j in expected]
+    assert sorted((j.name, j.args) for j in seen["work"]) == sorted((j.name, j.args)
+                                                                     for j in expected)
+    # the longest jobs go first, the DC sweeps of the two temperatures
+    assert [j.args[4] for j in seen["work"]][:6] == ["dc"] * 6
     assert len(results) == 18 and seen["build"] == tmp_path and seen["workers"] == 2
     assert seen["keep_going"] and failed == {}
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == ("  nfet_01v8 0.65/0.15 tt ac: load 1.0 s, -40 C 2.0 s, 27 C 2.0 s, "
+    # printed in the order of the sets, devices and processes sorted
+    assert lines[0] == ("  nfet_01v8 0.65/0.15 ss ac: load 1.0 s, 27 C 2.0 s, 125 C 2.0 s, "
                         "failed biases 6")
-    assert lines[4] == ("  nfet_01v8 0.65/0.15 ss dc: load 1.0 s, 27 C 2.0 s, 125 C 2.0 s, "
+    assert lines[1] == ("  nfet_01v8 0.65/0.15 ss dc: load 1.0 s, 27 C 2.0 s, 125 C 2.0 s, "
                         "failed biases 0")
-    assert lines[5].startswith("  nfet_01v8 0.65/0.15 ss junction: ")
+    assert lines[2].startswith("  nfet_01v8 0.65/0.15 ss junction: ")
+    assert lines[3] == ("  nfet_01v8 0.65/0.15 tt ac: load 1.0 s, -40 C 2.0 s, 27 C 2.0 s, "
+                        "failed biases 6")
     assert re.fullmatch(r"device tables: 18 jobs in \d+\.\d s, 0 failed", lines[-1])
 
 

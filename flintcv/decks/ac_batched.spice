@@ -1,4 +1,4 @@
-* flint-cv batched AC deck: four copies of $flavour a Vgs point, one terminal excited in each
+* flint-cv batched AC deck: $chunk Vgs slots of four $flavour copies, one terminal excited in each
 .lib $models $process
 
 * shared drain and body bias, in the device's own frame

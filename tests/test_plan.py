@@ -1,0 +1,180 @@
+"""The default job and the CI sample of flintcv/default.toml, and the batched-deck benchmark."""
+
+import numpy as np
+import pytest
+
+from flintcv import bench, cli, devices, jobs, kit
+from flintcv.sweep import TableError
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases" / "jobs"
+HD = "sky130_fd_sc_hd__"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+CELL_SIZES = [(NFET, 0.42, 0.15), (NFET, 0.65, 0.15), (PFET_HVT, 0.64, 0.15),
+              (PFET_HVT, 0.94, 0.15), (PFET_HVT, 1.0, 0.15)]
+
+
+def sizes_of(plan):
+    found = {}
+    for s in plan.sets:
+        found.setdefault(s.flavour, set()).add((s.w, s.l))
+    return found
+
+
+def test_default_job_holds_every_flavour_corner_and_temperature():
+    plan = jobs.plan("default")
+    assert set(sizes_of(plan)) == set(kit.FLAVOURS)
+    assert {(s.process, s.temps) for s in plan.sets} == {
+        (p, (-40.0, 27.0, 125.0)) for p in kit.PROCESSES}
+    assert len(plan.sets) == 84 and sum(len(s.temps) for s in plan.sets) == 252
+    for flavour, sizes in sizes_of(plan).items():
+        # every L point of the flavour, and a W pair inside one bin at the first L
+        assert {l for _, l in sizes} == set(kit.flavour(flavour).lengths)
+        first = [(w, l) for w, l in sizes if l == kit.flavour(flavour).lengths[0]]
+        bins = {}
+        for w, l in first:
+            bins.setdefault(devices.bin_for(flavour, w, l), []).append(w)
+        assert max(len(ws) for ws in bins.values()) >= 2, flavour
+    # the cells' own sizes are table points
+    for flavour, w, l in CELL_SIZES:
+        assert (w, l) in sizes_of(plan)[flavour]
+
+
+def test_ci_sample_tables():
+    plan = jobs.plan("sample")
+    at = {(s.flavour, s.w, s.l, s.process): s.temps for s in plan.sets}
+    for flavour, w, l in CELL_SIZES:
+        assert at[(flavour, w, l, "tt")] == (-40.0, 27.0)
+        assert at[(flavour, w, l, "ss")] == (27.0, 125.0)
+        assert at[(flavour, w, l, "ff")] == (-40.0,)
+    # the second W point of each cell bin at tt and 27 C
+    for flavour, w, partner in ((NFET, 0.5, 0.42), (NFET, 0.9, 0.65), (PFET_HVT, 2.0, 1.0)):
+        assert at[(flavour, w, 0.15, "tt")] == (27.0,)
+        devices.same_bin(flavour, [(w, 0.15), (partner, 0.15)])
+    # one table of every other flavour
+    others = set(kit.FLAVOURS) - {NFET, PFET_HVT}
+    assert {k[0] for k in at if k[0] in others} == others
+    assert all(at[k] == (27.0,) and k[3] == "tt" for k in at if k[0] in others)
+    assert len(plan.sets) == 22 and sum(len(s.temps) for s in plan.sets) == 32
+    assert plan.cells == (HD + "inv_2", HD + "nor3_1") and plan.corners == ("tt_025C_1v80",)
+
+
+def test_sets_merge_temperatures_and_keep_a_fixed_order():
+    a = jobs.TableSet(NFET, 0.65, 0.15, "tt", (27.0,))
+    b = jobs.TableSet("nfet_01v8", 0.65, 0.15, "tt", (-40.0, 27.0))
+    c = jobs.TableSet(NFET, 0.42, 0.15, "ss", (125.0,))
+    for order in ([a, b, c], [c, b, a]):
+        assert jobs.merge_sets(order) == [jobs.TableSet(NFET, 0.42, 0.15, "ss", (125.0,)),
+                                          jobs.TableSet(NFET, 0.65, 0.15, "tt", (-40.0, 27.0))]
+    with pytest.raises(TableError, match="unknown process corner 'nokit'"):
+        jobs.merge_sets([jobs.TableSet(NFET, 0.65, 0.15, "nokit", (27.0,))])
+    with pytest.raises(TableError, match="no temperature"):
+        jobs.merge_sets([jobs.TableSet(NFET, 0.65, 0.15, "tt", ())])
+
+
+def test_longest_jobs_are_submitted_first(monkeypatch):
+    seen = []
+    monkeypatch.setattr(jobs, "run", lambda work, **options: seen.extend(work) or [
+        jobs.Failed(j.name, "not run") for j in work])
+    sets = [jobs.TableSet(NFET, 0.65, 0.15, "tt", (27.0,)),
+            jobs.TableSet("sky130_fd_pr__nfet_g5v0d10v5", 1.0, 0.5, "tt", (27.0,))]
+    _, failed = jobs.run_sets(sets, grids=("junction", "ac"))
+    assert [(j.args[0], j.args[4]) for j in seen] == [
+        ("sky130_fd_pr__nfet_g5v0d10v5", "ac"), (NFET, "ac"),
+        ("sky130_fd_pr__nfet_g5v0d10v5", "junction"), (NFET, "junction")]
+    assert len(failed) == 2
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("missing.toml", None, "jobs file not found"),
+    ("garbled.toml", "", "not TOML"),
+])
+def test_a_missing_or_garbled_jobs_file_fails(name, text, message):
+    with pytest.raises(jobs.JobError, match=message):
+        jobs.plan("default", CASES / name)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.pop("cells"), r"\[default\]: no cells"),
+    (lambda d: d.update(corners=["tt_nokit"]), "unknown corner 'tt_nokit'"),
+    (lambda d: d["device"][0].update(sizes=[[0.65, 0.15, 1]]), "garbled entry"),
+    (lambda d: d["device"][0].update(flavour="nokit"), "unknown device flavour 'nokit'"),
+    (lambda d: d["device"][0].update(sizes=[[0.3, 0.15]]), "lies in 0 model bins"),
+    (lambda d: d.update(processes=["nokit"]), "unknown process corner 'nokit'"),
+])
+def test_a_wrong_entry_of_the_jobs_file_fails(tmp_path, change, message):
+    entry = {"processes": ["tt"], "temperatures": [27.0], "cells": [HD + "inv_2"],
+             "corners": ["tt_025C_1v80"], "device": [{"flavour": NFET, "sizes": [[0.65, 0.15]]}]}
+    assert jobs.plan("default", write(tmp_path, entry)).sets == (
+        jobs.TableSet(NFET, 0.65, 0.15, "tt", (27.0,)),)
+    change(entry)
+    with pytest.raises(jobs.JobError, match=message):
+        jobs.plan("default", write(tmp_path, entry))
+
+
+def test_an_unknown_job_name_fails():
+    with pytest.raises(jobs.JobError, match="holds no job 'nokit'"):
+        jobs.plan("nokit")
+
+
+def write(tmp_path, entry):
+    lines = ["[default]"]
+    for key in ("processes", "temperatures", "cells", "corners"):
+        if key in entry:
+            lines.append(f"{key} = {entry[key]!r}".replace("'", '"'))
+    for device in entry["device"]:
+        lines += ["[[default.device]]", f'flavour = "{device["flavour"]}"',
+                  f"sizes = {device['sizes']!r}"]
+    path = tmp_path / "jobs.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_plot_devices_take_the_first_tt_size_and_its_processes():
+    sets = [jobs.TableSet(NFET, 0.42, 0.15, p, (27.0,)) for p in ("ff", "ss", "tt")]
+    sets += [jobs.TableSet(NFET, 0.65, 0.15, "tt", (27.0,)),
+             jobs.TableSet(PFET_HVT, 1.0, 0.15, "ss", (27.0,)),
+             jobs.TableSet(PFET_HVT, 2.0, 0.15, "tt", (27.0,)),
+             jobs.TableSet(PFET_HVT, 2.0, 0.15, "ff", (-40.0,))]
+    assert cli.plot_devices(sets) == [(NFET, 0.42, 0.15, ("ff", "ss", "tt")),
+                                      (PFET_HVT, 2.0, 0.15, ("tt",))]
+
+
+# benchmark
+
+def part(seconds, biases, column):
+    return {"seconds": seconds, "biases": biases, "column": np.asarray(column, dtype=complex)}
+
+
+def test_bench_figures_and_the_goal_edge():
+    column = np.ones((2, 1, 4))
+    found = bench.figures(part(0.5e-3 * 2, 2, column), part(1e-3 * 2, 2, column))
+    assert found["batched_ms"] == pytest.approx(0.5) and found["bare_ms"] == pytest.approx(1.0)
+    assert found["ratio"] == pytest.approx(0.5) and found["apart"] == 0
+    assert "(goal 0.5 or less: met)" in "\n".join(bench.describe(found, "x"))
+    past = bench.figures(part(0.5001e-3 * 2, 2, column), part(1e-3 * 2, 2, column))
+    assert "(goal 0.5 or less: missed)" in "\n".join(bench.describe(past, "x"))
+    # the gate columns of the two runs must agree
+    other = column.copy()
+    other[1, 0, 2] = 1 + 2 * bench.AGREE
+    text = "\n".join(bench.describe(bench.figures(part(1, 2, column), part(1, 2, other)), "x"))
+    assert "gate columns of the two DISAGREE" in text
+
+
+def test_bench_refuses_an_empty_or_mismatched_run():
+    column = np.ones((2, 1, 4))
+    with pytest.raises(TableError, match="batched benchmark ran no bias"):
+        bench.figures(part(1, 0, column), part(1, 2, column))
+    with pytest.raises(TableError, match="bare benchmark ran no bias"):
+        bench.figures(part(1, 2, column), part(0, 2, column))
+    with pytest.raises(TableError, match="different biases"):
+        bench.figures(part(1, 2, column), part(1, 2, np.ones((3, 1, 4))))
+
+
+@pytest.mark.slow
+def test_bench_runs_both_decks_and_their_gate_columns_agree(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "bench"]) == 0
+    out = capsys.readouterr().out
+    assert "nfet_01v8 0.65/0.15 tt 27 C: 378 biases" in out
+    assert "gate columns of the two agree" in out
+    assert "ms a full-matrix bias" in out and "ms an analysis" in out
