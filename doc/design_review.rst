@@ -26,7 +26,7 @@ flint-cv predicts pin capacitance from device tables and takes delay and slew fr
      - The cutoff rule fails on a correct table under reverse body bias (Cgb below Cgs at Vsb = 1.95 V).
      - high
      - Region rules are gated on the Vsb = 0 plane only; other planes are reported.
-     - Comes with ``invariants.py`` (pending ``review:3``).
+     - The invariants of the default job, 252 tables of six flavours at three corners and three temperatures (``reports/invariants.md``, ``make run`` at commit cc67996), gate the region rules on the Vsb = 0 plane and report the other planes. The check does not pass on clean tables, because the cutoff and saturation rules miss at Vsb = 0 on all six flavours, so the covering run stands open (pending ``review:3`` and the ``invariant:`` rows).
    * - 4
      - Current interpolated on the capacitance grid misses by up to 56% near threshold.
      - high

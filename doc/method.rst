@@ -35,12 +35,45 @@ Vgs well below zero is seen only by devices that are off in stacks. With A1 and 
      - 0.1 V below -0.3 V, then 12.5 mV
      - 198 x 80 x 22 = 348,480
 
-The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck with four copies of the device per Vgs point, one terminal excited in each copy. The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Temperatures between table temperatures are interpolated linearly, current included. That rule misses subthreshold current, which is exponential in 1/T, and stands on the pending list as ``heldout:temperature-current`` until current is interpolated as ln|Id| in 1/T.
+The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck. The deck holds four Vgs slots, and each slot holds four copies of the device fed from shared DC sources, one terminal excited in each copy, so one AC analysis gives the full matrix at four biases. The sweep sets the slots to four Vgs points at a time with ``alter``. A deck with a slot for every Vgs point of the axis (63) was tried first, and it cost 1.9 ms a bias, because ngspice's time for one analysis grew faster than its device count (2.1 ms for 8 slots against 89 ms for 63, all plots destroyed). With four slots a 1.8 V AC table takes about 7 s a temperature.
+
+``flint-cv bench`` times the batched deck against a bare single-excitation AC analysis of one device at the same 378 biases (the whole Vgs axis at every fourth Vds point, Vsb = 0), load time left out of both, and compares the gate column of the two at every bias. On nfet_01v8 0.65/0.15 at tt and 27 C the batched deck cost 0.673 ms a full-matrix bias and the bare analysis 0.438 ms, a ratio of 1.54, and the two gate columns agreed to 3.5e-10 of their largest entry (at the commit that added the command). Four bare analyses would cost 1.75 ms for the same full matrix. The goal of a ratio of 0.5 or less is not met and stands on the pending list as ``bench:batched-ratio``. Each device copy costs ngspice about 0.1 ms an analysis, so no batching of separate copies can bring a full matrix below one device's own analysis.
+
+The Vds = 0 row of the AC grid is taken at Vds = 10 uV. At exactly 0 V BSIM4 chooses forward or reverse mode from the sign of the solver's residue on the internal drain and source nodes, and the four copies of one bias did not always choose alike. The gate row then failed to close by up to 48% of Cgg (pfet_01v8 1.0/0.15 at ss and 125 C, Vsg = Vsd = 0, Vbs = -0.1 V), always at Vgs = Vds = 0, and the invariants found it. The forward limit is the value the lookup wants, since it exchanges drain and source below zero. The bare analysis of ``flint-cv bench`` takes the same 10 uV, and without it the two disagreed by 1.5 times the column's largest entry at that bias.
+
+The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Temperatures between table temperatures are interpolated linearly, current included. That rule misses subthreshold current, which is exponential in 1/T, and stands on the pending list as ``heldout:temperature-current`` until current is interpolated as ln|Id| in 1/T.
 
 Junction tables
 ~~~~~~~~~~~~~~~
 
 A junction table holds -C[d,b] of one device against the reverse bias of its drain, from 0 V to the swept supply in 50 mV steps (100 mV for the 5 V devices). The gate and source sit on the body's potential, so the channel is off, and the body carries the 1 V AC source. The three frequencies must agree within 1% at each point, as on the AC grid. Every device that the tables stage sweeps gets one, at each table temperature.
+
+Invariants
+~~~~~~~~~~
+
+``flint-cv invariants`` reads the written tables back, both grids, and judges five rules. The frequency and charge rules hold at every bias. The three region rules describe grounded-body C-V curves, so they gate only the Vsb = 0 plane, and the worst margin on the body-biased planes is reported beside them. Vt is the Vgs where Id reaches 100 nA x W/L at Vds = 50 mV and Vsb = 0, interpolated in ln Id on the DC grid. A bias that fails the frequency rule is left out of the other rules.
+
+.. list-table:: Invariants of a device table
+   :header-rows: 1
+
+   * - rule
+     - bound
+   * - frequency
+     - the gate row agrees within 1% of Cgg over 0.9, 1.0 and 1.1 MHz
+   * - charge
+     - Cgs + Cgd + Cgb equals Cgg within 0.1% of Cgg
+   * - saturation
+     - where Vgs > Vt + 0.1 V and Vds > Vgs - Vt + 0.1 V, Cgd is within 10% of Cgd at Vgs = 0 and the same Vds
+   * - cutoff
+     - where Vgs < Vt - 0.3 V, Cgb is the largest of Cgs, Cgd and Cgb
+   * - linear against saturation
+     - where Vgs > Vt + 0.2 V, Cgg at Vds = 0 exceeds Cgg at Vds = VDD (1.8 V, or 5 V for the 5 V devices)
+
+Each rule gives a margin in percent, positive inside the bound, and ``reports/invariants.md`` lists the worst margin of each rule per flavour, corner and temperature over the sizes of the default job. A rule that a flavour's clean tables miss stands on the pending list under ``invariant:RULE:FLAVOUR`` with its worst figure, and the rule is not loosened. One row covers the flavour's sizes, corners and temperatures. A miss with no row fails the check. When the default job runs, a row whose rule every table of its flavour meets fails the check too. The CI sample does not judge that, because it holds fewer sizes than the rows were measured on.
+
+Over the 252 tables of the default job (``make run`` at commit cc67996), the frequency, charge and linear against saturation rules hold on every table. The cutoff rule does not: on every flavour Cgb is still below the larger of Cgs and Cgd more than 0.3 V below Vt, mostly at Vds = 0, on 210 of the 252 tables, worst by 42.9% of Cgg (pfet_g5v0d10v5 1.0/0.7 at ss and 125 C). The saturation rule, where Cgd in saturation must lie within 10% of its Vgs = 0 value, misses on 164 tables: every table of pfet_01v8, pfet_01v8_hvt and nfet_g5v0d10v5, and the longer channels of the other three (nfet_01v8 at L = 0.75 um, nfet_01v8_lvt at 0.35 and 0.75 um, pfet_g5v0d10v5 at 1.5 um and at two of the nine 0.7 um tables). The rows of the pending list give each flavour's worst figure.
+
+The planted fault ``swap-vds-tables`` exchanges the Vds = 0 and Vds = VDD slices in the table writer. On nfet_01v8 0.65/0.15 it turns the linear against saturation margin from +13% to -13%, and the saturation rule misses with it.
 
 Hand reference
 ~~~~~~~~~~~~~~
@@ -89,3 +122,11 @@ Three-state arcs
 ~~~~~~~~~~~~~~~~
 
 Three-state cells are not built yet. The enable arc starts the output at the rail opposite to the one it will be driven to. The disable arc cannot be measured on a capacitive load alone, because the output keeps its level once the driver turns off. It is measured with the output pulled through a resistor to the opposite rail (the pull and its value are stated in the cell's report), from the 50% point of the enable input to the output moving 10% of VDD away from its driven level. Both ``three_state_enable`` and ``three_state_disable`` arcs will be written, and a test will require both on every three-state output.
+
+Jobs
+----
+
+A job is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures in one fresh process with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That makes 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the three Liberty corners (tt at -40 and 27 C, ss at 27 and 125 C, ff at -40 C), the second W of each cell bin at tt and 27 C, and one table of each other flavour at tt and 27 C, 32 tables of each grid. The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck they cost about 40 s a temperature and CI then checks the tables that ``make run`` writes.
+
+The jobs run on a local process pool, longest first, or with ``--scheduler ADDRESS`` on a Dask cluster through its ``concurrent.futures`` executor. Under Dask each job still starts a fresh Python process inside the Dask worker, because libngspice keeps its state per process. The workers need the package installed and the same paths on a shared file system, and the job takes ``PDK_ROOT`` from the worker's environment. Results come back in job order, and a table depends only on its deck, its temperature and the kit, so the same tables come out byte for byte from one worker, four workers and a two-worker Dask cluster, and after a worker was killed in the middle of a sweep and the run repeated (``tests/test_determinism.py``). Each cache entry carries a SHA-256 of its arrays, and an entry that is cut short, fails to load or no longer matches its digest is swept again.
+

@@ -101,19 +101,31 @@ def table_names(grids):
     return sorted(str(p.with_suffix(suffix)) for p in paths for suffix in (".csv", ".json"))
 
 
+# the AC grid at the one temperature of the ff corner, to keep the test short
+AC_CORNER, AC_TEMP = "ff_n40C_1v95", -40.0
+
+
+def sweep_both(build, **options):
+    """The DC and junction tables at tt, then the AC table at ff."""
+    results, failed = jobs.run_devices([DEVICE], CORNERS, build, grids=GRIDS, **options)
+    more, failed_ac = jobs.run_devices([DEVICE], [AC_CORNER], build, grids=("ac",), **options)
+    return results + more, {**failed, **failed_ac}
+
+
 @pytest.mark.slow
 def test_same_tables_from_one_worker_four_workers_and_dask(tmp_path):
     # a cluster of its own, so that this test need not wait for the others that share one
     with local_cluster() as cluster, ThreadPoolExecutor(3) as pool:
         options = {"one": {"workers": 1}, "four": {"workers": 4},
                    "dask": {"scheduler": cluster.scheduler_address}}
-        futures = {name: pool.submit(jobs.run_devices, [DEVICE], CORNERS, tmp_path / name,
-                                     grids=GRIDS, **o) for name, o in options.items()}
+        futures = {name: pool.submit(sweep_both, tmp_path / name, **o)
+                   for name, o in options.items()}
         for name, future in futures.items():
             results, failed = future.result()
-            assert failed == {} and len(results) == len(GRIDS), name
+            assert failed == {} and len(results) == len(GRIDS) + 1, name
     reference = tables_of(tmp_path / "one")
-    assert sorted(reference) == table_names(GRIDS)
+    ac = tables.table_path(*DEVICE, "ff", AC_TEMP, "ac", ".").relative_to("tables")
+    assert sorted(reference) == sorted(table_names(GRIDS) + [str(ac), str(ac.with_suffix(".json"))])
     assert differences(tables_of(tmp_path / "four"), reference) == []
     assert differences(tables_of(tmp_path / "dask"), reference) == []
 

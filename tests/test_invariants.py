@@ -446,8 +446,9 @@ def swept(tmp_path_factory):
 
 def cutoff_reason():
     return ("the cutoff rule misses on the correct nfet_01v8 0.65/0.15 table at tt: Cgb less the "
-            "larger of Cgs and Cgd is -7.93% of Cgg at 27 C (Vgs 0.4 V, Vt 0.729 V) and -0.378% "
-            "at -40 C (Vgs 0.45 V, Vt 0.783 V), both at Vds = 0, Vsb = 0")
+            "larger of Cgs and Cgd is -7.97% of Cgg at 27 C (Vgs 0.4 V, Vt 0.729 V) and -0.398% "
+            "at -40 C (Vgs 0.45 V, Vt 0.783 V), both at Vds = 0, Vsb = 0 (pending "
+            "invariant:cutoff:nfet_01v8)")
 
 
 @pytest.mark.slow
@@ -460,3 +461,18 @@ def test_a_real_nfet_table_meets_the_rules(swept, rule):
     assert len(found) == len(SWEPT_TEMPS)
     for record in found:
         assert record["met"], invariants.line(record)
+
+
+@pytest.mark.slow
+def test_the_gate_row_closes_at_zero_vgs_and_vds(tmp_path):
+    # With Vds = 0 taken at exactly 0 V, the four copies of this bias did not all take BSIM4's
+    # forward mode, and the gate row failed to close by 48% of Cgg at Vsg = Vsd = 0, Vbs = -0.1 V.
+    device = ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)
+    sets = [jobs.TableSet(*device, "ss", (125.0,))]
+    _, failed = jobs.run_sets(sets, tmp_path, workers=2, grids=("ac", "dc"))
+    assert failed == {}
+    records = {r["rule"]: r for r in invariants.check([device + ("ss", 125.0)], tmp_path)}
+    assert records["charge"]["met"], invariants.line(records["charge"])
+    _, (gs, ds, sb), arrays = tables.read_grid(*device, "ss", 125.0, "ac", tmp_path)
+    row = arrays["c"][list(gs).index(0.0), 0, 0, 1, 1, :]
+    assert abs(row.sum()) < 1e-3 * row[1]

@@ -9,6 +9,19 @@ On a fresh machine:
 
 `make run` creates `.venv`, installs the package and runs the default job. `make test` creates `.venv` the same way, prints the core count, runs the tests on one pytest-xdist process per core, characterises the CI sample, writes its Liberty and runs the sign-off. Each prints the time of every stage. `WORKERS=N` sets the worker count of both, and `taskset -c 0,1 make test` measures the two-core budget.
 
+## The default job and the CI sample
+
+Both are lists of device table sets in `flintcv/default.toml`. The default job sweeps the six flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5 and pfet_g5v0d10v5) at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes inside their model bins, on the AC, DC and junction grids, and writes every table under `build/tables/PROCESS/TEMPC/` with its provenance in a JSON sidecar. The CI sample sweeps the cells' five sizes at the table temperatures of the three Liberty corners, the second W of each cell bin and one table of every other flavour at tt and 27 C. Both then check the invariants of every table they wrote (`build/reports/invariants.md`; `reports/invariants.md` is the committed one of the default job), draw Cgg against Vgs at Vds = 0 and VDD for each flavour (`build/reports/cgg_FLAVOUR.png`), and characterise their cells. The method is described in `doc/method.rst`, section Jobs.
+
+| command | what it does |
+|---|---|
+| `flint-cv tables --job default` | only the tables of the default job (or `--job sample`) |
+| `flint-cv invariants --job default` | the frequency, charge and region rules on the written tables |
+| `flint-cv bench` | the cost of the batched AC deck against a bare AC analysis, and their ratio |
+| `flint-cv --scheduler tcp://HOST:8786 run` | the same jobs on a Dask cluster |
+
+Under `--scheduler` each job starts a process of its own inside a Dask worker. The workers need the package installed, the same paths on a shared file system and `PDK_ROOT` in their environment.
+
 ## Tools the project needs
 
 | tool | use |
@@ -22,15 +35,15 @@ On a fresh machine:
 
 ## What the first slice covers
 
-The slice characterises `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__nor3_1` at `tt_025C_1v80`, from device tables of nfet_01v8 (W/L 0.65/0.15) and pfet_01v8_hvt (1.0/0.15) at tt, -40 C and 27 C. The merged library is committed as `lib/flint_cv__tt_025C_1v80.lib`, and sign-off rebuilds and compares it. The pin capacitance report is `reports/pincap_tt_025C_1v80.md`. The method is described in `doc/method.rst` and the design review table in `doc/design_review.rst`.
+The slice characterises `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__nor3_1` at `tt_025C_1v80`, from device tables of their transistors at tt, -40 C and 27 C. The merged library is committed as `lib/flint_cv__tt_025C_1v80.lib`, and sign-off rebuilds and compares it. The pin capacitance report is `reports/pincap_tt_025C_1v80.md`. The method is described in `doc/method.rst` and the design review table in `doc/design_review.rst`.
 
 ## Other cells
 
-Any hd cell whose transistors are among the six flavours can be characterised into a build folder of its own:
+Any hd cell whose transistors are among the six flavours can be characterised into a build folder of its own, with the tables of its own transistors alone:
 
     flint-cv run --cells sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o21ai_1 --build run3
 
-The device tables come from the sizes in the cells' CDL, and a cell with another device (for example the `special_nfet_01v8` of the flip-flops) is refused before anything runs. Each stage can also be run on its own (`flint-cv netlist`, `tables`, `analytic --check`, `logic`, `pincap`, `nldm`, `liberty`, `check`), with `--build` and `--workers` before or after the stage name. `make run WORKERS=4` and `make test WORKERS=4` set the worker count.
+The device tables come from the sizes in the cells' CDL, and a cell with another device (for example the `special_nfet_01v8` of the flip-flops) is refused before anything runs. Each stage can also be run on its own (`flint-cv netlist`, `tables`, `invariants`, `analytic --check`, `logic`, `pincap`, `nldm`, `liberty`, `check`), with `--build` and `--workers` before or after the stage name. `make run WORKERS=4` and `make test WORKERS=4` set the worker count.
 
 The `liberty` stage writes each cell's own Liberty file and then runs the transient charge check on every pin that file gives a capacitance, at the side state with the largest direct value, against the file's `rise_capacitance` and `fall_capacitance`. Each cell keeps its own record of the check under `build/charge/CORNER/`, so the written library does not depend on the order of the cells or on which stages were rerun. A cell whose run fails, or that misses a gate, is left out of the written library, and the other cells go on. The `check` stage then asks for a row on the pending list that names the cell and holds its figure, under signoff's key `flint-cv:liberty:CELL/CORNER/present` for a cell of the sign-off configuration and under `left-out:CELL/CORNER` for any other cell. The `liberty` stage writes a merged library of exactly the cells it is given and names any per-cell file of the folder that it did not merge. An error of use (a mistyped cell, a stage run before the one that makes its inputs, a missing pending list) ends the command with one line and exit status 2.
 
