@@ -41,7 +41,9 @@ The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the
 
 The Vds = 0 row of the AC grid is taken at Vds = 10 uV. At exactly 0 V BSIM4 chooses forward or reverse mode from the sign of the solver's residue on the internal drain and source nodes, and the four copies of one bias did not always choose alike. The gate row then failed to close by up to 48% of Cgg (pfet_01v8 1.0/0.15 at ss and 125 C, Vsg = Vsd = 0, Vbs = -0.1 V), always at Vgs = Vds = 0, and the invariants found it. The forward limit is the value the lookup wants, since it exchanges drain and source below zero. The bare analysis of ``flint-cv bench`` takes the same 10 uV, and without it the two disagreed by 1.5 times the column's largest entry at that bias.
 
-The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Temperatures between table temperatures are interpolated linearly, current included. That rule misses subthreshold current, which is exponential in 1/T, and stands on the pending list as ``heldout:temperature-current`` until current is interpolated as ln|Id| in 1/T.
+The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Between table temperatures, C and the AC conductance are interpolated linearly in T. Current is taken as ln(Id / Vds), and gm, gds and gmb as the logarithm of their magnitude with their sign, each as a polynomial in 1/T (T in kelvin), because subthreshold current is exponential in 1/T. With two table temperatures the polynomial is a line. With three or more it is a quadratic through the bracketing pair and the nearer of the pair's two neighbours (the colder on a tie). Where gm, gds or gmb is zero or changes sign among the temperatures used, that quantity alone is taken linearly in 1/T on its own value. At a table temperature the lookup returns that table. Outside the table temperatures the two nearest are used in the same way, and the result is marked ``extrapolated``. The 0 C draw of the first review (120 biases between the -40 and 27 C tables) still misses 3% at 13 of its 120 points, all on pfet_01v8_hvt 1.0/0.15 below threshold, worst -7.6%, and direct runs at -40 and 27 C mixed by the same rule miss at the same points, so the rule between two temperatures is at fault (``tests/test_heldout.py``, pending ``heldout:temperature-current``).
+
+A size between two table widths of one model bin is looked up by ``tables.WidthPair``, which takes each width to the asked temperature and then interpolates C, G and Id linearly in W. Id follows W less a fixed offset, which a line in W reproduces. A pair across two bins, tables whose recorded bins differ, and a W outside the pair are refused.
 
 Junction tables
 ~~~~~~~~~~~~~~~
@@ -126,7 +128,7 @@ Three-state cells are not built yet. The enable arc starts the output at the rai
 Jobs
 ----
 
-A job is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures in one fresh process with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That makes 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the three Liberty corners (tt at -40 and 27 C, ss at 27 and 125 C, ff at -40 C), the second W of each cell bin at tt and 27 C, and one table of each other flavour at tt and 27 C, 32 tables of each grid. The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck they cost about 40 s a temperature and CI then checks the tables that ``make run`` writes.
+A job is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures in one fresh process with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That makes 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the three Liberty corners (tt at -40 and 27 C, ss at 27 and 125 C, ff at -40 C), the second W of each cell bin at tt and 27 C, and one table of each other flavour at tt and 27 C, 32 tables on the AC and DC grids. Its junction tables are swept only for the cells' sizes at tt, where the analytic check reads them, because each junction job costs a model load of its own (about 6 s on two cores against well under a second of sweep). The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck they cost about 40 s a temperature and CI then checks the tables that ``make run`` writes.
 
 The jobs run on a local process pool, longest first, or with ``--scheduler ADDRESS`` on a Dask cluster through its ``concurrent.futures`` executor. Under Dask each job still starts a fresh Python process inside the Dask worker, because libngspice keeps its state per process. The workers need the package installed and the same paths on a shared file system, and the job takes ``PDK_ROOT`` from the worker's environment. Results come back in job order, and a table depends only on its deck, its temperature and the kit, so the same tables come out byte for byte from one worker, four workers and a two-worker Dask cluster, and after a worker was killed in the middle of a sweep and the run repeated (``tests/test_determinism.py``). Each cache entry carries a SHA-256 of its arrays, and an entry that is cut short, fails to load or no longer matches its digest is swept again.
 

@@ -23,7 +23,7 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from contextlib import contextmanager
-from dataclasses import dataclass, field
+from dataclasses import astuple, dataclass, field
 from pathlib import Path
 
 from tqdm import tqdm
@@ -306,12 +306,13 @@ def _gather(executor, call, jobs, runs, results, keep_going, progress):
 
 @dataclass(frozen=True)
 class TableSet:
-    """One device at one process corner, at each of its table temperatures."""
+    """One device at one process corner, at each of its table temperatures, on its grids."""
     flavour: str
     w: float
     l: float
     process: str
     temps: tuple
+    grids: tuple = tables.SWEEPS
 
 
 def job_name(flavour, w, l, process, grid):
@@ -362,9 +363,16 @@ def merge_sets(sets):
         if not s.temps:
             raise tables.TableError(f"{kit.flavour(s.flavour).short} {s.w:g}/{s.l:g} {s.process}: "
                                     "no temperature to sweep at")
+        unknown = [g for g in s.grids if g not in tables.SWEEPS]
+        if unknown or not s.grids:
+            raise tables.TableError(f"unknown grids {unknown or list(s.grids)} "
+                                    f"(known: {', '.join(tables.SWEEPS)})")
         key = (kit.flavour(s.flavour).name, float(s.w), float(s.l), s.process)
-        merged.setdefault(key, set()).update(float(t) for t in s.temps)
-    return [TableSet(*key, tuple(sorted(t))) for key, t in sorted(merged.items())]
+        temps, grids = merged.setdefault(key, (set(), set()))
+        temps.update(float(t) for t in s.temps)
+        grids.update(s.grids)
+    return [TableSet(*key, tuple(sorted(t)), tuple(g for g in tables.SWEEPS if g in grids))
+            for key, (t, grids) in sorted(merged.items())]
 
 
 def set_jobs(sets, build="build", grids=tables.SWEEPS):
@@ -378,7 +386,7 @@ def set_jobs(sets, build="build", grids=tables.SWEEPS):
                                 f"(known: {', '.join(tables.SWEEPS)})")
     work = []
     for s in sets:
-        for grid in grids:
+        for grid in [g for g in grids if g in s.grids]:
             sweep = junction.sweep_job if grid == junction.GRID else tables.sweep_job
             work.append(Job(job_name(s.flavour, s.w, s.l, s.process, grid), sweep,
                             (s.flavour, s.w, s.l, s.process, grid, s.temps, str(build))))
@@ -488,11 +496,13 @@ def plan(name, path=JOBS_FILE):
         else:
             sets = []
             for group in entry["tables"]:
+                grids = tuple(group.get("grids", tables.SWEEPS))
                 if "corners" in group:
-                    sets += table_sets([tuple(x) for x in group["sizes"]], group["corners"])
+                    found = table_sets([tuple(x) for x in group["sizes"]], group["corners"])
+                    sets += [TableSet(*astuple(s)[:5], grids) for s in found]
                 else:
                     sets += [TableSet(f, float(w), float(l), group["process"],
-                                      tuple(float(t) for t in group["temperatures"]))
+                                      tuple(float(t) for t in group["temperatures"]), grids)
                              for f, w, l in group["sizes"]]
     except KeyError as error:
         raise JobError(f"{where}: no {error.args[0]}") from None

@@ -10,7 +10,6 @@ import hashlib
 import json
 
 import numpy as np
-import pandas as pd
 
 from . import devices, kit, spice
 from .sweep import (AGREEMENT, FREQUENCIES, MIDDLE, NODE_SIGN, cached_sweeps, checked_sidecar,
@@ -93,6 +92,7 @@ def write(build, flavour, w, l, process, temp, reverse, c, provenance):
     if c.shape != (len(reverse), len(FREQUENCIES)):
         raise JunctionError(f"junction data of shape {c.shape} does not fit {len(reverse)} biases")
     flags = failures(c)
+    import pandas as pd
     table = pd.DataFrame({"v_reverse": reverse, "failed": flags.astype(int)})
     table = pd.concat([table, pd.DataFrame(c, columns=COLUMNS[2:])], axis=1)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -123,6 +123,7 @@ def read(flavour, w, l, process, temp, build="build"):
                            {"format": FORMAT, "grid": GRID, "flavour": fl.name,
                             "polarity": fl.polarity, "process": process, "columns": COLUMNS},
                            {"w": w, "l": l, "temperature": temp}, JunctionError)
+    import pandas as pd
     try:
         table = pd.read_csv(path, dtype=np.float64)
     except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:

@@ -15,8 +15,6 @@ import time
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
-from scipy.interpolate import NdBSpline, make_interp_spline
 
 from . import devices, kit, spice
 from .sweep import (AGREEMENT, FRAME, FREQUENCIES, MIDDLE, NODE_SIGN, TableError, cached_sweeps,
@@ -560,6 +558,9 @@ def read_grid(flavour, w, l, process, temp, grid, build="build"):
     if grid == "dc" and failed_count != 0:
         raise TableError(f"{side}: failed is {failed_count}, a DC grid has no failed biases")
 
+    # pandas and scipy are imported where they are used, because every sweep job is a fresh
+    # process that writes tables and never reads them back
+    import pandas as pd
     try:
         table = pd.read_csv(path, dtype=np.float64)
     except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
@@ -619,6 +620,7 @@ def _cell(axis, x):
 
 def _spline(grid_axes, values):
     """A tensor-product cubic spline (not-a-knot) through values on a rectilinear grid."""
+    from scipy.interpolate import NdBSpline, make_interp_spline
     coefficients = values
     knots = []
     for dim, axis in enumerate(grid_axes):
@@ -708,9 +710,14 @@ class Table:
         """Re(Y) at 1 MHz from the AC grid, kept as a cross-check of `conductance`."""
         return self._ac(self.g_ac, (vgs, vds, vsb))
 
+    def ln_ratio(self, vgs, vds, vsb):
+        """The spline value ln(Id / Vds), Id in amperes and Vds in volts."""
+        point = _snap(self.dc_axes, (vgs, vds, vsb), self.names, self.label)
+        return float(self._ln_ratio(np.array([point]))[0])
+
     def current(self, vgs, vds, vsb):
         vgs, vds, vsb = _snap(self.dc_axes, (vgs, vds, vsb), self.names, self.label)
-        return vds * float(np.exp(self._ln_ratio(np.array([[vgs, vds, vsb]]))[0]))
+        return vds * float(np.exp(self.ln_ratio(vgs, vds, vsb)))
 
     def slopes(self, vgs, vds, vsb):
         """(gm, gds, gmb) in siemens, with gmb the derivative against the forward body bias."""
@@ -719,12 +726,16 @@ class Table:
 
     def conductance(self, vgs, vds, vsb):
         """G from gm, gds and gmb, 4 x 4 in siemens, terminal order (d, g, s, b)."""
-        gm, gds, gmb = self.slopes(vgs, vds, vsb)
-        row = np.array([gds, gm, -(gm + gds + gmb), gmb])
-        g = np.zeros((4, 4))
-        g[0] = row
-        g[2] = -row
-        return g
+        return conductance_matrix(*self.slopes(vgs, vds, vsb))
+
+
+def conductance_matrix(gm, gds, gmb):
+    """G of one device in its own frame, 4 x 4 in siemens, terminal order (d, g, s, b)."""
+    row = np.array([gds, gm, -(gm + gds + gmb), gmb])
+    g = np.zeros((4, 4))
+    g[0] = row
+    g[2] = -row
+    return g
 
 
 class SmallSignal(tuple):
@@ -736,12 +747,92 @@ class SmallSignal(tuple):
         return self
 
 
+class Current(float):
+    """A drain current in amperes from `TableSet.current`, with `extrapolated` as in SmallSignal."""
+
+    def __new__(cls, value, extrapolated):
+        self = super().__new__(cls, value)
+        self.extrapolated = extrapolated
+        return self
+
+
+# temperature rules
+
+# 0 C in kelvin
+KELVIN = 273.15
+
+# a lookup this close to a table temperature, in degrees, takes that table as it stands
+SAME_TEMPERATURE = 1e-9
+
+
+def inverse_kelvin(temp):
+    """1/T in 1/K of a temperature in degrees Celsius."""
+    kelvin = float(temp) + KELVIN
+    if not kelvin > 0:
+        raise TableError(f"{float(temp):g} C is not a temperature")
+    return 1.0 / kelvin
+
+
+def lagrange_weights(nodes, x):
+    """Weights w[i] such that sum w[i] y[i] is the polynomial through (nodes[i], y[i]) at x."""
+    weights = []
+    for i, xi in enumerate(nodes):
+        weight = 1.0
+        for j, xj in enumerate(nodes):
+            if j != i:
+                weight *= (x - xj) / (xi - xj)
+        weights.append(weight)
+    return weights
+
+
+def signed_log_mix(values, curve, pair):
+    """One quantity taken over temperatures as ln|x| with its sign, or as x where that fails.
+
+    `values` holds the quantity at the temperatures of a plan's curve, which begins with the
+    pair, and `curve` and `pair` are the plan's weights in 1/T. When every value is non-zero
+    and of one sign, the result is sign exp(sum curve[i] ln|values[i]|). When a value is zero
+    or the sign changes, ln|x| has no meaning between them, so the result is linear in 1/T
+    on the values of the pair itself.
+    """
+    values = [float(v) for v in values]
+    if len(values) == 1:
+        return values[0]
+    sign = math.copysign(1.0, values[0])
+    if all(v != 0 and math.copysign(1.0, v) == sign for v in values):
+        return sign * float(np.exp(sum(w * math.log(abs(v)) for w, v in zip(curve, values))))
+    return sum(w * v for w, v in zip(pair, values))
+
+
+class TemperaturePlan:
+    """The table temperatures of one lookup temperature and their weights.
+
+    `linear` holds (temperature, weight) pairs linear in T for C and the AC conductance,
+    `curve` the weights in 1/T for ln(Id / Vds) and ln|gm|, ln|gds|, ln|gmb|, and `pair` the
+    weights in 1/T of the fallback of `signed_log_mix`. The curve begins with the pair.
+    """
+
+    def __init__(self, linear, curve, pair, extrapolated):
+        self.linear, self.curve, self.pair, self.extrapolated = linear, curve, pair, extrapolated
+
+
 class TableSet:
     """Tables of one flavour and size at one process, over several temperatures.
 
-    Temperatures between table temperatures are interpolated linearly. A temperature
-    outside the loaded ones is extrapolated from the two nearest, and the result says so
-    through `extrapolated`. With a single table temperature only that temperature is given.
+    C and the AC conductance are linear in T between the two table temperatures around the
+    asked one. Subthreshold current is exponential in 1/T, so the current is taken as the
+    Table's ln(Id / Vds) and gm, gds and gmb as ln|x| with their sign, each as a polynomial
+    in 1/T with T in kelvin. With two table temperatures that is the line through them.
+    With three or more it is the quadratic through the two around the asked temperature and
+    the nearer, in degrees from the asked temperature, of the two table temperatures next to
+    them, the colder one on a tie. Where gm, gds or gmb is zero or changes sign among the
+    temperatures used, that quantity alone is linear in 1/T on its own value between the two
+    around the asked temperature (`signed_log_mix`). Id / Vds needs no such rule, because a
+    table refuses Id at or below zero wherever Vds is above zero.
+
+    Outside the table temperatures the two nearest are used, linear in T for C and linear in
+    1/T for the rest, and the result carries `extrapolated = True`. This is how a corner
+    outside -40 to 125 C is answered. At a table temperature the lookup is that table's own.
+    With a single table temperature only that temperature is given.
     """
 
     def __init__(self, tables):
@@ -751,10 +842,12 @@ class TableSet:
         self.temps = list(self.tables)
         first = next(iter(self.tables.values()))
         self.flavour = first.flavour
+        self.w, self.l, self.process = first.w, first.l, first.process
         self.polarity = 1 if self.flavour.polarity == "n" else -1
         kinds = {(t.flavour.name, t.w, t.l, t.process) for t in self.tables.values()}
         if len(kinds) != 1:
             raise TableError(f"a table set holds one flavour, size and process, not {sorted(kinds)}")
+        self.label = f"{self.flavour.short} {self.w:g}/{self.l:g} {self.process}"
 
     @classmethod
     def load(cls, flavour, w, l, process, temps, build="build"):
@@ -764,20 +857,42 @@ class TableSet:
         return cls({t: Table.load(flavour, w, l, process, t, build) for t in temps})
 
     def extrapolates(self, temp):
-        return not (self.temps[0] <= float(temp) <= self.temps[-1])
-
-    def _weights(self, temp):
         temp = float(temp)
+        return not (self.temps[0] - SAME_TEMPERATURE <= temp <= self.temps[-1] + SAME_TEMPERATURE)
+
+    def plan(self, temp):
+        """The TemperaturePlan of one lookup temperature in degrees Celsius."""
+        temp = float(temp)
+        x = inverse_kelvin(temp)
+        own = [t for t in self.temps if abs(t - temp) <= SAME_TEMPERATURE]
+        if own:
+            only = [(own[0], 1.0)]
+            return TemperaturePlan(only, only, only, False)
         if len(self.temps) == 1:
-            if abs(temp - self.temps[0]) > 1e-9:
-                raise TableError(f"{self.flavour.short}: tables only at {self.temps[0]:g} C, "
-                                 f"none to interpolate to {temp:g} C")
-            return [(self.tables[self.temps[0]], 1.0)]
+            raise TableError(f"{self.label}: tables only at {self.temps[0]:g} C, "
+                             f"none to interpolate to {temp:g} C")
         i = min(max(bisect.bisect_right(self.temps, temp), 1), len(self.temps) - 1)
-        low, high = self.temps[i - 1], self.temps[i]
-        a = (temp - low) / (high - low)
-        pairs = [(self.tables[low], 1 - a), (self.tables[high], a)]
-        return [(t, w) for t, w in pairs if w != 0]
+        pair = [self.temps[i - 1], self.temps[i]]
+        share = (temp - pair[0]) / (pair[1] - pair[0])
+        linear = [(pair[0], 1 - share), (pair[1], share)]
+        extrapolated = self.extrapolates(temp)
+        curve = list(pair)
+        # the nearer neighbour of the pair, the colder on a tie
+        if not extrapolated and len(self.temps) > 2:
+            beside = self.temps[max(i - 2, 0):i - 1] + self.temps[i + 1:i + 2]
+            curve.append(min(beside, key=lambda t: (abs(t - temp), t)))
+
+        def weighted(temps):
+            return list(zip(temps, lagrange_weights([inverse_kelvin(t) for t in temps], x)))
+
+        return TemperaturePlan(linear, weighted(curve), weighted(pair), extrapolated)
+
+    def _slopes(self, plan, point):
+        """(gm, gds, gmb) at an own-frame point, each by `signed_log_mix`."""
+        found = [self.tables[t].slopes(*point) for t, _ in plan.curve]
+        curve = [w for _, w in plan.curve]
+        pair = [w for _, w in plan.pair]
+        return tuple(signed_log_mix([values[q] for values in found], curve, pair) for q in range(3))
 
     def own_frame(self, vd, vg, vs, vb):
         """(Vgs, Vds, Vsb, swapped) in the device's own frame, drain and source exchanged
@@ -792,22 +907,120 @@ class TableSet:
         """(C, G) as 4x4 numpy arrays in farads and siemens, terminal order (d, g, s, b),
         node frame, for ONE device (m = 1) at these absolute terminal voltages."""
         vgs, vds, vsb, swapped = self.own_frame(vd, vg, vs, vb)
+        plan = self.plan(temp)
         c = np.zeros((4, 4))
-        g = np.zeros((4, 4))
-        for table, weight in self._weights(temp):
-            c = c + weight * table.capacitance(vgs, vds, vsb)
-            g = g + weight * table.conductance(vgs, vds, vsb)
+        for temperature, weight in plan.linear:
+            c = c + weight * self.tables[temperature].capacitance(vgs, vds, vsb)
+        g = conductance_matrix(*self._slopes(plan, (vgs, vds, vsb)))
         # C and G do not change sign with polarity, so only the swap is undone
         if swapped:
             c = c[np.ix_(SWAP, SWAP)]
             g = g[np.ix_(SWAP, SWAP)]
-        return SmallSignal(c, g, self.extrapolates(temp))
+        return SmallSignal(c, g, plan.extrapolated)
+
+    def ac_conductance(self, temp, vd, vg, vs, vb):
+        """Re(Y) at 1 MHz from the AC grids, node frame, linear in T like C."""
+        vgs, vds, vsb, swapped = self.own_frame(vd, vg, vs, vb)
+        g = np.zeros((4, 4))
+        for temperature, weight in self.plan(temp).linear:
+            g = g + weight * self.tables[temperature].ac_conductance(vgs, vds, vsb)
+        return g[np.ix_(SWAP, SWAP)] if swapped else g
 
     def current(self, temp, vd, vg, vs, vb):
-        """The current into the drain terminal in amperes, node frame."""
+        """The current into the drain terminal in amperes, node frame, as a Current."""
         vgs, vds, vsb, swapped = self.own_frame(vd, vg, vs, vb)
-        current = sum(weight * table.current(vgs, vds, vsb) for table, weight in self._weights(temp))
-        return -self.polarity * current if swapped else self.polarity * current
+        plan = self.plan(temp)
+        first = self.tables[plan.curve[0][0]]
+        vgs, vds, vsb = _snap(first.dc_axes, (vgs, vds, vsb), first.names, first.label)
+        ln_ratio = sum(weight * self.tables[temperature].ln_ratio(vgs, vds, vsb)
+                       for temperature, weight in plan.curve)
+        current = vds * float(np.exp(ln_ratio))
+        sign = -self.polarity if swapped else self.polarity
+        return Current(sign * current, plan.extrapolated)
+
+
+class WidthPair:
+    """Table sets of two widths in one model bin, looked up at a width between the two.
+
+    Each set is first taken to the asked temperature by its own rules, and C, G and the
+    current are then linear in W between the two. Linear in W suits the current in strong
+    inversion and below threshold alike, because Id goes with the effective width, W less a
+    fixed offset, which a line in W follows exactly and a line in ln Id would not. The
+    junction terms are linear in W too, by the kit's single-finger geometry. A pair whose
+    widths lie in different bins is refused, and so is a width outside the pair, which is
+    never extrapolated.
+    """
+
+    def __init__(self, narrow, wide):
+        if (narrow.flavour.name, narrow.l, narrow.process, narrow.temps) != (
+                wide.flavour.name, wide.l, wide.process, wide.temps):
+            raise TableError(f"{narrow.label} at {narrow.temps} C and {wide.label} at {wide.temps} "
+                             "C differ in more than W")
+        if not narrow.w < wide.w:
+            raise TableError(f"{narrow.label} and {wide.label}: a width pair needs the narrow "
+                             "width first and two different widths")
+        self.narrow, self.wide = narrow, wide
+        self.flavour, self.l, self.process = narrow.flavour, narrow.l, narrow.process
+        self.widths = (narrow.w, wide.w)
+        self.label = (f"{self.flavour.short} W {narrow.w:g} to {wide.w:g} um, L {self.l:g} um "
+                      f"{self.process}")
+        self.bin = pair_bin(self.flavour.name, self.widths, self.l, self.label)
+        # the bin that ngspice reported for each sweep
+        recorded = sorted({meta["bin"] for s in (narrow, wide) for t in s.tables.values()
+                           for meta in (t.ac_meta, t.dc_meta)})
+        if len(recorded) != 1:
+            raise TableError(f"{self.label}: the tables record the bins {recorded}; tables are "
+                             "never interpolated across bins")
+
+    @classmethod
+    def load(cls, flavour, widths, l, process, temps, build="build"):
+        """The pair of `widths` (two W in um, either order) at L, process and temperatures."""
+        widths = sorted(float(w) for w in widths)
+        if len(widths) != 2:
+            raise TableError(f"a width pair needs two widths, not {widths}")
+        pair_bin(flavour, widths, l, f"{kit.flavour(flavour).short} W {widths} um, L {l:g} um")
+        return cls(*(TableSet.load(flavour, w, l, process, temps, build) for w in widths))
+
+    def extrapolates(self, temp):
+        return self.narrow.extrapolates(temp)
+
+    def share(self, w):
+        """The weight of the wide set at W in um: 0 at the narrow width, 1 at the wide one."""
+        w = float(w)
+        low, high = self.widths
+        margin = devices.BIN_TOLERANCE * high
+        if not (low - margin <= w <= high + margin):
+            raise TableError(f"{self.label}: W = {w:.9g} um lies outside the pair; a width is "
+                             "interpolated between the pair only")
+        pair_bin(self.flavour.name, self.widths + (w,), self.l, self.label)
+        return min(max((w - low) / (high - low), 0.0), 1.0)
+
+    def small_signal(self, temp, w, vd, vg, vs, vb):
+        """(C, G) of one device of width W, as `TableSet.small_signal` gives them."""
+        share = self.share(w)
+        if share in (0.0, 1.0):
+            return (self.narrow, self.wide)[int(share)].small_signal(temp, vd, vg, vs, vb)
+        narrow = self.narrow.small_signal(temp, vd, vg, vs, vb)
+        wide = self.wide.small_signal(temp, vd, vg, vs, vb)
+        return SmallSignal((1 - share) * narrow[0] + share * wide[0],
+                           (1 - share) * narrow[1] + share * wide[1], narrow.extrapolated)
+
+    def current(self, temp, w, vd, vg, vs, vb):
+        """The drain current of one device of width W, as `TableSet.current` gives it."""
+        share = self.share(w)
+        if share in (0.0, 1.0):
+            return (self.narrow, self.wide)[int(share)].current(temp, vd, vg, vs, vb)
+        narrow = self.narrow.current(temp, vd, vg, vs, vb)
+        wide = self.wide.current(temp, vd, vg, vs, vb)
+        return Current((1 - share) * narrow + share * wide, narrow.extrapolated)
+
+
+def pair_bin(flavour, widths, l, label):
+    """The one model bin of several widths at L, or a TableError naming the bins they span."""
+    try:
+        return devices.same_bin(flavour, [(w, l) for w in widths])
+    except kit.KitError as error:
+        raise TableError(f"{label}: {error}") from None
 
 
 # direct runs

@@ -2,7 +2,8 @@
 
 The draw is a score, not a gate. Its misses stand on the pending list under
 `heldout:temperature-current`, and this test keeps that row honest: the row must be there
-while any point misses, and must go once none does.
+while any point misses, with the count and the worst figure measured here, and must go once
+none does.
 """
 
 from pathlib import Path
@@ -22,6 +23,14 @@ TEMPS = (-40.0, 27.0)
 # the draw's own bound
 SHARE = 0.03
 FLOOR = 1e-12
+
+# The draw with current as ln(Id / Vds) in 1/T: every miss is a pfet_01v8_hvt point, and
+# the pending row must give these figures
+MISSES = 13
+WORST = "-7.6%"
+# Largest gap between the tables and the direct runs mixed by the same rule, above the
+# floor. It was 0.057% when the rule was set, so the voltage grid adds nothing to the miss.
+APART = 0.001
 
 
 def draw():
@@ -69,11 +78,15 @@ def scored(tmp_path_factory):
         polarity = kit.flavour(flavour).polarity
         at_zero, cold, warm = rerun[(flavour, w, l)]
         share = (0.0 - TEMPS[0]) / (TEMPS[1] - TEMPS[0])
+        inverse = [1 / (t + tables.KELVIN) for t in (0.0,) + TEMPS]
+        inverse_share = (inverse[0] - inverse[1]) / (inverse[2] - inverse[1])
         for point, again, low, high in zip(group.itertuples(), at_zero, cold, warm):
             own = (point.vgs_own_v, point.vds_own_v, point.vsb_own_v)
             looked_up = abs(table_set.current(0.0, *node_voltages(polarity, own)))
             rows.append({"flavour": flavour, "own": own, "direct": point.id_direct_a,
-                         "rerun": again, "table": looked_up, "mixed": (1 - share) * low + share * high})
+                         "rerun": again, "table": looked_up,
+                         "mixed": (1 - share) * low + share * high,
+                         "inverse": low ** (1 - inverse_share) * high ** inverse_share})
     return rows
 
 
@@ -97,12 +110,32 @@ def test_direct_runs_mixed_linearly_miss_as_well(scored):
 
 
 @pytest.mark.slow
+def test_direct_runs_mixed_in_inverse_temperature_miss_where_the_tables_do(scored):
+    # the tables add nothing to the miss of the two-temperature rule in 1/T
+    inverse = outside(scored, "inverse")
+    tables_miss = outside(scored, "table")
+    print(f"direct runs at {TEMPS[0]:g} and {TEMPS[1]:g} C mixed as ln|Id| in 1/T: {len(inverse)} "
+          f"of {len(scored)} points outside {SHARE:.0%} or {FLOOR:g} A")
+    assert [r["own"] for r in inverse] == [r["own"] for r in tables_miss]
+    apart = max(abs(r["table"] / r["inverse"] - 1) for r in scored if r["direct"] > FLOOR)
+    print(f"tables against direct runs mixed in 1/T: {apart:.3%} apart at most above {FLOOR:g} A")
+    assert apart < APART
+
+
+@pytest.mark.slow
 def test_pending_row_stands_while_the_draw_misses(scored):
     misses = outside(scored, "table")
     ratio = [abs(r["table"] - r["direct"]) / max(SHARE * r["direct"], FLOOR) for r in scored]
     worst = scored[int(np.argmax(ratio))]
+    figure = worst["table"] / worst["direct"] - 1
+    by_flavour = {kit.flavour(f).short: sum(1 for r in misses if r["flavour"] == f)
+                  for f in sorted({r["flavour"] for r in scored})}
     print(f"review draw at 0 C: {len(misses)} of {len(scored)} points outside "
-          f"{SHARE:.0%} or {FLOOR:g} A; worst {worst['table'] / worst['direct'] - 1:+.0%} "
-          f"({max(ratio):.0f} times its bound) for {worst['flavour']} at {worst['own']}")
-    keys = {key for key, _ in gates.read_pending(PENDING)}
-    assert (ROW in keys) == bool(misses)
+          f"{SHARE:.0%} or {FLOOR:g} A {by_flavour}; worst {figure:+.1%} "
+          f"({max(ratio):.1f} times its bound) for {worst['flavour']} at {worst['own']}")
+    assert (len(misses), f"{figure:+.1%}") == (MISSES, WORST)
+    reasons = dict(gates.read_pending(PENDING))
+    assert (ROW in reasons) == bool(misses)
+    if misses:
+        assert f"at {MISSES} of {len(scored)} points" in reasons[ROW]
+        assert f"worst {WORST}" in reasons[ROW]

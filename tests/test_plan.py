@@ -56,7 +56,24 @@ def test_ci_sample_tables():
     assert {k[0] for k in at if k[0] in others} == others
     assert all(at[k] == (27.0,) and k[3] == "tt" for k in at if k[0] in others)
     assert len(plan.sets) == 22 and sum(len(s.temps) for s in plan.sets) == 32
+    # junction tables only where the analytic check of the tt corner reads them
+    grids = {(s.flavour, s.w, s.l, s.process): s.grids for s in plan.sets}
+    for key, found in grids.items():
+        wanted = ("ac", "dc", "junction") if key[3] == "tt" and key[:3] in CELL_SIZES else ("ac", "dc")
+        assert found == wanted, key
+    assert len(jobs.set_jobs(plan.sets)) == 49
     assert plan.cells == (HD + "inv_2", HD + "nor3_1") and plan.corners == ("tt_025C_1v80",)
+
+
+def test_sets_merge_grids_and_refuse_an_unknown_one():
+    a = jobs.TableSet(NFET, 0.65, 0.15, "tt", (27.0,), ("ac",))
+    b = jobs.TableSet(NFET, 0.65, 0.15, "tt", (-40.0,), ("junction", "dc"))
+    for order in ([a, b], [b, a]):
+        assert jobs.merge_sets(order) == [
+            jobs.TableSet(NFET, 0.65, 0.15, "tt", (-40.0, 27.0), ("ac", "dc", "junction"))]
+    assert [j.args[4] for j in jobs.set_jobs([a])] == ["ac"]
+    with pytest.raises(TableError, match="unknown grids"):
+        jobs.merge_sets([jobs.TableSet(NFET, 0.65, 0.15, "tt", (27.0,), ("nokit",))])
 
 
 def test_sets_merge_temperatures_and_keep_a_fixed_order():

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import re
 import types
 
@@ -285,8 +286,12 @@ def test_temperature_interpolation_and_extrapolation_flag(tmp_path):
         result = three.small_signal(temp, *point)
         assert result.extrapolated is flagged
         assert np.allclose(result[0], at * (1 + 0.01 * temp), rtol=1e-9)
+    # current follows ln(Id / Vds) on the quadratic in 1/T through 27, 125 and -40 C
+    x = {t: 1 / (t + 273.15) for t in (27, 125, -40, 100)}
+    ln_scale = sum(math.prod((x[100] - x[o]) / (x[t] - x[o]) for o in (27, 125, -40) if o != t)
+                   * math.log(1 + 0.01 * t) for t in (27, 125, -40))
     assert three.current(100, *point) == pytest.approx(
-        (1 + 0.01 * 100) / 1.27 * three.current(27, *point), rel=1e-9)
+        three.current(27, *point) / 1.27 * math.exp(ln_scale), rel=1e-5)
     one = tables.TableSet.load("nfet_01v8", W, L, PROCESS, [-40], tmp_path)
     assert not one.small_signal(-40, *point).extrapolated
     with pytest.raises(TableError, match="only at -40 C"):
