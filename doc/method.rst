@@ -18,7 +18,7 @@ Cell netlists
 Device tables
 -------------
 
-A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The axes cover every terminal bias that a device of a cell can see between the rails, and they are sized from the flavour's swept supply (1.95 V, or 5.5 V for the 5 V devices), which is the highest corner supply, never from the cells of one run. Vgs runs from minus the swept supply to plus it, Vds from 0 to the supply and Vsb from -0.1 V to the supply. A device whose Vds would be negative in its own frame is looked up with drain and source exchanged, as BSIM4 does internally, which holds because AD equals AS, so no table needs negative Vds. A value within 1 uV of an axis end is snapped onto it, and anything further out is refused with the device, the axis and the value.
+A table holds one flavour, W/L, process corner and temperature, on axes in the device's own frame (a PMOS table is indexed by Vsg, Vsd and Vbs). The axes cover every terminal bias that a device of a cell can see between the rails, and they are sized from the flavour's swept supply, never from the cells of one run. The swept supply is 2.0 V for the 1.8 V devices, 50 mV above the highest corner supply, because at ff and -40 C internal nodes of nor3_1, mux2i_1, a21oi_2, xor2_1 and ebufn_2 sat up to 0.1 mV above VDD = 1.95 V in the pin sweeps and fell outside an axis that ended at the supply. It is 5.5 V for the 5 V devices. Vgs runs from minus the swept supply to plus it, Vds from 0 to the supply and Vsb from -0.1 V to the supply. A device whose Vds would be negative in its own frame is looked up with drain and source exchanged, as BSIM4 does internally, which holds because AD equals AS, so no table needs negative Vds. A value within 1 uV of an axis end is snapped onto it, and anything further out is refused with the device, the axis and the value.
 
 Vgs well below zero is seen only by devices that are off in stacks. With A1 and A2 low, o22ai_1 holds its internal node pndA near VDD - Vt through B2, so MNB0, whose gate B1 is low, sits at Vgs = -1.360 V at tt (``tests/cases/o22ai_1_negative_vgs.py``). There the current is many decades below a picoampere and the capacitance changes slowly, so below -0.3 V the Vgs axis takes steps of 0.1 V on both grids (0.2 V for the 5 V devices), and the DC grid sweeps that run as a second nested ``.dc`` sweep. The fine steps start at -0.3 V. Run directly at one third of every coarse interval, crossed with Vds and Vsb at one third of their first, a middle and their last AC interval (204 biases a device at tt, -40 and 27 C), the tables of nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1.0/0.15 held Cgg and Cgd within 0.40 and 0.67 of the off-grid bound of 5% or 0.05 fF (worst: pfet Cgg 1.153 against 1.193 fF at Vsg = -1.017 V, Vsd = 1.917 V, Vbs = 0.133 V, -40 C), and Id within 3% wherever the current is above 1 pA. Taken without a floor, Id missed by up to 30% where both figures lie below 1e-31 A, at -40 C (``python tests/cases/negative_vgs_probe.py FOLDER`` at commit 98e558c).
 
@@ -30,12 +30,12 @@ Vgs well below zero is seen only by devices that are off in stacks. With A1 and 
      - points
    * - AC
      - 0.1 V below -0.3 V, then 50 mV
-     - 63 x 24 x 7 = 10,584
+     - 64 x 24 x 7 = 10,752
    * - DC
      - 0.1 V below -0.3 V, then 12.5 mV
-     - 198 x 80 x 22 = 348,480
+     - 202 x 82 x 22 = 364,408
 
-The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck. The deck holds four Vgs slots, and each slot holds four copies of the device fed from shared DC sources, one terminal excited in each copy, so one AC analysis gives the full matrix at four biases. The sweep sets the slots to four Vgs points at a time with ``alter``. A deck with a slot for every Vgs point of the axis (63) was tried first, and it cost 1.9 ms a bias, because ngspice's time for one analysis grew faster than its device count (2.1 ms for 8 slots against 89 ms for 63, all plots destroyed). With four slots a 1.8 V AC table takes about 7 s a temperature.
+The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck. The deck holds four Vgs slots, and each slot holds four copies of the device fed from shared DC sources, one terminal excited in each copy, so one AC analysis gives the full matrix at four biases. The sweep sets the slots to four Vgs points at a time with ``alter``. A deck with a slot for every Vgs point of the axis (63) was tried first, and it cost 1.9 ms a bias, because ngspice's time for one analysis grew faster than its device count (2.1 ms for 8 slots against 89 ms for 63, all plots destroyed). With four slots a 1.8 V AC table took 7 to 9 s a temperature in ``make run`` on 8 cores at commit cc67996.
 
 ``flint-cv bench`` times the batched deck against a bare single-excitation AC analysis of one device at the same 378 biases (the whole Vgs axis at every fourth Vds point, Vsb = 0), load time left out of both, and compares the gate column of the two at every bias. On nfet_01v8 0.65/0.15 at tt and 27 C the batched deck cost 0.673 ms a full-matrix bias and the bare analysis 0.438 ms, a ratio of 1.54, and the two gate columns agreed to 3.5e-10 of their largest entry (at the commit that added the command). Four bare analyses would cost 1.75 ms for the same full matrix. The goal of a ratio of 0.5 or less is not met and stands on the pending list as ``bench:batched-ratio``. Each device copy costs ngspice about 0.1 ms an analysis, so no batching of separate copies can bring a full matrix below one device's own analysis.
 
@@ -96,6 +96,12 @@ Pin capacitance
 
 A pin's capacitance is its swing capacitance: the AC input capacitance averaged over a DC sweep of the pin from 0 to VDD, with the other inputs at one side state and the output unloaded. The direct value runs that sweep on the whole cell with a 1 V AC source on the pin. The predicted value takes the node voltages of the same operating points, builds the cell's small-signal network from the device tables (each device's C matrix from the AC grid and its gm, gds and gmb from the DC grid, times ``m``), and solves it at 1 MHz with the rails grounded and the pin driven. Every side state of every input is run, and the Liberty value is the largest predicted value, written as ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` alike.
 
+A three-state output gets its capacitance with its driver off. For each state of the other inputs where the logic stage finds the output floating (for ebufn_2, TE_B high with A low or high), the output itself is swept from 0 to VDD by its own source with the AC source on it, direct and predicted, and its Liberty value is the largest of those states. An enable such as TE_B is swept like any input.
+
+The AC input capacitance at one point of a sweep can be negative. At A = 0 the output of xor2_1 follows B, so devices gated by B whose drain moves with B feed the pin a Miller current of the wrong sign, and C(V) of B falls to -95 fF near the switching point at tt while its swing stays at 3.43 fF. A point is therefore taken at either sign, the three frequencies must agree within 1% of its magnitude at 1 MHz, and a swing whose mean is not positive is refused with its figure.
+
+A point that fails the three-frequency rule fails the cell's run at that corner, and the run stands on the pending list under ``pincap-run:CELL/CORNER`` with its figure, as ``first-use:1`` explains for a2bb2o_1. A gate miss never stands there. The CI sample runs the pin capacitance stage on the six cells at the three corners, and the Liberty stages on inv_2 and nor3_1 at tt.
+
 Before any lookup, each cell device's instance line is compared with the line its tables were swept with, and a device whose size, junction geometry or stress parameters (``sa``, ``sb``, ``sd``) differ is refused. A result records the SHA-256 of every file it was made from (the model files, the cell netlist and the device tables), and the Liberty writer and the gate check refuse it once any of them has changed.
 
 Transient charge check
@@ -123,12 +129,12 @@ The slew index ends at the ``default_max_transition`` of the kit's header, and `
 Three-state arcs
 ~~~~~~~~~~~~~~~~
 
-Three-state cells are not built yet. The enable arc starts the output at the rail opposite to the one it will be driven to. The disable arc cannot be measured on a capacitive load alone, because the output keeps its level once the driver turns off. It is measured with the output pulled through a resistor to the opposite rail (the pull and its value are stated in the cell's report), from the 50% point of the enable input to the output moving 10% of VDD away from its driven level. Both ``three_state_enable`` and ``three_state_disable`` arcs will be written, and a test will require both on every three-state output.
+The arcs of three-state cells are not built yet. The enable arc starts the output at the rail opposite to the one it will be driven to. The disable arc cannot be measured on a capacitive load alone, because the output keeps its level once the driver turns off. It is measured with the output pulled through a resistor to the opposite rail (the pull and its value are stated in the cell's report), from the 50% point of the enable input to the output moving 10% of VDD away from its driven level. Both ``three_state_enable`` and ``three_state_disable`` arcs will be written, and a test will require both on every three-state output.
 
 Jobs
 ----
 
-A job is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures in one fresh process with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That makes 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the three Liberty corners (tt at -40 and 27 C, ss at 27 and 125 C, ff at -40 C), the second W of each cell bin at tt and 27 C, and one table of each other flavour at tt and 27 C, 32 tables on the AC and DC grids. Its junction tables are swept only for the cells' sizes at tt, where the analytic check reads them, because each junction job costs a model load of its own (about 6 s on two cores against well under a second of sweep). The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck they cost about 40 s a temperature and CI then checks the tables that ``make run`` writes.
+A job is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures in one fresh process with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That makes 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the three Liberty corners (tt at -40 and 27 C, ss at 27 and 125 C, ff at -40 C), the second W of each cell bin at tt and 27 C, and one table of each other flavour at tt and 27 C, 32 tables on the AC and DC grids. Its junction tables are swept only for the cells' sizes at tt, where the analytic check reads them, because each junction job costs a model load of its own (about 6 s on two cores against well under a second of sweep). The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck the two grids of a 5 V table took about 45 s a temperature (``make run`` at commit cc67996), and CI then checks the tables that ``make run`` writes.
 
 The jobs run on a local process pool, longest first, or with ``--scheduler ADDRESS`` on a Dask cluster through its ``concurrent.futures`` executor. Under Dask each job still starts a fresh Python process inside the Dask worker, because libngspice keeps its state per process. The workers need the package installed and the same paths on a shared file system, and the job takes ``PDK_ROOT`` from the worker's environment. Results come back in job order, and a table depends only on its deck, its temperature and the kit, so the same tables come out byte for byte from one worker, four workers and a two-worker Dask cluster, and after a worker was killed in the middle of a sweep and the run repeated (``tests/test_determinism.py``). Each cache entry carries a SHA-256 of its arrays, and an entry that is cut short, fails to load or no longer matches its digest is swept again.
 

@@ -34,9 +34,6 @@ JUNCTION_BOUND = 0.03
 CGG_BOUND = 0.15
 CHECK_TEMP = 27.0
 
-# nominal supply of each flavour's Cgg comparison
-NOMINAL = {1.95: 1.8, 5.5: 5.0}
-
 
 class AnalyticError(RuntimeError):
     pass
@@ -319,7 +316,7 @@ def sky130(session, flavour, w, l, process, temp, biases):
 
 def biases(flavour):
     """Cutoff, linear and saturation points of the comparison, own frame, Vsb = 0."""
-    vdd = NOMINAL[kit.flavour(flavour).supply]
+    vdd = kit.flavour(flavour).vdd
     return [(0.0, 0.0, 0.0), (vdd, 0.0, 0.0), (vdd, vdd, 0.0)]
 
 

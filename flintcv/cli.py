@@ -8,6 +8,8 @@ and the others go on; the check at the end says which pending rows the left-out 
 import argparse
 import sys
 import time
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 from . import jobs, kit
@@ -34,8 +36,8 @@ class Stages:
     def summary(self):
         print("== stage times")
         for name, seconds in self.times:
-            print(f"  {name:<12} {seconds:8.1f} s")
-        print(f"  {'total':<12} {sum(s for _, s in self.times):8.1f} s", flush=True)
+            print(f"  {name:<26} {seconds:8.1f} s")
+        print(f"  {'total':<26} {sum(s for _, s in self.times):8.1f} s", flush=True)
 
 
 class MissingInput(RuntimeError):
@@ -210,7 +212,43 @@ def stage_analytic(args):
 def stage_pincap(cells, corner, build, workers, reports=None):
     from . import pincap
     require(cells, corner, build, table_files=True)
+    require(cells, corner, build, logic_results=True)
     return pincap.run(cells, corner, build=build, workers=workers, reports=reports)
+
+
+def pincap_run_key(cell, corner):
+    """The pending row of a pin capacitance run that could not be measured."""
+    return f"pincap-run:{cell}/{corner}"
+
+
+def pincap_problems(cells, corner, build, pending=None):
+    """Failed runs and gate misses in the pin capacitance results of the cells, printed.
+
+    A gate miss is always a problem. A run that failed, for example on the three-frequency
+    rule, is a problem unless the pending list holds its row (`pincap_run_key`), and such a
+    row is a problem once the run succeeds.
+    """
+    from . import gates, pincap
+    keys = {key for key, _ in gates.read_pending(pending)}
+    found = []
+    for cell in cells:
+        key = pincap_run_key(cell, corner)
+        data = pincap.load_result(cell, corner, build)
+        failed = gates.failed(cell, "pin capacitance", data)
+        if failed and key in keys:
+            print(f"  {failed[0]} (pending row {key})")
+            continue
+        if failed:
+            found += [f"{line}; the pending list has no row {key}" for line in failed]
+            continue
+        if key in keys:
+            found.append(f"{cell}: the pin capacitance run at {corner} succeeded, so nothing "
+                         f"stands under the pending row {key}; remove the row")
+        found += gates.pincap_misses(cell, corner, build)
+    found = [f"pin capacitance {corner}: {line}" for line in found]
+    for line in found:
+        print(f"  {line}")
+    return found
 
 
 def stage_nldm(cells, corner, build, workers):
@@ -315,19 +353,34 @@ def stage_check(cells, corner, build):
     return problems
 
 
-def characterise(cells, corners, build, workers, sets=(), reports=None, stale=False):
+def characterise(cells, corners, build, workers, sets=(), reports=None, stale=False,
+                 pincap_cells=(), pincap_corners=()):
     """Every stage for the cells at every corner, each cell on its own from the tables stage on.
 
     With table sets (the default job or the CI sample), their tables are swept in the same
-    stage, and the invariants and Cgg plots run on them before the cells' stages.
+    stage, and the invariants and Cgg plots run on them before the cells' stages. The pincap
+    cells get the logic and pin capacitance stages at the pincap corners on top, and a failed
+    run or a gate miss of any cell in those stages fails the command.
     """
-    from . import gates, pincap
+    from . import gates, pincap, tables
     stages = Stages()
     cells = list(dict.fromkeys(cells))
-    for corner in corners:
+    pincap_cells = list(dict.fromkeys(pincap_cells))
+    pincap_corners = list(dict.fromkeys(pincap_corners))
+    if bool(pincap_cells) != bool(pincap_corners):
+        raise MissingInput("pincap cells and pincap corners go together, and one of them is empty")
+    every_cell = list(dict.fromkeys(cells + pincap_cells))
+    every_corner = list(dict.fromkeys(list(corners) + pincap_corners))
+    for corner in every_corner:
         kit.corner(corner)
-    stages.run("netlist", stage_netlist, cells, build)
-    no_tables = stages.run("tables", stage_tables, cells, corners, build, workers, extra=sets)
+    stages.run("netlist", stage_netlist, every_cell, build)
+
+    # the pincap cells' devices at the pincap corners, on the grids the prediction reads
+    extra = list(sets)
+    if pincap_cells:
+        extra += [replace(s, grids=tables.GRIDS) for s in
+                  jobs.table_sets(jobs.devices_of(pincap_cells, build), pincap_corners)]
+    no_tables = stages.run("tables", stage_tables, every_cell, corners, build, workers, extra=extra)
     problems = []
     if sets:
         problems += stages.run("invariants", stage_invariants, sets, build, reports, stale)
@@ -335,11 +388,15 @@ def characterise(cells, corners, build, workers, sets=(), reports=None, stale=Fa
     for corner in corners:
         measured = [c for c in cells if kit.corner(corner).process not in no_tables.get(c, {})]
         if measured:
-            problems += stages.run("analytic", stage_analytic_check, measured, corner, build, workers)
+            problems += stages.run(f"analytic {corner}", stage_analytic_check, measured, corner,
+                                   build, workers)
+
     left_out = {}
-    for corner in corners:
-        failed = stages.run("logic", stage_logic, cells, corner, build, workers)
-        running = [c for c in cells if c not in failed]
+    for corner in every_corner:
+        written = cells if corner in corners else []
+        swept = list(dict.fromkeys(written + (pincap_cells if corner in pincap_corners else [])))
+        failed = stages.run(f"logic {corner}", stage_logic, swept, corner, build, workers)
+        running = [c for c in swept if c not in failed]
         measured = []
         for cell in running:
             error = no_tables.get(cell, {}).get(kit.corner(corner).process)
@@ -349,11 +406,17 @@ def characterise(cells, corners, build, workers, sets=(), reports=None, stale=Fa
             else:
                 measured.append(cell)
         if measured:
-            stages.run("pincap", stage_pincap, measured, corner, build, workers)
+            stages.run(f"pincap {corner}", stage_pincap, measured, corner, build, workers)
+        if corner in pincap_corners:
+            problems += pincap_problems(pincap_cells, corner, build)
+        if not written:
+            continue
+        running = [c for c in written if c not in failed]
         if running:
-            stages.run("nldm", stage_nldm, running, corner, build, workers)
-        left_out[corner] = stages.run("liberty", stage_liberty, cells, corner, build, workers)
-    problems += sum((stages.run("check", stage_check, cells, corner, build)
+            stages.run(f"nldm {corner}", stage_nldm, running, corner, build, workers)
+        left_out[corner] = stages.run(f"liberty {corner}", stage_liberty, written, corner, build,
+                                      workers)
+    problems += sum((stages.run(f"check {corner}", stage_check, cells, corner, build)
                      for corner in corners), [])
     stages.summary()
     for corner, cells_out in left_out.items():
@@ -371,11 +434,46 @@ def characterise_job(args):
         characterise(args.cells, args.corners or list(SLICE_CORNERS), args.build, args.workers)
         return
     plan = jobs.plan(name)
+    pincap_cells, pincap_corners = pincap_plan(name)
     print(f"== job {name}: {len(plan.sets)} table sets, "
           f"{sum(len(s.temps) for s in plan.sets)} temperatures of tables, cells "
           f"{', '.join(plan.cells)} at {', '.join(args.corners or plan.corners)}", flush=True)
+    if not pincap_cells:
+        characterise(plan.cells, args.corners or plan.corners, args.build, args.workers,
+                     plan.sets, args.reports, stale=name == "default")
+        return
+    print(f"== pin capacitance of {', '.join(pincap_cells)} at {', '.join(pincap_corners)}",
+          flush=True)
     characterise(plan.cells, args.corners or plan.corners, args.build, args.workers, plan.sets,
-                 args.reports, stale=name == "default")
+                 args.reports, stale=name == "default", pincap_cells=pincap_cells,
+                 pincap_corners=pincap_corners)
+
+
+def pincap_plan(name, path=None):
+    """The `pincap_cells` and `pincap_corners` of a job in the jobs file, both or neither."""
+    path = Path(path or jobs.JOBS_FILE)
+    try:
+        entry = tomllib.loads(path.read_text())[name]
+    except FileNotFoundError:
+        raise jobs.JobError(f"jobs file not found: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise jobs.JobError(f"{path}: not TOML ({error})") from None
+    except KeyError:
+        raise jobs.JobError(f"{path} holds no job '{name}'") from None
+    cells, corners = entry.get("pincap_cells", []), entry.get("pincap_corners", [])
+    where = f"{path} [{name}]"
+    if not (isinstance(cells, list) and isinstance(corners, list)
+            and all(isinstance(x, str) for x in cells + corners)):
+        raise jobs.JobError(f"{where}: pincap_cells and pincap_corners must be lists of names")
+    if bool(cells) != bool(corners):
+        raise jobs.JobError(f"{where}: pincap_cells and pincap_corners go together, and one of "
+                            "them is missing or empty")
+    try:
+        for corner in corners:
+            kit.corner(corner)
+    except kit.KitError as error:
+        raise jobs.JobError(f"{where}: {error}") from None
+    return tuple(cells), tuple(corners)
 
 
 # arguments
@@ -486,7 +584,9 @@ def parser():
             ("sample", "every stage of the CI sample, with stage times",
              "Runs every stage on the CI sample of flintcv/default.toml (its device tables, "
              "the invariants and Cgg plots on them, and its cells), so it reads and writes "
-             "what each stage does, and prints the time of each stage."),
+             "what each stage does, and prints the time of each stage. Its pincap cells get "
+             "the logic and pin capacitance stages at its pincap corners as well, and a failed "
+             "run or a gate miss there makes it exit with an error."),
             ("run", "every stage of the default job, or for the cells given",
              "Runs every stage on the default job of flintcv/default.toml (every device "
              "table, the invariants and Cgg plots on them, and its cells), or with --cells "

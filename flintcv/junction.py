@@ -33,7 +33,7 @@ class JunctionError(RuntimeError):
 def axis(flavour):
     """Reverse bias from 0 V to the swept supply, 50 mV apart (100 mV for the 5 V devices)."""
     fl = kit.flavour(flavour)
-    step = 0.1 if fl.supply > 2.0 else 0.05
+    step = 0.1 if fl.high_voltage else 0.05
     return np.round(np.array(ladder(0.0, step, fl.supply)), 9)
 
 

@@ -24,11 +24,18 @@ PROCESSES = ("tt", "ss", "ff")
 class Flavour:
     name: str
     polarity: str
+    # The swept supply, the top of every voltage axis. For the 1.8 V devices it lies 50 mV
+    # above the highest corner supply (1.95 V), because at ff and -40 C internal nodes of the
+    # cells sat up to 0.1 mV above VDD, outside an axis that ended at 1.95 V.
     supply: float
     model: str
     lengths: tuple
     # the nominal supply, the VDD of the region rules
     vdd: float
+
+    @property
+    def high_voltage(self):
+        return self.vdd > 2.0
 
     @property
     def short(self):
@@ -38,10 +45,10 @@ class Flavour:
 FLAVOURS = {
     f.name: f
     for f in (
-        Flavour("sky130_fd_pr__nfet_01v8", "n", 1.95, "nshort_model", (0.15, 0.35, 0.75), 1.8),
-        Flavour("sky130_fd_pr__nfet_01v8_lvt", "n", 1.95, "nlowvt_model", (0.15, 0.35, 0.75), 1.8),
-        Flavour("sky130_fd_pr__pfet_01v8", "p", 1.95, "pshort_model", (0.15, 0.35, 0.75), 1.8),
-        Flavour("sky130_fd_pr__pfet_01v8_hvt", "p", 1.95, "phighvt_model", (0.15, 0.35, 0.75), 1.8),
+        Flavour("sky130_fd_pr__nfet_01v8", "n", 2.0, "nshort_model", (0.15, 0.35, 0.75), 1.8),
+        Flavour("sky130_fd_pr__nfet_01v8_lvt", "n", 2.0, "nlowvt_model", (0.15, 0.35, 0.75), 1.8),
+        Flavour("sky130_fd_pr__pfet_01v8", "p", 2.0, "pshort_model", (0.15, 0.35, 0.75), 1.8),
+        Flavour("sky130_fd_pr__pfet_01v8_hvt", "p", 2.0, "phighvt_model", (0.15, 0.35, 0.75), 1.8),
         Flavour("sky130_fd_pr__nfet_g5v0d10v5", "n", 5.5, "nhv_model", (0.5, 0.7, 1.5), 5.0),
         Flavour("sky130_fd_pr__pfet_g5v0d10v5", "p", 5.5, "phv_model", (0.5, 0.7, 1.5), 5.0),
     )

@@ -4,11 +4,13 @@ A pin is swept in DC from 0 to VDD with the other inputs at one side state and t
 unloaded. At every step an operating point gives every node voltage of the cell and an AC
 analysis gives C(V) at the pin. The predicted C(V) solves the cell's small-signal network,
 built from the device tables at the same node voltages, and the swing capacitance of both is
-the mean of C(V) over the swing.
+the mean of C(V) over the swing. A three-state output is swept the same way by a source of
+its own, at every input state in which the logic leaves it floating.
 """
 
 import itertools
 import json
+import re
 import shlex
 import subprocess
 import sys
@@ -46,15 +48,19 @@ class Sweep:
     predicted: np.ndarray = None
 
     @property
+    def label(self):
+        return f"pin {self.pin} ({logic.when(self.side_state) or 'no side inputs'})"
+
+    @property
     def direct_swing(self):
-        return swing(self.volts, self.capacitance[:, FREQUENCIES.index(SOLVE_FREQUENCY)])
+        return swing(self.volts, self.capacitance[:, FREQUENCIES.index(SOLVE_FREQUENCY)],
+                     f"{self.label} direct")
 
     @property
     def predicted_swing(self):
         if self.predicted is None:
-            raise PinCapError(f"pin {self.pin} ({logic.when(self.side_state) or 'no side inputs'}) "
-                              "has no predicted curve")
-        return swing(self.volts, self.predicted)
+            raise PinCapError(f"{self.label} has no predicted curve")
+        return swing(self.volts, self.predicted, f"{self.label} predicted")
 
 
 # sweep points
@@ -83,12 +89,18 @@ def refine(measure, vdd, step=STEP, limit=CHANGE_LIMIT, bisections=BISECTIONS):
 
 
 def changed(first, second, limit=CHANGE_LIMIT):
+    """True when C moves by more than limit of the smaller magnitude, which a change of sign
+    always does."""
     small = min(abs(first), abs(second))
     return abs(second - first) > limit * small
 
 
-def swing(volts, capacitance):
-    """Mean of C over the swing, by the trapezoid rule on the measured points."""
+def swing(volts, capacitance, where="swing"):
+    """Mean of C over the swing, by the trapezoid rule on the measured points.
+
+    C may go negative at some points (Miller current through a device whose drain follows the
+    pin), but the mean is the pin's Liberty figure, so a mean that is not positive is refused.
+    """
     volts = np.asarray(volts, float)
     capacitance = np.asarray(capacitance, float)
     if volts.ndim != 1 or volts.shape != capacitance.shape or len(volts) < 2:
@@ -98,7 +110,11 @@ def swing(volts, capacitance):
         raise PinCapError("swing voltages are not strictly ascending")
     if not np.all(np.isfinite(capacitance)):
         raise PinCapError("swing capacitance holds a value that is not finite")
-    return float(np.trapezoid(capacitance, volts) / (volts[-1] - volts[0]))
+    mean = float(np.trapezoid(capacitance, volts) / (volts[-1] - volts[0]))
+    if not mean > 0:
+        raise PinCapError(f"{where}: the swing capacitance {mean * 1e15:.4f} fF over "
+                          f"{volts[0]:g} to {volts[-1]:g} V is not positive")
+    return mean
 
 
 def percents(share, limit):
@@ -115,13 +131,20 @@ def percents(share, limit):
 
 
 def check_frequencies(values, where):
-    """C at the three frequencies must agree within FREQUENCY_AGREEMENT of C at 1 MHz."""
+    """C at the three frequencies must agree within FREQUENCY_AGREEMENT of |C| at 1 MHz.
+
+    A finite negative C is a value like any other."""
     values = np.asarray(values, float)
-    middle = values[FREQUENCIES.index(SOLVE_FREQUENCY)]
-    if not np.all(np.isfinite(values)) or middle <= 0:
-        raise PinCapError(f"{where}: capacitance {values} is not a positive number")
-    spread = (values.max() - values.min()) / middle
-    if spread > FREQUENCY_AGREEMENT:
+    if values.shape != (len(FREQUENCIES),) or not np.all(np.isfinite(values)):
+        raise PinCapError(f"{where}: capacitance {values} is not a finite number at each of "
+                          f"{len(FREQUENCIES)} frequencies")
+    middle = abs(values[FREQUENCIES.index(SOLVE_FREQUENCY)])
+    spread = values.max() - values.min()
+    if middle == 0 and spread > 0:
+        raise PinCapError(f"{where}: C at {SOLVE_FREQUENCY / 1e6:g} MHz is zero and the other "
+                          f"frequencies give {values}")
+    if spread > FREQUENCY_AGREEMENT * middle:
+        spread /= middle
         spread_text, limit_text = percents(spread, FREQUENCY_AGREEMENT)
         table = ", ".join(f"{f / 1e6:g} MHz {c * 1e15:.5f} fF" for f, c in zip(FREQUENCIES, values))
         raise PinCapError(f"{where}: the three frequencies disagree by {spread_text} of C at "
@@ -134,6 +157,32 @@ def side_states(cell, pin):
     """Every combination of the other inputs, in input order."""
     others = [p for p in cell.inputs if p != pin]
     return [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
+
+
+def floating_states(cell, cell_logic, output):
+    """The input states, in input order, at which the logic's three-state condition leaves
+    `output` floating; the truth table must give Z at each of them."""
+    if list(cell_logic.inputs) != list(cell.inputs) or output not in cell.outputs:
+        raise PinCapError(f"{cell.name}: the logic record (inputs {cell_logic.inputs}, "
+                          f"outputs {cell_logic.outputs}) does not match the netlist (inputs "
+                          f"{cell.inputs}, outputs {cell.outputs})")
+    condition = cell_logic.three_state.get(output)
+    if not condition:
+        raise PinCapError(f"{cell.name}: output {output} has no three-state condition in its logic")
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = dict(zip(cell.inputs, bits))
+        if not logic.evaluate(condition, state):
+            continue
+        level = cell_logic.table.get(logic.vector_key(cell.inputs, state), {}).get(output)
+        if level != "Z":
+            raise PinCapError(f"{cell.name}: the three-state condition {condition} of {output} "
+                              f"holds at {logic.when(state)}, where the truth table gives {level}")
+        states.append(state)
+    if not states:
+        raise PinCapError(f"{cell.name}: the three-state condition {condition} of {output} holds "
+                          "at no input state")
+    return states
 
 
 def source(pin):
@@ -178,14 +227,18 @@ def _ac_command():
 
 
 def sweep(circuit, cell, pin, side_state, vdd):
-    """The direct C(V) of one pin at one side state, with the node voltages of every point."""
+    """The direct C(V) of one pin at one side state, with the node voltages of every point.
+
+    The pin is an input, or a three-state output that the bench drives by a source of its own.
+    """
     label = f"{cell.name} pin {pin} ({logic.when(side_state) or 'no side inputs'})"
+    driven = cell.inputs + ([] if pin in cell.inputs else [pin])
     circuit.set(sources={source(p): vdd * v for p, v in side_state.items()},
-                ac={source(p): 1.0 if p == pin else 0.0 for p in cell.inputs})
+                ac={source(p): 1.0 if p == pin else 0.0 for p in driven})
 
     nets = cell.nets
     op_names = [node_name(cell, n) for n in nets]
-    ac_names = ["frequency", f"{source(pin)}#branch"] + [p.lower() for p in cell.inputs]
+    ac_names = ["frequency", f"{source(pin)}#branch"] + [p.lower() for p in driven]
     command = _ac_command()
     records = {}
 
@@ -197,7 +250,7 @@ def sweep(circuit, cell, pin, side_state, vdd):
         frequency = ac["frequency"].real
         if len(frequency) != len(FREQUENCIES) or not np.allclose(frequency, FREQUENCIES, rtol=1e-9):
             raise PinCapError(f"{where}: '{command}' ran at {frequency} Hz")
-        for p in cell.inputs:
+        for p in driven:
             wanted = 1.0 if p == pin else 0.0
             if not np.allclose(ac[p.lower()], wanted, atol=1e-12):
                 raise PinCapError(f"{where}: AC voltage of {p} is {ac[p.lower()]}, not {wanted:g}")
@@ -212,15 +265,24 @@ def sweep(circuit, cell, pin, side_state, vdd):
     return Sweep(pin, dict(side_state), volts, capacitance, nodes)
 
 
-def direct(session, cell_name, corner_name, build="build"):
-    """Direct sweeps of every input pin at every side state, on one loaded deck."""
+def direct(session, cell_name, corner_name, build="build", output=None):
+    """Direct sweeps on one loaded deck: every input pin at every side state, or with `output`
+    that three-state output at every state of the logic that leaves it floating."""
     cell = netlist.load_cell(cell_name, build)
     c = kit.corner(corner_name)
-    deck = bench(cell, corner_name, netlist.netlist_path(cell_name, build))
-    circuit = session.load(f"pincap_{cell_name}", deck)
+    path = netlist.netlist_path(cell_name, build)
+    if output is None:
+        deck = bench(cell, corner_name, path)
+        name = f"pincap_{cell_name}"
+        work = [(pin, side) for pin in cell.inputs for side in side_states(cell, pin)]
+    else:
+        states = floating_states(cell, logic.load(cell_name, build), output)
+        deck = bench(cell, corner_name, path, sources={output: "dc 0 ac 0"})
+        name = f"pincap_{cell_name}_{output}"
+        work = [(output, state) for state in states]
+    circuit = session.load(name, deck)
     circuit.set(temp=c.temp)
-    return cell, [sweep(circuit, cell, pin, side, c.vdd)
-                  for pin in cell.inputs for side in side_states(cell, pin)]
+    return cell, [sweep(circuit, cell, pin, side, c.vdd) for pin, side in work]
 
 
 # small-signal network
@@ -372,6 +434,35 @@ def kit_pin_capacitance(corner_name, cell_name, pins, path=None):
     return liberty.pin_capacitance(path or kit.liberty(corner_name), cell_name, pins, PinCapError)
 
 
+def kit_output_capacitance(corner_name, cell_name, pin, path=None):
+    """The capacitance of an output pin in the kit Liberty, in farads; the kit gives an output
+    no rise_capacitance or fall_capacitance."""
+    path = Path(path or kit.liberty(corner_name))
+    if not path.exists():
+        raise PinCapError(f"Liberty file not found: {path}")
+    text = path.read_text()
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
+    if not unit:
+        raise PinCapError(f"{path}: no capacitive_load_unit")
+    scale = {"ff": 1e-15, "pf": 1e-12}.get(unit.group(2).lower())
+    if scale is None:
+        raise PinCapError(f"{path}: unknown capacitance unit '{unit.group(2)}'")
+    body = liberty.block(text, rf'cell\s*\(\s*"?{re.escape(cell_name)}"?\s*\)', error=PinCapError)
+    if body is None:
+        raise PinCapError(f"{path}: no cell {cell_name}")
+    group = liberty.block(body, rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)', error=PinCapError)
+    if group is None:
+        raise PinCapError(f"{path}: cell {cell_name} has no pin {pin}")
+    found = re.search(r"^\s*capacitance\s*:\s*(\S+?)\s*;", group, re.M)
+    if not found:
+        raise PinCapError(f"{path}: {cell_name} pin {pin} has no capacitance")
+    try:
+        return {"capacitance": float(found.group(1)) * scale * float(unit.group(1))}
+    except ValueError:
+        raise PinCapError(f"{path}: {cell_name} pin {pin} capacitance '{found.group(1)}' is not a "
+                          "number") from None
+
+
 # median against the kit
 
 # the shipped Liberty comes from extracted layout, so only its median is held to a bound,
@@ -414,29 +505,53 @@ def _sweep_row(cell, sweep_, kit_values):
 
 
 def input_files(cell_name, corner_name, model=None, build="build"):
-    """SHA-256 of every file a cell's result is made from: model files, netlist, tables."""
+    """SHA-256 of every file a cell's result is made from: model files, netlist, logic, tables."""
     found = dict(spice.model_hashes(kit.corner(corner_name).process))
-    found.update(provenance.hashes([netlist.netlist_path(cell_name, build)]
+    found.update(provenance.hashes([netlist.netlist_path(cell_name, build),
+                                    logic.logic_path(cell_name, build)]
                                    + list(model.files if model else [])))
     return found
 
 
-def cell_job(session, cell_name, corner_name, build="build", predicted=True):
-    """One cell's pin sweeps at one corner: direct in ngspice, then predicted from the tables."""
+def three_state_outputs(cell_name, build="build"):
+    """The outputs to which the cell's logic gives a three-state condition, in output order."""
+    cell_logic = logic.load(cell_name, build)
+    return [o for o in cell_logic.outputs if cell_logic.three_state.get(o)]
+
+
+def cell_job(session, cell_name, corner_name, build="build", predicted=True, output=None):
+    """One cell's pin sweeps at one corner: direct in ngspice, then predicted from the tables.
+
+    Without `output` the job sweeps the inputs, and with it that three-state output, because
+    the output's source needs a deck of its own and each job loads one deck.
+    """
     model = None
     if predicted:
         model = table_model(netlist.load_cell(cell_name, build), corner_name, build)
     inputs = input_files(cell_name, corner_name, model, build)
-    cell, sweeps = direct(session, cell_name, corner_name, build)
+    cell, sweeps = direct(session, cell_name, corner_name, build, output)
     if model:
         for s in sweeps:
             s.predicted = predict(cell, s, model)
-    kit_values = kit_pin_capacitance(corner_name, cell_name, cell.inputs)
+    if output is None:
+        kit_values = kit_pin_capacitance(corner_name, cell_name, cell.inputs)
+    else:
+        kit_values = {output: kit_output_capacitance(corner_name, cell_name, output)}
     rows = [_sweep_row(cell, s, kit_values) for s in sweeps]
     if input_files(cell_name, corner_name, model, build) != inputs:
         raise PinCapError(f"{cell_name}: an input file changed while its pins were measured")
     return {"cell": cell_name, "corner": corner_name, "rows": rows,
             "extrapolated": bool(model and model.extrapolated), "inputs": inputs}
+
+
+def merge_results(results):
+    """One cell's result from the results of its jobs, which must agree on their inputs."""
+    first = results[0]
+    for other in results[1:]:
+        if other["inputs"] != first["inputs"]:
+            raise PinCapError(f"{first['cell']}: its jobs read different input files")
+    return {**first, "rows": [row for r in results for row in r["rows"]],
+            "extrapolated": any(r["extrapolated"] for r in results)}
 
 
 def result_path(cell_name, corner_name, build="build"):
@@ -502,7 +617,7 @@ def commit(build="build"):
 
 
 def _ff(value):
-    return f"{value * 1e15:.3f}"
+    return "-" if value is None else f"{value * 1e15:.3f}"
 
 
 def report(summaries, corner_name, command, failed=None, build="build"):
@@ -514,13 +629,17 @@ def report(summaries, corner_name, command, failed=None, build="build"):
     c = kit.corner(corner_name)
     lines = [f"# Pin capacitance at {corner_name}", "",
              f"Swing capacitance of every input pin at every side state, at {c.process}, "
-             f"{c.vdd:.2f} V and {c.temp:g} C, output unloaded. The direct value is the mean of the "
-             "AC input capacitance over a DC sweep of the pin in ngspice. The predicted value solves "
+             f"{c.vdd:.2f} V and {c.temp:g} C, output unloaded, and of every three-state output "
+             "at every input state that turns its driver off, swept by a source of its own. The "
+             "direct value is the mean of the AC input capacitance over a DC sweep of the pin in "
+             "ngspice. The predicted value solves "
              f"the cell's small-signal network from the device tables, interpolated between "
              f"{' and '.join(f'{t:g}' for t in c.table_temps)} C. The gate is {BOUND_SHARE:.0%} or "
              f"{BOUND_FLOOR * 1e15:g} fF, whichever is larger. The kit columns are the shipped "
-             "Liberty's capacitance, rise_capacitance and fall_capacitance, for comparison only. Capacitances are in fF. The least Vgs is the "
-             "lowest Vgs (Vsg for a PMOS) that any device sees over the sweep, with its device.", "",
+             "Liberty's capacitance, rise_capacitance and fall_capacitance, for comparison only "
+             "(the kit gives an output no rise or fall value). Capacitances are in fF. The least "
+             "Vgs is the lowest Vgs (Vsg for a PMOS) that any device sees over the sweep, with its "
+             "device.", "",
              "| cell | pin | side state | direct | predicted | error | kit | kit rise | kit fall "
              "| least Vgs (mV) | points |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -535,7 +654,7 @@ def report(summaries, corner_name, command, failed=None, build="build"):
                 lines.append(
                     f"| {short} | {pin} | {row['state'] or '-'} | {_ff(row['direct'])} "
                     f"| {_ff(row['predicted'])} | {row['error']:+.2%} | {_ff(k['capacitance'])} "
-                    f"| {_ff(k['rise_capacitance'])} | {_ff(k['fall_capacitance'])} "
+                    f"| {_ff(k.get('rise_capacitance'))} | {_ff(k.get('fall_capacitance'))} "
                     f"| {round(vgs['volts'] * 1e3, 1) + 0.0:.1f} ({vgs['device']}) | {row['points']} |")
     lines += ["", "| cell | pin | Liberty capacitance | kit capacitance |", "|---|---|---|---|"]
     for summary in summaries:
@@ -572,33 +691,67 @@ def report(summaries, corner_name, command, failed=None, build="build"):
 def run(cells, corner_name, build="build", workers=None, reports=None, command=None):
     """Pin capacitance of cells at a corner: JSON per cell under build/pincap and the report.
 
-    A cell whose job fails gets a failure record in place of its result, and the others go
-    on. Returns the summaries of the measured cells and {cell: error line} of the failed ones.
-    The report goes to build/reports unless another folder is named; the committed copy in
-    reports/ is written only when asked for, so a CI run leaves the tree as it found it.
+    Each cell's logic must be derived first, because it names the three-state outputs. A
+    cell whose logic cannot be read or one of whose jobs fails gets a failure record in place
+    of its result, and the others go on. Returns the summaries of the measured cells and
+    {cell: error line} of the failed ones. The report goes to build/reports unless another
+    folder is named; the committed copy in reports/ is written only when asked for, so a CI
+    run leaves the tree as it found it.
     """
     started = time.monotonic()
     kit.corner(corner_name)
     cells = list(dict.fromkeys(cells))
     if not cells:
         raise PinCapError("no cells given")
-    work = [jobs.Job(f"pincap-{corner_name}-{name}", cell_job, (name, corner_name, build))
-            for name in cells]
-    results = jobs.run(work, build=build, workers=workers, desc="pin capacitance", keep_going=True)
 
-    summaries, failed = [], {}
-    for name, result in zip(cells, results):
-        if not isinstance(result, jobs.Failed):
+    # one job for the inputs of a cell and one for each three-state output
+    work, owners, weights, failed = [], [], [], {}
+    for name in cells:
+        try:
+            outputs = three_state_outputs(name, build)
+            count = len(logic.load(name, build).inputs)
+        except logic.LogicError as error:
+            failed[name] = jobs.one_line(error)
+            continue
+        work.append(jobs.Job(f"pincap-{corner_name}-{name}", cell_job, (name, corner_name, build)))
+        owners.append(name)
+        weights.append(count * 2 ** (count - 1))
+        for output in outputs:
+            work.append(jobs.Job(f"pincap-{corner_name}-{name}-{output}", cell_job,
+                                 (name, corner_name, build), {"output": output}))
+            owners.append(name)
+            weights.append(2 ** count)
+
+    # the jobs with the most sweeps go first, so that none starts last
+    order = sorted(range(len(work)), key=lambda i: -weights[i])
+    ran = jobs.run([work[i] for i in order], build=build, workers=workers, desc="pin capacitance",
+                   keep_going=True)
+    results = [None] * len(work)
+    for i, result in zip(order, ran):
+        results[i] = result
+    by_cell = {}
+    for name, result in zip(owners, results):
+        by_cell.setdefault(name, []).append(result)
+
+    summaries = []
+    for name in cells:
+        if name in failed:
+            write_failure(name, corner_name, failed[name], build)
+            continue
+        found = by_cell[name]
+        errors = [r.error for r in found if isinstance(r, jobs.Failed)]
+        if not errors:
             try:
-                summary = summarise(result)
+                summary = summarise(merge_results(found))
             except (KeyError, TypeError, PinCapError) as error:
-                result = jobs.Failed(name, jobs.one_line(error))
-        if isinstance(result, jobs.Failed):
-            failed[name] = result.error
-            write_failure(name, corner_name, result.error, build)
+                errors = [jobs.one_line(error)]
+        if errors:
+            failed[name] = "; ".join(errors)
+            write_failure(name, corner_name, failed[name], build)
             continue
         write_result(summary, build)
         summaries.append(summary)
+    failed = {name: failed[name] for name in cells if name in failed}
 
     command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
     text = report(summaries, corner_name, command, failed, build)

@@ -66,7 +66,7 @@ COARSE = 0.1
 
 def scale_of(flavour):
     """The step scale of a flavour's grids: 2 for the 5 V devices, 1 for the others."""
-    return 2.0 if kit.flavour(flavour).supply > 2.0 else 1.0
+    return 2.0 if kit.flavour(flavour).high_voltage else 1.0
 
 
 def gs_pieces(flavour, grid):

@@ -218,7 +218,7 @@ def test_junction_table_round_trip(tmp_path):
     _written(tmp_path)
     meta, reverse, values = junction.read("sky130_fd_pr__nfet_01v8", 0.65, 0.15, "tt", 27.0,
                                           tmp_path)
-    assert reverse[0] == 0 and reverse[-1] == pytest.approx(1.95)
+    assert reverse[0] == 0 and reverse[-1] == pytest.approx(2.0)
     assert values["junction"][0] == pytest.approx(0.45e-15)
     assert not values["failed"].any() and meta["bin"] == "nshort_model.40"
 
@@ -236,7 +236,7 @@ def test_junction_table_missing_fails(tmp_path):
 
 
 def test_junction_axis_reaches_the_supply():
-    assert junction.axis("sky130_fd_pr__nfet_01v8")[-1] == pytest.approx(1.95)
+    assert junction.axis("sky130_fd_pr__nfet_01v8")[-1] == pytest.approx(2.0)
     assert junction.axis("sky130_fd_pr__pfet_g5v0d10v5")[-1] == pytest.approx(5.5)
     assert np.diff(junction.axis("sky130_fd_pr__pfet_g5v0d10v5")).max() == pytest.approx(0.1)
 

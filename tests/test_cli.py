@@ -36,8 +36,8 @@ def test_defaults_without_build_or_workers():
 def test_run_and_sample_take_their_job(monkeypatch, argv, expected):
     seen = []
     monkeypatch.setattr(cli, "characterise", lambda cells, corners, build, workers, sets=(),
-                        reports=None, stale=False: seen.append((tuple(cells), tuple(corners),
-                                                               tuple(sets), stale)))
+                        reports=None, stale=False, pincap_cells=(), pincap_corners=():
+                        seen.append((tuple(cells), tuple(corners), tuple(sets), stale)))
     assert cli.main(argv) == 0
     cells, corners, sets, stale = seen[0]
     if isinstance(expected[0], tuple):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flintcv import devices, gates, jobs, kit, netlist, pincap, provenance, tables
+from flintcv import cli, devices, gates, jobs, kit, logic, netlist, pincap, provenance, tables
 from flintcv.netlist import Cell, Device
 
 CASES = Path(__file__).parent / "cases"
@@ -215,6 +215,62 @@ def test_changed_uses_the_smaller_value_in_both_orders():
     assert not pincap.changed(1.0, 1.0499999) and not pincap.changed(1.0499999, 1.0)
 
 
+def test_changed_on_negative_values_and_a_change_of_sign():
+    assert pincap.changed(-1.0, -1.0500001) and pincap.changed(-1.0500001, -1.0)
+    assert not pincap.changed(-1.0, -1.0499999) and not pincap.changed(-1.0499999, -1.0)
+    for first, second in ((1e-18, -1e-18), (-1e-18, 1e-18), (2.0, -0.01), (-0.01, 2.0),
+                          (0.0, 1e-30), (1e-30, 0.0)):
+        assert pincap.changed(first, second)
+    assert not pincap.changed(0.0, 0.0)
+
+
+@pytest.mark.parametrize("positive_first", [True, False])
+def test_refine_bisects_where_the_curve_changes_sign(positive_first):
+    # C crosses zero inside 0.9 to 0.925 V and is flat elsewhere
+    def measure(v):
+        before, after = (1.0, -0.2) if positive_first else (-0.2, 1.0)
+        return before if v < 0.91 else after
+    volts, values = pincap.refine(measure, 1.8)
+    assert len(volts) == 73 + pincap.BISECTIONS
+    inside = volts[(volts > 0.9 + 1e-9) & (volts < 0.925 - 1e-9)]
+    assert len(inside) == pincap.BISECTIONS
+    crossing = np.flatnonzero(np.sign(values[:-1]) != np.sign(values[1:]))
+    (i,) = crossing
+    assert volts[i] < 0.91 <= volts[i + 1]
+    assert volts[i + 1] - volts[i] == pytest.approx(0.025 / 2 ** pincap.BISECTIONS)
+
+
+def test_swing_takes_a_curve_that_goes_negative():
+    volts = [0.0, 0.5, 1.0, 1.8]
+    values = [2.0, -1.0, 0.5, 2.0]
+    expected = (0.5 * 0.5 + 0.5 * -0.25 + 0.8 * 1.25) / 1.8
+    assert pincap.swing(volts, values) == pytest.approx(expected)
+    assert pincap.swing(volts, values[::-1]) == pytest.approx(
+        (0.5 * 1.25 + 0.5 * -0.25 + 0.8 * 0.5) / 1.8)
+
+
+@pytest.mark.parametrize("values", [[1.0, -2.0, 1.0], [1.0, -1.0, 1.0], [-1.0, -1.0, -1.0],
+                                    [0.0, 0.0, 0.0]])
+def test_swing_refuses_a_mean_that_is_not_positive(values):
+    with pytest.raises(pincap.PinCapError, match=r"case: the swing capacitance .* is not positive"):
+        pincap.swing([0.0, 0.9, 1.8], values, "case")
+
+
+def test_swing_just_above_zero_is_taken():
+    assert pincap.swing([0.0, 0.9, 1.8], [1.0, -1.0 + 1e-9, 1.0]) > 0
+
+
+def test_sweep_names_its_pin_when_the_swing_is_refused():
+    volts = np.array([0.0, 0.9, 1.8])
+    capacitance = np.array([[1.0, 1.0, 1.0], [-3.0, -3.0, -3.0], [1.0, 1.0, 1.0]]) * FF
+    sweep = pincap.Sweep("B", {"A": 0}, volts, capacitance, {}, predicted=np.array([1, -3, 1]) * FF)
+    with pytest.raises(pincap.PinCapError, match=r"pin B \(!A\) direct: the swing capacitance "
+                                                 r"-1\.0000 fF over 0 to 1\.8 V is not positive"):
+        sweep.direct_swing
+    with pytest.raises(pincap.PinCapError, match=r"pin B \(!A\) predicted"):
+        sweep.predicted_swing
+
+
 def test_swing_is_the_trapezoid_mean_on_nonuniform_points():
     volts = np.array([0.0, 0.1, 0.15, 0.9, 1.8])
     assert pincap.swing(volts, 2.0 + volts) == pytest.approx(2.9)
@@ -239,8 +295,29 @@ def test_frequency_agreement_limit():
     for values in ([1.0, 1.0, 1.0100001], [0.9899999, 1.0, 1.0]):
         with pytest.raises(pincap.PinCapError, match="frequencies disagree"):
             pincap.check_frequencies(values, "case")
-    with pytest.raises(pincap.PinCapError, match="not a positive number"):
+    with pytest.raises(pincap.PinCapError, match="not a finite number"):
         pincap.check_frequencies([1.0, np.nan, 1.0], "case")
+
+
+def test_frequency_agreement_on_negative_values():
+    # the limit is a share of |C| at 1 MHz
+    for values in ([-1.0, -1.0, -1.0099999], [-1.0099999, -1.0, -1.0], [-0.9900001, -1.0, -1.0]):
+        pincap.check_frequencies(values, "case")
+    for values in ([-1.0, -1.0, -1.0100001], [-1.0100001, -1.0, -1.0], [-0.9899999, -1.0, -1.0]):
+        with pytest.raises(pincap.PinCapError, match=r"disagree by 1\.00001% of C at 1 MHz"):
+            pincap.check_frequencies(values, "case")
+
+
+@pytest.mark.parametrize("values, message", [
+    ([1.0, np.inf, 1.0], "not a finite number"),
+    ([-np.inf, -1.0, -1.0], "not a finite number"),
+    ([1.0, 1.0], "not a finite number at each of 3"),
+    ([1e-18, 0.0, 0.0], "C at 1 MHz is zero"),
+])
+def test_frequency_check_refuses_a_value_that_is_not_finite(values, message):
+    with pytest.raises(pincap.PinCapError, match=message):
+        pincap.check_frequencies(values, "case")
+    pincap.check_frequencies([0.0, 0.0, 0.0], "case")
 
 
 @pytest.mark.parametrize("share, text", [
@@ -553,27 +630,58 @@ NOR3 = "sky130_fd_sc_hd__nor3_1"
 KIT_ROW = {"capacitance": 4.459 * FF, "rise_capacitance": 4.642 * FF, "fall_capacitance": 4.276 * FF}
 
 
-def cell_result(cell_name, direct=4.2 * FF):
-    row = {"pin": "A", "state": "", "side_state": {}, "direct": direct, "predicted": direct,
-           "error": 0.0, "points": 73, "least_vgs": {"volts": 0.0, "device": "MN0", "pin_volts": 0.0},
-           "kit": KIT_ROW}
-    return {"cell": cell_name, "corner": CORNER, "rows": [row], "inputs": {}}
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+# truth tables typed for the fake runs; the stage derives its own in ngspice
+TABLES = {INV: {"0": {"Y": "1"}, "1": {"Y": "0"}},
+          NOR3: {f"{a}{b}{c}": {"Y": str(int(not (a or b or c)))}
+                 for a, b, c in itertools.product((0, 1), repeat=3)},
+          EBUFN: {"00": {"Z": "0"}, "01": {"Z": "Z"}, "10": {"Z": "1"}, "11": {"Z": "Z"}}}
+Z_KIT_ROW = {"capacitance": 2.754 * FF}
+
+
+def write_logic(cell_name, build, table=None):
+    """The logic record of a truth table, written where the logic stage writes it."""
+    cell = netlist.load_cell(cell_name, build)
+    path = logic.logic_path(cell_name, build)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(logic.derive(cell, table or TABLES[cell_name]).to_json())
+    return path
+
+
+def cell_result(cell_name, direct=4.2 * FF, pin="A", states=(("", {}),), inputs=None):
+    rows = [{"pin": pin, "state": state, "side_state": side, "direct": direct, "predicted": direct,
+             "error": 0.0, "points": 73,
+             "least_vgs": {"volts": 0.0, "device": "MN0", "pin_volts": 0.0},
+             "kit": Z_KIT_ROW if pin == "Z" else KIT_ROW}
+            for state, side in states]
+    return {"cell": cell_name, "corner": CORNER, "rows": rows, "inputs": inputs or {},
+            "extrapolated": False}
+
+
+Z_STATES = (("!A&TE_B", {"A": 0, "TE_B": 1}), ("A&TE_B", {"A": 1, "TE_B": 1}))
 
 
 class FakeJobs:
-    """Stands in for jobs.run: named cells fail, the others give a one-row result."""
+    """Stands in for jobs.run: named cells (or (cell, output) pairs) fail, the others give a
+    result of one row a state."""
 
-    def __init__(self, failing=()):
+    def __init__(self, failing=(), z_direct=3.0 * FF, z_inputs=None):
         self.failing = set(failing)
         self.calls = []
+        self.z_direct, self.z_inputs = z_direct, z_inputs
 
     def __call__(self, work, build="build", workers=None, desc="jobs", keep_going=False, stream=None):
         assert keep_going
         self.calls.append([(job.function, job.args) for job in work])
+        self.kwargs = [job.kwargs for job in work]
         results = []
         for job in work:
-            if job.args[0] in self.failing:
+            output = job.kwargs.get("output")
+            if job.args[0] in self.failing or (job.args[0], output) in self.failing:
                 results.append(jobs.Failed(job.name, f"PinCapError: {job.args[0]} case failure"))
+            elif output:
+                results.append(cell_result(job.args[0], self.z_direct, output, Z_STATES,
+                                           self.z_inputs))
             else:
                 results.append(cell_result(job.args[0]))
         return results
@@ -584,6 +692,7 @@ def two_cells(tmp_path):
     build = tmp_path / "build"
     for name in (INV, NOR3):
         netlist.write(name, build)
+        write_logic(name, build)
     return build
 
 
@@ -598,9 +707,9 @@ def test_failed_cell_gets_its_record_and_the_other_is_written(two_cells, monkeyp
     pincap.write_result({**pincap.summarise(cell_result(NOR3)), "cell": NOR3}, build)
     summaries, failed = pincap.run([INV, NOR3], CORNER, build, command="flint-cv pincap")
 
-    # one batch of cell jobs, and no transient check in this stage
+    # one batch of cell jobs, the one with the most sweeps first, and no transient check
     assert [[(f, a[0]) for f, a in call] for call in fake.calls] == [
-        [(pincap.cell_job, INV), (pincap.cell_job, NOR3)]]
+        [(pincap.cell_job, NOR3), (pincap.cell_job, INV)]]
     assert failed == {NOR3: f"PinCapError: {NOR3} case failure"}
     assert record(NOR3, build) == {"cell": NOR3, "corner": CORNER,
                                    "failed": f"PinCapError: {NOR3} case failure"}
@@ -623,6 +732,136 @@ def test_no_measured_cell(two_cells, monkeypatch):
     assert (summaries, list(failed)) == ([], [INV, NOR3])
     text = (two_cells / "reports" / f"pincap_{CORNER}.md").read_text()
     assert "No cell was measured" in text and f"- {INV}: PinCapError" in text
+
+
+def test_cell_without_logic_fails_alone(two_cells, monkeypatch):
+    fake = FakeJobs()
+    monkeypatch.setattr(jobs, "run", fake)
+    logic.logic_path(NOR3, two_cells).unlink()
+    summaries, failed = pincap.run([NOR3, INV], CORNER, two_cells, command="case")
+    assert [s["cell"] for s in summaries] == [INV]
+    assert list(failed) == [NOR3] and failed[NOR3].startswith("LogicError: logic not derived yet")
+    assert [[a[0] for _, a in call] for call in fake.calls] == [[INV]]
+    assert record(NOR3, two_cells)["failed"] == failed[NOR3]
+
+
+@pytest.fixture
+def ebufn(tmp_path):
+    build = tmp_path / "build"
+    netlist.write(EBUFN, build)
+    write_logic(EBUFN, build)
+    return build
+
+
+def test_three_state_output_gets_a_job_and_rows_of_its_own(ebufn, monkeypatch):
+    fake = FakeJobs()
+    monkeypatch.setattr(jobs, "run", fake)
+    (summary,), failed = pincap.run([EBUFN], CORNER, ebufn, command="case")
+    assert failed == {}
+    assert [[(f, a) for f, a in call] for call in fake.calls] == [
+        [(pincap.cell_job, (EBUFN, CORNER, ebufn)), (pincap.cell_job, (EBUFN, CORNER, ebufn))]]
+    assert fake.kwargs == [{}, {"output": "Z"}]
+    assert list(summary["pins"]) == ["A", "Z"]
+    z = summary["pins"]["Z"]
+    assert [row["state"] for row in z["states"]] == ["!A&TE_B", "A&TE_B"]
+    assert z["capacitance"] == z["rise_capacitance"] == z["fall_capacitance"] == 3.0 * FF
+    assert record(EBUFN, ebufn) == summary
+
+    text = (ebufn / "reports" / f"pincap_{CORNER}.md").read_text()
+    assert "| ebufn_2 | Z | !A&TE_B | 3.000 | 3.000 | +0.00% | 2.754 | - | - | 0.0 (MN0) | 73 |" in text
+    assert "| ebufn_2 | Z | 3.000 | 2.754 |" in text
+
+
+def test_three_state_output_miss_is_a_miss(ebufn, monkeypatch):
+    monkeypatch.setattr(jobs, "run", FakeJobs())
+    (summary,), _ = pincap.run([EBUFN], CORNER, ebufn, command="case")
+    row = summary["pins"]["Z"]["states"][1]
+    row["predicted"] = row["direct"] * (1 + pincap.BOUND_SHARE * (1 + 1e-6))
+    (miss,) = pincap.misses(summary["pins"]["Z"]["states"])
+    assert (miss["pin"], miss["state"]) == ("Z", "A&TE_B")
+
+
+@pytest.mark.parametrize("failing, inputs, message", [
+    ({(EBUFN, "Z")}, None, f"PinCapError: {EBUFN} case failure"),
+    ((), {"other": "0"}, "its jobs read different input files"),
+])
+def test_failed_output_job_fails_its_cell(ebufn, monkeypatch, failing, inputs, message):
+    monkeypatch.setattr(jobs, "run", FakeJobs(failing=failing, z_inputs=inputs))
+    summaries, failed = pincap.run([EBUFN], CORNER, ebufn, command="case")
+    assert summaries == [] and message in failed[EBUFN]
+    assert message in record(EBUFN, ebufn)["failed"]
+
+
+def ebufn_logic(table=None):
+    cell = netlist.read_cell(EBUFN)
+    return cell, logic.derive(cell, table or TABLES[EBUFN])
+
+
+def test_floating_states_come_from_the_three_state_condition():
+    cell, cell_logic = ebufn_logic()
+    assert cell_logic.three_state == {"Z": "(TE_B)"}
+    states = pincap.floating_states(cell, cell_logic, "Z")
+    assert states == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
+    assert [logic.when(s) for s in states] == ["!A&TE_B", "A&TE_B"]
+
+
+def test_floating_states_refuse_a_driven_state_or_no_condition():
+    cell, cell_logic = ebufn_logic()
+    cell_logic.table["11"] = {"Z": "1"}
+    with pytest.raises(pincap.PinCapError, match="holds at A&TE_B, where the truth table gives 1"):
+        pincap.floating_states(cell, cell_logic, "Z")
+    cell, cell_logic = ebufn_logic({"00": {"Z": "0"}, "01": {"Z": "0"}, "10": {"Z": "1"},
+                                    "11": {"Z": "1"}})
+    with pytest.raises(pincap.PinCapError, match="output Z has no three-state condition"):
+        pincap.floating_states(cell, cell_logic, "Z")
+    cell, cell_logic = ebufn_logic()
+    cell_logic.three_state["Z"] = "(A&!A)"
+    with pytest.raises(pincap.PinCapError, match="holds at no input state"):
+        pincap.floating_states(cell, cell_logic, "Z")
+    cell_logic.inputs = ["TE_B", "A"]
+    with pytest.raises(pincap.PinCapError, match="does not match the netlist"):
+        pincap.floating_states(cell, cell_logic, "Z")
+
+
+def test_three_state_outputs_from_logic(ebufn, two_cells):
+    assert pincap.three_state_outputs(EBUFN, ebufn) == ["Z"]
+    assert pincap.three_state_outputs(INV, two_cells) == []
+    with pytest.raises(logic.LogicError, match="logic not derived yet"):
+        pincap.three_state_outputs(NOR3, ebufn.parent / "elsewhere")
+
+
+def test_output_bench_drives_the_output():
+    cell = netlist.read_cell(EBUFN)
+    lines = pincap.bench(cell, CORNER, "build/netlist/x.spice", sources={"Z": "dc 0 ac 0"}).splitlines()
+    assert {"va a 0 dc 0 ac 0", "vte_b te_b 0 dc 0 ac 0", "vz z 0 dc 0 ac 0"} <= set(lines)
+    assert "xdut a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_2" in lines
+
+
+def test_kit_output_capacitance():
+    assert pincap.kit_output_capacitance(CORNER, EBUFN, "Z") == {
+        "capacitance": pytest.approx(2.754 * FF)}
+    found = pincap.kit_output_capacitance(CORNER, "case__nand", "A", CASES / "pincap_kit.lib")
+    assert found == {"capacitance": pytest.approx(2.3 * FF)}
+
+
+@pytest.mark.parametrize("cell, pin, edit, message", [
+    ("case__inv", "Y", None, "case__inv pin Y has no capacitance"),
+    ("case__inv", "Z", None, "has no pin Z"),
+    ("case__nor", "Y", None, "no cell case__nor"),
+    ("case__nand", "A", ("0.0023000000", "0.0023x"), "is not a number"),
+    ("case__nand", "A", ('capacitive_load_unit(1.0000000000, "pf");', ""), "no capacitive_load_unit"),
+    ("case__nand", "A", ('"pf"', '"nf"'), "unknown capacitance unit"),
+])
+def test_kit_output_capacitance_refuses_garbled_files(tmp_path, cell, pin, edit, message):
+    text = (CASES / "pincap_kit.lib").read_text()
+    if edit:
+        text = text.replace(*edit)
+    path = tmp_path / "kit.lib"
+    path.write_text(text)
+    with pytest.raises(pincap.PinCapError, match=message):
+        pincap.kit_output_capacitance(CORNER, cell, pin, path)
+    with pytest.raises(pincap.PinCapError, match="Liberty file not found"):
+        pincap.kit_output_capacitance(CORNER, cell, pin, tmp_path / "absent.lib")
 
 
 def test_failure_record_replaces_an_older_result(tmp_path):
@@ -663,6 +902,7 @@ def test_refused_first_cell_leaves_the_second_measured(tmp_path):
     build = tmp_path / "build"
     for name in (NOR3, INV):
         netlist.write(name, build)
+        write_logic(name, build)
     path = netlist.netlist_path(NOR3, build)
     path.write_text(path.read_text() + "* changed after writing\n")
     write_flat_tables(INV, build)
@@ -684,3 +924,191 @@ def test_refused_first_cell_leaves_the_second_measured(tmp_path):
     assert np.isfinite(row["predicted"]) and row["predicted"] > 0
     # the direct value is held, loosely, to the kit
     assert abs(row["direct"] / row["kit"]["capacitance"] - 1) < pincap.KIT_MEDIAN_BOUND
+
+
+# the CI sample
+
+SIX = tuple(f"sky130_fd_sc_hd__{name}"
+            for name in ("inv_2", "nor3_1", "a21oi_2", "mux2i_1", "xor2_1", "ebufn_2"))
+THREE = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+
+
+def test_sample_sweeps_six_cells_at_three_corners():
+    assert cli.pincap_plan("sample") == (SIX, THREE)
+    assert cli.pincap_plan("default") == ((), ())
+    plan = jobs.plan("sample")
+    assert (plan.cells, plan.corners) == ((INV, NOR3), (CORNER,))
+
+
+@pytest.mark.parametrize("text, message", [
+    ('pincap_cells = ["x"]\n', "go together"),
+    ('pincap_corners = ["tt_025C_1v80"]\n', "go together"),
+    ('pincap_cells = []\npincap_corners = ["tt_025C_1v80"]\n', "go together"),
+    ('pincap_cells = ["x"]\npincap_corners = ["nokit_corner"]\n', "unknown corner 'nokit_corner'"),
+    ('pincap_cells = "x"\npincap_corners = ["tt_025C_1v80"]\n', "must be lists of names"),
+    ('pincap_cells = [1]\npincap_corners = ["tt_025C_1v80"]\n', "must be lists of names"),
+    ('pincap_cells = ["x"\n', "not TOML"),
+])
+def test_garbled_pincap_entries_are_refused(tmp_path, text, message):
+    path = tmp_path / "jobs.toml"
+    path.write_text("[sample]\n" + text)
+    with pytest.raises(jobs.JobError, match=message):
+        cli.pincap_plan("sample", path)
+
+
+def test_pincap_entries_of_a_missing_job_or_file_are_refused(tmp_path):
+    path = tmp_path / "jobs.toml"
+    path.write_text("[default]\n")
+    with pytest.raises(jobs.JobError, match="holds no job 'sample'"):
+        cli.pincap_plan("sample", path)
+    with pytest.raises(jobs.JobError, match="jobs file not found"):
+        cli.pincap_plan("sample", tmp_path / "absent.toml")
+
+
+def test_sample_tables_hold_every_pincap_table(tmp_path):
+    build = tmp_path / "build"
+    for name in SIX:
+        netlist.write(name, build)
+    sets = jobs.plan("sample").sets
+    wanted = [s for s in jobs.table_sets(jobs.devices_of(SIX, build), THREE)]
+    names = {job.name for job in jobs.set_jobs(sets, build)}
+    assert {job.name for job in jobs.set_jobs(wanted, build, tables.GRIDS)} <= names
+
+
+class StageLog:
+    """Stands in for the stages of characterise and logs each call with its cells and corner."""
+
+    def __init__(self, monkeypatch, problems=None):
+        self.calls = []
+        self.problems = problems or {}
+        results = {"tables": {}, "invariants": [], "plots": None, "analytic_check": [], "logic": {},
+                   "pincap": ([], {}), "nldm": {}, "liberty": {}, "check": []}
+        for name, result in results.items():
+            monkeypatch.setattr(cli, f"stage_{name}", self.stage(name, result))
+        monkeypatch.setattr(cli, "pincap_problems", self.pincap_problems)
+
+    def stage(self, name, result):
+        def run(cells, *args, **kwargs):
+            corner = args[0] if args and isinstance(args[0], str) else None
+            self.calls.append((name, tuple(cells) if name not in ("invariants", "plots") else (),
+                               corner))
+            if name == "tables":
+                self.extra = kwargs["extra"]
+            return result
+        return run
+
+    def pincap_problems(self, cells, corner, build):
+        self.calls.append(("problems", tuple(cells), corner))
+        return self.problems.get(corner, [])
+
+
+def test_sample_runs_pincap_at_every_corner_and_the_liberty_stages_at_tt(tmp_path, monkeypatch,
+                                                                        capsys):
+    log = StageLog(monkeypatch)
+    plan = jobs.plan("sample")
+    cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
+                     pincap_cells=SIX, pincap_corners=THREE)
+    ss, ff = THREE[1:]
+    assert log.calls == [
+        ("tables", SIX, None), ("invariants", (), None), ("plots", (), None),
+        ("analytic_check", (INV, NOR3), CORNER),
+        ("logic", SIX, CORNER), ("pincap", SIX, CORNER), ("problems", SIX, CORNER),
+        ("nldm", (INV, NOR3), CORNER), ("liberty", (INV, NOR3), CORNER),
+        ("logic", SIX, ss), ("pincap", SIX, ss), ("problems", SIX, ss),
+        ("logic", SIX, ff), ("pincap", SIX, ff), ("problems", SIX, ff),
+        ("check", (INV, NOR3), CORNER)]
+    assert all(s.grids == tables.GRIDS for s in log.extra[len(plan.sets):])
+    assert {s.process for s in log.extra[len(plan.sets):]} == {"tt", "ss", "ff"}
+    out = capsys.readouterr().out
+    for corner in THREE:
+        assert f"== stage pincap {corner}: " in out
+        assert f"  pincap {corner}" in out[out.index("== stage times"):]
+
+
+def test_sample_fails_on_a_pincap_problem_at_any_corner(tmp_path, monkeypatch):
+    plan = jobs.plan("sample")
+    StageLog(monkeypatch, problems={"ff_n40C_1v95": ["pin capacitance ff_n40C_1v95: case miss"]})
+    with pytest.raises(SystemExit, match=r"check: 1 problem\(s\)"):
+        cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
+                         pincap_cells=SIX, pincap_corners=THREE)
+    with pytest.raises(cli.MissingInput, match="go together"):
+        cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
+                         pincap_cells=SIX)
+
+
+def test_pincap_problems_name_failed_runs_and_misses(tmp_path, capsys):
+    build = tmp_path / "build"
+    source = tmp_path / "source.spice"
+    source.write_text("* source\n")
+    inputs = provenance.hashes([source])
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n")
+    pincap.write_result(summary_case(inputs=inputs), build)
+    assert cli.pincap_problems([INV], CORNER, build, pending) == []
+
+    pincap.write_result(summary_case(predicted_b=1.7 * FF, inputs=inputs), build)
+    pincap.write_failure(NOR3, CORNER, "PinCapError: case failure", build)
+    key = f"pincap-run:{NOR3}/{CORNER}"
+    assert cli.pincap_problems([INV, NOR3], CORNER, build, pending) == [
+        f"pin capacitance {CORNER}: {INV} pin A at B: predicted 1.7000 fF against direct 1.5000 fF",
+        f"pin capacitance {CORNER}: {NOR3}: the pin capacitance run failed: PinCapError: case "
+        f"failure; the pending list has no row {key}"]
+    assert f"  pin capacitance {CORNER}: {NOR3}: the pin capacitance" in capsys.readouterr().out
+
+    # a failed run may stand on the pending list, a gate miss never
+    pending.write_text(f"{key}  the case failure\npincap-run:{INV}/{CORNER}  a stale row\n")
+    assert cli.pincap_problems([INV, NOR3], CORNER, build, pending) == [
+        f"pin capacitance {CORNER}: {INV}: the pin capacitance run at {CORNER} succeeded, so "
+        f"nothing stands under the pending row pincap-run:{INV}/{CORNER}; remove the row",
+        f"pin capacitance {CORNER}: {INV} pin A at B: predicted 1.7000 fF against direct 1.5000 fF"]
+    with pytest.raises(pincap.PinCapError, match="pin capacitance not measured yet"):
+        cli.pincap_problems([EBUFN], CORNER, build, pending)
+
+
+# ebufn_2 Z in ngspice
+
+@pytest.fixture(scope="module")
+def ebufn_tables(tmp_path_factory):
+    """ebufn_2's netlist, logic and device tables at tt."""
+    build = tmp_path_factory.mktemp("ebufn") / "build"
+    netlist.write(EBUFN, build)
+    _, failed = jobs.run_cells([EBUFN], [CORNER], build=build, workers=2, grids=tables.GRIDS)
+    assert not failed
+    jobs.run([jobs.Job("logic", cli._logic_job, (EBUFN, CORNER, str(build)))], build=build,
+             workers=1)
+    return build
+
+
+def z_state_job(session, build, state):
+    """Direct and predicted swing capacitance of ebufn_2 Z at one floating state."""
+    cell = netlist.load_cell(EBUFN, build)
+    c = kit.corner(CORNER)
+    (side,) = [s for s in pincap.floating_states(cell, logic.load(EBUFN, build), "Z")
+               if logic.when(s) == state]
+    deck = pincap.bench(cell, CORNER, netlist.netlist_path(EBUFN, build), sources={"Z": "dc 0 ac 0"})
+    circuit = session.load("z_state", deck)
+    circuit.set(temp=c.temp)
+    sweep = pincap.sweep(circuit, cell, "Z", side, c.vdd)
+    sweep.predicted = pincap.predict(cell, sweep, pincap.table_model(cell, CORNER, build))
+    return sweep.direct_swing, sweep.predicted_swing
+
+
+# Both states are listed misses: the direct sweep of Z fails the three-frequency rule where
+# the driver device next to Z turns off (pending pincap-run:sky130_fd_sc_hd__ebufn_2/CORNER).
+Z_MISSES = {
+    "!A&TE_B": "the three frequencies disagree by 1.11% of C at Z = 1.175 V at tt (limit 1%)",
+    "A&TE_B": "the three frequencies disagree by more than 1% of C at Z = 0.500 V at tt",
+}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("state", [pytest.param(state, marks=pytest.mark.xfail(strict=True,
+                                                                                reason=reason))
+                                   for state, reason in Z_MISSES.items()])
+def test_ebufn_2_z_with_the_driver_off_is_within_the_gate(ebufn_tables, state):
+    ((direct, predicted),) = jobs.run([jobs.Job(f"z-{state.replace('!', 'not_')}", z_state_job,
+                                                (ebufn_tables, state))],
+                                      build=ebufn_tables, workers=1)
+    assert 1 * FF < direct < 10 * FF
+    assert pincap.misses([{"pin": "Z", "state": state, "direct": direct,
+                           "predicted": predicted}]) == []

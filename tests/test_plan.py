@@ -192,6 +192,6 @@ def test_bench_refuses_an_empty_or_mismatched_run():
 def test_bench_runs_both_decks_and_their_gate_columns_agree(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "bench"]) == 0
     out = capsys.readouterr().out
-    assert "nfet_01v8 0.65/0.15 tt 27 C: 378 biases" in out
+    assert "nfet_01v8 0.65/0.15 tt 27 C: 384 biases" in out
     assert "gate columns of the two agree" in out
     assert "ms a full-matrix bias" in out and "ms an analysis" in out

@@ -97,12 +97,13 @@ def splines_in_turn(values, point):
 
 def test_axes_of_both_grids():
     gs, ds, sb = tables.axes("nfet_01v8", "ac")
-    assert (len(gs), len(ds), len(sb)) == (63, 24, 7)
-    assert list(ds[:5]) == [0.0, 0.01, 0.025, 0.05, 0.1] and list(ds[-2:]) == [1.9, 1.95]
-    assert list(sb) == [-0.1, 0.0, 0.4, 0.8, 1.2, 1.6, 1.95]
+    # the 1.8 V devices are swept to 2.0 V, 50 mV above the highest corner supply
+    assert (len(gs), len(ds), len(sb)) == (64, 24, 7)
+    assert list(ds[:5]) == [0.0, 0.01, 0.025, 0.05, 0.1] and list(ds[-2:]) == [1.9, 2.0]
+    assert list(sb) == [-0.1, 0.0, 0.4, 0.8, 1.2, 1.6, 2.0]
     gs, ds, sb = tables.axes("pfet_01v8_hvt", "dc")
-    assert (len(gs), len(ds), len(sb)) == (198, 80, 22)
-    assert gs[0] == -1.95 and gs[-1] == 1.95 and ds[-1] == 1.95 and list(sb[:3]) == [-0.1, 0.0, 0.1]
+    assert (len(gs), len(ds), len(sb)) == (202, 82, 22)
+    assert gs[0] == -2.0 and gs[-1] == 2.0 and ds[-1] == 2.0 and list(sb[:3]) == [-0.1, 0.0, 0.1]
     gs, ds, sb = tables.axes("nfet_g5v0d10v5", "dc")
     assert gs[-1] - gs[-2] == pytest.approx(0.025) and list(ds[:3]) == [0.0, 0.02, 0.05]
     assert gs[0] == -5.5 and gs[-1] == ds[-1] == sb[-1] == 5.5

@@ -13,7 +13,7 @@ import json
 import sys
 from pathlib import Path
 
-from flintcv import jobs, netlist, pincap
+from flintcv import cli, jobs, netlist, pincap
 
 CELL = "sky130_fd_sc_hd__o22ai_1"
 CORNER = "tt_025C_1v80"
@@ -27,6 +27,8 @@ def main(folder):
     _, failed = jobs.run_cells([CELL], [CORNER], build=folder, workers=2)
     if failed:
         raise SystemExit(f"device tables failed: {failed}")
+    jobs.run([jobs.Job("logic", cli._logic_job, (CELL, CORNER, str(folder)))], build=folder,
+             workers=1)
     summaries, failed = pincap.run([CELL], CORNER, build=folder, workers=2,
                                    reports=folder / "reports", command="o22ai_1_negative_vgs.py")
     if failed:

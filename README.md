@@ -11,7 +11,7 @@ On a fresh machine:
 
 ## The default job and the CI sample
 
-Both are lists of device table sets in `flintcv/default.toml`. The default job sweeps the six flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5 and pfet_g5v0d10v5) at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes inside their model bins, on the AC, DC and junction grids, and writes every table under `build/tables/PROCESS/TEMPC/` with its provenance in a JSON sidecar. The CI sample sweeps the cells' five sizes at the table temperatures of the three Liberty corners, the second W of each cell bin and one table of every other flavour at tt and 27 C. Both then check the invariants of every table they wrote (`build/reports/invariants.md`; `reports/invariants.md` is the committed one of the default job), draw Cgg against Vgs at Vds = 0 and VDD for each flavour (`build/reports/cgg_FLAVOUR.png`), and characterise their cells. The method is described in `doc/method.rst`, section Jobs.
+Both are lists of device table sets in `flintcv/default.toml`. The default job sweeps the six flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5 and pfet_g5v0d10v5) at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes inside their model bins, on the AC, DC and junction grids, and writes every table under `build/tables/PROCESS/TEMPC/` with its provenance in a JSON sidecar. The CI sample sweeps the cells' five sizes at the table temperatures of the three Liberty corners, the second W of each cell bin and one table of every other flavour at tt and 27 C. The CI sample also measures the pin capacitance of the six cells (inv_2, nor3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2, the three-state Z of ebufn_2 with its driver off) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`build/reports/pincap_CORNER.md`). Both check the invariants of every table they wrote (`build/reports/invariants.md`; `reports/invariants.md` is the committed one of the default job), draw Cgg against Vgs at Vds = 0 and VDD for each flavour (`build/reports/cgg_FLAVOUR.png`), and characterise their cells. The method is described in `doc/method.rst`, section Jobs.
 
 | command | what it does |
 |---|---|
