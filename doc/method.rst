@@ -37,7 +37,7 @@ Vgs well below zero is seen only by devices that are off in stacks. With A1 and 
 
 The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the imaginary and real parts of the admittance at 0.9, 1.0 and 1.1 MHz by a batched deck. The deck holds four Vgs slots, and each slot holds four copies of the device fed from shared DC sources, one terminal excited in each copy, so one AC analysis gives the full matrix at four biases. The sweep sets the slots to four Vgs points at a time with ``alter``. A deck with a slot for every Vgs point of the axis (63) was tried first, and it cost 1.9 ms a bias, because ngspice's time for one analysis grew faster than its device count (2.1 ms for 8 slots against 89 ms for 63, all plots destroyed). With four slots a 1.8 V AC table took 7 to 9 s a temperature in ``make run`` on 8 cores at commit cc67996.
 
-``flint-cv bench`` times the batched deck against a bare single-excitation AC analysis of one device at the same 378 biases (the whole Vgs axis at every fourth Vds point, Vsb = 0), load time left out of both, and compares the gate column of the two at every bias. On nfet_01v8 0.65/0.15 at tt and 27 C the batched deck cost 0.673 ms a full-matrix bias and the bare analysis 0.438 ms, a ratio of 1.54, and the two gate columns agreed to 3.5e-10 of their largest entry (at the commit that added the command). Four bare analyses would cost 1.75 ms for the same full matrix. The goal of a ratio of 0.5 or less is not met and stands on the pending list as ``bench:batched-ratio``. Each device copy costs ngspice about 0.1 ms an analysis, so no batching of separate copies can bring a full matrix below one device's own analysis.
+``flint-cv bench`` times the batched deck against a bare single-excitation AC analysis of one device at the same 384 biases (the whole Vgs axis at every fourth Vds point, Vsb = 0), load time left out of both, and compares the gate column of the two at every bias. On nfet_01v8 0.65/0.15 at tt and 27 C, in three runs at commit f62871a, the batched deck cost 0.646 to 0.826 ms a full-matrix bias and the bare analysis 0.380 to 0.406 ms, ratios of 1.63, 1.86 and 2.03, and the two gate columns agreed to 3.5e-10 of their largest entry. Four bare analyses would cost about 1.6 ms for the same full matrix. The goal of a ratio of 0.5 or less is not met and stands on the pending list as ``bench:batched-ratio``. Each device copy costs ngspice about 0.1 ms an analysis, so no batching of separate copies can bring a full matrix below one device's own analysis.
 
 The Vds = 0 row of the AC grid is taken at Vds = 10 uV. At exactly 0 V BSIM4 chooses forward or reverse mode from the sign of the solver's residue on the internal drain and source nodes, and the four copies of one bias did not always choose alike. The gate row then failed to close by up to 48% of Cgg (pfet_01v8 1.0/0.15 at ss and 125 C, Vsg = Vsd = 0, Vbs = -0.1 V), always at Vgs = Vds = 0, and the invariants found it. The forward limit is the value the lookup wants, since it exchanges drain and source below zero. The bare analysis of ``flint-cv bench`` takes the same 10 uV, and without it the two disagreed by 1.5 times the column's largest entry at that bias.
 

@@ -1,34 +1,69 @@
 # Pin capacitance at tt_025C_1v80
 
-Swing capacitance of every input pin at every side state, at tt, 1.80 V and 25 C, output unloaded. The direct value is the mean of the AC input capacitance over a DC sweep of the pin in ngspice. The predicted value solves the cell's small-signal network from the device tables, interpolated between -40 and 27 C. The gate is 5% or 0.1 fF, whichever is larger. The kit columns are the shipped Liberty's capacitance, rise_capacitance and fall_capacitance, for comparison only. Capacitances are in fF. The least Vgs is the lowest Vgs (Vsg for a PMOS) that any device sees over the sweep, with its device.
+Swing capacitance of every input pin at every side state, at tt, 1.80 V and 25 C, output unloaded, and of every three-state output at every input state that turns its driver off, swept by a source of its own. The direct value is the mean of the AC input capacitance over a DC sweep of the pin in ngspice. The predicted value solves the cell's small-signal network from the device tables, interpolated between -40 and 27 C. The gate is 5% or 0.1 fF, whichever is larger. The kit columns are the shipped Liberty's capacitance, rise_capacitance and fall_capacitance, for comparison only (the kit gives an output no rise or fall value). Capacitances are in fF. The least Vgs is the lowest Vgs (Vsg for a PMOS) that any device sees over the sweep, with its device.
 
 | cell | pin | side state | direct | predicted | error | kit | kit rise | kit fall | least Vgs (mV) | points |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | A | - | 4.167 | 4.166 | -0.01% | 4.459 | 4.642 | 4.276 | 0.0 (MIN1) | 124 |
+| inv_2 | A | - | 4.167 | 4.167 | +0.01% | 4.459 | 4.642 | 4.276 | 0.0 (MIN1) | 124 |
 | nor3_1 | A | !B&!C | 2.056 | 2.056 | -0.01% | 2.441 | 2.551 | 2.331 | 0.0 (MP0) | 123 |
 | nor3_1 | A | !B&C | 1.848 | 1.848 | +0.00% | 2.441 | 2.551 | 2.331 | -9.2 (MP2) | 73 |
 | nor3_1 | A | B&!C | 1.847 | 1.847 | +0.00% | 2.441 | 2.551 | 2.331 | -11.2 (MP1) | 73 |
 | nor3_1 | A | B&C | 1.847 | 1.847 | +0.00% | 2.441 | 2.551 | 2.331 | -14.5 (MP2) | 73 |
-| nor3_1 | B | !A&!C | 2.062 | 2.061 | -0.04% | 2.380 | 2.530 | 2.231 | 0.0 (MP1) | 129 |
+| nor3_1 | B | !A&!C | 2.062 | 2.061 | -0.03% | 2.380 | 2.530 | 2.231 | 0.0 (MP1) | 129 |
 | nor3_1 | B | !A&C | 1.847 | 1.847 | +0.00% | 2.380 | 2.530 | 2.231 | -14.4 (MP2) | 73 |
 | nor3_1 | B | A&!C | 1.288 | 1.290 | +0.16% | 2.380 | 2.530 | 2.231 | -11.2 (MP1) | 73 |
 | nor3_1 | B | A&C | 1.621 | 1.621 | +0.03% | 2.380 | 2.530 | 2.231 | -14.5 (MP2) | 73 |
-| nor3_1 | C | !A&!B | 2.084 | 2.082 | -0.12% | 2.325 | 2.495 | 2.155 | 0.0 (MP2) | 131 |
+| nor3_1 | C | !A&!B | 2.084 | 2.082 | -0.09% | 2.325 | 2.495 | 2.155 | 0.0 (MP2) | 131 |
 | nor3_1 | C | !A&B | 1.292 | 1.294 | +0.16% | 2.325 | 2.495 | 2.155 | -14.4 (MP2) | 73 |
 | nor3_1 | C | A&!B | 1.298 | 1.301 | +0.17% | 2.325 | 2.495 | 2.155 | -9.2 (MP2) | 73 |
 | nor3_1 | C | A&B | 1.292 | 1.294 | +0.16% | 2.325 | 2.495 | 2.155 | -14.5 (MP2) | 73 |
+| a21oi_2 | A1 | !A2&!B1 | 3.052 | 3.054 | +0.06% | 4.443 | 4.606 | 4.279 | -13.3 (MNA0) | 73 |
+| a21oi_2 | A1 | !A2&B1 | 3.689 | 3.689 | +0.00% | 4.443 | 4.606 | 4.279 | 0.0 (MNA0) | 73 |
+| a21oi_2 | A1 | A2&!B1 | 4.123 | 4.123 | -0.00% | 4.443 | 4.606 | 4.279 | 0.0 (MNA0) | 129 |
+| a21oi_2 | A1 | A2&B1 | 3.696 | 3.696 | +0.00% | 4.443 | 4.606 | 4.279 | -10.7 (MPB0) | 73 |
+| a21oi_2 | A2 | !A1&!B1 | 3.686 | 3.686 | +0.00% | 4.830 | 5.052 | 4.609 | -13.3 (MNA0) | 73 |
+| a21oi_2 | A2 | !A1&B1 | 3.686 | 3.686 | +0.00% | 4.830 | 5.052 | 4.609 | 0.0 (MNA0) | 73 |
+| a21oi_2 | A2 | A1&!B1 | 4.016 | 4.018 | +0.04% | 4.830 | 5.052 | 4.609 | 0.0 (MPA0) | 122 |
+| a21oi_2 | A2 | A1&B1 | 3.695 | 3.695 | +0.00% | 4.830 | 5.052 | 4.609 | -10.7 (MPB0) | 73 |
+| a21oi_2 | B1 | !A1&!A2 | 4.168 | 4.167 | -0.01% | 4.413 | 4.707 | 4.119 | -13.3 (MNA0) | 125 |
+| a21oi_2 | B1 | !A1&A2 | 4.165 | 4.164 | -0.04% | 4.413 | 4.707 | 4.119 | 0.0 (MPB0) | 127 |
+| a21oi_2 | B1 | A1&!A2 | 4.165 | 4.164 | -0.04% | 4.413 | 4.707 | 4.119 | 0.0 (MPB0) | 127 |
+| a21oi_2 | B1 | A1&A2 | 2.591 | 2.595 | +0.16% | 4.413 | 4.707 | 4.119 | -10.7 (MPB0) | 73 |
+| mux2i_1 | A0 | !A1&!S | 2.084 | 2.084 | -0.02% | 2.207 | 2.315 | 2.099 | -13.3 (MNA10) | 124 |
+| mux2i_1 | A0 | !A1&S | 1.525 | 1.526 | +0.06% | 2.207 | 2.315 | 2.099 | -13.3 (MNA00) | 73 |
+| mux2i_1 | A0 | A1&!S | 2.084 | 2.084 | -0.02% | 2.207 | 2.315 | 2.099 | -14.4 (MPA11) | 124 |
+| mux2i_1 | A0 | A1&S | 1.287 | 1.289 | +0.16% | 2.207 | 2.315 | 2.099 | -14.4 (MPA01) | 73 |
+| mux2i_1 | A1 | !A0&!S | 1.525 | 1.526 | +0.06% | 2.260 | 2.364 | 2.155 | -13.3 (MNA10) | 73 |
+| mux2i_1 | A1 | !A0&S | 2.084 | 2.084 | -0.02% | 2.260 | 2.364 | 2.155 | -13.3 (MNA00) | 124 |
+| mux2i_1 | A1 | A0&!S | 1.287 | 1.289 | +0.16% | 2.260 | 2.364 | 2.155 | -14.4 (MPA11) | 73 |
+| mux2i_1 | A1 | A0&S | 2.084 | 2.084 | -0.02% | 2.260 | 2.364 | 2.155 | -14.4 (MPA01) | 124 |
+| mux2i_1 | S | !A0&!A1 | 3.927 | 3.927 | +0.00% | 4.653 | 4.829 | 4.476 | -13.3 (MNA00) | 102 |
+| mux2i_1 | S | !A0&A1 | 4.093 | 4.094 | +0.03% | 4.653 | 4.829 | 4.476 | -1.5 (MPA11) | 122 |
+| mux2i_1 | S | A0&!A1 | 3.926 | 3.926 | +0.00% | 4.653 | 4.829 | 4.476 | 0.0 (MPA01) | 102 |
+| mux2i_1 | S | A0&A1 | 3.931 | 3.931 | +0.00% | 4.653 | 4.829 | 4.476 | -14.4 (MPA11) | 102 |
 
 | cell | pin | Liberty capacitance | kit capacitance |
 |---|---|---|---|
-| inv_2 | A | 4.166 | 4.459 |
+| inv_2 | A | 4.167 | 4.459 |
 | nor3_1 | A | 2.056 | 2.441 |
 | nor3_1 | B | 2.061 | 2.380 |
 | nor3_1 | C | 2.082 | 2.325 |
+| a21oi_2 | A1 | 4.123 | 4.443 |
+| a21oi_2 | A2 | 4.018 | 4.830 |
+| a21oi_2 | B1 | 4.167 | 4.413 |
+| mux2i_1 | A0 | 2.084 | 2.207 |
+| mux2i_1 | A1 | 2.084 | 2.260 |
+| mux2i_1 | S | 4.094 | 4.653 |
 
-The median difference from the kit over these 4 pins is 11.9% (bound 25%).
+The median difference from the kit over these 10 pins is 9.1% (bound 25%).
 
 Every pin and side state is within the gate.
 
 The Liberty value of each pin is the largest predicted value over its side states. The transient charge check of the written Liberty runs in the liberty stage.
 
-Made by `flint-cv pincap --reports reports` at commit 9023f5e.
+Left out, because their run failed:
+
+- sky130_fd_sc_hd__xor2_1: PinCapError: /tmp/s6build/runs/pincap-tt_025C_1v80-sky130_fd_sc_hd__xor2_1/pincap_sky130_fd_sc_hd__xor2_1.spice: sky130_fd_sc_hd__xor2_1 pin B (!A) at B = 0.832813 V: the three frequencies disagree by 2.46% of C at 1 MHz (limit 1%): 0.9 MHz -57.19308 fF, 1 MHz -56.40935 fF, 1.1 MHz -55.80519 fF
+- sky130_fd_sc_hd__ebufn_2: PinCapError: /tmp/s6build/runs/pincap-tt_025C_1v80-sky130_fd_sc_hd__ebufn_2-Z/pincap_sky130_fd_sc_hd__ebufn_2_Z.spice: sky130_fd_sc_hd__ebufn_2 pin Z (!A&TE_B) at Z = 1.175000 V: the three frequencies disagree by 1.11% of C at 1 MHz (limit 1%): 0.9 MHz 3.95955 fF, 1 MHz 3.93843 fF, 1.1 MHz 3.91571 fF
+
+Made by `flint-cv --build /tmp/s6build --workers 7 sample` at commit f62871a.

@@ -1,0 +1,74 @@
+# Pin capacitance at ss_100C_1v60
+
+Swing capacitance of every input pin at every side state, at ss, 1.60 V and 100 C, output unloaded, and of every three-state output at every input state that turns its driver off, swept by a source of its own. The direct value is the mean of the AC input capacitance over a DC sweep of the pin in ngspice. The predicted value solves the cell's small-signal network from the device tables, interpolated between 27 and 125 C. The gate is 5% or 0.1 fF, whichever is larger. The kit columns are the shipped Liberty's capacitance, rise_capacitance and fall_capacitance, for comparison only (the kit gives an output no rise or fall value). Capacitances are in fF. The least Vgs is the lowest Vgs (Vsg for a PMOS) that any device sees over the sweep, with its device.
+
+| cell | pin | side state | direct | predicted | error | kit | kit rise | kit fall | least Vgs (mV) | points |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_2 | A | - | 4.071 | 4.066 | -0.12% | 4.455 | 4.609 | 4.300 | 0.0 (MIN1) | 126 |
+| nor3_1 | A | !B&!C | 2.013 | 2.010 | -0.14% | 2.450 | 2.536 | 2.364 | 0.0 (MP0) | 123 |
+| nor3_1 | A | !B&C | 1.807 | 1.806 | -0.03% | 2.450 | 2.536 | 2.364 | -12.2 (MP2) | 65 |
+| nor3_1 | A | B&!C | 1.806 | 1.805 | -0.04% | 2.450 | 2.536 | 2.364 | -16.4 (MP1) | 65 |
+| nor3_1 | A | B&C | 1.806 | 1.805 | -0.04% | 2.450 | 2.536 | 2.364 | -19.5 (MP2) | 65 |
+| nor3_1 | B | !A&!C | 2.015 | 2.013 | -0.13% | 2.387 | 2.511 | 2.263 | 0.0 (MP1) | 124 |
+| nor3_1 | B | !A&C | 1.806 | 1.805 | -0.04% | 2.387 | 2.511 | 2.263 | -18.7 (MP2) | 65 |
+| nor3_1 | B | A&!C | 1.272 | 1.278 | +0.51% | 2.387 | 2.511 | 2.263 | -16.4 (MP1) | 65 |
+| nor3_1 | B | A&C | 1.600 | 1.602 | +0.12% | 2.387 | 2.511 | 2.263 | -19.5 (MP2) | 65 |
+| nor3_1 | C | !A&!B | 2.034 | 2.031 | -0.15% | 2.331 | 2.474 | 2.187 | 0.0 (MP2) | 127 |
+| nor3_1 | C | !A&B | 1.275 | 1.282 | +0.50% | 2.331 | 2.474 | 2.187 | -18.7 (MP2) | 65 |
+| nor3_1 | C | A&!B | 1.283 | 1.290 | +0.57% | 2.331 | 2.474 | 2.187 | -12.2 (MP2) | 65 |
+| nor3_1 | C | A&B | 1.275 | 1.281 | +0.50% | 2.331 | 2.474 | 2.187 | -19.5 (MP2) | 65 |
+| a21oi_2 | A1 | !A2&!B1 | 3.018 | 3.021 | +0.09% | 4.465 | 4.595 | 4.334 | -14.0 (MNA0) | 65 |
+| a21oi_2 | A1 | !A2&B1 | 3.609 | 3.608 | -0.02% | 4.465 | 4.595 | 4.334 | 0.0 (MPB0) | 65 |
+| a21oi_2 | A1 | A2&!B1 | 4.031 | 4.023 | -0.20% | 4.465 | 4.595 | 4.334 | 0.0 (MNA0) | 125 |
+| a21oi_2 | A1 | A2&B1 | 3.612 | 3.611 | -0.03% | 4.465 | 4.595 | 4.334 | -12.9 (MPB0) | 65 |
+| a21oi_2 | A2 | !A1&!B1 | 3.605 | 3.604 | -0.03% | 4.861 | 5.053 | 4.670 | -14.0 (MNA0) | 65 |
+| a21oi_2 | A2 | !A1&B1 | 3.605 | 3.604 | -0.03% | 4.861 | 5.053 | 4.670 | 0.0 (MPB0) | 65 |
+| a21oi_2 | A2 | A1&!B1 | 3.930 | 3.927 | -0.06% | 4.861 | 5.053 | 4.670 | 0.0 (MPA0) | 120 |
+| a21oi_2 | A2 | A1&B1 | 3.612 | 3.611 | -0.03% | 4.861 | 5.053 | 4.670 | -12.9 (MPB0) | 65 |
+| a21oi_2 | B1 | !A1&!A2 | 4.071 | 4.066 | -0.13% | 4.435 | 4.684 | 4.185 | -14.0 (MNA0) | 123 |
+| a21oi_2 | B1 | !A1&A2 | 4.071 | 4.066 | -0.13% | 4.435 | 4.684 | 4.185 | 0.0 (MPB0) | 125 |
+| a21oi_2 | B1 | A1&!A2 | 4.071 | 4.066 | -0.13% | 4.435 | 4.684 | 4.185 | 0.0 (MPB0) | 125 |
+| a21oi_2 | B1 | A1&A2 | 2.560 | 2.574 | +0.55% | 4.435 | 4.684 | 4.185 | -12.9 (MPB0) | 65 |
+| mux2i_1 | A0 | !A1&!S | 2.035 | 2.032 | -0.16% | 2.225 | 2.319 | 2.131 | -14.0 (MNA10) | 125 |
+| mux2i_1 | A0 | !A1&S | 1.509 | 1.510 | +0.09% | 2.225 | 2.319 | 2.131 | -14.0 (MNA00) | 65 |
+| mux2i_1 | A0 | A1&!S | 2.035 | 2.032 | -0.16% | 2.225 | 2.319 | 2.131 | -18.7 (MPA11) | 125 |
+| mux2i_1 | A0 | A1&S | 1.272 | 1.278 | +0.50% | 2.225 | 2.319 | 2.131 | -18.7 (MPA01) | 65 |
+| mux2i_1 | A1 | !A0&!S | 1.509 | 1.510 | +0.09% | 2.274 | 2.368 | 2.181 | -14.0 (MNA10) | 65 |
+| mux2i_1 | A1 | !A0&S | 2.035 | 2.032 | -0.16% | 2.274 | 2.368 | 2.181 | -14.0 (MNA00) | 125 |
+| mux2i_1 | A1 | A0&!S | 1.272 | 1.278 | +0.50% | 2.274 | 2.368 | 2.181 | -18.7 (MPA11) | 65 |
+| mux2i_1 | A1 | A0&S | 2.035 | 2.032 | -0.16% | 2.274 | 2.368 | 2.181 | -18.7 (MPA01) | 125 |
+| mux2i_1 | S | !A0&!A1 | 3.837 | 3.834 | -0.08% | 4.666 | 4.806 | 4.525 | -14.0 (MNA10) | 102 |
+| mux2i_1 | S | !A0&A1 | 3.988 | 3.984 | -0.09% | 4.666 | 4.806 | 4.525 | -3.3 (MPA11) | 118 |
+| mux2i_1 | S | A0&!A1 | 3.836 | 3.833 | -0.08% | 4.666 | 4.806 | 4.525 | 0.0 (MPA01) | 102 |
+| mux2i_1 | S | A0&A1 | 3.840 | 3.837 | -0.08% | 4.666 | 4.806 | 4.525 | -18.7 (MPA11) | 102 |
+| xor2_1 | A | !B | 3.818 | 3.814 | -0.09% | 4.411 | 4.560 | 4.263 | 0.0 (MNaoi11) | 115 |
+| xor2_1 | A | B | 3.771 | 3.769 | -0.05% | 4.411 | 4.560 | 4.263 | -18.7 (MPnor1) | 104 |
+| xor2_1 | B | !A | 3.354 | 3.359 | +0.16% | 4.382 | 4.521 | 4.243 | 0.0 (MPnor1) | 130 |
+| xor2_1 | B | A | 3.291 | 3.293 | +0.07% | 4.382 | 4.521 | 4.243 | -18.7 (MPnor1) | 111 |
+
+| cell | pin | Liberty capacitance | kit capacitance |
+|---|---|---|---|
+| inv_2 | A | 4.066 | 4.455 |
+| nor3_1 | A | 2.010 | 2.450 |
+| nor3_1 | B | 2.013 | 2.387 |
+| nor3_1 | C | 2.031 | 2.331 |
+| a21oi_2 | A1 | 4.023 | 4.465 |
+| a21oi_2 | A2 | 3.927 | 4.861 |
+| a21oi_2 | B1 | 4.066 | 4.435 |
+| mux2i_1 | A0 | 2.032 | 2.225 |
+| mux2i_1 | A1 | 2.032 | 2.274 |
+| mux2i_1 | S | 3.984 | 4.666 |
+| xor2_1 | A | 3.814 | 4.411 |
+| xor2_1 | B | 3.359 | 4.382 |
+
+The median difference from the kit over these 12 pins is 13.2% (bound 25%).
+
+Every pin and side state is within the gate.
+
+The Liberty value of each pin is the largest predicted value over its side states. The transient charge check of the written Liberty runs in the liberty stage.
+
+Left out, because their run failed:
+
+- sky130_fd_sc_hd__ebufn_2: PinCapError: /tmp/s6build/runs/pincap-ss_100C_1v60-sky130_fd_sc_hd__ebufn_2-Z/pincap_sky130_fd_sc_hd__ebufn_2_Z.spice: sky130_fd_sc_hd__ebufn_2 pin Z (!A&TE_B) at Z = 1.050000 V: the three frequencies disagree by 2.37% of C at 1 MHz (limit 1%): 0.9 MHz 4.20687 fF, 1 MHz 4.15846 fF, 1.1 MHz 4.10812 fF
+
+Made by `flint-cv --build /tmp/s6build --workers 7 sample` at commit f62871a.
