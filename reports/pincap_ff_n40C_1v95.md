@@ -63,7 +63,7 @@ The Liberty value of each pin is the largest predicted value over its side state
 
 Left out, because their run failed:
 
-- sky130_fd_sc_hd__xor2_1: PinCapError: /tmp/s6build/runs/pincap-ff_n40C_1v95-sky130_fd_sc_hd__xor2_1/pincap_sky130_fd_sc_hd__xor2_1.spice: sky130_fd_sc_hd__xor2_1 pin B (!A) at B = 0.863281 V: the three frequencies disagree by 1.21% of C at 1 MHz (limit 1%): 0.9 MHz -43.73379 fF, 1 MHz -43.48069 fF, 1.1 MHz -43.20873 fF
-- sky130_fd_sc_hd__ebufn_2: PinCapError: /tmp/s6build/runs/pincap-ff_n40C_1v95-sky130_fd_sc_hd__ebufn_2-Z/pincap_sky130_fd_sc_hd__ebufn_2_Z.spice: sky130_fd_sc_hd__ebufn_2 pin Z (!A&TE_B) at Z = 1.300000 V: the three frequencies disagree by 2.18% of C at 1 MHz (limit 1%): 0.9 MHz 3.43690 fF, 1 MHz 3.40064 fF, 1.1 MHz 3.36271 fF
+- sky130_fd_sc_hd__xor2_1: PinCapError: build/runs/pincap-ff_n40C_1v95-sky130_fd_sc_hd__xor2_1/pincap_sky130_fd_sc_hd__xor2_1.spice: sky130_fd_sc_hd__xor2_1 pin B (!A) at B = 0.863281 V: the three frequencies disagree by 1.21% of C at 1 MHz (limit 1%): 0.9 MHz -43.73379 fF, 1 MHz -43.48069 fF, 1.1 MHz -43.20873 fF
+- sky130_fd_sc_hd__ebufn_2: PinCapError: build/runs/pincap-ff_n40C_1v95-sky130_fd_sc_hd__ebufn_2-Z/pincap_sky130_fd_sc_hd__ebufn_2_Z.spice: sky130_fd_sc_hd__ebufn_2 pin Z (!A&TE_B) at Z = 1.300000 V: the three frequencies disagree by 2.18% of C at 1 MHz (limit 1%): 0.9 MHz 3.43690 fF, 1 MHz 3.40064 fF, 1.1 MHz 3.36271 fF
 
-Made by `flint-cv --build /tmp/s6build --workers 7 sample` at commit f62871a.
+Made by `flint-cv --workers 7 pincap sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__ebufn_2 --corner ff_n40C_1v95` at commit cb38ace.

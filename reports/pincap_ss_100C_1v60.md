@@ -69,6 +69,6 @@ The Liberty value of each pin is the largest predicted value over its side state
 
 Left out, because their run failed:
 
-- sky130_fd_sc_hd__ebufn_2: PinCapError: /tmp/s6build/runs/pincap-ss_100C_1v60-sky130_fd_sc_hd__ebufn_2-Z/pincap_sky130_fd_sc_hd__ebufn_2_Z.spice: sky130_fd_sc_hd__ebufn_2 pin Z (!A&TE_B) at Z = 1.050000 V: the three frequencies disagree by 2.37% of C at 1 MHz (limit 1%): 0.9 MHz 4.20687 fF, 1 MHz 4.15846 fF, 1.1 MHz 4.10812 fF
+- sky130_fd_sc_hd__ebufn_2: PinCapError: build/runs/pincap-ss_100C_1v60-sky130_fd_sc_hd__ebufn_2-Z/pincap_sky130_fd_sc_hd__ebufn_2_Z.spice: sky130_fd_sc_hd__ebufn_2 pin Z (!A&TE_B) at Z = 1.050000 V: the three frequencies disagree by 2.37% of C at 1 MHz (limit 1%): 0.9 MHz 4.20687 fF, 1 MHz 4.15846 fF, 1.1 MHz 4.10812 fF
 
-Made by `flint-cv --build /tmp/s6build --workers 7 sample` at commit f62871a.
+Made by `flint-cv --workers 7 pincap sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__ebufn_2 --corner ss_100C_1v60` at commit cb38ace.

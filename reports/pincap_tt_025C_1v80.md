@@ -63,7 +63,7 @@ The Liberty value of each pin is the largest predicted value over its side state
 
 Left out, because their run failed:
 
-- sky130_fd_sc_hd__xor2_1: PinCapError: /tmp/s6build/runs/pincap-tt_025C_1v80-sky130_fd_sc_hd__xor2_1/pincap_sky130_fd_sc_hd__xor2_1.spice: sky130_fd_sc_hd__xor2_1 pin B (!A) at B = 0.832813 V: the three frequencies disagree by 2.46% of C at 1 MHz (limit 1%): 0.9 MHz -57.19308 fF, 1 MHz -56.40935 fF, 1.1 MHz -55.80519 fF
-- sky130_fd_sc_hd__ebufn_2: PinCapError: /tmp/s6build/runs/pincap-tt_025C_1v80-sky130_fd_sc_hd__ebufn_2-Z/pincap_sky130_fd_sc_hd__ebufn_2_Z.spice: sky130_fd_sc_hd__ebufn_2 pin Z (!A&TE_B) at Z = 1.175000 V: the three frequencies disagree by 1.11% of C at 1 MHz (limit 1%): 0.9 MHz 3.95955 fF, 1 MHz 3.93843 fF, 1.1 MHz 3.91571 fF
+- sky130_fd_sc_hd__xor2_1: PinCapError: build/runs/pincap-tt_025C_1v80-sky130_fd_sc_hd__xor2_1/pincap_sky130_fd_sc_hd__xor2_1.spice: sky130_fd_sc_hd__xor2_1 pin B (!A) at B = 0.832813 V: the three frequencies disagree by 2.46% of C at 1 MHz (limit 1%): 0.9 MHz -57.19308 fF, 1 MHz -56.40935 fF, 1.1 MHz -55.80519 fF
+- sky130_fd_sc_hd__ebufn_2: PinCapError: build/runs/pincap-tt_025C_1v80-sky130_fd_sc_hd__ebufn_2-Z/pincap_sky130_fd_sc_hd__ebufn_2_Z.spice: sky130_fd_sc_hd__ebufn_2 pin Z (!A&TE_B) at Z = 1.175000 V: the three frequencies disagree by 1.11% of C at 1 MHz (limit 1%): 0.9 MHz 3.95955 fF, 1 MHz 3.93843 fF, 1.1 MHz 3.91571 fF
 
-Made by `flint-cv --build /tmp/s6build --workers 7 sample` at commit f62871a.
+Made by `flint-cv --workers 7 pincap sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__ebufn_2 --corner tt_025C_1v80` at commit cb38ace.
