@@ -16,7 +16,7 @@ flint-cv predicts pin capacitance from device tables and takes delay and slew fr
      - Off devices in stacks sit below Vgs = 0 (ebufn_2 MMN0 at -15 mV, a21oi_2 MMNA0 at -23 mV), outside axes that started at 0, so those pins got no capacitance.
      - high
      - Vgs axes start at -0.3 V and Vsb at -0.1 V; values within 1 uV of an end snap onto it.
-     - The axis and snap tests in ``tests/test_tables.py``; the least Vgs of every sweep in ``reports/pincap_tt_025C_1v80.md``. The CI sample measures the named cases at tt, ss and ff (``build/reports/pincap_CORNER.md`` of ``flint-cv sample``, committed as ``reports/pincap_CORNER.md``): a21oi_2 B1 at A1 = A2 = 0 is within the pin gate at the three corners and xor2_1 A at B = 1 at ss, but ebufn_2 Z has no figure at any corner and xor2_1 none at tt and ff, because a point of their direct sweeps fails the three-frequency rule (pending ``review:1`` and the ``pincap-run:`` rows).
+     - The axis and snap tests in ``tests/test_tables.py``; the least Vgs of every sweep in ``reports/pincap_tt_025C_1v80.md``. The named cases are measured at tt by the CI sample and at tt, ss and ff by the default job (``build/reports/pincap_CORNER.md``; the committed ``reports/pincap_CORNER.md`` come from ``flint-cv sample`` at commit f62871a, when the CI sample ran all three corners): a21oi_2 B1 at A1 = A2 = 0 is within the pin gate at the three corners and xor2_1 A at B = 1 at ss, but ebufn_2 Z has no figure at any corner and xor2_1 none at tt and ff, because a point of their direct sweeps fails the three-frequency rule (pending ``review:1`` and the ``pincap-run:`` rows).
    * - 2
      - ``reset`` after ``alterparam`` silently returns the temperature to 27 C, so a size change at 125 C gave the 27 C current.
      - high
@@ -31,7 +31,7 @@ flint-cv predicts pin capacitance from device tables and takes delay and slew fr
      - Current interpolated on the capacitance grid misses by up to 56% near threshold.
      - high
      - A separate fine DC grid for Id, gm, gds and gmb, interpolated as ln|Id| with cubic splines.
-     - The DC grid and its interpolation tests in ``tests/test_tables.py``; the 3% off-grid gate comes with ``verify.py`` (pending ``review:4``).
+     - The DC grid and its interpolation tests in ``tests/test_tables.py``; the off-grid gate of ``verify.py`` (``flint-cv verify``, a stage of ``make test``) holds Id within 3% of the larger of |Id| and 1 pA on the DC grid of every flavour at one third of every final interval of each axis, the last Vsb interval included, with five Vgs points within 0.1 V of Vt (``reports/verify.md``), and ``tests/test_verify.py`` tests its bounds and worst-point choice. Covered.
    * - 5
      - Four AC analyses a bias and plots kept in memory overran the time budget and grew to 1.5 GB.
      - high
@@ -68,8 +68,8 @@ A second reading of the plan raised four more cases, and all four held for the p
      - status
    * - 1
      - The off-grid check of the device tables gated on the same interval centres that its refinement adds to the grid, so a refined point reads back with no error and the new half-intervals are never probed.
-     - Nothing was simulated, because ``verify.py`` is not built yet. The rule is now in ``doc/method.rst``: refine on interval centres, gate on one third of every final interval in each axis including the last, and never add a gate point to the grid.
-     - not built yet (pending ``second-review:1``)
+     - ``verify.py`` refines on interval centres (``flint-cv refine``, recorded in ``flintcv/refined.toml``) and gates on one third of every final interval in each axis including the last, all three axes off the grid at once, and on one third of every final temperature interval. ``tests/test_verify.py::test_no_gate_point_is_in_the_final_grid`` checks every flavour and grid on its final axes, and ``gate_job`` refuses a gate point on the grid or a gate temperature that is a table temperature.
+     - covered: ``tests/test_verify.py`` and the gate of ``make test`` (``reports/verify.md``)
    * - 2
      - Keeping only the slowest side state of an arc makes the earliest arrival too late, so hold checks read optimistic.
      - The probe runs a21oi_2 B1 falling into 100 fF at a 100 ps slew with A1A2 = 00, 01 and 10, and gave 542, 720 and 742 ps, so the 00 edge is about 25% faster than the other two. The test asserts that 00 is faster than 0.85 times each of the others. ``nldm.py`` and ``liberty.py`` now write one timing group per sensitising side state, each with its own ``when``.
@@ -80,8 +80,8 @@ A second reading of the plan raised four more cases, and all four held for the p
      - not built yet (pending ``second-review:3``)
    * - 4
      - CI built only the cells' sizes (nfet_01v8 W 0.42 and 0.65 sit in different model bins) and one 27 C table of each other flavour, so no width or temperature lookup of any flavour was checked in CI, and a wrong lookup would leave ``.ci/run`` green.
-     - Nothing was simulated. The bin split of W 0.42 and 0.65 is read from the kit's model file by ``devices.bin_for`` and asserted in ``tests/test_devices.py``. The CI sample is to hold a same-bin W pair of every flavour at tt with tables at -40, 27 and 125 C, and the off-grid check fails a flavour whose width or temperature row is absent.
-     - not built yet (pending ``second-review:4``)
+     - The bin split of W 0.42 and 0.65 is read from the kit's model file by ``devices.bin_for`` and asserted in ``tests/test_devices.py``. The CI sample holds a same-bin W pair of every flavour at tt (``[[pair]]`` in ``flintcv/default.toml``), the narrow width at -40, 27 and 125 C and the temperatures refinement added, the wide width at 27 C, where the width gate reads it (the default job holds it at -40 and 125 C too). ``make test`` prints a voltage, a temperature and a width row of the off-grid gate for each grid of each of the six flavours, and ``tests/test_verify.py`` fails a flavour whose row is absent.
+     - covered: ``make test`` (the verify stage) and ``tests/test_verify.py``
 
 First review
 ------------
@@ -126,12 +126,12 @@ The landed first slice was run from a clean clone, probed at 120 random biases a
      - none (a reading)
    * - 8
      - At 0 C, between the -40 and 27 C tables, 36 of 120 random biases missed 3% in Id, worst +475% against its bound (pfet_01v8_hvt 1.0/0.15 at Vsg 0.404, Vsd 1.635, Vbs 0.573 V). The draw was made at review, and its points are kept in ``tests/fixtures/temperature-current-0C.csv``.
-     - Current is to be interpolated as ln|Id| in 1/T, with temperature tables added where the probe misses. Until then the miss stands on the pending list.
-     - ``tests/test_heldout.py`` (pending ``heldout:temperature-current``)
+     - Current is interpolated as ln(Id / Vds) in 1/T, and refinement adds a table temperature at the centre in 1/T of an interval where its probe misses. On the refined temperatures every point of the draw is within 3% or 1 pA, worst +0.4%.
+     - ``tests/test_heldout.py``
    * - 9
      - The fourth case of the second review was not in its table.
      - Added above as case 4.
-     - pending ``second-review:4``
+     - the row of case 4
 
 First use on other cells
 ------------------------

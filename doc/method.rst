@@ -41,7 +41,7 @@ The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the
 
 The Vds = 0 row of the AC grid is taken at Vds = 10 uV. At exactly 0 V BSIM4 chooses forward or reverse mode from the sign of the solver's residue on the internal drain and source nodes, and the four copies of one bias did not always choose alike. The gate row then failed to close by up to 48% of Cgg (pfet_01v8 1.0/0.15 at ss and 125 C, Vsg = Vsd = 0, Vbs = -0.1 V), always at Vgs = Vds = 0, and the invariants found it. The forward limit is the value the lookup wants, since it exchanges drain and source below zero. The bare analysis of ``flint-cv bench`` takes the same 10 uV, and without it the two disagreed by 1.5 times the column's largest entry at that bias.
 
-The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Between table temperatures, C and the AC conductance are interpolated linearly in T. Current is taken as ln(Id / Vds), and gm, gds and gmb as the logarithm of their magnitude with their sign, each as a polynomial in 1/T (T in kelvin), because subthreshold current is exponential in 1/T. With two table temperatures the polynomial is a line. With three or more it is a quadratic through the bracketing pair and the nearer of the pair's two neighbours (the colder on a tie). Where gm, gds or gmb is zero or changes sign among the temperatures used, that quantity alone is taken linearly in 1/T on its own value. At a table temperature the lookup returns that table. Outside the table temperatures the two nearest are used in the same way, and the result is marked ``extrapolated``. The 0 C draw of the first review (120 biases between the -40 and 27 C tables) still misses 3% at 13 of its 120 points, all on pfet_01v8_hvt 1.0/0.15 below threshold, worst -7.6%, and direct runs at -40 and 27 C mixed by the same rule miss at the same points, so the rule between two temperatures is at fault (``tests/test_heldout.py``, pending ``heldout:temperature-current``).
+The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Between table temperatures, C and the AC conductance are interpolated linearly in T. Current is taken as ln(Id / Vds), and gm, gds and gmb as the logarithm of their magnitude with their sign, each as a polynomial in 1/T (T in kelvin), because subthreshold current is exponential in 1/T. With two table temperatures the polynomial is a line. With three or more it is a quadratic through the bracketing pair and the nearer of the pair's two neighbours (the colder on a tie). Where gm, gds or gmb is zero or changes sign among the temperatures used, that quantity alone is taken linearly in 1/T on its own value. At a table temperature the lookup returns that table. Outside the table temperatures the two nearest are used in the same way, and the result is marked ``extrapolated``. The 0 C draw of the first review (120 biases, nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1.0/0.15) missed 3% at 13 of its 120 points between the -40 and 27 C tables alone, all on pfet_01v8_hvt below threshold, worst -7.6%, and direct runs at -40 and 27 C mixed by the same rule miss at the same 13 points, so the rule between two temperatures was at fault. On the pair temperatures of the off-grid check (nfet_01v8 at -40, 27 and 125 C; pfet_01v8_hvt with -10.7, 69.1 and 94.9 C added by refinement) every point is within 3% or 1 pA, worst +0.4% (``tests/test_heldout.py``).
 
 A size between two table widths of one model bin is looked up by ``tables.WidthPair``, which takes each width to the asked temperature and then interpolates C, G and Id linearly in W. Id follows W less a fixed offset, which a line in W reproduces. A pair across two bins, tables whose recorded bins differ, and a W outside the pair are refused.
 
@@ -89,7 +89,21 @@ For a sky130 device the calculator loads one instance written by ``devices.insta
 Off-grid check
 ~~~~~~~~~~~~~~
 
-The off-grid check (``verify.py``, not built yet) compares table lookups with direct runs. Its refinement and its gate use different points. Refinement probes the centre of grid intervals and adds a point where the miss is too large, up to a fixed count of passes. The gate then runs a separate fixed set at one third of every final interval in each axis, including the last interval, and no gate point is ever added to the grid. A refined point would otherwise read back with no error while the two half-intervals beside it went unprobed.
+The off-grid check (``verify.py``) compares table lookups with the device run directly in ngspice, on the same decks and sweep code that make the tables, at points that no grid holds. Its refinement and its gate use different points, and no gate point is ever added to a grid: a refined point would otherwise read back with no error while the two half-intervals beside it went unprobed. It works on one same-bin W pair of each flavour (``[[pair]]`` in ``flintcv/default.toml``), at tt.
+
+Refinement (``flint-cv refine``) runs on the narrow width of each pair at 27 C. On each grid it probes the centre of every interval of one axis at a time, crossed with every point of the other two axes, compares the lookups there with the direct runs, and a centre where any quantity misses becomes a point of that axis, with the probe's own runs as its plane of the table. The next pass probes the two halves of each interval that gained a point, up to three passes. A probe misses at four fifths of the gate on the AC grid, as in the NLDM refinement, and at a third of that on the DC grid, because a probe is off the grid in one axis while a gate point is off in all three and the errors of the axes add. With four fifths on both grids every probe of pfet_g5v0d10v5 met it and its current gate missed by 1.15 times the bound at 1.04 pA; with a third of four fifths on the AC grid too, the 5 V AC grids grew about threefold. Over temperature refinement runs the narrow width at the centre in 1/T of each interval of its table temperatures (-40, 27 and 125 C to start), on the grid's own voltages, and a centre where a lookup misses by four fifths of the gate becomes a table temperature, up to two passes. What refinement added is written to ``flintcv/refined.toml``, which every sweep reads, so every table of a flavour is swept on its refined axes, and the narrow width of its pair at the added temperatures.
+
+The gate (``flint-cv verify``, and a stage of ``make run`` and ``make test``) runs per flavour and grid:
+
+- voltage: the narrow width at 27 C, at the product of one third of every final interval of each axis, the last included (every point off the grid in all three axes at once), with five Vgs points within 0.1 V of Vt added (Vt by the invariants' constant-current method);
+- temperature: the narrow width at one third of every interval of its final table temperatures, so never at a table temperature, on the voltages of the base AC grid, which lie on both final grids, so that only the temperature is interpolated;
+- width: W one third of the way from the narrow to the wide width (to 10 nm, since ngspice keeps six digits of W), at 27 C, on the same voltages.
+
+Current is gated at 3% of the larger of |Id| and 1 pA, and Cgg, Cgs, Cgd, Cgb and Cdd at 1 MHz at 5% or 0.05 fF, whichever is larger. The floor of 1 pA stands beside ngspice's gmin of 1e-12 S, which puts about 1 pA a volt on every junction of a cell, so no cell run can tell smaller currents apart. It is stricter than the review's held-out bound of 3% or 1 pA, whichever is larger. Without a floor the current misses by tens of percent where both figures lie below 1e-30 A, as the coarse Vgs steps above showed; there the written nfet_01v8 0.65/0.15 table at tt and 27 C holds Id at 5.8e-37 A for every Vgs from -2.0 to -1.6 V (Vds = 0.2 V, Vsb = 1.4 V), where BSIM4 holds its subthreshold exponent at a limit, and ln Id bends where that limit lets go. A direct run that fails the three-frequency rule, a lookup that is refused, a missing table or a flavour of the jobs file without one of its rows fails the check.
+
+Id linear in W holds the 3% bound below threshold only over pairs about a quarter of W apart, because the narrow-width shift of Vt bends Id against W. Over 0.65 to 0.9 um nfet_01v8 missed by 1.7 times the bound (at Vgs = 0.49 V, Vds = 25 mV, Vsb = 2 V, 1.3 pA), and over 1.0 to 2.0 um pfet_01v8 by 2.4 times and the 5 V pair by 4.0 times; over 0.65 to 0.8 um and 1.0 to 1.26 um every flavour met it (``python tests/cases/width_span_probe.py FOLDER``). So each pair spans that much.
+
+Between temperatures a quadratic in 1/T through -40, 27 and 125 C missed the current of pfet_01v8 1.0/0.15 at -10.7 C by 5.3 times the bound, of pfet_01v8_hvt by 4.5 times and of pfet_g5v0d10v5 by 3.2 times (``flint-cv refine``), near threshold, where ln Id bends against 1/T as the device passes from below threshold when cold to moderate inversion when hot. Refinement therefore added tables at -10.7, 6.9, 46.7, 69.1 and 94.9 C for pfet_01v8, at -10.7, 69.1 and 94.9 C for pfet_01v8_hvt, and at -10.7 and 69.1 C for both 5 V devices; the two nfets needed none. The figures of the last gate run are in ``reports/verify.md``.
 
 Pin capacitance
 ---------------
@@ -100,7 +114,7 @@ A three-state output gets its capacitance with its driver off. For each state of
 
 The AC input capacitance at one point of a sweep can be negative. At A = 0 the output of xor2_1 follows B, so devices gated by B whose drain moves with B feed the pin a Miller current of the wrong sign, and C(V) of B falls to -95 fF near the switching point at tt while its swing stays at 3.43 fF. A point is therefore taken at either sign, the three frequencies must agree within 1% of its magnitude at 1 MHz, and a swing whose mean is not positive is refused with its figure.
 
-A point that fails the three-frequency rule fails the cell's run at that corner, and the run stands on the pending list under ``pincap-run:CELL/CORNER`` with its figure, as ``first-use:1`` explains for a2bb2o_1. A gate miss never stands there. The CI sample runs the pin capacitance stage on the six cells at the three corners, and the Liberty stages on inv_2 and nor3_1 at tt.
+A point that fails the three-frequency rule fails the cell's run at that corner, and the run stands on the pending list under ``pincap-run:CELL/CORNER`` with its figure, as ``first-use:1`` explains for a2bb2o_1. A gate miss never stands there. The default job of ``make run`` runs the pin capacitance stage on the six cells at the three corners, the CI sample on the six cells at tt, and both run the Liberty stages on inv_2 and nor3_1 at tt.
 
 Before any lookup, each cell device's instance line is compared with the line its tables were swept with, and a device whose size, junction geometry or stress parameters (``sa``, ``sb``, ``sd``) differ is refused. A result records the SHA-256 of every file it was made from (the model files, the cell netlist and the device tables), and the Liberty writer and the gate check refuse it once any of them has changed.
 
@@ -134,7 +148,7 @@ The arcs of three-state cells are not built yet. The enable arc starts the outpu
 Jobs
 ----
 
-A job is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures in one fresh process with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That makes 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the three Liberty corners (tt at -40 and 27 C, ss at 27 and 125 C, ff at -40 C), the second W of each cell bin at tt and 27 C, and one table of each other flavour at tt and 27 C, 32 tables on the AC and DC grids. Its junction tables are swept only for the cells' sizes at tt, where the analytic check reads them, because each junction job costs a model load of its own (about 6 s on two cores against well under a second of sweep). The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck the two grids of a 5 V table took about 45 s a temperature (``make run`` at commit cc67996), and CI then checks the tables that ``make run`` writes.
+A job is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures in one fresh process with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That made 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s; it has not been run since the W pairs of the off-grid check and their refined temperatures joined it. The default job now also holds each flavour's W pair at tt (``[[pair]]``), the narrow width at the temperatures that refinement added as well. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the tt corner (-40 and 27 C) and every flavour's W pair at tt, the narrow width at -40, 27 and 125 C and at its added temperatures and the wide width at 27 C, where the width gate reads it. Its junction tables are swept only for the cells' sizes at tt, where the analytic check reads them, because each junction job costs a model load of its own (about 6 s on two cores against well under a second of sweep). The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck the two grids of a 5 V table took about 45 s a temperature (``make run`` at commit cc67996), and CI then checks the tables that ``make run`` writes.
 
 The jobs run on a local process pool, longest first, or with ``--scheduler ADDRESS`` on a Dask cluster through its ``concurrent.futures`` executor. Under Dask each job still starts a fresh Python process inside the Dask worker, because libngspice keeps its state per process. The workers need the package installed and the same paths on a shared file system, and the job takes ``PDK_ROOT`` from the worker's environment. Results come back in job order, and a table depends only on its deck, its temperature and the kit, so the same tables come out byte for byte from one worker, four workers and a two-worker Dask cluster, and after a worker was killed in the middle of a sweep and the run repeated (``tests/test_determinism.py``). Each cache entry carries a SHA-256 of its arrays, and an entry that is cut short, fails to load or no longer matches its digest is swept again.
 

@@ -314,6 +314,17 @@ def stage_invariants(sets, build, reports=None, stale=False):
                                  stale=stale)
 
 
+def command_line():
+    return " ".join(["flint-cv"] + sys.argv[1:]) if sys.argv[1:] else "flint-cv"
+
+
+def stage_verify(build, workers, reports=None):
+    """The off-grid gate of every flavour's W pair; returns the problems."""
+    from . import verify
+    path = Path(reports or Path(build) / "reports") / "verify.md"
+    return verify.run_gate(jobs.pairs(), build, workers, path, command_line())
+
+
 def plot_devices(sets):
     """Per flavour, the first size with a tt table at 27 C and the processes it has at 27 C."""
     chosen = {}
@@ -385,6 +396,7 @@ def characterise(cells, corners, build, workers, sets=(), reports=None, stale=Fa
     if sets:
         problems += stages.run("invariants", stage_invariants, sets, build, reports, stale)
         stages.run("plots", stage_plots, sets, build)
+        problems += stages.run("verify", stage_verify, build, workers, reports)
     for corner in corners:
         measured = [c for c in cells if kit.corner(corner).process not in no_tables.get(c, {})]
         if measured:
@@ -548,6 +560,17 @@ def parser():
                    help="these devices at the table temperatures of --corners, in place of a job")
     p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
     p.add_argument("--reports", default=None, help="folder for invariants.md")
+    stage("refine", "refine each flavour's grid axes and table temperatures",
+          "Runs the narrow W of each flavour's [[pair]] of flintcv/default.toml directly at the "
+          "centres of its grid intervals and temperature intervals, and writes the points and "
+          "temperatures where the tables miss to flintcv/refined.toml, which every sweep "
+          "reads. Sweeps that pair's tables at tt on the way.")
+    p = stage("verify", "the off-grid gate of the device tables",
+              "Reads the W pairs' tables at tt, runs each flavour directly at points that no "
+              "grid holds (voltage, temperature and width), and writes BUILD/verify/gate.json "
+              "and BUILD/reports/verify.md. Exits 1 when a flavour misses or its gate did "
+              "not run.")
+    p.add_argument("--reports", default=None, help="folder for verify.md")
     p = stage("bench", "the cost of the batched AC deck against bare AC analyses",
               "Sweeps one device with the batched AC deck and with one bare single-excitation "
               "AC analysis a bias, in run folders under BUILD/runs, and prints the cost of "
@@ -650,6 +673,13 @@ def dispatch(args):
             sets = jobs.plan(args.job).sets
         problems = stage_invariants(sets, args.build, args.reports,
                                     stale=not args.devices and args.job == "default")
+        return 1 if problems else 0
+    elif args.command == "refine":
+        from . import verify
+        problems = verify.refine(jobs.pairs(), args.build, args.workers, command_line())
+        return 1 if problems else 0
+    elif args.command == "verify":
+        problems = stage_verify(args.build, args.workers, args.reports)
         return 1 if problems else 0
     elif args.command == "bench":
         stage_bench(args)

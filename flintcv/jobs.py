@@ -456,6 +456,77 @@ def run_sets(sets, build="build", workers=None, grids=tables.SWEEPS, scheduler=N
     return results, failed
 
 
+# the W pairs of the off-grid check
+
+# the table temperatures every pair is planned with, before temperature refinement
+PAIR_PROCESS = "tt"
+PAIR_TEMPERATURES = (-40.0, 27.0, 125.0)
+
+
+@dataclass(frozen=True)
+class Pair:
+    """Two widths of one flavour in one model bin, at one L."""
+    flavour: str
+    widths: tuple
+    l: float
+
+
+def pair_temps(flavour):
+    """A pair's table temperatures: the planned ones and those refinement added."""
+    entry = tables.refined(flavour)
+    added = [] if entry is None else [float(t) for t in entry["temperatures"]]
+    return tuple(sorted(set(PAIR_TEMPERATURES) | set(added)))
+
+
+def pair_sets(pairs, wide_temps=PAIR_TEMPERATURES):
+    """The table sets of the pairs at tt, AC and DC: the narrow width at `pair_temps`, which
+    the temperature gate reads, and the wide one at `wide_temps`, which must hold the 27 C
+    that the width gate reads."""
+    wide_temps = tuple(sorted(float(t) for t in wide_temps))
+    if 27.0 not in wide_temps:
+        raise JobError(f"wide widths at {wide_temps} C: the width gate reads 27 C")
+    found = []
+    for p in pairs:
+        narrow, wide = sorted(p.widths)
+        found += [TableSet(p.flavour, narrow, p.l, PAIR_PROCESS, pair_temps(p.flavour), tables.GRIDS),
+                  TableSet(p.flavour, wide, p.l, PAIR_PROCESS, wide_temps, tables.GRIDS)]
+    return found
+
+
+def pairs(path=None):
+    """The [[pair]] entries of the jobs file, one a flavour, each checked to lie in one bin."""
+    path = Path(path or JOBS_FILE)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise JobError(f"jobs file not found: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise JobError(f"{path}: not TOML ({error})") from None
+    found = []
+    try:
+        for entry in data["pair"]:
+            fl = kit.flavour(entry["flavour"])
+            widths = tuple(sorted(float(w) for w in entry["widths"]))
+            if len(widths) != 2 or widths[0] == widths[1]:
+                raise ValueError(f"{fl.short}: a pair needs two different widths, not {widths}")
+            pair = Pair(fl.name, widths, float(entry["l"]))
+            tables.pair_bin(fl.name, widths, pair.l, f"{fl.short} pair")
+            found.append(pair)
+    except KeyError as error:
+        raise JobError(f"{path} [[pair]]: no {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise JobError(f"{path} [[pair]]: garbled entry ({error})") from None
+    except (kit.KitError, tables.TableError) as error:
+        raise JobError(f"{path} [[pair]]: {error}") from None
+    names = [p.flavour for p in found]
+    if len(set(names)) != len(names):
+        raise JobError(f"{path} [[pair]]: a flavour has more than one pair")
+    missing = sorted(set(kit.FLAVOURS) - set(names))
+    if missing:
+        raise JobError(f"{path} [[pair]]: no pair of {', '.join(missing)}")
+    return found
+
+
 # the default job and the CI sample
 
 JOBS_FILE = Path(__file__).parent / "default.toml"
@@ -511,7 +582,8 @@ def plan(name, path=JOBS_FILE):
     except kit.KitError as error:
         raise JobError(f"{where}: {error}") from None
     try:
-        sets = merge_sets(sets)
+        sets = merge_sets(sets + pair_sets(pairs(path), entry.get("wide_temperatures",
+                                                               PAIR_TEMPERATURES)))
         for s in sets:
             devices.bin_for(s.flavour, s.w, s.l)
     except (kit.KitError, tables.TableError) as error:

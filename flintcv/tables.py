@@ -8,10 +8,12 @@ and gmbs saved. Lookups read the written files back, never the sweep's memory.
 """
 
 import bisect
+import functools
 import hashlib
 import json
 import math
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -91,8 +93,67 @@ def gs_pieces(flavour, grid):
     return pieces
 
 
+# the points and temperatures that `flint-cv refine` added, per flavour (written by verify.py)
+REFINED = Path(__file__).parent / "refined.toml"
+AXIS_KEYS = ("gs", "ds", "sb")
+
+
+@functools.lru_cache(maxsize=None)
+def refined_file(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TableError(f"refinement file not found: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: not TOML ({error})") from None
+    return data
+
+
+def refined(flavour, path=None):
+    """The refinement record of one flavour: {"ac": {...}, "dc": {...}, "temperatures": [...]},
+    or None where `flint-cv refine` left no record of it.
+
+    Each grid's entry holds the points added to each axis under "gs", "ds" and "sb".
+    """
+    fl = kit.flavour(flavour)
+    path = path or REFINED
+    entry = refined_file(str(path)).get(fl.name)
+    if entry is None:
+        return None
+    try:
+        for grid in GRIDS:
+            for key in AXIS_KEYS:
+                values = entry[grid][key]
+                if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+                    raise TypeError(f"{grid}.{key} holds something other than numbers")
+        temps = entry["temperatures"]
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in temps):
+            raise TypeError("temperatures holds something other than numbers")
+    except (KeyError, TypeError) as error:
+        raise TableError(f"{path}: the record of {fl.name} is garbled ({error})") from None
+    return entry
+
+
 def axes(flavour, grid):
-    """The (Vgs, Vds, Vsb) axes of one grid in the device's own frame, in volts."""
+    """The (Vgs, Vds, Vsb) axes of one grid in the device's own frame, in volts: the base
+    axes with the points that refinement added (`refined`)."""
+    base = base_axes(flavour, grid)
+    entry = refined(flavour)
+    if entry is None:
+        return base
+    result = []
+    for axis, key in zip(base, AXIS_KEYS):
+        added = np.round(np.array(entry[grid][key], dtype=float), 9)
+        if len(added) and ((added <= axis[0]) | (added >= axis[-1])).any():
+            raise TableError(f"{REFINED}: a {grid} {key} point of {flavour} lies outside the axis "
+                             f"{axis[0]:g} to {axis[-1]:g} V")
+        result.append(np.unique(np.concatenate([axis, added])))
+    return tuple(result)
+
+
+def base_axes(flavour, grid):
+    """The (Vgs, Vds, Vsb) axes of one grid before refinement, sized from the supply."""
     fl = kit.flavour(flavour)
     scale = scale_of(fl.name)
     top = fl.supply
@@ -151,7 +212,7 @@ def source_line(name, node, sign, value):
     return f"{name} {plus} {minus} dc {_number(value)}"
 
 
-def _ac_device(i, excited):
+def ac_device(i, excited):
     # `show` prints the instance and model name in 21 characters, so a longer device name
     # would cut the bin number off
     return f"{excited}{i}"
@@ -175,7 +236,7 @@ def ac_deck(flavour, w, l, process):
             for t in TERMINALS:
                 ac = " ac 1" if t == excited else ""
                 rows.append(f"vm{t}_{i}_{excited} {nodes[t]} {shared[t]} dc 0{ac}")
-            rows.append(devices.instance(_ac_device(i, excited), nodes["d"], nodes["g"], nodes["s"],
+            rows.append(devices.instance(ac_device(i, excited), nodes["d"], nodes["g"], nodes["s"],
                                          nodes["b"], fl.name, w, l))
     return template("ac_batched.spice").substitute(
         flavour=fl.name, models=kit.models_lib(), process=process, chunk=CHUNK,
@@ -272,14 +333,15 @@ def _ac_names(count):
     return [f"vm{t}_{i}_{e}#branch" for i in range(count) for e in TERMINALS for t in TERMINALS]
 
 
-def sweep_ac(circuit, flavour):
+def sweep_ac(circuit, flavour, grid_axes=None):
     """The admittance Y[gs, ds, sb, frequency, i, j] at the circuit's temperature.
 
     Y[..., i, j] is the AC current into terminal i per volt on terminal j, the convention
     that ADMITTANCE_FORMAT names in the cache key: a change to it here must change its version.
+    `grid_axes` are the (Vgs, Vds, Vsb) to sweep, the flavour's AC axes when left out.
     """
     fl = kit.flavour(flavour)
-    gs, ds, sb = axes(fl.name, "ac")
+    gs, ds, sb = axes(fl.name, "ac") if grid_axes is None else grid_axes
     gs_name, ds_name, sb_name = FRAME[fl.polarity]
     names = _ac_names(CHUNK)
     analysis = f"ac lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}"
@@ -300,39 +362,86 @@ def sweep_ac(circuit, flavour):
     return y
 
 
-def _lattice(values):
-    """Split an axis into its run of whole multiples of the last step, and the other points."""
-    step = round(values[-1] - values[-2], 9)
-    multiples = values / step
-    run = [i for i, m in enumerate(multiples) if abs(m - round(m)) < 1e-6]
-    counts = np.round(multiples[run])
-    if len(run) < 2 or not (np.diff(counts) == 1).all():
-        raise TableError(f"axis {values.tolist()} has no evenly stepped run")
-    return run, [i for i in range(len(values)) if i not in run], step
+def even_runs(values):
+    """Split a rising axis into runs, left to right, as (indices, step).
+
+    A run is three or more points a constant step apart and grows as long as the step holds;
+    a point that starts no such run is a run of its own, with step None.
+    """
+    values = np.asarray(values, dtype=float)
+    runs = []
+    i = 0
+    while i < len(values):
+        end = i
+        if i + 2 < len(values):
+            step = values[i + 1] - values[i]
+            while end + 1 < len(values) and abs(values[end + 1] - values[end] - step) < 1e-9:
+                end += 1
+        if end - i >= 2:
+            runs.append((list(range(i, end + 1)), round(float(values[i + 1] - values[i]), 9)))
+            i = end + 1
+        else:
+            runs.append(([i], None))
+            i += 1
+    return runs
 
 
-def sweep_dc(circuit, flavour):
+def _gs_runs(flavour, gs):
+    """The inner Vgs sweeps of a DC grid as (indices, .dc range words).
+
+    The flavour's own evenly stepped pieces (`gs_pieces`) are kept whole where the axis holds
+    every point of one, so the product grid runs as it always has; the other points, such as
+    those refinement added or an off-grid set, are split by `even_runs`.
+    """
+    gs = np.asarray(gs, dtype=float)
+    taken = np.zeros(len(gs), dtype=bool)
+    runs = []
+    for first, last, step in gs_pieces(flavour, "dc"):
+        points = np.round(np.arange(int(round((last - first) / step)) + 1) * step + first, 9)
+        where = [int(np.flatnonzero(np.abs(gs - p) < 1e-9)[0]) if (np.abs(gs - p) < 1e-9).any()
+                 else -1 for p in points]
+        if min(where) >= 0:
+            runs.append((where, first, last, step))
+            taken[where] = True
+    rest = np.flatnonzero(~taken)
+    for indices, step in even_runs(gs[rest]):
+        rows = [int(rest[i]) for i in indices]
+        runs.append((rows, gs[rows[0]], gs[rows[-1]], step))
+    return [(rows, dc_range(first, last, step)) for rows, first, last, step in runs]
+
+
+def dc_range(first, last, step):
+    """The start, stop and step words of one `.dc` run from first to last.
+
+    The stop is written a thousandth of a step past the last point, because ngspice drops a
+    last point that its own sum of steps overshoots by a rounding error. A run of one point
+    has no step of its own and is written with a step of 1 V.
+    """
+    if step is None:
+        return f"{_number(first)} {_number(last)} 1"
+    return f"{_number(first)} {_number(last + step / 1000)} {_number(step)}"
+
+
+def sweep_dc(circuit, flavour, grid_axes=None):
     """Id, gm, gds and gmb on the DC grid at the circuit's temperature, positive frame.
 
     ngspice reports the BSIM4 Id, gm, gds and gmbs of a PMOS as positive numbers in the
     device's own frame, the same as for an NMOS, so no sign is changed. Each value is checked
-    positive where it must be.
+    positive where it must be. `grid_axes` are the (Vgs, Vds, Vsb) to sweep, the flavour's DC
+    axes when left out. Each Vgs run is an inner `.dc` sweep nested in each Vds run of three
+    or more points; other Vds points are set one at a time.
     """
     fl = kit.flavour(flavour)
-    gs, ds, sb = axes(fl.name, "dc")
+    gs, ds, sb = (axes(fl.name, "dc") if grid_axes is None
+                  else tuple(np.asarray(a, dtype=float) for a in grid_axes))
     gs_name, ds_name, sb_name = FRAME[fl.polarity]
     signs = NODE_SIGN[fl.polarity]
     device = devices.device_path("m", fl.name)
     wanted = [f"@{device}[{p}]" for _, p in DC_QUANTITIES] + ["g", "d", "b"]
-    pieces = []
-    for first, last, step in gs_pieces(fl.name, "dc"):
-        rows = np.flatnonzero((gs > first - 1e-9) & (gs < last + 1e-9))
-        if len(rows) < 2 or not np.allclose(np.diff(gs[rows]), step, atol=1e-9):
-            raise TableError(f"the DC {gs_name} axis is not evenly stepped from {first:g} to {last:g} V")
-        pieces.append((rows, f"{gs_name} {_number(first)} {_number(last)} {_number(step)}"))
-    if sorted(np.concatenate([rows for rows, _ in pieces]).tolist()) != list(range(len(gs))):
+    pieces = [(rows, f"{gs_name} {words}") for rows, words in _gs_runs(fl.name, gs)]
+    if sorted(i for rows, _ in pieces for i in rows) != list(range(len(gs))):
         raise TableError(f"the DC {gs_name} runs do not cover its axis once")
-    run, singles, ds_step = _lattice(ds)
+    ds_runs = even_runs(ds)
     data = {name: np.empty((len(gs), len(ds), len(sb))) for name, _ in DC_QUANTITIES}
 
     def take(result, rows, columns, vds_values, k, vsb):
@@ -347,16 +456,20 @@ def sweep_dc(circuit, flavour):
             data[name][np.ix_(rows, columns, [k])] = result[vector].reshape(
                 len(columns), len(rows)).T[:, :, None]
 
-    # each Vgs run is its own inner sweep, nested in the evenly stepped Vds run
+    # the stepped Vds runs first, then the single points, as the grid has always been swept
+    ordered = [r for r in ds_runs if r[1] is not None] + [r for r in ds_runs if r[1] is None]
     for k, vsb in enumerate(sb):
         circuit.set(sources={sb_name: vsb})
-        outer = f"{ds_name} {_number(ds[run[0]])} {_number(ds[run[-1]])} {_number(ds_step)}"
-        for rows, inner in pieces:
-            take(circuit.run(f"dc {inner} {outer}", wanted), rows, run, ds[run], k, vsb)
-        for j in singles:
-            circuit.set(sources={ds_name: ds[j]})
-            for rows, inner in pieces:
-                take(circuit.run(f"dc {inner}", wanted), rows, [j], ds[[j]], k, vsb)
+        for columns, step in ordered:
+            if step is not None:
+                outer = f"{ds_name} {dc_range(ds[columns[0]], ds[columns[-1]], step)}"
+                for rows, inner in pieces:
+                    take(circuit.run(f"dc {inner} {outer}", wanted), rows, columns, ds[columns],
+                         k, vsb)
+            else:
+                circuit.set(sources={ds_name: ds[columns[0]]})
+                for rows, inner in pieces:
+                    take(circuit.run(f"dc {inner}", wanted), rows, columns, ds[columns], k, vsb)
     _check_dc(data, (gs, ds, sb), FRAME[fl.polarity], circuit.deck_path)
     return data
 
@@ -418,7 +531,7 @@ def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
     else:
         def sweep(circuit):
             return sweep_dc(circuit, fl.name)
-    device = devices.device_path(_ac_device(0, "d") if grid == "ac" else "m", fl.name)
+    device = devices.device_path(ac_device(0, "d") if grid == "ac" else "m", fl.name)
     label = f"{fl.short} {w:g}/{l:g} {process} {grid}"
     times = {}
     files = []
@@ -602,15 +715,23 @@ def read_grid(flavour, w, l, process, temp, grid, build="build"):
 # lookups
 
 def _snap(grid_axes, point, names, where):
-    snapped = []
-    for axis, x, name in zip(grid_axes, point, names):
-        if not np.isfinite(x):
-            raise TableError(f"{where}: {name} = {x} is not a voltage")
-        if x < axis[0] - SNAP or x > axis[-1] + SNAP:
-            raise TableError(f"{where}: {name} = {x:.9g} V lies outside the axis "
+    return [float(x) for x in snap_many(grid_axes, np.array([point], dtype=float), names, where)[0]]
+
+
+def snap_many(grid_axes, points, names, where):
+    """Points (n x 3) snapped onto the axes' ends within SNAP, refused when outside."""
+    points = np.array(points, dtype=float).reshape(-1, 3)
+    for dim, (axis, name) in enumerate(zip(grid_axes, names)):
+        x = points[:, dim]
+        bad = ~np.isfinite(x)
+        if bad.any():
+            raise TableError(f"{where}: {name} = {x[bad][0]} is not a voltage")
+        bad = (x < axis[0] - SNAP) | (x > axis[-1] + SNAP)
+        if bad.any():
+            raise TableError(f"{where}: {name} = {x[bad][0]:.9g} V lies outside the axis "
                              f"{axis[0]:g} to {axis[-1]:g} V")
-        snapped.append(min(max(float(x), axis[0]), axis[-1]))
-    return snapped
+        points[:, dim] = np.clip(x, axis[0], axis[-1])
+    return points
 
 
 def _cell(axis, x):
@@ -628,6 +749,48 @@ def _spline(grid_axes, values):
         knots.append(fitted.t)
         coefficients = np.moveaxis(fitted.c, 0, dim)
     return NdBSpline(tuple(knots), coefficients, 3)
+
+
+def trilinear(grid_axes, values, failed, points, names, where):
+    """Trilinear lookups of values (gs, ds, sb, ...) at points (n x 3), refused where a
+    corner with weight failed."""
+    points = snap_many(grid_axes, points, names, where)
+    cells = []
+    for axis, x in zip(grid_axes, points.T):
+        i = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2)
+        cells.append((i, (x - axis[i]) / (axis[i + 1] - axis[i])))
+    (i, a), (j, b), (k, c) = cells
+    result = np.zeros((len(points),) + values.shape[3:])
+    extra = (None,) * (values.ndim - 3)
+    for di, wi in ((0, 1 - a), (1, a)):
+        for dj, wj in ((0, 1 - b), (1, b)):
+            for dk, wk in ((0, 1 - c), (1, c)):
+                weight = wi * wj * wk
+                at = (i + di, j + dj, k + dk)
+                touched = (weight != 0) & failed[at]
+                if touched.any():
+                    n = int(np.flatnonzero(touched)[0])
+                    bias = ", ".join(f"{name} = {ax[x[n]]:g} V"
+                                     for name, ax, x in zip(names, grid_axes, at))
+                    vgs, vds, vsb = points[n]
+                    raise TableError(f"{where}: lookup at {names[0]} = {vgs:g}, "
+                                     f"{names[1]} = {vds:g}, {names[2]} = {vsb:g} V "
+                                     f"touches the failed bias {bias}")
+                used = (weight != 0)[(slice(None),) + extra]
+                result = result + np.where(used, weight[(slice(None),) + extra] * values[at], 0.0)
+    return result
+
+
+def ln_ratio_spline(dc_axes, current, where):
+    """The cubic spline of ln(Id / Vds) over the DC points with Vds above zero."""
+    gs, ds, sb = dc_axes
+    if ds[0] != 0:
+        raise TableError(f"{where}: the DC Vds axis does not start at 0")
+    on = ds > 0
+    if any(len(a) < 4 for a in (gs, ds[on], sb)):
+        raise TableError(f"{where}: a DC axis has fewer than the 4 points a cubic needs")
+    ratio = current[:, on, :] / ds[on][None, :, None]
+    return _spline((gs, ds[on], sb), np.log(ratio))
 
 
 class Table:
@@ -665,15 +828,10 @@ class Table:
         _same_instance((self.ac_meta["instance"], "the AC grid's instance line"),
                        (self.dc_meta["instance"], "the DC grid's instance line"), self.label)
         self.instance = self.dc_meta["instance"]
-        gs, ds, sb = self.dc_axes
-        if ds[0] != 0:
+        if self.dc_axes[1][0] != 0:
             raise TableError(f"{self.label}: the DC {self.names[1]} axis does not start at 0")
         _check_dc(dc_arrays, self.dc_axes, self.names, self.label)
-        on = ds > 0
-        if any(len(a) < 4 for a in (gs, ds[on], sb)):
-            raise TableError(f"{self.label}: a DC axis has fewer than the 4 points a cubic needs")
-        ratio = dc_arrays["id"][:, on, :] / ds[on][None, :, None]
-        self._ln_ratio = _spline((gs, ds[on], sb), np.log(ratio))
+        self._ln_ratio = ln_ratio_spline(self.dc_axes, dc_arrays["id"], self.label)
         self._slopes = _spline(self.dc_axes, np.stack([dc_arrays[n] for n in ("gm", "gds", "gmb")], -1))
 
     @classmethod
@@ -683,24 +841,19 @@ class Table:
                    read_grid(flavour, w, l, process, temp, "dc", build))
 
     def _ac(self, values, point):
-        vgs, vds, vsb = _snap(self.ac_axes, point, self.names, self.label)
-        (i, a), (j, b), (k, c) = (_cell(ax, x) for ax, x in zip(self.ac_axes, (vgs, vds, vsb)))
-        result = np.zeros(values.shape[3:])
-        for di, wi in ((0, 1 - a), (1, a)):
-            for dj, wj in ((0, 1 - b), (1, b)):
-                for dk, wk in ((0, 1 - c), (1, c)):
-                    weight = wi * wj * wk
-                    if weight == 0:
-                        continue
-                    at = (i + di, j + dj, k + dk)
-                    if self.failed[at]:
-                        bias = ", ".join(f"{n} = {ax[x]:g} V"
-                                         for n, ax, x in zip(self.names, self.ac_axes, at))
-                        raise TableError(f"{self.label}: lookup at {self.names[0]} = {vgs:g}, "
-                                         f"{self.names[1]} = {vds:g}, {self.names[2]} = {vsb:g} V "
-                                         f"touches the failed bias {bias}")
-                    result = result + weight * values[at]
-        return result
+        return self._ac_many(values, [point])[0]
+
+    def _ac_many(self, values, points):
+        return trilinear(self.ac_axes, values, self.failed, points, self.names, self.label)
+
+    def capacitance_at(self, points):
+        """C at 1 MHz at own-frame points (n x 3), n x 4 x 4 in farads."""
+        return self._ac_many(self.c, points)
+
+    def current_at(self, points):
+        """Id in amperes at own-frame points (n x 3), Vds at or above zero."""
+        points = snap_many(self.dc_axes, points, self.names, self.label)
+        return points[:, 1] * np.exp(self._ln_ratio(points))
 
     def capacitance(self, vgs, vds, vsb):
         """C at 1 MHz, 4 x 4 in farads, terminal order (d, g, s, b)."""
@@ -894,6 +1047,19 @@ class TableSet:
         pair = [w for _, w in plan.pair]
         return tuple(signed_log_mix([values[q] for values in found], curve, pair) for q in range(3))
 
+    def capacitance_at(self, temp, points):
+        """C at own-frame points (n x 3) and one temperature, n x 4 x 4, linear in T."""
+        plan = self.plan(temp)
+        return sum(weight * self.tables[t].capacitance_at(points) for t, weight in plan.linear)
+
+    def current_at(self, temp, points):
+        """Id at own-frame points (n x 3) and one temperature, ln(Id / Vds) in 1/T."""
+        plan = self.plan(temp)
+        first = self.tables[plan.curve[0][0]]
+        points = snap_many(first.dc_axes, points, first.names, first.label)
+        ln_ratio = sum(weight * self.tables[t]._ln_ratio(points) for t, weight in plan.curve)
+        return points[:, 1] * np.exp(ln_ratio)
+
     def own_frame(self, vd, vg, vs, vb):
         """(Vgs, Vds, Vsb, swapped) in the device's own frame, drain and source exchanged
         where Vds would be negative."""
@@ -943,12 +1109,14 @@ class WidthPair:
     """Table sets of two widths in one model bin, looked up at a width between the two.
 
     Each set is first taken to the asked temperature by its own rules, and C, G and the
-    current are then linear in W between the two. Linear in W suits the current in strong
-    inversion and below threshold alike, because Id goes with the effective width, W less a
-    fixed offset, which a line in W follows exactly and a line in ln Id would not. The
-    junction terms are linear in W too, by the kit's single-finger geometry. A pair whose
-    widths lie in different bins is refused, and so is a width outside the pair, which is
-    never extrapolated.
+    current are then linear in W between the two. In strong inversion Id goes with the
+    effective width, W less a fixed offset, which a line in W follows. Below threshold the
+    narrow-width shift of Vt bends Id against W, so a line holds the 3% bound only over pairs
+    about a quarter of W apart (nfet_01v8 0.65 to 0.9 um missed by 1.7 times the bound, 0.65
+    to 0.8 um met it, in `python tests/cases/width_span_probe.py FOLDER`); the jobs file's
+    pairs are that close. The junction terms are linear in W too, by the kit's single-finger
+    geometry. A pair whose widths lie in different bins is refused, and so is a width outside
+    the pair, which is never extrapolated.
     """
 
     def __init__(self, narrow, wide):
@@ -1013,6 +1181,19 @@ class WidthPair:
         narrow = self.narrow.current(temp, vd, vg, vs, vb)
         wide = self.wide.current(temp, vd, vg, vs, vb)
         return Current((1 - share) * narrow + share * wide, narrow.extrapolated)
+
+
+    def capacitance_at(self, temp, w, points):
+        """C of one device of width W at own-frame points (n x 3), linear in W."""
+        share = self.share(w)
+        return ((1 - share) * self.narrow.capacitance_at(temp, points)
+                + share * self.wide.capacitance_at(temp, points))
+
+    def current_at(self, temp, w, points):
+        """Id of one device of width W at own-frame points (n x 3), linear in W."""
+        share = self.share(w)
+        return ((1 - share) * self.narrow.current_at(temp, points)
+                + share * self.wide.current_at(temp, points))
 
 
 def pair_bin(flavour, widths, l, label):

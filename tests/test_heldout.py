@@ -1,9 +1,12 @@
-"""The review's random draw of 120 biases at 0 C, scored against the tables of the first slice.
+"""The review's random draw of 120 biases at 0 C, scored against the tables.
 
-The draw is a score, not a gate. Its misses stand on the pending list under
-`heldout:temperature-current`, and this test keeps that row honest: the row must be there
-while any point misses, with the count and the worst figure measured here, and must go once
-none does.
+The draw is a score, not a gate. Its misses stood on the pending list under
+`heldout:temperature-current` while current between temperatures missed it; this test keeps
+that row honest. The score is the product's lookup, `TableSet.current` on each device's table
+temperatures as the jobs file plans them for its W pair (`jobs.pair_temps`, the temperatures
+that refinement added included). The row must be there while any point misses, with the
+count and the worst figure measured here, and must go once none does. The direct runs at -40
+and 27 C mixed by the two-temperature rules show why the row was opened.
 """
 
 from pathlib import Path
@@ -24,13 +27,10 @@ TEMPS = (-40.0, 27.0)
 SHARE = 0.03
 FLOOR = 1e-12
 
-# The draw with current as ln(Id / Vds) in 1/T: every miss is a pfet_01v8_hvt point, and
-# the pending row must give these figures
-MISSES = 13
-WORST = "-7.6%"
-# Largest gap between the tables and the direct runs mixed by the same rule, above the
-# floor. It was 0.057% when the rule was set, so the voltage grid adds nothing to the miss.
-APART = 0.001
+# The draw on the tables at the pair temperatures: the count of misses and the worst figure,
+# which the pending row must give while the count is not zero
+MISSES = 0
+WORST = "+0.4%"
 
 
 def draw():
@@ -61,8 +61,9 @@ def scored(tmp_path_factory):
     build = tmp_path_factory.mktemp("heldout")
     data = draw()
     devices = sorted({(r.flavour, r.w_um, r.l_um) for r in data.itertuples()})
+    temps = {f: jobs.pair_temps(f) for f, _, _ in devices}
     work = [jobs.Job(jobs.job_name(f, w, l, PROCESS, grid), tables.sweep_job,
-                     (f, w, l, PROCESS, grid, TEMPS, str(build)))
+                     (f, w, l, PROCESS, grid, temps[f], str(build)))
             for f, w, l in devices for grid in tables.GRIDS]
     groups = {d: data[(data.flavour == d[0]) & (data.w_um == d[1]) & (data.l_um == d[2])]
               for d in devices}
@@ -74,7 +75,7 @@ def scored(tmp_path_factory):
     rerun = dict(zip(devices, results[len(devices) * len(tables.GRIDS):]))
     rows = []
     for (flavour, w, l), group in groups.items():
-        table_set = tables.TableSet.load(flavour, w, l, PROCESS, TEMPS, build)
+        table_set = tables.TableSet.load(flavour, w, l, PROCESS, temps[flavour], build)
         polarity = kit.flavour(flavour).polarity
         at_zero, cold, warm = rerun[(flavour, w, l)]
         share = (0.0 - TEMPS[0]) / (TEMPS[1] - TEMPS[0])
@@ -110,16 +111,12 @@ def test_direct_runs_mixed_linearly_miss_as_well(scored):
 
 
 @pytest.mark.slow
-def test_direct_runs_mixed_in_inverse_temperature_miss_where_the_tables_do(scored):
-    # the tables add nothing to the miss of the two-temperature rule in 1/T
+def test_direct_runs_mixed_in_inverse_temperature_miss_as_well(scored):
+    # the two-temperature rule in 1/T missed the draw at 13 points when the row was opened
     inverse = outside(scored, "inverse")
-    tables_miss = outside(scored, "table")
     print(f"direct runs at {TEMPS[0]:g} and {TEMPS[1]:g} C mixed as ln|Id| in 1/T: {len(inverse)} "
           f"of {len(scored)} points outside {SHARE:.0%} or {FLOOR:g} A")
-    assert [r["own"] for r in inverse] == [r["own"] for r in tables_miss]
-    apart = max(abs(r["table"] / r["inverse"] - 1) for r in scored if r["direct"] > FLOOR)
-    print(f"tables against direct runs mixed in 1/T: {apart:.3%} apart at most above {FLOOR:g} A")
-    assert apart < APART
+    assert len(inverse) == 13
 
 
 @pytest.mark.slow

@@ -933,9 +933,9 @@ SIX = tuple(f"sky130_fd_sc_hd__{name}"
 THREE = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
-def test_sample_sweeps_six_cells_at_three_corners():
-    assert cli.pincap_plan("sample") == (SIX, THREE)
-    assert cli.pincap_plan("default") == ((), ())
+def test_sample_sweeps_six_cells_at_tt_and_the_default_job_at_three_corners():
+    assert cli.pincap_plan("sample") == (SIX, THREE[:1])
+    assert cli.pincap_plan("default") == (SIX, THREE)
     plan = jobs.plan("sample")
     assert (plan.cells, plan.corners) == ((INV, NOR3), (CORNER,))
 
@@ -965,12 +965,12 @@ def test_pincap_entries_of_a_missing_job_or_file_are_refused(tmp_path):
         cli.pincap_plan("sample", tmp_path / "absent.toml")
 
 
-def test_sample_tables_hold_every_pincap_table(tmp_path):
+def test_sample_tables_hold_every_pincap_table_at_tt(tmp_path):
     build = tmp_path / "build"
     for name in SIX:
         netlist.write(name, build)
     sets = jobs.plan("sample").sets
-    wanted = [s for s in jobs.table_sets(jobs.devices_of(SIX, build), THREE)]
+    wanted = [s for s in jobs.table_sets(jobs.devices_of(SIX, build), THREE[:1])]
     names = {job.name for job in jobs.set_jobs(sets, build)}
     assert {job.name for job in jobs.set_jobs(wanted, build, tables.GRIDS)} <= names
 
@@ -981,8 +981,10 @@ class StageLog:
     def __init__(self, monkeypatch, problems=None):
         self.calls = []
         self.problems = problems or {}
-        results = {"tables": {}, "invariants": [], "plots": None, "analytic_check": [], "logic": {},
-                   "pincap": ([], {}), "nldm": {}, "liberty": {}, "check": []}
+        results = {"tables": {}, "invariants": [], "plots": None, "verify": [],
+                   "analytic_check": [], "logic": {}, "pincap": ([], {}), "nldm": {}, "liberty": {},
+                   "check": []}
+        results.update((name, value) for name, value in self.problems.items() if name in results)
         for name, result in results.items():
             monkeypatch.setattr(cli, f"stage_{name}", self.stage(name, result))
         monkeypatch.setattr(cli, "pincap_problems", self.pincap_problems)
@@ -990,8 +992,8 @@ class StageLog:
     def stage(self, name, result):
         def run(cells, *args, **kwargs):
             corner = args[0] if args and isinstance(args[0], str) else None
-            self.calls.append((name, tuple(cells) if name not in ("invariants", "plots") else (),
-                               corner))
+            self.calls.append((name, tuple(cells) if name not in ("invariants", "plots", "verify")
+                               else (), corner))
             if name == "tables":
                 self.extra = kwargs["extra"]
             return result
@@ -1011,7 +1013,7 @@ def test_sample_runs_pincap_at_every_corner_and_the_liberty_stages_at_tt(tmp_pat
     ss, ff = THREE[1:]
     assert log.calls == [
         ("tables", SIX, None), ("invariants", (), None), ("plots", (), None),
-        ("analytic_check", (INV, NOR3), CORNER),
+        ("verify", (), None), ("analytic_check", (INV, NOR3), CORNER),
         ("logic", SIX, CORNER), ("pincap", SIX, CORNER), ("problems", SIX, CORNER),
         ("nldm", (INV, NOR3), CORNER), ("liberty", (INV, NOR3), CORNER),
         ("logic", SIX, ss), ("pincap", SIX, ss), ("problems", SIX, ss),
@@ -1034,6 +1036,14 @@ def test_sample_fails_on_a_pincap_problem_at_any_corner(tmp_path, monkeypatch):
     with pytest.raises(cli.MissingInput, match="go together"):
         cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
                          pincap_cells=SIX)
+
+
+def test_sample_fails_on_an_off_grid_gate_problem(tmp_path, monkeypatch):
+    plan = jobs.plan("sample")
+    StageLog(monkeypatch, problems={"verify": ["pfet_01v8 voltage gate: cdd worst 1.07"]})
+    with pytest.raises(SystemExit, match=r"check: 1 problem\(s\)"):
+        cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
+                         pincap_cells=SIX, pincap_corners=THREE)
 
 
 def test_pincap_problems_name_failed_runs_and_misses(tmp_path, capsys):

@@ -21,12 +21,28 @@ def sizes_of(plan):
     return found
 
 
+def pair_keys():
+    keys = set()
+    for pair in jobs.pairs():
+        keys.update((pair.flavour, w, pair.l, "tt") for w in pair.widths)
+    return keys
+
+
 def test_default_job_holds_every_flavour_corner_and_temperature():
     plan = jobs.plan("default")
     assert set(sizes_of(plan)) == set(kit.FLAVOURS)
-    assert {(s.process, s.temps) for s in plan.sets} == {
+    pairs = pair_keys()
+    plain = [s for s in plan.sets if (s.flavour, s.w, s.l, s.process) not in pairs]
+    assert {(s.process, s.temps) for s in plain} == {
         (p, (-40.0, 27.0, 125.0)) for p in kit.PROCESSES}
-    assert len(plan.sets) == 84 and sum(len(s.temps) for s in plan.sets) == 252
+    # the pairs at tt: -40, 27 and 125 C, and the narrow width at what refinement added
+    for pair in jobs.pairs():
+        at = {s.w: s.temps for s in plan.sets
+              if (s.flavour, s.l, s.process) == (pair.flavour, pair.l, "tt")}
+        assert at[max(pair.widths)] == (-40.0, 27.0, 125.0)
+        assert at[min(pair.widths)] == jobs.pair_temps(pair.flavour)
+        assert set(at[min(pair.widths)]) >= {-40.0, 27.0, 125.0}
+    assert len(plan.sets) == 90
     for flavour, sizes in sizes_of(plan).items():
         # every L point of the flavour, and a W pair inside one bin at the first L
         assert {l for _, l in sizes} == set(kit.flavour(flavour).lengths)
@@ -38,31 +54,68 @@ def test_default_job_holds_every_flavour_corner_and_temperature():
     # the cells' own sizes are table points
     for flavour, w, l in CELL_SIZES:
         assert (w, l) in sizes_of(plan)[flavour]
+    assert cli.pincap_plan("default") == (tuple(SIX), tuple(THREE))
+
+
+SIX = [HD + c for c in ("inv_2", "nor3_1", "a21oi_2", "mux2i_1", "xor2_1", "ebufn_2")]
+THREE = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+
+
+def test_every_flavour_has_one_same_bin_pair():
+    found = jobs.pairs()
+    assert sorted(p.flavour for p in found) == sorted(kit.FLAVOURS)
+    for pair in found:
+        devices.same_bin(pair.flavour, [(w, pair.l) for w in pair.widths])
+        assert pair.widths[0] < pair.widths[1]
 
 
 def test_ci_sample_tables():
     plan = jobs.plan("sample")
     at = {(s.flavour, s.w, s.l, s.process): s.temps for s in plan.sets}
     for flavour, w, l in CELL_SIZES:
-        assert at[(flavour, w, l, "tt")] == (-40.0, 27.0)
-        assert at[(flavour, w, l, "ss")] == (27.0, 125.0)
-        assert at[(flavour, w, l, "ff")] == (-40.0,)
-    # the second W point of each cell bin at tt and 27 C
-    for flavour, w, partner in ((NFET, 0.5, 0.42), (NFET, 0.9, 0.65), (PFET_HVT, 2.0, 1.0)):
-        assert at[(flavour, w, 0.15, "tt")] == (27.0,)
-        devices.same_bin(flavour, [(w, 0.15), (partner, 0.15)])
-    # one table of every other flavour
-    others = set(kit.FLAVOURS) - {NFET, PFET_HVT}
-    assert {k[0] for k in at if k[0] in others} == others
-    assert all(at[k] == (27.0,) and k[3] == "tt" for k in at if k[0] in others)
-    assert len(plan.sets) == 22 and sum(len(s.temps) for s in plan.sets) == 32
+        assert set(at[(flavour, w, l, "tt")]) >= {-40.0, 27.0}
+    assert {k[3] for k in at} == {"tt"}
+    # every flavour's pair: the narrow width at its table temperatures, the wide one at 27 C
+    for pair in jobs.pairs():
+        narrow, wide = pair.widths
+        assert at[(pair.flavour, narrow, pair.l, "tt")] == jobs.pair_temps(pair.flavour)
+        assert at[(pair.flavour, wide, pair.l, "tt")] == (27.0,)
+    assert set(at) == {(f, w, l, "tt") for f, w, l in CELL_SIZES} | pair_keys()
     # junction tables only where the analytic check of the tt corner reads them
     grids = {(s.flavour, s.w, s.l, s.process): s.grids for s in plan.sets}
     for key, found in grids.items():
-        wanted = ("ac", "dc", "junction") if key[3] == "tt" and key[:3] in CELL_SIZES else ("ac", "dc")
+        wanted = ("ac", "dc", "junction") if key[:3] in CELL_SIZES else ("ac", "dc")
         assert found == wanted, key
-    assert len(jobs.set_jobs(plan.sets)) == 49
     assert plan.cells == (HD + "inv_2", HD + "nor3_1") and plan.corners == ("tt_025C_1v80",)
+    assert cli.pincap_plan("sample") == (tuple(SIX), ("tt_025C_1v80",))
+
+
+def test_a_pair_without_27_c_on_the_wide_width_is_refused():
+    with pytest.raises(jobs.JobError, match="reads 27 C"):
+        jobs.pair_sets(jobs.pairs(), (-40.0, 125.0))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda p: p.pop(), "no pair of sky130_fd_pr__pfet_g5v0d10v5"),
+    (lambda p: p.append(dict(p[0])), "more than one pair"),
+    (lambda p: p[0].update(widths=[0.65]), "two different widths"),
+    (lambda p: p[0].update(widths=[0.42, 0.65]), "bins"),
+    (lambda p: p[0].pop("l"), "no l"),
+])
+def test_a_wrong_pair_entry_fails(tmp_path, change, message):
+    found = [{"flavour": p.flavour, "widths": list(p.widths), "l": p.l} for p in jobs.pairs()]
+    change(found)
+    path = tmp_path / "jobs.toml"
+    path.write_text(pairs_text(found))
+    with pytest.raises(jobs.JobError, match=message):
+        jobs.pairs(path)
+
+
+def pairs_text(found):
+    lines = []
+    for p in found:
+        lines += ["[[pair]]"] + [f"{k} = {v!r}".replace("'", '"') for k, v in p.items()]
+    return "\n".join(lines) + "\n"
 
 
 def test_sets_merge_grids_and_refuse_an_unknown_one():
@@ -114,16 +167,16 @@ def test_a_missing_or_garbled_jobs_file_fails(name, text, message):
 @pytest.mark.parametrize("change, message", [
     (lambda d: d.pop("cells"), r"\[default\]: no cells"),
     (lambda d: d.update(corners=["tt_nokit"]), "unknown corner 'tt_nokit'"),
-    (lambda d: d["device"][0].update(sizes=[[0.65, 0.15, 1]]), "garbled entry"),
+    (lambda d: d["device"][0].update(sizes=[[0.42, 0.15, 1]]), "garbled entry"),
     (lambda d: d["device"][0].update(flavour="nokit"), "unknown device flavour 'nokit'"),
     (lambda d: d["device"][0].update(sizes=[[0.3, 0.15]]), "lies in 0 model bins"),
     (lambda d: d.update(processes=["nokit"]), "unknown process corner 'nokit'"),
 ])
 def test_a_wrong_entry_of_the_jobs_file_fails(tmp_path, change, message):
     entry = {"processes": ["tt"], "temperatures": [27.0], "cells": [HD + "inv_2"],
-             "corners": ["tt_025C_1v80"], "device": [{"flavour": NFET, "sizes": [[0.65, 0.15]]}]}
-    assert jobs.plan("default", write(tmp_path, entry)).sets == (
-        jobs.TableSet(NFET, 0.65, 0.15, "tt", (27.0,)),)
+             "corners": ["tt_025C_1v80"], "device": [{"flavour": NFET, "sizes": [[0.42, 0.15]]}]}
+    assert jobs.TableSet(NFET, 0.42, 0.15, "tt", (27.0,)) in jobs.plan(
+        "default", write(tmp_path, entry)).sets
     change(entry)
     with pytest.raises(jobs.JobError, match=message):
         jobs.plan("default", write(tmp_path, entry))
@@ -143,7 +196,8 @@ def write(tmp_path, entry):
         lines += ["[[default.device]]", f'flavour = "{device["flavour"]}"',
                   f"sizes = {device['sizes']!r}"]
     path = tmp_path / "jobs.toml"
-    path.write_text("\n".join(lines) + "\n")
+    found = [{"flavour": p.flavour, "widths": list(p.widths), "l": p.l} for p in jobs.pairs()]
+    path.write_text("\n".join(lines) + "\n" + pairs_text(found))
     return path
 
 

@@ -96,21 +96,34 @@ def splines_in_turn(values, point):
 # axes
 
 def test_axes_of_both_grids():
-    gs, ds, sb = tables.axes("nfet_01v8", "ac")
+    gs, ds, sb = tables.base_axes("nfet_01v8", "ac")
     # the 1.8 V devices are swept to 2.0 V, 50 mV above the highest corner supply
     assert (len(gs), len(ds), len(sb)) == (64, 24, 7)
     assert list(ds[:5]) == [0.0, 0.01, 0.025, 0.05, 0.1] and list(ds[-2:]) == [1.9, 2.0]
     assert list(sb) == [-0.1, 0.0, 0.4, 0.8, 1.2, 1.6, 2.0]
-    gs, ds, sb = tables.axes("pfet_01v8_hvt", "dc")
+    gs, ds, sb = tables.base_axes("pfet_01v8_hvt", "dc")
     assert (len(gs), len(ds), len(sb)) == (202, 82, 22)
     assert gs[0] == -2.0 and gs[-1] == 2.0 and ds[-1] == 2.0 and list(sb[:3]) == [-0.1, 0.0, 0.1]
-    gs, ds, sb = tables.axes("nfet_g5v0d10v5", "dc")
+    gs, ds, sb = tables.base_axes("nfet_g5v0d10v5", "dc")
     assert gs[-1] - gs[-2] == pytest.approx(0.025) and list(ds[:3]) == [0.0, 0.02, 0.05]
     assert gs[0] == -5.5 and gs[-1] == ds[-1] == sb[-1] == 5.5
     with pytest.raises(TableError, match="unknown grid"):
         tables.axes("nfet_01v8", "tran")
     with pytest.raises(kit.KitError, match="unknown device flavour 'nokit'"):
         tables.axes("nokit", "ac")
+
+
+@pytest.mark.parametrize("flavour", sorted(kit.FLAVOURS))
+@pytest.mark.parametrize("grid", tables.GRIDS)
+def test_final_axes_hold_the_base_axes_and_the_refined_points(flavour, grid):
+    base, final = tables.base_axes(flavour, grid), tables.axes(flavour, grid)
+    entry = tables.refined(flavour)
+    assert entry is not None, f"{flavour} has no refinement record in flintcv/refined.toml"
+    for b, f, key in zip(base, final, tables.AXIS_KEYS):
+        assert set(np.round(b, 9)) <= set(np.round(f, 9))
+        assert sorted(set(np.round(f, 9)) - set(np.round(b, 9))) == sorted(
+            round(x, 9) for x in entry[grid][key])
+        assert (np.diff(f) > 0).all() and f[0] == b[0] and f[-1] == b[-1]
 
 
 @pytest.mark.parametrize("flavour", sorted(kit.FLAVOURS))

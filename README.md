@@ -11,12 +11,18 @@ On a fresh machine:
 
 ## The default job and the CI sample
 
-Both are lists of device table sets in `flintcv/default.toml`. The default job sweeps the six flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5 and pfet_g5v0d10v5) at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes inside their model bins, on the AC, DC and junction grids, and writes every table under `build/tables/PROCESS/TEMPC/` with its provenance in a JSON sidecar. The CI sample sweeps the cells' five sizes at the table temperatures of the three Liberty corners, the second W of each cell bin and one table of every other flavour at tt and 27 C. The CI sample also measures the pin capacitance of the six cells (inv_2, nor3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2, the three-state Z of ebufn_2 with its driver off) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`build/reports/pincap_CORNER.md`). Both check the invariants of every table they wrote (`build/reports/invariants.md`; `reports/invariants.md` is the committed one of the default job), draw Cgg against Vgs at Vds = 0 and VDD for each flavour (`build/reports/cgg_FLAVOUR.png`), and characterise their cells. The method is described in `doc/method.rst`, section Jobs.
+Both are lists of device table sets in `flintcv/default.toml`. The default job sweeps the six flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5 and pfet_g5v0d10v5) at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes inside their model bins plus a same-bin W pair of each flavour, on the AC, DC and junction grids, and writes every table under `build/tables/PROCESS/TEMPC/` with its provenance in a JSON sidecar. It measures the pin capacitance of the six cells (inv_2, nor3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2, the three-state Z of ebufn_2 with its driver off) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`build/reports/pincap_CORNER.md`).
+
+The CI sample of `make test` is a fixed part of that, to fit the two-core budget: the cells' sizes at tt (-40 and 27 C), every flavour's W pair at tt (the narrow width at -40, 27 and 125 C and the temperatures that refinement added, the wide width at 27 C), the pin capacitance of the six cells at tt_025C_1v80, and the Liberty of inv_2 and nor3_1 there. Beyond it, `make run` sweeps every size at ss and ff and the wide widths at -40 and 125 C, and measures the pin capacitance of the six cells at ss_100C_1v60 and ff_n40C_1v95.
+
+Both check the invariants of every table they wrote (`build/reports/invariants.md`; `reports/invariants.md` is the committed one of the default job), draw Cgg against Vgs at Vds = 0 and VDD for each flavour (`build/reports/cgg_FLAVOUR.png`), run the off-grid gate of every flavour's tables (`build/reports/verify.md`; `reports/verify.md` is a committed one of the CI sample), and characterise their cells. The off-grid gate compares table lookups with direct runs at one third of every final grid interval in each voltage axis, at one third of every temperature interval and at a W inside the pair, and a miss or a flavour whose gate did not run fails the run. The grids and table temperatures it checks were refined by `flint-cv refine`, which writes `flintcv/refined.toml`; neither `make run` nor `make test` refines again. The method is described in `doc/method.rst`, sections Off-grid check and Jobs.
 
 | command | what it does |
 |---|---|
 | `flint-cv tables --job default` | only the tables of the default job (or `--job sample`) |
 | `flint-cv invariants --job default` | the frequency, charge and region rules on the written tables |
+| `flint-cv verify` | the off-grid gate of every flavour's W pair (voltage, temperature and width rows) |
+| `flint-cv refine` | refines each flavour's grid axes and table temperatures and writes `flintcv/refined.toml` |
 | `flint-cv bench` | the cost of the batched AC deck against a bare AC analysis, and their ratio |
 | `flint-cv --scheduler tcp://HOST:8786 run` | the same jobs on a Dask cluster |
 
