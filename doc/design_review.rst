@@ -16,7 +16,7 @@ flint-cv predicts pin capacitance from device tables and takes delay and slew fr
      - Off devices in stacks sit below Vgs = 0 (ebufn_2 MMN0 at -15 mV, a21oi_2 MMNA0 at -23 mV), outside axes that started at 0, so those pins got no capacitance.
      - high
      - Vgs axes start at -0.3 V and Vsb at -0.1 V; values within 1 uV of an end snap onto it.
-     - The axis and snap tests in ``tests/test_tables.py``; the least Vgs of every sweep in ``reports/pincap_tt_025C_1v80.md``. The named cases are measured at tt by the CI sample and at tt, ss and ff by the default job (``build/reports/pincap_CORNER.md``; the committed ``reports/pincap_CORNER.md`` come from ``flint-cv sample`` at commit f62871a, when the CI sample ran all three corners): a21oi_2 B1 at A1 = A2 = 0 is within the pin gate at the three corners and xor2_1 A at B = 1 at ss, but ebufn_2 Z has no figure at any corner and xor2_1 none at tt and ff, because a point of their direct sweeps fails the three-frequency rule (pending ``review:1`` and the ``pincap-run:`` rows).
+     - The axis and snap tests in ``tests/test_tables.py``; the least Vgs of every sweep in ``reports/pincap_tt_025C_1v80.md``. The named cases are measured at tt by the CI sample and at tt, ss and ff by the default job, with the least Vgs of each sweep (``reports/pincap_CORNER.md``): a21oi_2 B1 at A1 = A2 = 0, xor2_1 A at B = 1 and ebufn_2 Z with its driver off are within the pin gate at the three corners. Z and xor2_1 B were measured once their points whose three frequencies disagree at 1 MHz were taken in a lower band (``doc/method.rst``, Pin capacitance). Covered.
    * - 2
      - ``reset`` after ``alterparam`` silently returns the temperature to 27 C, so a size change at 125 C gave the 27 C current.
      - high

@@ -108,13 +108,13 @@ Between temperatures a quadratic in 1/T through -40, 27 and 125 C missed the cur
 Pin capacitance
 ---------------
 
-A pin's capacitance is its swing capacitance: the AC input capacitance averaged over a DC sweep of the pin from 0 to VDD, with the other inputs at one side state and the output unloaded. The direct value runs that sweep on the whole cell with a 1 V AC source on the pin. The predicted value takes the node voltages of the same operating points, builds the cell's small-signal network from the device tables (each device's C matrix from the AC grid and its gm, gds and gmb from the DC grid, times ``m``), and solves it at 1 MHz with the rails grounded and the pin driven. Every side state of every input is run, and the Liberty value is the largest predicted value, written as ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` alike.
+A pin's capacitance is its swing capacitance: the AC input capacitance averaged over a DC sweep of the pin from 0 to VDD, with the other inputs at one side state and the output unloaded. The direct value runs that sweep on the whole cell with a 1 V AC source on the pin. The predicted value takes the node voltages of the same operating points, builds the cell's small-signal network from the device tables (each device's C matrix from the AC grid and its gm, gds and gmb from the DC grid, times ``m``), and solves it at the frequency of the direct point (1 MHz, or the lower band below) with the rails grounded and the pin driven. Every side state of every input is run, and the Liberty value is the largest predicted value, written as ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` alike.
 
 A three-state output gets its capacitance with its driver off. For each state of the other inputs where the logic stage finds the output floating (for ebufn_2, TE_B high with A low or high), the output itself is swept from 0 to VDD by its own source with the AC source on it, direct and predicted, and its Liberty value is the largest of those states. An enable such as TE_B is swept like any input.
 
-The AC input capacitance at one point of a sweep can be negative. At A = 0 the output of xor2_1 follows B, so devices gated by B whose drain moves with B feed the pin a Miller current of the wrong sign, and C(V) of B falls to -95 fF near the switching point at tt while its swing stays at 3.43 fF. A point is therefore taken at either sign, the three frequencies must agree within 1% of its magnitude at 1 MHz, and a swing whose mean is not positive is refused with its figure.
+The AC input capacitance at one point of a sweep can be negative. At A = 0 the output of xor2_1 follows B, so devices gated by B whose drain moves with B feed the pin a Miller current of the wrong sign, and C(V) of B falls to -95 fF near the switching point at tt while its swing stays at 3.43 fF. A point is therefore taken at either sign, the three frequencies must agree within 1% of its magnitude at the middle one, and a swing whose mean is not positive is refused with its figure.
 
-A point that fails the three-frequency rule fails the cell's run at that corner, and the run stands on the pending list under ``pincap-run:CELL/CORNER`` with its figure, as ``first-use:1`` explains for a2bb2o_1. A gate miss never stands there. The default job of ``make run`` runs the pin capacitance stage on the six cells at the three corners, the CI sample on the six cells at tt, and both run the Liberty stages on inv_2 and nor3_1 at tt.
+A node whose pole lies near 1 MHz makes the three frequencies of a point disagree, and there C at 1 MHz is not the settled figure that the swing stands for. Such a point is taken again a decade lower, at 90, 100 and 110 kHz, then 10 and 1 kHz, and keeps the first band whose three frequencies agree within 1%; its prediction is solved at that band's middle frequency. At 1 MHz alone, ebufn_2 Z with its driver off missed the rule at every corner (1.11% at Z = 1.175 V at tt, C = 3.938 fF) and xor2_1 B at !A at tt and ff (2.46% at tt, on the negative Miller stretch). With the lower bands the same points agree: Z at 1.175 V reads 4.055 fF at 100 kHz (spread 0.012%), and B at 0.8328 V reads -90.69 fF at 10 kHz (spread 0.012%) against -57.56 fF at 1 MHz. Both cells are then measured at the three corners and every pin is within 0.21% of its direct value (``flint-cv pincap`` on the six cells at commit 2f41051 with this change, before it was committed). A point whose bands all fail fails the cell's run at that corner, with the figure of each band, and the run stands on the pending list under ``pincap-run:CELL/CORNER``. A gate miss never stands there. The default job of ``make run`` runs the pin capacitance stage on the six cells at the three corners, the CI sample on the six cells at tt, and both run the Liberty stages on inv_2 and nor3_1 at tt.
 
 Before any lookup, each cell device's instance line is compared with the line its tables were swept with, and a device whose size, junction geometry or stress parameters (``sa``, ``sb``, ``sd``) differ is refused. A result records the SHA-256 of every file it was made from (the model files, the cell netlist and the device tables), and the Liberty writer and the gate check refuse it once any of them has changed.
 
@@ -129,7 +129,7 @@ The two figures agree when every internal node is driven, because the gate curre
 
 Beside this check, the sign-off runs its own rough pin-capacitance check: it drives the pin in its own bench, takes the charge over the swing, and accepts the written capacitance within a factor of 1.35. It catches a gross error such as a lost unit or a dropped pin, but not a 5% difference of state or of edge, which is why our 2% check stands beside it.
 
-The three frequencies of every point must agree within 1% of C at 1 MHz, which catches an internal node whose pole lies near 1 MHz (a2bb2o_1 B1 at 0.35 V, ``first-use:1``). A point that misses fails its cell's run.
+The three frequencies of every point must agree within 1% of C at the middle one, which catches an internal node whose pole lies near 1 MHz (a2bb2o_1 B1 at 0.35 V, ``first-use:1``); such a point is taken again in the lower bands above, and a point that misses in every band fails its cell's run.
 
 A cell whose run fails or that misses a gate is left out of the written library, and the other cells go on. It must stand on the pending list by name with its figure, under signoff's key ``flint-cv:liberty:CELL/CORNER/present`` when the sign-off configuration judges the cell and under ``left-out:CELL/CORNER`` otherwise.
 

@@ -28,6 +28,12 @@ BISECTIONS = 5
 FREQUENCIES = (0.9e6, 1.0e6, 1.1e6)
 FREQUENCY_AGREEMENT = 0.01
 SOLVE_FREQUENCY = 1.0e6
+# Where the three frequencies of a point disagree, the point is taken again a decade lower,
+# down to 1 kHz: a node whose pole lies near 1 MHz makes C at 1 MHz differ from the settled
+# figure (ebufn_2 Z at 1.175 V with its driver off at tt: 3.938 fF at 1 MHz, spread 1.11%,
+# and 4.055 fF at 100 kHz, spread 0.012%). Each point keeps the band it was taken at, and
+# its prediction is solved at that band's middle frequency.
+BANDS = (1.0, 0.1, 0.01, 0.001)
 
 # accuracy gate, predicted against direct
 BOUND_SHARE = 0.05
@@ -46,6 +52,14 @@ class Sweep:
     capacitance: np.ndarray
     nodes: dict
     predicted: np.ndarray = None
+    # the middle frequency each point was taken at, SOLVE_FREQUENCY where left out
+    frequencies: np.ndarray = None
+
+    @property
+    def solve_frequencies(self):
+        if self.frequencies is None:
+            return np.full(len(self.volts), SOLVE_FREQUENCY)
+        return np.asarray(self.frequencies, dtype=float)
 
     @property
     def label(self):
@@ -130,25 +144,33 @@ def percents(share, limit):
     return f"{percent:.{decimals}f}%", f"{bound:g}%"
 
 
-def check_frequencies(values, where):
-    """C at the three frequencies must agree within FREQUENCY_AGREEMENT of |C| at 1 MHz.
+def frequency_text(f):
+    return f"{f / 1e6:g} MHz" if f >= 1e6 else f"{f / 1e3:g} kHz"
+
+
+def check_frequencies(values, where, band=1.0):
+    """C at the three frequencies of a band must agree within FREQUENCY_AGREEMENT of |C| at
+    the band's middle frequency (1 MHz times `band`).
 
     A finite negative C is a value like any other."""
     values = np.asarray(values, float)
+    frequencies = [f * band for f in FREQUENCIES]
+    solve = SOLVE_FREQUENCY * band
     if values.shape != (len(FREQUENCIES),) or not np.all(np.isfinite(values)):
         raise PinCapError(f"{where}: capacitance {values} is not a finite number at each of "
                           f"{len(FREQUENCIES)} frequencies")
     middle = abs(values[FREQUENCIES.index(SOLVE_FREQUENCY)])
     spread = values.max() - values.min()
     if middle == 0 and spread > 0:
-        raise PinCapError(f"{where}: C at {SOLVE_FREQUENCY / 1e6:g} MHz is zero and the other "
+        raise PinCapError(f"{where}: C at {frequency_text(solve)} is zero and the other "
                           f"frequencies give {values}")
     if spread > FREQUENCY_AGREEMENT * middle:
         spread /= middle
         spread_text, limit_text = percents(spread, FREQUENCY_AGREEMENT)
-        table = ", ".join(f"{f / 1e6:g} MHz {c * 1e15:.5f} fF" for f, c in zip(FREQUENCIES, values))
+        table = ", ".join(f"{frequency_text(f)} {c * 1e15:.5f} fF"
+                          for f, c in zip(frequencies, values))
         raise PinCapError(f"{where}: the three frequencies disagree by {spread_text} of C at "
-                          f"{SOLVE_FREQUENCY / 1e6:g} MHz (limit {limit_text}): {table}")
+                          f"{frequency_text(solve)} (limit {limit_text}): {table}")
 
 
 # direct measurement
@@ -219,8 +241,8 @@ def bench(cell, corner_name, netlist_file, sources=None, params=None, title="pin
     return "\n".join(lines) + "\n"
 
 
-def _ac_command():
-    low, middle, high = FREQUENCIES
+def _ac_command(band=1.0):
+    low, middle, high = (f * band for f in FREQUENCIES)
     if not np.isclose(middle - low, high - middle, rtol=1e-12):
         raise PinCapError(f"frequencies {FREQUENCIES} are not evenly spaced")
     return f"ac lin {len(FREQUENCIES)} {low:g} {high:g}"
@@ -239,30 +261,42 @@ def sweep(circuit, cell, pin, side_state, vdd):
     nets = cell.nets
     op_names = [node_name(cell, n) for n in nets]
     ac_names = ["frequency", f"{source(pin)}#branch"] + [p.lower() for p in driven]
-    command = _ac_command()
     records = {}
 
     def measure(v):
         where = f"{circuit.deck_path}: {label} at {pin} = {v:.6f} V"
         circuit.set(sources={source(pin): v})
         op = circuit.run("op", op_names)
-        ac = circuit.run(command, ac_names)
-        frequency = ac["frequency"].real
-        if len(frequency) != len(FREQUENCIES) or not np.allclose(frequency, FREQUENCIES, rtol=1e-9):
-            raise PinCapError(f"{where}: '{command}' ran at {frequency} Hz")
-        for p in driven:
-            wanted = 1.0 if p == pin else 0.0
-            if not np.allclose(ac[p.lower()], wanted, atol=1e-12):
-                raise PinCapError(f"{where}: AC voltage of {p} is {ac[p.lower()]}, not {wanted:g}")
-        values = -spice.capacitance(ac[f"{source(pin)}#branch"].imag, frequency)
-        check_frequencies(values, where)
-        records[v] = (values, {n: float(op[name][0]) for n, name in zip(nets, op_names)})
-        return values[FREQUENCIES.index(SOLVE_FREQUENCY)]
+        failures = []
+        for band in BANDS:
+            command = _ac_command(band)
+            ac = circuit.run(command, ac_names)
+            frequency = ac["frequency"].real
+            if len(frequency) != len(FREQUENCIES) or not np.allclose(
+                    frequency, [f * band for f in FREQUENCIES], rtol=1e-9):
+                raise PinCapError(f"{where}: '{command}' ran at {frequency} Hz")
+            for p in driven:
+                wanted = 1.0 if p == pin else 0.0
+                if not np.allclose(ac[p.lower()], wanted, atol=1e-12):
+                    raise PinCapError(f"{where}: AC voltage of {p} is {ac[p.lower()]}, not "
+                                      f"{wanted:g}")
+            values = -spice.capacitance(ac[f"{source(pin)}#branch"].imag, frequency)
+            try:
+                check_frequencies(values, where, band)
+            except PinCapError as error:
+                failures.append(str(error))
+                continue
+            records[v] = (values, {n: float(op[name][0]) for n, name in zip(nets, op_names)},
+                          SOLVE_FREQUENCY * band)
+            return values[FREQUENCIES.index(SOLVE_FREQUENCY)]
+        raise PinCapError(failures[0] + "; " + "; ".join(
+            f.split(": the three frequencies ", 1)[-1] for f in failures[1:]))
 
     volts, _ = refine(measure, vdd)
     capacitance = np.array([records[v][0] for v in volts])
     nodes = {n: np.array([records[v][1][n] for v in volts]) for n in nets}
-    return Sweep(pin, dict(side_state), volts, capacitance, nodes)
+    frequencies = np.array([records[v][2] for v in volts])
+    return Sweep(pin, dict(side_state), volts, capacitance, nodes, frequencies=frequencies)
 
 
 def direct(session, cell_name, corner_name, build="build", output=None):
@@ -334,14 +368,17 @@ def network_capacitance(cell, voltages, pin, grounded, model, frequency=SOLVE_FR
     return float(current.imag / omega)
 
 
-def predict(cell, sweep_, model, frequency=SOLVE_FREQUENCY):
-    """Predicted C(V) at the sweep's points, from its node voltages."""
+def predict(cell, sweep_, model, frequency=None):
+    """Predicted C(V) at the sweep's points, from its node voltages, each solved at the
+    frequency its direct point was taken at (or at `frequency` where given)."""
     grounded = {n for n in cell.nets if n in netlist.SUPPLIES
                 or (n in cell.inputs and n != sweep_.pin)}
     values = []
+    solve = sweep_.solve_frequencies
     for i in range(len(sweep_.volts)):
         voltages = {n: float(v[i]) for n, v in sweep_.nodes.items()}
-        values.append(network_capacitance(cell, voltages, sweep_.pin, grounded, model, frequency))
+        values.append(network_capacitance(cell, voltages, sweep_.pin, grounded, model,
+                                          solve[i] if frequency is None else frequency))
     return np.array(values)
 
 
@@ -496,7 +533,8 @@ def _sweep_row(cell, sweep_, kit_values):
            "least_vgs": {"volts": vgs, "device": device, "pin_volts": float(sweep_.volts[index])},
            "kit": kit_values[sweep_.pin],
            "curve": {"volts": sweep_.volts.tolist(),
-                     "direct": sweep_.capacitance[:, FREQUENCIES.index(SOLVE_FREQUENCY)].tolist()}}
+                     "direct": sweep_.capacitance[:, FREQUENCIES.index(SOLVE_FREQUENCY)].tolist(),
+                     "frequency": sweep_.solve_frequencies.tolist()}}
     if sweep_.predicted is not None:
         predicted = sweep_.predicted_swing
         row.update(predicted=predicted, error=predicted / direct_value - 1)

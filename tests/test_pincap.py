@@ -1100,25 +1100,76 @@ def z_state_job(session, build, state):
     circuit.set(temp=c.temp)
     sweep = pincap.sweep(circuit, cell, "Z", side, c.vdd)
     sweep.predicted = pincap.predict(cell, sweep, pincap.table_model(cell, CORNER, build))
-    return sweep.direct_swing, sweep.predicted_swing
+    return sweep.direct_swing, sweep.predicted_swing, sweep.solve_frequencies.tolist()
 
 
-# Both states are listed misses: the direct sweep of Z fails the three-frequency rule where
-# the driver device next to Z turns off (pending pincap-run:sky130_fd_sc_hd__ebufn_2/CORNER).
-Z_MISSES = {
-    "!A&TE_B": "the three frequencies disagree by 1.11% of C at Z = 1.175 V at tt (limit 1%)",
-    "A&TE_B": "the three frequencies disagree by more than 1% of C at Z = 0.500 V at tt",
-}
-
-
+# At 1 MHz the direct sweep of Z failed the three-frequency rule where the driver device next
+# to Z turns off, by 1.11% at Z = 1.175 V (!A&TE_B); the points are now taken a decade lower
+# there, and both states are within the gate.
 @pytest.mark.slow
-@pytest.mark.parametrize("state", [pytest.param(state, marks=pytest.mark.xfail(strict=True,
-                                                                                reason=reason))
-                                   for state, reason in Z_MISSES.items()])
+@pytest.mark.parametrize("state", ["!A&TE_B", "A&TE_B"])
 def test_ebufn_2_z_with_the_driver_off_is_within_the_gate(ebufn_tables, state):
-    ((direct, predicted),) = jobs.run([jobs.Job(f"z-{state.replace('!', 'not_')}", z_state_job,
-                                                (ebufn_tables, state))],
-                                      build=ebufn_tables, workers=1)
+    ((direct, predicted, frequencies),) = jobs.run(
+        [jobs.Job(f"z-{state.replace('!', 'not_')}", z_state_job, (ebufn_tables, state))],
+        build=ebufn_tables, workers=1)
     assert 1 * FF < direct < 10 * FF
     assert pincap.misses([{"pin": "Z", "state": state, "direct": direct,
                            "predicted": predicted}]) == []
+    # some points of the sweep needed a lower band, and none went below 1 kHz
+    assert min(frequencies) < pincap.SOLVE_FREQUENCY
+    assert min(frequencies) >= pincap.SOLVE_FREQUENCY * pincap.BANDS[-1]
+
+
+# the lower bands of a point whose three frequencies disagree at 1 MHz
+
+class BandCircuit:
+    """Stands in for a loaded bench: C at the pin is 2 fF, with a pole near 1 MHz below
+    `pole_below` V of the pin and none above, or a pole at every band when `everywhere`."""
+
+    deck_path = "band-bench"
+
+    def __init__(self, cell, pin, pole_below=0.9, everywhere=False):
+        self.cell, self.pin, self.pole_below, self.everywhere = cell, pin, pole_below, everywhere
+        self.sources = {}
+        self.ac = {}
+
+    def set(self, sources=None, ac=None, **_):
+        self.sources.update(sources or {})
+        self.ac.update(ac or {})
+
+    def run(self, analysis, names):
+        if analysis == "op":
+            return {n: np.array([0.0]) for n in names}
+        _, _, count, low, high = analysis.split()
+        frequency = np.linspace(float(low), float(high), int(count))
+        v = self.sources[pincap.source(self.pin)]
+        pole = (v < self.pole_below or self.everywhere)
+        # 3% spread across the band where the pole is near, none elsewhere
+        scale = 1 + (0.03 * (frequency / frequency[1] - 1) / 0.1 if pole and (
+            self.everywhere or frequency[1] >= 1e6) else 0)
+        current = -1j * 2 * np.pi * frequency * 2 * FF * scale
+        out = {"frequency": frequency.astype(complex), f"{pincap.source(self.pin)}#branch": current}
+        for p in self.cell.inputs:
+            out[p.lower()] = np.full(len(frequency), self.ac.get(pincap.source(p), 0.0))
+        return out
+
+
+def test_a_point_past_the_rule_at_1_mhz_is_taken_a_decade_lower(tmp_path):
+    netlist.write(INV, tmp_path)
+    cell = netlist.load_cell(INV, tmp_path)
+    sweep = pincap.sweep(BandCircuit(cell, "A"), cell, "A", {}, 1.8)
+    low = sweep.volts < 0.9
+    assert np.all(sweep.solve_frequencies[low] == 1e5)
+    assert np.all(sweep.solve_frequencies[~low] == 1e6)
+    assert sweep.direct_swing == pytest.approx(2 * FF)
+
+
+def test_a_point_past_the_rule_at_every_band_fails_and_names_each_band(tmp_path):
+    netlist.write(INV, tmp_path)
+    cell = netlist.load_cell(INV, tmp_path)
+    with pytest.raises(pincap.PinCapError) as caught:
+        pincap.sweep(BandCircuit(cell, "A", everywhere=True), cell, "A", {}, 1.8)
+    text = str(caught.value)
+    assert "disagree by 6.00% of C at 1 MHz (limit 1%)" in text
+    for band in ("100 kHz", "10 kHz", "1 kHz"):
+        assert f"of C at {band} (limit 1%)" in text
