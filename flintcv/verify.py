@@ -527,6 +527,8 @@ def refine(pairs, build="build", workers=None, command="flint-cv refine"):
     """
     pairs = list(pairs)
     start = time.perf_counter()
+    # the commit before the first write, which itself changes the file
+    made_at = commit()
     problems = []
     records = {}
     work = [jobs.Job(f"refine_{kit.flavour(p.flavour).short}_{grid}", refine_job,
@@ -545,7 +547,7 @@ def refine(pairs, build="build", workers=None, command="flint-cv refine"):
               + f" in {r['passes']} passes, {r['probes']} probe points, {r['seconds']:.1f} s"
               + (f", refused (failed runs) {', '.join(r['refused'])}" if r["refused"] else ""))
     complete = {f: e for f, e in records.items() if all(g in e for g in tables.GRIDS)}
-    write_refined(complete, command=command)
+    write_refined(complete, command=command, made_at=made_at)
 
     # temperatures, on the refined voltage axes
     temps = {f: list(PLANNED_TEMPERATURES) for f in complete}
@@ -590,11 +592,11 @@ def refine(pairs, build="build", workers=None, command="flint-cv refine"):
             temps[f] = sorted(set(temps[f]) | ts)
             complete[f]["temperatures"] = sorted(t for t in temps[f]
                                                  if t not in PLANNED_TEMPERATURES)
-        write_refined(complete, command=command)
+        write_refined(complete, command=command, made_at=made_at)
     for f, e in sorted(complete.items()):
         print(f"  {kit.flavour(f).short}: temperatures added: "
               + (", ".join(f"{t:g} C" for t in e["temperatures"]) or "none"))
-    write_refined(complete, command=command)
+    write_refined(complete, command=command, made_at=made_at)
     print(f"refine: {len(complete)} flavours in {time.perf_counter() - start:.1f} s, "
           f"{len(problems)} problems", flush=True)
     return problems
