@@ -114,7 +114,7 @@ A three-state output gets its capacitance with its driver off. For each state of
 
 The AC input capacitance at one point of a sweep can be negative. At A = 0 the output of xor2_1 follows B, so devices gated by B whose drain moves with B feed the pin a Miller current of the wrong sign, and C(V) of B falls to -95 fF near the switching point at tt while its swing stays at 3.43 fF. A point is therefore taken at either sign, the three frequencies must agree within 1% of its magnitude at the middle one, and a swing whose mean is not positive is refused with its figure.
 
-A node whose pole lies near 1 MHz makes the three frequencies of a point disagree, and there C at 1 MHz is not the settled figure that the swing stands for. Such a point is taken again a decade lower, at 90, 100 and 110 kHz, then 10 and 1 kHz, and keeps the first band whose three frequencies agree within 1%; its prediction is solved at that band's middle frequency. At 1 MHz alone, ebufn_2 Z with its driver off missed the rule at every corner (1.11% at Z = 1.175 V at tt, C = 3.938 fF) and xor2_1 B at !A at tt and ff (2.46% at tt, on the negative Miller stretch). With the lower bands the same points agree: Z at 1.175 V reads 4.055 fF at 100 kHz (spread 0.012%), and B at 0.8328 V reads -90.69 fF at 10 kHz (spread 0.012%) against -57.56 fF at 1 MHz. Both cells are then measured at the three corners and every pin is within 0.21% of its direct value (``flint-cv pincap`` on the six cells at commit 2f41051 with this change, before it was committed). A point whose bands all fail fails the cell's run at that corner, with the figure of each band, and the run stands on the pending list under ``pincap-run:CELL/CORNER``. A gate miss never stands there. The default job of ``make run`` runs the pin capacitance stage on the six cells at the three corners, the CI sample on the six cells at tt, and both run the Liberty stages on inv_2 and nor3_1 at tt.
+A node whose pole lies near 1 MHz makes the three frequencies of a point disagree, and there C at 1 MHz is not the settled figure that the swing stands for. Such a point is taken again a decade lower, at 90, 100 and 110 kHz, then 10 and 1 kHz, and keeps the first band whose three frequencies agree within 1%; its prediction is solved at that band's middle frequency. At 1 MHz alone, ebufn_2 Z with its driver off missed the rule at every corner and xor2_1 B at !A at tt and ff (``flint-cv sample`` at commit f62871a). In the lower bands the same points agree: Z at 1.175 V at tt reads 3.938 fF at 1 MHz with a spread of 1.11% and 4.055 fF at 100 kHz with 0.012%, and xor2_1 B at 0.8328 V reads -57.56 fF at 1 MHz with 2.85%, -88.19 fF at 100 kHz with 1.07% and -90.70 fF at 10 kHz with 0.012% (``python tests/cases/pincap_band_probe.py FOLDER`` at commit ebfa60a). Both cells are then measured at the three corners, and every pin and side state of the six cells is within 0.21% of its direct value (``reports/pincap_CORNER.md``, ``flint-cv pincap`` at commit ebfa60a). A point whose bands all fail fails the cell's run at that corner, with the figure of each band, and the run stands on the pending list under ``pincap-run:CELL/CORNER``. A gate miss never stands there. The default job of ``make run`` runs the pin capacitance stage on the six cells at the three corners, the CI sample on the six cells at tt, and both run the Liberty stages on inv_2 and nor3_1 at tt.
 
 Before any lookup, each cell device's instance line is compared with the line its tables were swept with, and a device whose size, junction geometry or stress parameters (``sa``, ``sb``, ``sd``) differ is refused. A result records the SHA-256 of every file it was made from (the model files, the cell netlist and the device tables), and the Liberty writer and the gate check refuse it once any of them has changed.
 

@@ -31,8 +31,9 @@ SOLVE_FREQUENCY = 1.0e6
 # Where the three frequencies of a point disagree, the point is taken again a decade lower,
 # down to 1 kHz: a node whose pole lies near 1 MHz makes C at 1 MHz differ from the settled
 # figure (ebufn_2 Z at 1.175 V with its driver off at tt: 3.938 fF at 1 MHz, spread 1.11%,
-# and 4.055 fF at 100 kHz, spread 0.012%). Each point keeps the band it was taken at, and
-# its prediction is solved at that band's middle frequency.
+# and 4.055 fF at 100 kHz, spread 0.012%, in `python tests/cases/pincap_band_probe.py
+# FOLDER`). Each point keeps the band it was taken at, and its prediction is solved at that
+# band's middle frequency.
 BANDS = (1.0, 0.1, 0.01, 0.001)
 
 # accuracy gate, predicted against direct
@@ -241,7 +242,7 @@ def bench(cell, corner_name, netlist_file, sources=None, params=None, title="pin
     return "\n".join(lines) + "\n"
 
 
-def _ac_command(band=1.0):
+def ac_command(band=1.0):
     low, middle, high = (f * band for f in FREQUENCIES)
     if not np.isclose(middle - low, high - middle, rtol=1e-12):
         raise PinCapError(f"frequencies {FREQUENCIES} are not evenly spaced")
@@ -269,7 +270,7 @@ def sweep(circuit, cell, pin, side_state, vdd):
         op = circuit.run("op", op_names)
         failures = []
         for band in BANDS:
-            command = _ac_command(band)
+            command = ac_command(band)
             ac = circuit.run(command, ac_names)
             frequency = ac["frequency"].real
             if len(frequency) != len(FREQUENCIES) or not np.allclose(

@@ -61,10 +61,10 @@ def main(build):
         circuit.set(sources={pincap.source(PIN): volts})
         drive_pin()
         op = circuit.run("op", [node])
-        ac = circuit.run(pincap._ac_command(), ["frequency", branch])
+        ac = circuit.run(pincap.ac_command(), ["frequency", branch])
         frequency = ac["frequency"].real
         if not np.allclose(frequency, pincap.FREQUENCIES, rtol=1e-9):
-            raise SystemExit(f"'{pincap._ac_command()}' ran at {frequency} Hz")
+            raise SystemExit(f"'{pincap.ac_command()}' ran at {frequency} Hz")
         values = -ac[branch].imag / (2 * np.pi * frequency)
         middle = values[pincap.FREQUENCIES.index(pincap.SOLVE_FREQUENCY)]
         return values, float((values.max() - values.min()) / middle), float(op[node][0])
