@@ -91,7 +91,7 @@ Off-grid check
 
 The off-grid check (``verify.py``) compares table lookups with the device run directly in ngspice, on the same decks and sweep code that make the tables, at points that no grid holds. Its refinement and its gate use different points, and no gate point is ever added to a grid: a refined point would otherwise read back with no error while the two half-intervals beside it went unprobed. It works on one same-bin W pair of each flavour (``[[pair]]`` in ``flintcv/default.toml``), at tt.
 
-Refinement (``flint-cv refine``) runs on the narrow width of each pair at 27 C. On each grid it probes the centre of every interval of one axis at a time, crossed with every point of the other two axes, compares the lookups there with the direct runs, and a centre where any quantity misses becomes a point of that axis, with the probe's own runs as its plane of the table. The next pass probes the two halves of each interval that gained a point, up to three passes. A probe misses at four fifths of the gate on the AC grid, as in the NLDM refinement, and at a third of that on the DC grid, because a probe is off the grid in one axis while a gate point is off in all three and the errors of the axes add. With four fifths on both grids every probe of pfet_g5v0d10v5 met it and its current gate missed by 1.15 times the bound at 1.04 pA; with a third of four fifths on the AC grid too, the 5 V AC grids grew about threefold. Over temperature refinement runs the narrow width at the centre in 1/T of each interval of its table temperatures (-40, 27 and 125 C to start), on the grid's own voltages, and a centre where a lookup misses by four fifths of the gate becomes a table temperature, up to two passes. What refinement added is written to ``flintcv/refined.toml``, which every sweep reads, so every table of a flavour is swept on its refined axes, and the narrow width of its pair at the added temperatures.
+Refinement (``flint-cv refine``) runs on the narrow width of each pair at 27 C. On each grid it probes the centre of every interval of one axis at a time, crossed with every point of the other two axes, compares the lookups there with the direct runs, and a centre where any quantity misses becomes a point of that axis, with the probe's own runs as its plane of the table. The next pass probes the two halves of each interval that gained a point, up to three passes. A probe misses at four fifths of the gate on the AC grid, as in the NLDM refinement, and at a third of that on the DC grid, because a probe is off the grid in one axis while a gate point is off in all three and the errors of the axes add. With four fifths on both grids every probe of pfet_g5v0d10v5 met it and its current gate missed by 1.15 times the bound at 1.04 pA; with a third of four fifths on the AC grid too, the 5 V AC grids grew about threefold (runs of ``flint-cv refine`` and ``flint-cv verify`` made while this part was written, before commit 2f41051, and not at a commit). Over temperature refinement runs the narrow width at the centre in 1/T of each interval of its table temperatures (-40, 27 and 125 C to start), on the grid's own voltages, and a centre where a lookup misses by four fifths of the gate becomes a table temperature, up to two passes. What refinement added is written to ``flintcv/refined.toml``, which every sweep reads, so every table of a flavour is swept on its refined axes, and the narrow width of its pair at the added temperatures.
 
 The gate (``flint-cv verify``, and a stage of ``make run`` and ``make test``) runs per flavour and grid:
 
@@ -101,9 +101,9 @@ The gate (``flint-cv verify``, and a stage of ``make run`` and ``make test``) ru
 
 Current is gated at 3% of the larger of |Id| and 1 pA, and Cgg, Cgs, Cgd, Cgb and Cdd at 1 MHz at 5% or 0.05 fF, whichever is larger. The floor of 1 pA stands beside ngspice's gmin of 1e-12 S, which puts about 1 pA a volt on every junction of a cell, so no cell run can tell smaller currents apart. It is stricter than the review's held-out bound of 3% or 1 pA, whichever is larger. Without a floor the current misses by tens of percent where both figures lie below 1e-30 A, as the coarse Vgs steps above showed; there the written nfet_01v8 0.65/0.15 table at tt and 27 C holds Id at 5.8e-37 A for every Vgs from -2.0 to -1.6 V (Vds = 0.2 V, Vsb = 1.4 V), where BSIM4 holds its subthreshold exponent at a limit, and ln Id bends where that limit lets go. A direct run that fails the three-frequency rule, a lookup that is refused, a missing table or a flavour of the jobs file without one of its rows fails the check.
 
-Id linear in W holds the 3% bound below threshold only over pairs about a quarter of W apart, because the narrow-width shift of Vt bends Id against W. Over 0.65 to 0.9 um nfet_01v8 missed by 1.7 times the bound (at Vgs = 0.49 V, Vds = 25 mV, Vsb = 2 V, 1.3 pA), and over 1.0 to 2.0 um pfet_01v8 by 2.4 times and the 5 V pair by 4.0 times; over 0.65 to 0.8 um and 1.0 to 1.26 um every flavour met it (``python tests/cases/width_span_probe.py FOLDER``). So each pair spans that much.
+Id linear in W holds the 3% bound below threshold only over pairs about a quarter of W apart, because the narrow-width shift of Vt bends Id against W. Over 0.65 to 0.9 um nfet_01v8 missed by 1.7 times the bound (at Vgs = 0.49 V, Vds = 25 mV, Vsb = 2 V, 1.3 pA), and over 1.0 to 2.0 um pfet_01v8 by 2.4 times and the 5 V pair by 4.0 times; over 0.65 to 0.8 um and 1.0 to 1.26 um every flavour met it (``python tests/cases/width_span_probe.py FOLDER`` at commit 63d5908). So each pair spans that much.
 
-Between temperatures a quadratic in 1/T through -40, 27 and 125 C missed the current of pfet_01v8 1.0/0.15 at -10.7 C by 5.3 times the bound, of pfet_01v8_hvt by 4.5 times and of pfet_g5v0d10v5 by 3.2 times (``flint-cv refine``), near threshold, where ln Id bends against 1/T as the device passes from below threshold when cold to moderate inversion when hot. Refinement therefore added tables at -10.7, 6.9, 46.7, 69.1 and 94.9 C for pfet_01v8, at -10.7, 69.1 and 94.9 C for pfet_01v8_hvt, and at -10.7 and 69.1 C for both 5 V devices; the two nfets needed none. The figures of the last gate run are in ``reports/verify.md``.
+Between temperatures a quadratic in 1/T through -40, 27 and 125 C missed the current of pfet_01v8 1.0/0.15 at -10.7 C by 5.3 times the bound, of pfet_01v8_hvt by 4.5 times and of pfet_g5v0d10v5 by 3.2 times (``flint-cv refine`` at commit 8de0493), near threshold, where ln Id bends against 1/T as the device passes from below threshold when cold to moderate inversion when hot. Refinement therefore added tables at -10.7, 6.9, 46.7, 69.1 and 94.9 C for pfet_01v8, at -10.7, 69.1 and 94.9 C for pfet_01v8_hvt, and at -10.7 and 69.1 C for both 5 V devices; the two nfets needed none. The figures of the last gate run are in ``reports/verify.md``.
 
 Pin capacitance
 ---------------

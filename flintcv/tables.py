@@ -831,8 +831,26 @@ class Table:
         if self.dc_axes[1][0] != 0:
             raise TableError(f"{self.label}: the DC {self.names[1]} axis does not start at 0")
         _check_dc(dc_arrays, self.dc_axes, self.names, self.label)
-        self._ln_ratio = ln_ratio_spline(self.dc_axes, dc_arrays["id"], self.label)
-        self._slopes = _spline(self.dc_axes, np.stack([dc_arrays[n] for n in ("gm", "gds", "gmb")], -1))
+        gs, ds, sb = self.dc_axes
+        if any(len(a) < 4 for a in (gs, ds[ds > 0], sb)):
+            raise TableError(f"{self.label}: a DC axis has fewer than the 4 points a cubic needs")
+        # the splines are fitted on first use, since a lookup of C alone needs neither
+        self._dc_arrays = {n: dc_arrays[n] for n in ("id", "gm", "gds", "gmb")}
+        self._fitted = {}
+
+    @property
+    def _ln_ratio(self):
+        if "ln_ratio" not in self._fitted:
+            self._fitted["ln_ratio"] = ln_ratio_spline(self.dc_axes, self._dc_arrays["id"],
+                                                       self.label)
+        return self._fitted["ln_ratio"]
+
+    @property
+    def _slopes(self):
+        if "slopes" not in self._fitted:
+            self._fitted["slopes"] = _spline(self.dc_axes, np.stack(
+                [self._dc_arrays[n] for n in ("gm", "gds", "gmb")], -1))
+        return self._fitted["slopes"]
 
     @classmethod
     def load(cls, flavour, w, l, process, temp, build="build"):
@@ -1113,7 +1131,7 @@ class WidthPair:
     effective width, W less a fixed offset, which a line in W follows. Below threshold the
     narrow-width shift of Vt bends Id against W, so a line holds the 3% bound only over pairs
     about a quarter of W apart (nfet_01v8 0.65 to 0.9 um missed by 1.7 times the bound, 0.65
-    to 0.8 um met it, in `python tests/cases/width_span_probe.py FOLDER`); the jobs file's
+    to 0.8 um met it, in `python tests/cases/width_span_probe.py FOLDER` at commit 63d5908); the jobs file's
     pairs are that close. The junction terms are linear in W too, by the kit's single-finger
     geometry. A pair whose widths lie in different bins is refused, and so is a width outside
     the pair, which is never extrapolated.

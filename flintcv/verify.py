@@ -53,7 +53,8 @@ CAPACITANCE_FLOOR = 0.05e-15
 # and the errors of the axes add, so a DC probe misses at a third of that: with four fifths,
 # pfet_g5v0d10v5 met every probe and missed the current gate by 1.15 times its bound. The AC
 # probes keep four fifths, at which every flavour's AC gate is met, because a third of it grew
-# the 5 V AC grids about threefold (`flint-cv refine` and `flint-cv verify`, reports/verify.md).
+# the 5 V AC grids about threefold (runs of `flint-cv refine` and `flint-cv verify` made while
+# this module was written, before commit 2f41051, and not at a commit).
 REFINE_SHARE = 0.8
 VOLTAGE_REFINE_SHARE = {"ac": REFINE_SHARE, "dc": REFINE_SHARE / 3}
 PASSES = 3

@@ -379,3 +379,40 @@ def test_width_pair_refuses_garbled_requests(tmp_path):
     # a width with no tables
     with pytest.raises(TableError, match="0.8"):
         tables.WidthPair.load(NFET, (0.6, 0.8), L, PROCESS, [27.0], tmp_path)
+
+
+# the lookups over many points that the off-grid check uses
+
+def test_lookups_at_many_points_give_the_hand_figures(tmp_path):
+    width_pair(tmp_path)
+    pair = tables.WidthPair.load(NFET, (0.6, 0.9), L, PROCESS, [-40.0, 27.0], tmp_path)
+    table_set, table = pair.narrow, pair.narrow.tables[27.0]
+    # POINT, and points off the grid in one axis at a time
+    points = np.array([POINT, (1.19, 1.0, 0.0), (1.0, 1.38, 0.0), (1.0, 1.0, 0.39)])
+    c = table.capacitance_at(points)
+    assert c.shape == (4, 4, 4)
+    # the narrow table is the pattern times W - 0.1 = 0.5
+    assert np.allclose(c[0], 0.5 * CGG * SHAPE, rtol=1e-6, atol=0)
+    assert c[1:, 1, 1] == pytest.approx(np.array([1.2, 1.8, 2.2]) * 0.5 * FF, rel=1e-6)
+    for i, p in enumerate(points):
+        assert np.array_equal(c[i], table.capacitance(*p))
+        assert table.current_at(points)[i] == pytest.approx(table.current(*p), rel=1e-12)
+    # between the two temperatures, as in test_between_two_temperatures, times 0.5
+    at_0c = table_set.capacitance_at(0.0, points[:1])
+    assert np.allclose(at_0c[0], 0.5 * 0.959701 * CGG * SHAPE, rtol=ROUNDING, atol=0)
+    assert table_set.current_at(0.0, points[:1])[0] == pytest.approx(
+        0.5 * 1.38 * math.exp(-9.508623), rel=ROUNDING)
+    # a quarter of the way into the pair: 0.575
+    assert np.allclose(pair.capacitance_at(0.0, 0.675, points[:1])[0],
+                       0.575 * 0.959701 * CGG * SHAPE, rtol=ROUNDING, atol=0)
+    assert pair.current_at(0.0, 0.675, points[:1])[0] == pytest.approx(
+        0.575 * 1.38 * math.exp(-9.508623), rel=ROUNDING)
+
+
+def test_lookups_at_many_points_refuse_a_point_outside_the_axes(tmp_path):
+    write_table(tmp_path, 27.0)
+    table = tables.Table.load(NFET, 0.65, L, PROCESS, 27.0, tmp_path)
+    with pytest.raises(TableError, match="vgs = 2 V lies outside the axis -1.95 to 1.95 V"):
+        table.capacitance_at(np.array([POINT, (2.0, 1.0, 0.0)]))
+    with pytest.raises(TableError, match="vds = nan is not a voltage"):
+        table.current_at(np.array([(1.0, np.nan, 0.0)]))

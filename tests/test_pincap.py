@@ -1075,49 +1075,9 @@ def test_pincap_problems_name_failed_runs_and_misses(tmp_path, capsys):
         cli.pincap_problems([EBUFN], CORNER, build, pending)
 
 
-# ebufn_2 Z in ngspice
-
-@pytest.fixture(scope="module")
-def ebufn_tables(tmp_path_factory):
-    """ebufn_2's netlist, logic and device tables at tt."""
-    build = tmp_path_factory.mktemp("ebufn") / "build"
-    netlist.write(EBUFN, build)
-    _, failed = jobs.run_cells([EBUFN], [CORNER], build=build, workers=2, grids=tables.GRIDS)
-    assert not failed
-    jobs.run([jobs.Job("logic", cli._logic_job, (EBUFN, CORNER, str(build)))], build=build,
-             workers=1)
-    return build
-
-
-def z_state_job(session, build, state):
-    """Direct and predicted swing capacitance of ebufn_2 Z at one floating state."""
-    cell = netlist.load_cell(EBUFN, build)
-    c = kit.corner(CORNER)
-    (side,) = [s for s in pincap.floating_states(cell, logic.load(EBUFN, build), "Z")
-               if logic.when(s) == state]
-    deck = pincap.bench(cell, CORNER, netlist.netlist_path(EBUFN, build), sources={"Z": "dc 0 ac 0"})
-    circuit = session.load("z_state", deck)
-    circuit.set(temp=c.temp)
-    sweep = pincap.sweep(circuit, cell, "Z", side, c.vdd)
-    sweep.predicted = pincap.predict(cell, sweep, pincap.table_model(cell, CORNER, build))
-    return sweep.direct_swing, sweep.predicted_swing, sweep.solve_frequencies.tolist()
-
-
-# At 1 MHz the direct sweep of Z failed the three-frequency rule where the driver device next
-# to Z turns off, by 1.11% at Z = 1.175 V (!A&TE_B); the points are now taken a decade lower
-# there, and both states are within the gate.
-@pytest.mark.slow
-@pytest.mark.parametrize("state", ["!A&TE_B", "A&TE_B"])
-def test_ebufn_2_z_with_the_driver_off_is_within_the_gate(ebufn_tables, state):
-    ((direct, predicted, frequencies),) = jobs.run(
-        [jobs.Job(f"z-{state.replace('!', 'not_')}", z_state_job, (ebufn_tables, state))],
-        build=ebufn_tables, workers=1)
-    assert 1 * FF < direct < 10 * FF
-    assert pincap.misses([{"pin": "Z", "state": state, "direct": direct,
-                           "predicted": predicted}]) == []
-    # some points of the sweep needed a lower band, and none went below 1 kHz
-    assert min(frequencies) < pincap.SOLVE_FREQUENCY
-    assert min(frequencies) >= pincap.SOLVE_FREQUENCY * pincap.BANDS[-1]
+# ebufn_2 Z in ngspice: the pin capacitance stage of the CI sample gates both states of Z at
+# tt (with the points whose three frequencies disagree at 1 MHz taken in a lower band), so no
+# test here sweeps it again.
 
 
 # the lower bands of a point whose three frequencies disagree at 1 MHz

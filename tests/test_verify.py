@@ -260,3 +260,45 @@ def test_gs_runs_keep_the_base_pieces_and_split_the_rest():
     assert covered == list(range(len(added)))
     assert len(runs) == 4
     assert runs[0][1] == tables.dc_range(-1.95 - 0.05, -0.4, 0.1) or runs[0][1].endswith(" 0.1")
+
+
+class FakeDirect:
+    """Stands in for the direct runs: Id = Vds exp(f(Vgs)) with a bend at Vgs = 0.55 V, where
+    ln Id turns from slope 10 to slope 30 per volt, so splines miss near it."""
+
+    runs = []
+
+    def __init__(self, session, flavour, w, l, process, grid, build="build"):
+        self.grid = grid
+
+    def sweep(self, temp, point_axes, purpose):
+        FakeDirect.runs.append((purpose, tuple(len(a) for a in point_axes)))
+        gs, ds, sb = np.meshgrid(*point_axes, indexing="ij")
+        exponent = 10 * gs + 20 * np.maximum(gs - 0.55, 0) - 0.5 * sb
+        return {"id": np.maximum(ds, 0) * np.exp(exponent) * 1e-6 + 0.0 * ds,
+                "gm": 0 * gs, "gds": 0 * gs + 1e-6, "gmb": 0 * gs}
+
+
+def test_refinement_adds_the_centres_that_miss_and_only_those(monkeypatch):
+    axes = (np.round(np.arange(0.0, 1.01, 0.1), 9), np.array([0.0, 0.05, 0.1, 0.2, 0.4]),
+            np.array([0.0, 0.5, 1.0, 1.5]))
+    monkeypatch.setattr(verify, "Direct", FakeDirect)
+    monkeypatch.setattr(tables, "base_axes", lambda flavour, grid: axes)
+    FakeDirect.runs = []
+    found = verify.refine_job(None, "sky130_fd_pr__nfet_01v8", 0.65, 0.15, "dc")
+    added = found["added"]
+    # only Vgs gains points, and only within the two intervals each side of the bend at
+    # 0.55 V that the cubic's ringing reaches
+    assert added["ds"] == [] and added["sb"] == []
+    assert 0.55 in added["gs"] and all(0.3 < x < 0.8 for x in added["gs"])
+    assert 1 <= found["passes"] <= verify.PASSES
+    # the first pass probes every interval of each axis, later passes only the new halves
+    assert FakeDirect.runs[0] == ("refinement base", (11, 5, 4))
+    assert FakeDirect.runs[1] == ("refinement probe", (10, 5, 4))
+    later = [shape for purpose, shape in FakeDirect.runs[4:] if purpose == "refinement probe"]
+    assert all(shape[0] <= 2 * len(added["gs"]) for shape in later)
+    # with a smooth device nothing is added
+    monkeypatch.setattr(FakeDirect, "sweep", lambda self, temp, point_axes, purpose: {
+        "id": np.meshgrid(*point_axes, indexing="ij")[1] * 1e-6})
+    smooth = verify.refine_job(None, "sky130_fd_pr__nfet_01v8", 0.65, 0.15, "dc")
+    assert smooth["added"] == {"gs": [], "ds": [], "sb": []} and smooth["passes"] == 1
