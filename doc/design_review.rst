@@ -153,7 +153,7 @@ The first slice was tried on three hd cells outside its list (nand2_1, o21ai_1 a
    * - 2
      - a2bb2o_1 pin B1 at !A1_N&A2_N&B2, B1 = 0.35 V: the three frequencies disagree by 1.003% of C at 1 MHz (0.96097, 0.95598 and 0.95138 fF at 0.9, 1.0 and 1.1 MHz), over the 1% rule.
      - The probe ``a2bb2o_1_b1_frequency`` injects a test current into the stack node sndNB1, which sits at 1.238 V held only by subthreshold conduction. The node has 4.26 nS and 0.611 fF, so its pole lies at 1.109 MHz. B1 moves the node through MMNaoi10's transconductance and the gate couples it back, so the input capacitance falls by about a tenth across the pole. A single-pole fit from 10 kHz to 100 MHz puts the pole at the same frequency. At 0.30 and 0.40 V the pole moves to 0.32 and 4.0 MHz and the spread falls to 0.34% and 0.22%. The rule stays, so the cell is left out of the run's library.
-     - ``tests/test_frequency_case.py``; pending ``left-out:sky130_fd_sc_hd__a2bb2o_1/tt_025C_1v80`` and ``first-use:1`` (the rule sees a pole only near 1 MHz)
+     - ``tests/test_frequency_case.py``. Since such a point is taken again a decade lower (``doc/method.rst``, Pin capacitance), a2bb2o_1 meets every gate at tt (``flint-cv run --cells sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a2bb2o_1`` at commit 140e89c) and its left-out row is gone; pending ``first-use:1`` (a pole below 1 MHz, where the three frequencies at 1 MHz still agree)
    * - 3
      - That one point aborted the stage and threw away the finished nand2_1 and o21ai_1 results.
      - Jobs run on when one fails (``jobs.run(keep_going=True)``), and a process that dies is found by running the unfinished jobs again one at a time. A failed cell gets a failure record in place of its result. The ``liberty`` stage writes the cells that meet every gate and leaves out the others by name with their figures, and ``check`` asks for the pending row each left-out cell needs (signoff's key for a cell of the sign-off configuration, ``left-out:CELL/CORNER`` for any other).
