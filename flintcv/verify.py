@@ -369,7 +369,12 @@ def width_job(session, flavour, widths, l, grid, build="build"):
 
 
 def gate_jobs(pairs, build="build"):
+    """Two jobs a flavour and grid, the 5 V flavours and those with the most table
+    temperatures first, so that no long job starts last."""
     work = []
+    pairs = sorted(pairs, key=lambda p: (-tables.scale_of(p.flavour),
+                                         -len(jobs.pair_temps(p.flavour)),
+                                         kit.flavour(p.flavour).name))
     for pair in pairs:
         fl = kit.flavour(pair.flavour)
         for grid in tables.GRIDS:

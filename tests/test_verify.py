@@ -302,3 +302,13 @@ def test_refinement_adds_the_centres_that_miss_and_only_those(monkeypatch):
         "id": np.meshgrid(*point_axes, indexing="ij")[1] * 1e-6})
     smooth = verify.refine_job(None, "sky130_fd_pr__nfet_01v8", 0.65, 0.15, "dc")
     assert smooth["added"] == {"gs": [], "ds": [], "sb": []} and smooth["passes"] == 1
+
+
+def test_gate_jobs_put_the_5_v_flavours_and_the_most_temperatures_first():
+    names = [job.name for job in verify.gate_jobs(jobs.pairs())]
+    assert len(names) == 4 * len(kit.FLAVOURS) and len(set(names)) == len(names)
+    first = [n for n in names if "g5v0d10v5" in n]
+    assert names[:len(first)] == first
+    short = [n.split("_", 1)[1].rsplit("_", 1)[0].replace("width_", "") for n in names]
+    temps = [len(jobs.pair_temps(kit.flavour(s).name)) for s in short[len(first):]]
+    assert temps == sorted(temps, reverse=True)
