@@ -133,6 +133,15 @@ The three frequencies of every point must agree within 1% of C at the middle one
 
 A cell whose run fails or that misses a gate is left out of the written library, and the other cells go on. It must stand on the pending list by name with its figure, under signoff's key ``flint-cv:liberty:CELL/CORNER/present`` when the sign-off configuration judges the cell and under ``left-out:CELL/CORNER`` otherwise.
 
+Inverter input capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cin.py`` (``flint-cv cin``, and a stage of ``make run`` and ``make test``) does the IISME laboratory's Application 1 (Work No. 4, section IV) on sky130: the input capacitance of an inverter against Vin from 0 to VDD with the output unloaded, its minimum and maximum and the Vin of each, in the laboratory's table form. The inverters are sky130_fd_sc_hd__inv_2 at the three Liberty corners, and two-device inverters of an nfet of width Wn and a pfet of width k Wn over the laboratory's Wn = 1 and 2 um and k = 2 and 3: nfet_01v8 with pfet_01v8 (L = 0.15 um) at 1.8 V and nfet_g5v0d10v5 with pfet_g5v0d10v5 (L = 0.5 um) at 3.3 V, at tt and 27 C. The two devices sit at the top level of their bench, so that ngspice prints each one's bin in full, and each size is read back from ngspice in its bin before the sweep.
+
+The direct curve is the pin capacitance sweep of the input: 25 mV steps, bisection where C changes by more than 5%, the three frequencies within 1%, and a lower band where they disagree at 1 MHz. The maximum is then located by bisection between the two sampled points around the largest sample: each step measures C a millivolt either side of the bracket's middle and keeps the half into which C rises, eight steps at most, until the bracket is 5 mV wide, and its middle is measured too. A search that does not narrow the bracket to 5 mV fails. For inv_2 the predicted curve solves the cell's small-signal network from the device tables at the same Vin points, as for pin capacitance. The largest C is the maximum, the lowest Vin on equal values; the least is the minimum, the lowest Vin on equal values, and since it lies on a flat stretch it is reported with the stretch around it where C stays within 1% of it.
+
+Two checks run on every curve. The reported maximum must be at least every sampled C and lie where the output is between 10% and 90% of VDD, and the reported minimum must be at most every sampled C. For inv_2 the predicted minimum and maximum must lie within 5% or 0.1 fF of the direct ones and the Vin of the maximum within 25 mV (an accuracy gate). The second simulation is a transient ramp of inv_2 A from 0 to VDD in 20 us at tt: C is the charge into A over 5 mV either side of the Vin of each extreme, over 10 mV, against the mean of the AC curve over the same window, within 2%. A factor of 2 in the AC formula or a swapped minimum and maximum puts it far outside. The planted fault ``cin-minimum`` (``signoff/faults/cin_minimum.patch``) takes the least C where the largest belongs, and the first check names the value it reported against the largest sampled one.
+
 NLDM tables
 -----------
 

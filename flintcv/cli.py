@@ -318,6 +318,12 @@ def command_line():
     return " ".join(["flint-cv"] + sys.argv[1:]) if sys.argv[1:] else "flint-cv"
 
 
+def stage_cin(build, workers, reports=None, corners=None, pairs=True, ramp=True):
+    """The inverter input-capacitance sweeps; returns the problems."""
+    from . import cin
+    return cin.run(build, workers, reports, command_line(), corners, pairs, ramp)
+
+
 def stage_verify(build, workers, reports=None):
     """The off-grid gate of every flavour's W pair; returns the problems."""
     from . import verify
@@ -397,6 +403,7 @@ def characterise(cells, corners, build, workers, sets=(), reports=None, stale=Fa
         problems += stages.run("invariants", stage_invariants, sets, build, reports, stale)
         stages.run("plots", stage_plots, sets, build)
         problems += stages.run("verify", stage_verify, build, workers, reports)
+        problems += stages.run("cin", stage_cin, build, workers, reports)
     for corner in corners:
         measured = [c for c in cells if kit.corner(corner).process not in no_tables.get(c, {})]
         if measured:
@@ -560,6 +567,18 @@ def parser():
                    help="these devices at the table temperatures of --corners, in place of a job")
     p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
     p.add_argument("--reports", default=None, help="folder for invariants.md")
+    p = stage("cin", "input capacitance of inverters against Vin, its minimum and maximum",
+              "Sweeps the input of inv_2 at the three Liberty corners and of two-device "
+              "inverters (the 1.8 V and 5 V pairs, Wn = 1 and 2 um, k = 2 and 3) from 0 to VDD, "
+              "locates the minimum and maximum, predicts inv_2's from the device tables, runs "
+              "a slow ramp on inv_2 at tt as a second simulation, and writes "
+              "BUILD/cin/cin.json, BUILD/reports/cin.md and BUILD/reports/cin_INVERTER.png. "
+              "Exits 1 on a problem.")
+    p.add_argument("--corners", nargs="+", default=None, choices=sorted(kit.CORNERS),
+                   help="inv_2 at these corners only (default: the three)")
+    p.add_argument("--no-pairs", action="store_true", help="leave out the two-device inverters")
+    p.add_argument("--no-ramp", action="store_true", help="leave out the slow ramp")
+    p.add_argument("--reports", default=None, help="folder for cin.md")
     stage("refine", "refine each flavour's grid axes and table temperatures",
           "Runs the narrow W of each flavour's [[pair]] of flintcv/default.toml directly at the "
           "centres of its grid intervals and temperature intervals, and writes the points and "
@@ -673,6 +692,10 @@ def dispatch(args):
             sets = jobs.plan(args.job).sets
         problems = stage_invariants(sets, args.build, args.reports,
                                     stale=not args.devices and args.job == "default")
+        return 1 if problems else 0
+    elif args.command == "cin":
+        problems = stage_cin(args.build, args.workers, args.reports, args.corners,
+                             not args.no_pairs, not args.no_ramp)
         return 1 if problems else 0
     elif args.command == "refine":
         from . import verify

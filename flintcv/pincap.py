@@ -249,34 +249,42 @@ def ac_command(band=1.0):
     return f"ac lin {len(FREQUENCIES)} {low:g} {high:g}"
 
 
-def sweep(circuit, cell, pin, side_state, vdd):
-    """The direct C(V) of one pin at one side state, with the node voltages of every point.
+class PointMeasure:
+    """C at one pin, one point at a time, at one side state, keeping every point it took.
 
-    The pin is an input, or a three-state output that the bench drives by a source of its own.
+    Calling it with a pin voltage runs the operating point and the AC analysis there, in the
+    highest band whose three frequencies agree, and returns C at that band's middle frequency.
+    `result(volts)` gives the Sweep of the points asked for. The pin is an input, or a
+    three-state output that the bench drives by a source of its own.
     """
-    label = f"{cell.name} pin {pin} ({logic.when(side_state) or 'no side inputs'})"
-    driven = cell.inputs + ([] if pin in cell.inputs else [pin])
-    circuit.set(sources={source(p): vdd * v for p, v in side_state.items()},
-                ac={source(p): 1.0 if p == pin else 0.0 for p in driven})
 
-    nets = cell.nets
-    op_names = [node_name(cell, n) for n in nets]
-    ac_names = ["frequency", f"{source(pin)}#branch"] + [p.lower() for p in driven]
-    records = {}
+    def __init__(self, circuit, cell, pin, side_state, vdd):
+        self.circuit, self.cell, self.pin, self.vdd = circuit, cell, pin, vdd
+        self.side_state = dict(side_state)
+        self.label = f"{cell.name} pin {pin} ({logic.when(side_state) or 'no side inputs'})"
+        self.driven = cell.inputs + ([] if pin in cell.inputs else [pin])
+        circuit.set(sources={source(p): vdd * v for p, v in side_state.items()},
+                    ac={source(p): 1.0 if p == pin else 0.0 for p in self.driven})
+        self.nets = cell.nets
+        self.op_names = [node_name(cell, n) for n in self.nets]
+        self.ac_names = ["frequency", f"{source(pin)}#branch"] + [p.lower() for p in self.driven]
+        self.records = {}
 
-    def measure(v):
-        where = f"{circuit.deck_path}: {label} at {pin} = {v:.6f} V"
+    def __call__(self, v):
+        v = float(v)
+        circuit, pin = self.circuit, self.pin
+        where = f"{circuit.deck_path}: {self.label} at {pin} = {v:.6f} V"
         circuit.set(sources={source(pin): v})
-        op = circuit.run("op", op_names)
+        op = circuit.run("op", self.op_names)
         failures = []
         for band in BANDS:
             command = ac_command(band)
-            ac = circuit.run(command, ac_names)
+            ac = circuit.run(command, self.ac_names)
             frequency = ac["frequency"].real
             if len(frequency) != len(FREQUENCIES) or not np.allclose(
                     frequency, [f * band for f in FREQUENCIES], rtol=1e-9):
                 raise PinCapError(f"{where}: '{command}' ran at {frequency} Hz")
-            for p in driven:
+            for p in self.driven:
                 wanted = 1.0 if p == pin else 0.0
                 if not np.allclose(ac[p.lower()], wanted, atol=1e-12):
                     raise PinCapError(f"{where}: AC voltage of {p} is {ac[p.lower()]}, not "
@@ -287,17 +295,33 @@ def sweep(circuit, cell, pin, side_state, vdd):
             except PinCapError as error:
                 failures.append(str(error))
                 continue
-            records[v] = (values, {n: float(op[name][0]) for n, name in zip(nets, op_names)},
-                          SOLVE_FREQUENCY * band)
+            self.records[v] = (values, {n: float(op[name][0])
+                                        for n, name in zip(self.nets, self.op_names)},
+                               SOLVE_FREQUENCY * band)
             return values[FREQUENCIES.index(SOLVE_FREQUENCY)]
         raise PinCapError(failures[0] + "; " + "; ".join(
             f.split(": the three frequencies ", 1)[-1] for f in failures[1:]))
 
+    def result(self, volts):
+        volts = np.array(sorted(float(v) for v in volts))
+        missing = [v for v in volts if v not in self.records]
+        if missing:
+            raise PinCapError(f"{self.label}: no point was taken at {missing[0]:g} V")
+        capacitance = np.array([self.records[v][0] for v in volts])
+        nodes = {n: np.array([self.records[v][1][n] for v in volts]) for n in self.nets}
+        frequencies = np.array([self.records[v][2] for v in volts])
+        return Sweep(self.pin, dict(self.side_state), volts, capacitance, nodes,
+                     frequencies=frequencies)
+
+
+def sweep(circuit, cell, pin, side_state, vdd):
+    """The direct C(V) of one pin at one side state, with the node voltages of every point.
+
+    The pin is an input, or a three-state output that the bench drives by a source of its own.
+    """
+    measure = PointMeasure(circuit, cell, pin, side_state, vdd)
     volts, _ = refine(measure, vdd)
-    capacitance = np.array([records[v][0] for v in volts])
-    nodes = {n: np.array([records[v][1][n] for v in volts]) for n in nets}
-    frequencies = np.array([records[v][2] for v in volts])
-    return Sweep(pin, dict(side_state), volts, capacitance, nodes, frequencies=frequencies)
+    return measure.result(volts)
 
 
 def direct(session, cell_name, corner_name, build="build", output=None):

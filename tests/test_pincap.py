@@ -981,7 +981,7 @@ class StageLog:
     def __init__(self, monkeypatch, problems=None):
         self.calls = []
         self.problems = problems or {}
-        results = {"tables": {}, "invariants": [], "plots": None, "verify": [],
+        results = {"tables": {}, "invariants": [], "plots": None, "verify": [], "cin": [],
                    "analytic_check": [], "logic": {}, "pincap": ([], {}), "nldm": {}, "liberty": {},
                    "check": []}
         results.update((name, value) for name, value in self.problems.items() if name in results)
@@ -992,8 +992,8 @@ class StageLog:
     def stage(self, name, result):
         def run(cells, *args, **kwargs):
             corner = args[0] if args and isinstance(args[0], str) else None
-            self.calls.append((name, tuple(cells) if name not in ("invariants", "plots", "verify")
-                               else (), corner))
+            self.calls.append((name, tuple(cells) if name not in ("invariants", "plots", "verify",
+                                                                  "cin") else (), corner))
             if name == "tables":
                 self.extra = kwargs["extra"]
             return result
@@ -1013,7 +1013,7 @@ def test_sample_runs_pincap_at_every_corner_and_the_liberty_stages_at_tt(tmp_pat
     ss, ff = THREE[1:]
     assert log.calls == [
         ("tables", SIX, None), ("invariants", (), None), ("plots", (), None),
-        ("verify", (), None), ("analytic_check", (INV, NOR3), CORNER),
+        ("verify", (), None), ("cin", (), None), ("analytic_check", (INV, NOR3), CORNER),
         ("logic", SIX, CORNER), ("pincap", SIX, CORNER), ("problems", SIX, CORNER),
         ("nldm", (INV, NOR3), CORNER), ("liberty", (INV, NOR3), CORNER),
         ("logic", SIX, ss), ("pincap", SIX, ss), ("problems", SIX, ss),
@@ -1041,6 +1041,14 @@ def test_sample_fails_on_a_pincap_problem_at_any_corner(tmp_path, monkeypatch):
 def test_sample_fails_on_an_off_grid_gate_problem(tmp_path, monkeypatch):
     plan = jobs.plan("sample")
     StageLog(monkeypatch, problems={"verify": ["pfet_01v8 voltage gate: cdd worst 1.07"]})
+    with pytest.raises(SystemExit, match=r"check: 1 problem\(s\)"):
+        cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
+                         pincap_cells=SIX, pincap_corners=THREE)
+
+
+def test_sample_fails_on_an_inverter_sweep_problem(tmp_path, monkeypatch):
+    plan = jobs.plan("sample")
+    StageLog(monkeypatch, problems={"cin": ["MISS maximum of inv_2 tt_025C_1v80: reported"]})
     with pytest.raises(SystemExit, match=r"check: 1 problem\(s\)"):
         cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
                          pincap_cells=SIX, pincap_corners=THREE)

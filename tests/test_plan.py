@@ -74,17 +74,22 @@ def test_ci_sample_tables():
     at = {(s.flavour, s.w, s.l, s.process): s.temps for s in plan.sets}
     for flavour, w, l in CELL_SIZES:
         assert set(at[(flavour, w, l, "tt")]) >= {-40.0, 27.0}
-    assert {k[3] for k in at} == {"tt"}
+    # at ss and ff only inv_2's two devices, for the inverter sweep
+    assert {k for k in at if k[3] != "tt"} == {
+        (NFET, 0.65, 0.15, "ss"), (NFET, 0.65, 0.15, "ff"),
+        (PFET_HVT, 1.0, 0.15, "ss"), (PFET_HVT, 1.0, 0.15, "ff")}
+    assert at[(NFET, 0.65, 0.15, "ss")] == (27.0, 125.0) and at[(NFET, 0.65, 0.15, "ff")] == (-40.0,)
     # every flavour's pair: the narrow width at its table temperatures, the wide one at 27 C
     for pair in jobs.pairs():
         narrow, wide = pair.widths
         assert at[(pair.flavour, narrow, pair.l, "tt")] == jobs.pair_temps(pair.flavour)
         assert at[(pair.flavour, wide, pair.l, "tt")] == (27.0,)
-    assert set(at) == {(f, w, l, "tt") for f, w, l in CELL_SIZES} | pair_keys()
+    assert {k for k in at if k[3] == "tt"} == {(f, w, l, "tt") for f, w, l in CELL_SIZES} | pair_keys()
     # junction tables only where the analytic check of the tt corner reads them
     grids = {(s.flavour, s.w, s.l, s.process): s.grids for s in plan.sets}
     for key, found in grids.items():
-        wanted = ("ac", "dc", "junction") if key[:3] in CELL_SIZES else ("ac", "dc")
+        wanted = (("ac", "dc", "junction") if key[:3] in CELL_SIZES and key[3] == "tt"
+                  else ("ac", "dc"))
         assert found == wanted, key
     assert plan.cells == (HD + "inv_2", HD + "nor3_1") and plan.corners == ("tt_025C_1v80",)
     assert cli.pincap_plan("sample") == (tuple(SIX), ("tt_025C_1v80",))

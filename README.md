@@ -21,6 +21,7 @@ Both check the invariants of every table they wrote (`build/reports/invariants.m
 |---|---|
 | `flint-cv tables --job default` | only the tables of the default job (or `--job sample`) |
 | `flint-cv invariants --job default` | the frequency, charge and region rules on the written tables |
+| `flint-cv cin` | the input capacitance of inv_2 and of two-device inverters against Vin, its minimum and maximum (`build/reports/cin.md`, curves in `build/reports/cin_INVERTER.png`; `reports/cin.md` is a committed one) |
 | `flint-cv verify` | the off-grid gate of every flavour's W pair (voltage, temperature and width rows) |
 | `flint-cv refine` | refines each flavour's grid axes and table temperatures and writes `flintcv/refined.toml` |
 | `flint-cv bench` | the cost of the batched AC deck against a bare AC analysis, and their ratio |
