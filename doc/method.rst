@@ -142,6 +142,8 @@ The direct curve is the pin capacitance sweep of the input: 25 mV steps, bisecti
 
 Two checks run on every curve. The reported maximum must be at least every sampled C and lie where the output is between 10% and 90% of VDD, and the reported minimum must be at most every sampled C. For inv_2 the predicted minimum and maximum must lie within 5% or 0.1 fF of the direct ones and the Vin of the maximum within 25 mV (an accuracy gate). The second simulation is a transient ramp of inv_2 A from 0 to VDD in 20 us at tt: C is the charge into A over 5 mV either side of the Vin of each extreme, over 10 mV, against the mean of the AC curve over the same window, within 2%. A factor of 2 in the AC formula or a swapped minimum and maximum puts it far outside. The planted fault ``cin-minimum`` (``signoff/faults/cin_minimum.patch``) takes the least C where the largest belongs, and the first check names the value it reported against the largest sampled one.
 
+In ``reports/cin.md`` (``flint-cv cin`` at commit 5da897e) inv_2's predicted maximum lies within 1.33% of the direct one at the three corners (13.23 against 13.41 fF at ss_100C_1v60, the largest difference) at the same Vin, and the predicted minimum within 0.45%. The ramp at tt gives 12.02 fF at the maximum (0.8363 V) and 3.104 fF at the minimum (1.575 V), within 0.03% of the AC curve. The maximum lies at the switching point of each inverter, 0.836 V for inv_2 at tt against a switching Vin of 0.844 V, and the minimum on the flat stretch above it, where the pfet is off.
+
 NLDM tables
 -----------
 
