@@ -8,7 +8,6 @@ and the others go on; the check at the end says which pending rows the left-out 
 import argparse
 import sys
 import time
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -472,11 +471,7 @@ def pincap_plan(name, path=None):
     """The `pincap_cells` and `pincap_corners` of a job in the jobs file, both or neither."""
     path = Path(path or jobs.JOBS_FILE)
     try:
-        entry = tomllib.loads(path.read_text())[name]
-    except FileNotFoundError:
-        raise jobs.JobError(f"jobs file not found: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise jobs.JobError(f"{path}: not TOML ({error})") from None
+        entry = jobs.read_jobs_file(path)[name]
     except KeyError:
         raise jobs.JobError(f"{path} holds no job '{name}'") from None
     cells, corners = entry.get("pincap_cells", []), entry.get("pincap_corners", [])

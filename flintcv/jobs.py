@@ -478,6 +478,16 @@ def pair_temps(flavour):
     return tuple(sorted(set(PAIR_TEMPERATURES) | set(added)))
 
 
+def read_jobs_file(path):
+    """The jobs file as TOML, refused with its path when missing or not TOML."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise JobError(f"jobs file not found: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise JobError(f"{path}: not TOML ({error})") from None
+
+
 def pair_sets(pairs, wide_temps=PAIR_TEMPERATURES):
     """The table sets of the pairs at tt, AC and DC: the narrow width at `pair_temps`, which
     the temperature gate reads, and the wide one at `wide_temps`, which must hold the 27 C
@@ -496,12 +506,7 @@ def pair_sets(pairs, wide_temps=PAIR_TEMPERATURES):
 def pairs(path=None):
     """The [[pair]] entries of the jobs file, one a flavour, each checked to lie in one bin."""
     path = Path(path or JOBS_FILE)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise JobError(f"jobs file not found: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise JobError(f"{path}: not TOML ({error})") from None
+    data = read_jobs_file(path)
     found = []
     try:
         for entry in data["pair"]:
@@ -544,12 +549,7 @@ class Plan:
 def plan(name, path=JOBS_FILE):
     """The `default` job or the CI `sample` from the jobs file, every entry checked."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise JobError(f"jobs file not found: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise JobError(f"{path}: not TOML ({error})") from None
+    data = read_jobs_file(path)
     if name not in data:
         raise JobError(f"{path} holds no job '{name}' (known: {', '.join(sorted(data))})")
     entry = data[name]

@@ -59,3 +59,33 @@ def run_probe(name, folder):
                           text=True, timeout=600)
     assert done.returncode == 0, done.stderr[-2000:]
     return json.loads(done.stdout.strip().splitlines()[-1])
+
+
+class FakeBench:
+    """Stands in for a loaded pin capacitance bench: C at the pin is `c` farads times
+    `scale(volts, frequencies)`, an array over the three frequencies of a band, and every
+    driven input reads back its own AC magnitude."""
+
+    deck_path = "fake-bench"
+
+    def __init__(self, cell, pin, scale, c):
+        self.cell, self.pin, self.scale, self.c = cell, pin, scale, c
+        self.sources, self.ac = {}, {}
+
+    def set(self, sources=None, ac=None, **_):
+        self.sources.update(sources or {})
+        self.ac.update(ac or {})
+
+    def run(self, analysis, names):
+        import numpy as np
+        if analysis == "op":
+            return {n: np.array([0.0]) for n in names}
+        _, _, count, low, high = analysis.split()
+        frequency = np.linspace(float(low), float(high), int(count))
+        source = f"v{self.pin.lower()}"
+        scale = self.scale(self.sources[source], frequency)
+        out = {"frequency": frequency.astype(complex),
+               f"{source}#branch": -1j * 2 * np.pi * frequency * self.c * scale}
+        for p in self.cell.inputs:
+            out[p.lower()] = np.full(len(frequency), self.ac.get(f"v{p.lower()}", 0.0))
+        return out

@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from conftest import FakeBench
 
 from flintcv import cin, netlist, pincap
 from flintcv.cin import CinError
@@ -133,37 +134,18 @@ def test_gate_on_the_vin_of_the_maximum(shift, misses):
     assert len(cin.gate(row(10 * FF, 10 * FF, 0.84, 0.84 + shift))) == misses
 
 
-class FixedBand:
-    """A bench whose C at the pin spreads by `spread` across every band."""
-
-    deck_path = "cin-bench"
-
-    def __init__(self, cell, spread):
-        self.cell, self.spread, self.sources, self.ac = cell, spread, {}, {}
-
-    def set(self, sources=None, ac=None, **_):
-        self.sources.update(sources or {})
-        self.ac.update(ac or {})
-
-    def run(self, analysis, names):
-        if analysis == "op":
-            return {n: np.array([0.0]) for n in names}
-        _, _, count, low, high = analysis.split()
-        frequency = np.linspace(float(low), float(high), int(count))
-        scale = np.array([1.0, 1.0, 1.0 + self.spread])
-        out = {"frequency": frequency.astype(complex),
-               "va#branch": -1j * 2 * np.pi * frequency * 3 * FF * scale}
-        out["a"] = np.full(3, self.ac.get("va", 0.0))
-        return out
+def fixed_band(cell, spread):
+    """C at the pin is 3 fF, with the third frequency of every band `spread` above the others."""
+    return FakeBench(cell, "A", lambda v, frequency: np.array([1.0, 1.0, 1.0 + spread]), 3 * FF)
 
 
 def test_a_curve_just_past_the_frequency_bound_fails():
     inv = [i for i in cin.inverters() if i.kind == "pair"][0]
     cell = cin.pair_cell(inv)
-    measure = pincap.PointMeasure(FixedBand(cell, 0.0100001), cell, "A", {}, inv.vdd)
+    measure = pincap.PointMeasure(fixed_band(cell, 0.0100001), cell, "A", {}, inv.vdd)
     with pytest.raises(pincap.PinCapError, match=r"disagree by 1\.00001% of C at 1 MHz"):
         pincap.refine(measure, inv.vdd)
-    inside = pincap.PointMeasure(FixedBand(cell, 0.0099999), cell, "A", {}, inv.vdd)
+    inside = pincap.PointMeasure(fixed_band(cell, 0.0099999), cell, "A", {}, inv.vdd)
     volts, values = pincap.refine(inside, inv.vdd)
     assert values == pytest.approx(3 * FF)
 

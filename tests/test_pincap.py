@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import FakeBench
 
 from flintcv import cli, devices, gates, jobs, kit, logic, netlist, pincap, provenance, tables
 from flintcv.netlist import Cell, Device
@@ -1038,17 +1039,14 @@ def test_sample_fails_on_a_pincap_problem_at_any_corner(tmp_path, monkeypatch):
                          pincap_cells=SIX)
 
 
-def test_sample_fails_on_an_off_grid_gate_problem(tmp_path, monkeypatch):
+@pytest.mark.parametrize("stage, problem", [
+    ("verify", "pfet_01v8 voltage gate: cdd worst 1.07"),
+    ("cin", "MISS maximum of inv_2 tt_025C_1v80: reported"),
+])
+def test_sample_fails_on_an_off_grid_gate_or_inverter_sweep_problem(tmp_path, monkeypatch, stage,
+                                                                     problem):
     plan = jobs.plan("sample")
-    StageLog(monkeypatch, problems={"verify": ["pfet_01v8 voltage gate: cdd worst 1.07"]})
-    with pytest.raises(SystemExit, match=r"check: 1 problem\(s\)"):
-        cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
-                         pincap_cells=SIX, pincap_corners=THREE)
-
-
-def test_sample_fails_on_an_inverter_sweep_problem(tmp_path, monkeypatch):
-    plan = jobs.plan("sample")
-    StageLog(monkeypatch, problems={"cin": ["MISS maximum of inv_2 tt_025C_1v80: reported"]})
+    StageLog(monkeypatch, problems={stage: [problem]})
     with pytest.raises(SystemExit, match=r"check: 1 problem\(s\)"):
         cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
                          pincap_cells=SIX, pincap_corners=THREE)
@@ -1090,42 +1088,21 @@ def test_pincap_problems_name_failed_runs_and_misses(tmp_path, capsys):
 
 # the lower bands of a point whose three frequencies disagree at 1 MHz
 
-class BandCircuit:
-    """Stands in for a loaded bench: C at the pin is 2 fF, with a pole near 1 MHz below
-    `pole_below` V of the pin and none above, or a pole at every band when `everywhere`."""
+def band_bench(cell, pin, pole_below=0.9, everywhere=False):
+    """C at the pin is 2 fF, with a pole near 1 MHz below `pole_below` V of the pin and none
+    above, or one in every band when `everywhere`: a 3% spread across each band it is in."""
 
-    deck_path = "band-bench"
+    def scale(v, frequency):
+        near = (v < pole_below or everywhere) and (everywhere or frequency[1] >= 1e6)
+        return 1 + (0.03 * (frequency / frequency[1] - 1) / 0.1 if near else 0)
 
-    def __init__(self, cell, pin, pole_below=0.9, everywhere=False):
-        self.cell, self.pin, self.pole_below, self.everywhere = cell, pin, pole_below, everywhere
-        self.sources = {}
-        self.ac = {}
-
-    def set(self, sources=None, ac=None, **_):
-        self.sources.update(sources or {})
-        self.ac.update(ac or {})
-
-    def run(self, analysis, names):
-        if analysis == "op":
-            return {n: np.array([0.0]) for n in names}
-        _, _, count, low, high = analysis.split()
-        frequency = np.linspace(float(low), float(high), int(count))
-        v = self.sources[pincap.source(self.pin)]
-        pole = (v < self.pole_below or self.everywhere)
-        # 3% spread across the band where the pole is near, none elsewhere
-        scale = 1 + (0.03 * (frequency / frequency[1] - 1) / 0.1 if pole and (
-            self.everywhere or frequency[1] >= 1e6) else 0)
-        current = -1j * 2 * np.pi * frequency * 2 * FF * scale
-        out = {"frequency": frequency.astype(complex), f"{pincap.source(self.pin)}#branch": current}
-        for p in self.cell.inputs:
-            out[p.lower()] = np.full(len(frequency), self.ac.get(pincap.source(p), 0.0))
-        return out
+    return FakeBench(cell, pin, scale, 2 * FF)
 
 
 def test_a_point_past_the_rule_at_1_mhz_is_taken_a_decade_lower(tmp_path):
     netlist.write(INV, tmp_path)
     cell = netlist.load_cell(INV, tmp_path)
-    sweep = pincap.sweep(BandCircuit(cell, "A"), cell, "A", {}, 1.8)
+    sweep = pincap.sweep(band_bench(cell, "A"), cell, "A", {}, 1.8)
     low = sweep.volts < 0.9
     assert np.all(sweep.solve_frequencies[low] == 1e5)
     assert np.all(sweep.solve_frequencies[~low] == 1e6)
@@ -1136,7 +1113,7 @@ def test_a_point_past_the_rule_at_every_band_fails_and_names_each_band(tmp_path)
     netlist.write(INV, tmp_path)
     cell = netlist.load_cell(INV, tmp_path)
     with pytest.raises(pincap.PinCapError) as caught:
-        pincap.sweep(BandCircuit(cell, "A", everywhere=True), cell, "A", {}, 1.8)
+        pincap.sweep(band_bench(cell, "A", everywhere=True), cell, "A", {}, 1.8)
     text = str(caught.value)
     assert "disagree by 6.00% of C at 1 MHz (limit 1%)" in text
     for band in ("100 kHz", "10 kHz", "1 kHz"):
