@@ -1,7 +1,9 @@
 # flint-cv: make run (the default job) and make test (tests, CI sample, sign-off)
 SHELL := /bin/bash
 PYTHON ?= python3
-VENV := .venv
+# The virtual environment. .ci/run sets VENV to a folder outside the project, so that the
+# copies of the project that signoff makes for its planted faults do not each carry it.
+VENV ?= .venv
 BIN := $(VENV)/bin
 # make run WORKERS=4 and make test WORKERS=4 set the worker processes (default: up to 8).
 # pytest runs on WORKERS processes too, by default one per core.
@@ -34,5 +36,5 @@ test: venv
 	step pytest $(PYTEST); \
 	step sample $(FLINT) sample; \
 	step pending cat signoff/pending; \
-	step signoff signoff run signoff/flint-cv.toml; \
+	step signoff env PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/flint-cv.toml; \
 	echo "== make test: $$(( $$(date +%s) - total )) s"

@@ -163,3 +163,5 @@ A job is one grid (AC, DC or junction) of one device at one process corner, swep
 
 The jobs run on a local process pool, longest first, or with ``--scheduler ADDRESS`` on a Dask cluster through its ``concurrent.futures`` executor. Under Dask each job still starts a fresh Python process inside the Dask worker, because libngspice keeps its state per process. The workers need the package installed and the same paths on a shared file system, and the job takes ``PDK_ROOT`` from the worker's environment. Results come back in job order, and a table depends only on its deck, its temperature and the kit, so the same tables come out byte for byte from one worker, four workers and a two-worker Dask cluster, and after a worker was killed in the middle of a sweep and the run repeated (``tests/test_determinism.py``). Each cache entry carries a SHA-256 of its arrays, and an entry that is cut short, fails to load or no longer matches its digest is swept again.
 
+An AC or DC table is a NumPy archive (``.npz``) of float64 arrays on the grid's own axes (C at the three frequencies, G at 1 MHz and the failed flags; or Id, gm, gds and gmb), with a JSON sidecar that holds the axes, the arrays' layout, the provenance and the SHA-256 of the archive; a junction table is a small CSV file with the same kind of sidecar. The table is the record of its sweep: the AC and DC sweeps are not kept in the run cache as well, and a job keeps a table already written under the same key, which is the cache key of the sweep with the table format and a SHA-256 of the source of the code that sweeps and writes the grid (``tables.table_code``). A change to that code, a damaged file or a missing sidecar sweeps the table again. This was done after the project's CI ran out of disk at commit 93b709a: the CI sample had written 2.8 GB of CSV tables and 2.4 GB of cache entries of the same sweeps, and signoff's six copies of the project for its planted faults, each with the virtual environment (490 MB) and 30 tables, filled the rest. ``.ci/run`` now keeps the virtual environment outside the project, and each planted fault lists only the tables its check reads and its build does not remake.
+

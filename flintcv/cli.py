@@ -543,8 +543,9 @@ def parser():
                    help="folder for the report (default: BUILD/reports; reports/ is the committed one)")
     p = with_cells(stage("tables", "the device tables of the cells' transistors",
                          "Reads the cells' netlists, or the sizes given with --devices, and "
-                         "writes BUILD/tables/PROCESS/TEMPC/*.csv with their JSON sidecars and "
-                         "the run cache under BUILD/cache."), corner=False)
+                         "writes BUILD/tables/PROCESS/TEMPC/*.npz (AC, DC) and *.csv "
+                         "(junction) with their JSON sidecars, and the junction sweeps' cache "
+                         "under BUILD/cache."), corner=False)
     p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
     p.add_argument("--grids", nargs="+", choices=["ac", "dc", "junction"], default=None,
                    help="sweep only these (default: all three)")

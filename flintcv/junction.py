@@ -15,11 +15,11 @@ from . import devices, kit, spice
 from .sweep import (AGREEMENT, FREQUENCIES, MIDDLE, NODE_SIGN, cached_sweeps, checked_sidecar,
                     frequency_label, ladder, table_path, template)
 
-FORMAT = "flint-cv junction table 1"
+FORMAT = "flint-cv junction table 2"
 GRID = "junction"
 COLUMNS = ["v_reverse", "failed"] + [f"junction_{frequency_label(f)}" for f in FREQUENCIES]
 SIDECAR_KEYS = ("format", "grid", "flavour", "polarity", "w", "l", "process", "temperature",
-                "axis", "columns", "rows", "failed", "csv", "csv_sha256", "cache_key", "models",
+                "axis", "columns", "rows", "failed", "file", "file_sha256", "cache_key", "models",
                 "ngspice", "instance", "bin")
 
 # the sign of the current that the cache stores; part of the cache key
@@ -103,7 +103,7 @@ def write(build, flavour, w, l, process, temp, reverse, c, provenance):
         "w": float(w), "l": float(l), "process": process, "temperature": float(temp),
         "axis": [float(v) for v in reverse], "frequencies": list(FREQUENCIES),
         "columns": COLUMNS, "rows": len(reverse), "failed": int(flags.sum()),
-        "csv": path.name, "csv_sha256": hashlib.sha256(tmp.read_bytes()).hexdigest(),
+        "file": path.name, "file_sha256": hashlib.sha256(tmp.read_bytes()).hexdigest(),
         "quantity": "-C[d,b] with the gate tied to the source, in farads",
     }
     sidecar.update(provenance)

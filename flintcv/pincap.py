@@ -431,8 +431,8 @@ def table_model(cell, corner_name, build="build"):
 
     model.extrapolated = any(s.extrapolates(c.temp) for s in sets.values())
     model.files = [path for flavour, w, l in sets for temp in c.table_temps for grid in tables.GRIDS
-                   for csv in [tables.table_path(flavour, w, l, c.process, temp, grid, build)]
-                   for path in (csv, csv.with_suffix(".json"))]
+                   for table in [tables.table_path(flavour, w, l, c.process, temp, grid, build)]
+                   for path in (table, table.with_suffix(".json"))]
     return model
 
 

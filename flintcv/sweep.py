@@ -80,12 +80,14 @@ def size_check(circuit, flavour, w, l, device):
 
 
 def cached_sweeps(session, label, deck, flavour, w, l, process, temps, description, device,
-                  sweep, times, build="build", error=TableError):
+                  sweep, times, build="build", error=TableError, store=True):
     """(temp, arrays, provenance) of one deck's sweep at each temperature, from the cache or run.
 
     `sweep(circuit)` returns the arrays to cache. The deck is loaded only when an entry is
     missing, and the bin and sizes are read back from ngspice before each sweep. `times`
-    gains the load time and each temperature's sweep time.
+    gains the load time and each temperature's sweep time. With `store` false the cache is
+    neither read nor written (the device tables keep their own files as the record of a
+    sweep), and the key is still worked out for the provenance.
     """
     fl = kit.flavour(flavour)
     cache = spice.Cache(Path(build) / "cache")
@@ -93,7 +95,7 @@ def cached_sweeps(session, label, deck, flavour, w, l, process, temps, descripti
     circuit = None
     for temp in temps:
         key = cache.key(deck, {"temp": float(temp)}, process, description)
-        arrays = cache.load(key)
+        arrays = cache.load(key) if store else None
         cached = arrays is not None
         start = time.perf_counter()
         if not cached:
@@ -105,7 +107,8 @@ def cached_sweeps(session, label, deck, flavour, w, l, process, temps, descripti
             chosen, read = size_check(circuit, fl.name, w, l, device)
             arrays = dict(sweep(circuit))
             arrays.update(bin=np.array(chosen), size=np.array(read))
-            cache.store(key, arrays)
+            if store:
+                cache.store(key, arrays)
         elif str(arrays["bin"]) != devices.bin_for(fl.name, w, l):
             raise error(f"{fl.short} {w:g}/{l:g} {process}: the cached {label} sweep ran in bin "
                         f"{arrays['bin']}, devices.bin_for now gives {devices.bin_for(fl.name, w, l)}")
@@ -126,14 +129,16 @@ def cached_sweeps(session, label, deck, flavour, w, l, process, temps, descripti
 # files
 
 def table_path(flavour, w, l, process, temp, grid, build="build"):
+    """The file of one table: a NumPy archive for the AC and DC grids, CSV for the junction."""
     fl = kit.flavour(flavour)
+    suffix = ".csv" if grid == "junction" else ".npz"
     return (Path(build) / "tables" / process / f"{float(temp):g}C"
-            / f"{fl.short}_w{float(w):g}_l{float(l):g}_{grid}.csv")
+            / f"{fl.short}_w{float(w):g}_l{float(l):g}_{grid}{suffix}")
 
 
 def checked_sidecar(path, keys, wanted, numbers, error):
     """The JSON sidecar of a written table, refused unless it holds every key, the wanted
-    values, the numbers to 1e-9 and the SHA-256 of the CSV file as it is now."""
+    values, the numbers to 1e-9 and the SHA-256 of the table file as it is now."""
     side = path.with_suffix(".json")
     for p in (path, side):
         if not p.exists():
@@ -147,13 +152,13 @@ def checked_sidecar(path, keys, wanted, numbers, error):
     missing = [k for k in keys if k not in meta]
     if missing:
         raise error(f"{side}: sidecar has no {', '.join(missing)}")
-    for k, v in {**wanted, "csv": path.name}.items():
+    for k, v in {**wanted, "file": path.name}.items():
         if meta[k] != v:
             raise error(f"{side}: {k} is {meta[k]!r}, expected {v!r}")
     for k, v in numbers.items():
         if not isinstance(meta[k], (int, float)) or abs(meta[k] - float(v)) > 1e-9:
             raise error(f"{side}: {k} is {meta[k]!r}, expected {float(v):g}")
-    if hashlib.sha256(path.read_bytes()).hexdigest() != meta["csv_sha256"]:
+    if hashlib.sha256(path.read_bytes()).hexdigest() != meta["file_sha256"]:
         raise error(f"{path}: contents differ from the SHA-256 in {side.name} "
                     "(changed after writing)")
     return meta

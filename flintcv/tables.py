@@ -1,4 +1,4 @@
-"""Device tables: one device swept in ngspice, written as CSV files, and looked up.
+"""Device tables: one device swept in ngspice, written as NumPy archives, and looked up.
 
 A job sweeps one flavour and size at one process corner, over every requested temperature,
 on one of two grids. The AC grid comes from a batched deck with four copies of the device a
@@ -10,6 +10,7 @@ and gmbs saved. Lookups read the written files back, never the sweep's memory.
 import bisect
 import functools
 import hashlib
+import inspect
 import json
 import math
 import time
@@ -32,9 +33,9 @@ SNAP = 1e-6
 SWAP = [2, 1, 0, 3]
 
 SIDECAR_KEYS = ("format", "grid", "flavour", "polarity", "w", "l", "process", "temperature",
-                "axes", "columns", "rows", "failed", "csv", "csv_sha256", "cache_key", "models",
+                "axes", "arrays", "biases", "failed", "file", "file_sha256", "cache_key", "models",
                 "ngspice", "instance", "bin")
-FORMAT = "flint-cv device table 1"
+FORMAT = "flint-cv device table 2"
 
 # The sign and order of the admittance that `sweep_ac` makes and the cache stores. It is part
 # of the AC cache key, so a change here must change the version, and no entry written under
@@ -168,17 +169,19 @@ def base_axes(flavour, grid):
     return tuple(np.round(np.array(a, dtype=float), 9) for a in (gs, ds, sb))
 
 
-def columns(polarity, grid):
-    names = list(FRAME[polarity])
+def stored_arrays(grid, shape):
+    """{name: [dtype, shape]} of the arrays a table file of one grid holds, bias axes first.
+
+    AC: "c" over the three frequencies and "g" at 1 MHz, and "failed" as booleans. DC: "id",
+    "gm", "gds" and "gmb". Numbers are float64, as ngspice gives them.
+    """
+    shape = [int(n) for n in shape]
     if grid == "ac":
-        names.append("failed")
-        names += [f"c{t}{u}_{frequency_label(f)}"
-                  for f in FREQUENCIES for t in TERMINALS for u in TERMINALS]
-        names += [f"g{t}{u}_{frequency_label(FREQUENCIES[MIDDLE])}"
-                  for t in TERMINALS for u in TERMINALS]
-    else:
-        names += ["id", "gm", "gds", "gmb"]
-    return names
+        return {"c": ["float64", shape + [len(FREQUENCIES), 4, 4]], "g": ["float64", shape + [4, 4]],
+                "failed": ["bool", shape]}
+    if grid == "dc":
+        return {name: ["float64", shape] for name, _ in DC_QUANTITIES}
+    raise TableError(f"unknown grid '{grid}' (known: {', '.join(GRIDS)})")
 
 
 def frequency_failures(c):
@@ -501,11 +504,26 @@ def _first(mask, grid, names):
 
 # jobs
 
+@functools.cache
+def table_code():
+    """SHA-256 of the source of the functions that turn a sweep into a table file.
+
+    It is part of the key of a table sweep. A written table stands for its sweep only while
+    the deck, the state and this code are what made it; a change here, as a planted fault in
+    the capacitance or the writer, sweeps and writes the table again.
+    """
+    functions = (sweep_ac, _ac_names, sweep_dc, _gs_runs, even_runs, dc_range, _check_dc,
+                 _grid_data, frequency_failures, stored_arrays, write_grid, spice.capacitance)
+    text = "\n".join(inspect.getsource(f) for f in functions)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def sweep_description(flavour, grid):
     gs, ds, sb = axes(flavour, grid)
     description = {"what": "device table sweep", "grid": grid,
                    "axes": [gs.tolist(), ds.tolist(), sb.tolist()],
-                   "frequencies": list(FREQUENCIES) if grid == "ac" else None}
+                   "frequencies": list(FREQUENCIES) if grid == "ac" else None,
+                   "format": FORMAT, "code": table_code()}
     if grid == "ac":
         description["admittance"] = ADMITTANCE_FORMAT
         description["zero_vds_taken_at"] = ZERO_VDS
@@ -517,8 +535,28 @@ def cache_key(cache, deck, flavour, process, grid, temp):
     return cache.key(deck, {"temp": float(temp)}, process, sweep_description(flavour, grid))
 
 
+def written_key(path):
+    """The cache key in a table's sidecar when the table is whole and of this format, else None."""
+    side = path.with_suffix(".json")
+    if not (path.exists() and side.exists()):
+        return None
+    try:
+        meta = json.loads(side.read_text())
+        if (meta.get("format") != FORMAT or meta.get("file") != path.name
+                or hashlib.sha256(path.read_bytes()).hexdigest() != meta.get("file_sha256")):
+            return None
+        return meta.get("cache_key")
+    except (OSError, ValueError, AttributeError):
+        return None
+
+
 def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
-    """Sweep one grid of one device at every temperature and write a table file for each."""
+    """Sweep one grid of one device at every temperature and write a table file for each.
+
+    A table already written under the same key (deck, state, models, ngspice, axes, format and
+    `table_code`) is the record of its sweep and is kept as it is; the sweep is not cached a
+    second time.
+    """
     fl = kit.flavour(flavour)
     w, l = float(w), float(l)
     temps = [float(t) for t in temps]
@@ -533,26 +571,38 @@ def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
             return sweep_dc(circuit, fl.name)
     device = devices.device_path(ac_device(0, "d") if grid == "ac" else "m", fl.name)
     label = f"{fl.short} {w:g}/{l:g} {process} {grid}"
-    times = {}
+    cache = spice.Cache(Path(build) / "cache")
+    kept = [
+        t for t in temps
+        if written_key(table_path(fl.name, w, l, process, t, grid, build))
+        == cache_key(cache, deck, fl.name, process, grid, t)]
+    times = {"load": 0.0}
     files = []
     failed = {}
+    for temp in kept:
+        times[f"{temp:g} C"] = 0.0
+        times[f"{temp:g} C write"] = 0.0
     for temp, arrays, provenance in cached_sweeps(
-            session, f"{grid} {fl.short}", deck, fl.name, w, l, process, temps,
-            sweep_description(fl.name, grid), device, sweep, times, build):
+            session, f"{grid} {fl.short}", deck, fl.name, w, l, process,
+            [t for t in temps if t not in kept], sweep_description(fl.name, grid), device, sweep,
+            times, build, store=False):
         start = time.perf_counter()
-        path = write_grid(build, fl.name, w, l, process, temp, grid, axes(fl.name, grid),
-                          _grid_data(grid, arrays), provenance)
+        write_grid(build, fl.name, w, l, process, temp, grid, axes(fl.name, grid),
+                   _grid_data(grid, arrays), provenance)
         times[f"{temp:g} C write"] = time.perf_counter() - start
+    for temp in temps:
+        path = table_path(fl.name, w, l, process, temp, grid, build)
         files.append(str(path))
         failed[temp] = written_failures(path)
     biases = int(np.prod([len(a) for a in axes(fl.name, grid)]))
     swept = [times[f"{t:g} C"] for t in temps]
     print(f"{label}: load {times['load']:.1f} s, "
-          + ", ".join(f"{t:g} C {s:.1f} s ({1e3 * s / biases:.3f} ms a bias)"
+          + ", ".join(f"{t:g} C kept as written" if t in kept
+                      else f"{t:g} C {s:.1f} s ({1e3 * s / biases:.3f} ms a bias)"
                       for t, s in zip(temps, swept))
           + f", write {sum(times[f'{t:g} C write'] for t in temps):.1f} s", flush=True)
     return {"flavour": fl.name, "w": w, "l": l, "process": process, "grid": grid, "temps": temps,
-            "files": files, "times": times, "biases": biases, "failed": failed}
+            "files": files, "times": times, "biases": biases, "failed": failed, "kept": kept}
 
 
 def _grid_data(grid, arrays):
@@ -565,53 +615,42 @@ def _grid_data(grid, arrays):
 # files
 
 def write_grid(build, flavour, w, l, process, temp, grid, grid_axes, data, provenance):
-    """Write one grid's CSV file and its JSON sidecar, each by rename, and return the CSV path.
+    """Write one grid's archive and its JSON sidecar, each by rename, and return the archive path.
 
-    AC data holds "c" and "g" over the three frequencies (gs, ds, sb, 3, 4, 4); the failed
-    flags are worked out here from "c". DC data holds "id", "gm", "gds" and "gmb".
+    AC data holds "c" and "g" over the three frequencies (gs, ds, sb, 3, 4, 4); "g" is kept at
+    1 MHz only, and the failed flags are worked out here from "c". DC data
+    holds "id", "gm", "gds" and "gmb".
     """
     fl = kit.flavour(flavour)
     path = table_path(fl.name, w, l, process, temp, grid, build)
     shape = tuple(len(a) for a in grid_axes)
-    mesh = np.meshgrid(*grid_axes, indexing="ij")
-    frame = {name: m.ravel() for name, m in zip(FRAME[fl.polarity], mesh)}
-    count = int(np.prod(shape))
-    failed = 0
+    layout = stored_arrays(grid, shape)
     if grid == "ac":
         c = np.asarray(data["c"], dtype=float)
         g = np.asarray(data["g"], dtype=float)
         if c.shape != shape + (len(FREQUENCIES), 4, 4) or g.shape != c.shape:
             raise TableError(f"AC data of shape {c.shape} does not fit axes of shape {shape}")
-        flags = frequency_failures(c)
-        failed = int(flags.sum())
-        frame["failed"] = flags.ravel().astype(int)
-        values = np.concatenate([c.reshape(count, -1), g[..., MIDDLE, :, :].reshape(count, -1)], axis=1)
-    elif grid == "dc":
+        arrays = {"c": c, "g": np.ascontiguousarray(g[..., MIDDLE, :, :]),
+                  "failed": frequency_failures(c)}
+    else:
         for name, _ in DC_QUANTITIES:
             if np.shape(data[name]) != shape:
                 raise TableError(f"DC {name} of shape {np.shape(data[name])} does not fit axes "
                                  f"of shape {shape}")
-        values = np.stack([np.asarray(data[name], dtype=float).ravel() for name, _ in DC_QUANTITIES],
-                          axis=1)
-    else:
-        raise TableError(f"unknown grid '{grid}' (known: {', '.join(GRIDS)})")
-    names = columns(fl.polarity, grid)
+        arrays = {name: np.asarray(data[name], dtype=np.float64) for name, _ in DC_QUANTITIES}
+    failed = int(arrays["failed"].sum()) if grid == "ac" else 0
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".csv.tmp")
-    # formatted row by row in Python, which is twice as fast as pandas for these sizes
-    rows = np.concatenate([np.stack(list(frame.values()), axis=1).astype(float), values], axis=1)
-    line = ",".join("%d" if name == "failed" else "%.7g" for name in names)
-    with open(tmp, "w") as out:
-        out.write(",".join(names) + "\n")
-        out.writelines(line % tuple(row) + "\n" for row in rows.tolist())
+    tmp = path.with_suffix(".npz.tmp")
+    with open(tmp, "wb") as out:
+        np.savez(out, **{name: arrays[name] for name in layout})
     digest = hashlib.sha256(tmp.read_bytes()).hexdigest()
     sidecar = {
         "format": FORMAT, "grid": grid, "flavour": fl.name, "polarity": fl.polarity,
         "w": float(w), "l": float(l), "process": process, "temperature": float(temp),
         "frame": list(FRAME[fl.polarity]), "axes": [list(map(float, a)) for a in grid_axes],
         "frequencies": list(FREQUENCIES) if grid == "ac" else None,
-        "columns": names, "rows": count, "failed": failed,
-        "csv": path.name, "csv_sha256": digest,
+        "arrays": layout, "biases": int(np.prod(shape)), "failed": failed,
+        "file": path.name, "file_sha256": digest,
     }
     sidecar.update(provenance)
     side = path.with_suffix(".json")
@@ -644,7 +683,7 @@ def written_failures(path):
 def read_grid(flavour, w, l, process, temp, grid, build="build"):
     """One written grid as (sidecar, axes, arrays), every field checked against its sidecar.
 
-    AC arrays: "c" and "g" as written (gs, ds, sb, 3, 4, 4 and gs, ds, sb, 4, 4) and
+    AC arrays: "c" and "g" (gs, ds, sb, 3, 4, 4 and gs, ds, sb, 4, 4) and
     "failed" (gs, ds, sb). DC arrays: "id", "gm", "gds", "gmb" (gs, ds, sb).
     """
     fl = kit.flavour(flavour)
@@ -653,9 +692,6 @@ def read_grid(flavour, w, l, process, temp, grid, build="build"):
     meta = checked_sidecar(path, SIDECAR_KEYS, {"format": FORMAT, "grid": grid, "flavour": fl.name,
                                                 "polarity": fl.polarity, "process": process},
                            {"w": w, "l": l, "temperature": temp}, TableError)
-    names = columns(fl.polarity, grid)
-    if meta["columns"] != names:
-        raise TableError(f"{side}: columns differ from the {grid} layout")
     try:
         grid_axes = tuple(np.array(a, dtype=float) for a in meta["axes"])
     except (TypeError, ValueError):
@@ -664,51 +700,45 @@ def read_grid(flavour, w, l, process, temp, grid, build="build"):
                                   for a in grid_axes):
         raise TableError(f"{side}: axes are not three rising lists")
     shape = tuple(len(a) for a in grid_axes)
-    count = int(np.prod(shape))
-    if meta["rows"] != count:
-        raise TableError(f"{side}: {meta['rows']} rows do not fit axes of shape {shape}")
+    layout = stored_arrays(grid, shape)
+    if meta["arrays"] != layout:
+        raise TableError(f"{side}: arrays differ from the {grid} layout on axes of shape {shape}")
+    if meta["biases"] != int(np.prod(shape)):
+        raise TableError(f"{side}: {meta['biases']} biases do not fit axes of shape {shape}")
     failed_count = _failed_count(meta, side)
     if grid == "dc" and failed_count != 0:
         raise TableError(f"{side}: failed is {failed_count}, a DC grid has no failed biases")
-
-    # pandas and scipy are imported where they are used, because every sweep job is a fresh
-    # process that writes tables and never reads them back
-    import pandas as pd
+    # numpy and zipfile raise many kinds of error on a damaged archive
     try:
-        table = pd.read_csv(path, dtype=np.float64)
-    except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        with np.load(path, allow_pickle=False) as archive:
+            stored = {name: archive[name] for name in archive.files}
+    except Exception as error:
         raise TableError(f"{path}: not a readable table ({error})") from None
-    if list(table.columns) != names:
-        raise TableError(f"{path}: header differs from the {grid} layout")
-    if len(table) != count:
-        raise TableError(f"{path}: {len(table)} rows, the axes need {count}")
-    mesh = np.meshgrid(*grid_axes, indexing="ij")
-    for name, m in zip(FRAME[fl.polarity], mesh):
-        if not np.allclose(table[name].to_numpy(), m.ravel(), rtol=0, atol=1e-9):
-            raise TableError(f"{path}: column {name} does not step over the sidecar's axes")
+    if sorted(stored) != sorted(layout):
+        raise TableError(f"{path}: holds {', '.join(sorted(stored))}, the {grid} layout is "
+                         f"{', '.join(sorted(layout))}")
+    for name, (dtype, want) in layout.items():
+        if str(stored[name].dtype) != dtype or list(stored[name].shape) != want:
+            raise TableError(f"{path}: {name} is {stored[name].dtype} {list(stored[name].shape)}, "
+                             f"the layout says {dtype} {want}")
     arrays = {}
     if grid == "ac":
-        flags = table["failed"].to_numpy()
-        if not np.isin(flags, (0, 1)).all():
-            raise TableError(f"{path}: column failed holds values other than 0 and 1")
-        c = table[names[4:4 + 48]].to_numpy().reshape(shape + (len(FREQUENCIES), 4, 4))
-        g = table[names[4 + 48:]].to_numpy().reshape(shape + (4, 4))
-        failed = flags.reshape(shape).astype(bool)
-        if (frequency_failures(c) != failed).any():
+        failed = stored["failed"]
+        if (frequency_failures(stored["c"]) != failed).any():
             raise TableError(f"{path}: failed flags disagree with the frequency rule")
         if failed_count != int(failed.sum()):
-            raise TableError(f"{side}: failed is {failed_count}, but the failed column of "
-                             f"{path.name} sums to {int(failed.sum())}")
+            raise TableError(f"{side}: failed is {failed_count}, but the failed flags of "
+                             f"{path.name} sum to {int(failed.sum())}")
+        c, g = stored["c"], stored["g"]
         good = ~failed
         if not (np.isfinite(c[good]).all() and np.isfinite(g[good]).all()):
             raise TableError(f"{path}: a bias that is not failed holds a value that is not finite")
         arrays.update(c=c, g=g, failed=failed)
     else:
-        values = table[names[3:]].to_numpy()
-        if not np.isfinite(values).all():
-            raise TableError(f"{path}: a value is not finite")
-        for name, column in zip(names[3:], values.T):
-            arrays[name] = column.reshape(shape)
+        for name, _ in DC_QUANTITIES:
+            if not np.isfinite(stored[name]).all():
+                raise TableError(f"{path}: a value is not finite")
+            arrays[name] = stored[name]
     return meta, grid_axes, arrays
 
 

@@ -82,10 +82,10 @@ def cluster():
 # tables
 
 def tables_of(build):
-    """{path under BUILD/tables: bytes} of every CSV table and JSON sidecar."""
+    """{path under BUILD/tables: bytes} of every table file and JSON sidecar."""
     root = Path(build) / "tables"
     return {str(p.relative_to(root)): p.read_bytes() for p in sorted(root.rglob("*"))
-            if p.suffix in (".csv", ".json")}
+            if p.suffix in (".npz", ".csv", ".json")}
 
 
 def differences(found, reference):
@@ -94,11 +94,11 @@ def differences(found, reference):
 
 
 def table_names(grids):
-    """The names under BUILD/tables of the device's CSV tables and sidecars."""
+    """The names under BUILD/tables of the device's table files and sidecars."""
     root = Path("tables")
     paths = [tables.table_path(*DEVICE, "tt", t, g, ".").relative_to(root)
              for t in TEMPS for g in grids]
-    return sorted(str(p.with_suffix(suffix)) for p in paths for suffix in (".csv", ".json"))
+    return sorted(str(q) for p in paths for q in (p, p.with_suffix(".json")))
 
 
 # the AC grid at the one temperature of the ff corner, to keep the test short

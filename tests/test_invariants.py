@@ -322,7 +322,7 @@ def test_worst_of_ranks_a_rule_with_no_bias_below_any_margin():
 
 def test_a_missing_table_fails_naming_the_file(tmp_path):
     write(tmp_path)
-    for grid, suffix in (("ac", ".csv"), ("dc", ".json")):
+    for grid, suffix in (("ac", ".npz"), ("dc", ".json")):
         write(tmp_path)
         path = tables.table_path(FLAVOUR, W, L, PROCESS, TEMP, grid, tmp_path).with_suffix(suffix)
         path.unlink()
@@ -336,11 +336,11 @@ def test_a_garbled_table_fails_naming_the_file(tmp_path):
     path = tables.table_path(FLAVOUR, W, L, PROCESS, TEMP, "ac", tmp_path)
     side = path.with_suffix(".json")
 
-    # a CSV cut short, its sidecar hash brought up to date so that the parse itself fails
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:5] + [lines[5][:40]]) + "\n")
+    # an archive cut short, its sidecar hash brought up to date so that the read itself fails
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
     meta = json.loads(side.read_text())
-    meta["csv_sha256"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    meta["file_sha256"] = hashlib.sha256(path.read_bytes()).hexdigest()
     side.write_text(json.dumps(meta))
     with pytest.raises(InvariantError, match=rf"could not run: {path}: "):
         invariants.check([(FLAVOUR, W, L, PROCESS, TEMP)], tmp_path)
@@ -351,9 +351,11 @@ def test_a_garbled_table_fails_naming_the_file(tmp_path):
     with pytest.raises(InvariantError, match=rf"could not run: {side}: not a JSON sidecar"):
         invariants.check([(FLAVOUR, W, L, PROCESS, TEMP)], tmp_path)
 
-    # a CSV changed after writing
+    # an archive changed after writing
     write(tmp_path)
-    path.write_text(path.read_text().replace("e-16", "e-15", 1))
+    data = bytearray(path.read_bytes())
+    data[-40] ^= 0x01
+    path.write_bytes(bytes(data))
     with pytest.raises(InvariantError, match=rf"could not run: {path}: contents differ"):
         invariants.check([(FLAVOUR, W, L, PROCESS, TEMP)], tmp_path)
 

@@ -319,8 +319,20 @@ def test_temperature_interpolation_and_extrapolation_flag(tmp_path):
 def _rehash(path):
     side = path.with_suffix(".json")
     meta = json.loads(side.read_text())
-    meta["csv_sha256"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    meta["file_sha256"] = hashlib.sha256(path.read_bytes()).hexdigest()
     side.write_text(json.dumps(meta))
+
+
+def _stored(path):
+    with np.load(path) as archive:
+        return {name: archive[name] for name in archive.files}
+
+
+def _rewrite(path, arrays):
+    """Write the archive again, consistent with its sidecar's hash but not with its layout."""
+    with open(path, "wb") as out:
+        np.savez(out, **arrays)
+    _rehash(path)
 
 
 def test_missing_or_garbled_files_fail_clearly(tmp_path):
@@ -340,10 +352,10 @@ def test_missing_or_garbled_files_fail_clearly(tmp_path):
         restore()
 
     tables.Table.load("nfet_01v8", W, L, PROCESS, 27, tmp_path)
-    with pytest.raises(TableError, match="table file not found: .*25C/nfet_01v8_w0.65_l0.15_ac.csv"):
+    with pytest.raises(TableError, match="table file not found: .*25C/nfet_01v8_w0.65_l0.15_ac.npz"):
         tables.Table.load("nfet_01v8", W, L, PROCESS, 25, tmp_path)
     dc.unlink()
-    fails("table file not found: .*_dc.csv")
+    fails("table file not found: .*_dc.npz")
     dc.with_suffix(".json").unlink()
     fails("table file not found: .*_dc.json")
     ac.with_suffix(".json").write_text("{\"grid\": ")
@@ -360,32 +372,38 @@ def test_missing_or_garbled_files_fail_clearly(tmp_path):
     meta["flavour"] = "nokit"
     dc.with_suffix(".json").write_text(json.dumps(meta))
     fails("flavour is 'nokit'")
-    ac.write_bytes(original[ac][0].replace(b"\n0.2,", b"\n0.3,", 1))
+    data = bytearray(original[ac][0])
+    data[-40] ^= 0x01
+    ac.write_bytes(bytes(data))
     fails("contents differ from the SHA-256")
+    meta = json.loads(original[dc][1])
+    meta["arrays"]["id"] = ["float32", meta["arrays"]["id"][1]]
+    dc.with_suffix(".json").write_text(json.dumps(meta))
+    fails("arrays differ from the dc layout")
+    meta = json.loads(original[dc][1])
+    meta["biases"] += 1
+    dc.with_suffix(".json").write_text(json.dumps(meta))
+    fails("biases do not fit axes")
 
-    # writer faults: files consistent with their sidecar, but not a table
-    lines = original[dc][0].decode().splitlines()
-    dc.write_text("\n".join(lines[:1] + [lines[1].replace(",", ",x", 1)] + lines[2:]) + "\n")
+    # writer faults: files consistent with their sidecar's hash, but not a table
+    dc.write_bytes(original[dc][0][: len(original[dc][0]) // 2])
     _rehash(dc)
     fails("not a readable table")
-    dc.write_text("\n".join(lines[:-1]) + "\n")
-    _rehash(dc)
-    fails("rows, the axes need")
-    dc.write_text("\n".join([lines[0].replace("gds", "gsd")] + lines[1:]) + "\n")
-    _rehash(dc)
-    fails("header differs")
-    dc.write_text("\n".join(lines[:1] + [lines[2], lines[1]] + lines[3:]) + "\n")
-    _rehash(dc)
-    fails("column vsb does not step")
-    first = ",".join(lines[1].split(",")[:-1] + ["nan"])
-    dc.write_text("\n".join(lines[:1] + [first] + lines[2:]) + "\n")
-    _rehash(dc)
+    stored = _stored(dc)
+    _rewrite(dc, {("gsd" if k == "gds" else k): v for k, v in stored.items()})
+    fails("holds gm, gmb, gsd, id, the dc layout is gds, gm, gmb, id")
+    _rewrite(dc, {**stored, "id": stored["id"].astype(np.float32)})
+    fails("id is float32 .* the layout says float64")
+    _rewrite(dc, {**stored, "gm": stored["gm"][:, :-1]})
+    fails("gm is float64 .* the layout says float64")
+    spoilt = stored["gds"].copy()
+    spoilt[0, 0, 0] = np.nan
+    _rewrite(dc, {**stored, "gds": spoilt})
     fails("not finite")
-    text = original[ac][0].decode().splitlines()
-    words = text[1].split(",")
-    words[3] = "1"
-    ac.write_text("\n".join(text[:1] + [",".join(words)] + text[2:]) + "\n")
-    _rehash(ac)
+    stored = _stored(ac)
+    flags = stored["failed"].copy()
+    flags[0, 0, 0] = True
+    _rewrite(ac, {**stored, "failed": flags})
     fails("failed flags disagree with the frequency rule")
 
 
@@ -426,8 +444,8 @@ def test_failed_count_must_match_the_flags(tmp_path):
     for wrong in (0, 2):
         meta["failed"] = wrong
         write_sidecar(ac, meta)
-        with pytest.raises(TableError, match=rf"_ac.json: failed is {wrong}, but the failed column "
-                                             r"of nfet_01v8_w0.65_l0.15_ac.csv sums to 1"):
+        with pytest.raises(TableError, match=rf"_ac.json: failed is {wrong}, but the failed flags "
+                                             r"of nfet_01v8_w0.65_l0.15_ac.npz sum to 1"):
             tables.read_grid("nfet_01v8", W, L, PROCESS, 27, "ac", tmp_path)
     meta = json.loads(dc.with_suffix(".json").read_text())
     assert meta["failed"] == 0
@@ -696,7 +714,7 @@ NFET, PFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_
 
 
 @pytest.mark.slow
-def test_written_tables_match_direct_runs(tmp_path):
+def test_written_tables_match_direct_runs(tmp_path, monkeypatch):
     build = str(tmp_path)
     n_temps, p_temps = (27.0, -40.0), (27.0,)
     work = [jobs.Job(jobs.job_name(*NFET, PROCESS, grid), tables.sweep_job,
@@ -728,12 +746,27 @@ def test_written_tables_match_direct_runs(tmp_path):
             tables.check_instance(table.instance, devices.instance("n0", "y", "a", "vgnd", "vnb",
                                                                    flavour, w, l), table.label)
 
-    # the same job again is served from the cache and writes the same file
-    first = tables.table_path(*NFET, PROCESS, 27.0, "ac", build).read_bytes()
+    # the same job again keeps the written table and sweeps nothing
+    path = tables.table_path(*NFET, PROCESS, 27.0, "ac", build)
+    first = path.read_bytes()
     again = jobs.run([jobs.Job("again", tables.sweep_job, NFET + (PROCESS, "ac", (27.0,), build))],
                      build=build, workers=1)[0]
-    assert again["times"]["load"] == 0.0
-    assert tables.table_path(*NFET, PROCESS, 27.0, "ac", build).read_bytes() == first
+    assert again["kept"] == [27.0] and again["times"]["load"] == 0.0
+    assert path.read_bytes() == first
+    # a change to the code that writes tables sweeps again, to the same numbers under a new key
+    session = spice.Session(tmp_path / "runs" / "again")
+    old_key = json.loads(path.with_suffix(".json").read_text())["cache_key"]
+    monkeypatch.setattr(tables, "table_code", lambda: "a planted change")
+    changed = tables.sweep_job(session, *NFET, PROCESS, "ac", (27.0,), build)
+    assert changed["kept"] == [] and changed["times"]["load"] > 0
+    assert path.read_bytes() == first
+    assert json.loads(path.with_suffix(".json").read_text())["cache_key"] != old_key
+    # and so does a damaged file under the same key
+    damaged = bytearray(first)
+    damaged[-40] ^= 0x01
+    path.write_bytes(bytes(damaged))
+    swept = tables.sweep_job(session, *NFET, PROCESS, "ac", (27.0,), build)
+    assert swept["kept"] == [] and path.read_bytes() == first
 
 
 @pytest.mark.slow
