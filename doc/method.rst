@@ -156,6 +156,31 @@ Three-state arcs
 
 The arcs of three-state cells are not built yet. The enable arc starts the output at the rail opposite to the one it will be driven to. The disable arc cannot be measured on a capacitive load alone, because the output keeps its level once the driver turns off. It is measured with the output pulled through a resistor to the opposite rail (the pull and its value are stated in the cell's report), from the 50% point of the enable input to the output moving 10% of VDD away from its driven level. Both ``three_state_enable`` and ``three_state_disable`` arcs will be written, and a test will require both on every three-state output.
 
+Comparison with the kit
+-----------------------
+
+``flint-cv compare`` (``flintcv/compare.py``) reads what signoff wrote after its run and our own results, and writes ``compare_CORNER.md`` with three histograms per corner under ``build/reports``. The error of an entry is ours over the reference less one, and the kit median of a quantity is the median of its absolute error.
+
+.. list-table:: Sources of the comparison
+   :header-rows: 1
+
+   * - histogram
+     - ours
+     - reference
+   * - delay and slew against the kit
+     - ``own_ps`` of signoff's ``models/reference.CORNER.csv``
+     - ``kit_ps`` of the same row, the kit's table of that corner at its own index points
+   * - pin capacitance against the kit
+     - the Liberty value of each pin in ``build/pincap/CORNER/CELL.json``
+     - ``capacitance`` of the kit's shipped tt Liberty, at every corner
+   * - tables against direct runs
+     - ``table_ps`` of signoff's arc items, and ``model`` of the worst unseen-point record of every table of our NLDM results
+     - the greatest of the item's ``ngspice_ps``, and ``direct`` of the record
+
+signoff's ``ngspice_ps`` holds the least and the greatest of its own runs for an item, and we take the greatest because its arcs check asks a delay to be that of the slowest side state that its ``when`` allows. The report lists every item whose two figures differ, with the error against each. Each cell's worst arc is our unseen-point record with the largest absolute error, named by related pin, output, ``when`` and table, because signoff's items name no side state. signoff computes its own kit median of delay and slew together, and the report prints ours beside it. The two are computed separately, ours from the rounded values of the reference table.
+
+The pin capacitance median is gated at the plain reference bound of the limits file, by the same function that the ``check`` stage uses, with the kit column taken from the tt Liberty. A median past the bound makes the command exit with 1 after the report is written. A missing, unreadable or garbled input (no reference table, an unparsed row, a report without its arcs section, a cell with no figures in one of the sources) makes it exit with 2 before anything is written, for every corner asked.
+
 Jobs
 ----
 

@@ -357,6 +357,12 @@ def stage_bench(args):
     return found
 
 
+def stage_compare(cells, corners, build, reports=None, signoff=None):
+    """The comparison report of every corner; returns the gate's problems."""
+    from . import compare
+    return compare.run(cells, corners, build, reports, signoff, command_line())
+
+
 def stage_check(cells, corner, build):
     """The problems the gate check finds, printed; the caller decides the exit."""
     from . import gates
@@ -618,6 +624,18 @@ def parser():
     p.add_argument("--as", dest="as_", type=float, help="source area in um2")
     p.add_argument("--pd", type=float, help="drain perimeter in um")
     p.add_argument("--ps", type=float, help="source perimeter in um")
+    p = with_cells(stage("compare", "the comparison report against the kit and direct runs",
+                         "Reads signoff's reference table and report.json, the cells' pin "
+                         "capacitance and NLDM results at each corner and the kit's tt Liberty, "
+                         "and writes compare_CORNER.md and the histograms "
+                         "BUILD/reports/compare_CORNER_*.png. Exits 1 when the pin capacitance "
+                         "median misses its bound, and 2 when an input is missing or garbled."),
+                   corner=False)
+    p.add_argument("--corners", nargs="+", default=list(SLICE_CORNERS), choices=sorted(kit.CORNERS))
+    p.add_argument("--reports", default=None,
+                   help="folder for compare_CORNER.md (default: BUILD/reports)")
+    p.add_argument("--signoff", default=None, metavar="FOLDER",
+                   help="signoff's output folder (default: BUILD/signoff/flint-cv)")
     for name, text, description in (
             ("sample", "every stage of the CI sample, with stage times",
              "Runs every stage on the CI sample of flintcv/default.toml (its device tables, "
@@ -681,6 +699,9 @@ def dispatch(args):
         problems = stage_check(args.cells, args.corner, args.build)
         if problems:
             raise SystemExit(f"check: {len(problems)} problem(s) at {args.corner}")
+    elif args.command == "compare":
+        problems = stage_compare(args.cells, args.corners, args.build, args.reports, args.signoff)
+        return 1 if problems else 0
     elif args.command == "invariants":
         if args.devices:
             sets = jobs.table_sets(parse_devices(args.devices), args.corners)

@@ -24,6 +24,7 @@ Both check the invariants of every table they wrote (`build/reports/invariants.m
 | `flint-cv cin` | the input capacitance of inv_2 and of two-device inverters against Vin, its minimum and maximum (`build/reports/cin.md`, curves in `build/reports/cin_INVERTER.png`; `reports/cin.md` is a committed one) |
 | `flint-cv verify` | the off-grid gate of every flavour's W pair (voltage, temperature and width rows) |
 | `flint-cv refine` | refines each flavour's grid axes and table temperatures and writes `flintcv/refined.toml` |
+| `flint-cv compare` | after signoff has run: delay, slew and pin capacitance against the kit and the tables against direct runs, as histograms, the kit medians and the pin capacitance gate (`build/reports/compare_CORNER.md` and `compare_CORNER_*.png`) |
 | `flint-cv bench` | the cost of the batched AC deck against a bare AC analysis, and their ratio |
 | `flint-cv --scheduler tcp://HOST:8786 run` | the same jobs on a Dask cluster |
 
