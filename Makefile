@@ -37,4 +37,5 @@ test: venv
 	step sample $(FLINT) sample; \
 	step pending cat signoff/pending; \
 	step signoff env PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/flint-cv.toml; \
+	step compare $(FLINT) compare --job sample; \
 	echo "== make test: $$(( $$(date +%s) - total )) s"

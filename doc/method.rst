@@ -177,7 +177,7 @@ Comparison with the kit
      - ``table_ps`` of signoff's arc items, and ``model`` of the worst unseen-point record of every table of our NLDM results
      - the greatest of the item's ``ngspice_ps``, and ``direct`` of the record
 
-signoff's ``ngspice_ps`` holds the least and the greatest of its own runs for an item, and we take the greatest because its arcs check asks a delay to be that of the slowest side state that its ``when`` allows. The report lists every item whose two figures differ, with the error against each. Each cell's worst arc is our unseen-point record with the largest absolute error, named by related pin, output, ``when`` and table, because signoff's items name no side state. signoff computes its own kit median of delay and slew together, and the report prints ours beside it. The two are computed separately, ours from the rounded values of the reference table.
+signoff's ``ngspice_ps`` holds the least and the greatest of its own runs for an item. They differ even on an arc with one side state (nor3_1 A to Y), and the report does not say what tells them apart, so we take the greatest, the slower run, which is the conservative end for a late arrival. The report lists every item whose two figures differ, with the error against each. Each cell's worst arc is our unseen-point record with the largest absolute error, named by related pin, output, ``when`` and table, because signoff's items name no side state. signoff computes its own kit median of delay and slew together, and the report prints ours beside it. The two are computed separately, ours from the rounded values of the reference table.
 
 The pin capacitance median is gated at the plain reference bound of the limits file, by the same function that the ``check`` stage uses, with the kit column taken from the tt Liberty. A median past the bound makes the command exit with 1 after the report is written. A missing, unreadable or garbled input (no reference table, an unparsed row, a report without its arcs section, a cell with no figures in one of the sources) makes it exit with 2 before anything is written, for every corner asked.
 

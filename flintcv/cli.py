@@ -357,10 +357,10 @@ def stage_bench(args):
     return found
 
 
-def stage_compare(cells, corners, build, reports=None, signoff=None):
+def stage_compare(cells, corners, build, reports=None, signoff=None, corner_cells=None):
     """The comparison report of every corner; returns the gate's problems."""
     from . import compare
-    return compare.run(cells, corners, build, reports, signoff, command_line())
+    return compare.run(cells, corners, build, reports, signoff, command_line(), corner_cells)
 
 
 def stage_check(cells, corner, build):
@@ -376,23 +376,26 @@ def stage_check(cells, corner, build):
 
 
 def characterise(cells, corners, build, workers, sets=(), reports=None, stale=False,
-                 pincap_cells=(), pincap_corners=()):
+                 pincap_cells=(), pincap_corners=(), corner_cells=None):
     """Every stage for the cells at every corner, each cell on its own from the tables stage on.
 
     With table sets (the default job or the CI sample), their tables are swept in the same
     stage, and the invariants and Cgg plots run on them before the cells' stages. The pincap
     cells get the logic and pin capacitance stages at the pincap corners on top, and a failed
-    run or a gate miss of any cell in those stages fails the command.
+    run or a gate miss of any cell in those stages fails the command. `corner_cells` maps
+    further corners to the cells whose Liberty is written there too.
     """
     from . import gates, pincap, tables
     stages = Stages()
     cells = list(dict.fromkeys(cells))
+    corner_cells = {c: list(dict.fromkeys(v)) for c, v in (corner_cells or {}).items()}
+    written_at = {c: cells for c in corners} | corner_cells
     pincap_cells = list(dict.fromkeys(pincap_cells))
     pincap_corners = list(dict.fromkeys(pincap_corners))
     if bool(pincap_cells) != bool(pincap_corners):
         raise MissingInput("pincap cells and pincap corners go together, and one of them is empty")
-    every_cell = list(dict.fromkeys(cells + pincap_cells))
-    every_corner = list(dict.fromkeys(list(corners) + pincap_corners))
+    every_cell = list(dict.fromkeys(cells + pincap_cells + sum(corner_cells.values(), [])))
+    every_corner = list(dict.fromkeys(list(corners) + list(corner_cells) + pincap_corners))
     for corner in every_corner:
         kit.corner(corner)
     stages.run("netlist", stage_netlist, every_cell, build)
@@ -402,6 +405,9 @@ def characterise(cells, corners, build, workers, sets=(), reports=None, stale=Fa
     if pincap_cells:
         extra += [replace(s, grids=tables.GRIDS) for s in
                   jobs.table_sets(jobs.devices_of(pincap_cells, build), pincap_corners)]
+    for corner, named in corner_cells.items():
+        extra += [replace(s, grids=tables.GRIDS) for s in
+                  jobs.table_sets(jobs.devices_of(named, build), [corner])]
     no_tables = stages.run("tables", stage_tables, every_cell, corners, build, workers, extra=extra)
     problems = []
     if sets:
@@ -417,7 +423,7 @@ def characterise(cells, corners, build, workers, sets=(), reports=None, stale=Fa
 
     left_out = {}
     for corner in every_corner:
-        written = cells if corner in corners else []
+        written = written_at.get(corner, [])
         swept = list(dict.fromkeys(written + (pincap_cells if corner in pincap_corners else [])))
         failed = stages.run(f"logic {corner}", stage_logic, swept, corner, build, workers)
         running = [c for c in swept if c not in failed]
@@ -440,8 +446,8 @@ def characterise(cells, corners, build, workers, sets=(), reports=None, stale=Fa
             stages.run(f"nldm {corner}", stage_nldm, running, corner, build, workers)
         left_out[corner] = stages.run(f"liberty {corner}", stage_liberty, written, corner, build,
                                       workers)
-    problems += sum((stages.run(f"check {corner}", stage_check, cells, corner, build)
-                     for corner in corners), [])
+    problems += sum((stages.run(f"check {corner}", stage_check, named, corner, build)
+                     for corner, named in written_at.items()), [])
     stages.summary()
     for corner, cells_out in left_out.items():
         for cell, misses in cells_out.items():
@@ -462,15 +468,15 @@ def characterise_job(args):
     print(f"== job {name}: {len(plan.sets)} table sets, "
           f"{sum(len(s.temps) for s in plan.sets)} temperatures of tables, cells "
           f"{', '.join(plan.cells)} at {', '.join(args.corners or plan.corners)}", flush=True)
-    if not pincap_cells:
-        characterise(plan.cells, args.corners or plan.corners, args.build, args.workers,
-                     plan.sets, args.reports, stale=name == "default")
-        return
-    print(f"== pin capacitance of {', '.join(pincap_cells)} at {', '.join(pincap_corners)}",
-          flush=True)
+    corner_cells = {} if args.corners else dict(plan.corner_cells)
+    for corner, named in corner_cells.items():
+        print(f"== Liberty of {', '.join(named)} at {corner} as well", flush=True)
+    if pincap_cells:
+        print(f"== pin capacitance of {', '.join(pincap_cells)} at {', '.join(pincap_corners)}",
+              flush=True)
     characterise(plan.cells, args.corners or plan.corners, args.build, args.workers, plan.sets,
                  args.reports, stale=name == "default", pincap_cells=pincap_cells,
-                 pincap_corners=pincap_corners)
+                 pincap_corners=pincap_corners, corner_cells=corner_cells)
 
 
 def pincap_plan(name, path=None):
@@ -636,6 +642,9 @@ def parser():
                    help="folder for compare_CORNER.md (default: BUILD/reports)")
     p.add_argument("--signoff", default=None, metavar="FOLDER",
                    help="signoff's output folder (default: BUILD/signoff/flint-cv)")
+    p.add_argument("--job", choices=["default", "sample"], default=None,
+                   help="the cells and corners of this job of flintcv/default.toml, in place "
+                        "of those given")
     for name, text, description in (
             ("sample", "every stage of the CI sample, with stage times",
              "Runs every stage on the CI sample of flintcv/default.toml (its device tables, "
@@ -700,7 +709,13 @@ def dispatch(args):
         if problems:
             raise SystemExit(f"check: {len(problems)} problem(s) at {args.corner}")
     elif args.command == "compare":
-        problems = stage_compare(args.cells, args.corners, args.build, args.reports, args.signoff)
+        if args.job:
+            plan = jobs.plan(args.job)
+            problems = stage_compare(plan.cells, plan.corners, args.build, args.reports,
+                                     args.signoff, dict(plan.corner_cells))
+        else:
+            problems = stage_compare(args.cells, args.corners, args.build, args.reports,
+                                     args.signoff)
         return 1 if problems else 0
     elif args.command == "invariants":
         if args.devices:

@@ -151,9 +151,9 @@ class Item:
 
     @property
     def direct(self):
-        # The list holds the least and greatest of signoff's runs for the item. Its arcs check
-        # asks a delay to be that of the slowest side state its `when` allows, so the table
-        # entry stands for the greatest, and we take that one.
+        # The list holds the least and greatest of signoff's runs for the item, which differ
+        # even on an arc with one side state (nor3_1 A to Y). We take the greatest, the slower
+        # run, which is the conservative end for a late arrival.
         return max(self.ngspice_ps)
 
     @property
@@ -604,10 +604,10 @@ def report_text(comparison, command, made_at, figures):
               "gate, and the worst arc of a cell is the record with the largest |error|. "
               "signoff's arc items give the table value and its own ngspice runs, at a grid point "
               "or between grid points, and name no side state. Their ngspice_ps holds the least "
-              "and the greatest of those runs. We take the greatest, because signoff's arcs check "
-              "asks a delay to be that of the slowest side state its `when` allows, so that is "
-              "the figure a table entry stands for. The rule is stated for delays, and for slews we take "
-              "the greatest too.", "",
+              "and the greatest of those runs, which differ even on an arc with one side state "
+              "(nor3_1 A to Y). The report does not say what tells the runs apart. We take the "
+              "greatest, the slower run, which is the conservative end for a late arrival, for "
+              "slews as for delays.", "",
               "| cell | worst arc | error | model (ps) | direct (ps) | slew (ps) | load (fF) "
               "| largest signoff item | error |",
               "|---|---|---|---|---|---|---|---|---|"]
@@ -643,18 +643,24 @@ def _item_name(item):
     return f"{_short(item.cell)} {kind} {item.pin}-{item.output} {edge}{place}"
 
 
-def run(cells, corners, build="build", reports=None, signoff=None, command=None):
+def run(cells, corners, build="build", reports=None, signoff=None, command=None,
+        corner_cells=None):
     """The comparison report and figures of every corner; returns the gate's problems.
 
-    Every corner's inputs are read and checked first, so a missing or garbled input writes
-    nothing. The report goes to build/reports unless another folder is named, and the
-    figures always go to build/reports.
+    `corner_cells` maps further corners to the cells written there. Every corner's inputs are
+    read and checked first, so a missing or garbled input writes nothing. The report goes to
+    build/reports unless another folder is named, and the figures always go to build/reports.
     """
-    corners = list(dict.fromkeys(corners))
-    if not corners:
+    cells_at = {corner: list(cells) for corner in dict.fromkeys(corners)}
+    for corner, named in (corner_cells or {}).items():
+        if corner in cells_at:
+            raise CompareError(f"{corner} is given twice, once with its own cells")
+        cells_at[corner] = list(named)
+    if not cells_at:
         raise CompareError("no corners given")
     kit_liberty = KitLiberty()
-    comparisons = [gather(cells, corner, build, signoff, kit_liberty) for corner in corners]
+    comparisons = [gather(named, corner, build, signoff, kit_liberty)
+                   for corner, named in cells_at.items()]
     command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
     made_at = pincap.commit(build)
     stamp = f"{command} at commit {made_at}"

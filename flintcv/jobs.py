@@ -539,11 +539,16 @@ JOBS_FILE = Path(__file__).parent / "default.toml"
 
 @dataclass(frozen=True)
 class Plan:
-    """A named job of the jobs file: its table sets, cells and Liberty corners."""
+    """A named job of the jobs file: its table sets, cells and Liberty corners.
+
+    `corner_cells` holds ((corner, cells), ...) of Liberty written at other corners than
+    `corners`, for fewer cells: the CI sample's inv_2 at ss and ff.
+    """
     name: str
     sets: tuple
     cells: tuple
     corners: tuple
+    corner_cells: tuple = ()
 
 
 def plan(name, path=JOBS_FILE):
@@ -590,4 +595,21 @@ def plan(name, path=JOBS_FILE):
         raise JobError(f"{where}: {error}") from None
     if not sets or not cells:
         raise JobError(f"{where}: no table sets or no cells")
-    return Plan(name, tuple(sets), cells, corners)
+    corner_cells = entry.get("corner_cells", {})
+    if not isinstance(corner_cells, dict) or not all(
+            isinstance(v, list) and v and all(isinstance(c, str) for c in v)
+            for v in corner_cells.values()):
+        raise JobError(f"{where}: corner_cells must map corners to lists of cells")
+    try:
+        for corner in corner_cells:
+            kit.corner(corner)
+    except kit.KitError as error:
+        raise JobError(f"{where}: corner_cells: {error}") from None
+    unknown = sorted({c for v in corner_cells.values() for c in v} - set(cells))
+    if unknown:
+        raise JobError(f"{where}: corner_cells names {', '.join(unknown)}, not among its cells")
+    repeated = sorted(set(corner_cells) & set(corners))
+    if repeated:
+        raise JobError(f"{where}: corner_cells names {', '.join(repeated)}, a corner of every cell")
+    return Plan(name, tuple(sets), cells, corners,
+                tuple((c, tuple(v)) for c, v in corner_cells.items()))

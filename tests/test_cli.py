@@ -36,16 +36,21 @@ def test_defaults_without_build_or_workers():
 def test_run_and_sample_take_their_job(monkeypatch, argv, expected):
     seen = []
     monkeypatch.setattr(cli, "characterise", lambda cells, corners, build, workers, sets=(),
-                        reports=None, stale=False, pincap_cells=(), pincap_corners=():
-                        seen.append((tuple(cells), tuple(corners), tuple(sets), stale)))
+                        reports=None, stale=False, pincap_cells=(), pincap_corners=(),
+                        corner_cells=None:
+                        seen.append((tuple(cells), tuple(corners), tuple(sets), stale,
+                                     corner_cells)))
     assert cli.main(argv) == 0
-    cells, corners, sets, stale = seen[0]
+    cells, corners, sets, stale, corner_cells = seen[0]
     if isinstance(expected[0], tuple):
         assert (cells, corners, sets, stale) == expected
+        assert not corner_cells
         return
     plan = jobs.plan(expected[0])
     assert (cells, sets, stale) == (plan.cells, plan.sets, expected[1])
     assert corners == (tuple(argv[-1:]) if "--corners" in argv else plan.corners)
+    # corners given on the command line replace the job's own, those of corner_cells too
+    assert corner_cells == ({} if "--corners" in argv else dict(plan.corner_cells))
 
 
 def test_netlist_refuses_a_corner(capsys):

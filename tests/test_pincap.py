@@ -935,10 +935,14 @@ THREE = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 def test_sample_sweeps_six_cells_at_tt_and_the_default_job_at_three_corners():
-    assert cli.pincap_plan("sample") == (SIX, THREE[:1])
-    assert cli.pincap_plan("default") == (SIX, THREE)
+    # the Liberty cells get their pin capacitance, so no job names pincap-only cells
+    assert cli.pincap_plan("sample") == ((), ())
+    assert cli.pincap_plan("default") == ((), ())
     plan = jobs.plan("sample")
-    assert (plan.cells, plan.corners) == ((INV, NOR3), (CORNER,))
+    assert (plan.cells, plan.corners) == (SIX, (CORNER,))
+    assert dict(plan.corner_cells) == {"ss_100C_1v60": (INV,), "ff_n40C_1v95": (INV,)}
+    plan = jobs.plan("default")
+    assert (plan.cells, plan.corners, plan.corner_cells) == (SIX, THREE, ())
 
 
 @pytest.mark.parametrize("text, message", [
@@ -1005,11 +1009,31 @@ class StageLog:
         return self.problems.get(corner, [])
 
 
-def test_sample_runs_pincap_at_every_corner_and_the_liberty_stages_at_tt(tmp_path, monkeypatch,
-                                                                        capsys):
+def test_sample_writes_six_cells_at_tt_and_inv_2_at_ss_and_ff(tmp_path, monkeypatch, capsys):
     log = StageLog(monkeypatch)
     plan = jobs.plan("sample")
     cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
+                     corner_cells=dict(plan.corner_cells))
+    ss, ff = THREE[1:]
+    assert log.calls == [
+        ("tables", SIX, None), ("invariants", (), None), ("plots", (), None),
+        ("verify", (), None), ("cin", (), None), ("analytic_check", SIX, CORNER),
+        ("logic", SIX, CORNER), ("pincap", SIX, CORNER), ("nldm", SIX, CORNER),
+        ("liberty", SIX, CORNER),
+        ("logic", (INV,), ss), ("pincap", (INV,), ss), ("nldm", (INV,), ss), ("liberty", (INV,), ss),
+        ("logic", (INV,), ff), ("pincap", (INV,), ff), ("nldm", (INV,), ff), ("liberty", (INV,), ff),
+        ("check", SIX, CORNER), ("check", (INV,), ss), ("check", (INV,), ff)]
+    # inv_2's devices at ss and ff, on the grids its pin capacitance reads
+    added = log.extra[len(plan.sets):]
+    assert all(s.grids == tables.GRIDS for s in added)
+    assert {(s.w, s.process) for s in added} == {(0.65, "ss"), (1.0, "ss"), (0.65, "ff"), (1.0, "ff")}
+
+
+def test_pincap_cells_run_at_every_pincap_corner_and_the_liberty_stages_at_tt(tmp_path,
+                                                                             monkeypatch, capsys):
+    log = StageLog(monkeypatch)
+    plan = jobs.plan("sample")
+    cli.characterise((INV, NOR3), plan.corners, tmp_path / "build", 2, plan.sets,
                      pincap_cells=SIX, pincap_corners=THREE)
     ss, ff = THREE[1:]
     assert log.calls == [
@@ -1028,14 +1052,14 @@ def test_sample_runs_pincap_at_every_corner_and_the_liberty_stages_at_tt(tmp_pat
         assert f"  pincap {corner}" in out[out.index("== stage times"):]
 
 
-def test_sample_fails_on_a_pincap_problem_at_any_corner(tmp_path, monkeypatch):
+def test_a_pincap_problem_at_any_pincap_corner_fails(tmp_path, monkeypatch):
     plan = jobs.plan("sample")
     StageLog(monkeypatch, problems={"ff_n40C_1v95": ["pin capacitance ff_n40C_1v95: case miss"]})
     with pytest.raises(SystemExit, match=r"check: 1 problem\(s\)"):
-        cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
+        cli.characterise((INV, NOR3), plan.corners, tmp_path / "build", 2, plan.sets,
                          pincap_cells=SIX, pincap_corners=THREE)
     with pytest.raises(cli.MissingInput, match="go together"):
-        cli.characterise(plan.cells, plan.corners, tmp_path / "build", 2, plan.sets,
+        cli.characterise((INV, NOR3), plan.corners, tmp_path / "build", 2, plan.sets,
                          pincap_cells=SIX)
 
 

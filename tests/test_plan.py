@@ -54,7 +54,7 @@ def test_default_job_holds_every_flavour_corner_and_temperature():
     # the cells' own sizes are table points
     for flavour, w, l in CELL_SIZES:
         assert (w, l) in sizes_of(plan)[flavour]
-    assert cli.pincap_plan("default") == (tuple(SIX), tuple(THREE))
+    assert (plan.cells, plan.corners) == (tuple(SIX), tuple(THREE))
 
 
 SIX = [HD + c for c in ("inv_2", "nor3_1", "a21oi_2", "mux2i_1", "xor2_1", "ebufn_2")]
@@ -74,7 +74,7 @@ def test_ci_sample_tables():
     at = {(s.flavour, s.w, s.l, s.process): s.temps for s in plan.sets}
     for flavour, w, l in CELL_SIZES:
         assert set(at[(flavour, w, l, "tt")]) >= {-40.0, 27.0}
-    # at ss and ff only inv_2's two devices, for the inverter sweep
+    # at ss and ff only inv_2's two devices, for the inverter sweep and inv_2's Liberty
     assert {k for k in at if k[3] != "tt"} == {
         (NFET, 0.65, 0.15, "ss"), (NFET, 0.65, 0.15, "ff"),
         (PFET_HVT, 1.0, 0.15, "ss"), (PFET_HVT, 1.0, 0.15, "ff")}
@@ -91,8 +91,9 @@ def test_ci_sample_tables():
         wanted = (("ac", "dc", "junction") if key[:3] in CELL_SIZES and key[3] == "tt"
                   else ("ac", "dc"))
         assert found == wanted, key
-    assert plan.cells == (HD + "inv_2", HD + "nor3_1") and plan.corners == ("tt_025C_1v80",)
-    assert cli.pincap_plan("sample") == (tuple(SIX), ("tt_025C_1v80",))
+    assert plan.cells == tuple(SIX) and plan.corners == ("tt_025C_1v80",)
+    assert dict(plan.corner_cells) == {"ss_100C_1v60": (HD + "inv_2",),
+                                       "ff_n40C_1v95": (HD + "inv_2",)}
 
 
 def test_a_pair_without_27_c_on_the_wide_width_is_refused():
@@ -176,6 +177,14 @@ def test_a_missing_or_garbled_jobs_file_fails(name, text, message):
     (lambda d: d["device"][0].update(flavour="nokit"), "unknown device flavour 'nokit'"),
     (lambda d: d["device"][0].update(sizes=[[0.3, 0.15]]), "lies in 0 model bins"),
     (lambda d: d.update(processes=["nokit"]), "unknown process corner 'nokit'"),
+    (lambda d: d.update(corner_cells={"nokit_corner": [HD + "inv_2"]}),
+     "corner_cells: unknown corner 'nokit_corner'"),
+    (lambda d: d.update(corner_cells={"ss_100C_1v60": [HD + "nor3_1"]}),
+     "names sky130_fd_sc_hd__nor3_1, not among its cells"),
+    (lambda d: d.update(corner_cells={"tt_025C_1v80": [HD + "inv_2"]}),
+     "names tt_025C_1v80, a corner of every cell"),
+    (lambda d: d.update(corner_cells={"ss_100C_1v60": []}), "must map corners to lists"),
+    (lambda d: d.update(corner_cells={"ss_100C_1v60": HD + "inv_2"}), "must map corners to lists"),
 ])
 def test_a_wrong_entry_of_the_jobs_file_fails(tmp_path, change, message):
     entry = {"processes": ["tt"], "temperatures": [27.0], "cells": [HD + "inv_2"],
@@ -200,6 +209,10 @@ def write(tmp_path, entry):
     for device in entry["device"]:
         lines += ["[[default.device]]", f'flavour = "{device["flavour"]}"',
                   f"sizes = {device['sizes']!r}"]
+    if "corner_cells" in entry:
+        lines.append("[default.corner_cells]")
+        lines += [f"{corner} = {cells!r}".replace("'", '"')
+                  for corner, cells in entry["corner_cells"].items()]
     path = tmp_path / "jobs.toml"
     found = [{"flavour": p.flavour, "widths": list(p.widths), "l": p.l} for p in jobs.pairs()]
     path.write_text("\n".join(lines) + "\n" + pairs_text(found))

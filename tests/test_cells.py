@@ -1,0 +1,120 @@
+"""The committed tt library against the second review's cases 2 and 3."""
+
+import itertools
+import re
+from pathlib import Path
+
+import pytest
+
+from flintcv import liberty, logic, netlist, nldm, spice
+
+ROOT = Path(__file__).parents[1]
+TT_LIB = ROOT / "lib" / "flint_cv__tt_025C_1v80.lib"
+A21OI = "sky130_fd_sc_hd__a21oi_2"
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+
+
+# reading the committed library
+
+def numbers(text):
+    return [float(x) for x in re.findall(r"[-+0-9.eE]+", text)]
+
+
+def cell_body(cell):
+    text = TT_LIB.read_text()
+    body = liberty.block(text, rf'cell\s*\(\s*"{re.escape(cell)}"\s*\)')
+    assert body is not None, f"{TT_LIB.name} has no cell {cell}"
+    return body
+
+
+def pin_body(cell, pin):
+    body = liberty.block(cell_body(cell), rf'\bpin\s*\(\s*"{re.escape(pin)}"\s*\)')
+    assert body is not None, f"{cell} has no pin {pin}"
+    return body
+
+
+def attribute(group, name):
+    m = re.search(rf'^\s*{name}\s*:\s*"?([^";]*)"?\s*;', group, re.M)
+    return m.group(1) if m else None
+
+
+def timing_groups(cell, pin):
+    """[{related_pin, when, timing_type, timing_sense, tables: {kind: (index_1, index_2, rows)}}]"""
+    body, found, start = pin_body(cell, pin), [], 0
+    while True:
+        m = re.compile(r"\btiming\s*\(\s*\)\s*\{").search(body, start)
+        if not m:
+            return found
+        group = liberty.block(body, r"\btiming\s*\(\s*\)", m.start())
+        tables = {}
+        for kind in nldm.TABLES:
+            table = liberty.block(group, rf"\b{kind}\s*\([^)]*\)")
+            if table is None:
+                continue
+            index_1 = numbers(re.search(r"index_1\s*\(\s*\"([^\"]*)\"", table).group(1))
+            index_2 = numbers(re.search(r"index_2\s*\(\s*\"([^\"]*)\"", table).group(1))
+            rows = [numbers(r) for r in re.findall(r'"([^"]*)"', table.split("values", 1)[1])]
+            tables[kind] = (index_1, index_2, rows)
+        found.append({key: attribute(group, key) for key in
+                      ("related_pin", "when", "timing_type", "timing_sense")} | {"tables": tables})
+        start = m.end()
+
+
+def satisfies(when, values):
+    return bool(logic.evaluate(when, values))
+
+
+# a21oi_2 B1: one group per side state
+
+def b1_groups():
+    groups = [g for g in timing_groups(A21OI, "Y") if g["related_pin"] == "B1"]
+    return {g["when"]: g for g in groups}
+
+
+def test_a21oi_2_b1_has_three_exclusive_when_groups():
+    groups = b1_groups()
+    assert sorted(groups) == sorted(["!A1&!A2", "!A1&A2", "A1&!A2"])
+    for a1, a2 in itertools.product((0, 1), repeat=2):
+        held = [w for w in groups if satisfies(w, {"A1": a1, "A2": a2})]
+        # A1 = A2 = 1 holds Y low whatever B1 does, so no group covers it
+        assert len(held) == (0 if a1 and a2 else 1), (a1, a2, held)
+    for group in groups.values():
+        assert group["timing_sense"] == "negative_unate"
+        assert sorted(group["tables"]) == sorted(nldm.TABLES)
+
+
+@pytest.mark.slow
+def test_a21oi_2_b1_groups_differ_as_their_direct_runs_do(tmp_path):
+    groups = b1_groups()
+    netlist.write(A21OI, build=tmp_path)
+    session = spice.Session(tmp_path / "runs" / "b1")
+    bench = nldm.Bench(session, A21OI, "tt_025C_1v80", "B1", "Y", tmp_path)
+
+    # one point inside every group's index and on none of them
+    slew = 0.1
+    load = min(g["tables"]["cell_fall"][1][-1] for g in groups.values()) / 2.7
+    for group in groups.values():
+        index_1, index_2, _ = group["tables"]["cell_fall"]
+        assert index_1[0] < slew < index_1[-1] and slew not in index_1
+        assert index_2[0] < load < index_2[-1] and load not in index_2
+
+    direct, table = {}, {}
+    for when, group in groups.items():
+        state = {"A1": 0 if "!A1" in when else 1, "A2": 0 if "!A2" in when else 1}
+        bench.use(state, "negative_unate")
+        measured = bench.point(slew, load)
+        for kind in ("cell_fall", "cell_rise"):
+            index_1, index_2, rows = group["tables"][kind]
+            direct[when, kind] = measured[kind]
+            table[when, kind] = nldm.interpolate(index_1, index_2, rows, slew, load)
+
+    for kind in ("cell_fall", "cell_rise"):
+        ordered_direct = sorted(groups, key=lambda w: direct[w, kind])
+        ordered_table = sorted(groups, key=lambda w: table[w, kind])
+        assert ordered_table == ordered_direct, (kind, direct, table)
+        for when in groups:
+            assert nldm.gate_met(direct[when, kind], table[when, kind]), (when, kind, direct, table)
+    # the states differ by more than the gate, in the direct runs and in the tables alike
+    for figures in (direct, table):
+        falls = [figures[w, "cell_fall"] for w in groups]
+        assert max(falls) > 1.1 * min(falls), figures
