@@ -73,7 +73,7 @@ A second reading of the plan raised four more cases, and all four held for the p
    * - 2
      - Keeping only the slowest side state of an arc makes the earliest arrival too late, so hold checks read optimistic.
      - The probe runs a21oi_2 B1 falling into 100 fF at a 100 ps slew with A1A2 = 00, 01 and 10, and gave 542, 720 and 742 ps, so the 00 edge is about 25% faster than the other two. The test asserts that 00 is faster than 0.85 times each of the others. ``nldm.py`` and ``liberty.py`` now write one timing group per sensitising side state, each with its own ``when``.
-     - rule built; the case comes with a21oi_2 (pending ``second-review:2``)
+     - covered: a21oi_2 is in the CI sample at tt. ``tests/test_cells.py`` reads the committed tt library, finds three B1 groups with the exclusive ``when`` of A1A2 = 00, 01 and 10, runs each state directly at slew 100 ps and a load between grid points, and asserts that each group meets the arc gate against its own run and that the groups keep the direct order and spread (00 the fastest, the slowest more than 1.2 times it, on Y rising). Each group also meets the unseen-point gate in ``make test``.
    * - 3
      - The three-state disable arc of ebufn_2 had no measurement, because a capacitive load keeps Z at its rail after the driver turns off.
      - The probe raises TE_B on ebufn_2 with A = 1 and 20 fF on Z. Z started at 1.800 V, its least value was 1.800 V, and it ended at 1.838 V, pushed up through the driver's coupling. The test asserts that Z starts above 95% of VDD and stays above half of VDD, so the edge never crosses the delay threshold. The disable measurement is now defined in ``doc/method.rst`` (a resistive pull to the opposite rail).

@@ -151,6 +151,11 @@ Delay and slew come from transient runs with a straight input ramp and a capacit
 
 The slew index ends at the ``default_max_transition`` of the kit's header, and ``max_capacitance`` is the load at which the slower output edge reaches it at that slew. The index is refined at the geometric centres of its intervals where bilinear interpolation misses the direct run by more than four fifths of the arc error, and then gated at one third of every interval in both axes, including the last, at the arc error itself. The arc error is read from the specification's limits file (``arc_error_pct`` and ``arc_error_ps`` in ``signoff/flint-cv.limits.toml``, the larger of the two applying), the same figures that the sign-off uses.
 
+Corners
+~~~~~~~
+
+Each corner gets a merged library of its own, ``flint_cv__CORNER.lib``, whose header holds the corner's ``nom_voltage``, ``nom_temperature`` and one ``operating_conditions`` group named after it, with the thresholds of the kit's header at that corner. The transient runs use the corner's process section, supply and temperature. Pin capacitance reads the device tables at the corner's table temperatures and interpolates between them: tt_025C_1v80 between -40 and 27 C, ss_100C_1v60 between 27 and 125 C, and ff_n40C_1v95 on its -40 C tables alone. In ``flint-cv run --cells`` on the six cells at the three corners (commit 705807f, on four workers), every one of the 19 timing groups of inv_2, nor3_1, a21oi_2, mux2i_1 and xor2_1 met the unseen-point gate at every corner, and xor2_1 at ff_n40C_1v95 was left out by the transient charge check of pin B (falling at !A, 3.3974 fF by charge against the written 3.4672 fF, -2.01% against the 2% bound). That pin's curve holds a narrow negative region near 0.87 V, where the output switches, and the settled-state AC value and the charge of one edge differ by about the bound there.
+
 Three-state arcs
 ~~~~~~~~~~~~~~~~
 

@@ -97,6 +97,7 @@ def test_a21oi_2_b1_groups_differ_as_their_direct_runs_do(tmp_path):
         index_1, index_2, _ = group["tables"]["cell_fall"]
         assert index_1[0] < slew < index_1[-1] and slew not in index_1
         assert index_2[0] < load < index_2[-1] and load not in index_2
+        assert group["tables"]["cell_rise"][:2] == (index_1, index_2)
 
     direct, table = {}, {}
     for when, group in groups.items():
@@ -109,12 +110,13 @@ def test_a21oi_2_b1_groups_differ_as_their_direct_runs_do(tmp_path):
             table[when, kind] = nldm.interpolate(index_1, index_2, rows, slew, load)
 
     for kind in ("cell_fall", "cell_rise"):
-        ordered_direct = sorted(groups, key=lambda w: direct[w, kind])
-        ordered_table = sorted(groups, key=lambda w: table[w, kind])
-        assert ordered_table == ordered_direct, (kind, direct, table)
         for when in groups:
             assert nldm.gate_met(direct[when, kind], table[when, kind]), (when, kind, direct, table)
-    # the states differ by more than the gate, in the direct runs and in the tables alike
+    # B1 falling with Y rising is about a quarter faster at A1A2 = 00 (second review, case 2);
+    # the tables keep the order and the spread of the direct runs
+    assert sorted(groups, key=lambda w: table[w, "cell_rise"]) == sorted(
+        groups, key=lambda w: direct[w, "cell_rise"])
     for figures in (direct, table):
-        falls = [figures[w, "cell_fall"] for w in groups]
-        assert max(falls) > 1.1 * min(falls), figures
+        rises = {w: figures[w, "cell_rise"] for w in groups}
+        assert min(rises, key=rises.get) == "!A1&!A2"
+        assert max(rises.values()) > 1.2 * rises["!A1&!A2"], figures

@@ -7,13 +7,21 @@ On a fresh machine:
     make run
     make test
 
-`make run` creates `.venv`, installs the package and runs the default job. `make test` creates `.venv` the same way, prints the core count, runs the tests on one pytest-xdist process per core, characterises the CI sample, writes its Liberty and runs the sign-off. Each prints the time of every stage. `WORKERS=N` sets the worker count of both, and `taskset -c 0,1 make test` measures the two-core budget.
+`make run` creates a virtual environment (`.venv`, or the folder that `VENV` names), installs the package and runs the default job. `make test` creates the environment the same way, prints the core count, runs the tests on one pytest-xdist process per core, characterises the CI sample, writes its Liberty, runs the sign-off with the environment's `python` first on `PATH` (the planted faults run `python -m flintcv.cli` in signoff's copies of the project) and writes the comparison report of the CI sample. Each prints the time of every stage. `WORKERS=N` sets the worker count of both, and `taskset -c 0,1 make test` measures the two-core budget. `.ci/run` puts the environment outside the project, because signoff copies the project once for each planted fault.
 
 ## The default job and the CI sample
 
-Both are lists of device table sets in `flintcv/default.toml`. The default job sweeps the six flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5 and pfet_g5v0d10v5) at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes inside their model bins plus a same-bin W pair of each flavour, on the AC, DC and junction grids, and writes every table under `build/tables/PROCESS/TEMPC/` with its provenance in a JSON sidecar. It measures the pin capacitance of the six cells (inv_2, nor3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2, the three-state Z of ebufn_2 with its driver off) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`build/reports/pincap_CORNER.md`).
+Both are lists of device table sets and cells in `flintcv/default.toml`. The default job sweeps the six flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5 and pfet_g5v0d10v5) at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes inside their model bins plus a same-bin W pair of each flavour, on the AC, DC and junction grids, and writes every table under `build/tables/PROCESS/TEMPC/` with its provenance in a JSON sidecar. It characterises the six cells (inv_2, nor3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 and writes one merged library per corner, `build/lib/flint_cv__CORNER.lib`.
 
-The CI sample of `make test` is a fixed part of that, to fit the two-core budget: the cells' sizes at tt (-40 and 27 C), every flavour's W pair at tt (the narrow width at -40, 27 and 125 C and the temperatures that refinement added, the wide width at 27 C), the pin capacitance of the six cells at tt_025C_1v80, and the Liberty of inv_2 and nor3_1 there. Beyond it, `make run` sweeps every size at ss and ff and the wide widths at -40 and 125 C, and measures the pin capacitance of the six cells at ss_100C_1v60 and ff_n40C_1v95.
+The CI sample of `make test` is a fixed part of that, to fit the two-core budget:
+
+| part | CI sample | `make run` beyond it |
+|---|---|---|
+| Liberty | the six cells at tt_025C_1v80, inv_2 at ss_100C_1v60 and ff_n40C_1v95 | nor3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2 at ss_100C_1v60 and ff_n40C_1v95 |
+| device tables | the cells' sizes at the table temperatures of those corners | every size at tt, ss and ff at -40, 27 and 125 C |
+| W pairs | the narrow width at -40, 27 and 125 C and the temperatures that refinement added, the wide width at 27 C | the wide width at -40 and 125 C |
+
+The libraries of the CI sample are committed under `lib/`, and signoff rebuilds and compares them. signoff judges every cell at every corner, so the cells that the CI sample leaves out at ss and ff stand on the pending list under `flint-cv:liberty:CELL/CORNER/present`, each with what `make run` gave for it.
 
 Both check the invariants of every table they wrote (`build/reports/invariants.md`; `reports/invariants.md` is the committed one of the default job), draw Cgg against Vgs at Vds = 0 and VDD for each flavour (`build/reports/cgg_FLAVOUR.png`), run the off-grid gate of every flavour's tables (`build/reports/verify.md`; `reports/verify.md` is a committed one of the CI sample), and characterise their cells. The off-grid gate compares table lookups with direct runs at one third of every final grid interval in each voltage axis, at one third of every temperature interval and at a W inside the pair, and a miss or a flavour whose gate did not run fails the run. The grids and table temperatures it checks were refined by `flint-cv refine`, which writes `flintcv/refined.toml`; neither `make run` nor `make test` refines again. The method is described in `doc/method.rst`, sections Off-grid check and Jobs.
 
@@ -24,7 +32,7 @@ Both check the invariants of every table they wrote (`build/reports/invariants.m
 | `flint-cv cin` | the input capacitance of inv_2 and of two-device inverters against Vin, its minimum and maximum (`build/reports/cin.md`, curves in `build/reports/cin_INVERTER.png`; `reports/cin.md` is a committed one) |
 | `flint-cv verify` | the off-grid gate of every flavour's W pair (voltage, temperature and width rows) |
 | `flint-cv refine` | refines each flavour's grid axes and table temperatures and writes `flintcv/refined.toml` |
-| `flint-cv compare` | after signoff has run: delay, slew and pin capacitance against the kit and the tables against direct runs, as histograms, the kit medians and the pin capacitance gate (`build/reports/compare_CORNER.md` and `compare_CORNER_*.png`) |
+| `flint-cv compare` | after signoff has run: delay, slew and pin capacitance against the kit and the tables against direct runs, as histograms, the kit medians and the pin capacitance gate (`build/reports/compare_CORNER.md` and `compare_CORNER_*.png`); `--job sample` takes the cells and corners of the CI sample |
 | `flint-cv bench` | the cost of the batched AC deck against a bare AC analysis, and their ratio |
 | `flint-cv --scheduler tcp://HOST:8786 run` | the same jobs on a Dask cluster |
 
@@ -41,9 +49,9 @@ Under `--scheduler` each job starts a process of its own inside a Dask worker. T
 
 `signoff` judges the written Liberty by simulating the same netlists again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which also lists every part of the specification that is not built yet, each with its reason.
 
-## What the first slice covers
+## The libraries
 
-The slice characterises `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__nor3_1` at `tt_025C_1v80`, from device tables of their transistors at tt, -40 C and 27 C. The merged library is committed as `lib/flint_cv__tt_025C_1v80.lib`, and sign-off rebuilds and compares it. The pin capacitance report is `reports/pincap_tt_025C_1v80.md`. The method is described in `doc/method.rst` and the design review table in `doc/design_review.rst`.
+`lib/flint_cv__CORNER.lib` holds the cells of the CI sample at each corner, with the corner's own header, operating conditions and `nom_` values. Every arc is written as one timing group per sensitising side state, each with its own exclusive `when`, and each group is gated against its own direct runs at unseen points. ebufn_2 has `three_state` on Z, the capacitance of Z with its driver off, and `three_state_enable` and `three_state_disable` arcs from TE_B. The comparison report `reports/compare_CORNER.md` holds the errors against the kit's tables and against direct runs, with histograms under `build/reports/`. The pin capacitance reports are `reports/pincap_CORNER.md`. The method is described in `doc/method.rst` and the design review table in `doc/design_review.rst`.
 
 ## Other cells
 
@@ -67,6 +75,6 @@ The `liberty` stage writes each cell's own Liberty file and then runs the transi
 | `flintcv/decks/` | SPICE deck templates |
 | `tests/` | pytest tests, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for the planted faults that sign-off applies to a copy |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `lib/` | the committed Liberty sample |
+| `lib/` | the committed Liberty samples, one a corner |
 | `reports/` | short committed reports |
 | `build/` | everything generated (not committed) |
