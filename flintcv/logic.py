@@ -168,8 +168,65 @@ def evaluate(expression, values):
     return int(eval(text, {"__builtins__": {}}, {k: bool(v) for k, v in values.items()}))
 
 
+LEVELS = ("0", "1", "Z")
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+THREE_STATE_KINDS = (ENABLE, DISABLE)
+
+
+def check_table(inputs, outputs, table):
+    """Refuse a truth table that lacks a vector or an output, or holds a level other than 0, 1, Z."""
+    if not isinstance(table, dict):
+        raise LogicError(f"truth table is not a table of vectors: {table!r}")
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        key = vector_key(inputs, dict(zip(inputs, bits)))
+        row = table.get(key)
+        if not isinstance(row, dict):
+            raise LogicError(f"truth table has no row {key} (inputs {', '.join(inputs)})")
+        for o in outputs:
+            if row.get(o) not in LEVELS:
+                raise LogicError(f"truth table row {key} gives output {o} {row.get(o)!r}, "
+                                 f"not one of {', '.join(LEVELS)}")
+    extra = sorted(set(table) - {vector_key(inputs, dict(zip(inputs, bits)))
+                                 for bits in itertools.product((0, 1), repeat=len(inputs))})
+    if extra:
+        raise LogicError(f"truth table has rows {', '.join(extra)} that are not input vectors")
+
+
+def three_state_edge(inputs, table, pin, output, side_state):
+    """(the input edge that enables the output, the level it is driven to) at one side state.
+
+    The pin must move the output between a driven level and Z at this side state."""
+    try:
+        low, high = (table[vector_key(inputs, {**side_state, pin: level})][output]
+                     for level in (0, 1))
+    except KeyError as error:
+        raise LogicError(f"truth table has no row {error} for {pin} with {side_state}") from None
+    if low == "Z" and high in ("0", "1"):
+        return "rise", high
+    if high == "Z" and low in ("0", "1"):
+        return "fall", low
+    raise LogicError(f"{pin} at {side_state} does not move {output} between a driven level and Z "
+                     f"({low} and {high})")
+
+
+def three_state_sense(kind, enable_edge):
+    """The timing sense of a three-state arc: the sense of the pin edge that makes the event."""
+    if kind not in THREE_STATE_KINDS or enable_edge not in ("rise", "fall"):
+        raise LogicError(f"no three-state arc of kind {kind!r} with enable edge {enable_edge!r}")
+    rising = (enable_edge == "rise") == (kind == ENABLE)
+    return "positive_unate" if rising else "negative_unate"
+
+
+def _sense(senses):
+    if len(set(senses)) == 1:
+        return senses[0]
+    return "non_unate"
+
+
 def derive(cell, table):
     inputs = cell.inputs
+    check_table(inputs, cell.outputs, table)
     function = {}
     three_state = {}
     for o in cell.outputs:
@@ -182,22 +239,33 @@ def derive(cell, table):
         for pin in inputs:
             others = [p for p in inputs if p != pin]
             rising, falling, states = 0, 0, []
+            switching = []
             for bits in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, bits))
                 low = table[vector_key(inputs, {**side, pin: 0})][o]
                 high = table[vector_key(inputs, {**side, pin: 1})][o]
-                if "Z" in (low, high) or low == high:
+                if "Z" in (low, high):
+                    if low != high:
+                        switching.append(side)
+                    continue
+                if low == high:
                     continue
                 states.append(side)
                 if high == "1":
                     rising += 1
                 else:
                     falling += 1
-            if not states:
-                continue
-            sense = ("positive_unate" if not falling else
-                     "negative_unate" if not rising else "non_unate")
-            arcs.append(Arc(pin, o, sense, states))
+            if states:
+                sense = ("positive_unate" if not falling else
+                         "negative_unate" if not rising else "non_unate")
+                arcs.append(Arc(pin, o, sense, states))
+            # an enable and a disable arc, each sensitised where the pin moves o to or from Z
+            for kind in THREE_STATE_KINDS:
+                if not switching:
+                    break
+                senses = [three_state_sense(kind, three_state_edge(inputs, table, pin, o, side)[0])
+                          for side in switching]
+                arcs.append(Arc(pin, o, _sense(senses), [dict(s) for s in switching], kind))
     return CellLogic(cell.name, inputs, cell.outputs, table, function, three_state, arcs)
 
 

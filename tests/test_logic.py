@@ -112,6 +112,85 @@ def test_derive_three_state_buffer():
     assert logic.when(arcs[("A", "Z")].side_states[0]) == "!TE_B"
 
 
+EBUFN = {"00": {"Z": "0"}, "10": {"Z": "1"}, "01": {"Z": "Z"}, "11": {"Z": "Z"}}
+
+
+def test_three_state_arcs_of_an_enable_low_buffer():
+    cell = cell_with(["A", "TE_B"], ["Z"])
+    found = [(a.pin, a.kind, a.sense, a.side_states) for a in logic.derive(cell, EBUFN).arcs]
+    assert found == [
+        ("A", "combinational", "positive_unate", [{"TE_B": 0}]),
+        ("TE_B", "three_state_enable", "negative_unate", [{"A": 0}, {"A": 1}]),
+        ("TE_B", "three_state_disable", "positive_unate", [{"A": 0}, {"A": 1}])]
+    for a in (0, 1):
+        assert logic.three_state_edge(["A", "TE_B"], EBUFN, "TE_B", "Z", {"A": a}) == ("fall", str(a))
+
+
+def test_three_state_arcs_of_an_enable_high_inverter():
+    # Y = !A when EN = 1, so EN rising enables and the senses turn over
+    cell = cell_with(["A", "EN"], ["Y"])
+    table = {"00": {"Y": "Z"}, "10": {"Y": "Z"}, "01": {"Y": "1"}, "11": {"Y": "0"}}
+    result = logic.derive(cell, table)
+    assert result.three_state == {"Y": "(!EN)"}
+    found = [(a.pin, a.kind, a.sense, a.side_states) for a in result.arcs]
+    assert found == [
+        ("A", "combinational", "negative_unate", [{"EN": 1}]),
+        ("EN", "three_state_enable", "positive_unate", [{"A": 0}, {"A": 1}]),
+        ("EN", "three_state_disable", "negative_unate", [{"A": 0}, {"A": 1}])]
+    assert logic.three_state_edge(["A", "EN"], table, "EN", "Y", {"A": 0}) == ("rise", "1")
+    assert logic.three_state_edge(["A", "EN"], table, "EN", "Y", {"A": 1}) == ("rise", "0")
+
+
+def test_three_state_arc_whose_enable_edge_differs_by_state_is_non_unate():
+    # Z floats at EA = 01 and 10, so A enables by rising at E = 0 and by falling at E = 1
+    cell = cell_with(["A", "E"], ["Z"])
+    table = {"00": {"Z": "0"}, "01": {"Z": "Z"}, "10": {"Z": "Z"}, "11": {"Z": "1"}}
+    arcs = {(a.pin, a.kind): a for a in logic.derive(cell, table).arcs}
+    assert arcs[("A", "three_state_enable")].sense == "non_unate"
+    assert arcs[("A", "three_state_enable")].side_states == [{"E": 0}, {"E": 1}]
+    assert logic.three_state_edge(["A", "E"], table, "A", "Z", {"E": 0}) == ("fall", "0")
+    assert logic.three_state_edge(["A", "E"], table, "A", "Z", {"E": 1}) == ("rise", "1")
+
+
+def test_a_combinational_cell_has_no_three_state_arcs():
+    cell = cell_with(["A", "B"], ["Y"])
+    table = {key: {"Y": str(1 - (int(key[0]) & int(key[1])))} for key in ("00", "01", "10", "11")}
+    assert {a.kind for a in logic.derive(cell, table).arcs} == {"combinational"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.pop("01"), "no row 01"),
+    (lambda t: t["10"].pop("Z"), "row 10 gives output Z None"),
+    (lambda t: t["11"].update(Z="X"), "row 11 gives output Z 'X'"),
+    (lambda t: t.update({"2": {"Z": "0"}}), "rows 2 that are not input vectors"),
+])
+def test_derive_refuses_a_missing_or_garbled_table(change, message):
+    table = {key: dict(row) for key, row in EBUFN.items()}
+    change(table)
+    with pytest.raises(logic.LogicError, match=message):
+        logic.derive(cell_with(["A", "TE_B"], ["Z"]), table)
+
+
+def test_three_state_edge_refuses_a_state_that_does_not_float_the_output():
+    with pytest.raises(logic.LogicError, match="does not move Z between a driven level and Z"):
+        logic.three_state_edge(["A", "TE_B"], EBUFN, "A", "Z", {"TE_B": 0})
+    with pytest.raises(logic.LogicError, match="does not move Z between a driven level and Z"):
+        logic.three_state_edge(["A", "TE_B"], EBUFN, "A", "Z", {"TE_B": 1})
+    with pytest.raises(logic.LogicError, match="no row"):
+        logic.three_state_edge(["A", "TE_B"], EBUFN, "TE_B", "Z", {})
+
+
+def test_three_state_sense_of_each_kind_and_edge():
+    assert logic.three_state_sense("three_state_enable", "fall") == "negative_unate"
+    assert logic.three_state_sense("three_state_enable", "rise") == "positive_unate"
+    assert logic.three_state_sense("three_state_disable", "fall") == "positive_unate"
+    assert logic.three_state_sense("three_state_disable", "rise") == "negative_unate"
+    with pytest.raises(logic.LogicError, match="no three-state arc of kind 'combinational'"):
+        logic.three_state_sense("combinational", "rise")
+    with pytest.raises(logic.LogicError, match="enable edge 'up'"):
+        logic.three_state_sense("three_state_enable", "up")
+
+
 def test_derive_non_unate_arc():
     cell = cell_with(["A", "B"], ["X"])
     table = {key: {"X": str(int(key[0]) ^ int(key[1]))} for key in ("00", "01", "10", "11")}
