@@ -7,7 +7,10 @@ each edge and the time step is fine against the run's own output transitions. Th
 index ends at the kit header's default_max_transition, and max_capacitance is the load
 where the slower output edge reaches it. The index grows where bilinear interpolation
 misses a direct run at an interval centre, and a separate set of points at one third of
-each interval is the gate.
+each interval is the gate. A three-state arc has a deck of its own with one input edge a run:
+an enable run starts the output at the rail opposite its driven level, and a disable run pulls
+the output toward that rail through a resistor and takes the delay to where the output has
+left its driven rail by a share of VDD.
 """
 
 import json
@@ -62,6 +65,23 @@ STEPS_PER_EDGE = 20
 STEP_MARGIN = 0.8
 
 DECK = Path(__file__).parent / "decks" / "nldm_arc.spice"
+THREE_STATE_DECK = Path(__file__).parent / "decks" / "nldm_three_state.spice"
+
+# three-state arcs
+COMBINATIONAL = "combinational"
+KINDS = (COMBINATIONAL,) + logic.THREE_STATE_KINDS
+# A disable delay ends where the output has left its driven rail by DEPARTURE_SHARE of VDD,
+# with the output pulled through PULL_OHMS to the opposite rail. The pull is the least value
+# of the 1-2-5 series at which the enabled ebufn_2 Z sits within OFFSET_LIMIT of its rail at
+# every Liberty corner: 1.07% of VDD at 500 kohm and 2.68% at 200 kohm, both at ss_100C_1v60
+# with A = 1 (`python tests/cases/ebufn_2_pull_offset.py FOLDER` at commit 546c2b9). Every
+# disable run checks its own start against OFFSET_LIMIT.
+PULL_OHMS = 500e3
+DEPARTURE_SHARE = 0.1
+OFFSET_LIMIT = DEPARTURE_SHARE / 5
+# the enable run's pull opens half-way to the input edge
+RELEASE = START / 2
+RELEASE_TIME = START / 10
 
 
 class NldmError(RuntimeError):
@@ -161,6 +181,54 @@ class Ramp:
         return self.second + self.fall + self.tail
 
 
+@dataclass(frozen=True)
+class Edge:
+    """One input edge from `start`, `ramp` long, and the run ends `tail` after it (s)."""
+
+    ramp: float
+    tail: float
+    start: float = START
+
+    @property
+    def stop(self):
+        return self.start + self.ramp + self.tail
+
+
+@dataclass(frozen=True)
+class Event:
+    """What one side state of a three-state arc does: the pin edge that enables the output
+    and the level the output is driven to."""
+
+    kind: str
+    enable_edge: str
+    driven: str
+
+    @property
+    def input_edge(self):
+        if self.kind == logic.ENABLE:
+            return self.enable_edge
+        return "fall" if self.enable_edge == "rise" else "rise"
+
+    @property
+    def sense(self):
+        return logic.three_state_sense(self.kind, self.enable_edge)
+
+    @property
+    def output_edge(self):
+        """The output's edge: toward its driven level on enable, away from it on disable."""
+        toward = "rise" if self.driven == "1" else "fall"
+        if self.kind == logic.ENABLE:
+            return toward
+        return "fall" if toward == "rise" else "rise"
+
+    @property
+    def tables(self):
+        # Liberty reads a disable's cell_rise as 0 to Z and its cell_fall as 1 to Z
+        if self.kind == logic.ENABLE:
+            return (f"cell_{self.output_edge}", f"{self.output_edge}_transition")
+        return (f"cell_{self.output_edge}",)
+
+
 # measurement
 
 def crossing(t, wave, level, edge, begin, end, what="waveform"):
@@ -181,7 +249,7 @@ def crossing(t, wave, level, edge, begin, end, what="waveform"):
                        f"between {begin:.4g} s and {end:.4g} s")
 
 
-def _edge(t, vin, vout, input_edge, output_edge, begin, end, vdd, levels):
+def _edge(t, vin, vout, input_edge, output_edge, begin, end, vdd, levels, window=None):
     limit = SETTLE_SHARE * vdd
     far = vdd if output_edge == "rise" else 0.0
     last = float(np.interp(end, t, vout))
@@ -189,8 +257,8 @@ def _edge(t, vin, vout, input_edge, output_edge, begin, end, vdd, levels):
         if abs(last - (vdd - far)) <= limit:
             raise MeasureError(f"output stays at {last:.4g} V between {begin:.4g} s and "
                                f"{end:.4g} s, with no {output_edge} edge")
-        window = "first" if begin == 0 else "second"
-        where = "when the input starts down" if begin == 0 else "at the end of the run"
+        window = window or ("first" if begin == 0 else "second")
+        where = "when the input starts down" if window == "first" else "at the end of the run"
         raise Unsettled(f"output is {abs(last - far) * 1e3:.3g} mV from its rail {where} "
                         f"(limit {limit * 1e3:.3g} mV)", window)
     t_in = crossing(t, vin, levels.input(input_edge) * vdd, input_edge, begin, end, "input")
@@ -201,13 +269,8 @@ def _edge(t, vin, vout, input_edge, output_edge, begin, end, vdd, levels):
     return {f"cell_{output_edge}": t_out - t_in, f"{output_edge}_transition": between / levels.derate}
 
 
-def measure(t, vin, vout, ramp, sense, vdd, levels):
-    """Delay and transition of both output edges of one run, in seconds.
-
-    The output must start at its rail, lie within SETTLE_SHARE of the swing of the other
-    rail when the input starts down, and be back at the first rail at the end of the run.
-    An output still moving at either point raises Unsettled, so the caller can hold longer.
-    """
+def waveforms(t, vin, vout, stop):
+    """The three waveforms as float arrays, refused unless they are one numeric run from 0 to stop."""
     try:
         t, vin, vout = (np.asarray(x, dtype=float) for x in (t, vin, vout))
     except (TypeError, ValueError) as error:
@@ -219,8 +282,19 @@ def measure(t, vin, vout, ramp, sense, vdd, levels):
         raise MeasureError("waveforms hold values that are not finite")
     if np.any(np.diff(t) <= 0):
         raise MeasureError("time does not increase throughout the run")
-    if t[0] > 0 or t[-1] < ramp.stop * (1 - 1e-9):
-        raise MeasureError(f"the run covers {t[0]:.4g} s to {t[-1]:.4g} s, not 0 to {ramp.stop:.4g} s")
+    if t[0] > 0 or t[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the run covers {t[0]:.4g} s to {t[-1]:.4g} s, not 0 to {stop:.4g} s")
+    return t, vin, vout
+
+
+def measure(t, vin, vout, ramp, sense, vdd, levels):
+    """Delay and transition of both output edges of one run, in seconds.
+
+    The output must start at its rail, lie within SETTLE_SHARE of the swing of the other
+    rail when the input starts down, and be back at the first rail at the end of the run.
+    An output still moving at either point raises Unsettled, so the caller can hold longer.
+    """
+    t, vin, vout = waveforms(t, vin, vout, ramp.stop)
     if sense not in SENSES:
         raise MeasureError(f"timing sense must be one of {', '.join(SENSES)}, not '{sense}'")
 
@@ -234,12 +308,97 @@ def measure(t, vin, vout, ramp, sense, vdd, levels):
     return values
 
 
+class NeverLeaves(MeasureError):
+    pass
+
+
+def measure_enable(t, vin, vout, edge, event, vdd, levels):
+    """Delay and transition of an enabled output, in seconds.
+
+    The output must start at the rail opposite its driven level and lie within SETTLE_SHARE of
+    the swing of its driven rail at the end of the run; an output still moving there raises
+    Unsettled, so the caller can run longer.
+    """
+    t, vin, vout = waveforms(t, vin, vout, edge.stop)
+    if event.kind != logic.ENABLE:
+        raise MeasureError(f"measure_enable is given a {event.kind} event")
+    start = 0.0 if event.output_edge == "rise" else vdd
+    if abs(vout[0] - start) > SETTLE_SHARE * vdd:
+        raise MeasureError(f"output starts at {vout[0]:.4g} V, not at the {start:g} V rail "
+                           f"opposite the level it is enabled to")
+    return _edge(t, vin, vout, event.input_edge, event.output_edge, 0.0, t[-1], vdd, levels,
+                 window="tail")
+
+
+def departure_level(driven, vdd, share=DEPARTURE_SHARE):
+    """The output voltage `share` of VDD away from its driven rail."""
+    if driven not in ("0", "1"):
+        raise MeasureError(f"driven level must be '0' or '1', not {driven!r}")
+    return vdd * (1 - share) if driven == "1" else vdd * share
+
+
+def measure_disable(t, vin, vout, edge, event, vdd, levels, share=DEPARTURE_SHARE):
+    """Disable delay (s) from the input's threshold crossing to the output leaving its rail by
+    `share` of VDD, as {cell_rise} for 0 to Z or {cell_fall} for 1 to Z.
+
+    Also returns the time the output takes from half the share to the share, which sets the
+    time step, and the output's offset from its rail at the start, as a share of VDD. The
+    output must start within OFFSET_LIMIT of its rail and hold there until the input edge. An
+    output that has not left its rail by the end of the run raises NeverLeaves.
+    """
+    t, vin, vout = waveforms(t, vin, vout, edge.stop)
+    if event.kind != logic.DISABLE:
+        raise MeasureError(f"measure_disable is given a {event.kind} event")
+    rail = vdd if event.driven == "1" else 0.0
+    offset = abs(vout[0] - rail)
+    if offset > OFFSET_LIMIT * vdd:
+        raise MeasureError(f"output starts {offset * 1e3:.4g} mV from its {rail:g} V rail under "
+                           f"the pull, past the limit of {OFFSET_LIMIT * vdd * 1e3:.4g} mV")
+    moved = abs(float(np.interp(edge.start, t, vout)) - vout[0])
+    if moved > SETTLE_SHARE * vdd:
+        raise MeasureError(f"output moves by {moved * 1e3:.3g} mV before the input edge "
+                           f"(limit {SETTLE_SHARE * vdd * 1e3:.3g} mV)")
+    level = departure_level(event.driven, vdd, share)
+    t_in = crossing(t, vin, levels.input(event.input_edge) * vdd, event.input_edge, 0.0, t[-1],
+                    "input")
+    try:
+        t_out = crossing(t, vout, level, event.output_edge, 0.0, t[-1], "output")
+    except MeasureError:
+        raise NeverLeaves(f"output never leaves its {rail:g} V rail by {share:.0%} of VDD "
+                          f"({level:.4g} V) up to the end of the run at {t[-1]:.4g} s; it ends "
+                          f"at {vout[-1]:.4g} V") from None
+    t_half = crossing(t, vout, departure_level(event.driven, vdd, share / 2), event.output_edge,
+                      0.0, t[-1], "output")
+    return {f"cell_{event.output_edge}": t_out - t_in}, t_out - t_half, offset / vdd
+
+
+def _transitions(values):
+    found = [values[k] for k in ("rise_transition", "fall_transition") if k in values]
+    if not found:
+        raise NldmError(f"no output transition among {', '.join(values) or 'no values'}")
+    return found
+
+
+def worst_offset(offsets):
+    """The largest start offset of a disable arc's runs, {(slew, load): share of VDD}, with its
+    point; the first one on a tie."""
+    best = None
+    for key, share in offsets.items():
+        if isinstance(share, bool) or not isinstance(share, (int, float)) or not math.isfinite(share):
+            raise NldmError(f"disable run at {key} has no start offset ({share!r})")
+        if best is None or share > offsets[best]:
+            best = key
+    if best is None:
+        raise NldmError("no disable runs to take a start offset from")
+    return {"share": offsets[best], "slew": best[0], "load": best[1]}
+
+
 def faster_transition(values):
-    return min(values["rise_transition"], values["fall_transition"])
+    return min(_transitions(values))
 
 
 def slower_transition(values):
-    return max(values["rise_transition"], values["fall_transition"])
+    return max(_transitions(values))
 
 
 def hold_times(values, ramp, sense, levels):
@@ -380,11 +539,19 @@ def max_load(transition_at, target, first=LOAD_FIRST, growth=BRACKET_GROWTH,
 
 # logic
 
-def refuse_three_state(cell_logic):
-    if cell_logic.three_state:
-        outputs = ", ".join(cell_logic.three_state)
-        raise NldmError(f"{cell_logic.cell}: three-state output {outputs}; the enable and "
-                        f"disable arcs are not built")
+def refuse_unbuilt(cell_logic):
+    """Refuse an arc kind that is not built, and a three-state output whose logic lacks its
+    enable or disable arcs, which an older logic record would."""
+    for arc in cell_logic.arcs:
+        if arc.kind not in KINDS:
+            raise NldmError(f"{cell_logic.cell}: arc {arc.pin} to {arc.output} is of kind "
+                            f"'{arc.kind}', which is not built")
+    for output in cell_logic.three_state:
+        kinds = {arc.kind for arc in cell_logic.arcs if arc.output == output}
+        absent = [kind for kind in logic.THREE_STATE_KINDS if kind not in kinds]
+        if absent:
+            raise NldmError(f"{cell_logic.cell}: three-state output {output} has no "
+                            f"{' or '.join(absent)} arc in its logic; derive the logic again")
 
 
 def side_sense(cell_logic, pin, output, side_state):
@@ -401,13 +568,26 @@ def side_sense(cell_logic, pin, output, side_state):
     return "positive_unate" if high == "1" else "negative_unate"
 
 
-def find_arc(cell_logic, pin, output):
+def find_arc(cell_logic, pin, output, kind=COMBINATIONAL):
     for arc in cell_logic.arcs:
-        if arc.pin == pin and arc.output == output:
+        if arc.pin == pin and arc.output == output and arc.kind == kind:
             if not arc.side_states:
                 raise NldmError(f"{cell_logic.cell}: arc {pin} to {output} has no side state")
             return arc
-    raise NldmError(f"{cell_logic.cell}: logic has no arc from {pin} to {output}")
+    what = "arc" if kind == COMBINATIONAL else f"{kind} arc"
+    raise NldmError(f"{cell_logic.cell}: logic has no {what} from {pin} to {output}")
+
+
+def three_state_event(cell_logic, pin, output, side_state, kind):
+    """The Event of one side state of a three-state arc, from the truth table."""
+    if kind not in logic.THREE_STATE_KINDS:
+        raise NldmError(f"{cell_logic.cell}: '{kind}' is not a three-state arc kind")
+    try:
+        enable_edge, driven = logic.three_state_edge(cell_logic.inputs, cell_logic.table, pin,
+                                                     output, side_state)
+    except logic.LogicError as error:
+        raise NldmError(f"{cell_logic.cell}: {error}") from None
+    return Event(kind, enable_edge, driven)
 
 
 # bench
@@ -417,7 +597,7 @@ def nearest(points, slew, load):
     return min(points, key=lambda p: (math.log(p[0] / slew) ** 2 + math.log(p[1] / load) ** 2, p))
 
 
-def deck_text(cell, corner, pin, output, netlist_file):
+def deck_text(cell, corner, pin, output, netlist_file, template=DECK):
     c = kit.corner(corner)
     if pin not in cell.inputs or output not in cell.outputs:
         raise NldmError(f"{cell.name} has no input {pin} or no output {output}")
@@ -426,12 +606,18 @@ def deck_text(cell, corner, pin, output, netlist_file):
               "models": kit.models_lib(), "process": c.process,
               "netlist": Path(netlist_file).resolve(), "vdd": repr(c.vdd),
               "start": repr(START), "pin_node": pin.lower(), "output_node": output.lower(),
-              "side_sources": "\n".join(sides), "ports": " ".join(p.lower() for p in cell.ports)}
-    return string.Template(DECK.read_text()).substitute(fields)
+              "side_sources": "\n".join(sides), "ports": " ".join(p.lower() for p in cell.ports),
+              "pull_ohms": repr(PULL_OHMS), "release": repr(RELEASE),
+              "released": repr(RELEASE + RELEASE_TIME)}
+    return string.Template(Path(template).read_text()).substitute(fields)
 
 
 class Bench:
     """One arc's deck, loaded once, and the direct runs made on it."""
+
+    kind = COMBINATIONAL
+    template = DECK
+    tables = TABLES
 
     def __init__(self, session, cell_name, corner, pin, output, build="build"):
         self.corner = kit.corner(corner)
@@ -440,8 +626,10 @@ class Bench:
         self.levels = Levels.read(thresholds)
         self.max_transition = max_transition(thresholds)
         self.pin, self.output = pin, output
-        text = deck_text(self.cell, corner, pin, output, netlist.netlist_path(cell_name, build))
-        self.circuit = session.load(f"nldm_{cell_name}_{pin}_{output}", text)
+        text = deck_text(self.cell, corner, pin, output, netlist.netlist_path(cell_name, build),
+                         self.template)
+        suffix = "" if self.kind == COMBINATIONAL else f"_{self.kind}"
+        self.circuit = session.load(f"nldm_{cell_name}_{pin}_{output}{suffix}", text)
         self.circuit.set(temp=self.corner.temp)
         self.sense = None
         self.side_state = None
@@ -477,11 +665,14 @@ class Bench:
         ramp = self.ramp(slew, hold, tail)
         self.circuit.set(params={"ramp_rise": ramp.rise, "ramp_fall": ramp.fall, "hold": ramp.hold,
                                  "load": load * 1e-12})
+        return (ramp,) + self._run(ramp.stop, step, slew, load, keep)
+
+    def _run(self, stop, step, slew, load, keep):
         step = float(step)
-        if ramp.stop / step > MAX_POINTS:
-            raise NldmError(f"a run of {ramp.stop:.3g} s at a {step:.3g} s step would exceed "
+        if stop / step > MAX_POINTS:
+            raise NldmError(f"a run of {stop:.3g} s at a {step:.3g} s step would exceed "
                             f"{MAX_POINTS} points: {self.where(slew, load)}")
-        analysis = f"tran {step!r} {float(ramp.stop)!r} 0 {step!r}"
+        analysis = f"tran {step!r} {float(stop)!r} 0 {step!r}"
         names = ["time", self.pin.lower(), self.output.lower()]
         self.runs += 1
         if keep is None:
@@ -496,7 +687,7 @@ class Bench:
                 vectors = {name: library.vector(f"{plot}.{name}") for name in names}
             finally:
                 library.command(f"destroy {plot}")
-        return ramp, [vectors[n] for n in names], printed
+        return [vectors[n] for n in names], printed
 
     def _guess(self, slew, load):
         """Delays and transitions (s) for a new point, from the nearest point run so far."""
@@ -549,11 +740,11 @@ class Bench:
         raise NldmError(f"no accepted run: {self.where(slew, load)}")
 
     def table(self, slews, loads):
-        grid = {name: np.zeros((len(slews), len(loads))) for name in TABLES}
+        grid = {name: np.zeros((len(slews), len(loads))) for name in self.tables}
         for i, s in enumerate(slews):
             for j, l in enumerate(loads):
                 values = self.point(s, l)
-                for name in TABLES:
+                for name in self.tables:
                     grid[name][i, j] = values[name]
         return grid
 
@@ -583,6 +774,132 @@ class Bench:
                 "meas": {k: v * 1e9 for k, v in meas.items()}, "half_step": half}
 
 
+class ThreeStateBench(Bench):
+    """One three-state arc's deck, with one input edge a run, and the direct runs made on it."""
+
+    template = THREE_STATE_DECK
+
+    def __init__(self, session, cell_name, corner, pin, output, kind, build="build"):
+        if kind not in logic.THREE_STATE_KINDS:
+            raise NldmError(f"a three-state bench takes {' or '.join(logic.THREE_STATE_KINDS)}, "
+                            f"not {kind!r}")
+        self.kind = kind
+        super().__init__(session, cell_name, corner, pin, output, build)
+        self.event = None
+        self.edges, self.offsets = {}, {}
+
+    @property
+    def tables(self):
+        if self.event is None:
+            raise NldmError(f"{self.cell.name} {self.pin} to {self.output}: no side state set")
+        return self.event.tables
+
+    def use(self, side_state, event):
+        """Set the side inputs, the input's levels and the pull for one side state's event."""
+        others = [p for p in self.cell.inputs if p != self.pin]
+        if sorted(side_state) != sorted(others):
+            raise NldmError(f"side state {side_state} must give exactly {', '.join(others)}")
+        if not isinstance(event, Event) or event.kind != self.kind:
+            raise NldmError(f"a {self.kind} bench needs a {self.kind} event, not {event!r}")
+        start, end = (0.0, self.vdd) if event.input_edge == "rise" else (self.vdd, 0.0)
+        sources = {f"vside_{p.lower()}": self.vdd * int(side_state[p]) for p in others}
+        sources["vpull"] = 0.0 if event.driven == "1" else self.vdd
+        self.circuit.set(params={"start_level": start, "end_level": end,
+                                 "keep_pull": int(self.kind == logic.DISABLE)}, sources=sources)
+        self.side_state, self.event, self.sense = dict(side_state), event, event.sense
+        self.results, self.settings, self.edges, self.offsets = {}, {}, {}, {}
+
+    def edge(self, slew, tail=0.0):
+        return Edge(self.levels.ramp(slew * 1e-9, self.event.input_edge), tail)
+
+    def transient(self, slew, load, tail, step, keep=None):
+        """One run; `keep` is called with the plot still loaded, for `meas` statements."""
+        edge = self.edge(slew, tail)
+        self.circuit.set(params={"ramp": edge.ramp, "load": load * 1e-12})
+        return (edge,) + self._run(edge.stop, step, slew, load, keep)
+
+    def measure(self, edge, waves):
+        """Values (s) of one run, the output's own edge time (s) that sets the step, and the
+        disable run's start offset as a share of VDD."""
+        if self.kind == logic.ENABLE:
+            values = measure_enable(*waves, edge, self.event, self.vdd, self.levels)
+            return values, slower_transition(values) * self.levels.derate, None
+        return measure_disable(*waves, edge, self.event, self.vdd, self.levels)
+
+    def tail_time(self, delay, edge_time, slew):
+        """Run time after the input ramp that lets the output event finish (s)."""
+        ramp = self.edge(slew).ramp
+        if self.event.input_edge == "rise":
+            remaining = (1 - self.levels.input_rise) * ramp
+        else:
+            remaining = self.levels.input_fall * ramp
+        return max(0.0, delay - remaining) + HOLD_EDGES * edge_time
+
+    def point(self, slew, load):
+        """The event's table values (ns) at one point, from an accepted run."""
+        slew, load = significant(slew), significant(load)
+        key = (slew, load)
+        if key in self.results:
+            return self.results[key]
+        delay_name = self.tables[0]
+        if self.results:
+            near = nearest(self.results, slew, load)
+            delay, edge_time = self.results[near][delay_name] * 1e-9, self.edges[near]
+            growth = load / near[1]
+        else:
+            delay = edge_time = max(slew, FIRST_GUESS) * 1e-9
+            growth = 1.0
+        tail = self.tail_time(abs(delay) * max(1.0, growth), edge_time * max(1.0, growth), slew)
+        step = STEP_MARGIN * edge_time * min(1.0, growth) / STEPS_PER_EDGE
+        for attempt in range(RERUNS + 1):
+            edge, waves, _ = self.transient(slew, load, tail, step)
+            try:
+                values, edge_time, offset = self.measure(edge, waves)
+            except (Unsettled, NeverLeaves) as error:
+                if attempt == RERUNS:
+                    raise NldmError(f"{error} after {RERUNS} longer runs: "
+                                    f"{self.where(slew, load)}") from error
+                tail *= 2
+                continue
+            except MeasureError as error:
+                raise NldmError(f"{error}: {self.where(slew, load)}") from error
+            if step <= edge_time / STEPS_PER_EDGE:
+                self.results[key] = {k: v * 1e9 for k, v in values.items()}
+                self.edges[key], self.offsets[key] = edge_time, offset
+                self.settings[key] = (tail, step)
+                return self.results[key]
+            if attempt == RERUNS:
+                raise NldmError(f"time step {step:.3g} s still above 1/{STEPS_PER_EDGE} of the "
+                                f"{edge_time:.3g} s output edge after {RERUNS} reruns: "
+                                f"{self.where(slew, load)}")
+            step = STEP_MARGIN * edge_time / STEPS_PER_EDGE
+            tail = max(tail, self.tail_time(abs(values[delay_name]), edge_time, slew))
+        raise NldmError(f"no accepted run: {self.where(slew, load)}")
+
+    def meas_check(self, slew, load):
+        """Our measurement against ngspice's `meas` on the same run, and at half the step."""
+        ours = self.point(slew, load)
+        tail, step = self.settings[(significant(slew), significant(load))]
+        statements = three_state_meas_statements(self.event, self.pin.lower(),
+                                                 self.output.lower(), self.vdd, self.levels)
+
+        def keep():
+            return [self.circuit.command(s) for s in statements.values()]
+
+        edge, waves, printed = self.transient(slew, load, tail, step, keep)
+        same = {k: v * 1e9 for k, v in self.measure(edge, waves)[0].items()}
+        found = {name: parse_meas(name, lines) for name, lines in zip(statements, printed)}
+        delay_name = self.tables[0]
+        meas = {delay_name: found["delay"]}
+        if "slew" in found:
+            meas[f"{self.event.output_edge}_transition"] = found["slew"] / self.levels.derate
+        edge, waves, _ = self.transient(slew, load, tail, step / 2)
+        half = {k: v * 1e9 for k, v in self.measure(edge, waves)[0].items()}
+        return {"slew": slew, "load": load, "step": step, "tail": tail, "kind": self.kind,
+                "tables": list(self.tables), "ours": ours, "same_run": same,
+                "meas": {k: v * 1e9 for k, v in meas.items()}, "half_step": half}
+
+
 def meas_statements(sense, pin_node, output_node, vdd, levels):
     """ngspice `meas` statements for both edges, written from the thresholds alone."""
     first, second = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
@@ -600,6 +917,26 @@ def meas_statements(sense, pin_node, output_node, vdd, levels):
     return statements
 
 
+def three_state_meas_statements(event, pin_node, output_node, vdd, levels):
+    """ngspice `meas` statements for a three-state event, written from the thresholds alone:
+    the delay, and for an enable the output transition."""
+    trigger = (f"v({pin_node}) val={levels.input(event.input_edge) * vdd!r} "
+               f"{event.input_edge}=1")
+    edge = event.output_edge
+    if event.kind == logic.ENABLE:
+        level = levels.output(edge) * vdd
+    else:
+        level = departure_level(event.driven, vdd)
+    statements = {"delay": f"meas tran delay trig {trigger} targ v({output_node}) val={level!r} "
+                           f"{edge}=1"}
+    if event.kind == logic.ENABLE:
+        start, end = ((levels.lower(edge), levels.upper(edge)) if edge == "rise"
+                      else (levels.upper(edge), levels.lower(edge)))
+        statements["slew"] = (f"meas tran slew trig v({output_node}) val={start * vdd!r} {edge}=1 "
+                              f"targ v({output_node}) val={end * vdd!r} {edge}=1")
+    return statements
+
+
 def parse_meas(name, lines):
     for line in lines:
         words = line.split()
@@ -613,11 +950,22 @@ def parse_meas(name, lines):
 
 # arcs and jobs
 
-def characterise(bench):
-    """Index, tables, refinement counts and unseen-point errors of the bench's side state."""
+def characterise(bench, max_capacitance=None):
+    """Index, tables, refinement counts and unseen-point errors of the bench's side state.
+
+    A disable arc is given the output's max_capacitance, because its output has no edge of
+    its own to limit; every other arc finds its own.
+    """
     started, runs = time.monotonic(), bench.runs
+    tables = bench.tables
     last = significant(bench.max_transition)
-    capacitance = max_load(lambda load: bench.slower_transition(last, load), last)
+    if (bench.kind == logic.DISABLE) != (max_capacitance is not None):
+        raise NldmError(f"{bench.kind} arc {bench.pin} to {bench.output}: only a disable arc "
+                        f"is given max_capacitance, and it must be (given {max_capacitance!r})")
+    if max_capacitance is None:
+        capacitance = max_load(lambda load: bench.slower_transition(last, load), last)
+    else:
+        capacitance = significant(max_capacitance)
     slews, loads = slew_index(last), load_index(capacitance)
     refinement = []
     probed = set()
@@ -629,7 +977,7 @@ def characterise(bench):
         failed = []
         for s, l in probes:
             direct = bench.point(s, l)
-            if any(refine_needed(direct[n], interpolate(slews, loads, grid[n], s, l)) for n in TABLES):
+            if any(refine_needed(direct[n], interpolate(slews, loads, grid[n], s, l)) for n in tables):
                 failed.append((s, l))
         added_slews = sorted({s for s, _ in failed} - set(slews))
         added_loads = sorted({l for _, l in failed} - set(loads))
@@ -646,46 +994,63 @@ def characterise(bench):
     reused = [p for p in points if p in probed or p in bench.results]
     if reused:
         raise NldmError(f"unseen points {reused} coincide with points already run")
-    records = {n: [] for n in TABLES}
+    records = {n: [] for n in tables}
     for s, l in points:
         direct = bench.point(s, l)
-        for n in TABLES:
+        for n in tables:
             records[n].append(error_record(s, l, direct[n], interpolate(slews, loads, grid[n], s, l)))
 
-    result = {"pin": bench.pin, "output": bench.output, "sense": bench.sense,
+    result = {"pin": bench.pin, "output": bench.output, "kind": bench.kind, "sense": bench.sense,
               "side_state": bench.side_state, "when": logic.when(bench.side_state),
-              "max_capacitance": capacitance, "index_1": slews, "index_2": loads}
-    result.update({n: grid[n].tolist() for n in TABLES})
+              "tables": list(tables), "max_capacitance": capacitance, "index_1": slews,
+              "index_2": loads}
+    result.update({n: grid[n].tolist() for n in tables})
     result.update({"refinement": refinement, "unseen_points": len(points),
-                   "unseen": {n: worst(records[n]) for n in TABLES},
+                   "unseen": {n: worst(records[n]) for n in tables},
                    "runs": bench.runs - runs, "seconds": time.monotonic() - started})
+    if bench.kind == logic.DISABLE:
+        result.update({"pull_ohms": PULL_OHMS, "departure_share": DEPARTURE_SHARE,
+                       "offset": worst_offset(bench.offsets)})
     return result
 
 
-def arc_job(session, cell_name, corner, pin, output, side_state, build="build"):
+def arc_job(session, cell_name, corner, pin, output, side_state, build="build",
+            kind=COMBINATIONAL, max_capacitance=None):
     """One side state of one logic arc, on the arc's own loaded deck; a job for flintcv.jobs.
 
-    The arc record holds `job_seconds`, the job's own time from its start to its end with
-    the deck load, for the stage's busy share.
+    A disable arc is given its output's max_capacitance. The arc record holds `job_seconds`,
+    the job's own time from its start to its end with the deck load, for the stage's busy
+    share.
     """
     started = time.monotonic()
     cell_logic = logic.load(cell_name, build)
-    refuse_three_state(cell_logic)
-    arc = find_arc(cell_logic, pin, output)
+    refuse_unbuilt(cell_logic)
+    arc = find_arc(cell_logic, pin, output, kind)
     if side_state not in arc.side_states:
         raise NldmError(f"{cell_name}: {side_state} is not a side state of the arc {pin} to "
                         f"{output} in its logic")
-    sense = side_sense(cell_logic, pin, output, side_state)
 
     loading = time.monotonic()
-    bench = Bench(session, cell_name, corner, pin, output, build)
+    bench = make_bench(session, cell_logic, corner, pin, output, side_state, kind, build)
     loaded = time.monotonic() - loading
-    bench.use(side_state, sense)
-    result = characterise(bench)
+    result = characterise(bench, max_capacitance)
     result["deck_load_seconds"] = loaded
     result["ngspice"] = session.version
     result["job_seconds"] = time.monotonic() - started
     return result
+
+
+def make_bench(session, cell_logic, corner, pin, output, side_state, kind, build="build"):
+    """The loaded bench of one arc kind, set to one side state."""
+    if kind == COMBINATIONAL:
+        sense = side_sense(cell_logic, pin, output, side_state)
+        bench = Bench(session, cell_logic.cell, corner, pin, output, build)
+        bench.use(side_state, sense)
+        return bench
+    event = three_state_event(cell_logic, pin, output, side_state, kind)
+    bench = ThreeStateBench(session, cell_logic.cell, corner, pin, output, kind, build)
+    bench.use(side_state, event)
+    return bench
 
 
 def meas_job(session, cell_name, corner, pin, output, side_state, sense, slew, load, build="build"):
@@ -695,9 +1060,18 @@ def meas_job(session, cell_name, corner, pin, output, side_state, sense, slew, l
     return bench.meas_check(slew, load)
 
 
+def arc_name(cell_name, arc, sense=False):
+    """The cell, pin, output, kind and side state of an arc record, for messages."""
+    kind = arc.get("kind", COMBINATIONAL)
+    what = "" if kind == COMBINATIONAL else f" {kind}"
+    side = arc["when"] or "no side inputs"
+    if sense:
+        side += f", {arc['sense']}"
+    return f"{cell_name} {arc['pin']} to {arc['output']}{what} ({side})"
+
+
 def summary(cell_name, result):
-    side = result["when"] or "no side inputs"
-    lines = [f"{cell_name} {result['pin']} to {result['output']} ({side}, {result['sense']}): "
+    lines = [f"{arc_name(cell_name, result, sense=True)}: "
              f"{result['runs']} runs in {result['seconds']:.1f} s "
              f"({1e3 * result['seconds'] / max(result['runs'], 1):.0f} ms a run, deck loaded in "
              f"{result.get('deck_load_seconds', 0):.1f} s), "
@@ -710,16 +1084,37 @@ def summary(cell_name, result):
         share = f"{100 * w['share']:+.2f}%" if w["share"] is not None else "n/a"
         lines.append(f"  worst unseen {name}: {1e3 * w['error']:+.3f} ps ({share}) at slew "
                      f"{w['slew']} ns, load {w['load']} pF, {w['ratio']:.2f} of its bound")
+    if "offset" in result:
+        o = result["offset"]
+        lines.append(f"  pull {result['pull_ohms'] / 1e3:g} kohm, departure "
+                     f"{100 * result['departure_share']:g}% of VDD, worst start offset "
+                     f"{100 * o['share']:.3f}% of VDD at slew {o['slew']} ns, load {o['load']} pF")
     return "\n".join(lines)
 
 
+def sets_capacitance(arc):
+    """Whether an arc record limits its output's max_capacitance: every arc that drives an edge
+    into the load does, and a disable arc does not."""
+    return arc.get("kind", COMBINATIONAL) != logic.DISABLE
+
+
 def output_capacitance(arcs):
-    """max_capacitance of each output: the least over its arcs and side states."""
+    """max_capacitance of each output: the least over its driving arcs and side states."""
     least = {}
     for arc in arcs:
-        out = arc["output"]
-        least[out] = min(least.get(out, math.inf), arc["max_capacitance"])
+        if sets_capacitance(arc):
+            out = arc["output"]
+            least[out] = min(least.get(out, math.inf), arc["max_capacitance"])
     return least
+
+
+def arc_tables(arc):
+    """The tables an arc record holds; a record that does not say holds all four."""
+    names = arc.get("tables", TABLES)
+    if (not isinstance(names, (list, tuple)) or not names
+            or any(name not in TABLES for name in names) or len(set(names)) != len(names)):
+        raise NldmError(f"arc tables {names!r} are not among {', '.join(TABLES)}")
+    return list(names)
 
 
 def result_path(cell_name, corner, build="build"):
@@ -735,14 +1130,19 @@ def misses(result):
         return [f"{cell_name}: no NLDM arcs"]
     for arc in arcs:
         try:
-            name = f"{cell_name} {arc['pin']} to {arc['output']} ({arc['when'] or 'no side inputs'})"
-        except (KeyError, TypeError):
+            name = arc_name(cell_name, arc)
+        except (KeyError, TypeError, AttributeError):
             found.append(f"{cell_name}: an arc lacks its pin, output or when")
+            continue
+        try:
+            tables = arc_tables(arc)
+        except NldmError as error:
+            found.append(f"{name}: {error}")
             continue
         unseen = arc.get("unseen") or {}
         if not arc.get("unseen_points"):
             found.append(f"{name}: no unseen points were run")
-        for table in TABLES:
+        for table in tables:
             record = unseen.get(table)
             try:
                 direct, model = float(record["direct"]), float(record["model"])
@@ -763,7 +1163,8 @@ MAX_CAPACITANCE_SHARE = 0.01
 
 def max_capacitance_misses(result):
     """Arcs whose table corner is not at the result's default_max_transition, or an output
-    limit not the least of its arcs."""
+    limit not the least of its driving arcs. A disable arc's index must end at its output's
+    limit."""
     found = []
     try:
         cell_name = result["cell"]
@@ -773,10 +1174,21 @@ def max_capacitance_misses(result):
             return [f"{cell_name}: max_capacitance cannot be checked, the result's {error}"]
         least = {}
         for arc in result["arcs"]:
-            name = f"{cell_name} {arc['pin']} to {arc['output']} ({arc['when'] or 'no side inputs'})"
+            name = arc_name(cell_name, arc)
+            if not sets_capacitance(arc):
+                output_limit = result["max_capacitance"][arc["output"]]
+                if arc["index_1"][-1] != limit or abs(arc["index_2"][-1] - output_limit) > 1e-12:
+                    found.append(f"{name}: the index does not end at ({limit} ns, the output's "
+                                 f"max_capacitance {output_limit} pF)")
+                continue
             if abs(arc["index_2"][-1] - arc["max_capacitance"]) > 1e-12 or arc["index_1"][-1] != limit:
                 found.append(f"{name}: the index does not end at ({limit} ns, max_capacitance)")
-            corner = max(arc["rise_transition"][-1][-1], arc["fall_transition"][-1][-1])
+            transitions = [arc[k][-1][-1] for k in ("rise_transition", "fall_transition")
+                           if k in arc_tables(arc)]
+            if not transitions:
+                found.append(f"{name}: no output transition to check max_capacitance on")
+                continue
+            corner = max(transitions)
             if abs(corner - limit) > MAX_CAPACITANCE_SHARE * limit:
                 found.append(f"{name}: output slew {corner:.4f} ns at max_capacitance "
                              f"{arc['max_capacitance']} pF, not {limit} ns")
@@ -784,8 +1196,8 @@ def max_capacitance_misses(result):
         for output, value in result["max_capacitance"].items():
             if value != least.get(output):
                 found.append(f"{cell_name} {output}: max_capacitance {value} pF is not the least "
-                             f"over its arcs ({least.get(output)} pF)")
-    except (KeyError, TypeError, IndexError) as error:
+                             f"over its driving arcs ({least.get(output)} pF)")
+    except (KeyError, TypeError, IndexError, NldmError) as error:
         found.append(f"max_capacitance cannot be checked in a garbled result ({error!r})")
     return found
 
@@ -833,21 +1245,27 @@ CELL_ERRORS = (NldmError, kit.KitError, netlist.NetlistError, logic.LogicError,
                provenance.StaleError, spice.SpiceError)
 
 
-def job_name(corner, cell_name, pin, output, side_state):
-    """A run folder name that is unique within a stage: the arc and its side-state bits."""
+def job_name(corner, cell_name, pin, output, side_state, kind=COMBINATIONAL):
+    """A run folder name that is unique within a stage: the arc, its kind and side-state bits."""
     bits = "".join(f"-{name}={value}" for name, value in side_state.items())
-    return f"nldm-{corner}-{cell_name}-{pin}-{output}{bits}"
+    what = "" if kind == COMBINATIONAL else f"-{kind.removeprefix('three_state_')}"
+    return f"nldm-{corner}-{cell_name}-{pin}-{output}{what}{bits}"
+
+
+def job_kind(job):
+    return job.kwargs.get("kind", COMBINATIONAL)
 
 
 def earlier_seconds(cell_name, corner, build="build"):
-    """{(pin, output, when): seconds} of the cell's earlier result, or {} when it has none.
+    """{(pin, output, kind, when): seconds} of the cell's earlier result, or {} when it has none.
 
     These times only order the jobs, so an unreadable or failed earlier result gives none.
     """
     try:
         arcs = json.loads(result_path(cell_name, corner, build).read_text())["arcs"]
-        return {(a["pin"], a["output"], a["when"]): float(a["seconds"]) for a in arcs}
-    except (OSError, ValueError, KeyError, TypeError):
+        return {(a["pin"], a["output"], a.get("kind", COMBINATIONAL), a["when"]): float(a["seconds"])
+                for a in arcs}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError):
         return {}
 
 
@@ -857,10 +1275,14 @@ def side_state_jobs(cell_name, cell_logic, corner, build="build"):
     for arc in cell_logic.arcs:
         if not arc.side_states:
             raise NldmError(f"{cell_name}: arc {arc.pin} to {arc.output} has no side state")
+        options = {"build": build}
+        if arc.kind != COMBINATIONAL:
+            options["kind"] = arc.kind
         for side_state in arc.side_states:
-            found.append(jobs.Job(job_name(corner, cell_name, arc.pin, arc.output, side_state),
+            found.append(jobs.Job(job_name(corner, cell_name, arc.pin, arc.output, side_state,
+                                           arc.kind),
                                   arc_job, (cell_name, corner, arc.pin, arc.output, side_state),
-                                  {"build": build}))
+                                  dict(options)))
     names = [job.name for job in found]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -931,7 +1353,7 @@ def run(cells, corner, build="build", workers=None):
         try:
             netlist.load_cell(cell_name, build)
             cell_logic = logic.load(cell_name, build)
-            refuse_three_state(cell_logic)
+            refuse_unbuilt(cell_logic)
             cell_jobs = side_state_jobs(cell_name, cell_logic, corner, build)
             inputs[cell_name] = input_files(cell_name, corner, build)
         except CELL_ERRORS as error:
@@ -940,26 +1362,60 @@ def run(cells, corner, build="build", workers=None):
         earlier = earlier_seconds(cell_name, corner, build)
         for job in cell_jobs:
             _, _, pin, output, side_state = job.args
-            estimates.append(earlier.get((pin, output, logic.when(side_state))))
+            estimates.append(earlier.get((pin, output, job_kind(job), logic.when(side_state))))
         job_list += cell_jobs
 
     # results go back to logic order, whatever the submission order
-    order = submission_order(estimates)
-    returned = jobs.run([job_list[i] for i in order], build=build, workers=workers, desc="nldm",
-                        keep_going=True)
     results = [None] * len(job_list)
-    for i, result in zip(order, returned):
-        results[i] = result
+
+    def run_jobs(positions):
+        if not positions:
+            return
+        order = submission_order([estimates[i] for i in positions])
+        returned = jobs.run([job_list[positions[k]] for k in order], build=build, workers=workers,
+                            desc="nldm", keep_going=True)
+        for k, result in zip(order, returned):
+            results[positions[k]] = result
+
+    # The driving arcs run first, because a disable arc's index ends at its output's
+    # max_capacitance, which they set. A cell whose driving arc failed runs no disable arc.
+    run_jobs([i for i, job in enumerate(job_list) if job_kind(job) != logic.DISABLE])
+    limits, broken = {}, set()
+    for job, result in zip(job_list, results):
+        if job_kind(job) == logic.DISABLE:
+            continue
+        if not isinstance(result, dict):
+            broken.add(job.args[0])
+            continue
+        key = (job.args[0], result["output"])
+        limits[key] = min(limits.get(key, math.inf), result["max_capacitance"])
+    second = []
+    for i, job in enumerate(job_list):
+        cell_name, _, pin, output, _ = job.args
+        if job_kind(job) != logic.DISABLE or cell_name in broken:
+            continue
+        if (cell_name, output) not in limits:
+            results[i] = jobs.Failed(job.name, f"NldmError: output {output} has no driving arc to "
+                                               "give the disable arc its max_capacitance")
+            continue
+        job.kwargs["max_capacitance"] = limits[(cell_name, output)]
+        second.append(i)
+    run_jobs(second)
+
     by_cell = {cell_name: [] for cell_name in cells if cell_name not in failed}
     arc_errors = {}
     for job, result in zip(job_list, results):
         cell_name, _, pin, output, side_state = job.args
+        if result is None:
+            continue
         if isinstance(result, dict):
             by_cell[cell_name].append(result)
             continue
         error = result.error if isinstance(result, jobs.Failed) else "the job gave no arc record"
         side = logic.when(side_state) or "no side inputs"
-        arc_errors.setdefault(cell_name, []).append(f"{pin} to {output} ({side}): {error}")
+        kind = job_kind(job)
+        what = "" if kind == COMBINATIONAL else f" {kind}"
+        arc_errors.setdefault(cell_name, []).append(f"{pin} to {output}{what} ({side}): {error}")
     for cell_name, errors in arc_errors.items():
         failed[cell_name] = "; ".join(errors)
 
@@ -988,7 +1444,8 @@ def run(cells, corner, build="build", workers=None):
                   "thresholds": thresholds,
                   "settings": {"steps_per_edge": STEPS_PER_EDGE, "settle_share": SETTLE_SHARE,
                                "hold_edges": HOLD_EDGES, "refine": [REFINE_SHARE, REFINE_FLOOR],
-                               "gate": [GATE_SHARE, GATE_FLOOR]},
+                               "gate": [GATE_SHARE, GATE_FLOOR], "pull_ohms": PULL_OHMS,
+                               "departure_share": DEPARTURE_SHARE, "offset_limit": OFFSET_LIMIT},
                   "inputs": inputs[cell_name], "max_capacitance": capacitance, "arcs": arcs}
         written.append(provenance.write_record(result_path(cell_name, corner, build), record))
         for arc in arcs:
@@ -997,6 +1454,7 @@ def run(cells, corner, build="build", workers=None):
     for cell_name, error in failed.items():
         print(f"nldm {corner}: {cell_name} failed: {error}")
     arcs = [arc for cell_name, a in by_cell.items() if cell_name not in failed for arc in a]
-    print(stage_line(corner, len(written), len(cells), len(failed), len(arcs), results,
+    ran = [result for result in results if result is not None]
+    print(stage_line(corner, len(written), len(cells), len(failed), len(arcs), ran,
                      time.monotonic() - started, workers))
     return written, failed

@@ -320,11 +320,21 @@ def test_side_state_that_does_not_sensitise_raises():
         nldm.find_arc(cell_logic, "C", "Y")
 
 
-def test_three_state_output_is_not_built():
+def test_three_state_output_without_its_arcs_or_an_unknown_kind_is_refused():
     cell_logic = logic.CellLogic("nokit", ["A", "TE_B"], ["Z"], {}, {"Z": "(A)"},
-                                 {"Z": "(TE_B)"}, [])
-    with pytest.raises(nldm.NldmError, match="three-state output Z.*not built"):
-        nldm.refuse_three_state(cell_logic)
+                                 {"Z": "(TE_B)"}, [logic.Arc("A", "Z", "positive_unate",
+                                                             [{"TE_B": 0}])])
+    with pytest.raises(nldm.NldmError, match="three-state output Z has no three_state_enable or "
+                                             "three_state_disable arc in its logic"):
+        nldm.refuse_unbuilt(cell_logic)
+    cell_logic.arcs.append(logic.Arc("TE_B", "Z", "negative_unate", [{"A": 0}], "three_state_enable"))
+    with pytest.raises(nldm.NldmError, match="has no three_state_disable arc"):
+        nldm.refuse_unbuilt(cell_logic)
+    cell_logic.arcs.append(logic.Arc("TE_B", "Z", "positive_unate", [{"A": 0}], "three_state_disable"))
+    nldm.refuse_unbuilt(cell_logic)
+    cell_logic.arcs.append(logic.Arc("TE_B", "Z", "positive_unate", [{"A": 0}], "setup_rising"))
+    with pytest.raises(nldm.NldmError, match="of kind 'setup_rising', which is not built"):
+        nldm.refuse_unbuilt(cell_logic)
 
 
 # gate
@@ -633,7 +643,7 @@ def test_three_state_cell_fails_alone(three_cells, monkeypatch):
     monkeypatch.setattr(jobs, "run", FakeJobs())
     written, failed = nldm.run([NOR3, INV], CORNER, three_cells)
     assert written == [nldm.result_path(INV, CORNER, three_cells)]
-    assert list(failed) == [NOR3] and "three-state output Y" in failed[NOR3]
+    assert list(failed) == [NOR3] and "three-state output Y has no" in failed[NOR3]
 
 
 def test_input_changed_during_the_run_fails_only_that_cell(three_cells, monkeypatch):
@@ -688,8 +698,8 @@ def test_submission_order_is_longest_first_in_either_order():
 def test_earlier_seconds_of_a_missing_failed_or_garbled_result(tmp_path):
     assert nldm.earlier_seconds(INV, CORNER, tmp_path) == {}
     write_earlier(tmp_path, INV, (1.5, 2.5))
-    assert nldm.earlier_seconds(INV, CORNER, tmp_path) == {("A", "Y", "!B"): 1.5,
-                                                          ("A", "Y", "B"): 2.5}
+    assert nldm.earlier_seconds(INV, CORNER, tmp_path) == {("A", "Y", "combinational", "!B"): 1.5,
+                                                          ("A", "Y", "combinational", "B"): 2.5}
     path = nldm.result_path(INV, CORNER, tmp_path)
     for text in ('{"cell": "x", "failed": "NldmError"}', '{"arcs": [{"pin": "A"}]}', "{not json"):
         path.write_text(text)
