@@ -2,8 +2,8 @@
 
 One file is written per cell, each with its own header, and a merged library per corner.
 Cells keep the kit's names and pg_pins, take `area` from the LEF outline, their input
-capacitances from the predicted swing capacitance and their timing from the direct
-transient tables. The kit's Liberty is read only for its header thresholds and
+capacitances (and a three-state output's, with its driver off) from the predicted swing
+capacitance and their timing from the direct transient tables. The kit's Liberty is read only for its header thresholds and
 default_max_transition, which also limits every pin. A result whose input files are missing
 or have changed since it was made is refused.
 """
@@ -18,6 +18,8 @@ from . import kit, logic, provenance
 LIBRARY_PREFIX = "flint_cv"
 TEMPLATE = "flint_delay"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+COMBINATIONAL = "combinational"
+TIMING_TYPES = (COMBINATIONAL,) + logic.THREE_STATE_KINDS
 PG_TYPES = {
     "VPWR": ("primary_power", "VPB"),
     "VGND": ("primary_ground", "VNB"),
@@ -43,6 +45,7 @@ class Timing:
     sense: str
     when: str
     tables: dict
+    kind: str = COMBINATIONAL
 
 
 @dataclass
@@ -64,6 +67,7 @@ class CellModel:
     area: float
     pg_pins: list
     pins: list
+    comments: list = field(default_factory=list)
 
 
 def library_name(corner):
@@ -128,6 +132,9 @@ def header(corner, thresholds):
 
 
 def _table(kind, table):
+    if table.index_1 is None and table.index_2 is None:
+        return [f'      {kind} ("scalar") {{', f'        values ("{_row(table.values[0])}");',
+                "      }"]
     rows = [f'"{_row(r)}"' for r in table.values]
     out = [f'      {kind} ("{TEMPLATE}") {{',
            f'        index_1 ("{_row(table.index_1)}");',
@@ -137,8 +144,15 @@ def _table(kind, table):
     return out
 
 
+def _capacitances(pin):
+    return [f"      capacitance : {_number(pin.capacitance)};",
+            f"      rise_capacitance : {_number(pin.rise_capacitance)};",
+            f"      fall_capacitance : {_number(pin.fall_capacitance)};"]
+
+
 def cell_text(cell, limit):
     out = [f'  cell ("{cell.name}") {{', f"    area : {_number(cell.area)};"]
+    out += [f"    /* {line} */" for line in cell.comments]
     for pg in cell.pg_pins:
         pg_type, bias = PG_TYPES[pg]
         out += [f'    pg_pin ("{pg}") {{', f'      pg_type : "{pg_type}";', f'      voltage_name : "{pg}";']
@@ -151,11 +165,10 @@ def cell_text(cell, limit):
         out += [f'    pin ("{pin.name}") {{', f'      direction : "{pin.direction}";',
                 '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
         if pin.direction == "input":
-            out += [f"      capacitance : {_number(pin.capacitance)};",
-                    f"      rise_capacitance : {_number(pin.rise_capacitance)};",
-                    f"      fall_capacitance : {_number(pin.fall_capacitance)};",
-                    f"      max_transition : {_number(limit)};"]
+            out += _capacitances(pin) + [f"      max_transition : {_number(limit)};"]
         else:
+            if pin.capacitance is not None:
+                out += _capacitances(pin)
             out.append(f'      function : "{pin.function}";')
             if pin.three_state:
                 out.append(f'      three_state : "{pin.three_state}";')
@@ -164,12 +177,17 @@ def cell_text(cell, limit):
             out.append(f"      max_transition : {_number(limit)};")
             out.append('      power_down_function : "(!VPWR + VGND)";')
         for timing in pin.timing:
+            if timing.kind not in TIMING_TYPES:
+                raise LibertyError(f"{cell.name} pin {pin.name}: timing_type '{timing.kind}' is "
+                                   "not written")
             out += ["      timing () {", f'        related_pin : "{timing.related_pin}";',
-                    f'        timing_sense : "{timing.sense}";', '        timing_type : "combinational";']
+                    f'        timing_sense : "{timing.sense}";',
+                    f'        timing_type : "{timing.kind}";']
             if timing.when:
                 out += [f'        when : "{timing.when}";', f'        sdf_cond : "{timing.when}";']
             for kind in TABLES:
-                out += ["  " + line for line in _table(kind, timing.tables[kind])]
+                if kind in timing.tables:
+                    out += ["  " + line for line in _table(kind, timing.tables[kind])]
             out.append("      }")
         out.append("    }")
     out.append("  }")
@@ -219,34 +237,99 @@ def cell_model(cell_name, corner, build="build"):
 
     cell = netlist.load_cell(cell_name, build)
     logic_result = logic.load(cell_name, build)
-    if logic_result.three_state:
-        raise LibertyError(f"{cell_name}: three-state outputs are not built yet")
     pins = []
     for name in cell.inputs:
-        try:
-            farads = caps["pins"][name]["liberty"]
-        except KeyError:
-            raise LibertyError(f"{cell_name}: no pin capacitance for {name}") from None
-        picofarads = farads * 1e12
+        picofarads = _pin_capacitance(caps, cell_name, name)
         pins.append(Pin(name, "input", picofarads, picofarads, picofarads))
+    comments = []
     for name in cell.outputs:
         arcs = [a for a in timing["arcs"] if a["output"] == name]
         if not arcs:
             raise LibertyError(f"{cell_name}: no NLDM arcs for output {name}")
         pin = Pin(name, "output", function=logic_result.function[name],
                   max_capacitance=timing["max_capacitance"][name])
-        by_pin = {}
-        for arc in arcs:
-            by_pin.setdefault(arc["pin"], []).append(arc)
+        unknown = sorted({a.get("kind", COMBINATIONAL) for a in arcs} - set(TIMING_TYPES))
+        if unknown:
+            raise LibertyError(f"{cell_name}: output {name} has arcs of kind {', '.join(unknown)}, "
+                               "which are not written")
+        condition = logic_result.three_state.get(name)
+        if condition:
+            kinds = {a.get("kind", COMBINATIONAL) for a in arcs}
+            absent = [kind for kind in logic.THREE_STATE_KINDS if kind not in kinds]
+            if absent:
+                raise LibertyError(f"{cell_name}: three-state output {name} has no "
+                                   f"{' or '.join(absent)} arc in its NLDM result")
+            pin.three_state = condition
+            pin.capacitance = pin.rise_capacitance = pin.fall_capacitance = _pin_capacitance(
+                caps, cell_name, name)
+            comments.append(_disable_comment(cell_name, name, arcs))
         for related in cell.inputs:
-            group = by_pin.get(related, [])
-            for arc in group:
-                tables = {k: Table(arc["index_1"], arc["index_2"], arc[k]) for k in TABLES}
-                when = arc["when"] if len(group) > 1 else ""
-                pin.timing.append(Timing(related, arc["sense"], when, tables))
+            for kind in TIMING_TYPES:
+                group = [a for a in arcs if a["pin"] == related and a.get("kind", COMBINATIONAL) == kind]
+                for arc in group:
+                    tables = {k: Table(arc["index_1"], arc["index_2"], arc[k])
+                              for k in _arc_tables(cell_name, arc)}
+                    if kind == logic.DISABLE:
+                        tables.update(_disable_transitions(cell_name, arc, tables))
+                    when = arc["when"] if len(group) > 1 else ""
+                    pin.timing.append(Timing(related, arc["sense"], when, tables, kind))
         pins.append(pin)
     pg_pins = [p for p in cell.ports if p in PG_TYPES]
-    return CellModel(cell_name, kit.lef_area(cell_name), pg_pins, pins)
+    return CellModel(cell_name, kit.lef_area(cell_name), pg_pins, pins, comments)
+
+
+def _pin_capacitance(caps, cell_name, name):
+    """A pin's Liberty capacitance in pF from the pin capacitance result."""
+    try:
+        farads = caps["pins"][name]["liberty"]
+    except (KeyError, TypeError):
+        raise LibertyError(f"{cell_name}: no pin capacitance for {name}") from None
+    if isinstance(farads, bool) or not isinstance(farads, (int, float)) or not farads > 0:
+        raise LibertyError(f"{cell_name}: pin capacitance of {name} is {farads!r}, not a positive "
+                           "number")
+    return farads * 1e12
+
+
+def _arc_tables(cell_name, arc):
+    names = arc.get("tables", list(TABLES))
+    if (not isinstance(names, list) or not names or any(n not in TABLES for n in names)
+            or len(set(names)) != len(names)):
+        raise LibertyError(f"{cell_name}: arc {arc.get('pin')} to {arc.get('output')} names "
+                           f"tables {names!r}")
+    return names
+
+
+# The cell drives no edge once it is disabled, so a disable group's transition is a scalar
+# zero and not a measurement: the output then moves at the rate of the bench's pull, and
+# OpenSTA takes the largest transition over all the arcs into a pin as its slew.
+DISABLE_TRANSITION = Table(None, None, [[0.0]])
+
+
+def _disable_transitions(cell_name, arc, tables):
+    """The scalar transition of each delay edge of a disable group."""
+    found = {}
+    for name in tables:
+        if not name.startswith("cell_"):
+            raise LibertyError(f"{cell_name}: disable arc {arc.get('pin')} to {arc.get('output')} "
+                               f"holds {name}; a disable arc holds only its delay")
+        found[f"{name.removeprefix('cell_')}_transition"] = DISABLE_TRANSITION
+    return found
+
+
+def _disable_comment(cell_name, output, arcs):
+    """The comment that states how the disable delays of an output were measured."""
+    settings = {(a.get("pull_ohms"), a.get("departure_share")) for a in arcs
+                if a.get("kind") == logic.DISABLE}
+    if len(settings) != 1:
+        raise LibertyError(f"{cell_name}: the disable arcs of {output} do not state one pull and "
+                           f"one departure share ({sorted(settings, key=repr)})")
+    ohms, share = settings.pop()
+    for name, value in (("pull_ohms", ohms), ("departure_share", share)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise LibertyError(f"{cell_name}: the disable arcs of {output} give {name} {value!r}")
+    return (f"three_state_disable of {output}: delay from the related pin's input threshold to "
+            f"{output} leaving its driven rail by {100 * share:g}% of VDD, with {output} pulled "
+            f"through {ohms / 1e3:g} kohm to the opposite rail")
 
 
 def cell_path(cell_name, corner, build="build"):

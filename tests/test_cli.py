@@ -162,7 +162,7 @@ def test_liberty_stage_leaves_out_a_cell_whose_file_cannot_be_written(tmp_path, 
     from flintcv import charge, liberty
     monkeypatch.setattr(gates, "judge", lambda cell, corner, build, charge_check=True: [])
     monkeypatch.setattr(liberty, "write_cells", lambda cells, corner, build: {
-        c: liberty.LibertyError(f"{c}: three-state outputs are not built yet") for c in cells})
+        c: liberty.LibertyError(f"{c}: no pin capacitance for Z") for c in cells})
     monkeypatch.setattr(charge, "run", lambda *args: pytest.fail("nothing to check"))
     assert cli.main(["liberty", INV, "--build", str(tmp_path)]) == 1
     assert "left out" in capsys.readouterr().out

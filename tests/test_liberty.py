@@ -1,10 +1,13 @@
+import json
+import re
 import shutil
 import subprocess
 
 import pytest
 
-from flintcv import kit, liberty
+from flintcv import kit, liberty, logic, netlist, provenance
 from test_kit import place_header
+from test_three_state import ebufn_result
 
 CORNER = "tt_025C_1v80"
 THRESHOLDS = kit.thresholds(CORNER)
@@ -58,10 +61,78 @@ def test_side_states_get_their_own_groups():
     assert 'when : "!B";' in text and 'when : "B";' in text
 
 
+# a three-state buffer
+
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+COMMENT = ("three_state_disable of Z: delay from the related pin's input threshold to Z leaving "
+           "its driven rail by 10% of VDD, with Z pulled through 500 kohm to the opposite rail")
+
+
+def _three_state_model():
+    groups = [("A", "positive_unate", "", "combinational", liberty.TABLES),
+              ("TE_B", "negative_unate", "!A", "three_state_enable", ("cell_fall", "fall_transition")),
+              ("TE_B", "negative_unate", "A", "three_state_enable", ("cell_rise", "rise_transition")),
+              ("TE_B", "positive_unate", "!A", "three_state_disable", ("cell_rise",)),
+              ("TE_B", "positive_unate", "A", "three_state_disable", ("cell_fall",))]
+    timing = []
+    for n, (pin, sense, when, kind, names) in enumerate(groups):
+        tables = {name: _table(n + k + 1) for k, name in enumerate(names)}
+        if kind == "three_state_disable":
+            tables.update({f"{name[5:]}_transition": liberty.DISABLE_TRANSITION for name in names})
+        timing.append(liberty.Timing(pin, sense, when, tables, kind))
+    pins = [liberty.Pin("A", "input", 0.0013, 0.0013, 0.0013),
+            liberty.Pin("TE_B", "input", 0.0033, 0.0033, 0.0033),
+            liberty.Pin("Z", "output", 0.0052, 0.0052, 0.0052, function="(A)", three_state="(TE_B)",
+                        max_capacitance=0.15, timing=timing)]
+    return liberty.CellModel(EBUFN, 10.0, ["VGND", "VNB", "VPB", "VPWR"], pins, [COMMENT])
+
+
+def groups(text):
+    """(timing_type, when, the tables named in the group) of every timing group, in order."""
+    found = []
+    start = 0
+    while (body := liberty.block(text, r"timing\s*\(\s*\)", start)) is not None:
+        start = text.index(body, start) + len(body)
+        kind = re.search(r'timing_type : "(\w+)"', body).group(1)
+        when = re.search(r'when : "([^"]*)"', body)
+        tables = re.findall(r"^\s*(\w+) \(\"(?:flint_delay|scalar)\"\)", body, re.M)
+        found.append((kind, when.group(1) if when else "", tables))
+    return found
+
+
+def test_three_state_output_has_both_timing_types_its_capacitance_and_partial_groups(tmp_path):
+    text = liberty.library_text(CORNER, THRESHOLDS, [_three_state_model()])
+    z = liberty.block(text, r'pin \("Z"\)')
+    assert 'three_state : "(TE_B)";' in z
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert f"      {key} : 0.0052;" in z.splitlines()
+    assert groups(text) == [
+        ("combinational", "", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]),
+        ("three_state_enable", "!A", ["cell_fall", "fall_transition"]),
+        ("three_state_enable", "A", ["cell_rise", "rise_transition"]),
+        ("three_state_disable", "!A", ["cell_rise", "rise_transition"]),
+        ("three_state_disable", "A", ["cell_fall", "fall_transition"])]
+    assert text.count('_transition ("scalar") {\n          values ("0");') == 2
+    assert f"    /* {COMMENT} */" in text.splitlines()
+    path = tmp_path / "ebufn.lib"
+    path.write_text(text)
+    read = liberty.read_pin_capacitance(path, EBUFN)
+    assert sorted(read) == ["A", "TE_B", "Z"]
+    assert read["Z"]["fall_capacitance"] == pytest.approx(5.2e-15)
+
+
+def test_an_unknown_timing_type_is_not_written():
+    model = _three_state_model()
+    model.pins[2].timing[0].kind = "setup_rising"
+    with pytest.raises(liberty.LibertyError, match="timing_type 'setup_rising' is not written"):
+        liberty.library_text(CORNER, THRESHOLDS, [model])
+
+
 @pytest.mark.parametrize("tool", ["sta", "yosys"])
-def test_tools_read_it(tmp_path, tool):
+@pytest.mark.parametrize("model", [lambda: _model(two_states=True), _three_state_model])
+def test_tools_read_it(tmp_path, tool, model):
     path = tmp_path / "x.lib"
-    path.write_text(liberty.library_text(CORNER, kit.thresholds(CORNER), [_model(two_states=True)]))
+    path.write_text(liberty.library_text(CORNER, kit.thresholds(CORNER), [model()]))
     assert shutil.which(tool), f"{tool} not on PATH"
     if tool == "sta":
         script = tmp_path / "read.tcl"
@@ -79,3 +150,80 @@ def test_tools_read_it(tmp_path, tool):
 def test_missing_inputs_fail(tmp_path):
     with pytest.raises(Exception, match="not written yet|not found"):
         liberty.cell_model("sky130_fd_sc_hd__inv_2", CORNER, tmp_path)
+
+
+# the three-state cell from its written results
+
+@pytest.fixture
+def ebufn_build(tmp_path):
+    """Netlist, logic, pin capacitance and NLDM results of ebufn_2, written as the stages do."""
+    build = tmp_path / "build"
+    netlist.write(EBUFN, build)
+    cell = netlist.load_cell(EBUFN, build)
+    table = {"00": {"Z": "0"}, "10": {"Z": "1"}, "01": {"Z": "Z"}, "11": {"Z": "Z"}}
+    path = logic.logic_path(EBUFN, build)
+    path.parent.mkdir(parents=True)
+    path.write_text(logic.derive(cell, table).to_json())
+    inputs = provenance.hashes([netlist.netlist_path(EBUFN, build)])
+    caps = {"cell": EBUFN, "corner": CORNER, "inputs": inputs,
+            "pins": {"A": {"liberty": 1.3e-15}, "TE_B": {"liberty": 3.3e-15}, "Z": {"liberty": 5.2e-15}}}
+    timing = {**ebufn_result(), "cell": EBUFN, "inputs": inputs}
+    for name, record in (("pincap", caps), ("nldm", timing)):
+        path = build / name / CORNER / f"{EBUFN}.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps(record))
+    return build
+
+
+def rewrite(build, stage, change):
+    path = build / stage / CORNER / f"{EBUFN}.json"
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+
+
+def test_three_state_cell_from_its_results(ebufn_build):
+    model = liberty.cell_model(EBUFN, CORNER, ebufn_build)
+    z = model.pins[2]
+    assert (z.name, z.three_state, z.max_capacitance) == ("Z", "(TE_B)", 0.15)
+    assert z.capacitance == z.rise_capacitance == z.fall_capacitance == pytest.approx(0.0052)
+    assert [(t.related_pin, t.kind, t.sense, t.when, list(t.tables)) for t in z.timing] == [
+        ("A", "combinational", "negative_unate", "",
+         ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]),
+        ("TE_B", "three_state_enable", "negative_unate", "!A", ["cell_fall", "fall_transition"]),
+        ("TE_B", "three_state_enable", "negative_unate", "A", ["cell_rise", "rise_transition"]),
+        ("TE_B", "three_state_disable", "negative_unate", "!A", ["cell_rise", "rise_transition"]),
+        ("TE_B", "three_state_disable", "negative_unate", "A", ["cell_fall", "fall_transition"])]
+    assert z.timing[3].tables["rise_transition"] is liberty.DISABLE_TRANSITION
+    assert model.comments == [COMMENT]
+
+
+def test_three_state_output_without_its_capacitance_fails(ebufn_build):
+    rewrite(ebufn_build, "pincap", lambda r: r["pins"].pop("Z"))
+    with pytest.raises(liberty.LibertyError, match="no pin capacitance for Z"):
+        liberty.cell_model(EBUFN, CORNER, ebufn_build)
+    rewrite(ebufn_build, "pincap", lambda r: r["pins"].update(Z={"liberty": "5 fF"}))
+    with pytest.raises(liberty.LibertyError, match="pin capacitance of Z is '5 fF'"):
+        liberty.cell_model(EBUFN, CORNER, ebufn_build)
+
+
+def test_three_state_output_without_its_disable_arcs_fails(ebufn_build):
+    rewrite(ebufn_build, "nldm", lambda r: r.update(arcs=r["arcs"][:3]))
+    with pytest.raises(liberty.LibertyError, match="three-state output Z has no three_state_disable arc"):
+        liberty.cell_model(EBUFN, CORNER, ebufn_build)
+
+
+def test_disable_arcs_that_disagree_on_their_pull_fail(ebufn_build):
+    rewrite(ebufn_build, "nldm", lambda r: r["arcs"][4].update(pull_ohms=200e3))
+    with pytest.raises(liberty.LibertyError, match="do not state one pull and one departure share"):
+        liberty.cell_model(EBUFN, CORNER, ebufn_build)
+    rewrite(ebufn_build, "nldm", lambda r: [a.pop("pull_ohms") for a in r["arcs"][3:]])
+    with pytest.raises(liberty.LibertyError, match="give pull_ohms None"):
+        liberty.cell_model(EBUFN, CORNER, ebufn_build)
+
+
+def test_disable_arc_holding_a_transition_fails(ebufn_build):
+    rewrite(ebufn_build, "nldm", lambda r: r["arcs"][3].update(
+        tables=["cell_rise", "rise_transition"], rise_transition=r["arcs"][3]["cell_rise"]))
+    with pytest.raises(liberty.LibertyError, match="holds rise_transition; a disable arc holds only"):
+        liberty.cell_model(EBUFN, CORNER, ebufn_build)
