@@ -76,8 +76,8 @@ A second reading of the plan raised four more cases, and all four held for the p
      - rule built; the case comes with a21oi_2 (pending ``second-review:2``)
    * - 3
      - The three-state disable arc of ebufn_2 had no measurement, because a capacitive load keeps Z at its rail after the driver turns off.
-     - The probe raises TE_B on ebufn_2 with A = 1 and 20 fF on Z. Z started at 1.800 V, its least value was 1.800 V, and it ended at 1.838 V, pushed up through the driver's coupling. The test asserts that Z starts above 95% of VDD and stays above half of VDD, so the edge never crosses the delay threshold. The disable measurement is now defined in ``doc/method.rst`` (a resistive pull to the opposite rail).
-     - not built yet (pending ``second-review:3``)
+     - The probe raises TE_B on ebufn_2 with A = 1 and 20 fF on Z. Z started at 1.800 V, its least value was 1.800 V, and it ended at 1.838 V, pushed up through the driver's coupling. The test asserts that Z starts above 95% of VDD and stays above half of VDD, so the edge never crosses the delay threshold. The disable arc is now measured with Z pulled through 500 kohm to the opposite rail, to where Z has left its rail by 10% of VDD (``doc/method.rst``, Three-state arcs). ``tests/test_liberty.py`` requires both ``three_state_enable`` and ``three_state_disable`` groups on a three-state output, and ``tests/test_three_state.py`` runs the four TE_B groups of ebufn_2 at tt on a 2 x 2 grid against ngspice's ``meas``. ``flint-cv run --cells sky130_fd_sc_hd__ebufn_2`` at commit 3cfb0f3 put every group within the unseen-point gate at tt.
+     - built; ebufn_2 is not in the CI sample's written library, so its full grid is run only at tt outside CI
    * - 4
      - CI built only the cells' sizes (nfet_01v8 W 0.42 and 0.65 sit in different model bins) and one 27 C table of each other flavour, so no width or temperature lookup of any flavour was checked in CI, and a wrong lookup would leave ``.ci/run`` green.
      - The bin split of W 0.42 and 0.65 is read from the kit's model file by ``devices.bin_for`` and asserted in ``tests/test_devices.py``. The CI sample holds a same-bin W pair of every flavour at tt (``[[pair]]`` in ``flintcv/default.toml``), the narrow width at -40, 27 and 125 C and the temperatures refinement added, the wide width at 27 C, where the width gate reads it (the default job holds it at -40 and 125 C too). ``make test`` prints a voltage, a temperature and a width row of the off-grid gate for each grid of each of the six flavours, and ``tests/test_verify.py`` fails a flavour whose row is absent.

@@ -154,7 +154,111 @@ The slew index ends at the ``default_max_transition`` of the kit's header, and `
 Three-state arcs
 ~~~~~~~~~~~~~~~~
 
-The arcs of three-state cells are not built yet. The enable arc starts the output at the rail opposite to the one it will be driven to. The disable arc cannot be measured on a capacitive load alone, because the output keeps its level once the driver turns off. It is measured with the output pulled through a resistor to the opposite rail (the pull and its value are stated in the cell's report), from the 50% point of the enable input to the output moving 10% of VDD away from its driven level. Both ``three_state_enable`` and ``three_state_disable`` arcs will be written, and a test will require both on every three-state output.
+The logic stage finds the three-state arcs in the truth table. Where toggling an input moves an output between a driven level and Z at some state of the other inputs, that input gets a ``three_state_enable`` arc (Z to the driven level) and a ``three_state_disable`` arc (the driven level to Z), each sensitised at those states. The sense is that of the input edge that makes the event, so ebufn_2 is enabled by TE_B falling (``negative_unate``) and disabled by TE_B rising (``positive_unate``), at A = 0 and at A = 1. A to Z at TE_B = 0 stays a combinational arc. As for combinational arcs, each side state is a timing group of its own with its own ``when``, and it holds only the tables that its state produces.
+
+.. list-table:: Timing groups of ebufn_2 Z
+   :header-rows: 1
+
+   * - related pin
+     - timing_type
+     - when
+     - tables
+   * - A
+     - combinational
+     - (one state, none written)
+     - cell_rise, rise_transition, cell_fall, fall_transition
+   * - TE_B
+     - three_state_enable
+     - !A
+     - cell_fall, fall_transition
+   * - TE_B
+     - three_state_enable
+     - A
+     - cell_rise, rise_transition
+   * - TE_B
+     - three_state_disable
+     - !A
+     - cell_rise (0 to Z), rise_transition (scalar 0)
+   * - TE_B
+     - three_state_disable
+     - A
+     - cell_fall (1 to Z), fall_transition (scalar 0)
+
+A three-state arc runs on a deck of its own (``flintcv/decks/nldm_three_state.spice``) with one input edge a run, ramped and scaled as for the combinational arcs. A switch on the output puts a 500 kohm pull toward the rail opposite the level that the side state drives. For an enable the switch is closed at the operating point, where the driver is off, so the output starts at the opposite rail, and it opens at 5 ps, half-way to the input ramp at 10 ps. The output is then driven into the load alone, and delay (50%) and transition (20% to 80%) are taken at the thresholds of the kit's header. A run is accepted as on the combinational arcs: the output must start within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
+
+For a disable the switch stays closed, so once the driver lets go the pull moves the output away from its rail. With a capacitive load alone it would not move at all. The delay runs from the input's 50% crossing to where the output has left its rail by 10% of VDD, and Liberty reads it as ``cell_rise`` for 0 to Z and ``cell_fall`` for 1 to Z. The time step must be at most 1/20 of the time the output takes from 5% to 10% of VDD off its rail. A run is refused when the output starts more than 2% of VDD (a fifth of the share) from its rail or moves before the input edge, and an output that has not left its rail by 10% at the end of the run is run longer, three times at most, and then fails its arc with the level it reached.
+
+The pull is the least value of the 1-2-5 series at which the enabled output sits within a fifth of the share of its rail at every Liberty corner. The output's own resistance sets that offset, and the weak hvt pull-up of ebufn_2 at ss sets the bound.
+
+.. list-table:: Static offset of the enabled ebufn_2 Z from its rail under the pull, in % of VDD
+   :header-rows: 1
+
+   * - corner
+     - 200 kohm, A = 0
+     - 200 kohm, A = 1
+     - 500 kohm, A = 0
+     - 500 kohm, A = 1
+   * - tt_025C_1v80
+     - 0.726
+     - 1.976
+     - 0.290
+     - 0.792
+   * - ss_100C_1v60
+     - 1.199
+     - 2.676
+     - 0.480
+     - 1.072
+   * - ff_n40C_1v95
+     - 0.474
+     - 1.677
+     - 0.190
+     - 0.673
+
+These come from ``python tests/cases/ebufn_2_pull_offset.py FOLDER`` at commit 546c2b9, which also runs 2, 5, 10, 20, 50 and 100 kohm (5.34% of VDD at 100 kohm, ss, A = 1). With the driver off the output follows the pull to within 0.001% of VDD. The price of a weak pull is that the disable delay is mostly the pull's own RC. For ebufn_2 at tt it grows by 51 ps per fF of load for 0 to Z and 49 ps per fF for 1 to Z, against 53 ps per fF for 500 kohm times ln(1/0.9), so the figure is a statement about the bench as much as about the cell, and the Liberty file says so. Each disable group records the largest start offset of its runs, which in the run below was 0.290% of VDD at A = 0 and 0.787% at A = 1.
+
+The transition of a disable group is a scalar zero, which is not a measurement. Once disabled the cell drives no edge, and the output moves at the rate that the pull and the load set, 1.39 RC from 20% to 80% (about 110 ns into 0.15 pF). OpenSTA takes the largest transition over all the arcs into a pin as that pin's slew on every path. In ``python tests/cases/sta_disable_slew.py FOLDER`` at commit 3cfb0f3 a disable transition of 5 ns made the slew of the buffer's output 5 ns on both edges, where the driven arcs give 0.06 ns, while the scalar zero left it at 0.06 ns and made its least slew zero, which errs early for hold checks. OpenSTA warns about a delay table without its transition, so the transition is written rather than left out.
+
+Every arc that drives an edge into the load (the combinational arc and the enable arcs) finds its own ``max_capacitance``, and the output takes the least of them. The disable arcs do not set it. They run after the driving arcs of their cell and take their output's ``max_capacitance`` as the end of their load index, and a cell whose driving arc failed runs no disable arc. Each group is refined and gated against its own direct runs like any other, and the ``.meas`` second simulation runs on one point of each three-state group (``tests/test_three_state.py``), where our figure and ngspice's must agree within 1e-5 and the figure at half the step within 0.5%.
+
+The Liberty pin Z carries ``three_state : "(TE_B)"``, the capacitance that the pin capacitance stage measured with its driver off, and this comment in its cell::
+
+    /* three_state_disable of Z: delay from the related pin's input threshold to Z leaving its driven rail by 10% of VDD, with Z pulled through 500 kohm to the opposite rail */
+
+.. list-table:: ebufn_2 at tt_025C_1v80 (``flint-cv --workers 4 run --cells sky130_fd_sc_hd__ebufn_2`` at commit 3cfb0f3)
+   :header-rows: 1
+
+   * - group
+     - max_capacitance (pF)
+     - delay at 5 ps, 0.5 fF (ns)
+     - delay at 1.5 ns and the index's last load (ns)
+     - worst unseen error
+   * - A to Z, !TE_B
+     - 0.15697
+     - 0.0661 rise, 0.0871 fall
+     - 1.3153 rise, 0.9367 fall
+     - cell_rise -4.34 ps (-2.74%), 0.55 of its bound
+   * - TE_B enable, !A
+     - 0.39055
+     - 0.0609 fall
+     - 1.4820 fall
+     - cell_fall -4.67 ps (-2.62%), 0.52 of its bound
+   * - TE_B enable, A
+     - 0.1546
+     - 0.0422 rise
+     - 1.6140 rise
+     - cell_rise -4.57 ps (-3.41%), 0.68 of its bound
+   * - TE_B disable, !A
+     - (0.1546, the output's)
+     - 0.5695 (0 to Z)
+     - 8.5451 (0 to Z)
+     - cell_rise +56.5 ps (+2.37%), 0.47 of its bound
+   * - TE_B disable, A
+     - (0.1546, the output's)
+     - 0.7606 (1 to Z)
+     - 7.9054 (1 to Z)
+     - cell_fall +8.60 ps (+1.57%), 0.31 of its bound
+
+Z's ``max_capacitance`` is 0.1546 pF, set by the enable at A = 1, whose rise edge is the slowest of the driving edges. No refinement probe missed on any group, so every index stayed at 9 x 7, and the five groups took 862 runs in 47.5 s on four workers. OpenSTA and Yosys read the written file with no warning. ebufn_2 is not in the CI sample's written library, so CI runs these arcs only in ``tests/test_three_state.py`` on a 2 x 2 grid.
 
 Jobs
 ----
