@@ -3,9 +3,9 @@
 One file is written per cell, each with its own header, and a merged library per corner.
 Cells keep the kit's names and pg_pins, take `area` from the LEF outline, their input
 capacitances (and a three-state output's, with its driver off) from the predicted swing
-capacitance and their timing from the direct transient tables. The kit's Liberty is read only for its header thresholds and
-default_max_transition, which also limits every pin. A result whose input files are missing
-or have changed since it was made is refused.
+capacitance and their timing from the direct transient tables. The kit's Liberty is read
+only for its header thresholds and default_max_transition, which also limits every pin. A
+result whose input files are missing or have changed since it was made is refused.
 """
 
 import json

@@ -16,6 +16,10 @@ from . import kit, netlist, spice
 
 PULL_OHMS = 1e6
 RAIL_SHARE = 0.1
+LEVELS = ("0", "1", "Z")
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+THREE_STATE_KINDS = (ENABLE, DISABLE)
 
 
 class LogicError(RuntimeError):
@@ -168,18 +172,13 @@ def evaluate(expression, values):
     return int(eval(text, {"__builtins__": {}}, {k: bool(v) for k, v in values.items()}))
 
 
-LEVELS = ("0", "1", "Z")
-ENABLE = "three_state_enable"
-DISABLE = "three_state_disable"
-THREE_STATE_KINDS = (ENABLE, DISABLE)
-
-
 def check_table(inputs, outputs, table):
     """Refuse a truth table that lacks a vector or an output, or holds a level other than 0, 1, Z."""
     if not isinstance(table, dict):
         raise LogicError(f"truth table is not a table of vectors: {table!r}")
-    for bits in itertools.product((0, 1), repeat=len(inputs)):
-        key = vector_key(inputs, dict(zip(inputs, bits)))
+    keys = [vector_key(inputs, dict(zip(inputs, bits)))
+            for bits in itertools.product((0, 1), repeat=len(inputs))]
+    for key in keys:
         row = table.get(key)
         if not isinstance(row, dict):
             raise LogicError(f"truth table has no row {key} (inputs {', '.join(inputs)})")
@@ -187,8 +186,7 @@ def check_table(inputs, outputs, table):
             if row.get(o) not in LEVELS:
                 raise LogicError(f"truth table row {key} gives output {o} {row.get(o)!r}, "
                                  f"not one of {', '.join(LEVELS)}")
-    extra = sorted(set(table) - {vector_key(inputs, dict(zip(inputs, bits)))
-                                 for bits in itertools.product((0, 1), repeat=len(inputs))})
+    extra = sorted(set(table) - set(keys))
     if extra:
         raise LogicError(f"truth table has rows {', '.join(extra)} that are not input vectors")
 
