@@ -30,8 +30,8 @@ flint-cv predicts pin capacitance from device tables and takes delay and slew fr
    * - 4
      - Current interpolated on the capacitance grid misses by up to 56% near threshold.
      - high
-     - A separate fine DC grid for Id, gm, gds and gmb, interpolated as ln|Id| with cubic splines.
-     - The DC grid and its interpolation tests in ``tests/test_tables.py``; the off-grid gate of ``verify.py`` (``flint-cv verify``, a stage of ``make test``) holds Id within 3% of the larger of |Id| and 1 pA on the DC grid of every flavour at one third of every final interval of each axis, the last Vsb interval included, with five Vgs points within 0.1 V of Vt (``reports/verify.md``), and ``tests/test_verify.py`` tests its bounds and worst-point choice. Covered.
+     - A separate fine DC grid for Id, gm, gds and gmb, interpolated as ln Id with cubic splines.
+     - The DC grid and its interpolation tests in ``tests/test_tables.py``; the off-grid gate of ``verify.py`` (``flint-cv verify``, a stage of ``make test``) holds Id within 3% of the larger of the magnitude of Id and 1 pA on the DC grid of every flavour at one third of every final interval of each axis, the last Vsb interval included, with five Vgs points within 0.1 V of Vt (``reports/verify.md``), and ``tests/test_verify.py`` tests its bounds and worst-point choice. Covered.
    * - 5
      - Four AC analyses a bias and plots kept in memory overran the time budget and grew to 1.5 GB.
      - high
@@ -77,7 +77,7 @@ A second reading of the plan raised four more cases, and all four held for the p
    * - 3
      - The three-state disable arc of ebufn_2 had no measurement, because a capacitive load keeps Z at its rail after the driver turns off.
      - The probe raises TE_B on ebufn_2 with A = 1 and 20 fF on Z. Z started at 1.800 V, its least value was 1.800 V, and it ended at 1.838 V, pushed up through the driver's coupling. The test asserts that Z starts above 95% of VDD and stays above half of VDD, so the edge never crosses the delay threshold. The disable arc is now measured with Z pulled through 500 kohm to the opposite rail, to where Z has left its rail by 10% of VDD (``doc/method.rst``, Three-state arcs). ``tests/test_liberty.py`` requires both ``three_state_enable`` and ``three_state_disable`` groups on a three-state output, and ``tests/test_three_state.py`` runs the four TE_B groups of ebufn_2 at tt on a 2 x 2 grid against ngspice's ``meas``. ``flint-cv run --cells sky130_fd_sc_hd__ebufn_2`` at commit 3cfb0f3 put every group within the unseen-point gate at tt.
-     - built; ebufn_2 is not in the CI sample's written library, so its full grid is run only at tt outside CI
+     - covered: ebufn_2 is in the CI sample at tt, and each of its TE_B groups meets the unseen-point gate in ``make test``. ``tests/test_cells.py`` requires ``three_state``, a capacitance on Z and both ``three_state_enable`` and ``three_state_disable`` groups in the committed tt library, and ``tests/test_three_state.py`` runs the four TE_B groups of ebufn_2 on a small grid against ngspice's own ``.meas``.
    * - 4
      - CI built only the cells' sizes (nfet_01v8 W 0.42 and 0.65 sit in different model bins) and one 27 C table of each other flavour, so no width or temperature lookup of any flavour was checked in CI, and a wrong lookup would leave ``.ci/run`` green.
      - The bin split of W 0.42 and 0.65 is read from the kit's model file by ``devices.bin_for`` and asserted in ``tests/test_devices.py``. The CI sample holds a same-bin W pair of every flavour at tt (``[[pair]]`` in ``flintcv/default.toml``), the narrow width at -40, 27 and 125 C and the temperatures refinement added, the wide width at 27 C, where the width gate reads it (the default job holds it at -40 and 125 C too). ``make test`` prints a voltage, a temperature and a width row of the off-grid gate for each grid of each of the six flavours, and ``tests/test_verify.py`` fails a flavour whose row is absent.
@@ -121,7 +121,7 @@ The landed first slice was run from a clean clone, probed at 120 random biases a
      - Every such test uses the name ``nokit``.
      - ``tests/test_kit.py``, ``tests/test_spice.py``, ``tests/test_tables.py``, ``tests/test_nldm.py``
    * - 7
-     - Figures in the documents and docstrings did not name the run that made them, ``doc/method.rst`` said ln|Id| where the code interpolates ln(Id / Vds), and the review page did not state what its disable test asserts.
+     - Figures in the documents and docstrings did not name the run that made them, ``doc/method.rst`` said ln of the magnitude of Id where the code interpolates ln(Id / Vds), and the review page did not state what its disable test asserts.
      - ``doc/``, ``reports/`` and the module docstrings were searched for measured figures, and each one found now names its command and commit. Four figures were measured again by probes kept in ``tests/cases/`` (deck reloads, the NLDM time step, gm and gds against the terminal conductance, the second-review transients), and the conductance figure changed from 11% to 23%. The method page and this page say what the code and the tests do.
      - none (a reading)
    * - 8

@@ -99,7 +99,7 @@ The gate (``flint-cv verify``, and a stage of ``make run`` and ``make test``) ru
 - temperature: the narrow width at one third of every interval of its final table temperatures, so never at a table temperature, on the voltages of the base AC grid, which lie on both final grids, so that only the temperature is interpolated;
 - width: W one third of the way from the narrow to the wide width (to 10 nm, since ngspice keeps six digits of W), at 27 C, on the same voltages.
 
-Current is gated at 3% of the larger of |Id| and 1 pA, and Cgg, Cgs, Cgd, Cgb and Cdd at 1 MHz at 5% or 0.05 fF, whichever is larger. The floor of 1 pA stands beside ngspice's gmin of 1e-12 S, which puts about 1 pA a volt on every junction of a cell, so no cell run can tell smaller currents apart. It is stricter than the review's held-out bound of 3% or 1 pA, whichever is larger. Without a floor the current misses by tens of percent where both figures lie below 1e-30 A, as the coarse Vgs steps above showed; there the written nfet_01v8 0.65/0.15 table at tt and 27 C holds Id at 5.8e-37 A for every Vgs from -2.0 to -1.6 V (Vds = 0.2 V, Vsb = 1.4 V), where BSIM4 holds its subthreshold exponent at a limit, and ln Id bends where that limit lets go. A direct run that fails the three-frequency rule, a lookup that is refused, a missing table or a flavour of the jobs file without one of its rows fails the check.
+Current is gated at 3% of the larger of the magnitude of Id and 1 pA, and Cgg, Cgs, Cgd, Cgb and Cdd at 1 MHz at 5% or 0.05 fF, whichever is larger. The floor of 1 pA stands beside ngspice's gmin of 1e-12 S, which puts about 1 pA a volt on every junction of a cell, so no cell run can tell smaller currents apart. It is stricter than the review's held-out bound of 3% or 1 pA, whichever is larger. Without a floor the current misses by tens of percent where both figures lie below 1e-30 A, as the coarse Vgs steps above showed; there the written nfet_01v8 0.65/0.15 table at tt and 27 C holds Id at 5.8e-37 A for every Vgs from -2.0 to -1.6 V (Vds = 0.2 V, Vsb = 1.4 V), where BSIM4 holds its subthreshold exponent at a limit, and ln Id bends where that limit lets go. A direct run that fails the three-frequency rule, a lookup that is refused, a missing table or a flavour of the jobs file without one of its rows fails the check.
 
 Id linear in W holds the 3% bound below threshold only over pairs about a quarter of W apart, because the narrow-width shift of Vt bends Id against W. Over 0.65 to 0.9 um nfet_01v8 missed by 1.7 times the bound (at Vgs = 0.49 V, Vds = 25 mV, Vsb = 2 V, 1.3 pA), and over 1.0 to 2.0 um pfet_01v8 by 2.4 times and the 5 V pair by 4.0 times; over 0.65 to 0.8 um and 1.0 to 1.26 um every flavour met it (``python tests/cases/width_span_probe.py FOLDER`` at commit 63d5908). So each pair spans that much.
 

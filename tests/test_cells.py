@@ -120,3 +120,33 @@ def test_a21oi_2_b1_groups_differ_as_their_direct_runs_do(tmp_path):
         rises = {w: figures[w, "cell_rise"] for w in groups}
         assert min(rises, key=rises.get) == "!A1&!A2"
         assert max(rises.values()) > 1.2 * rises["!A1&!A2"], figures
+
+
+# ebufn_2: three-state output
+
+def test_ebufn_2_carries_both_three_state_arcs_and_a_capacitance_on_z():
+    z = pin_body(EBUFN, "Z")
+    assert attribute(z, "direction") == "output"
+    assert attribute(z, "three_state") == "(TE_B)"
+    capacitances = liberty.pin_capacitance(TT_LIB, EBUFN, ["Z"])["Z"]
+    assert all(value > 1e-15 for value in capacitances.values()), capacitances
+
+    groups = timing_groups(EBUFN, "Z")
+    kinds = {(g["related_pin"], g["timing_type"], g["when"]) for g in groups}
+    assert {("TE_B", "three_state_enable", "A"), ("TE_B", "three_state_enable", "!A"),
+            ("TE_B", "three_state_disable", "A"), ("TE_B", "three_state_disable", "!A")} <= kinds
+    # the enable to A = 1 drives Z up and the disable from Z = 1 lets it go: rise and fall apart
+    for group in groups:
+        if group["related_pin"] != "TE_B":
+            continue
+        rising = group["when"] == "A"
+        if group["timing_type"] == "three_state_enable":
+            assert group["timing_sense"] == "negative_unate"
+            assert ("cell_rise" in group["tables"]) == rising
+            assert ("cell_fall" in group["tables"]) != rising
+        else:
+            assert group["timing_sense"] == "positive_unate"
+            # 0 to Z is cell_rise, 1 to Z is cell_fall
+            assert ("cell_fall" in group["tables"]) == rising
+            assert ("cell_rise" in group["tables"]) != rising
+    assert re.search(r"500 ?k", cell_body(EBUFN)) and "10%" in cell_body(EBUFN)
