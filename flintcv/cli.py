@@ -6,6 +6,7 @@ and the others go on; the check at the end says which pending rows the left-out 
 """
 
 import argparse
+import shlex
 import sys
 import time
 from dataclasses import replace
@@ -160,7 +161,7 @@ def stage_analytic_check(cells, corner, build, workers, devices=None, reports=No
         require(cells, corner, build)
         points = analytic.check_devices(cells, corner, build)
     problems, record = analytic.check(points, corner, build, workers)
-    command = " ".join(["flint-cv"] + sys.argv[1:]) if sys.argv[1:] else "flint-cv analytic --check"
+    command = command_line("flint-cv analytic --check")
     path = Path(reports or Path(build) / "reports") / "analytic.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(analytic.report(record, command, pincap.commit(build)))
@@ -307,14 +308,18 @@ def stage_invariants(sets, build, reports=None, stale=False):
     table of its flavour meets is a problem too.
     """
     from . import invariants
-    command = " ".join(["flint-cv"] + sys.argv[1:]) if sys.argv[1:] else "flint-cv invariants"
+    command = command_line("flint-cv invariants")
     path = Path(reports or Path(build) / "reports") / "invariants.md"
     return invariants.main_check(points_of(sets), build, report_path=path, command=command,
                                  stale=stale)
 
 
-def command_line():
-    return " ".join(["flint-cv"] + sys.argv[1:]) if sys.argv[1:] else "flint-cv"
+# the arguments `main` was given, which reports name as the command that made them
+ARGUMENTS = []
+
+
+def command_line(default="flint-cv"):
+    return shlex.join(["flint-cv"] + ARGUMENTS) if ARGUMENTS else default
 
 
 def stage_cin(build, workers, reports=None, corners=None, pairs=True, ramp=True):
@@ -744,6 +749,7 @@ def dispatch(args):
 
 
 def main(argv=None):
+    ARGUMENTS[:] = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(argv)
     try:
         if args.scheduler:

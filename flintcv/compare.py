@@ -427,18 +427,39 @@ class Comparison:
     reference: Path
     report: Path
     kit_liberty: Path
+    left_out: list
 
     @property
     def median(self):
         return self.medians["pin capacitance"][1]
 
 
+def written_cells(corner, build="build"):
+    """The cells of the merged library of a corner, in their order there."""
+    path = liberty.merged_path(corner, build)
+    if not path.exists():
+        raise CompareError(f"no written library at {corner}: {path}")
+    found = re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', path.read_text(), re.M)
+    if not found:
+        raise CompareError(f"{path}: holds no cell")
+    return found
+
+
 def gather(cells, corner, build="build", signoff=None, kit_liberty=None):
-    """Every figure of one corner, read and checked before anything is written."""
+    """Every figure of one corner, read and checked before anything is written.
+
+    A named cell that the written library left out is named as such and not compared; its
+    row on the pending list holds its figure.
+    """
     kit.corner(corner)
     cells = list(dict.fromkeys(cells))
     if not cells:
         raise CompareError("no cells given")
+    written = written_cells(corner, build)
+    left_out = [cell for cell in cells if cell not in written]
+    cells = [cell for cell in cells if cell in written]
+    if not cells:
+        raise CompareError(f"none of the cells is in the written library at {corner}")
     folder = Path(signoff or signoff_folder(build))
     reference = reference_path(folder, corner)
     entries, others = read_reference(reference, cells)
@@ -461,7 +482,7 @@ def gather(cells, corner, build="build", signoff=None, kit_liberty=None):
                                                             "delay and slew"))
     medians["pin capacitance"] = (len(pairs), median)
     return Comparison(corner, cells, entries, others, items, figures, unseen, pins, medians,
-                      problems, reference, report_path, kit_liberty.path)
+                      problems, reference, report_path, kit_liberty.path, left_out)
 
 
 # figures
@@ -570,8 +591,12 @@ def report_text(comparison, command, made_at, figures):
              "from signoff's reference table, which holds our tables and the kit's at the kit's "
              "index points. The pin capacitance of every corner is compared with the kit's "
              f"shipped {PINCAP_REFERENCE} Liberty, as the specification states, and the value of "
-             "a pin is its Liberty capacitance from our pin capacitance result.", "",
-             "## Kit median", "",
+             "a pin is its Liberty capacitance from our pin capacitance result.", ""]
+    if c.left_out:
+        lines += [f"Left out of the written library at {c.corner}, and so not compared here: "
+                  f"{', '.join(_short(cell) for cell in c.left_out)}. The pending list holds "
+                  "the figure each one misses.", ""]
+    lines += ["## Kit median", "",
              "| quantity | entries | median of the absolute error | signoff's figure |",
              "|---|---|---|---|"]
     for quantity, (count, median) in medians.items():

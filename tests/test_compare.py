@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 from conftest import place
 
-from flintcv import cli, compare, nldm, pincap
+from flintcv import cli, compare, liberty, nldm, pincap
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -46,6 +46,14 @@ def write_nldm(build, cell, arcs, corner=CORNER):
     path.write_text(json.dumps({"cell": cell, "corner": corner, "arcs": records}))
 
 
+def write_library(build, cells, corner=CORNER):
+    """A merged library that holds the cells, as the liberty stage leaves it."""
+    path = liberty.merged_path(corner, build)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f'library ("flint_cv__{corner}") {{\n'
+                    + "".join(f'  cell ("{cell}") {{\n  }}\n' for cell in cells) + "}\n")
+
+
 @pytest.fixture
 def build(tmp_path, fake_kit):
     """The hand-worked case: signoff's outputs, our results and the kit's tt Liberty."""
@@ -62,6 +70,7 @@ def build(tmp_path, fake_kit):
                                              "rise_transition": (0.050, 0.0505)})])
     write_nldm(folder, NOR, [("A", "Y", "!B", {t: (0.2, 0.202) for t in nldm.TABLES}),
                              ("B", "Y", "!A", {"rise_transition": (0.05, 0.052)})])
+    write_library(folder, [INV, NOR])
     return folder
 
 
@@ -177,6 +186,7 @@ def test_every_corner_is_held_against_the_tt_liberty(build, fake_kit):
             source = build / stage / CORNER / f"{cell}.json"
             (build / stage / ss).mkdir(parents=True, exist_ok=True)
             shutil.copy(source, build / stage / ss / f"{cell}.json")
+    write_library(build, [INV, NOR], ss)
     assert run(build, "--corners", CORNER, ss) == 0
     assert "| case__inv | A | 4.400 | 4.000 | 4.200 | 3.800 | +10.00% |" in report(build, ss)
     assert f"signoff's report gives no kit median at {ss}." in report(build, ss)
@@ -294,6 +304,7 @@ def test_a_cell_with_no_signoff_items(build, capsys):
 
 
 def test_a_missing_corner_writes_no_report_of_any_corner(build, capsys):
+    write_library(build, [INV, NOR], "ss_100C_1v60")
     line = error_line(capsys, build, "--corners", CORNER, "ss_100C_1v60")
     assert "reference.ss_100C_1v60.csv" in line
     assert not (build / "reports").exists()
@@ -334,3 +345,25 @@ def test_signoff_report_of_a_ci_run():
     figures = compare.signoff_figures(report_data, CORNER)
     assert list(figures) == [f"kit_median_error_{CORNER}_plain_pct"]
     assert compare.signoff_figures(report_data, "ss_100C_1v60") == {}
+
+
+# cells left out of the written library
+
+def test_a_left_out_cell_is_named_and_not_compared(build, capsys):
+    write_library(build, [INV])
+    # its results and signoff's rows are gone with it in a real run; here they stay and are not read
+    (build / "nldm" / CORNER / f"{NOR}.json").write_text("garbled")
+    assert run(build) == 0
+    text = report(build)
+    short = compare._short(NOR)
+    assert f"Left out of the written library at {CORNER}, and so not compared here: {short}." in text
+    assert f"| {short} |" not in text
+
+
+def test_no_written_library_or_none_of_the_cells_in_it_fails(build, capsys):
+    liberty.merged_path(CORNER, build).unlink()
+    assert run(build) == 2
+    assert "no written library at tt_025C_1v80" in capsys.readouterr().err
+    write_library(build, ["case__other"])
+    assert run(build) == 2
+    assert "none of the cells is in the written library" in capsys.readouterr().err
