@@ -13,6 +13,7 @@ the output toward that rail through a resistor and takes the delay to where the 
 left its driven rail by a share of VDD.
 """
 
+import itertools
 import json
 import math
 import string
@@ -79,9 +80,22 @@ KINDS = (COMBINATIONAL,) + logic.THREE_STATE_KINDS
 PULL_OHMS = 500e3
 DEPARTURE_SHARE = 0.1
 OFFSET_LIMIT = DEPARTURE_SHARE / 5
-# the enable run's pull opens half-way to the input edge
-RELEASE = START / 2
-RELEASE_TIME = START / 10
+# An enable run starts from a vector history: the cell drives the output to the rail opposite
+# its enabled level, the input disables it at ENABLE_HISTORY, the side inputs take their own
+# levels at ENABLE_SIDE_CHANGE with the output held at that rail through HOLD_OHMS, and the
+# hold opens just before the timed edge at ENABLE_START. The dwell sets how far the inner
+# stack node has leaked: on ebufn_2 TE_B to Z at A = 1, tt, a 796 ps slew and 0.5 fF, the
+# delay was 175.0 ps with that node at its DC level (Z held at 0 V from the operating point),
+# 161.3 ps with this history and 155.1 ps with each step four times sooner
+# (`python tests/cases/ebufn_2_enable_history.py FOLDER`).
+ENABLE_HISTORY = 1e-9
+ENABLE_SIDE_CHANGE = 2e-9
+ENABLE_START = 4e-9
+HISTORY_EDGE = 50e-12
+HOLD_OHMS = 1e3
+# the hold opens this long before the timed edge and takes RELEASE_TIME to open
+RELEASE_LEAD = 10e-12
+RELEASE_TIME = 5e-12
 
 
 class NldmError(RuntimeError):
@@ -323,11 +337,13 @@ def measure_enable(t, vin, vout, edge, event, vdd, levels):
     if event.kind != logic.ENABLE:
         raise MeasureError(f"measure_enable is given a {event.kind} event")
     start = 0.0 if event.output_edge == "rise" else vdd
-    if abs(vout[0] - start) > SETTLE_SHARE * vdd:
-        raise MeasureError(f"output starts at {vout[0]:.4g} V, not at the {start:g} V rail "
-                           f"opposite the level it is enabled to")
-    return _edge(t, vin, vout, event.input_edge, event.output_edge, 0.0, t[-1], vdd, levels,
-                 window="tail")
+    at_edge = float(np.interp(edge.start, t, vout))
+    for when, level in (("starts", vout[0]), ("stands before the input edge", at_edge)):
+        if abs(level - start) > SETTLE_SHARE * vdd:
+            raise MeasureError(f"output {when} at {level:.4g} V, not at the {start:g} V rail "
+                               f"opposite the level it is enabled to")
+    return _edge(t, vin, vout, event.input_edge, event.output_edge, edge.start, t[-1], vdd,
+                 levels, window="tail")
 
 
 def departure_level(driven, vdd, share=DEPARTURE_SHARE):
@@ -597,19 +613,64 @@ def nearest(points, slew, load):
     return min(points, key=lambda p: (math.log(p[0] / slew) ** 2 + math.log(p[1] / load) ** 2, p))
 
 
-def deck_text(cell, corner, pin, output, netlist_file, template=DECK):
+def history_times(kind):
+    """The times of a three-state deck: the history edge, the side inputs' change, the hold's
+    opening and the timed edge. A disable run has no history, so its steps are flat and early."""
+    if kind == logic.ENABLE:
+        history, side, start = ENABLE_HISTORY, ENABLE_SIDE_CHANGE, ENABLE_START
+        edge = HISTORY_EDGE
+    else:
+        history, side, start, edge = START / 5, START * 2 / 5, START, START / 10
+    release = start - RELEASE_LEAD if kind == logic.ENABLE else start * 4 / 5
+    return {"history": repr(history), "history_end": repr(history + edge),
+            "side_change": repr(side), "side_changed": repr(side + edge),
+            "release": repr(release), "released": repr(release + min(RELEASE_TIME, edge)),
+            "start": repr(start)}
+
+
+def deck_text(cell, corner, pin, output, netlist_file, template=DECK, kind=COMBINATIONAL):
     c = kit.corner(corner)
     if pin not in cell.inputs or output not in cell.outputs:
         raise NldmError(f"{cell.name} has no input {pin} or no output {output}")
-    sides = [f"vside_{p.lower()} {p.lower()} 0 0" for p in cell.inputs if p != pin]
+    others = [p.lower() for p in cell.inputs if p != pin]
     fields = {"cell": cell.name, "pin": pin, "output": output, "corner": corner,
               "models": kit.models_lib(), "process": c.process,
               "netlist": Path(netlist_file).resolve(), "vdd": repr(c.vdd),
               "start": repr(START), "pin_node": pin.lower(), "output_node": output.lower(),
-              "side_sources": "\n".join(sides), "ports": " ".join(p.lower() for p in cell.ports),
-              "pull_ohms": repr(PULL_OHMS), "release": repr(RELEASE),
-              "released": repr(RELEASE + RELEASE_TIME)}
+              "ports": " ".join(p.lower() for p in cell.ports)}
+    if kind == COMBINATIONAL:
+        fields["side_sources"] = "\n".join(f"vside_{p} {p} 0 0" for p in others)
+        return string.Template(Path(template).read_text()).substitute(fields)
+    times = history_times(kind)
+    fields.update(times, pull_ohms=repr(PULL_OHMS), hold_ohms=repr(HOLD_OHMS),
+                  side_params=" ".join(f"side_{p}_first=0 side_{p}=0" for p in others) or "none=0",
+                  side_sources="\n".join(
+                      f"vside_{p} {p} 0 pwl(0 {{side_{p}_first}} {times['side_change']} "
+                      f"{{side_{p}_first}} {times['side_changed']} {{side_{p}}})" for p in others))
     return string.Template(Path(template).read_text()).substitute(fields)
+
+
+def history_state(cell_logic, pin, output, side_state, event):
+    """The side state from which an enable run starts: with the pin at its enabling level, the
+    output driven to the rail opposite its enabled level, and the fewest side inputs changed
+    from `side_state` (the first in the truth table's order on a tie)."""
+    enabling = 1 if event.enable_edge == "rise" else 0
+    opposite = "0" if event.driven == "1" else "1"
+    others = [p for p in cell_logic.inputs if p != pin]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, bits))
+        try:
+            level = cell_logic.table[logic.vector_key(cell_logic.inputs,
+                                                      {**state, pin: enabling})][output]
+        except KeyError as error:
+            raise NldmError(f"{cell_logic.cell}: truth table has no row {error}") from None
+        if level == opposite:
+            found.append((sum(state[p] != side_state[p] for p in others), state))
+    if not found:
+        raise NldmError(f"{cell_logic.cell}: no side state drives {output} to {opposite} with "
+                        f"{pin} enabling it, so the enable run of {side_state} has no history")
+    return min(found, key=lambda entry: entry[0])[1]
 
 
 class Bench:
@@ -627,7 +688,7 @@ class Bench:
         self.max_transition = max_transition(thresholds)
         self.pin, self.output = pin, output
         text = deck_text(self.cell, corner, pin, output, netlist.netlist_path(cell_name, build),
-                         self.template)
+                         self.template, self.kind)
         suffix = "" if self.kind == COMBINATIONAL else f"_{self.kind}"
         self.circuit = session.load(f"nldm_{cell_name}_{pin}_{output}{suffix}", text)
         self.circuit.set(temp=self.corner.temp)
@@ -785,7 +846,7 @@ class ThreeStateBench(Bench):
                             f"not {kind!r}")
         self.kind = kind
         super().__init__(session, cell_name, corner, pin, output, build)
-        self.event = None
+        self.event = self.history = None
         self.edges, self.offsets = {}, {}
 
     @property
@@ -794,23 +855,32 @@ class ThreeStateBench(Bench):
             raise NldmError(f"{self.cell.name} {self.pin} to {self.output}: no side state set")
         return self.event.tables
 
-    def use(self, side_state, event):
-        """Set the side inputs, the input's levels and the pull for one side state's event."""
+    def use(self, side_state, event, history=None):
+        """Set the side inputs, the input's levels, the pull and the hold for one side state's
+        event; an enable run starts from the side state `history` (history_state)."""
         others = [p for p in self.cell.inputs if p != self.pin]
         if sorted(side_state) != sorted(others):
             raise NldmError(f"side state {side_state} must give exactly {', '.join(others)}")
         if not isinstance(event, Event) or event.kind != self.kind:
             raise NldmError(f"a {self.kind} bench needs a {self.kind} event, not {event!r}")
+        enable = self.kind == logic.ENABLE
+        if enable != (history is not None) or (enable and sorted(history) != sorted(others)):
+            raise NldmError(f"an enable run needs a history side state of {', '.join(others)}, "
+                            f"and a disable run none, not {history!r}")
         start, end = (0.0, self.vdd) if event.input_edge == "rise" else (self.vdd, 0.0)
-        sources = {f"vside_{p.lower()}": self.vdd * int(side_state[p]) for p in others}
-        sources["vpull"] = 0.0 if event.driven == "1" else self.vdd
-        self.circuit.set(params={"start_level": start, "end_level": end,
-                                 "keep_pull": int(self.kind == logic.DISABLE)}, sources=sources)
+        params = {"first_level": end if enable else start, "start_level": start,
+                  "end_level": end, "keep_pull": int(not enable), "hold": int(enable)}
+        for p in others:
+            params[f"side_{p.lower()}"] = self.vdd * int(side_state[p])
+            params[f"side_{p.lower()}_first"] = self.vdd * int((history or side_state)[p])
+        self.circuit.set(params=params, sources={"vpull": 0.0 if event.driven == "1" else self.vdd})
+        self.history = dict(history) if history else None
         self.side_state, self.event, self.sense = dict(side_state), event, event.sense
         self.results, self.settings, self.edges, self.offsets = {}, {}, {}, {}
 
     def edge(self, slew, tail=0.0):
-        return Edge(self.levels.ramp(slew * 1e-9, self.event.input_edge), tail)
+        return Edge(self.levels.ramp(slew * 1e-9, self.event.input_edge), tail,
+                    float(history_times(self.kind)["start"]))
 
     def transient(self, slew, load, tail, step, keep=None):
         """One run; `keep` is called with the plot still loaded, for `meas` statements."""
@@ -1049,7 +1119,9 @@ def make_bench(session, cell_logic, corner, pin, output, side_state, kind, build
         return bench
     event = three_state_event(cell_logic, pin, output, side_state, kind)
     bench = ThreeStateBench(session, cell_logic.cell, corner, pin, output, kind, build)
-    bench.use(side_state, event)
+    history = (history_state(cell_logic, pin, output, side_state, event)
+               if kind == logic.ENABLE else None)
+    bench.use(side_state, event, history)
     return bench
 
 

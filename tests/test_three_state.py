@@ -365,7 +365,8 @@ def ebufn_build(tmp_path):
 def plane_bench(build, kind, event):
     session = Session()
     bench = PlaneThreeStateBench(session, EBUFN, CORNER, "TE_B", "Z", kind, build)
-    bench.use({"A": int(event.driven)}, event)
+    history = {"A": 1 - int(event.driven)} if kind == "three_state_enable" else None
+    bench.use({"A": int(event.driven)}, event, history)
     return bench, session
 
 
@@ -373,18 +374,57 @@ def test_three_state_deck_pulls_the_output_and_releases_it_before_the_edge(ebufn
     bench, session = plane_bench(ebufn_build, "three_state_enable", ENABLE_RISE)
     lines = session.text.splitlines()
     assert lines[0] == f"* NLDM three-state bench for {EBUFN}, input TE_B to output Z at {CORNER}"
-    assert f"vpull_on pull_on 0 pwl(0 1 {nldm.RELEASE!r} 1 " \
-           f"{nldm.RELEASE + nldm.RELEASE_TIME!r} {{keep_pull}})" in lines
-    assert "spull z pull pull_on 0 pull_switch" in lines
-    assert "vside_a a 0 0" in lines and "cload z 0 {load}" in lines
+    times = nldm.history_times("three_state_enable")
+    assert float(times["history"]) == nldm.ENABLE_HISTORY
+    assert float(times["side_change"]) == nldm.ENABLE_SIDE_CHANGE
+    assert float(times["start"]) - float(times["released"]) > 0
+    assert (f"vhold_on hold_on 0 pwl(0 {{hold}} {times['release']} {{hold}} "
+            f"{times['released']} 0)") in lines
+    assert "spull z pull pull_on 0 pull_switch" in lines and "shold z pull hold_on 0 hold_switch" in lines
+    assert (f"vside_a a 0 pwl(0 {{side_a_first}} {times['side_change']} {{side_a_first}} "
+            f"{times['side_changed']} {{side_a}})") in lines
+    assert "cload z 0 {load}" in lines
     assert f".model pull_switch sw vt=0.5 vh=0 ron={nldm.PULL_OHMS!r} roff=1e12" in lines
-    # the enable starts TE_B high, holds Z low through the pull and then opens it
+    assert f".model hold_switch sw vt=0.5 vh=0 ron={nldm.HOLD_OHMS!r} roff=1e12" in lines
+    # the enable starts with TE_B low and A low, Z held low; TE_B then disables, A rises, the
+    # hold opens and TE_B falls
     state = bench.circuit.state
-    assert state["params"] == {"start_level": VDD, "end_level": 0.0, "keep_pull": 0}
-    assert state["sources"] == {"vside_a": VDD, "vpull": 0.0}
+    assert state["params"] == {"first_level": 0.0, "start_level": VDD, "end_level": 0.0,
+                               "keep_pull": 0, "hold": 1, "side_a": VDD, "side_a_first": 0.0}
+    assert state["sources"] == {"vpull": 0.0}
+    assert bench.edge(0.1).start == nldm.ENABLE_START
     disable, _ = plane_bench(ebufn_build, "three_state_disable", DISABLE_RISE)
-    assert disable.circuit.state["params"] == {"start_level": 0.0, "end_level": VDD, "keep_pull": 1}
-    assert disable.circuit.state["sources"] == {"vside_a": 0.0, "vpull": VDD}
+    assert disable.circuit.state["params"] == {"first_level": 0.0, "start_level": 0.0,
+                                               "end_level": VDD, "keep_pull": 1, "hold": 0,
+                                               "side_a": 0.0, "side_a_first": 0.0}
+    assert disable.circuit.state["sources"] == {"vpull": VDD}
+    assert disable.edge(0.1).start == nldm.START
+    # times rise through each deck
+    for kind in ("three_state_enable", "three_state_disable"):
+        order = ["history", "history_end", "side_change", "side_changed", "release", "released",
+                 "start"]
+        named = nldm.history_times(kind)
+        assert [float(named[k]) for k in order] == sorted(float(named[k]) for k in order)
+
+
+def test_enable_history_drives_the_opposite_rail_with_the_fewest_changes():
+    table = {}
+    inputs = ["A", "TE_B"]
+    for a in (0, 1):
+        for te in (0, 1):
+            table[logic.vector_key(inputs, {"A": a, "TE_B": te})] = {"Z": "Z" if te else str(a)}
+    cell_logic = logic.CellLogic(EBUFN, inputs, ["Z"], table, {"Z": "(A)"}, {"Z": "(TE_B)"}, [])
+    assert nldm.history_state(cell_logic, "TE_B", "Z", {"A": 1}, ENABLE_RISE) == {"A": 0}
+    assert nldm.history_state(cell_logic, "TE_B", "Z", {"A": 0}, ENABLE_FALL) == {"A": 1}
+    # a cell whose output never reaches the opposite rail has no history
+    for key in table:
+        if table[key]["Z"] == "0":
+            table[key]["Z"] = "1"
+    with pytest.raises(nldm.NldmError, match="no side state drives Z to 0"):
+        nldm.history_state(cell_logic, "TE_B", "Z", {"A": 1}, ENABLE_RISE)
+    del table[logic.vector_key(inputs, {"A": 0, "TE_B": 0})]
+    with pytest.raises(nldm.NldmError, match="truth table has no row"):
+        nldm.history_state(cell_logic, "TE_B", "Z", {"A": 1}, ENABLE_RISE)
 
 
 def test_three_state_bench_refuses_another_kind_or_event(ebufn_build):
@@ -397,7 +437,9 @@ def test_three_state_bench_refuses_another_kind_or_event(ebufn_build):
     with pytest.raises(nldm.NldmError, match="needs a three_state_enable event"):
         bench.use({"A": 1}, DISABLE_FALL)
     with pytest.raises(nldm.NldmError, match="must give exactly A"):
-        bench.use({"A": 1, "TE_B": 0}, ENABLE_RISE)
+        bench.use({"A": 1, "TE_B": 0}, ENABLE_RISE, {"A": 0})
+    with pytest.raises(nldm.NldmError, match="an enable run needs a history side state of A"):
+        bench.use({"A": 1}, ENABLE_RISE)
 
 
 def test_characterise_an_enable_and_a_disable_group(ebufn_build):
