@@ -189,7 +189,9 @@ The logic stage finds the three-state arcs in the truth table. Where toggling an
      - A
      - cell_fall (1 to Z), fall_transition (scalar 0)
 
-A three-state arc runs on a deck of its own (``flintcv/decks/nldm_three_state.spice``) with one input edge a run, ramped and scaled as for the combinational arcs. A switch on the output puts a 500 kohm pull toward the rail opposite the level that the side state drives. For an enable the switch is closed at the operating point, where the driver is off, so the output starts at the opposite rail, and it opens at 5 ps, half-way to the input ramp at 10 ps. The output is then driven into the load alone, and delay (50%) and transition (20% to 80%) are taken at the thresholds of the kit's header. A run is accepted as on the combinational arcs: the output must start within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
+A three-state arc runs on a deck of its own (``flintcv/decks/nldm_three_state.spice``) with one timed input edge a run, ramped and scaled as for the combinational arcs. An enable run starts from a vector history. At the operating point the cell is enabled and drives the output to the rail opposite the level of the timed event (for ebufn_2 at A = 1, TE_B and A start low, so Z is low). TE_B disables it at 1 ns, A takes its own level at 2 ns while a 1 kohm switch holds Z at that rail, the switch opens 10 ps before the timed edge, and TE_B falls at 4 ns. The output is then driven into the load alone, and delay (50%) and transition (20% to 80%) are taken at the thresholds of the kit's header.
+
+The history matters because the inner node between the two series pull-up devices of ebufn_2 (sndTEB) keeps the charge it was left with. Started from the operating point with Z held at 0 V, that node sits at its DC level of 0.41 V, and TE_B to Z at A = 1 took 175.0 ps at a 796 ps slew into 0.5 fF at tt. After the history above it sits at 0.71 V and the same edge took 161.3 ps, and with every step of the history four times sooner (the edge at 1 ns) it sat at 0.80 V and took 155.1 ps (``python tests/cases/ebufn_2_enable_history.py FOLDER`` at commit c8f686c). The first bench of these arcs started from the operating point, and signoff's arcs check measured that edge at 161.6 ps and its transition at 126.7 ps against our 175.0 and 115.3 ps, misses of 8.3% and 9.0%. After the history our figures are 161.3 and 127.1 ps. A history is also how the cell meets the edge in use, since a disabled driver was enabled before. A run is accepted as on the combinational arcs: the output must start, and stand just before the timed edge, within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
 
 For a disable the switch stays closed, so once the driver lets go the pull moves the output away from its rail. With a capacitive load alone it would not move at all. The delay runs from the input's 50% crossing to where the output has left its rail by 10% of VDD, and Liberty reads it as ``cell_rise`` for 0 to Z and ``cell_fall`` for 1 to Z. The time step must be at most 1/20 of the time the output takes from 5% to 10% of VDD off its rail. A run is refused when the output starts more than 2% of VDD (a fifth of the share) from its rail or moves before the input edge, and an output that has not left its rail by 10% at the end of the run is run longer, three times at most, and then fails its arc with the level it reached.
 
