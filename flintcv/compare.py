@@ -242,6 +242,7 @@ class Unseen:
     load: float
     direct: float
     model: float
+    kind: str = nldm.COMBINATIONAL
 
     @property
     def error(self):
@@ -249,7 +250,9 @@ class Unseen:
 
     @property
     def arc(self):
-        return f"{self.pin} to {self.output} ({self.when or 'no side inputs'}) {self.table}"
+        kind = "" if self.kind == nldm.COMBINATIONAL else f" {self.kind}"
+        return (f"{self.pin} to {self.output}{kind} ({self.when or 'no side inputs'}) "
+                f"{self.table}")
 
 
 def _load_result(path, what, stage, cell, corner):
@@ -280,7 +283,15 @@ def unseen_records(cell, corner, build="build"):
     for number, arc in enumerate(arcs):
         try:
             pin, output, when, unseen = arc["pin"], arc["output"], arc["when"], arc["unseen"]
-            for table in nldm.TABLES:
+            kind = arc.get("kind", nldm.COMBINATIONAL)
+            # a three-state group holds only the tables its side state produces
+            tables = arc.get("tables", list(nldm.TABLES))
+            if (kind not in nldm.KINDS or not isinstance(tables, list) or not tables
+                    or not set(tables) <= set(nldm.TABLES)
+                    or (kind == nldm.COMBINATIONAL and sorted(tables) != sorted(nldm.TABLES))):
+                raise CompareError(f"{path}: arc {number} is garbled, kind {kind!r} with tables "
+                                   f"{tables!r}")
+            for table in tables:
                 record = unseen[table]
                 where = f"{path}: arc {pin} to {output} ({when or 'no side inputs'}) {table}"
                 values = [_number(record[k], f"{where} {k}") for k in ("slew", "load", "direct",
@@ -288,7 +299,7 @@ def unseen_records(cell, corner, build="build"):
                 if values[2] == 0:
                     raise CompareError(f"{where}: the direct value is zero, so the error is not "
                                        "defined")
-                found.append(Unseen(cell, pin, output, when, table, *values))
+                found.append(Unseen(cell, pin, output, when, table, *values, kind))
         except (KeyError, TypeError) as error:
             raise CompareError(f"{path}: arc {number} is garbled, no {error}") from None
     return found

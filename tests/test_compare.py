@@ -367,3 +367,21 @@ def test_no_written_library_or_none_of_the_cells_in_it_fails(build, capsys):
     write_library(build, ["case__other"])
     assert run(build) == 2
     assert "none of the cells is in the written library" in capsys.readouterr().err
+
+
+def test_a_three_state_group_gives_only_its_own_tables(build):
+    path = nldm.result_path(INV, CORNER, build)
+    data = json.loads(path.read_text())
+    unseen = {"slew": 0.05, "load": 0.002, "direct": 0.1, "model": 0.103}
+    data["arcs"].append({"pin": "A", "output": "Y", "when": "B", "kind": "three_state_enable",
+                         "tables": ["cell_rise", "rise_transition"],
+                         "unseen": {"cell_rise": unseen, "rise_transition": unseen}})
+    path.write_text(json.dumps(data))
+    found = [r for r in compare.unseen_records(INV, CORNER, build) if r.kind != "combinational"]
+    assert [r.table for r in found] == ["cell_rise", "rise_transition"]
+    assert found[0].arc == "A to Y three_state_enable (B) cell_rise"
+    for tables in (["cell_rise", "nokit"], [], "cell_rise"):
+        data["arcs"][-1]["tables"] = tables
+        path.write_text(json.dumps(data))
+        with pytest.raises(compare.CompareError, match="arc 1 is garbled, kind"):
+            compare.unseen_records(INV, CORNER, build)
