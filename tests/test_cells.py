@@ -51,8 +51,9 @@ def timing_groups(cell, pin):
             table = liberty.block(group, rf"\b{kind}\s*\([^)]*\)")
             if table is None:
                 continue
-            index_1 = numbers(re.search(r"index_1\s*\(\s*\"([^\"]*)\"", table).group(1))
-            index_2 = numbers(re.search(r"index_2\s*\(\s*\"([^\"]*)\"", table).group(1))
+            # a scalar table has no index
+            index_1, index_2 = (numbers(m.group(1)) if m else None for m in (
+                re.search(rf'{name}\s*\(\s*"([^"]*)"', table) for name in ("index_1", "index_2")))
             rows = [numbers(r) for r in re.findall(r'"([^"]*)"', table.split("values", 1)[1])]
             tables[kind] = (index_1, index_2, rows)
         found.append({key: attribute(group, key) for key in
