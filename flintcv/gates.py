@@ -157,10 +157,24 @@ def sort(cells, corner, build="build", charge_check=True):
     return good, left_out
 
 
-def check(cells, corner, build="build", pending=None, config=None):
+def sample_libraries():
+    """{(cell, corner)} of the Liberty that the CI sample writes, whose signoff runs in CI."""
+    from . import jobs
+    plan = jobs.plan("sample")
+    found = {(cell, corner) for cell in plan.cells for corner in plan.corners}
+    return found | {(cell, corner) for corner, cells in plan.corner_cells for cell in cells}
+
+
+def check(cells, corner, build="build", pending=None, config=None, sample=None):
     """Every problem found: a missed gate on a written cell, a left-out cell with no row or a
-    row with nothing under it, or an accuracy row on the list."""
+    row with nothing under it, or an accuracy row on the list.
+
+    The pending list holds CI's state, so a row of a cell that the CI sample does not write at
+    the corner (`sample`, by default sample_libraries) stands for CI's library and is kept
+    when a wider run writes the cell there.
+    """
     problems = []
+    sample = sample_libraries() if sample is None else set(sample)
     rows = read_pending(pending)
     for key, reason in accuracy_rows(rows):
         problems.append(f"pending row {key} waives an accuracy figure: {reason}")
@@ -182,7 +196,7 @@ def check(cells, corner, build="build", pending=None, config=None):
                             f"list has no row {key}; add it with the figure as its reason")
         if not misses and not written:
             problems.append(f"{cell} meets every gate but is missing from {merged}")
-        if not misses and listed:
+        if not misses and listed and (cell, corner) in sample:
             problems.append(f"{cell} meets every gate, so nothing stands under the pending row {key}; "
                             "remove the row")
         if written:
