@@ -154,7 +154,7 @@ The slew index ends at the ``default_max_transition`` of the kit's header, and `
 Corners
 ~~~~~~~
 
-Each corner gets a merged library of its own, ``flint_cv__CORNER.lib``, whose header holds the corner's ``nom_voltage``, ``nom_temperature`` and one ``operating_conditions`` group named after it, with the thresholds of the kit's header at that corner. The transient runs use the corner's process section, supply and temperature. Pin capacitance reads the device tables at the corner's table temperatures and interpolates between them: tt_025C_1v80 between -40 and 27 C, ss_100C_1v60 between 27 and 125 C, and ff_n40C_1v95 on its -40 C tables alone. In ``flint-cv run --cells`` on the six cells at the three corners (commit 705807f, on four workers), every one of the 19 timing groups of inv_2, nor3_1, a21oi_2, mux2i_1 and xor2_1 met the unseen-point gate at every corner, and xor2_1 at ff_n40C_1v95 was left out by the transient charge check of pin B (falling at !A, 3.3974 fF by charge against the written 3.4672 fF, -2.01% against the 2% bound). That pin's curve holds a narrow negative region near 0.87 V, where the output switches, and the settled-state AC value and the charge of one edge differ by about the bound there.
+Each corner gets a merged library of its own, ``flint_cv__CORNER.lib``, whose header holds the corner's ``nom_voltage``, ``nom_temperature`` and one ``operating_conditions`` group named after it, with the thresholds of the kit's header at that corner. The transient runs use the corner's process section, supply and temperature. Pin capacitance reads the device tables at the corner's table temperatures and interpolates between them: tt_025C_1v80 between -40 and 27 C, ss_100C_1v60 between 27 and 125 C, and ff_n40C_1v95 on its -40 C tables alone. In ``flint-cv run --cells`` on the six cells at the three corners (commit 9195c98, on four workers), every one of the 24 timing groups of each corner met the unseen-point gate, and xor2_1 at ff_n40C_1v95 was left out by the transient charge check of pin B (falling at !A, 3.3974 fF by charge against the written 3.4672 fF, -2.01% against the 2% bound). signoff's logic, liberty, arcs and reference checks on that build passed on every cell it holds, with reference medians of 7.82%, 15.23% and 9.55% at tt, ss and ff (``reports/compare_CORNER.md``). That pin's curve holds a narrow negative region near 0.87 V, where the output switches, and the settled-state AC value and the charge of one edge differ by about the bound there.
 
 Three-state arcs
 ~~~~~~~~~~~~~~~~
@@ -231,7 +231,7 @@ The Liberty pin Z carries ``three_state : "(TE_B)"``, the capacitance that the p
 
     /* three_state_disable of Z: delay from the related pin's input threshold to Z leaving its driven rail by 10% of VDD, with Z pulled through 500 kohm to the opposite rail */
 
-.. list-table:: ebufn_2 at tt_025C_1v80 (``flint-cv --workers 4 run --cells sky130_fd_sc_hd__ebufn_2`` at commit 3cfb0f3)
+.. list-table:: ebufn_2 at tt_025C_1v80 (``flint-cv --workers 4 run --cells`` of the six cells at the three corners, commit 9195c98)
    :header-rows: 1
 
    * - group
@@ -246,26 +246,26 @@ The Liberty pin Z carries ``three_state : "(TE_B)"``, the capacitance that the p
      - cell_rise -4.34 ps (-2.74%), 0.55 of its bound
    * - TE_B enable, !A
      - 0.39055
-     - 0.0609 fall
-     - 1.4820 fall
-     - cell_fall -4.67 ps (-2.62%), 0.52 of its bound
+     - 0.0587 fall
+     - 1.4762 fall
+     - cell_fall -4.65 ps (-2.66%), 0.53 of its bound
    * - TE_B enable, A
-     - 0.1546
-     - 0.0422 rise
-     - 1.6140 rise
-     - cell_rise -4.57 ps (-3.41%), 0.68 of its bound
+     - 0.15455
+     - 0.0399 rise
+     - 1.6100 rise
+     - cell_rise -4.51 ps (-3.57%), 0.71 of its bound
    * - TE_B disable, !A
-     - (0.1546, the output's)
-     - 0.5695 (0 to Z)
-     - 8.5451 (0 to Z)
+     - (0.15455, the output's)
+     - 0.5697 (0 to Z)
+     - 8.5425 (0 to Z)
      - cell_rise +56.5 ps (+2.37%), 0.47 of its bound
    * - TE_B disable, A
-     - (0.1546, the output's)
-     - 0.7606 (1 to Z)
-     - 7.9054 (1 to Z)
+     - (0.15455, the output's)
+     - 0.7603 (1 to Z)
+     - 7.9029 (1 to Z)
      - cell_fall +8.60 ps (+1.57%), 0.31 of its bound
 
-Z's ``max_capacitance`` is 0.1546 pF, set by the enable at A = 1, whose rise edge is the slowest of the driving edges. No refinement probe missed on any group, so every index stayed at 9 x 7, and the five groups took 862 runs in 47.5 s on four workers. OpenSTA and Yosys read the written file with no warning. ebufn_2 is not in the CI sample's written library, so CI runs these arcs only in ``tests/test_three_state.py`` on a 2 x 2 grid.
+Z's ``max_capacitance`` is 0.15455 pF, set by the enable at A = 1, whose rise edge is the slowest of the driving edges. No refinement probe missed on any group, so every index stayed at 9 x 7, and the five groups took 861 runs. OpenSTA and Yosys read the written file with no warning, and in signoff's run on that build (``signoff run --only logic,liberty,arcs,reference``) every arc item of ebufn_2 passed at the three corners, the enable groups included; signoff does not simulate the disable groups. ebufn_2 is in the CI sample at tt, and ``tests/test_three_state.py`` runs the four TE_B groups on a 2 x 2 grid against ngspice's own ``.meas``.
 
 Comparison with the kit
 -----------------------
