@@ -271,8 +271,8 @@ def cell_model(cell_name, corner, build="build"):
                               for k in _arc_tables(cell_name, arc)}
                     if kind == logic.DISABLE:
                         tables.update(_disable_transitions(cell_name, arc, tables))
-                    when = arc["when"] if len(group) > 1 else ""
-                    pin.timing.append(Timing(related, arc["sense"], when, tables, kind))
+                    # the side state it was measured at, an arc's only state as well
+                    pin.timing.append(Timing(related, arc["sense"], arc["when"], tables, kind))
         pins.append(pin)
     pg_pins = [p for p in cell.ports if p in PG_TYPES]
     return CellModel(cell_name, kit.lef_area(cell_name), pg_pins, pins, comments)

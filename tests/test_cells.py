@@ -65,7 +65,28 @@ def satisfies(when, values):
     return bool(logic.evaluate(when, values))
 
 
-# a21oi_2 B1: one group per side state
+# one group per side state
+
+@pytest.mark.parametrize("cell, output", [
+    ("sky130_fd_sc_hd__nor3_1", "Y"), (A21OI, "Y"), ("sky130_fd_sc_hd__mux2i_1", "Y"),
+    ("sky130_fd_sc_hd__xor2_1", "X"), (EBUFN, "Z")])
+def test_every_group_has_its_own_exclusive_when(cell, output):
+    groups = timing_groups(cell, output)
+    assert groups
+    inputs = sorted({g["related_pin"] for g in groups} | set(re.findall(
+        r"\b[A-Z][A-Z0-9_]*\b", " ".join(g["when"] or "" for g in groups))))
+    by_arc = {}
+    for group in groups:
+        assert group["when"], (cell, group)
+        by_arc.setdefault((group["related_pin"], group["timing_type"]), []).append(group["when"])
+    for (pin, _), whens in by_arc.items():
+        others = [name for name in inputs if name != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            values = dict(zip(others, bits))
+            assert sum(satisfies(w, values) for w in whens) <= 1, (cell, pin, whens, values)
+
+
+# a21oi_2 B1
 
 def b1_groups():
     groups = [g for g in timing_groups(A21OI, "Y") if g["related_pin"] == "B1"]

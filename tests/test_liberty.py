@@ -188,7 +188,8 @@ def test_three_state_cell_from_its_results(ebufn_build):
     assert (z.name, z.three_state, z.max_capacitance) == ("Z", "(TE_B)", 0.15)
     assert z.capacitance == z.rise_capacitance == z.fall_capacitance == pytest.approx(0.0052)
     assert [(t.related_pin, t.kind, t.sense, t.when, list(t.tables)) for t in z.timing] == [
-        ("A", "combinational", "negative_unate", "",
+        # an arc's only side state is written as its when too
+        ("A", "combinational", "negative_unate", "!TE_B",
          ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]),
         ("TE_B", "three_state_enable", "negative_unate", "!A", ["cell_fall", "fall_transition"]),
         ("TE_B", "three_state_enable", "negative_unate", "A", ["cell_rise", "rise_transition"]),

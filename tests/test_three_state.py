@@ -250,7 +250,8 @@ def three_state_arc(kind, when, tables, limit, error_ps=1.0, corner_slew=1.5):
 
 
 def ebufn_result(limits=(0.2, 0.3, 0.15), disable_limit=0.15):
-    combinational = {**three_state_arc("combinational", "", nldm.TABLES, limits[0]), "pin": "A"}
+    combinational = {**three_state_arc("combinational", "!TE_B", nldm.TABLES, limits[0]),
+                     "pin": "A", "side_state": {"TE_B": 0}}
     arcs = [combinational,
             three_state_arc("three_state_enable", "!A", ("cell_fall", "fall_transition"), limits[1]),
             three_state_arc("three_state_enable", "A", ("cell_rise", "rise_transition"), limits[2]),
