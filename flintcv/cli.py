@@ -393,8 +393,8 @@ def characterise(cells, corners, build, workers, sets=(), reports=None, stale=Fa
     from . import gates, pincap, tables
     stages = Stages()
     cells = list(dict.fromkeys(cells))
-    corner_cells = {c: list(dict.fromkeys(v)) for c, v in (corner_cells or {}).items()}
-    written_at = {c: cells for c in corners} | corner_cells
+    written_at = jobs.libraries(cells, corners, corner_cells)
+    corner_cells = {c: v for c, v in written_at.items() if c not in corners}
     pincap_cells = list(dict.fromkeys(pincap_cells))
     pincap_corners = list(dict.fromkeys(pincap_corners))
     if bool(pincap_cells) != bool(pincap_corners):

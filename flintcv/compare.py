@@ -21,7 +21,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from . import kit, liberty, nldm, pincap
+from . import jobs, kit, liberty, nldm, pincap
 
 SIGNOFF_NAME = "flint-cv"
 # the specification compares the pin capacitance of every corner with the kit's tt Liberty
@@ -447,13 +447,10 @@ class Comparison:
 
 def written_cells(corner, build="build"):
     """The cells of the merged library of a corner, in their order there."""
-    path = liberty.merged_path(corner, build)
-    if not path.exists():
-        raise CompareError(f"no written library at {corner}: {path}")
-    found = re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', path.read_text(), re.M)
-    if not found:
-        raise CompareError(f"{path}: holds no cell")
-    return found
+    try:
+        return liberty.cell_names(corner, build)
+    except liberty.LibertyError as error:
+        raise CompareError(str(error)) from None
 
 
 def gather(cells, corner, build="build", signoff=None, kit_liberty=None):
@@ -687,11 +684,10 @@ def run(cells, corners, build="build", reports=None, signoff=None, command=None,
     read and checked first, so a missing or garbled input writes nothing. The report goes to
     build/reports unless another folder is named, and the figures always go to build/reports.
     """
-    cells_at = {corner: list(cells) for corner in dict.fromkeys(corners)}
-    for corner, named in (corner_cells or {}).items():
-        if corner in cells_at:
-            raise CompareError(f"{corner} is given twice, once with its own cells")
-        cells_at[corner] = list(named)
+    try:
+        cells_at = jobs.libraries(cells, corners, corner_cells)
+    except jobs.JobError as error:
+        raise CompareError(str(error)) from None
     if not cells_at:
         raise CompareError("no corners given")
     kit_liberty = KitLiberty()

@@ -161,8 +161,8 @@ def sample_libraries():
     """{(cell, corner)} of the Liberty that the CI sample writes, whose signoff runs in CI."""
     from . import jobs
     plan = jobs.plan("sample")
-    found = {(cell, corner) for cell in plan.cells for corner in plan.corners}
-    return found | {(cell, corner) for corner, cells in plan.corner_cells for cell in cells}
+    return {(cell, corner) for corner, cells in
+            jobs.libraries(plan.cells, plan.corners, plan.corner_cells).items() for cell in cells}
 
 
 def check(cells, corner, build="build", pending=None, config=None, sample=None):

@@ -551,6 +551,17 @@ class Plan:
     corner_cells: tuple = ()
 
 
+def libraries(cells, corners, corner_cells=None):
+    """{corner: cells} of the Liberty written: every cell at `corners`, and the cells that
+    `corner_cells` names at its further corners."""
+    found = {corner: list(dict.fromkeys(cells)) for corner in dict.fromkeys(corners)}
+    for corner, named in dict(corner_cells or {}).items():
+        if corner in found:
+            raise JobError(f"{corner} is given twice, once with every cell")
+        found[corner] = list(dict.fromkeys(named))
+    return found
+
+
 def plan(name, path=JOBS_FILE):
     """The `default` job or the CI `sample` from the jobs file, every entry checked."""
     path = Path(path)

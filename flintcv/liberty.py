@@ -340,6 +340,17 @@ def merged_path(corner, build="build"):
     return Path(build) / "lib" / f"{library_name(corner)}.lib"
 
 
+def cell_names(corner, build="build"):
+    """The cells of the merged library of a corner, in their order there."""
+    path = merged_path(corner, build)
+    if not path.exists():
+        raise LibertyError(f"no written library at {corner}: {path}")
+    found = re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', path.read_text(), re.M)
+    if not found:
+        raise LibertyError(f"{path}: holds no cell")
+    return found
+
+
 def write_cells(cells, corner, build="build"):
     """Write build/lib/CORNER/CELL.lib for each cell and return {cell: path or LibertyError}.
 

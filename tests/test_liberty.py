@@ -228,3 +228,15 @@ def test_disable_arc_holding_a_transition_fails(ebufn_build):
         tables=["cell_rise", "rise_transition"], rise_transition=r["arcs"][3]["cell_rise"]))
     with pytest.raises(liberty.LibertyError, match="holds rise_transition; a disable arc holds only"):
         liberty.cell_model(EBUFN, CORNER, ebufn_build)
+
+
+def test_cell_names_of_the_merged_library(tmp_path):
+    path = liberty.merged_path(CORNER, tmp_path)
+    with pytest.raises(liberty.LibertyError, match="no written library at"):
+        liberty.cell_names(CORNER, tmp_path)
+    path.parent.mkdir(parents=True)
+    path.write_text('library ("x") {\n  cell ("b_cell") {\n  }\n  cell (a_cell) {\n  }\n}\n')
+    assert liberty.cell_names(CORNER, tmp_path) == ["b_cell", "a_cell"]
+    path.write_text('library ("x") {\n}\n')
+    with pytest.raises(liberty.LibertyError, match="holds no cell"):
+        liberty.cell_names(CORNER, tmp_path)

@@ -267,3 +267,12 @@ def test_bench_runs_both_decks_and_their_gate_columns_agree(tmp_path, capsys):
     assert "nfet_01v8 0.65/0.15 tt 27 C: 384 biases" in out
     assert "gate columns of the two agree" in out
     assert "ms a full-matrix bias" in out and "ms an analysis" in out
+
+
+def test_libraries_of_a_job_and_a_corner_given_twice():
+    plan = jobs.plan("sample")
+    found = jobs.libraries(plan.cells, plan.corners, plan.corner_cells)
+    assert found == {"tt_025C_1v80": list(plan.cells), "ss_100C_1v60": [HD + "inv_2"],
+                     "ff_n40C_1v95": [HD + "inv_2"]}
+    with pytest.raises(jobs.JobError, match="tt_025C_1v80 is given twice"):
+        jobs.libraries(plan.cells, ["tt_025C_1v80"], {"tt_025C_1v80": [HD + "inv_2"]})
