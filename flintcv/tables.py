@@ -537,17 +537,11 @@ def cache_key(cache, deck, flavour, process, grid, temp):
 
 def written_key(path):
     """The cache key in a table's sidecar when the table is whole and of this format, else None."""
-    side = path.with_suffix(".json")
-    if not (path.exists() and side.exists()):
-        return None
     try:
-        meta = json.loads(side.read_text())
-        if (meta.get("format") != FORMAT or meta.get("file") != path.name
-                or hashlib.sha256(path.read_bytes()).hexdigest() != meta.get("file_sha256")):
-            return None
-        return meta.get("cache_key")
-    except (OSError, ValueError, AttributeError):
+        meta = checked_sidecar(path, ("cache_key",), {"format": FORMAT}, {}, TableError)
+    except TableError:
         return None
+    return meta["cache_key"]
 
 
 def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):
