@@ -1,17 +1,22 @@
-"""A thin job runner: one fresh process, one libngspice and one run folder a job.
+"""A thin job runner: jobs that share a deck run in children of one process that loaded it.
 
-A job is a module-level function called as `function(session, *args)` in its own process,
-so a job's second deck load never pays ngspice's growing reload time and no state leaks
-from one job into the next. The processes are those of a local pool, or children of the
-workers of a Dask cluster. Results come back in job order, whatever the worker count.
-With `keep_going`, a job that raises gives a `Failed` in its place and the others go on.
-The device and junction table jobs of a set of cells or device sizes are planned here too.
+A job is a module-level function called as `function(session, *args)`. A job that names its
+deck (`Job.deck`) runs in a child forked from a host process that loaded that deck once, so
+the jobs of one deck pay one load, never a second load in a process (ngspice parses the
+models more slowly each time), and each child starts from the state the load left. A job
+without a deck runs in a child of a host that loaded nothing. Hosts are fresh processes of a
+local pool, or children of the workers of a Dask cluster. Results come back in job order,
+whatever the worker count. With `keep_going`, a job that raises gives a `Failed` in its place
+and the others go on. The device and junction table jobs of a set of cells or device sizes
+are planned here too.
 """
 
 import ctypes
 import functools
+import hashlib
 import math
 import multiprocessing
+import multiprocessing.connection
 import os
 import pickle
 import signal
@@ -20,7 +25,8 @@ import sys
 import time
 import tomllib
 import traceback
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from collections import deque
+from concurrent.futures import as_completed
 from concurrent.futures.process import BrokenProcessPool
 from contextlib import contextmanager
 from dataclasses import astuple, dataclass, field
@@ -39,9 +45,25 @@ SCHEDULER_TIMEOUT = "10s"
 
 THREADS = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
 
+# a job whose process died runs once more, alone in a host of its own
+DEATH_RETRIES = 1
+
+PR_SET_PDEATHSIG = 1
+
 
 class JobError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    """The deck a job loads: its name in the session and its text."""
+    name: str
+    text: str
+
+    @property
+    def key(self):
+        return hashlib.sha256(f"{self.name}\n{self.text}".encode()).hexdigest()[:16]
 
 
 @dataclass
@@ -50,6 +72,7 @@ class Job:
     function: object
     args: tuple = ()
     kwargs: dict = field(default_factory=dict)
+    deck: Deck = None
 
 
 @dataclass
@@ -67,72 +90,197 @@ def one_line(error):
     return f"{type(error).__name__}: {text}" if text else type(error).__name__
 
 
-def _call(job, runs):
+def _die_with_parent():
+    """Ask Linux to kill this process when its parent goes, so that no job outlives its run."""
+    ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, int(signal.SIGKILL))
+
+
+def _outcome(job, runs, session=None):
+    """The pickled (succeeded, value, loads) of one job run in this process, in the session
+    that holds its deck or in a new one; `loads` counts the decks the job loaded itself.
+
+    The outcome is unpickled here too, because an exception whose class takes other
+    arguments pickles but fails to unpickle on the other side.
+    """
     from . import spice
-    session = spice.Session(Path(runs) / job.name)
-    return job.function(session, *job.args, **job.kwargs)
+    folder = Path(runs) / job.name
+    loads = 0
+    try:
+        if session is None:
+            session = spice.Session(folder)
+        else:
+            session.enter(folder)
+        before = session.loads
+        try:
+            outcome = (True, job.function(session, *job.args, **job.kwargs))
+        finally:
+            loads = session.loads - before
+    except Exception as error:
+        traceback.print_exc()
+        outcome = (False, error)
+    try:
+        data = pickle.dumps(outcome + (loads,))
+        pickle.loads(data)
+    except Exception as error:
+        succeeded, value = outcome
+        text = f"its result cannot be pickled: {one_line(error)}" if succeeded else one_line(value)
+        data = pickle.dumps((False, JobError(text), loads))
+    return data
+
+
+class Host:
+    """A process that holds one loaded deck, or none, and forks a child for each job.
+
+    A child starts from the state that the load left, so no job sees what another changed,
+    and its session writes the circuit's whole state again before the job begins.
+    """
+
+    def __init__(self, deck, runs):
+        self.deck, self.runs = deck, Path(runs)
+        self.session = None
+        self.children = {}
+
+    def load(self):
+        """Load the deck; returns the seconds it took."""
+        if self.deck is None:
+            return 0.0
+        from . import spice
+        started = time.perf_counter()
+        self.session = spice.Session(self.runs / f"deck-{self.deck.key}")
+        self.session.load(self.deck.name, self.deck.text)
+        return time.perf_counter() - started
+
+    def start(self, token, job):
+        """Fork the child of one job; its outcome comes back through `finished`."""
+        reader, writer = multiprocessing.Pipe(duplex=False)
+        sys.stdout.flush()
+        sys.stderr.flush()
+        pid = os.fork()
+        if pid == 0:
+            try:
+                reader.close()
+                _die_with_parent()
+                writer.send_bytes(_outcome(job, self.runs, self.session))
+            finally:
+                sys.stdout.flush()
+                sys.stderr.flush()
+                os._exit(0)
+        writer.close()
+        self.children[reader] = (token, pid, time.monotonic())
+
+    def finished(self, reader):
+        """(token, pickled outcome or None where the child died, exit status, seconds)."""
+        token, pid, started = self.children.pop(reader)
+        try:
+            data = reader.recv_bytes()
+        except (EOFError, OSError):
+            data = None
+        reader.close()
+        _, status = os.waitpid(pid, 0)
+        return token, data, os.waitstatus_to_exitcode(status), time.monotonic() - started
+
+
+def _pickled_error(error):
+    try:
+        data = pickle.dumps(error)
+        pickle.loads(data)
+        return data
+    except Exception:
+        return pickle.dumps(JobError(one_line(error)))
+
+
+def host_main(connection, deck, runs):
+    """The body of a host process of the local pool.
+
+    It loads its deck, says ("loaded", seconds) or ("load-failed", error), then forks a child
+    for each ("run", token, job) and sends ("done", token, outcome, status, seconds) as each
+    ends, until ("stop",) and its last child.
+    """
+    _die_with_parent()
+    host = Host(deck, runs)
+    try:
+        seconds = host.load()
+    except Exception as error:
+        traceback.print_exc()
+        connection.send(("load-failed", _pickled_error(error)))
+        return
+    connection.send(("loaded", seconds))
+    stopping = False
+    while not stopping or host.children:
+        waiting = list(host.children) + ([] if stopping else [connection])
+        for ready in multiprocessing.connection.wait(waiting):
+            if ready is connection:
+                try:
+                    message = connection.recv()
+                except EOFError:
+                    message = ("stop",)
+                if message[0] == "run":
+                    host.start(message[1], message[2])
+                else:
+                    stopping = True
+                continue
+            connection.send(("done",) + host.finished(ready))
 
 
 # a job under Dask
 
 CHILD = "from flintcv.jobs import child; child()"
-PR_SET_PDEATHSIG = 1
 
 
-def _call_alone(job, runs, folder):
-    """Run one job in a Python process of its own and return its result, for a Dask worker.
+def _call_alone(deck, group, runs, folder):
+    """Run the jobs of one deck in a Python process of its own, for a Dask worker, and return
+    [(pickled outcome or None, exit status)] in their order.
 
-    A Dask worker lives long and libngspice keeps its state per process, so each job gets a
-    fresh child. The child starts in `folder`, the working folder of the run() that sent the
-    job, so that relative paths in the job mean what they mean to a local pool. The job goes
-    in on the child's standard input, pickled after our import path so that the child can
-    find the job's module, and the outcome comes back on its output.
+    A Dask worker lives long and libngspice keeps its state per process, so each group gets
+    a fresh host, which forks a child for each job in turn. The host starts in `folder`, the
+    working folder of the run() that sent the jobs, so that relative paths mean what they
+    mean to a local pool. The jobs go in on its standard input, pickled after our import path
+    so that it can find their modules, and the outcomes come back on its output.
     """
-    payload = pickle.dumps((os.getpid(), sys.path, pickle.dumps((job, runs))))
+    payload = pickle.dumps((os.getpid(), sys.path, pickle.dumps((deck, group, runs))))
     done = subprocess.run([sys.executable, "-c", CHILD], input=payload, stdout=subprocess.PIPE,
                           cwd=folder, env={**os.environ, **dict.fromkeys(THREADS, "1")})
     try:
-        succeeded, value = pickle.loads(done.stdout)
+        outcomes = pickle.loads(done.stdout)
     except Exception:
-        succeeded = None
-    if done.returncode or succeeded is None:
-        raise BrokenProcessPool(f"the process of job {job.name} exited with status "
+        outcomes = None
+    if done.returncode or outcomes is None:
+        names = ", ".join(job.name for job in group)
+        raise BrokenProcessPool(f"the process of job {names} exited with status "
                                 f"{done.returncode} and returned no result")
-    if not succeeded:
-        raise value
-    return value
+    return outcomes
 
 
 def child():
-    """The body of the child process that `_call_alone` starts."""
+    """The body of the host process that `_call_alone` starts."""
     out = os.fdopen(os.dup(1), "wb")
-    # the job's prints and ngspice's own go to standard error, so the output holds only the outcome
+    # the jobs' prints and ngspice's own go to standard error, so the output holds only outcomes
     os.dup2(2, 1)
     parent, path, blob = pickle.load(sys.stdin.buffer)
 
-    # A Dask worker that is killed would leave this job running, while its rescheduled copy
-    # writes the same files, so we ask Linux to kill us when the parent goes.
-    ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, int(signal.SIGKILL))
+    # A Dask worker that is killed would leave these jobs running, while their rescheduled
+    # copies write the same files, so we ask Linux to kill us when the parent goes.
+    _die_with_parent()
     if os.getppid() != parent:
-        sys.exit("the Dask worker that started this job has gone")
+        sys.exit("the Dask worker that started these jobs has gone")
 
     sys.path[:] = path + [p for p in sys.path if p not in path]
+    deck, group, runs = pickle.loads(blob)
+    host = Host(deck, runs)
     try:
-        job, runs = pickle.loads(blob)
-        outcome = (True, _call(job, runs))
+        host.load()
     except Exception as error:
         traceback.print_exc()
-        outcome = (False, error)
-    # the outcome is unpickled here too, because an exception whose class takes other
-    # arguments pickles but fails to unpickle in the worker
-    try:
-        data = pickle.dumps(outcome)
-        pickle.loads(data)
-    except Exception as error:
-        succeeded, value = outcome
-        text = f"its result cannot be pickled: {one_line(error)}" if succeeded else one_line(value)
-        data = pickle.dumps((False, JobError(text)))
-    out.write(data)
+        data = pickle.loads(_pickled_error(error))
+        outcomes = [(pickle.dumps((False, data, 0)), 0) for _ in group]
+    else:
+        outcomes = []
+        for number, job in enumerate(group):
+            host.start(number, job)
+            (reader,) = host.children
+            _, data, status, _ = host.finished(reader)
+            outcomes.append((data, status))
+    out.write(pickle.dumps(outcomes))
     out.close()
 
 
@@ -221,25 +369,53 @@ class Progress:
             self.bar.close()
 
 
-def _pool(workers, count):
-    context = multiprocessing.get_context("spawn")
-    return ProcessPoolExecutor(max_workers=min(workers, count), mp_context=context,
-                               max_tasks_per_child=1)
+class Summary:
+    """Loads, job seconds and load seconds of one run, for its summary line."""
+
+    def __init__(self):
+        self.loads = 0
+        self.load_seconds = 0.0
+        self.job_seconds = 0.0
+
+    def add(self, other):
+        self.loads += other.loads
+        self.load_seconds += other.load_seconds
+        self.job_seconds += other.job_seconds
+
+    def line(self, desc, count, wall, workers):
+        busy = (self.job_seconds + self.load_seconds) / (wall * workers) if wall > 0 else 0.0
+        return (f"{desc}: {count} jobs, {self.loads} loads, {wall:.1f} s on {workers} workers, "
+                f"busy {100 * busy:.0f}%")
+
+
+# the summary of the last run() in this process, for the stages and tests that read it
+last_summary = None
+
+
+def group_key(job, index, share=True):
+    """Jobs of one key run in one host: those of one deck when sharing, a deck-less job alone."""
+    if job.deck is None:
+        return ("alone", index)
+    if not share:
+        return ("own", index)
+    return ("deck", job.deck.key)
 
 
 def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream=None,
-        scheduler=None):
-    """Run jobs in fresh processes and return their results in order.
+        scheduler=None, share=True, summary=None):
+    """Run jobs and return their results in order.
 
-    Without `keep_going` the first error is raised. With it, a job that raises gives a
-    `Failed`; a process that dies breaks the pool, so the jobs it left unfinished run again
-    one at a time, each in a pool of its own, to find which one died.
+    Jobs of one deck run in children of one host that loaded it. With `share` false every job
+    gets a host of its own, which loads its deck for it alone. Without `keep_going` the first
+    error is raised. With it, a job that raises gives a `Failed`, and a job whose process died
+    runs once more in a host of its own before it gives one.
 
     With `scheduler`, the address of a Dask scheduler (by default the one given to
-    `use_scheduler`), the jobs run on its cluster instead and `workers` is not used. Each job
-    then starts a process of its own inside a Dask worker, so a process that dies is known at
-    once and nothing runs again.
+    `use_scheduler`), the jobs of each deck go to its cluster as one task instead and
+    `workers` is not used; there a process that dies is known at once and nothing runs again.
+    The run's loads and busy share are printed at its end and added to `summary` if given.
     """
+    global last_summary
     runs = Path(build) / "runs"
     workers = workers or workers_default()
     scheduler = scheduler or default_scheduler
@@ -253,53 +429,233 @@ def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream
         os.environ.setdefault(name, "1")
     results = [None] * len(jobs)
     progress = Progress(len(jobs), desc, stream)
+    own = Summary()
+    started = time.monotonic()
     try:
         if scheduler:
-            call = functools.partial(_call_alone, folder=os.getcwd())
             with _cluster(scheduler) as executor:
-                died = _gather(executor, call, jobs, runs, results, keep_going, progress)
-            for i in died:
-                results[i] = Failed(jobs[i].name, "its worker process died")
-                progress.update(results[i])
-            return results
-
-        with _pool(workers, len(jobs)) as pool:
-            unfinished = _gather(pool, _call, jobs, runs, results, keep_going, progress)
-
-        # after a process died: the rest one at a time
-        for i in unfinished:
-            with _pool(1, 1) as pool:
-                try:
-                    results[i] = pool.submit(_call, jobs[i], str(runs)).result()
-                except BrokenProcessPool:
-                    results[i] = Failed(jobs[i].name, "its worker process died")
-                except Exception as error:
-                    results[i] = Failed(jobs[i].name, one_line(error))
-            progress.update(results[i] if isinstance(results[i], Failed) else None)
+                _dask(executor, jobs, runs, results, keep_going, progress, own, share)
+            used = len({group_key(job, i, share) for i, job in enumerate(jobs)})
+        else:
+            used = min(workers, len(jobs))
+            _Pool(jobs, runs, used, results, keep_going, progress, own, share).run()
     finally:
         progress.close()
+    last_summary = own
+    if summary is not None:
+        summary.add(own)
+    print(own.line(desc, len(jobs), time.monotonic() - started, used), flush=True)
     return results
 
 
-def _gather(executor, call, jobs, runs, results, keep_going, progress):
-    """Submit every job and fill `results` in job order; return the jobs a dead process left."""
-    futures = {executor.submit(call, job, str(runs)): i for i, job in enumerate(jobs)}
-    died = []
+def _groups(jobs, share):
+    """{key: [job positions]} in the order of each key's first job."""
+    groups = {}
+    for i, job in enumerate(jobs):
+        groups.setdefault(group_key(job, i, share), []).append(i)
+    return groups
+
+
+def _dask(executor, jobs, runs, results, keep_going, progress, summary, share):
+    """Each group of jobs as one task of the cluster; fills `results` in job order."""
+    call = functools.partial(_call_alone, folder=os.getcwd())
+    groups = list(_groups(jobs, share).values())
+    futures = {executor.submit(call, jobs[group[0]].deck, [jobs[i] for i in group], str(runs)): group
+               for group in groups}
+    for group in groups:
+        summary.loads += jobs[group[0]].deck is not None
     for future in as_completed(futures):
-        i = futures[future]
+        group = futures[future]
         try:
-            results[i] = future.result()
+            outcomes = future.result()
         except BrokenProcessPool:
             if not keep_going:
                 raise
-            died.append(i)
-            continue
-        except Exception as error:
-            if not keep_going:
-                raise
-            results[i] = Failed(jobs[i].name, one_line(error))
-        progress.update(results[i] if isinstance(results[i], Failed) else None)
-    return sorted(died)
+            outcomes = [(None, None)] * len(group)
+        for i, (data, status) in zip(group, outcomes):
+            results[i] = _result(jobs[i], data, status, keep_going, summary)
+            progress.update(results[i] if isinstance(results[i], Failed) else None)
+
+
+def _result(job, data, status, keep_going, summary):
+    """A job's result from its pickled outcome; None for data means that its process died."""
+    if data is None:
+        if not keep_going:
+            raise BrokenProcessPool(f"the process of job {job.name} exited with status {status} "
+                                    "and returned no result")
+        return Failed(job.name, "its worker process died")
+    succeeded, value, loads = pickle.loads(data)
+    summary.loads += loads
+    if succeeded:
+        return value
+    if not keep_going:
+        raise value
+    return Failed(job.name, one_line(value))
+
+
+class _HostProcess:
+    """The main process's handle on one host of the local pool."""
+
+    def __init__(self, context, key, deck, runs):
+        self.key, self.deck = key, deck
+        self.connection, end = context.Pipe()
+        self.process = context.Process(target=host_main, args=(end, deck, str(runs)),
+                                       name=f"flint-cv host {key[0]}")
+        self.process.start()
+        end.close()
+        self.loaded = False
+        self.running = set()
+        self.stopped = False
+
+    def send(self, message):
+        self.connection.send(message)
+
+    def stop(self):
+        if not self.stopped:
+            self.stopped = True
+            try:
+                self.connection.send(("stop",))
+            except (BrokenPipeError, OSError):
+                pass
+
+    def end(self):
+        self.process.join()
+        self.connection.close()
+
+
+class _Pool:
+    """At most `workers` processes busy at once, each a host loading its deck or a job's child.
+
+    Hosts are started for groups in the order of their first job, and a loaded host with jobs
+    left takes a free worker before a new host starts, so a group's jobs run side by side.
+    """
+
+    def __init__(self, jobs, runs, workers, results, keep_going, progress, summary, share):
+        self.jobs, self.runs, self.workers = jobs, runs, workers
+        self.results, self.keep_going, self.progress = results, keep_going, progress
+        self.summary = summary
+        self.context = multiprocessing.get_context("spawn")
+        self.waiting = {key: deque(group) for key, group in _groups(jobs, share).items()}
+        self.order = list(self.waiting)
+        self.hosts = {}
+        self.deaths = {}
+        self.busy = 0
+
+    def run(self):
+        try:
+            while self._fill() or self.hosts:
+                self._retire()
+                if not self.hosts:
+                    continue
+                connections = {h.connection: h for h in self.hosts.values()}
+                sentinels = {h.process.sentinel: h for h in self.hosts.values()}
+                for ready in multiprocessing.connection.wait(list(connections) + list(sentinels)):
+                    if ready in connections:
+                        self._message(connections[ready])
+                    elif sentinels[ready].key in self.hosts:
+                        self._host_died(sentinels[ready])
+        finally:
+            for host in self.hosts.values():
+                host.process.kill()
+                host.end()
+
+    def _first(self, key):
+        return self.waiting[key][0] if self.waiting.get(key) else None
+
+    def _fill(self):
+        """Start jobs on loaded hosts and load decks while workers are free; whether any job is
+        left to start."""
+        while self.busy < self.workers:
+            loaded = [h for h in self.hosts.values() if h.loaded and self.waiting[h.key]]
+            if loaded:
+                host = min(loaded, key=lambda h: self._first(h.key))
+                i = self.waiting[host.key].popleft()
+                host.send(("run", i, self.jobs[i]))
+                host.running.add(i)
+                self.busy += 1
+                continue
+            fresh = [k for k in self.order if k not in self.hosts and self.waiting[k]]
+            if not fresh:
+                break
+            key = min(fresh, key=self._first)
+            deck = self.jobs[self._first(key)].deck
+            self.hosts[key] = _HostProcess(self.context, key, deck, self.runs)
+            self.busy += 1
+        return any(self.waiting.values())
+
+    def _retire(self):
+        for key, host in list(self.hosts.items()):
+            if host.loaded and not host.running and not self.waiting[key]:
+                host.stop()
+                host.end()
+                del self.hosts[key]
+
+    def _message(self, host):
+        try:
+            message = host.connection.recv()
+        except (EOFError, OSError):
+            self._host_died(host)
+            return
+        if message[0] == "loaded":
+            host.loaded = True
+            self.busy -= 1
+            if host.deck is not None:
+                self.summary.loads += 1
+                self.summary.load_seconds += message[1]
+        elif message[0] == "load-failed":
+            self.busy -= 1
+            error = pickle.loads(message[1])
+            del self.hosts[host.key]
+            host.end()
+            while self.waiting[host.key]:
+                i = self.waiting[host.key].popleft()
+                if not self.keep_going:
+                    raise error
+                self._done(i, Failed(self.jobs[i].name, one_line(error)))
+        else:
+            _, i, data, status, seconds = message
+            self.busy -= 1
+            host.running.discard(i)
+            self.summary.job_seconds += seconds
+            if data is None and self.keep_going and self.deaths.get(i, 0) < DEATH_RETRIES:
+                self._again(i)
+                return
+            self._done(i, _result(self.jobs[i], data, status, self.keep_going, self.summary))
+
+    def _again(self, i):
+        """Run a job whose process died once more, alone in a host of its own."""
+        self.deaths[i] = self.deaths.get(i, 0) + 1
+        key = ("again", i, self.deaths[i])
+        self.waiting[key] = deque([i])
+        self.order.append(key)
+
+    def _host_died(self, host):
+        """A host that died takes its running jobs with it; they and its waiting jobs go on."""
+        if host.key not in self.hosts:
+            return
+        del self.hosts[host.key]
+        self.busy -= len(host.running) + (0 if host.loaded else 1)
+        host.process.join()
+        lost = sorted(host.running)
+        if not self.keep_going:
+            names = ", ".join(self.jobs[i].name for i in lost) or "none"
+            raise BrokenProcessPool(f"the host of deck {host.key} died (exit status "
+                                    f"{host.process.exitcode}; jobs running: {names})")
+        for i in lost:
+            if self.deaths.get(i, 0) < DEATH_RETRIES:
+                self._again(i)
+            else:
+                self._done(i, Failed(self.jobs[i].name, "its worker process died"))
+        if self.waiting[host.key]:
+            self.deaths[host.key] = self.deaths.get(host.key, 0) + 1
+            if self.deaths[host.key] > DEATH_RETRIES:
+                while self.waiting[host.key]:
+                    i = self.waiting[host.key].popleft()
+                    self._done(i, Failed(self.jobs[i].name, "its worker process died"))
+
+    def _done(self, i, result):
+        self.results[i] = result
+        self.progress.update(result if isinstance(result, Failed) else None)
 
 
 # device table jobs
@@ -354,7 +710,8 @@ def table_sets(sizes, corners):
 
 
 def merge_sets(sets):
-    """One set a device and process, holding the union of the temperatures, in a fixed order."""
+    """One set a device and process, holding the union of the temperatures and the ones that
+    refinement gave its flavour inside their span, in a fixed order."""
     merged = {}
     for s in sets:
         if s.process not in kit.PROCESSES:
@@ -371,7 +728,8 @@ def merge_sets(sets):
         temps, grids = merged.setdefault(key, (set(), set()))
         temps.update(float(t) for t in s.temps)
         grids.update(s.grids)
-    return [TableSet(*key, tuple(sorted(t)), tuple(g for g in tables.SWEEPS if g in grids))
+    return [TableSet(*key, tables.served_temps(key[0], t),
+                     tuple(g for g in tables.SWEEPS if g in grids))
             for key, (t, grids) in sorted(merged.items())]
 
 

@@ -275,8 +275,9 @@ class Session:
 
     Each further load in a process parses the model library more slowly than the last (four
     loads of one deck with ngspice 45 took 9.7, 26.0, 45.4 and 77.8 s, even with `remcirc`
-    between, in `python tests/cases/reload_probe.py FOLDER` at commit 580ca4b), so a job loads
-    one deck and the job runner gives it a fresh process.
+    between, in `python tests/cases/reload_probe.py FOLDER` at commit 580ca4b), so a process
+    loads one deck. The job runner loads a deck once in a host process and forks a child for
+    each job of that deck; the child's session `enter`s the job and may load no other deck.
     """
 
     def __init__(self, run_dir):
@@ -284,7 +285,19 @@ class Session:
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.circuit = None
         self.loads = 0
+        self.held = False
         library()
+
+    def enter(self, run_dir):
+        """Begin a job in a child of the process that loaded the deck: the job's own run folder,
+        with the deck written there, and the circuit's whole state written again. The job may
+        load that deck and no other."""
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.held = True
+        if self.circuit is not None:
+            self.circuit.deck_path.write_text(self.circuit.deck_text)
+            self.circuit.apply()
 
     @property
     def version(self):
@@ -295,6 +308,11 @@ class Session:
         if (self.circuit and self.circuit.name == name and self.circuit.deck_text == deck_text
                 and library().circuit is self.circuit):
             return self.circuit
+        if self.held:
+            held = self.circuit.name if self.circuit else "no deck"
+            raise SpiceError(f"this job runs in a session that holds {held} and may load no other "
+                             f"deck, but it loads {name}; its Job.deck must be the deck it loads",
+                             self.run_dir / f"{name}.spice")
         lines = deck_text.splitlines()
         if not lines or not lines[0].startswith("*"):
             raise SpiceError(f"deck {name} has no title line")

@@ -315,6 +315,21 @@ def test_dask_job_starts_in_the_working_folder_of_its_run(cluster, tmp_path, mon
     assert (tmp_path / "relative.mark").read_text() == "done\n"
 
 
+def rc_job(session, deck):
+    circuit = session.load(deck.name, deck.text)
+    return float(circuit.run("op", ["v1#branch"])["v1#branch"][0]), os.getpid()
+
+
+def test_dask_runs_the_jobs_of_one_deck_on_one_load(cluster, tmp_path):
+    deck = jobs.Deck("rc", "* rc probe\nv1 a 0 1\nr1 a 0 1000\n.end\n")
+    work = [jobs.Job(f"rc-{i}", rc_job, (deck,), {}, deck) for i in range(3)]
+    work.append(jobs.Job("alone", marked_job, (3,)))
+    results = jobs.run(work, build=tmp_path, scheduler=cluster.scheduler_address)
+    assert jobs.last_summary.loads == 1
+    assert [r[0] for r in results[:3]] == [pytest.approx(-1e-3)] * 3
+    assert len({r[1] for r in results[:3]} | {results[3][2]}) == 4
+
+
 def test_dask_gives_every_job_a_fresh_process(cluster, tmp_path):
     work = [jobs.Job(f"job-{i}", marked_job, (i,)) for i in range(4)]
     results = jobs.run(work, build=tmp_path, scheduler=cluster.scheduler_address)

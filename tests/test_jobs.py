@@ -121,3 +121,96 @@ def test_a_terminal_gets_a_bar_and_no_lines(tmp_path, capsys):
              desc="probe", stream=stream)
     assert "jobs done" not in capsys.readouterr().out
     assert "probe" in stream.getvalue() and "3/3" in stream.getvalue()
+
+
+# jobs that share a deck
+
+def rc_deck(title="rc probe"):
+    """A deck without models: a resistor whose value follows the temperature, and a parameter."""
+    return jobs.Deck("rc", "\n".join([f"* {title}", ".param r=1000", "v1 a 0 1",
+                                      "r1 a 0 {r} tc1=0.01", ".end", ""]))
+
+
+def rc_job(session, deck, r=None, temp=None):
+    """The current through the resistor, after an optional change of size and temperature."""
+    circuit = session.load(deck.name, deck.text)
+    if r is not None:
+        circuit.set(params={"r": r})
+    if temp is not None:
+        circuit.set(temp=temp)
+    current = float(circuit.run("op", ["v1#branch"])["v1#branch"][0])
+    return current, os.getpid(), str(session.run_dir)
+
+
+def test_jobs_of_one_deck_share_one_load(tmp_path, capsys):
+    deck = rc_deck()
+    work = [jobs.Job(f"rc-{i}", rc_job, (deck,), {"temp": 27.0 + i}, deck) for i in range(4)]
+    results = jobs.run(work, build=tmp_path, workers=2, desc="rc")
+    assert jobs.last_summary.loads == 1
+    assert len({r[1] for r in results}) == 4
+    assert [r[2] for r in results] == [str(tmp_path / "runs" / f"rc-{i}") for i in range(4)]
+    assert all((tmp_path / "runs" / f"rc-{i}" / "rc.spice").read_text() == deck.text for i in range(4))
+    # 1 V across 1 kohm with tc1 = 0.01 a degree above 27 C
+    for i, (current, _, _) in enumerate(results):
+        assert -current == pytest.approx(1e-3 / (1 + 0.01 * i), rel=1e-9)
+    line = [x for x in capsys.readouterr().out.splitlines() if x.startswith("rc: 4 jobs")]
+    assert len(line) == 1 and ", 1 loads, " in line[0] and " on 2 workers, busy " in line[0]
+
+
+def test_each_job_loads_its_own_deck_when_not_sharing(tmp_path):
+    deck = rc_deck()
+    work = [jobs.Job(f"rc-{i}", rc_job, (deck,), {}, deck) for i in range(3)]
+    jobs.run(work, build=tmp_path, workers=2, share=False)
+    assert jobs.last_summary.loads == 3
+
+
+@pytest.mark.parametrize("order", ["changed first", "changed last"])
+def test_a_job_after_one_that_changed_the_session_equals_a_fresh_load(tmp_path, order):
+    deck = rc_deck()
+    changed = jobs.Job("changed", rc_job, (deck,), {"r": 2000.0, "temp": 125.0}, deck)
+    after = jobs.Job("after", rc_job, (deck,), {}, deck)
+    work = [changed, after] if order == "changed first" else [after, changed]
+    shared = dict(zip([j.name for j in work], jobs.run(work, build=tmp_path / "shared", workers=1)))
+    assert jobs.last_summary.loads == 1
+    (fresh,) = jobs.run([jobs.Job("fresh", rc_job, (deck,), {}, deck)], build=tmp_path / "fresh",
+                        workers=1, share=False)
+    assert shared["after"][0] == fresh[0]
+    assert shared["changed"][0] != fresh[0]
+
+
+def test_a_job_may_load_no_other_deck_than_its_own(tmp_path):
+    declared, other = rc_deck(), rc_deck("another rc probe")
+    work = [jobs.Job("other", rc_job, (other,), {}, declared)]
+    (result,) = jobs.run(work, build=tmp_path, workers=1, keep_going=True)
+    assert isinstance(result, jobs.Failed)
+    assert "may load no other deck" in result.error and "its Job.deck must be" in result.error
+
+
+def test_a_deck_that_does_not_load_fails_each_of_its_jobs(tmp_path):
+    broken = jobs.Deck("broken", "* broken probe\nr1 a 0 {undefined_parameter}\n.end\n")
+    work = [jobs.Job(f"broken-{i}", rc_job, (broken,), {}, broken) for i in range(2)]
+    work.append(jobs.Job("fine", marked_job, (2,)))
+    results = jobs.run(work, build=tmp_path, workers=2, keep_going=True)
+    assert [type(r).__name__ for r in results] == ["Failed", "Failed", "tuple"]
+    assert all(r.error.startswith("SpiceError: ngspice could not load the deck") for r in results[:2])
+    from flintcv import spice
+    with pytest.raises(spice.SpiceError, match="could not load the deck"):
+        jobs.run(work[:1], build=tmp_path / "again", workers=1)
+
+
+def dying_rc_job(session, deck):
+    session.load(deck.name, deck.text)
+    os._exit(9)
+
+
+def test_a_child_that_dies_fails_alone_after_a_second_try(tmp_path):
+    deck = rc_deck()
+    work = [jobs.Job("before", rc_job, (deck,), {}, deck), jobs.Job("dying", dying_rc_job, (deck,), {}, deck),
+            jobs.Job("after", rc_job, (deck,), {}, deck)]
+    results = jobs.run(work, build=tmp_path, workers=2, keep_going=True)
+    assert results[1] == jobs.Failed("dying", "its worker process died")
+    assert -results[0][0] == pytest.approx(1e-3) and -results[2][0] == pytest.approx(1e-3)
+    # the shared host and the one of the second try
+    assert jobs.last_summary.loads == 2
+    with pytest.raises(BrokenProcessPool, match="job dying exited with status 9"):
+        jobs.run(work[1:2], build=tmp_path / "again", workers=1)

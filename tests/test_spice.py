@@ -154,6 +154,33 @@ def test_return_to_start(sequences):
         same(seen[label], seen["start"])
 
 
+# one deck shared by the jobs of a run
+
+def probe_job(session, deck, w=None, temp=None):
+    """The probe measured after an optional change of size and temperature."""
+    circuit = session.load(deck.name, deck.text)
+    if w is not None:
+        circuit.set(params={"w": w})
+    if temp is not None:
+        circuit.set(temp=temp)
+    return measure(circuit)
+
+
+@pytest.mark.slow
+def test_a_job_after_one_that_left_another_temperature_and_size_equals_a_fresh_load(tmp_path):
+    deck = jobs.Deck("shared", probe_deck(START["w"], START["vg"]))
+    work = [jobs.Job("leaves", probe_job, (deck,), {"w": 0.5, "temp": 125.0}, deck),
+            jobs.Job("after", probe_job, (deck,), {}, deck)]
+    leaves, after = jobs.run(work, build=tmp_path / "shared", workers=1)
+    assert jobs.last_summary.loads == 1
+    (fresh,) = jobs.run([jobs.Job("fresh", probe_job, (deck,), {}, deck)], build=tmp_path / "fresh",
+                        workers=1, share=False)
+    # the same numbers, bit for bit, and the bin of the deck's own size
+    assert after == fresh
+    assert after[2] == "nshort_model.40" and leaves[2] == "nshort_model.48"
+    assert leaves[0] / fresh[0] > 10
+
+
 # memory over a long session
 
 ANALYSES = 20_000
