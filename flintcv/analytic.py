@@ -294,11 +294,18 @@ def vth(circuit, flavour, vgs, vds, vsb):
     return abs(float(circuit.show(device, ["vth"])["vth"]))
 
 
+def deck(flavour, w, l, process):
+    """The jobs.Deck of one device's calculator runs."""
+    fl = kit.flavour(flavour)
+    return jobs.Deck(f"analytic_{fl.short}", _deck(fl.name, float(w), float(l), process))
+
+
 def sky130(session, flavour, w, l, process, temp, biases):
     """The calculator's terms for one sky130 device at own-frame biases (vgs, vds, vsb)."""
     fl = kit.flavour(flavour)
     w, l = float(w), float(l)
-    circuit = session.load(f"analytic_{fl.short}", _deck(fl.name, w, l, process))
+    own = deck(fl.name, w, l, process)
+    circuit = session.load(own.name, own.text)
     circuit.set(temp=temp)
     params, chosen = read_params(circuit, fl.name, w, l)
     geometry = single_finger(w, l)
@@ -407,8 +414,9 @@ def check(points, name, build="build", workers=None):
     points = list(points)
     if not points:
         raise AnalyticError("no devices to hold against the calculator")
+    # the temperatures of one device share its loaded deck
     work = [jobs.Job(f"analytic-{kit.flavour(f).short}-w{w:g}-l{l:g}-{p}-{t:g}", compare_job,
-                     (f, w, l, p, t, str(build)))
+                     (f, w, l, p, t, str(build)), deck=deck(f, w, l, p))
             for f, w, l, p, t in points]
     outcome = jobs.run(work, build=build, workers=workers, desc="analytic check", keep_going=True)
     problems, record = [], []

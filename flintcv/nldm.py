@@ -614,40 +614,70 @@ def nearest(points, slew, load):
 
 
 def history_times(kind):
-    """The times of a three-state deck: the history edge, the side inputs' change, the hold's
-    opening and the timed edge. A disable run has no history, so its steps are flat and early."""
+    """The times (s) of a three-state run, the deck's t_ parameters: the history edge, the side
+    inputs' change, the hold's opening and the timed edge. A disable run has no history, so
+    its steps are flat and early."""
     if kind == logic.ENABLE:
         history, side, start = ENABLE_HISTORY, ENABLE_SIDE_CHANGE, ENABLE_START
         edge = HISTORY_EDGE
     else:
         history, side, start, edge = START / 5, START * 2 / 5, START, START / 10
     release = start - RELEASE_LEAD if kind == logic.ENABLE else start * 4 / 5
-    return {"history": repr(history), "history_end": repr(history + edge),
-            "side_change": repr(side), "side_changed": repr(side + edge),
-            "release": repr(release), "released": repr(release + min(RELEASE_TIME, edge)),
-            "start": repr(start)}
+    return {"history": history, "history_end": history + edge, "side": side,
+            "side_end": side + edge, "release": release,
+            "released": release + min(RELEASE_TIME, edge), "start": start}
 
 
-def deck_text(cell, corner, pin, output, netlist_file, template=DECK, kind=COMBINATIONAL):
-    c = kit.corner(corner)
-    if pin not in cell.inputs or output not in cell.outputs:
-        raise NldmError(f"{cell.name} has no input {pin} or no output {output}")
-    others = [p.lower() for p in cell.inputs if p != pin]
-    fields = {"cell": cell.name, "pin": pin, "output": output, "corner": corner,
-              "models": kit.models_lib(), "process": c.process,
-              "netlist": Path(netlist_file).resolve(), "vdd": repr(c.vdd),
-              "start": repr(START), "pin_node": pin.lower(), "output_node": output.lower(),
-              "ports": " ".join(p.lower() for p in cell.ports)}
+def input_waveform(pin, kind=COMBINATIONAL):
+    """The source of one input in a cell's deck, its levels named after the pin."""
+    node = pin.lower()
     if kind == COMBINATIONAL:
-        fields["side_sources"] = "\n".join(f"vside_{p} {p} 0 0" for p in others)
-        return string.Template(Path(template).read_text()).substitute(fields)
-    times = history_times(kind)
-    fields.update(times, pull_ohms=repr(PULL_OHMS), hold_ohms=repr(HOLD_OHMS),
-                  side_params=" ".join(f"side_{p}_first=0 side_{p}=0" for p in others) or "none=0",
-                  side_sources="\n".join(
-                      f"vside_{p} {p} 0 pwl(0 {{side_{p}_first}} {times['side_change']} "
-                      f"{{side_{p}_first}} {times['side_changed']} {{side_{p}}})" for p in others))
+        low, high = f"{{low_{node}}}", f"{{high_{node}}}"
+        return (f"vin_{node} {node} 0 pwl(0 {low} {START!r} {low} {{{START!r}+ramp_rise}} {high} "
+                f"{{{START!r}+ramp_rise+hold}} {high} {{{START!r}+ramp_rise+hold+ramp_fall}} {low})")
+    first, second, third, last = (f"{{{name}_{node}}}" for name in ("first", "second", "third", "last"))
+    return (f"vin_{node} {node} 0 pwl(0 {first} {{t_history}} {first} {{t_history_end}} {second} "
+            f"{{t_side}} {second} {{t_side_end}} {third} {{t_start}} {third} {{t_start+ramp}} {last})")
+
+
+def level_names(cell, kind=COMBINATIONAL):
+    """The deck parameters that hold the inputs' levels, in input order."""
+    names = ("low", "high") if kind == COMBINATIONAL else ("first", "second", "third", "last")
+    return [f"{name}_{pin.lower()}" for pin in cell.inputs for name in names]
+
+
+def deck_text(cell, corner, netlist_file, template=DECK, kind=COMBINATIONAL):
+    """The cell's deck at a corner, shared by every arc and side state of one kind: each input
+    has its own source and levels, and each output its own load."""
+    c = kit.corner(corner)
+    if kind != COMBINATIONAL and len(cell.outputs) != 1:
+        raise NldmError(f"{cell.name}: a three-state bench takes a cell with one output, not "
+                        f"{', '.join(cell.outputs)}")
+    fields = {"cell": cell.name, "corner": corner, "models": kit.models_lib(), "process": c.process,
+              "netlist": Path(netlist_file).resolve(), "vdd": repr(c.vdd),
+              "ports": " ".join(p.lower() for p in cell.ports),
+              "levels": " ".join(f"{name}=0" for name in level_names(cell, kind)),
+              "loads": " ".join(f"load_{o.lower()}=0" for o in cell.outputs),
+              "inputs": "\n".join(input_waveform(p, kind) for p in cell.inputs),
+              "load_lines": "\n".join(f"cload_{o.lower()} {o.lower()} 0 {{load_{o.lower()}}}"
+                                      for o in cell.outputs)}
+    if kind != COMBINATIONAL:
+        node = cell.outputs[0].lower()
+        times = history_times(logic.ENABLE)
+        fields.update(pull_ohms=repr(PULL_OHMS), hold_ohms=repr(HOLD_OHMS),
+                      times=" ".join(f"t_{name}={value!r}" for name, value in times.items()),
+                      switch_lines="\n".join([f"spull {node} pull pull_on 0 pull_switch",
+                                              f"shold {node} pull hold_on 0 hold_switch"]))
     return string.Template(Path(template).read_text()).substitute(fields)
+
+
+def deck(cell_name, corner, build="build", kind=COMBINATIONAL):
+    """The jobs.Deck of a cell's bench of one kind at a corner."""
+    cell = netlist.load_cell(cell_name, build)
+    template = DECK if kind == COMBINATIONAL else THREE_STATE_DECK
+    suffix = "" if kind == COMBINATIONAL else "_three_state"
+    return jobs.Deck(f"nldm_{cell_name}{suffix}",
+                     deck_text(cell, corner, netlist.netlist_path(cell_name, build), template, kind))
 
 
 def history_state(cell_logic, pin, output, side_state, event):
@@ -674,23 +704,22 @@ def history_state(cell_logic, pin, output, side_state, event):
 
 
 class Bench:
-    """One arc's deck, loaded once, and the direct runs made on it."""
+    """One arc of a cell on the cell's deck, loaded once, and the direct runs made on it."""
 
     kind = COMBINATIONAL
-    template = DECK
     tables = TABLES
 
     def __init__(self, session, cell_name, corner, pin, output, build="build"):
         self.corner = kit.corner(corner)
         self.cell = netlist.load_cell(cell_name, build)
+        if pin not in self.cell.inputs or output not in self.cell.outputs:
+            raise NldmError(f"{cell_name} has no input {pin} or no output {output}")
         thresholds = kit.thresholds(corner)
         self.levels = Levels.read(thresholds)
         self.max_transition = max_transition(thresholds)
         self.pin, self.output = pin, output
-        text = deck_text(self.cell, corner, pin, output, netlist.netlist_path(cell_name, build),
-                         self.template, self.kind)
-        suffix = "" if self.kind == COMBINATIONAL else f"_{self.kind}"
-        self.circuit = session.load(f"nldm_{cell_name}_{pin}_{output}{suffix}", text)
+        own = deck(cell_name, corner, build, self.kind)
+        self.circuit = session.load(own.name, own.text)
         self.circuit.set(temp=self.corner.temp)
         self.sense = None
         self.side_state = None
@@ -709,7 +738,11 @@ class Bench:
             raise NldmError(f"side state {side_state} must give exactly {', '.join(others)}")
         if sense not in SENSES:
             raise NldmError(f"timing sense must be one of {', '.join(SENSES)}, not '{sense}'")
-        self.circuit.set(sources={f"vside_{p.lower()}": self.vdd * int(side_state[p]) for p in others})
+        levels = {}
+        for p in self.cell.inputs:
+            low, high = (0.0, self.vdd) if p == self.pin else (self.vdd * int(side_state[p]),) * 2
+            levels.update({f"low_{p.lower()}": low, f"high_{p.lower()}": high})
+        self.circuit.set(params=levels)
         self.side_state, self.sense = dict(side_state), sense
         self.results, self.settings = {}, {}
 
@@ -725,7 +758,7 @@ class Bench:
         """One run; `keep` is called with the plot still loaded, for `meas` statements."""
         ramp = self.ramp(slew, hold, tail)
         self.circuit.set(params={"ramp_rise": ramp.rise, "ramp_fall": ramp.fall, "hold": ramp.hold,
-                                 "load": load * 1e-12})
+                                 f"load_{self.output.lower()}": load * 1e-12})
         return (ramp,) + self._run(ramp.stop, step, slew, load, keep)
 
     def _run(self, stop, step, slew, load, keep):
@@ -838,8 +871,6 @@ class Bench:
 class ThreeStateBench(Bench):
     """One three-state arc's deck, with one input edge a run, and the direct runs made on it."""
 
-    template = THREE_STATE_DECK
-
     def __init__(self, session, cell_name, corner, pin, output, kind, build="build"):
         if kind not in logic.THREE_STATE_KINDS:
             raise NldmError(f"a three-state bench takes {' or '.join(logic.THREE_STATE_KINDS)}, "
@@ -868,11 +899,16 @@ class ThreeStateBench(Bench):
             raise NldmError(f"an enable run needs a history side state of {', '.join(others)}, "
                             f"and a disable run none, not {history!r}")
         start, end = (0.0, self.vdd) if event.input_edge == "rise" else (self.vdd, 0.0)
-        params = {"first_level": end if enable else start, "start_level": start,
-                  "end_level": end, "keep_pull": int(not enable), "hold": int(enable)}
+        params = {"keep_pull": int(not enable), "hold": int(enable)}
+        params.update({f"t_{name}": value for name, value in history_times(self.kind).items()})
+        pin = self.pin.lower()
+        params.update({f"first_{pin}": end if enable else start, f"second_{pin}": start,
+                       f"third_{pin}": start, f"last_{pin}": end})
         for p in others:
-            params[f"side_{p.lower()}"] = self.vdd * int(side_state[p])
-            params[f"side_{p.lower()}_first"] = self.vdd * int((history or side_state)[p])
+            first = self.vdd * int((history or side_state)[p])
+            level = self.vdd * int(side_state[p])
+            params.update({f"first_{p.lower()}": first, f"second_{p.lower()}": first,
+                           f"third_{p.lower()}": level, f"last_{p.lower()}": level})
         self.circuit.set(params=params, sources={"vpull": 0.0 if event.driven == "1" else self.vdd})
         self.history = dict(history) if history else None
         self.side_state, self.event, self.sense = dict(side_state), event, event.sense
@@ -880,12 +916,12 @@ class ThreeStateBench(Bench):
 
     def edge(self, slew, tail=0.0):
         return Edge(self.levels.ramp(slew * 1e-9, self.event.input_edge), tail,
-                    float(history_times(self.kind)["start"]))
+                    history_times(self.kind)["start"])
 
     def transient(self, slew, load, tail, step, keep=None):
         """One run; `keep` is called with the plot still loaded, for `meas` statements."""
         edge = self.edge(slew, tail)
-        self.circuit.set(params={"ramp": edge.ramp, "load": load * 1e-12})
+        self.circuit.set(params={"ramp": edge.ramp, f"load_{self.output.lower()}": load * 1e-12})
         return (edge,) + self._run(edge.stop, step, slew, load, keep)
 
     def measure(self, edge, waves):
@@ -1342,19 +1378,24 @@ def earlier_seconds(cell_name, corner, build="build"):
 
 
 def side_state_jobs(cell_name, cell_logic, corner, build="build"):
-    """One arc_job per arc and side state of a cell, in logic order."""
+    """One arc_job per arc and side state of a cell, in logic order, each on the cell's deck
+    of its kind, so that the jobs of a cell share one load a deck."""
     found = []
+    decks = {}
     for arc in cell_logic.arcs:
         if not arc.side_states:
             raise NldmError(f"{cell_name}: arc {arc.pin} to {arc.output} has no side state")
         options = {"build": build}
         if arc.kind != COMBINATIONAL:
             options["kind"] = arc.kind
+        bench = COMBINATIONAL if arc.kind == COMBINATIONAL else "three_state"
+        if bench not in decks:
+            decks[bench] = deck(cell_name, corner, build, arc.kind)
         for side_state in arc.side_states:
             found.append(jobs.Job(job_name(corner, cell_name, arc.pin, arc.output, side_state,
                                            arc.kind),
                                   arc_job, (cell_name, corner, arc.pin, arc.output, side_state),
-                                  dict(options)))
+                                  dict(options), decks[bench]))
     names = [job.name for job in found]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -1385,11 +1426,13 @@ def busy_share(job_seconds, wall_seconds, workers):
     return sum(job_seconds) / (wall_seconds * workers)
 
 
-def stage_line(corner, written, cells, failed, arcs, results, wall_seconds, workers=None):
+def stage_line(corner, written, cells, failed, arcs, results, wall_seconds, workers=None,
+               loads=0):
     """The stage summary; the busy share counts only the jobs that gave an arc record."""
     done = [result for result in results if isinstance(result, dict)]
     line = (f"nldm {corner}: {written} of {cells} cells written, {failed} failed, {arcs} arcs, "
-            f"{sum(result['runs'] for result in done)} runs in {wall_seconds:.1f} s")
+            f"{sum(result['runs'] for result in done)} runs; {len(results)} jobs, {loads} loads, "
+            f"{wall_seconds:.1f} s")
     if not results:
         return line + ", no jobs"
     used = min(workers or jobs.workers_default(), len(results))
@@ -1439,13 +1482,14 @@ def run(cells, corner, build="build", workers=None):
 
     # results go back to logic order, whatever the submission order
     results = [None] * len(job_list)
+    loaded = jobs.Summary()
 
     def run_jobs(positions):
         if not positions:
             return
         order = submission_order([estimates[i] for i in positions])
         returned = jobs.run([job_list[positions[k]] for k in order], build=build, workers=workers,
-                            desc="nldm", keep_going=True)
+                            desc="nldm", keep_going=True, summary=loaded)
         for k, result in zip(order, returned):
             results[positions[k]] = result
 
@@ -1528,5 +1572,5 @@ def run(cells, corner, build="build", workers=None):
     arcs = [arc for cell_name, a in by_cell.items() if cell_name not in failed for arc in a]
     ran = [result for result in results if result is not None]
     print(stage_line(corner, len(written), len(cells), len(failed), len(arcs), ran,
-                     time.monotonic() - started, workers))
+                     time.monotonic() - started, workers, loaded.loads))
     return written, failed

@@ -389,17 +389,48 @@ def test_measurement_against_ngspice_meas(tmp_path):
 
 # bench deck
 
-def test_deck_for_a_side_input_arc(tmp_path):
+def test_deck_serves_every_arc_of_the_cell(tmp_path):
     cell = netlist.read_cell("sky130_fd_sc_hd__nor3_1")
-    text = nldm.deck_text(cell, CORNER, "B", "Y", tmp_path / "nor3_1.spice")
+    text = nldm.deck_text(cell, CORNER, tmp_path / "nor3_1.spice")
     lines = text.splitlines()
-    assert lines[0].startswith("* NLDM bench for sky130_fd_sc_hd__nor3_1")
-    assert "vside_a a 0 0" in lines and "vside_c c 0 0" in lines
-    assert not [line for line in lines if line.startswith("vside_b")]
-    assert "cload y 0 {load}" in lines
+    assert lines[0] == f"* NLDM bench for sky130_fd_sc_hd__nor3_1 at {CORNER}, one input ramped and the others held"
+    for pin in ("a", "b", "c"):
+        assert (f"vin_{pin} {pin} 0 pwl(0 {{low_{pin}}} {nldm.START!r} {{low_{pin}}} "
+                f"{{{nldm.START!r}+ramp_rise}} {{high_{pin}}} {{{nldm.START!r}+ramp_rise+hold}} "
+                f"{{high_{pin}}} {{{nldm.START!r}+ramp_rise+hold+ramp_fall}} {{low_{pin}}})") in lines
+    assert ".param low_a=0 high_a=0 low_b=0 high_b=0 low_c=0 high_c=0" in lines
+    assert "cload_y y 0 {load_y}" in lines and ".param load_y=0" in lines
     assert f"xdut {' '.join(p.lower() for p in cell.ports)} sky130_fd_sc_hd__nor3_1" in lines
+    # one deck a cell and kind, whatever the arc
+    netlist.write("sky130_fd_sc_hd__nor3_1", tmp_path)
+    assert nldm.deck("sky130_fd_sc_hd__nor3_1", CORNER, tmp_path).name == "nldm_sky130_fd_sc_hd__nor3_1"
+
+
+def test_a_bench_sets_the_levels_of_its_arc(tmp_path):
+    build = tmp_path / "build"
+    netlist.write("sky130_fd_sc_hd__nor3_1", build)
+    session = FakeSession()
+    bench = nldm.Bench(session, "sky130_fd_sc_hd__nor3_1", CORNER, "B", "Y", build)
+    bench.use({"A": 0, "C": 1}, "negative_unate")
+    vdd = kit.corner(CORNER).vdd
+    assert session.circuit.params == {"low_a": 0.0, "high_a": 0.0, "low_b": 0.0, "high_b": vdd,
+                                      "low_c": vdd, "high_c": vdd}
     with pytest.raises(nldm.NldmError, match="no input Q"):
-        nldm.deck_text(cell, CORNER, "Q", "Y", tmp_path / "nor3_1.spice")
+        nldm.Bench(session, "sky130_fd_sc_hd__nor3_1", CORNER, "Q", "Y", build)
+
+
+class FakeCircuit:
+    def __init__(self):
+        self.params = {}
+
+    def set(self, params=None, temp=None, sources=None):
+        self.params.update(params or {})
+
+
+class FakeSession:
+    def load(self, name, text):
+        self.circuit = FakeCircuit()
+        return self.circuit
 
 
 def test_side_state_missing_an_input_raises():
@@ -597,7 +628,7 @@ class FakeJobs:
         self.names = []
 
     def __call__(self, job_list, build="build", workers=None, desc="jobs", keep_going=False,
-                 stream=None):
+                 stream=None, summary=None):
         assert keep_going
         self.names += [job.name for job in job_list]
         if self.during:
@@ -631,8 +662,8 @@ def test_failed_arc_or_preparation_fails_only_its_cell(three_cells, monkeypatch,
         assert record(cell_name, build) == {"cell": cell_name, "corner": CORNER, "failed": error}
     out = capsys.readouterr().out
     assert f"nldm {CORNER}: {NOR3} failed: B to Y (!A&!C): NldmError: case failure" in out
-    assert re.search(f"nldm {CORNER}: 1 of 3 cells written, 2 failed, 1 arcs, 12 runs in "
-                     r"[0-9.]+ s on 1 workers, busy [0-9]+%, 1 failed jobs not counted\n", out)
+    assert re.search(f"nldm {CORNER}: 1 of 3 cells written, 2 failed, 1 arcs, 12 runs; 4 jobs, 0 "
+                     r"loads, [0-9.]+ s on 1 workers, busy [0-9]+%, 1 failed jobs not counted\n", out)
 
 
 def test_three_state_cell_fails_alone(three_cells, monkeypatch):
@@ -706,7 +737,9 @@ def test_earlier_seconds_of_a_missing_failed_or_garbled_result(tmp_path):
         assert nldm.earlier_seconds(INV, CORNER, tmp_path) == {}
 
 
-def test_arc_without_a_side_state_or_repeated_fails_its_cell():
+def test_arc_without_a_side_state_or_repeated_fails_its_cell(monkeypatch):
+    # the made-up cell has no netlist to build its deck from
+    monkeypatch.setattr(nldm, "deck", lambda *args: jobs.Deck("nldm_nokit", "* nokit bench\n"))
     cell_logic = _logic(["A", "B"], lambda A, B: int(not A))
     [only] = cell_logic.arcs
     assert [job.args[4] for job in nldm.side_state_jobs("nokit", cell_logic, CORNER)] == [
@@ -752,16 +785,17 @@ def test_busy_share_refuses_a_missing_job_time():
 
 def test_stage_line_with_failed_untimed_or_no_jobs():
     timed = [{"runs": 10, "job_seconds": 30.0}, {"runs": 20, "job_seconds": 10.0}]
-    assert nldm.stage_line("c", 1, 1, 0, 2, timed, 25.0, workers=4) == (
-        "nldm c: 1 of 1 cells written, 0 failed, 2 arcs, 30 runs in 25.0 s on 2 workers, busy 80%")
+    assert nldm.stage_line("c", 1, 1, 0, 2, timed, 25.0, workers=4, loads=1) == (
+        "nldm c: 1 of 1 cells written, 0 failed, 2 arcs, 30 runs; 2 jobs, 1 loads, 25.0 s on 2 "
+        "workers, busy 80%")
     failed = timed + [jobs.Failed("j", "NldmError: case failure")]
-    assert nldm.stage_line("c", 0, 1, 1, 0, failed, 25.0, workers=2).endswith(
-        "30 runs in 25.0 s on 2 workers, busy 80%, 1 failed jobs not counted")
+    assert nldm.stage_line("c", 0, 1, 1, 0, failed, 25.0, workers=2, loads=2).endswith(
+        "30 runs; 3 jobs, 2 loads, 25.0 s on 2 workers, busy 80%, 1 failed jobs not counted")
     untimed = [{"runs": 10, "job_seconds": 30.0}, {"runs": 20}]
     assert "busy share not known (job times missing or not times: [None])" in nldm.stage_line(
         "c", 1, 1, 0, 2, untimed, 25.0, workers=2)
     assert nldm.stage_line("c", 0, 1, 1, 0, [], 0.5) == (
-        "nldm c: 0 of 1 cells written, 1 failed, 0 arcs, 0 runs in 0.5 s, no jobs")
+        "nldm c: 0 of 1 cells written, 1 failed, 0 arcs, 0 runs; 0 jobs, 0 loads, 0.5 s, no jobs")
 
 
 def test_failure_record_replaces_an_older_result(tmp_path):

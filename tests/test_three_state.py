@@ -374,38 +374,44 @@ def plane_bench(build, kind, event):
 def test_three_state_deck_pulls_the_output_and_releases_it_before_the_edge(ebufn_build):
     bench, session = plane_bench(ebufn_build, "three_state_enable", ENABLE_RISE)
     lines = session.text.splitlines()
-    assert lines[0] == f"* NLDM three-state bench for {EBUFN}, input TE_B to output Z at {CORNER}"
+    assert lines[0] == f"* NLDM three-state bench for {EBUFN} at {CORNER}, one input edge a run"
     times = nldm.history_times("three_state_enable")
-    assert float(times["history"]) == nldm.ENABLE_HISTORY
-    assert float(times["side_change"]) == nldm.ENABLE_SIDE_CHANGE
-    assert float(times["start"]) - float(times["released"]) > 0
-    assert (f"vhold_on hold_on 0 pwl(0 {{hold}} {times['release']} {{hold}} "
-            f"{times['released']} 0)") in lines
+    assert times["history"] == nldm.ENABLE_HISTORY
+    assert times["side"] == nldm.ENABLE_SIDE_CHANGE
+    assert times["start"] - times["released"] > 0
+    assert "vhold_on hold_on 0 pwl(0 {hold} {t_release} {hold} {t_released} 0)" in lines
     assert "spull z pull pull_on 0 pull_switch" in lines and "shold z pull hold_on 0 hold_switch" in lines
-    assert (f"vside_a a 0 pwl(0 {{side_a_first}} {times['side_change']} {{side_a_first}} "
-            f"{times['side_changed']} {{side_a}})") in lines
-    assert "cload z 0 {load}" in lines
+    for pin in ("a", "te_b"):
+        assert (f"vin_{pin} {pin} 0 pwl(0 {{first_{pin}}} {{t_history}} {{first_{pin}}} "
+                f"{{t_history_end}} {{second_{pin}}} {{t_side}} {{second_{pin}}} {{t_side_end}} "
+                f"{{third_{pin}}} {{t_start}} {{third_{pin}}} {{t_start+ramp}} {{last_{pin}}})") in lines
+    assert "cload_z z 0 {load_z}" in lines
     assert f".model pull_switch sw vt=0.5 vh=0 ron={nldm.PULL_OHMS!r} roff=1e12" in lines
     assert f".model hold_switch sw vt=0.5 vh=0 ron={nldm.HOLD_OHMS!r} roff=1e12" in lines
     # the enable starts with TE_B low and A low, Z held low; TE_B then disables, A rises, the
     # hold opens and TE_B falls
     state = bench.circuit.state
-    assert state["params"] == {"first_level": 0.0, "start_level": VDD, "end_level": 0.0,
-                               "keep_pull": 0, "hold": 1, "side_a": VDD, "side_a_first": 0.0}
+    enable_times = {f"t_{k}": v for k, v in times.items()}
+    assert state["params"] == {"first_te_b": 0.0, "second_te_b": VDD, "third_te_b": VDD,
+                               "last_te_b": 0.0, "keep_pull": 0, "hold": 1, "first_a": 0.0,
+                               "second_a": 0.0, "third_a": VDD, "last_a": VDD, **enable_times}
     assert state["sources"] == {"vpull": 0.0}
     assert bench.edge(0.1).start == nldm.ENABLE_START
-    disable, _ = plane_bench(ebufn_build, "three_state_disable", DISABLE_RISE)
-    assert disable.circuit.state["params"] == {"first_level": 0.0, "start_level": 0.0,
-                                               "end_level": VDD, "keep_pull": 1, "hold": 0,
-                                               "side_a": 0.0, "side_a_first": 0.0}
+    disable, disable_session = plane_bench(ebufn_build, "three_state_disable", DISABLE_RISE)
+    # the enable and disable arcs share one deck
+    assert disable_session.text == session.text
+    disable_times = {f"t_{k}": v for k, v in nldm.history_times("three_state_disable").items()}
+    assert disable.circuit.state["params"] == {"first_te_b": 0.0, "second_te_b": 0.0,
+                                               "third_te_b": 0.0, "last_te_b": VDD, "keep_pull": 1,
+                                               "hold": 0, "first_a": 0.0, "second_a": 0.0,
+                                               "third_a": 0.0, "last_a": 0.0, **disable_times}
     assert disable.circuit.state["sources"] == {"vpull": VDD}
     assert disable.edge(0.1).start == nldm.START
     # times rise through each deck
     for kind in ("three_state_enable", "three_state_disable"):
-        order = ["history", "history_end", "side_change", "side_changed", "release", "released",
-                 "start"]
+        order = ["history", "history_end", "side", "side_end", "release", "released", "start"]
         named = nldm.history_times(kind)
-        assert [float(named[k]) for k in order] == sorted(float(named[k]) for k in order)
+        assert [named[k] for k in order] == sorted(set(named[k] for k in order))
 
 
 def test_enable_history_drives_the_opposite_rail_with_the_fewest_changes():
@@ -488,7 +494,7 @@ class StageJobs:
         self.failing, self.calls = set(failing), []
 
     def __call__(self, job_list, build="build", workers=None, desc="jobs", keep_going=False,
-                 stream=None):
+                 stream=None, summary=None):
         self.calls.append([(job.name, dict(job.kwargs)) for job in job_list])
         results = []
         for job in job_list:
