@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jobs, kit, liberty, logic, netlist, pincap, provenance, spice
+from . import jobs, kit, liberty, logic, netlist, pincap, project, provenance, spice
 
 BOUND = 0.02
 RAMP = 1e-6
@@ -368,7 +368,7 @@ def report(records, corner_name, command, runs, seconds, build="build"):
     if failed:
         lines += ["", "The check failed on these cells, which are left out:", ""] + failed
     lines += ["", f"{runs} transient runs in {seconds:.1f} s.", "",
-              f"Made by `{command}` at commit {pincap.commit(build)}.", ""]
+              f"Made by `{command}` at commit {project.commit(build)}.", ""]
     return "\n".join(lines)
 
 

@@ -30,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, jobs, kit, netlist, pincap, spice
+from . import devices, jobs, kit, netlist, pincap, project, spice
 from .sweep import size_check
 
 CELL = "sky130_fd_sc_hd__inv_2"
@@ -349,7 +349,7 @@ def run(build="build", workers=None, reports=None, command="flint-cv cin", corne
     path = Path(reports or Path(build) / "reports") / "cin.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     pngs = plots(rows, Path(build) / "reports")
-    path.write_text(report(rows, problems, command, pincap.commit(build)))
+    path.write_text(report(rows, problems, command, project.commit(build)))
     for line in problems:
         print(f"  {line}")
     print(f"  {path}" + "".join(f"\n  {p}" for p in pngs))

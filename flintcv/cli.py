@@ -68,7 +68,7 @@ def require(cells, corner, build, logic_results=False, table_files=False):
     c = kit.corner(corner)
     for cell in cells:
         for device in netlist.load_cell(cell, build).devices:
-            for temp in c.table_temps:
+            for temp in tables.corner_temps(device.flavour, corner):
                 for grid in tables.GRIDS:
                     path = tables.table_path(device.flavour, device.w, device.l, c.process, temp,
                                              grid, build)
@@ -153,7 +153,7 @@ def parse_devices(words):
 
 def stage_analytic_check(cells, corner, build, workers, devices=None, reports=None):
     """The tables of the cells' devices (or of the devices named) held against the calculator."""
-    from . import analytic, pincap
+    from . import analytic, project
     if devices:
         c = kit.corner(corner)
         points = [(f, w, l, c.process, t) for f, w, l in devices for t in c.table_temps]
@@ -164,7 +164,7 @@ def stage_analytic_check(cells, corner, build, workers, devices=None, reports=No
     command = command_line("flint-cv analytic --check")
     path = Path(reports or Path(build) / "reports") / "analytic.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(analytic.report(record, command, pincap.commit(build)))
+    path.write_text(analytic.report(record, command, project.commit(build)))
     print(f"  {path}")
     return problems
 
@@ -228,8 +228,8 @@ def pincap_problems(cells, corner, build, pending=None):
     rule, is a problem unless the pending list holds its row (`pincap_run_key`), and such a
     row is a problem once the run succeeds.
     """
-    from . import gates, pincap
-    keys = {key for key, _ in gates.read_pending(pending)}
+    from . import gates, pincap, project
+    keys = {key for key, _ in project.read_pending(pending)}
     found = []
     for cell in cells:
         key = pincap_run_key(cell, corner)

@@ -21,7 +21,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from . import jobs, kit, liberty, nldm, pincap
+from . import jobs, kit, liberty, nldm, pincap, project
 
 SIGNOFF_NAME = "flint-cv"
 # the specification compares the pin capacitance of every corner with the kit's tt Liberty
@@ -694,7 +694,7 @@ def run(cells, corners, build="build", reports=None, signoff=None, command=None,
     comparisons = [gather(named, corner, build, signoff, kit_liberty)
                    for corner, named in cells_at.items()]
     command = command or shlex.join([Path(sys.argv[0]).name] + sys.argv[1:])
-    made_at = pincap.commit(build)
+    made_at = project.commit(build)
     stamp = f"{command} at commit {made_at}"
 
     figures_folder = Path(build) / "reports"

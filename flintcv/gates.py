@@ -11,9 +11,8 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import charge, liberty, limits, nldm, pincap, provenance
+from . import charge, liberty, limits, nldm, pincap, project, provenance
 
-PENDING = limits.ROOT / "signoff" / "pending"
 SIGNOFF_CONFIG = limits.ROOT / "signoff" / "flint-cv.toml"
 
 # rows that would waive an accuracy figure: signoff's timing checks and our own gates
@@ -22,24 +21,6 @@ ACCURACY_KEY = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)|^(gate|accuracy):", r
 
 class GateError(RuntimeError):
     pass
-
-
-def read_pending(path=None):
-    """Rows of the pending list as (key, reason); a row without a reason is refused."""
-    path = Path(path or PENDING)
-    if not path.exists():
-        raise GateError(f"pending list not found: {path}; it is kept at signoff/pending in the "
-                        "project, one row a key and its reason")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        parts = text.split(None, 1)
-        if len(parts) < 2 or not parts[1].strip():
-            raise GateError(f"{path} line {number}: a row needs a key and a reason: {text}")
-        rows.append((parts[0], parts[1].strip()))
-    return rows
 
 
 def accuracy_rows(rows):
@@ -175,7 +156,7 @@ def check(cells, corner, build="build", pending=None, config=None, sample=None):
     """
     problems = []
     sample = sample_libraries() if sample is None else set(sample)
-    rows = read_pending(pending)
+    rows = project.read_pending(pending)
     for key, reason in accuracy_rows(rows):
         problems.append(f"pending row {key} waives an accuracy figure: {reason}")
     merged = liberty.merged_path(corner, build)

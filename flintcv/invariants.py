@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, tables
+from . import kit, project, tables
 from .sweep import AGREEMENT, FRAME, FREQUENCIES, MIDDLE, TableError
 
 RULES = ("frequency", "charge", "saturation", "cutoff", "linear-against-saturation")
@@ -407,11 +407,10 @@ def main_check(points, build="build", pending_path=None, report_path=None, comma
     A point whose tables are missing or refused is a problem line, and the other points
     are still checked. The report goes to `report_path` (default BUILD/reports/invariants.md).
     """
-    from . import gates, pincap
     points = list(points)
     if not points:
         raise InvariantError("no tables to check the invariants of")
-    keys = [key for key, _ in gates.read_pending(pending_path)]
+    keys = [key for key, _ in project.read_pending(pending_path)]
     records, found = [], []
     for point in points:
         try:
@@ -428,7 +427,7 @@ def main_check(points, build="build", pending_path=None, report_path=None, comma
     if records:
         path = Path(report_path or Path(build) / "reports" / "invariants.md")
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(report(records, command or "flint-cv invariants", pincap.commit(build)))
+        path.write_text(report(records, command or "flint-cv invariants", project.commit(build)))
         print(f"  {path}")
     print(f"invariants: {len(points)} tables, {len(found)} problems", flush=True)
     return found

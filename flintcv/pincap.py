@@ -12,7 +12,6 @@ import itertools
 import json
 import re
 import shlex
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -20,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jobs, kit, liberty, limits, logic, netlist, provenance, spice, tables
+from . import jobs, kit, liberty, limits, logic, netlist, project, provenance, spice, tables
 
 STEP = 0.025
 CHANGE_LIMIT = 0.05
@@ -421,7 +420,8 @@ def table_model(cell, corner_name, build="build"):
         key = (device.flavour, device.w, device.l)
         if key not in sets:
             sets[key] = tables.TableSet.load(device.flavour, device.w, device.l, c.process,
-                                             c.table_temps, build=build)
+                                             tables.corner_temps(device.flavour, corner_name),
+                                             build=build)
         for table in sets[key].tables.values():
             tables.check_instance(table.instance, device.line(),
                                   f"{cell.name} {device.name} against {table.label}")
@@ -430,7 +430,8 @@ def table_model(cell, corner_name, build="build"):
         return tuple(sets[(device.flavour, device.w, device.l)].small_signal(c.temp, vd, vg, vs, vb))
 
     model.extrapolated = any(s.extrapolates(c.temp) for s in sets.values())
-    model.files = [path for flavour, w, l in sets for temp in c.table_temps for grid in tables.GRIDS
+    model.files = [path for flavour, w, l in sets
+                   for temp in tables.corner_temps(flavour, corner_name) for grid in tables.GRIDS
                    for table in [tables.table_path(flavour, w, l, c.process, temp, grid, build)]
                    for path in (table, table.with_suffix(".json"))]
     return model
@@ -652,33 +653,6 @@ def load_result(cell_name, corner_name, build="build"):
 
 # report
 
-def _git(arguments, where):
-    return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True,
-                          cwd=where).stdout.strip()
-
-
-def commit(build="build"):
-    """The short commit of the project in the working folder, with '+changes' when it is dirty.
-
-    Every tracked change counts. Untracked files count too, except those under build/ and
-    under the run's own build folder, because a run inside the clone writes its results there.
-    """
-    where = Path.cwd()
-    try:
-        head = _git(["rev-parse", "--short", "HEAD"], where)
-        top = Path(_git(["rev-parse", "--show-toplevel"], where)).resolve()
-        excluded = [":(top,exclude)build"]
-        folder = (where / build).resolve()
-        if folder.is_relative_to(top) and folder != top:
-            excluded.append(f":(top,exclude){folder.relative_to(top).as_posix()}")
-        tracked = _git(["status", "--porcelain", "--untracked-files=no"], where)
-        untracked = _git(["ls-files", "--others", "--exclude-standard", "--", ":(top)"] + excluded,
-                         where)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise PinCapError(f"cannot read the git commit for the report: {error}") from None
-    return head + ("+changes" if tracked or untracked else "")
-
-
 def _ff(value):
     return "-" if value is None else f"{value * 1e15:.3f}"
 
@@ -697,7 +671,9 @@ def report(summaries, corner_name, command, failed=None, build="build"):
              "direct value is the mean of the AC input capacitance over a DC sweep of the pin in "
              "ngspice. The predicted value solves "
              f"the cell's small-signal network from the device tables, interpolated between "
-             f"{' and '.join(f'{t:g}' for t in c.table_temps)} C. The gate is {BOUND_SHARE:.0%} or "
+             f"{' and '.join(f'{t:g}' for t in c.table_temps)} C and the temperatures that "
+             "refinement added between them for a flavour (flintcv/refined.toml). The gate is "
+             f"{BOUND_SHARE:.0%} or "
              f"{BOUND_FLOOR * 1e15:g} fF, whichever is larger. The kit columns are the shipped "
              "Liberty's capacitance, rise_capacitance and fall_capacitance, for comparison only "
              "(the kit gives an output no rise or fall value). Capacitances are in fF. The least "
@@ -747,7 +723,7 @@ def report(summaries, corner_name, command, failed=None, build="build"):
     if failed:
         lines += ["", "Left out, because their run failed:", ""]
         lines += [f"- {cell_name}: {error}" for cell_name, error in failed.items()]
-    lines += ["", f"Made by `{command}` at commit {commit(build)}.", ""]
+    lines += ["", f"Made by `{command}` at commit {project.commit(build)}.", ""]
     return "\n".join(lines)
 
 

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from flintcv import cli, gates, jobs, netlist
+from flintcv import cli, gates, jobs, netlist, project
 
 INV = "sky130_fd_sc_hd__inv_2"
 CORNER = "tt_025C_1v80"
@@ -106,7 +106,7 @@ def test_missing_pin_capacitance_result(tmp_path, capsys):
 
 
 def test_missing_pending_list(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(gates, "PENDING", tmp_path / "signoff" / "pending")
+    monkeypatch.setattr(project, "PENDING", tmp_path / "signoff" / "pending")
     line = _error_line(capsys, ["check", INV, "--build", str(tmp_path)])
     assert f"pending list not found: {tmp_path / 'signoff' / 'pending'}" in line
 

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from flintcv import charge, gates, liberty, provenance
+from flintcv import charge, gates, liberty, project, provenance
 
 
 # pending list
@@ -10,7 +10,7 @@ from flintcv import charge, gates, liberty, provenance
 def test_pending_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# comment\n\npart:paths   not built yet\nflint-cv:arcs:x  too slow\n")
-    rows = gates.read_pending(path)
+    rows = project.read_pending(path)
     assert rows == [("part:paths", "not built yet"), ("flint-cv:arcs:x", "too slow")]
     assert gates.accuracy_rows(rows) == [("flint-cv:arcs:x", "too slow")]
 
@@ -30,12 +30,12 @@ def test_accuracy_keys(key, accuracy):
 
 
 def test_pending_missing_or_garbled(tmp_path):
-    with pytest.raises(gates.GateError, match="not found"):
-        gates.read_pending(tmp_path / "absent")
+    with pytest.raises(project.ProjectError, match="not found"):
+        project.read_pending(tmp_path / "absent")
     path = tmp_path / "pending"
     path.write_text("part:paths\n")
-    with pytest.raises(gates.GateError, match="key and a reason"):
-        gates.read_pending(path)
+    with pytest.raises(project.ProjectError, match="key and a reason"):
+        project.read_pending(path)
 
 
 # whole check on written results
@@ -315,8 +315,8 @@ def test_missing_result_names_the_stage_to_run(tmp_path):
 
 def test_pending_list_is_found_from_the_project_root(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    rows = gates.read_pending()
-    assert gates.PENDING.is_absolute() and gates.PENDING.parent.name == "signoff"
+    rows = project.read_pending()
+    assert project.PENDING.is_absolute() and project.PENDING.parent.name == "signoff"
     assert any(key.startswith("part:") for key, _ in rows)
 
 

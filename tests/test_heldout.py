@@ -15,7 +15,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from flintcv import gates, jobs, kit, tables
+from flintcv import jobs, kit, project, tables
 
 FIXTURE = Path(__file__).parent / "fixtures" / "temperature-current-0C.csv"
 PENDING = Path(__file__).parents[1] / "signoff" / "pending"
@@ -131,7 +131,7 @@ def test_pending_row_stands_while_the_draw_misses(scored):
           f"{SHARE:.0%} or {FLOOR:g} A {by_flavour}; worst {figure:+.1%} "
           f"({max(ratio):.1f} times its bound) for {worst['flavour']} at {worst['own']}")
     assert (len(misses), f"{figure:+.1%}") == (MISSES, WORST)
-    reasons = dict(gates.read_pending(PENDING))
+    reasons = dict(project.read_pending(PENDING))
     assert (ROW in reasons) == bool(misses)
     if misses:
         assert f"at {MISSES} of {len(scored)} points" in reasons[ROW]

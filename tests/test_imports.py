@@ -247,6 +247,43 @@ def test_the_sweep_layer_sits_below_both_table_modules():
         assert not inside
 
 
+# the device-table layer reads the pending list and the commit stamp from below, never from a
+# cell stage
+DEVICE_LAYER = ("flintcv.sweep", "flintcv.tables", "flintcv.junction", "flintcv.invariants",
+                "flintcv.verify", "flintcv.analytic")
+CELL_LAYER = ("flintcv.gates", "flintcv.pincap", "flintcv.nldm", "flintcv.liberty",
+              "flintcv.charge", "flintcv.compare", "flintcv.cin", "flintcv.logic", "flintcv.cli")
+
+
+def reaches(graph, start):
+    """Every module that `start` imports, directly or through others, inside functions too."""
+    seen, frontier = set(), [start]
+    while frontier:
+        for target in graph.get(frontier.pop(), {}):
+            if target not in seen:
+                seen.add(target)
+                frontier.append(target)
+    return seen
+
+
+def test_no_device_table_check_reaches_up_into_the_cell_stages():
+    graph = import_graph(read_modules(PACKAGE))
+    found = {module: sorted(reaches(graph, module) & set(CELL_LAYER)) for module in DEVICE_LAYER}
+    assert {m: up for m, up in found.items() if up} == {}
+    for module in ("flintcv.invariants", "flintcv.gates", "flintcv.pincap"):
+        assert "flintcv.project" in graph[module] or module == "flintcv.pincap"
+    assert reaches(graph, "flintcv.project") <= {"flintcv.limits"}
+
+
+def test_a_module_reaching_up_inside_a_function_is_found(tmp_path):
+    package = write_package(tmp_path / "pkg", {
+        "low": "def late():\n    from . import high\n    return high\n",
+        "high": "from . import base\n", "base": ""})
+    graph = import_graph(read_modules(package))
+    assert reaches(graph, "pkg.low") == {"pkg.high", "pkg.base"}
+    assert reaches(graph, "pkg.base") == set()
+
+
 # planted cases
 
 @pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import FakeBench
 
-from flintcv import cli, devices, gates, jobs, kit, logic, netlist, pincap, provenance, tables
+from flintcv import cli, devices, gates, jobs, kit, logic, netlist, pincap, project, provenance, tables
 from flintcv.netlist import Cell, Device
 
 CASES = Path(__file__).parent / "cases"
@@ -467,33 +467,33 @@ def test_commit_leaves_out_untracked_files_of_build_folders(tmp_path, monkeypatc
     git(repo, "add", ".")
     git(repo, "commit", "-q", "-m", "first")
     monkeypatch.chdir(repo)
-    head = pincap.commit("run3")
+    head = project.commit("run3")
     assert "+" not in head
 
     (repo / "build" / "pincap.json").write_text("{}\n")
     (repo / "run3" / "reports").mkdir(parents=True)
     (repo / "run3" / "reports" / "pincap.md").write_text("report\n")
-    assert pincap.commit("run3") == head
-    assert pincap.commit(repo / "run3") == head
-    assert pincap.commit(tmp_path / "elsewhere") == head + "+changes"
-    assert pincap.commit() == head + "+changes"
+    assert project.commit("run3") == head
+    assert project.commit(repo / "run3") == head
+    assert project.commit(tmp_path / "elsewhere") == head + "+changes"
+    assert project.commit() == head + "+changes"
 
     (repo / "notes").write_text("untracked\n")
-    assert pincap.commit("run3") == head + "+changes"
+    assert project.commit("run3") == head + "+changes"
     (repo / "notes").unlink()
     (repo / "build" / "kept").write_text("changed\n")
-    assert pincap.commit("run3") == head + "+changes"
+    assert project.commit("run3") == head + "+changes"
     (repo / "build" / "kept").write_text("tracked\n")
-    assert pincap.commit("run3") == head
+    assert project.commit("run3") == head
     (repo / "README").write_text("changed\n")
-    assert pincap.commit("run3") == head + "+changes"
+    assert project.commit("run3") == head + "+changes"
 
 
 def test_commit_outside_a_clone_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
-    with pytest.raises(pincap.PinCapError, match="cannot read the git commit"):
-        pincap.commit()
+    with pytest.raises(project.ProjectError, match="cannot read the git commit"):
+        project.commit()
 
 
 def test_report_lists_rows_and_misses():
