@@ -136,6 +136,23 @@ def refined(flavour, path=None):
     return entry
 
 
+def served_temps(flavour, temps):
+    """The table temperatures of a set: `temps` with the temperatures that refinement gave the
+    flavour strictly inside their span, which those intervals need for current in 1/T."""
+    temps = sorted({float(t) for t in temps})
+    if not temps:
+        raise TableError(f"{kit.flavour(flavour).short}: no table temperature")
+    entry = refined(flavour)
+    added = [] if entry is None else [float(t) for t in entry["temperatures"]]
+    return tuple(sorted(set(temps) | {t for t in added if temps[0] < t < temps[-1]}))
+
+
+def corner_temps(flavour, corner_name):
+    """The table temperatures that a lookup of one flavour at a Liberty corner reads: the
+    corner's own and those that refinement added between them."""
+    return served_temps(flavour, kit.corner(corner_name).table_temps)
+
+
 def axes(flavour, grid):
     """The (Vgs, Vds, Vsb) axes of one grid in the device's own frame, in volts: the base
     axes with the points that refinement added (`refined`)."""

@@ -33,13 +33,17 @@ def test_default_job_holds_every_flavour_corner_and_temperature():
     assert set(sizes_of(plan)) == set(kit.FLAVOURS)
     pairs = pair_keys()
     plain = [s for s in plan.sets if (s.flavour, s.w, s.l, s.process) not in pairs]
-    assert {(s.process, s.temps) for s in plain} == {
-        (p, (-40.0, 27.0, 125.0)) for p in kit.PROCESSES}
-    # the pairs at tt: -40, 27 and 125 C, and the narrow width at what refinement added
+    # every set at -40, 27 and 125 C and the temperatures that refinement gave its flavour
+    assert {(s.flavour, s.process, s.temps) for s in plain} == {
+        (s.flavour, p, jobs.pair_temps(s.flavour)) for s in plain for p in kit.PROCESSES}
+    assert {s.temps for s in plain if s.flavour.endswith("nfet_01v8")} == {(-40.0, 27.0, 125.0)}
+    assert {s.temps for s in plain if s.flavour.endswith("pfet_01v8_hvt")} == {
+        (-40.0, -10.7, 27.0, 69.1, 94.9, 125.0)}
+    # the pairs at tt, both widths at those temperatures
     for pair in jobs.pairs():
         at = {s.w: s.temps for s in plan.sets
               if (s.flavour, s.l, s.process) == (pair.flavour, pair.l, "tt")}
-        assert at[max(pair.widths)] == (-40.0, 27.0, 125.0)
+        assert at[max(pair.widths)] == jobs.pair_temps(pair.flavour)
         assert at[min(pair.widths)] == jobs.pair_temps(pair.flavour)
         assert set(at[min(pair.widths)]) >= {-40.0, 27.0, 125.0}
     assert len(plan.sets) == 90

@@ -595,9 +595,10 @@ def test_jobs_of_the_ci_sample_are_the_first_slice_jobs(tmp_path):
         ("tables_nfet_01v8_w0.65_l0.15_tt_ac", "tt", (-40.0, 27.0)),
         ("tables_nfet_01v8_w0.65_l0.15_tt_dc", "tt", (-40.0, 27.0)),
         ("tables_nfet_01v8_w0.65_l0.15_tt_junction", "tt", (-40.0, 27.0)),
-        ("tables_pfet_01v8_hvt_w1_l0.15_tt_ac", "tt", (-40.0, 27.0)),
-        ("tables_pfet_01v8_hvt_w1_l0.15_tt_dc", "tt", (-40.0, 27.0)),
-        ("tables_pfet_01v8_hvt_w1_l0.15_tt_junction", "tt", (-40.0, 27.0)),
+        # the temperature that refinement gave pfet_01v8_hvt between -40 and 27 C
+        ("tables_pfet_01v8_hvt_w1_l0.15_tt_ac", "tt", (-40.0, -10.7, 27.0)),
+        ("tables_pfet_01v8_hvt_w1_l0.15_tt_dc", "tt", (-40.0, -10.7, 27.0)),
+        ("tables_pfet_01v8_hvt_w1_l0.15_tt_junction", "tt", (-40.0, -10.7, 27.0)),
     ]
     assert work[0].function is tables.sweep_job and work[2].function is junction.sweep_job
     assert work[0].args == (NFET_01V8, 0.65, 0.15, "tt", "ac", (-40.0, 27.0), str(tmp_path))
@@ -614,12 +615,12 @@ def test_jobs_at_the_temperatures_of_each_process(monkeypatch):
     both = ["ss_100C_1v60", "tt_025C_1v80"]
     for corners in (both, both[::-1]):
         assert sorted(names_and_temps(jobs.table_jobs(device, corners))) == [
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_ac", "ss", (27.0, 125.0)),
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_dc", "ss", (27.0, 125.0)),
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_junction", "ss", (27.0, 125.0)),
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, 27.0)),
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, 27.0)),
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_junction", "tt", (-40.0, 27.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_ac", "ss", (27.0, 69.1, 94.9, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_dc", "ss", (27.0, 69.1, 94.9, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_ss_junction", "ss", (27.0, 69.1, 94.9, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, -10.7, 27.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, -10.7, 27.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_junction", "tt", (-40.0, -10.7, 27.0)),
         ]
     assert jobs.process_temps(["ff_n40C_1v95", "tt_025C_1v80", "ff_n40C_1v95"]) == {
         "ff": (-40.0,), "tt": (-40.0, 27.0)}
@@ -628,10 +629,14 @@ def test_jobs_at_the_temperatures_of_each_process(monkeypatch):
     monkeypatch.setitem(kit.CORNERS, hot.name, hot)
     for corners in (["tt_025C_1v80", hot.name], [hot.name, "tt_025C_1v80"]):
         assert names_and_temps(jobs.table_jobs(device, corners)) == [
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, 27.0, 125.0)),
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, 27.0, 125.0)),
-            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_junction", "tt", (-40.0, 27.0, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_ac", "tt", (-40.0, -10.7, 27.0, 69.1, 94.9, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_dc", "tt", (-40.0, -10.7, 27.0, 69.1, 94.9, 125.0)),
+            ("tables_pfet_01v8_hvt_w0.7_l0.15_tt_junction", "tt",
+             (-40.0, -10.7, 27.0, 69.1, 94.9, 125.0)),
         ]
+    # a flavour that refinement gave no temperature keeps the corners' own
+    assert names_and_temps(jobs.table_jobs([(NFET_01V8, 0.65, 0.15)], both))[0] == (
+        "tables_nfet_01v8_w0.65_l0.15_ss_ac", "ss", (27.0, 125.0))
 
 
 def test_unknown_corner_and_empty_lists_are_refused(tmp_path, monkeypatch):
@@ -670,8 +675,10 @@ def test_run_cells_runs_the_job_list_and_prints_each_job(tmp_path, monkeypatch, 
     expected = jobs.table_jobs(jobs.devices_of(cells, tmp_path), corners, tmp_path)
     assert sorted((j.name, j.args) for j in seen["work"]) == sorted((j.name, j.args)
                                                                      for j in expected)
-    # the longest jobs go first, the DC sweeps of the two temperatures
-    assert [j.args[4] for j in seen["work"]][:6] == ["dc"] * 6
+    # the longest jobs go first: the DC and then AC sweeps of pfet_01v8_hvt at ss, which has
+    # the four temperatures 27, 69.1, 94.9 and 125 C
+    assert [(j.args[3], j.args[4], len(j.args[5])) for j in seen["work"]][:4] == [
+        ("ss", "dc", 4), ("ss", "dc", 4), ("ss", "ac", 4), ("ss", "ac", 4)]
     assert len(results) == 18 and seen["build"] == tmp_path and seen["workers"] == 2
     assert seen["keep_going"] and failed == {}
     lines = capsys.readouterr().out.splitlines()
