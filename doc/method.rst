@@ -223,13 +223,13 @@ The pull is the least value of the 1-2-5 series at which the enabled output sits
 
 These come from ``python tests/cases/ebufn_2_pull_offset.py FOLDER`` at commit 546c2b9, which also runs 2, 5, 10, 20, 50 and 100 kohm (5.34% of VDD at 100 kohm, ss, A = 1). With the driver off the output follows the pull to within 0.001% of VDD. The price of a weak pull is that the disable delay is mostly the pull's own RC. For ebufn_2 at tt it grows by 51 ps per fF of load for 0 to Z and 49 ps per fF for 1 to Z, against 53 ps per fF for 500 kohm times ln(1/0.9), so the figure is a statement about the bench as much as about the cell, and the Liberty file says so. Each disable group records the largest start offset of its runs, which in the run below was 0.290% of VDD at A = 0 and 0.787% at A = 1.
 
-The transition of a disable group is a scalar zero, which is not a measurement. Once disabled the cell drives no edge, and the output moves at the rate that the pull and the load set, 1.39 RC from 20% to 80% (about 110 ns into 0.15 pF). OpenSTA takes the largest transition over all the arcs into a pin as that pin's slew on every path. In ``python tests/cases/sta_disable_slew.py FOLDER`` at commit 3cfb0f3 a disable transition of 5 ns made the slew of the buffer's output 5 ns on both edges, where the driven arcs give 0.06 ns, while the scalar zero left it at 0.06 ns and made its least slew zero, which errs early for hold checks. OpenSTA warns about a delay table without its transition, so the transition is written rather than left out.
+The transition of a disable group is a scalar zero. It is a format convention and not a measurement: Liberty's way to say that the output goes to high impedance and drives no edge, and the kit's library writes the same scalar zero in the disable groups of ebufn_2. The delay beside it is measured under the 500 kohm pull, while the transition would only restate the pull: once disabled the output moves at the rate that the pull and the load set, 1.39 RC from 20% to 80% (about 110 ns into 0.15 pF). OpenSTA takes the largest transition over all the arcs into a pin as that pin's slew on every path. In ``python tests/cases/sta_disable_slew.py FOLDER`` at commit 3cfb0f3 a disable transition of 5 ns made the slew of the buffer's output 5 ns on both edges, where the driven arcs give 0.06 ns, while the scalar zero left it at 0.06 ns and made its least slew zero, which errs early for hold checks. OpenSTA warns about a delay table without its transition, so the transition is written rather than left out.
 
 Every arc that drives an edge into the load (the combinational arc and the enable arcs) finds its own ``max_capacitance``, and the output takes the least of them. The disable arcs do not set it. They run after the driving arcs of their cell and take their output's ``max_capacitance`` as the end of their load index, and a cell whose driving arc failed runs no disable arc. Each group is refined and gated against its own direct runs like any other, and the ``.meas`` second simulation runs on one point of each three-state group (``tests/test_three_state.py``), where our figure and ngspice's must agree within 1e-5 and the figure at half the step within 0.5%.
 
 The Liberty pin Z carries ``three_state : "(TE_B)"``, the capacitance that the pin capacitance stage measured with its driver off, and this comment in its cell::
 
-    /* three_state_disable of Z: delay from the related pin's input threshold to Z leaving its driven rail by 10% of VDD, with Z pulled through 500 kohm to the opposite rail */
+    /* three_state_disable of Z: delay from the related pin's input threshold to Z leaving its driven rail by 10% of VDD, with Z pulled through 500 kohm to the opposite rail; its rise_transition and fall_transition are a scalar zero, Liberty's convention for an output that goes to high impedance and drives no edge, as in the kit's library, and not a measurement */
 
 .. list-table:: ebufn_2 at tt_025C_1v80 (``flint-cv --workers 4 run --cells`` of the six cells at the three corners, commit 9195c98)
    :header-rows: 1

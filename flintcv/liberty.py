@@ -329,7 +329,9 @@ def _disable_comment(cell_name, output, arcs):
             raise LibertyError(f"{cell_name}: the disable arcs of {output} give {name} {value!r}")
     return (f"three_state_disable of {output}: delay from the related pin's input threshold to "
             f"{output} leaving its driven rail by {100 * share:g}% of VDD, with {output} pulled "
-            f"through {ohms / 1e3:g} kohm to the opposite rail")
+            f"through {ohms / 1e3:g} kohm to the opposite rail; its rise_transition and "
+            "fall_transition are a scalar zero, Liberty's convention for an output that goes to "
+            "high impedance and drives no edge, as in the kit's library, and not a measurement")
 
 
 def cell_path(cell_name, corner, build="build"):

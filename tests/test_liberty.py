@@ -2,6 +2,7 @@ import json
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -65,7 +66,10 @@ def test_side_states_get_their_own_groups():
 
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 COMMENT = ("three_state_disable of Z: delay from the related pin's input threshold to Z leaving "
-           "its driven rail by 10% of VDD, with Z pulled through 500 kohm to the opposite rail")
+           "its driven rail by 10% of VDD, with Z pulled through 500 kohm to the opposite rail; "
+           "its rise_transition and fall_transition are a scalar zero, Liberty's convention for "
+           "an output that goes to high impedance and drives no edge, as in the kit's library, "
+           "and not a measurement")
 
 
 def _three_state_model():
@@ -197,6 +201,35 @@ def test_three_state_cell_from_its_results(ebufn_build):
         ("TE_B", "three_state_disable", "negative_unate", "A", ["cell_fall", "fall_transition"])]
     assert z.timing[3].tables["rise_transition"] is liberty.DISABLE_TRANSITION
     assert model.comments == [COMMENT]
+
+
+def disable_transitions(text, cell):
+    """{(when, table): (template, values)} of the transitions of a cell's disable groups."""
+    body = text[text.index(f'cell ("{cell}")'):]
+    body = body[:body.index("\n    cell (", 1)] if "\n    cell (" in body[1:] else body
+    found = {}
+    for group in re.split(r"\btiming \(\)", body)[1:]:
+        if '"three_state_disable"' not in group:
+            continue
+        when = re.search(r'when : "([^"]*)"', group)
+        for name, template, values in re.findall(
+                r'(rise_transition|fall_transition) \("?(\w+)"?\) \{\s*values\s*\("([^"]*)"\)', group):
+            found[(when.group(1) if when else None, name)] = (template, float(values))
+    return found
+
+
+def test_disable_transitions_are_the_kit_s_scalar_zero_and_stated_as_a_convention():
+    # the kit's own library writes a scalar zero in each disable group of ebufn_2
+    kit_text = kit.liberty(CORNER).read_text()
+    assert set(disable_transitions(kit_text, EBUFN).values()) == {("scalar", 0.0)}
+    ours = disable_transitions(liberty.library_text(CORNER, kit.thresholds(CORNER),
+                                                    [_three_state_model()]), EBUFN)
+    assert ours == {("!A", "rise_transition"): ("scalar", 0.0), ("A", "fall_transition"): ("scalar", 0.0)}
+    assert "a scalar zero, Liberty's convention" in COMMENT and "not a measurement" in COMMENT
+    # the method says so beside the pull
+    method = (Path(__file__).parents[1] / "doc" / "method.rst").read_text()
+    paragraph = next(p for p in method.split("\n\n") if "scalar zero" in p and "format convention" in p)
+    assert "not a measurement" in paragraph and "500 kohm" in paragraph
 
 
 def test_three_state_output_without_its_capacitance_fails(ebufn_build):
