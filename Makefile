@@ -12,7 +12,7 @@ FLINT := $(BIN)/flint-cv $(if $(WORKERS),--workers $(WORKERS))
 # nproc honours taskset, but it also reports OMP_NUM_THREADS when that is set, so we unset it.
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 TEST_WORKERS := $(or $(WORKERS),$(CORES))
-PYTEST := $(BIN)/pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadgroup
+PYTEST := $(BIN)/pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadgroup --durations=25
 
 .PHONY: run test venv
 
@@ -26,15 +26,16 @@ $(VENV)/.installed: pyproject.toml
 run: venv
 	$(FLINT) run
 
-# Each step prints its wall time; the sample prints its own stage times too.
+# Each step prints its wall time; the sample prints its own stage times too. pytest runs after
+# the sample, whose tables of inv_2's devices the slow tests read where their keys match.
 test: venv
 	@echo "== cores: $(CORES) (nproc), workers: $(TEST_WORKERS)"
 	@set -o pipefail; total=$$(date +%s); \
 	step() { local name=$$1; shift; local start=$$(date +%s); echo "== step $$name"; \
 	  "$$@" || { echo "== step $$name failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "== step $$name: $$(( $$(date +%s) - start )) s"; }; \
-	step pytest $(PYTEST); \
 	step sample $(FLINT) sample; \
+	step pytest env FLINTCV_TEST_TABLES=build $(PYTEST); \
 	step pending cat signoff/pending; \
 	step signoff env PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/flint-cv.toml; \
 	step compare $(FLINT) compare --job sample; \

@@ -170,17 +170,24 @@ def miss_line(cell_name, miss, state):
 
 # jobs
 
+def deck(cell_name, corner_name, pins, build="build"):
+    """The jobs.Deck of the bench that (pin, side state) pairs share."""
+    cell = netlist.load_cell(cell_name, build)
+    driven = driven_pins(cell, pins[0][0])
+    if any(driven_pins(cell, pin) != driven for pin, _ in pins):
+        raise ChargeError(f"{cell_name}: pins {[p for p, _ in pins]} do not share one bench")
+    suffix = "" if driven == cell.inputs else "_" + "_".join(p for p in driven if p not in cell.inputs)
+    return jobs.Deck(f"charge_{cell_name}{suffix}",
+                     bench(cell, corner_name, netlist.netlist_path(cell_name, build), driven))
+
+
 def pins_job(session, cell_name, corner_name, pins, build="build"):
     """The transient charge of each (pin, side state) that share one bench deck."""
     started = time.monotonic()
     cell = netlist.load_cell(cell_name, build)
     c = kit.corner(corner_name)
-    driven = driven_pins(cell, pins[0][0])
-    if any(driven_pins(cell, pin) != driven for pin, _ in pins):
-        raise ChargeError(f"{cell_name}: pins {[p for p, _ in pins]} do not share one bench")
-    deck = bench(cell, corner_name, netlist.netlist_path(cell_name, build), driven)
-    suffix = "" if driven == cell.inputs else "_" + "_".join(p for p in driven if p not in cell.inputs)
-    circuit = session.load(f"charge_{cell_name}{suffix}", deck)
+    own = deck(cell_name, corner_name, pins, build)
+    circuit = session.load(own.name, own.text)
     circuit.set(temp=c.temp)
     found = {}
     for pin, side_state in pins:
@@ -288,12 +295,13 @@ def run(cells, corner_name, build="build", workers=None, reports=None, command=N
     for cell_name in cells:
         try:
             plans[cell_name] = plan(cell_name, corner_name, build)
+            decks = [deck(cell_name, corner_name, group, build) for group in plans[cell_name][2]]
         except CELL_ERRORS as error:
             records[cell_name] = provenance.failure(cell_name, corner_name, error)
             continue
-        for number, group in enumerate(plans[cell_name][2]):
+        for number, (group, own) in enumerate(zip(plans[cell_name][2], decks)):
             work.append(jobs.Job(f"charge-{corner_name}-{cell_name}-{number}", pins_job,
-                                 (cell_name, corner_name, group), {"build": str(build)}))
+                                 (cell_name, corner_name, group), {"build": str(build)}, own))
             owners.append(cell_name)
     results = jobs.run(work, build=build, workers=workers, desc="transient charge", keep_going=True)
 

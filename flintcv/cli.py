@@ -84,6 +84,17 @@ def _logic_job(session, cell, corner, build):
     return cell
 
 
+def _logic_deck(cell, corner, build):
+    """The jobs.Deck of a cell's logic bench; none where the netlist cannot be read, so that
+    the job itself fails with the reason."""
+    from . import logic, netlist
+    try:
+        return jobs.Deck(*logic.deck_of(netlist.load_cell(cell, build), corner,
+                                        netlist.netlist_path(cell, build)))
+    except (netlist.NetlistError, kit.KitError):
+        return None
+
+
 # stages
 
 def stage_netlist(cells, build):
@@ -97,7 +108,8 @@ def stage_logic(cells, corner, build, workers):
     """Logic of every cell; a cell whose analysis fails gets failure records in the later stages."""
     from . import logic, nldm, pincap
     require(cells, corner, build)
-    work = [jobs.Job(f"logic-{corner}-{c}", _logic_job, (c, corner, build)) for c in cells]
+    work = [jobs.Job(f"logic-{corner}-{c}", _logic_job, (c, corner, build),
+                     deck=_logic_deck(c, corner, build)) for c in cells]
     results = jobs.run(work, build, workers, desc="logic", keep_going=True)
     failed = {}
     for cell, result in zip(cells, results):

@@ -11,9 +11,11 @@ and the others go on. The device and junction table jobs of a set of cells or de
 are planned here too.
 """
 
+import atexit
 import ctypes
 import functools
 import hashlib
+import json
 import math
 import multiprocessing
 import multiprocessing.connection
@@ -25,7 +27,7 @@ import sys
 import time
 import tomllib
 import traceback
-from collections import deque
+from collections import OrderedDict, deque
 from concurrent.futures import as_completed
 from concurrent.futures.process import BrokenProcessPool
 from contextlib import contextmanager
@@ -493,11 +495,61 @@ def _result(job, data, status, keep_going, summary):
     return Failed(job.name, one_line(value))
 
 
+# Hosts that loaded a deck stay after their run, at most IDLE_HOSTS of them, for a later run in
+# this process that needs the same deck (a stage run again, or the next stage on that deck);
+# the least recently used goes first. A host is taken again only from the same working folder
+# and environment that it was started in.
+IDLE_HOSTS = 6
+_idle = OrderedDict()
+
+# a host told to stop, with no child left, exits at once; one that does not is killed
+HOST_EXIT_SECONDS = 60
+
+
+def _spawn_key(deck):
+    # pytest names the running test and its phase in the environment
+    env = {k: v for k, v in os.environ.items() if k != "PYTEST_CURRENT_TEST"}
+    digest = hashlib.sha256(json.dumps(sorted(env.items())).encode()).hexdigest()
+    return (deck.key, os.getcwd(), digest)
+
+
+def _take_idle(deck):
+    host = _idle.pop(_spawn_key(deck), None)
+    if host is None:
+        return None
+    if host.process.is_alive():
+        return host
+    host.end()
+    return None
+
+
+def _keep_idle(host):
+    earlier = _idle.pop(host.spawn_key, None)
+    if earlier is not None:
+        earlier.stop()
+        earlier.end()
+    _idle[host.spawn_key] = host
+    while len(_idle) > IDLE_HOSTS:
+        _, oldest = _idle.popitem(last=False)
+        oldest.stop()
+        oldest.end()
+
+
+@atexit.register
+def close_idle():
+    """Stop every idle host of this process."""
+    while _idle:
+        _, host = _idle.popitem()
+        host.stop()
+        host.end()
+
+
 class _HostProcess:
     """The main process's handle on one host of the local pool."""
 
     def __init__(self, context, key, deck, runs):
         self.key, self.deck = key, deck
+        self.spawn_key = _spawn_key(deck) if deck is not None else None
         self.connection, end = context.Pipe()
         self.process = context.Process(target=host_main, args=(end, deck, str(runs)),
                                        name=f"flint-cv host {key[0]}")
@@ -519,7 +571,10 @@ class _HostProcess:
                 pass
 
     def end(self):
-        self.process.join()
+        self.process.join(HOST_EXIT_SECONDS)
+        if self.process.is_alive():
+            self.process.kill()
+            self.process.join()
         self.connection.close()
 
 
@@ -579,6 +634,11 @@ class _Pool:
                 break
             key = min(fresh, key=self._first)
             deck = self.jobs[self._first(key)].deck
+            kept = _take_idle(deck) if key[0] == "deck" else None
+            if kept is not None:
+                kept.key = key
+                self.hosts[key] = kept
+                continue
             self.hosts[key] = _HostProcess(self.context, key, deck, self.runs)
             self.busy += 1
         return any(self.waiting.values())
@@ -586,9 +646,12 @@ class _Pool:
     def _retire(self):
         for key, host in list(self.hosts.items()):
             if host.loaded and not host.running and not self.waiting[key]:
-                host.stop()
-                host.end()
                 del self.hosts[key]
+                if key[0] == "deck" and host.process.is_alive():
+                    _keep_idle(host)
+                else:
+                    host.stop()
+                    host.end()
 
     def _message(self, host):
         try:

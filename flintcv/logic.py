@@ -91,7 +91,7 @@ def classify(low, high, vdd):
 
 def truth_table(session, cell, corner, netlist_file):
     c = kit.corner(corner)
-    circuit = session.load(f"logic_{cell.name}", bench(cell, corner, netlist_file))
+    circuit = session.load(*deck_of(cell, corner, netlist_file))
     circuit.set(temp=c.temp)
     table = {}
     for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
@@ -269,6 +269,11 @@ def derive(cell, table):
 
 def logic_path(cell_name, build="build"):
     return Path(build) / "logic" / f"{cell_name}.json"
+
+
+def deck_of(cell, corner, netlist_file):
+    """(name, text) of a cell's logic bench, as jobs.Deck takes them."""
+    return f"logic_{cell.name}", bench(cell, corner, netlist_file)
 
 
 def analyse(session, cell_name, corner, build="build"):

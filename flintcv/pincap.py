@@ -323,22 +323,29 @@ def sweep(circuit, cell, pin, side_state, vdd):
     return measure.result(volts)
 
 
+def deck(cell_name, corner_name, build="build", output=None):
+    """The jobs.Deck of a cell's direct sweeps: its inputs, or with `output` that three-state
+    output driven by a source of its own."""
+    cell = netlist.load_cell(cell_name, build)
+    path = netlist.netlist_path(cell_name, build)
+    if output is None:
+        return jobs.Deck(f"pincap_{cell_name}", bench(cell, corner_name, path))
+    return jobs.Deck(f"pincap_{cell_name}_{output}",
+                     bench(cell, corner_name, path, sources={output: "dc 0 ac 0"}))
+
+
 def direct(session, cell_name, corner_name, build="build", output=None):
     """Direct sweeps on one loaded deck: every input pin at every side state, or with `output`
     that three-state output at every state of the logic that leaves it floating."""
     cell = netlist.load_cell(cell_name, build)
     c = kit.corner(corner_name)
-    path = netlist.netlist_path(cell_name, build)
     if output is None:
-        deck = bench(cell, corner_name, path)
-        name = f"pincap_{cell_name}"
         work = [(pin, side) for pin in cell.inputs for side in side_states(cell, pin)]
     else:
         states = floating_states(cell, logic.load(cell_name, build), output)
-        deck = bench(cell, corner_name, path, sources={output: "dc 0 ac 0"})
-        name = f"pincap_{cell_name}_{output}"
         work = [(output, state) for state in states]
-    circuit = session.load(name, deck)
+    own = deck(cell_name, corner_name, build, output)
+    circuit = session.load(own.name, own.text)
     circuit.set(temp=c.temp)
     return cell, [sweep(circuit, cell, pin, side, c.vdd) for pin, side in work]
 
@@ -749,15 +756,18 @@ def run(cells, corner_name, build="build", workers=None, reports=None, command=N
         try:
             outputs = three_state_outputs(name, build)
             count = len(logic.load(name, build).inputs)
-        except logic.LogicError as error:
+            decks = [deck(name, corner_name, build)] + [deck(name, corner_name, build, output)
+                                                         for output in outputs]
+        except (logic.LogicError, netlist.NetlistError, kit.KitError) as error:
             failed[name] = jobs.one_line(error)
             continue
-        work.append(jobs.Job(f"pincap-{corner_name}-{name}", cell_job, (name, corner_name, build)))
+        work.append(jobs.Job(f"pincap-{corner_name}-{name}", cell_job, (name, corner_name, build),
+                             deck=decks[0]))
         owners.append(name)
         weights.append(count * 2 ** (count - 1))
-        for output in outputs:
+        for output, own in zip(outputs, decks[1:]):
             work.append(jobs.Job(f"pincap-{corner_name}-{name}-{output}", cell_job,
-                                 (name, corner_name, build), {"output": output}))
+                                 (name, corner_name, build), {"output": output}, own))
             owners.append(name)
             weights.append(2 ** count)
 

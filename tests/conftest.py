@@ -89,3 +89,53 @@ class FakeBench:
         for p in self.cell.inputs:
             out[p.lower()] = np.full(len(frequency), self.ac.get(f"v{p.lower()}", 0.0))
         return out
+
+
+# device tables that several slow tests read, swept once for the whole run
+
+SHARED_DEVICES = (("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15))
+SHARED_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+@pytest.fixture(scope="session")
+def shared_tables(tmp_path_factory, worker_id):
+    """A build folder with the tables of inv_2's two devices at tt and ss, at the temperatures
+    that a cell run sweeps there (those that refinement added included), on every grid.
+
+    The xdist workers share one folder: the first to take the lock sweeps, and the others
+    wait for it and read. A test must not write into it; `link_tables` gives a test its own
+    build folder with the tables in it. Where FLINTCV_TEST_TABLES names a build folder (make
+    test names the CI sample's, which it has swept by then), its tables are linked in first,
+    and the jobs keep each one whose key is the key they would sweep under and sweep the rest.
+    """
+    import fcntl
+    from flintcv import jobs
+    base = tmp_path_factory.getbasetemp()
+    root = base if worker_id == "master" else base.parent
+    build = root / "shared-tables"
+    done = root / "shared-tables.done"
+    with open(root / "shared-tables.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.exists():
+            source = os.environ.get("FLINTCV_TEST_TABLES")
+            if source:
+                link_tables(Path(source).resolve(), build)
+            _, failed = jobs.run_devices(SHARED_DEVICES, SHARED_CORNERS, build, workers=2)
+            assert failed == {}, failed
+            done.write_text("swept\n")
+    return build
+
+
+def link_tables(shared, build):
+    """Link the table files of the shared devices in a folder into a build folder of a test's
+    own; a sweep there that replaces a file replaces the link, never the shared file."""
+    from flintcv import kit
+    build = Path(build)
+    names = tuple(f"{kit.flavour(f).short}_w{w:g}_l{l:g}_" for f, w, l in SHARED_DEVICES)
+    for path in (Path(shared) / "tables").rglob("*"):
+        if path.is_file() and path.name.startswith(names):
+            target = build / path.relative_to(shared)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            if not target.exists():
+                target.symlink_to(path)
+    return build

@@ -137,20 +137,25 @@ def tables_command(build):
             "--devices", ":".join(map(str, DEVICE)), "--grids", *GRIDS]
 
 
-def workers_with_ngspice(parent):
-    """Pids of the pool workers of a process that have libngspice mapped."""
-    found = []
+def workers_with_ngspice(top):
+    """Pids of the job processes under a process (its hosts' children, which hold libngspice)."""
+    parents = {}
     for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
+        if entry.name.isdigit():
+            try:
+                # the parent pid is the second field after the command name in parentheses
+                parents[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
+            except (OSError, IndexError, ValueError):
+                continue
+    found = []
+    for pid, parent in parents.items():
+        if parents.get(parent) != top:
             continue
         try:
-            # the parent pid is the second field after the command name in parentheses
-            if int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1]) != parent:
-                continue
-            if b"spawn_main" in (entry / "cmdline").read_bytes() and \
-                    "libngspice" in (entry / "maps").read_text():
-                found.append(int(entry.name))
-        except (OSError, IndexError, ValueError):
+            if b"spawn_main" in Path(f"/proc/{pid}/cmdline").read_bytes() and \
+                    "libngspice" in Path(f"/proc/{pid}/maps").read_text():
+                found.append(pid)
+        except OSError:
             continue
     return found
 

@@ -2,11 +2,12 @@
 
 The draw is a score, not a gate. Its misses stood on the pending list under
 `heldout:temperature-current` while current between temperatures missed it; this test keeps
-that row honest. The score is the product's lookup, `TableSet.current` on each device's table
-temperatures as the jobs file plans them for its W pair (`jobs.pair_temps`, the temperatures
-that refinement added included). The row must be there while any point misses, with the
-count and the worst figure measured here, and must go once none does. The direct runs at -40
-and 27 C mixed by the two-temperature rules show why the row was opened.
+that row honest. The score is the product's lookup, `TableSet.current` on the table
+temperatures that a cell run reads at tt_025C_1v80 (`tables.corner_temps`: -40 and 27 C, and
+the -10.7 C that refinement gave pfet_01v8_hvt), on the tables that the shared fixture sweeps
+as a cell run does. The row must be there while any point misses, with the count and the worst
+figure measured here, and must go once none does. The direct runs at -40 and 27 C mixed by the
+two-temperature rules show why the row was opened.
 """
 
 from pathlib import Path
@@ -21,13 +22,14 @@ FIXTURE = Path(__file__).parent / "fixtures" / "temperature-current-0C.csv"
 PENDING = Path(__file__).parents[1] / "signoff" / "pending"
 ROW = "heldout:temperature-current"
 PROCESS = "tt"
+CORNER = "tt_025C_1v80"
 TEMPS = (-40.0, 27.0)
 
 # the draw's own bound
 SHARE = 0.03
 FLOOR = 1e-12
 
-# The draw on the tables at the pair temperatures: the count of misses and the worst figure,
+# The draw on the tables at the corner's temperatures: the count of misses and the worst figure,
 # which the pending row must give while the count is not zero
 MISSES = 0
 WORST = "+0.4%"
@@ -57,25 +59,21 @@ def direct_job(session, flavour, w, l, points):
 
 
 @pytest.fixture(scope="module")
-def scored(tmp_path_factory):
+def scored(shared_tables, tmp_path_factory):
     build = tmp_path_factory.mktemp("heldout")
     data = draw()
     devices = sorted({(r.flavour, r.w_um, r.l_um) for r in data.itertuples()})
-    temps = {f: jobs.pair_temps(f) for f, _, _ in devices}
-    work = [jobs.Job(jobs.job_name(f, w, l, PROCESS, grid), tables.sweep_job,
-                     (f, w, l, PROCESS, grid, temps[f], str(build)))
-            for f, w, l in devices for grid in tables.GRIDS]
+    temps = {f: tables.corner_temps(f, CORNER) for f, _, _ in devices}
     groups = {d: data[(data.flavour == d[0]) & (data.w_um == d[1]) & (data.l_um == d[2])]
               for d in devices}
-    work += [jobs.Job(f"direct-{kit.flavour(f).short}", direct_job,
-                      (f, w, l, groups[(f, w, l)][["vgs_own_v", "vds_own_v", "vsb_own_v"]].to_numpy()
-                       .tolist()))
-             for f, w, l in devices]
-    results = jobs.run(work, build=build, workers=4)
-    rerun = dict(zip(devices, results[len(devices) * len(tables.GRIDS):]))
+    work = [jobs.Job(f"direct-{kit.flavour(f).short}", direct_job,
+                     (f, w, l, groups[(f, w, l)][["vgs_own_v", "vds_own_v", "vsb_own_v"]].to_numpy()
+                      .tolist()))
+            for f, w, l in devices]
+    rerun = dict(zip(devices, jobs.run(work, build=build, workers=2)))
     rows = []
     for (flavour, w, l), group in groups.items():
-        table_set = tables.TableSet.load(flavour, w, l, PROCESS, temps[flavour], build)
+        table_set = tables.TableSet.load(flavour, w, l, PROCESS, temps[flavour], shared_tables)
         polarity = kit.flavour(flavour).polarity
         at_zero, cold, warm = rerun[(flavour, w, l)]
         share = (0.0 - TEMPS[0]) / (TEMPS[1] - TEMPS[0])

@@ -7,6 +7,7 @@ import json
 import numpy as np
 import pytest
 
+from conftest import link_tables
 from flintcv import devices, invariants, jobs, kit, tables
 from flintcv.invariants import InvariantError
 
@@ -436,8 +437,9 @@ SWEPT_TEMPS = (-40.0, 27.0)
 
 
 @pytest.fixture(scope="module")
-def swept(tmp_path_factory):
-    build = tmp_path_factory.mktemp("swept")
+def swept(tmp_path_factory, shared_tables):
+    # the shared tables were swept by the same jobs, so these keep them as written
+    build = link_tables(shared_tables, tmp_path_factory.mktemp("swept"))
     _, failed = jobs.run_devices([SWEPT], ["tt_025C_1v80"], build, workers=2, grids=("ac", "dc"))
     assert failed == {}
     records = invariants.check([SWEPT + ("tt", t) for t in SWEPT_TEMPS], build)

@@ -11,7 +11,11 @@ POLLS = 3000
 
 
 def marked_job(session, index, wait_for=None, mark=None):
-    """Return the job's index, its run folder and when it finished; optionally wait for a mark."""
+    """Return the job's index, its run folder and when it finished; optionally wait for a mark.
+
+    A job that writes a mark takes its time first, so that a job waiting for the mark always
+    finishes later.
+    """
     if wait_for:
         for _ in range(POLLS):
             if Path(wait_for).exists():
@@ -19,9 +23,10 @@ def marked_job(session, index, wait_for=None, mark=None):
             time.sleep(0.01)
         else:
             raise RuntimeError(f"no mark {wait_for} after {POLLS} polls")
+    finished = time.monotonic()
     if mark:
         Path(mark).write_text("done\n")
-    return index, str(session.run_dir), time.monotonic(), os.getpid()
+    return index, str(session.run_dir), finished, os.getpid()
 
 
 def failing_job(session, message):
@@ -143,7 +148,7 @@ def rc_job(session, deck, r=None, temp=None):
 
 
 def test_jobs_of_one_deck_share_one_load(tmp_path, capsys):
-    deck = rc_deck()
+    deck = rc_deck(tmp_path.name)
     work = [jobs.Job(f"rc-{i}", rc_job, (deck,), {"temp": 27.0 + i}, deck) for i in range(4)]
     results = jobs.run(work, build=tmp_path, workers=2, desc="rc")
     assert jobs.last_summary.loads == 1
@@ -158,7 +163,7 @@ def test_jobs_of_one_deck_share_one_load(tmp_path, capsys):
 
 
 def test_each_job_loads_its_own_deck_when_not_sharing(tmp_path):
-    deck = rc_deck()
+    deck = rc_deck(tmp_path.name)
     work = [jobs.Job(f"rc-{i}", rc_job, (deck,), {}, deck) for i in range(3)]
     jobs.run(work, build=tmp_path, workers=2, share=False)
     assert jobs.last_summary.loads == 3
@@ -166,7 +171,7 @@ def test_each_job_loads_its_own_deck_when_not_sharing(tmp_path):
 
 @pytest.mark.parametrize("order", ["changed first", "changed last"])
 def test_a_job_after_one_that_changed_the_session_equals_a_fresh_load(tmp_path, order):
-    deck = rc_deck()
+    deck = rc_deck(tmp_path.name)
     changed = jobs.Job("changed", rc_job, (deck,), {"r": 2000.0, "temp": 125.0}, deck)
     after = jobs.Job("after", rc_job, (deck,), {}, deck)
     work = [changed, after] if order == "changed first" else [after, changed]
@@ -179,7 +184,7 @@ def test_a_job_after_one_that_changed_the_session_equals_a_fresh_load(tmp_path, 
 
 
 def test_a_job_may_load_no_other_deck_than_its_own(tmp_path):
-    declared, other = rc_deck(), rc_deck("another rc probe")
+    declared, other = rc_deck(tmp_path.name), rc_deck(f"another {tmp_path.name}")
     work = [jobs.Job("other", rc_job, (other,), {}, declared)]
     (result,) = jobs.run(work, build=tmp_path, workers=1, keep_going=True)
     assert isinstance(result, jobs.Failed)
@@ -204,7 +209,7 @@ def dying_rc_job(session, deck):
 
 
 def test_a_child_that_dies_fails_alone_after_a_second_try(tmp_path):
-    deck = rc_deck()
+    deck = rc_deck(tmp_path.name)
     work = [jobs.Job("before", rc_job, (deck,), {}, deck), jobs.Job("dying", dying_rc_job, (deck,), {}, deck),
             jobs.Job("after", rc_job, (deck,), {}, deck)]
     results = jobs.run(work, build=tmp_path, workers=2, keep_going=True)
@@ -214,3 +219,38 @@ def test_a_child_that_dies_fails_alone_after_a_second_try(tmp_path):
     assert jobs.last_summary.loads == 2
     with pytest.raises(BrokenProcessPool, match="job dying exited with status 9"):
         jobs.run(work[1:2], build=tmp_path / "again", workers=1)
+
+
+def test_a_later_run_of_the_same_deck_takes_its_idle_host(tmp_path, monkeypatch):
+    deck = rc_deck(tmp_path.name)
+    first = jobs.run([jobs.Job("first", rc_job, (deck,), {"temp": 50.0}, deck)], build=tmp_path, workers=1)
+    assert jobs.last_summary.loads == 1
+    again = jobs.run([jobs.Job("again", rc_job, (deck,), {}, deck)], build=tmp_path, workers=1)
+    assert jobs.last_summary.loads == 0
+    # the idle host starts each child from its load, not from the state the first job left
+    assert -again[0][0] == pytest.approx(1e-3, rel=1e-12) and first[0][0] != again[0][0]
+    # another working folder, or another environment, starts a host of its own
+    monkeypatch.chdir(tmp_path)
+    jobs.run([jobs.Job("elsewhere", rc_job, (deck,), {}, deck)], build=tmp_path, workers=1)
+    assert jobs.last_summary.loads == 1
+    monkeypatch.setenv("FLINTCV_CASE", "another environment")
+    jobs.run([jobs.Job("other-environment", rc_job, (deck,), {}, deck)], build=tmp_path, workers=1)
+    assert jobs.last_summary.loads == 1
+
+
+def test_idle_hosts_are_kept_up_to_their_count_least_recently_used_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(jobs, "IDLE_HOSTS", 2)
+    jobs.close_idle()
+    decks = [rc_deck(f"{tmp_path.name} {i}") for i in range(3)]
+    for i, deck in enumerate(decks):
+        jobs.run([jobs.Job(f"load-{i}", rc_job, (deck,), {}, deck)], build=tmp_path, workers=1)
+    assert len(jobs._idle) == 2
+    loads = []
+    for i, deck in enumerate(decks):
+        jobs.run([jobs.Job(f"again-{i}", rc_job, (deck,), {}, deck)], build=tmp_path, workers=1)
+        loads.append(jobs.last_summary.loads)
+    # the first deck's host went when the third was kept, and loading it again sent the
+    # second's away in turn
+    assert loads == [1, 1, 1]
+    jobs.close_idle()
+    assert len(jobs._idle) == 0

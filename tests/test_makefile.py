@@ -42,6 +42,15 @@ def test_pytest_runs_on_the_workers_given():
     assert "workers: 3" in line and workers == 3
 
 
+def test_pytest_prints_its_slowest_tests_and_reads_the_sample_s_tables():
+    lines = dry_run()
+    steps = [line.split()[1] for line in lines if line.lstrip().startswith("step ")]
+    assert steps.index("sample") < steps.index("pytest")
+    (command,) = [line for line in lines if line.lstrip().startswith("step pytest")]
+    words = command.rstrip("; \\").split()
+    assert "--durations=25" in words and "FLINTCV_TEST_TABLES=build" in words
+
+
 def test_garbled_makefile_output_fails():
     with pytest.raises(AssertionError):
         cores_and_pytest(["step pytest pytest -n 2", 'echo "== cores: 2 (nproc), workers: 2"'])

@@ -2,14 +2,15 @@
 and the coarse Vgs steps below -0.3 V held to direct runs at one third of each interval."""
 
 import pytest
-from conftest import run_probe
+from conftest import link_tables, run_probe
 
 from flintcv import pincap
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    return tmp_path_factory.mktemp("negative_vgs")
+def folder(tmp_path_factory, shared_tables):
+    # o22ai_1 has the two devices of the shared tables, so the case keeps them as written
+    return link_tables(shared_tables, tmp_path_factory.mktemp("negative_vgs"))
 
 
 @pytest.fixture(scope="module")

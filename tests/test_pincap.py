@@ -892,7 +892,7 @@ def write_flat_tables(cell_name, build):
     for flavour, w, l in {(d.flavour, d.w, d.l) for d in netlist.load_cell(cell_name, build).devices}:
         sidecar = {"cache_key": "flat", "models": {}, "ngspice": "none", "bin": "flat",
                    "instance": devices.instance("m", "d", "g", "s", "b", flavour, w, l)}
-        for temp in c.table_temps:
+        for temp in tables.corner_temps(flavour, CORNER):
             tables.write_grid(build, flavour, w, l, c.process, temp, "ac", axes, ac, sidecar)
             tables.write_grid(build, flavour, w, l, c.process, temp, "dc", axes, dc, sidecar)
 

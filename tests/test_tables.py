@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import make_interp_spline
 
+from conftest import link_tables
 from flintcv import devices, jobs, junction, kit, netlist, spice, tables
 from flintcv.tables import TableError
 
@@ -721,8 +722,9 @@ NFET, PFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_
 
 
 @pytest.mark.slow
-def test_written_tables_match_direct_runs(tmp_path, monkeypatch):
-    build = str(tmp_path)
+def test_written_tables_match_direct_runs(tmp_path, monkeypatch, shared_tables):
+    # the shared fixture swept these tables with the same jobs, which keep them as written here
+    build = str(link_tables(shared_tables, tmp_path))
     n_temps, p_temps = (27.0, -40.0), (27.0,)
     work = [jobs.Job(jobs.job_name(*NFET, PROCESS, grid), tables.sweep_job,
                      NFET + (PROCESS, grid, n_temps, build)) for grid in tables.GRIDS]
