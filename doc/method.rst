@@ -8,7 +8,9 @@ Simulation set-up
 
 Every run uses the kit's combined model library (``libs.tech/combined/sky130.lib.spice``, sections ``tt``, ``ss`` and ``ff``) with ``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread. libngspice is driven in-process. A deck is loaded once per process and rerun with ``alter`` and ``alterparam``, and after every ``reset`` the session writes the parameters, the temperature and the sources again, because ``reset`` returns the temperature to 27 C without a message. Each plot is destroyed as soon as its vectors are read. Any line that ngspice prints as an error stops the run.
 
-A second deck load in one process parses the models more slowly than the first. Four loads of the same one-device deck in one process with ngspice 45 took 9.7, 26.0, 45.4 and 77.8 s, even with ``remcirc`` between the loads (``python tests/cases/reload_probe.py FOLDER`` at commit 580ca4b). Every job therefore runs in a fresh process with its own run folder under ``build/runs``.
+A second deck load in one process parses the models more slowly than the first. Four loads of the same one-device deck in one process with ngspice 45 took 9.7, 26.0, 45.4 and 77.8 s, even with ``remcirc`` between the loads (``python tests/cases/reload_probe.py FOLDER`` at commit 580ca4b). So a process loads one deck, and the jobs that share a deck share its load: a host process loads the deck once and forks a child for each job, which starts from the state the load left and writes the circuit's whole state again before it begins (Jobs, below). A load takes 4.5 to 9 s on an idle machine and 10 to 13 s on a busy one, while ``alterparam`` with its ``reset`` took 17 ms and a fork with one operating point 10 ms on a loaded nfet deck (8.6 s load, 105 MB resident).
+
+A size cannot be shared the same way. A size written as a number is binned by ngspice's half-open rule, but one written as a parameter is binned on a closed range and lands in the lower bin on a shared edge: pfet_01v8_hvt at W = 1.0 um took phighvt_model.32 as a number and phighvt_model.40 as ``w={w}``, also after ``alterparam`` to 0.94 and back to 1.0. Each size of a table therefore keeps a deck of its own, with its temperatures swept in one load.
 
 Cell netlists
 -------------
@@ -147,7 +149,7 @@ In ``reports/cin.md`` (``flint-cv cin`` at commit 5da897e) inv_2's predicted max
 NLDM tables
 -----------
 
-Delay and slew come from transient runs with a straight input ramp and a capacitive load, at the thresholds of the kit's Liberty header (50% for delay, 20% and 80% for slew). Each sensitising side state of an arc is a timing group of its own, with an exclusive ``when``, and is gated against its own direct runs. A single table at the slowest state would make the earliest arrival too late for hold checks (a21oi_2 B1 falling into 100 fF at a 100 ps slew took 542 ps at A1A2 = 00 against 720 and 742 ps at 01 and 10, in ``python tests/cases/second_review_probe.py FOLDER`` at commit e2d3e4c, which ``tests/test_review_cases.py`` runs).
+Delay and slew come from transient runs with a straight input ramp and a capacitive load, at the thresholds of the kit's Liberty header (50% for delay, 20% and 80% for slew). The combinational arcs of a cell share one deck at a corner (``flintcv/decks/nldm_arc.spice``), in which every input has a ramp source whose low and high levels are parameters (the rails on the timed input, the side level twice on the others) and every output a load of its own, so that every arc and side state of the cell runs on one model load. On nor3_1 and ebufn_2 at tt (``flint-cv nldm`` at commit 01631c0) every one of the 1,918 table values agreed with the committed tt library, made with a deck for each arc, within 4e-9 of the value, which is the precision the library prints. Each sensitising side state of an arc is a timing group of its own, with an exclusive ``when``, and is gated against its own direct runs. A single table at the slowest state would make the earliest arrival too late for hold checks (a21oi_2 B1 falling into 100 fF at a 100 ps slew took 542 ps at A1A2 = 00 against 720 and 742 ps at 01 and 10, in ``python tests/cases/second_review_probe.py FOLDER`` at commit e2d3e4c, which ``tests/test_review_cases.py`` runs).
 
 The slew index ends at the ``default_max_transition`` of the kit's header, and ``max_capacitance`` is the load at which the slower output edge reaches it at that slew. The index is refined at the geometric centres of its intervals where bilinear interpolation misses the direct run by more than four fifths of the arc error, and then gated at one third of every interval in both axes, including the last, at the arc error itself. The arc error is read from the specification's limits file (``arc_error_pct`` and ``arc_error_ps`` in ``signoff/flint-cv.limits.toml``, the larger of the two applying), the same figures that the sign-off uses.
 
@@ -189,7 +191,7 @@ The logic stage finds the three-state arcs in the truth table. Where toggling an
      - A
      - cell_fall (1 to Z), fall_transition (scalar 0)
 
-A three-state arc runs on a deck of its own (``flintcv/decks/nldm_three_state.spice``) with one timed input edge a run, ramped and scaled as for the combinational arcs. An enable run starts from a vector history. At the operating point the cell is enabled and drives the output to the rail opposite the level of the timed event (for ebufn_2 at A = 1, TE_B and A start low, so Z is low). TE_B disables it at 1 ns, A takes its own level at 2 ns while a 1 kohm switch holds Z at that rail, the switch opens 10 ps before the timed edge, and TE_B falls at 4 ns. The output is then driven into the load alone, and delay (50%) and transition (20% to 80%) are taken at the thresholds of the kit's header.
+The three-state arcs of a cell share a deck of their own (``flintcv/decks/nldm_three_state.spice``), whose input levels and history times are parameters, with one timed input edge a run, ramped and scaled as for the combinational arcs. An enable run starts from a vector history. At the operating point the cell is enabled and drives the output to the rail opposite the level of the timed event (for ebufn_2 at A = 1, TE_B and A start low, so Z is low). TE_B disables it at 1 ns, A takes its own level at 2 ns while a 1 kohm switch holds Z at that rail, the switch opens 10 ps before the timed edge, and TE_B falls at 4 ns. The output is then driven into the load alone, and delay (50%) and transition (20% to 80%) are taken at the thresholds of the kit's header.
 
 The history matters because the inner node between the two series pull-up devices of ebufn_2 (sndTEB) keeps the charge it was left with. Started from the operating point with Z held at 0 V, that node sits at its DC level of 0.41 V, and TE_B to Z at A = 1 took 175.0 ps at a 796 ps slew into 0.5 fF at tt. After the history above it sits at 0.71 V and the same edge took 161.3 ps, and with every step of the history four times sooner (the edge at 1 ns) it sat at 0.80 V and took 155.1 ps (``python tests/cases/ebufn_2_enable_history.py FOLDER`` at commit c8f686c). The first bench of these arcs started from the operating point, and signoff's arcs check measured that edge at 161.6 ps and its transition at 126.7 ps against our 175.0 and 115.3 ps, misses of 8.3% and 9.0%. After the history our figures are 161.3 and 127.1 ps. A history is also how the cell meets the edge in use, since a disabled driver was enabled before. A run is accepted as on the combinational arcs: the output must start, and stand just before the timed edge, within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
 
@@ -295,9 +297,9 @@ The pin capacitance median is gated at the plain reference bound of the limits f
 Jobs
 ----
 
-A job is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures in one fresh process with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That made 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s; it has not been run since the W pairs of the off-grid check and their refined temperatures joined it. The default job now also holds each flavour's W pair at tt (``[[pair]]``), the narrow width at the temperatures that refinement added as well. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the tt corner (-40 and 27 C) and every flavour's W pair at tt, the narrow width at -40, 27 and 125 C and at its added temperatures and the wide width at 27 C, where the width gate reads it. Its junction tables are swept only for the cells' sizes at tt, where the analytic check reads them, because each junction job costs a model load of its own (about 6 s on two cores against well under a second of sweep). The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck the two grids of a 5 V table took about 45 s a temperature (``make run`` at commit cc67996), and CI then checks the tables that ``make run`` writes.
+A job of the tables is one grid (AC, DC or junction) of one device at one process corner, swept at each of its table temperatures with one model load. ``flintcv/default.toml`` holds two lists of such table sets. The default job of ``make run`` sweeps the six flavours at tt, ss and ff and at -40, 27 and 125 C, at 28 sizes: the cells' own sizes, a second W in each bin that a cell uses, a W pair inside one bin for each other flavour, and the flavour's L points of the architecture (0.15, 0.35 and 0.75 um, or 0.5, 0.7 and 1.5 um for the 5 V devices) at one W. That made 252 tables of each grid. ``make run`` in a clean clone with an empty HOME on 8 cores took 23 min 56 s at commit cc67996, of which the tables took 1,209 s, the invariants 67 s, the plots 5 s and the two cells' stages 109 s; it has not been run since the W pairs of the off-grid check and their refined temperatures joined it. The default job now also holds each flavour's W pair at tt (``[[pair]]``), the narrow width at the temperatures that refinement added as well. The CI sample of ``make test`` sweeps the cells' five sizes at the temperatures of the tt corner (-40 and 27 C) and every flavour's W pair at tt, the narrow width at -40, 27 and 125 C and at its added temperatures and the wide width at 27 C, where the width gate reads it. Its junction tables are swept only for the cells' sizes at tt, where the analytic check reads them, because each junction job costs a model load of its own (about 6 s on two cores against well under a second of sweep). The 5 V tables of the CI sample use the product grid and not a coarser one, because with the four-slot deck the two grids of a 5 V table took about 45 s a temperature (``make run`` at commit cc67996), and CI then checks the tables that ``make run`` writes.
 
-The jobs run on a local process pool, longest first, or with ``--scheduler ADDRESS`` on a Dask cluster through its ``concurrent.futures`` executor. Under Dask each job still starts a fresh Python process inside the Dask worker, because libngspice keeps its state per process. The workers need the package installed and the same paths on a shared file system, and the job takes ``PDK_ROOT`` from the worker's environment. Results come back in job order, and a table depends only on its deck, its temperature and the kit, so the same tables come out byte for byte from one worker, four workers and a two-worker Dask cluster, and after a worker was killed in the middle of a sweep and the run repeated (``tests/test_determinism.py``). Each cache entry carries a SHA-256 of its arrays, and an entry that is cut short, fails to load or no longer matches its digest is swept again.
+The jobs run on a local pool, longest first, or with ``--scheduler ADDRESS`` on a Dask cluster through its ``concurrent.futures`` executor. A job that names its deck (``jobs.Deck``) runs in a child forked from a host process that loaded that deck, and the pool keeps at most as many processes busy as it has workers, counting a host that loads. A loaded host with jobs left takes a free worker before another host starts, so the jobs of one deck run side by side on one load. The child enters the job's own run folder, writes the deck there, applies the circuit's whole state (parameters, temperature, sources) after a ``reset``, and may load no other deck, so a job whose ``Job.deck`` is not the deck it loads fails. A job that names no deck runs in a child of a host that loaded nothing and loads its own. The decks shared this way are one cell's NLDM bench of each kind at a corner (every arc and side state), a device's calculator deck (its temperatures), and a cell's pin capacitance, transient charge and logic benches, whose hosts stay idle after their run for a later run of the same deck in the process (at most six, the least recently used going first, taken again only from the same working folder and environment). A child that dies runs once more alone in a host of its own, and then fails. Each run prints its jobs, loads, time, workers and busy share. Under Dask each deck's jobs go to the cluster as one task, which starts a fresh Python process as their host inside the Dask worker, because libngspice keeps its state per process. The workers need the package installed and the same paths on a shared file system, and the job takes ``PDK_ROOT`` from the worker's environment. Results come back in job order, and a table depends only on its deck, its temperature and the kit, so the same tables come out byte for byte from one worker, four workers and a two-worker Dask cluster, and after a worker was killed in the middle of a sweep and the run repeated (``tests/test_determinism.py``). Each cache entry carries a SHA-256 of its arrays, and an entry that is cut short, fails to load or no longer matches its digest is swept again.
 
 An AC or DC table is a NumPy archive (``.npz``) of float64 arrays on the grid's own axes (C at the three frequencies, G at 1 MHz and the failed flags; or Id, gm, gds and gmb), with a JSON sidecar that holds the axes, the arrays' layout, the provenance and the SHA-256 of the archive; a junction table is a small CSV file with the same kind of sidecar. The table is the record of its sweep: the AC and DC sweeps are not kept in the run cache as well, and a job keeps a table already written under the same key, which is the cache key of the sweep with the table format and a SHA-256 of the source of the code that sweeps and writes the grid (``tables.table_code``). A change to that code, a damaged file or a missing sidecar sweeps the table again. This was done after the project's CI ran out of disk at commit 93b709a: the CI sample had written 2.8 GB of CSV tables and 2.4 GB of cache entries of the same sweeps, and signoff's six copies of the project for its planted faults, each with the virtual environment (490 MB) and 30 tables, filled the rest. ``.ci/run`` now keeps the virtual environment outside the project, and each planted fault lists only the tables its check reads and its build does not remake.
 

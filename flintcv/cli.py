@@ -19,25 +19,30 @@ SLICE_CORNERS = ("tt_025C_1v80",)
 
 
 class Stages:
-    """Prints the wall time of each stage as it ends, and all of them at the close."""
+    """Prints the wall time, jobs and model loads of each stage as it ends, and all of them at
+    the close."""
 
     def __init__(self):
         self.times = []
 
     def run(self, name, function, *args, **kwargs):
         start = time.monotonic()
+        jobs_before, loads_before = jobs.totals.jobs, jobs.totals.loads
         print(f"== stage {name}", flush=True)
         result = function(*args, **kwargs)
         seconds = time.monotonic() - start
-        self.times.append((name, seconds))
-        print(f"== stage {name}: {seconds:.1f} s", flush=True)
+        count, loads = jobs.totals.jobs - jobs_before, jobs.totals.loads - loads_before
+        self.times.append((name, seconds, count, loads))
+        print(f"== stage {name}: {seconds:.1f} s, {count} jobs, {loads} loads", flush=True)
         return result
 
     def summary(self):
         print("== stage times")
-        for name, seconds in self.times:
-            print(f"  {name:<26} {seconds:8.1f} s")
-        print(f"  {'total':<26} {sum(s for _, s in self.times):8.1f} s", flush=True)
+        for name, seconds, count, loads in self.times:
+            print(f"  {name:<26} {seconds:8.1f} s {count:5d} jobs {loads:5d} loads")
+        print(f"  {'total':<26} {sum(t[1] for t in self.times):8.1f} s "
+              f"{sum(t[2] for t in self.times):5d} jobs {sum(t[3] for t in self.times):5d} loads",
+              flush=True)
 
 
 class MissingInput(RuntimeError):

@@ -375,11 +375,13 @@ class Summary:
     """Loads, job seconds and load seconds of one run, for its summary line."""
 
     def __init__(self):
+        self.jobs = 0
         self.loads = 0
         self.load_seconds = 0.0
         self.job_seconds = 0.0
 
     def add(self, other):
+        self.jobs += other.jobs
         self.loads += other.loads
         self.load_seconds += other.load_seconds
         self.job_seconds += other.job_seconds
@@ -390,8 +392,10 @@ class Summary:
                 f"busy {100 * busy:.0f}%")
 
 
-# the summary of the last run() in this process, for the stages and tests that read it
+# the summary of the last run() in this process, and of all its runs, for the stages and
+# tests that read them
 last_summary = None
+totals = Summary()
 
 
 def group_key(job, index, share=True):
@@ -443,7 +447,9 @@ def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream
             _Pool(jobs, runs, used, results, keep_going, progress, own, share).run()
     finally:
         progress.close()
+    own.jobs = len(jobs)
     last_summary = own
+    totals.add(own)
     if summary is not None:
         summary.add(own)
     print(own.line(desc, len(jobs), time.monotonic() - started, used), flush=True)
@@ -839,12 +845,13 @@ def run_cells(cells, corners, build="build", workers=None, grids=tables.SWEEPS, 
     return run_sets(sets, build, workers, grids, scheduler)
 
 
-def run_devices(sizes, corners, build="build", workers=None, grids=tables.SWEEPS, scheduler=None):
+def run_devices(sizes, corners, build="build", workers=None, grids=tables.SWEEPS, scheduler=None,
+                share=True):
     """Device tables of (flavour, w, l) sizes, for every process of the corners."""
-    return run_sets(table_sets(sizes, corners), build, workers, grids, scheduler)
+    return run_sets(table_sets(sizes, corners), build, workers, grids, scheduler, share)
 
 
-def run_sets(sets, build="build", workers=None, grids=tables.SWEEPS, scheduler=None):
+def run_sets(sets, build="build", workers=None, grids=tables.SWEEPS, scheduler=None, share=True):
     """Device tables of table sets.
 
     A job that fails is printed and the others go on. Returns the results of the jobs that ran
@@ -854,6 +861,8 @@ def run_sets(sets, build="build", workers=None, grids=tables.SWEEPS, scheduler=N
     work = set_jobs(sets, build, grids)
     order = sorted(range(len(work)), key=lambda i: -_weight(work[i]))
     options = {"scheduler": scheduler} if scheduler else {}
+    if not share:
+        options["share"] = False
     ran = run([work[i] for i in order], build=build, workers=workers, desc="device tables",
               keep_going=True, **options)
     outcome = [None] * len(work)

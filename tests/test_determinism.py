@@ -130,6 +130,18 @@ def test_same_tables_from_one_worker_four_workers_and_dask(tmp_path):
     assert differences(tables_of(tmp_path / "dask"), reference) == []
 
 
+@pytest.mark.slow
+def test_tables_are_the_same_whether_their_jobs_share_hosts_or_load_their_own(tmp_path):
+    # A table job holds one deck's temperatures, so both runs load each deck once; this holds
+    # the bytes of the tables to the runner's two ways of placing its jobs.
+    for name, share in (("shared", True), ("own", False)):
+        _, failed = jobs.run_devices([DEVICE], CORNERS, tmp_path / name, 2, grids=("junction",),
+                                     share=share)
+        assert failed == {}
+    assert sorted(tables_of(tmp_path / "shared")) == table_names(("junction",))
+    assert differences(tables_of(tmp_path / "own"), tables_of(tmp_path / "shared")) == []
+
+
 # a killed worker
 
 def tables_command(build):

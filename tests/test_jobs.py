@@ -1,4 +1,5 @@
 import os
+import re
 import time
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
@@ -254,3 +255,22 @@ def test_idle_hosts_are_kept_up_to_their_count_least_recently_used_first(tmp_pat
     assert loads == [1, 1, 1]
     jobs.close_idle()
     assert len(jobs._idle) == 0
+
+
+def test_stage_lines_give_each_stage_s_jobs_and_loads(tmp_path, capsys):
+    from flintcv import cli
+    deck = rc_deck(tmp_path.name)
+    stages = cli.Stages()
+
+    def two_runs():
+        jobs.run([jobs.Job(f"a-{i}", rc_job, (deck,), {}, deck) for i in range(3)], build=tmp_path / "a")
+        jobs.run([jobs.Job("b", marked_job, (0,))], build=tmp_path / "b")
+
+    stages.run("rc", two_runs)
+    stages.run("none", lambda: None)
+    stages.summary()
+    out = capsys.readouterr().out.splitlines()
+    assert re.fullmatch(r"== stage rc: [0-9.]+ s, 4 jobs, 1 loads", [x for x in out if x.startswith("== stage rc:")][0])
+    assert re.fullmatch(r"  rc +[0-9.]+ s +4 jobs +1 loads", [x for x in out if x.startswith("  rc ")][0])
+    assert re.fullmatch(r"  none +[0-9.]+ s +0 jobs +0 loads", [x for x in out if x.startswith("  none ")][0])
+    assert re.fullmatch(r"  total +[0-9.]+ s +4 jobs +1 loads", out[-1])

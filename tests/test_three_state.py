@@ -574,11 +574,34 @@ def logic_job(session, build):
 
 
 @pytest.fixture(scope="module")
-def small_grid(tmp_path_factory):
+def ebufn_logic_build(tmp_path_factory):
     build = str(tmp_path_factory.mktemp("ebufn"))
     jobs.run([jobs.Job("ebufn-logic", logic_job, (build,))], build=build, workers=1)
-    work = [jobs.Job(f"ebufn-{kind}-{a}", small_grid_job, (kind, a, build)) for kind, a in STATES]
-    return dict(zip(STATES, jobs.run(work, build=build, workers=2)))
+    return build
+
+
+def small_grid_jobs(build):
+    """The four TE_B groups, each a job on the cell's one three-state deck."""
+    deck = nldm.deck(EBUFN, CORNER, build, "three_state_enable")
+    return [jobs.Job(f"ebufn-{kind}-{a}", small_grid_job, (kind, a, build), deck=deck)
+            for kind, a in STATES]
+
+
+@pytest.fixture(scope="module")
+def small_grid(ebufn_logic_build):
+    found = dict(zip(STATES, jobs.run(small_grid_jobs(ebufn_logic_build), build=ebufn_logic_build, workers=2,
+                                      share=False)))
+    found["loads"] = jobs.last_summary.loads
+    return found
+
+
+@pytest.mark.slow
+def test_the_te_b_groups_give_the_same_tables_on_one_load_as_on_their_own(small_grid, ebufn_logic_build):
+    shared = dict(zip(STATES, jobs.run(small_grid_jobs(ebufn_logic_build), build=ebufn_logic_build, workers=2)))
+    assert jobs.last_summary.loads == 1 and small_grid["loads"] == len(STATES)
+    for state in STATES:
+        assert shared[state]["grid"] == small_grid[state]["grid"], state
+        assert shared[state]["check"] == small_grid[state]["check"], state
 
 
 @pytest.mark.slow
@@ -602,7 +625,8 @@ def test_ebufn_2_te_b_arcs_on_a_small_grid(small_grid):
 
 @pytest.mark.slow
 def test_ebufn_2_te_b_arcs_against_ngspice_meas(small_grid):
-    for state, found in small_grid.items():
+    for state in STATES:
+        found = small_grid[state]
         check = found["check"]
         assert sorted(check["meas"]) == sorted(found["tables"]), state
         for name in found["tables"]:

@@ -7,7 +7,7 @@ On a fresh machine:
     make run
     make test
 
-`make run` creates a virtual environment (`.venv`, or the folder that `VENV` names), installs the package and runs the default job. `make test` creates the environment the same way, prints the core count, runs the tests on one pytest-xdist process per core, characterises the CI sample, writes its Liberty, runs the sign-off with the environment's `python` first on `PATH` (the planted faults run `python -m flintcv.cli` in signoff's copies of the project) and writes the comparison report of the CI sample. Each prints the time of every stage. `WORKERS=N` sets the worker count of both, and `taskset -c 0,1 make test` measures the two-core budget. `.ci/run` puts the environment outside the project, because signoff copies the project once for each planted fault.
+`make run` creates a virtual environment (`.venv`, or the folder that `VENV` names), installs the package and runs the default job. `make test` creates the environment the same way, prints the core count, characterises the CI sample and writes its Liberty, runs the tests on one pytest-xdist process per core and prints the 25 slowest, runs the sign-off with the environment's `python` first on `PATH` (the planted faults run `python -m flintcv.cli` in signoff's copies of the project) and writes the comparison report of the CI sample. The slow tests read one set of device tables (inv_2's two devices at tt and ss), which they link from the sample's build where a table's key is the key they would sweep it under, and sweep otherwise, so `pytest` alone gives the same verdicts. Each prints the time of every stage, and every run of jobs its jobs, model loads and busy share. `WORKERS=N` sets the worker count of both, and `taskset -c 0,1 make test` measures the two-core budget. `.ci/run` puts the environment outside the project, because signoff copies the project once for each planted fault.
 
 ## The default job and the CI sample
 
@@ -36,7 +36,7 @@ Both check the invariants of every table they wrote (`build/reports/invariants.m
 | `flint-cv bench` | the cost of the batched AC deck against a bare AC analysis, and their ratio |
 | `flint-cv --scheduler tcp://HOST:8786 run` | the same jobs on a Dask cluster |
 
-Under `--scheduler` each job starts a process of its own inside a Dask worker. The workers need the package installed, the same paths on a shared file system and `PDK_ROOT` in their environment.
+Jobs that share a deck (a cell's NLDM bench at a corner, a device's calculator runs) run in children forked from one process that loaded it, so they pay one model load (`doc/method.rst`, section Jobs). Under `--scheduler` the jobs of each deck start one process of their own inside a Dask worker. The workers need the package installed, the same paths on a shared file system and `PDK_ROOT` in their environment.
 
 ## Tools the project needs
 
