@@ -43,7 +43,7 @@ The AC grid holds the 4 x 4 capacitance and conductance matrices, taken from the
 
 The Vds = 0 row of the AC grid is taken at Vds = 10 uV. At exactly 0 V BSIM4 chooses forward or reverse mode from the sign of the solver's residue on the internal drain and source nodes, and the four copies of one bias did not always choose alike. The gate row then failed to close by up to 48% of Cgg (pfet_01v8 1.0/0.15 at ss and 125 C, Vsg = Vsd = 0, Vbs = -0.1 V), always at Vgs = Vds = 0, and the invariants found it. The forward limit is the value the lookup wants, since it exchanges drain and source below zero. The bare analysis of ``flint-cv bench`` takes the same 10 uV, and without it the two disagreed by 1.5 times the column's largest entry at that bias.
 
-The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Between table temperatures, C and the AC conductance are interpolated linearly in T. Current is taken as ln(Id / Vds), and gm, gds and gmb as the logarithm of their magnitude with their sign, each as a polynomial in 1/T (T in kelvin), because subthreshold current is exponential in 1/T. With two table temperatures the polynomial is a line. With three or more it is a quadratic through the bracketing pair and the nearer of the pair's two neighbours (the colder on a tie). Where gm, gds or gmb is zero or changes sign among the temperatures used, that quantity alone is taken linearly in 1/T on its own value. At a table temperature the lookup returns that table. Outside the table temperatures the two nearest are used in the same way, and the result is marked ``extrapolated``. The 0 C draw of the first review (120 biases, nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1.0/0.15) missed 3% at 13 of its 120 points between the -40 and 27 C tables alone, all on pfet_01v8_hvt below threshold, worst -7.6%, and direct runs at -40 and 27 C mixed by the same rule miss at the same 13 points, so the rule between two temperatures was at fault. On the pair temperatures of the off-grid check (nfet_01v8 at -40, 27 and 125 C; pfet_01v8_hvt with -10.7, 69.1 and 94.9 C added by refinement) every point is within 3% or 1 pA, worst +0.4% (``tests/test_heldout.py``).
+The DC grid holds Id, gm, gds and gmb from nested ``.dc`` sweeps. Capacitance is interpolated linearly. Current is interpolated as ln(Id / Vds) with tensor-product cubic splines through the points with Vds above zero, and Id is zero at Vds = 0. In Vgs and Vsb this is the spline of ln Id, and unlike ln Id it stays finite as Vds falls to zero. gm, gds and gmb are cubic splines of their own values. Between table temperatures, C and the AC conductance are interpolated linearly in T. Current is taken as ln(Id / Vds), and gm, gds and gmb as the logarithm of their magnitude with their sign, each as a polynomial in 1/T (T in kelvin), because subthreshold current is exponential in 1/T. With two table temperatures the polynomial is a line. With three or more it is a quadratic through the bracketing pair and the nearer of the pair's two neighbours (the colder on a tie). Where gm, gds or gmb is zero or changes sign among the temperatures used, that quantity alone is taken linearly in 1/T on its own value. At a table temperature the lookup returns that table. Outside the table temperatures the two nearest are used in the same way, and the result is marked ``extrapolated``. The 0 C draw of the first review (120 biases, nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1.0/0.15) missed 3% at 13 of its 120 points between the -40 and 27 C tables alone, all on pfet_01v8_hvt below threshold, worst -7.6%, and direct runs at -40 and 27 C mixed by the same rule miss at the same 13 points, so the rule between two temperatures was at fault. Every table set is swept at the temperatures that refinement gave its flavour inside its span as well, in every job and run, and a lookup at a Liberty corner reads them (``tables.corner_temps``), so a cell run at tt reads pfet_01v8_hvt at -40, -10.7 and 27 C and at ss at 27, 69.1, 94.9 and 125 C. On those tables the 0 C draw is within 3% or 1 pA at every point, worst -0.7% on nfet_01v8, which has no temperature between -40 and 27 C (``tests/test_heldout.py``). The second review drew 160 further points between table temperatures (tt between -40 and 27 C, ss between 27 and 125 C, Id, Cgg, Cgs, Cgd and Cgb each) on tables of a run that had only the corners' own temperatures, and two pfet_01v8_hvt currents missed by -3.79% (ss, 90.48 C) and -3.28% (tt, 10.15 C). On the tables with the refined temperatures none of the 800 figures misses its bound, worst Cgg +3.00% at 0.47 of its bound (pfet_01v8_hvt, ss, 113.8 C), and the 40 points beyond the table temperatures are each marked ``extrapolated``, worst Id +2.07% (``tests/test_heldout_draw.py``, on ``tests/fixtures/offgrid-temperature-draw-20261221.csv`` and ``extrapolated-temperature-draw-20261221.csv``).
 
 A size between two table widths of one model bin is looked up by ``tables.WidthPair``, which takes each width to the asked temperature and then interpolates C, G and Id linearly in W. Id follows W less a fixed offset, which a line in W reproduces. A pair across two bins, tables whose recorded bins differ, and a W outside the pair are refused.
 

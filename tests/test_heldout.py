@@ -32,7 +32,7 @@ FLOOR = 1e-12
 # The draw on the tables at the corner's temperatures: the count of misses and the worst figure,
 # which the pending row must give while the count is not zero
 MISSES = 0
-WORST = "+0.4%"
+WORST = "-0.7%"
 
 
 def draw():
