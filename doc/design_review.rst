@@ -216,3 +216,37 @@ At this review, main at commit 32bfca7 was run from a clean clone with an empty 
      - ``junction.py`` and ``tables.py`` imported each other and junction used tables' underscore names. An NLDM job held a pin with all its side states, so one worker ran alone for the last 345 s of a 585 s stage.
      - What the two sweeps share moved to ``flintcv/sweep.py`` below both, and the table job list to ``flintcv/jobs.py``. An NLDM job is one arc at one side state, the record keeps the logic order, and the stage prints its busy share.
      - ``tests/test_imports.py``; ``tests/test_nldm.py::test_two_side_states_give_two_jobs_in_arc_order``, ``tests/test_nldm.py::test_busy_share_of_unequal_jobs_in_either_order``
+
+Third review of the landed code
+-------------------------------
+
+At this review, main at commit 5888d8e was run from a clean clone with an empty HOME on two cores, five hd cells that the project had not run before went through ``flint-cv run --cells``, a random off-grid draw was run with a new seed, and the job runner was read. Each case below failed on the code at that commit. The tests named in the last column fail on that commit and pass after the fix.
+
+.. list-table:: Cases of the third review of the landed code
+   :header-rows: 1
+   :widths: 4 34 38 24
+
+   * - #
+     - case
+     - fix
+     - test
+   * - V1
+     - Every job loaded its deck in a fresh process, at 4.5 to 9 s a load on an idle machine and 10 to 13 s on a busy one, so a cell with many arcs and side states paid a load for each (nand3_1 A to Y at one side state ran 237 transients in 26.0 s after an 11.1 s load).
+     - A job names its deck. A host process loads it once and forks a child for each job of that deck, which starts from the state the load left, applies the circuit's whole state and may load no other deck. One NLDM deck serves every arc and side state of a cell at a corner, and one three-state deck every enable and disable group. Hosts stay idle for a later run of the same deck. Each run and stage prints its jobs and loads.
+     - ``tests/test_jobs.py`` (one load for the jobs of a deck, a job after one that changed its session equal to a fresh load in either order, another deck refused, a deck that does not load, a child that dies, idle hosts and their run folders, stage lines); ``tests/test_spice.py::test_a_job_after_one_that_left_another_temperature_and_size_equals_a_fresh_load``; ``tests/test_three_state.py::test_the_te_b_groups_give_the_same_tables_on_one_load_as_on_their_own``; ``tests/test_determinism.py::test_tables_are_the_same_whether_their_jobs_share_hosts_or_load_their_own``
+   * - V2
+     - Refinement added table temperatures to each flavour's W pair alone, so the tables of a cell run interpolated pfet_01v8_hvt between 27 and 125 C at ss and between -40 and 27 C at tt. A random draw of 160 points missed on Id by -3.79% (ss, 90.48 C) and -3.28% (tt, 10.15 C).
+     - Every table set is swept at the temperatures that refinement gave its flavour inside its span, in every job and run, and a lookup at a Liberty corner reads them (``tables.corner_temps``).
+     - ``tests/test_heldout_draw.py`` (the draw, none of its 800 figures past its bound, and the 40 points beyond the table temperatures marked extrapolated); ``tests/test_tables.py::test_jobs_at_the_temperatures_of_each_process``; ``tests/test_plan.py::test_default_job_holds_every_flavour_corner_and_temperature``
+   * - V3
+     - pytest took 1635 s on two cores with the other cores busy, against a budget of 8 minutes, most of it in tests that swept the same device tables again and in model loads.
+     - The slow tests read one shared set of inv_2's device tables, linked from the CI sample's build where the keys match, and ``make test`` runs the sample first. Jobs share loaded decks. ``make test`` prints the 25 slowest tests. The budget row is in the method, section Budgets.
+     - ``tests/test_makefile.py::test_pytest_prints_its_slowest_tests_and_reads_the_sample_s_tables``; the budget row and the two-core run of the closing note
+   * - V4
+     - ``invariants.main_check`` imported ``gates`` and ``pincap`` inside the function for the pending list reader and the commit stamp, so a device-table check reached up into the cell layer.
+     - Both moved to ``flintcv/project.py``, below both layers.
+     - ``tests/test_imports.py::test_no_device_table_check_reaches_up_into_the_cell_stages``
+   * - V5
+     - A disable group's scalar zero transition was stated only as "not a measurement".
+     - The method and the cell's Liberty comment state that it is Liberty's format convention for an output that goes to high impedance, as in the kit's library.
+     - ``tests/test_liberty.py::test_disable_transitions_are_the_kit_s_scalar_zero_and_stated_as_a_convention``

@@ -152,8 +152,9 @@ class Host:
         self.session.load(self.deck.name, self.deck.text)
         return time.perf_counter() - started
 
-    def start(self, token, job):
-        """Fork the child of one job; its outcome comes back through `finished`."""
+    def start(self, token, job, runs):
+        """Fork the child of one job, whose run folder goes under `runs`; its outcome comes back
+        through `finished`."""
         reader, writer = multiprocessing.Pipe(duplex=False)
         sys.stdout.flush()
         sys.stderr.flush()
@@ -162,7 +163,7 @@ class Host:
             try:
                 reader.close()
                 _die_with_parent()
-                writer.send_bytes(_outcome(job, self.runs, self.session))
+                writer.send_bytes(_outcome(job, runs, self.session))
             finally:
                 sys.stdout.flush()
                 sys.stderr.flush()
@@ -195,7 +196,7 @@ def host_main(connection, deck, runs):
     """The body of a host process of the local pool.
 
     It loads its deck, says ("loaded", seconds) or ("load-failed", error), then forks a child
-    for each ("run", token, job) and sends ("done", token, outcome, status, seconds) as each
+    for each ("run", token, job, runs) and sends ("done", token, outcome, status, seconds) as each
     ends, until ("stop",) and its last child.
     """
     _die_with_parent()
@@ -217,7 +218,7 @@ def host_main(connection, deck, runs):
                 except EOFError:
                     message = ("stop",)
                 if message[0] == "run":
-                    host.start(message[1], message[2])
+                    host.start(*message[1:])
                 else:
                     stopping = True
                 continue
@@ -278,7 +279,7 @@ def child():
     else:
         outcomes = []
         for number, job in enumerate(group):
-            host.start(number, job)
+            host.start(number, job, runs)
             (reader,) = host.children
             _, data, status, _ = host.finished(reader)
             outcomes.append((data, status))
@@ -398,12 +399,13 @@ last_summary = None
 totals = Summary()
 
 
-def group_key(job, index, share=True):
-    """Jobs of one key run in one host: those of one deck when sharing, a deck-less job alone."""
-    if job.deck is None:
-        return ("alone", index)
+def group_key(job, index, share=True, alone=False):
+    """Jobs of one key run in one host: those of one deck when sharing, and the jobs that name
+    no deck in one host that loads nothing, or each alone with `alone` (a Dask task each)."""
     if not share:
         return ("own", index)
+    if job.deck is None:
+        return ("alone", index) if alone else ("none",)
     return ("deck", job.deck.key)
 
 
@@ -441,7 +443,7 @@ def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream
         if scheduler:
             with _cluster(scheduler) as executor:
                 _dask(executor, jobs, runs, results, keep_going, progress, own, share)
-            used = len({group_key(job, i, share) for i, job in enumerate(jobs)})
+            used = len({group_key(job, i, share, alone=True) for i, job in enumerate(jobs)})
         else:
             used = min(workers, len(jobs))
             _Pool(jobs, runs, used, results, keep_going, progress, own, share).run()
@@ -456,18 +458,18 @@ def run(jobs, build="build", workers=None, desc="jobs", keep_going=False, stream
     return results
 
 
-def _groups(jobs, share):
+def _groups(jobs, share, alone=False):
     """{key: [job positions]} in the order of each key's first job."""
     groups = {}
     for i, job in enumerate(jobs):
-        groups.setdefault(group_key(job, i, share), []).append(i)
+        groups.setdefault(group_key(job, i, share, alone), []).append(i)
     return groups
 
 
 def _dask(executor, jobs, runs, results, keep_going, progress, summary, share):
     """Each group of jobs as one task of the cluster; fills `results` in job order."""
     call = functools.partial(_call_alone, folder=os.getcwd())
-    groups = list(_groups(jobs, share).values())
+    groups = list(_groups(jobs, share, alone=True).values())
     futures = {executor.submit(call, jobs[group[0]].deck, [jobs[i] for i in group], str(runs)): group
                for group in groups}
     for group in groups:
@@ -501,10 +503,10 @@ def _result(job, data, status, keep_going, summary):
     return Failed(job.name, one_line(value))
 
 
-# Hosts that loaded a deck stay after their run, at most IDLE_HOSTS of them, for a later run in
-# this process that needs the same deck (a stage run again, or the next stage on that deck);
-# the least recently used goes first. A host is taken again only from the same working folder
-# and environment that it was started in.
+# Hosts stay after their run, at most IDLE_HOSTS of them, for a later run in this process that
+# needs the same deck (a stage run again, or the next stage on that deck) or, for the host that
+# loads nothing, any job without a deck; the least recently used goes first. A host is taken
+# again only from the same working folder and environment that it was started in.
 IDLE_HOSTS = 6
 _idle = OrderedDict()
 
@@ -516,7 +518,7 @@ def _spawn_key(deck):
     # pytest names the running test and its phase in the environment
     env = {k: v for k, v in os.environ.items() if k != "PYTEST_CURRENT_TEST"}
     digest = hashlib.sha256(json.dumps(sorted(env.items())).encode()).hexdigest()
-    return (deck.key, os.getcwd(), digest)
+    return ("" if deck is None else deck.key, os.getcwd(), digest)
 
 
 def _take_idle(deck):
@@ -555,7 +557,7 @@ class _HostProcess:
 
     def __init__(self, context, key, deck, runs):
         self.key, self.deck = key, deck
-        self.spawn_key = _spawn_key(deck) if deck is not None else None
+        self.spawn_key = _spawn_key(deck)
         self.connection, end = context.Pipe()
         self.process = context.Process(target=host_main, args=(end, deck, str(runs)),
                                        name=f"flint-cv host {key[0]}")
@@ -631,7 +633,7 @@ class _Pool:
             if loaded:
                 host = min(loaded, key=lambda h: self._first(h.key))
                 i = self.waiting[host.key].popleft()
-                host.send(("run", i, self.jobs[i]))
+                host.send(("run", i, self.jobs[i], str(self.runs)))
                 host.running.add(i)
                 self.busy += 1
                 continue
@@ -640,7 +642,7 @@ class _Pool:
                 break
             key = min(fresh, key=self._first)
             deck = self.jobs[self._first(key)].deck
-            kept = _take_idle(deck) if key[0] == "deck" else None
+            kept = _take_idle(deck) if key[0] in ("deck", "none") else None
             if kept is not None:
                 kept.key = key
                 self.hosts[key] = kept
@@ -653,7 +655,7 @@ class _Pool:
         for key, host in list(self.hosts.items()):
             if host.loaded and not host.running and not self.waiting[key]:
                 del self.hosts[key]
-                if key[0] == "deck" and host.process.is_alive():
+                if key[0] in ("deck", "none") and host.process.is_alive():
                     _keep_idle(host)
                 else:
                     host.stop()

@@ -64,9 +64,9 @@ library ("flint_cv__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0040643679;
-      rise_capacitance : 0.0040643679;
-      fall_capacitance : 0.0040643679;
+      capacitance : 0.0040701183;
+      rise_capacitance : 0.0040701183;
+      fall_capacitance : 0.0040701183;
       max_transition : 1.5;
     }
     pin ("Y") {

@@ -101,15 +101,14 @@ def table_names(grids):
     return sorted(str(q) for p in paths for q in (p, p.with_suffix(".json")))
 
 
-# the AC grid at the one temperature of the ff corner, to keep the test short
-AC_CORNER, AC_TEMP = "ff_n40C_1v95", -40.0
+# every grid at the one temperature of the ff corner, to keep the test short; the killed worker
+# below sweeps two temperatures in one job
+FF_CORNER, FF_TEMP = "ff_n40C_1v95", -40.0
 
 
-def sweep_both(build, **options):
-    """The DC and junction tables at tt, then the AC table at ff."""
-    results, failed = jobs.run_devices([DEVICE], CORNERS, build, grids=GRIDS, **options)
-    more, failed_ac = jobs.run_devices([DEVICE], [AC_CORNER], build, grids=("ac",), **options)
-    return results + more, {**failed, **failed_ac}
+def sweep_all(build, **options):
+    """The AC, DC and junction tables at ff."""
+    return jobs.run_devices([DEVICE], [FF_CORNER], build, grids=tables.SWEEPS, **options)
 
 
 @pytest.mark.slow
@@ -118,14 +117,15 @@ def test_same_tables_from_one_worker_four_workers_and_dask(tmp_path):
     with local_cluster() as cluster, ThreadPoolExecutor(3) as pool:
         options = {"one": {"workers": 1}, "four": {"workers": 4},
                    "dask": {"scheduler": cluster.scheduler_address}}
-        futures = {name: pool.submit(sweep_both, tmp_path / name, **o)
+        futures = {name: pool.submit(sweep_all, tmp_path / name, **o)
                    for name, o in options.items()}
         for name, future in futures.items():
             results, failed = future.result()
-            assert failed == {} and len(results) == len(GRIDS) + 1, name
+            assert failed == {} and len(results) == len(tables.SWEEPS), name
     reference = tables_of(tmp_path / "one")
-    ac = tables.table_path(*DEVICE, "ff", AC_TEMP, "ac", ".").relative_to("tables")
-    assert sorted(reference) == sorted(table_names(GRIDS) + [str(ac), str(ac.with_suffix(".json"))])
+    paths = [tables.table_path(*DEVICE, "ff", FF_TEMP, g, ".").relative_to("tables")
+             for g in tables.SWEEPS]
+    assert sorted(reference) == sorted(str(q) for p in paths for q in (p, p.with_suffix(".json")))
     assert differences(tables_of(tmp_path / "four"), reference) == []
     assert differences(tables_of(tmp_path / "dask"), reference) == []
 
@@ -184,14 +184,12 @@ def finished(process, log):
 
 
 @pytest.mark.slow
-def test_tables_after_a_killed_worker_equal_the_reference(tmp_path):
-    started = {}
-    for name in ("reference", "killed"):
-        log = tmp_path / f"{name}.log"
-        with open(log, "w") as out:
-            started[name] = (subprocess.Popen(tables_command(tmp_path / name), stdout=out,
-                                              stderr=subprocess.STDOUT), log)
-    process, log = started["killed"]
+def test_tables_after_a_killed_worker_equal_the_reference(tmp_path, shared_tables):
+    # the reference is the shared fixture's run of the same jobs, which no kill disturbed
+    log = tmp_path / "killed.log"
+    with open(log, "w") as out:
+        process = subprocess.Popen(tables_command(tmp_path / "killed"), stdout=out,
+                                   stderr=subprocess.STDOUT)
     table = {(g, t): tables.table_path(*DEVICE, "tt", t, g, tmp_path / "killed")
              for g in GRIDS for t in TEMPS}
 
@@ -209,8 +207,8 @@ def test_tables_after_a_killed_worker_equal_the_reference(tmp_path):
     os.kill(victims[0], signal.SIGKILL)
 
     finished(process, log)
-    finished(*started["reference"])
-    reference = tables_of(tmp_path / "reference")
+    reference = {name: data for name, data in tables_of(shared_tables).items()
+                 if name in table_names(GRIDS)}
     assert sorted(reference) == table_names(GRIDS)
     assert differences(tables_of(tmp_path / "killed"), reference) == []
 

@@ -274,3 +274,15 @@ def test_stage_lines_give_each_stage_s_jobs_and_loads(tmp_path, capsys):
     assert re.fullmatch(r"  rc +[0-9.]+ s +4 jobs +1 loads", [x for x in out if x.startswith("  rc ")][0])
     assert re.fullmatch(r"  none +[0-9.]+ s +0 jobs +0 loads", [x for x in out if x.startswith("  none ")][0])
     assert re.fullmatch(r"  total +[0-9.]+ s +4 jobs +1 loads", out[-1])
+
+
+def test_an_idle_host_runs_a_later_job_in_that_run_s_folder(tmp_path):
+    deck = rc_deck(tmp_path.name)
+    for name in ("first", "second"):
+        (result,) = jobs.run([jobs.Job(name, rc_job, (deck,), {}, deck)], build=tmp_path / name,
+                             workers=1)
+        assert result[2] == str(tmp_path / name / "runs" / name)
+    (result,) = jobs.run([jobs.Job("plain", marked_job, (0,))], build=tmp_path / "third", workers=1)
+    (again,) = jobs.run([jobs.Job("plain", marked_job, (0,))], build=tmp_path / "fourth", workers=1)
+    assert (result[1], again[1]) == (str(tmp_path / "third/runs/plain"),
+                                     str(tmp_path / "fourth/runs/plain"))
