@@ -805,7 +805,7 @@ def merge_sets(sets):
 
 
 def set_jobs(sets, build="build", grids=tables.SWEEPS):
-    """One job a table set and grid."""
+    """One job a table set and grid, on the deck it loads unless every table of it is kept."""
     sets = merge_sets(sets)
     if not sets:
         raise tables.TableError("no devices given to sweep")
@@ -816,9 +816,15 @@ def set_jobs(sets, build="build", grids=tables.SWEEPS):
     work = []
     for s in sets:
         for grid in [g for g in grids if g in s.grids]:
-            sweep = junction.sweep_job if grid == junction.GRID else tables.sweep_job
+            if grid == junction.GRID:
+                sweep = junction.sweep_job
+                pending = junction.sweep_deck(s.flavour, s.w, s.l, s.process, s.temps, build)
+            else:
+                sweep = tables.sweep_job
+                pending = tables.sweep_deck(s.flavour, s.w, s.l, s.process, grid, s.temps, build)
             work.append(Job(job_name(s.flavour, s.w, s.l, s.process, grid), sweep,
-                            (s.flavour, s.w, s.l, s.process, grid, s.temps, str(build))))
+                            (s.flavour, s.w, s.l, s.process, grid, s.temps, str(build)),
+                            deck=Deck(*pending) if pending else None))
     return work
 
 

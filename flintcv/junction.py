@@ -8,6 +8,7 @@ reverse bias from 0 V to the flavour's swept supply.
 
 import hashlib
 import json
+from pathlib import Path
 
 import numpy as np
 
@@ -144,6 +145,18 @@ def read(flavour, w, l, process, temp, build="build"):
     if int(flags.sum()) != meta["failed"]:
         raise JunctionError(f"{side}: failed is {meta['failed']!r}, the column sums to {int(flags.sum())}")
     return meta, reverse, {"junction": c[:, MIDDLE], "failed": flags.astype(bool)}
+
+
+def sweep_deck(flavour, w, l, process, temps, build="build"):
+    """(name, text) of the deck that a junction job loads, or None where the run cache holds a
+    sound sweep of every temperature, so that the job loads nothing."""
+    fl = kit.flavour(flavour)
+    text = deck(fl.name, float(w), float(l), process)
+    cache = spice.Cache(Path(build) / "cache")
+    if all(cache.load(cache.key(text, {"temp": float(t)}, process, description(fl.name))) is not None
+           for t in temps):
+        return None
+    return f"junction_{fl.short}", text
 
 
 def sweep_job(session, flavour, w, l, process, grid, temps, build="build"):

@@ -14,6 +14,7 @@ import json
 import os
 import re
 import tempfile
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -156,12 +157,16 @@ class _Library:
 
 
 _library = None
+# libngspice is not thread-safe, and the job lists of runs in several threads of one process
+# read its version to work out table keys
+_library_lock = threading.Lock()
 
 
 def library():
     global _library
-    if _library is None:
-        _library = _Library()
+    with _library_lock:
+        if _library is None:
+            _library = _Library()
     return _library
 
 

@@ -99,6 +99,7 @@ def cached_sweeps(session, label, deck, flavour, w, l, process, temps, descripti
         cached = arrays is not None
         start = time.perf_counter()
         if not cached:
+            times.setdefault("swept", []).append(float(temp))
             if circuit is None:
                 circuit = session.load(label.replace(" ", "_"), deck)
                 times["load"] = time.perf_counter() - start

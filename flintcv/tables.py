@@ -552,6 +552,19 @@ def cache_key(cache, deck, flavour, process, grid, temp):
     return cache.key(deck, {"temp": float(temp)}, process, sweep_description(flavour, grid))
 
 
+def sweep_deck(flavour, w, l, process, grid, temps, build="build"):
+    """(name, text) of the deck that a job of one AC or DC grid loads, or None where the table
+    of every temperature is kept as written, so that the job loads nothing."""
+    fl = kit.flavour(flavour)
+    w, l = float(w), float(l)
+    deck = (ac_deck if grid == "ac" else dc_deck)(fl.name, w, l, process)
+    cache = spice.Cache(Path(build) / "cache")
+    if all(written_key(table_path(fl.name, w, l, process, t, grid, build))
+           == cache_key(cache, deck, fl.name, process, grid, t) for t in temps):
+        return None
+    return f"{grid}_{fl.short}", deck
+
+
 def written_key(path):
     """The cache key in a table's sidecar when the table is whole and of this format, else None."""
     try:

@@ -271,7 +271,7 @@ def junction_sweep(build):
 @pytest.mark.slow
 def test_damaged_cache_entries_are_swept_again(tmp_path):
     build = tmp_path / "build"
-    assert junction_sweep(build)["times"]["load"] > 0
+    assert junction_sweep(build)["times"]["swept"] == [-40.0, 27.0]
     reference = tables_of(build)
     assert sorted(reference) == table_names(["junction"])
     cache = spice.Cache(build / "cache")
@@ -293,7 +293,7 @@ def test_damaged_cache_entries_are_swept_again(tmp_path):
     truncate(entries[-40.0])
     flip_last_number(entries[27.0])
     damaged = {t: p.read_bytes() for t, p in entries.items()}
-    assert junction_sweep(build)["times"]["load"] > 0
+    assert junction_sweep(build)["times"]["swept"] == [-40.0, 27.0]
     check_rewritten(damaged)
 
     # a sound archive whose number no longer matches its digest
@@ -303,7 +303,7 @@ def test_damaged_cache_entries_are_swept_again(tmp_path):
         assert data["__sha256__"].item() == sound[27.0]["__sha256__"].item()
     damaged = {27.0: entries[27.0].read_bytes()}
     untouched = entries[-40.0].stat()
-    assert junction_sweep(build)["times"]["load"] > 0
+    assert junction_sweep(build)["times"]["swept"] == [27.0]
     after = entries[-40.0].stat()
     assert (after.st_ino, after.st_mtime_ns) == (untouched.st_ino, untouched.st_mtime_ns)
     check_rewritten(damaged)
