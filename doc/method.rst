@@ -303,3 +303,50 @@ The jobs run on a local pool, longest first, or with ``--scheduler ADDRESS`` on 
 
 An AC or DC table is a NumPy archive (``.npz``) of float64 arrays on the grid's own axes (C at the three frequencies, G at 1 MHz and the failed flags; or Id, gm, gds and gmb), with a JSON sidecar that holds the axes, the arrays' layout, the provenance and the SHA-256 of the archive; a junction table is a small CSV file with the same kind of sidecar. The table is the record of its sweep: the AC and DC sweeps are not kept in the run cache as well, and a job keeps a table already written under the same key, which is the cache key of the sweep with the table format and a SHA-256 of the source of the code that sweeps and writes the grid (``tables.table_code``). A change to that code, a damaged file or a missing sidecar sweeps the table again. This was done after the project's CI ran out of disk at commit 93b709a: the CI sample had written 2.8 GB of CSV tables and 2.4 GB of cache entries of the same sweeps, and signoff's six copies of the project for its planted faults, each with the virtual environment (490 MB) and 30 tables, filled the rest. ``.ci/run`` now keeps the virtual environment outside the project, and each planted fault lists only the tables its check reads and its build does not remake.
 
+
+Budgets
+-------
+
+The two-core figures come from ``bash .ci/run`` in a clean clone with an empty HOME, pinned with ``taskset`` to two cores, which runs ``make test``. How fast ngspice runs depends on what the other cores of the machine do. With a second CI run on two other cores, the tables stage took 1,807 s at commit 5888d8e against 794 s on an otherwise quiet machine at commit 7afd0a3, so each figure below names its run and what else ran.
+
+The two runs of the first table ran side by side, before and after the jobs of a deck came to share its load, each on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``). Before, every job loaded its deck in a fresh process, so the loads equal the jobs. The sample after it also sweeps pfet_01v8_hvt at the temperatures that refinement added (-10.7 C at tt, 69.1 and 94.9 C at ss).
+
+.. list-table:: Two-core stage times of ``make test`` beside another run, in seconds, with jobs and loads
+   :header-rows: 1
+
+   * - stage
+     - commit 5888d8e
+     - commit 68c6712
+   * - pytest
+     - 1,438
+     - 906 (after the sample, on its tables)
+   * - sample, of which
+     - 3,808
+     - 3,763
+   * - tables
+     - 1,807 (43 jobs, 43 loads)
+     - 1,851 (43 jobs, 43 loads)
+   * - off-grid check
+     - 729 (24, 24)
+     - 750 (24, 24)
+   * - inverter sweeps
+     - 94 (12, 12)
+     - 110 (12, 12)
+   * - analytic check at tt
+     - 58 (10, 10)
+     - 45 (10, 5)
+   * - logic, pin capacitance, NLDM and Liberty at tt
+     - 34, 117, 666 (24, 24), 76
+     - 39, 119, 559 (24, 7), 79
+   * - the same at ss and ff
+     - 88 and 102
+     - 91 and 83
+   * - signoff, faults included
+     - 444
+     - 423
+   * - compare
+     - 13
+     - 13
+   * - ``make test``
+     - 5,703
+     - 5,105

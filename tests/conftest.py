@@ -100,7 +100,8 @@ SHARED_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 @pytest.fixture(scope="session")
 def shared_tables(tmp_path_factory, worker_id):
     """A build folder with the tables of inv_2's two devices at tt and ss, at the temperatures
-    that a cell run sweeps there (those that refinement added included), on every grid.
+    that a cell run sweeps there (those that refinement added included), on every grid at tt
+    and on the AC and DC grids at ss, as the CI sample sweeps them.
 
     The xdist workers share one folder: the first to take the lock sweeps, and the others
     wait for it and read. A test must not write into it; `link_tables` gives a test its own
@@ -109,7 +110,8 @@ def shared_tables(tmp_path_factory, worker_id):
     and the jobs keep each one whose key is the key they would sweep under and sweep the rest.
     """
     import fcntl
-    from flintcv import jobs
+    from dataclasses import replace
+    from flintcv import jobs, tables
     base = tmp_path_factory.getbasetemp()
     root = base if worker_id == "master" else base.parent
     build = root / "shared-tables"
@@ -120,7 +122,9 @@ def shared_tables(tmp_path_factory, worker_id):
             source = os.environ.get("FLINTCV_TEST_TABLES")
             if source:
                 link_tables(Path(source).resolve(), build)
-            _, failed = jobs.run_devices(SHARED_DEVICES, SHARED_CORNERS, build, workers=2)
+            sets = [s if s.process == "tt" else replace(s, grids=tables.GRIDS)
+                    for s in jobs.table_sets(SHARED_DEVICES, SHARED_CORNERS)]
+            _, failed = jobs.run_sets(sets, build, workers=2)
             assert failed == {}, failed
             done.write_text("swept\n")
     return build
