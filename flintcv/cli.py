@@ -299,6 +299,9 @@ def stage_liberty(cells, corner, build, workers=None, reports=None):
     for cell, problems in left_out.items():
         liberty.remove(cell, corner, build)
         print(f"  left out {cell}: {'; '.join(problems)}")
+    for cell in good:
+        for key, lines in gates.left_out_groups(cell, corner, build):
+            print(f"  left out of {cell}: {lines[0]} (pending row {key})")
     merged = liberty.merged_path(corner, build)
     if not good:
         merged.unlink(missing_ok=True)

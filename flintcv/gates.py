@@ -110,7 +110,23 @@ def nldm_misses(cell, corner, build="build"):
     problems = failed(cell, "NLDM", result) or stale(cell, "NLDM", result)
     if problems:
         return problems
-    return nldm.misses(result) + nldm.max_capacitance_misses(result)
+    return nldm.misses(result, groups=False) + nldm.max_capacitance_misses(result)
+
+
+def group_key(cell, arc, corner):
+    """The pending row of a timing group left out alone (nldm.left_out_groups)."""
+    return (f"left-out:{cell}/{arc['pin']}/{arc['output']}/{arc['kind']}/{arc['when']}/"
+            f"{corner}")
+
+
+def left_out_groups(cell, corner, build="build"):
+    """[(pending key, gate misses)] of the cell's timing groups left out alone, from its
+    written NLDM result; a failed or stale result leaves out none here (nldm_misses fails
+    the cell)."""
+    result = _load(nldm.result_path(cell, corner, build), "NLDM results", "nldm", cell, corner)
+    if failed(cell, "NLDM", result) or stale(cell, "NLDM", result):
+        return []
+    return [(group_key(cell, arc, corner), lines) for arc, lines in nldm.left_out_groups(result)]
 
 
 def judge(cell, corner, build="build", charge_check=True):
@@ -182,5 +198,47 @@ def check(cells, corner, build="build", pending=None, config=None, sample=None):
                             "remove the row")
         if written:
             written_cells.append(cell)
+            problems += group_problems(cell, corner, build, text, keys, (cell, corner) in sample)
     problems += kit_median_misses(written_cells, corner, build)
     return problems
+
+
+def group_problems(cell, corner, build, text, keys, in_sample):
+    """A timing group left out alone that is still in the written library or has no pending
+    row, or a group row of the cell with nothing under it."""
+    problems = []
+    left = dict(left_out_groups(cell, corner, build))
+    body = liberty.block(text, r'cell\s*\(\s*"' + re.escape(cell) + r'"\s*\)') or ""
+    for key, lines in left.items():
+        _, pin, output, kind, when, _ = key.removeprefix("left-out:").split("/")
+        if group_written(body, pin, output, kind, when):
+            problems.append(f"{cell}: the {kind} group of {output} from {pin} when {when} misses "
+                            f"its gate ({'; '.join(lines)}) but is written")
+        if key not in keys:
+            problems.append(f"{cell}: the {kind} group of {output} from {pin} when {when} is left "
+                            f"out at {corner} ({'; '.join(lines)}), and the pending list has no "
+                            f"row {key}; add it with the figure as its reason")
+    prefix = f"left-out:{cell}/"
+    for key in sorted(keys):
+        if (key.startswith(prefix) and key.endswith(f"/{corner}") and key.count("/") == 5
+                and key not in left and in_sample):
+            problems.append(f"{cell}: nothing is left out under the pending row {key}; remove "
+                            "the row")
+    return problems
+
+
+def group_written(body, pin, output, kind, when):
+    """Whether a cell's Liberty text holds the timing group of `output` from `pin` of `kind`
+    at `when`."""
+    found = liberty.block(body, r'pin\s*\(\s*"' + re.escape(output) + r'"\s*\)')
+    position = 0
+    while found:
+        group = liberty.block(found, r"timing\s*\(\s*\)", position)
+        if group is None:
+            return False
+        position = found.index(group, position) + len(group)
+        fields = dict(re.findall(r'(\w+)\s*:\s*"([^"]*)"\s*;', group))
+        if (fields.get("related_pin"), fields.get("timing_type"), fields.get("when")) == (
+                pin, kind, when):
+            return True
+    return False

@@ -13,7 +13,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, logic, provenance
+from . import kit, logic, nldm, provenance
 
 LIBRARY_PREFIX = "flint_cv"
 TEMPLATE = "flint_delay"
@@ -268,8 +268,10 @@ def cell_model(cell_name, corner, build="build"):
         picofarads = _pin_capacitance(caps, cell_name, name)
         pins.append(Pin(name, "input", picofarads, picofarads, picofarads))
     comments = []
+    left_out = nldm.left_out_groups(timing)
+    dropped = [id(arc) for arc, _ in left_out]
     for name in cell.outputs:
-        arcs = [a for a in timing["arcs"] if a["output"] == name]
+        arcs = [a for a in timing["arcs"] if a["output"] == name and id(a) not in dropped]
         if not arcs:
             raise LibertyError(f"{cell_name}: no NLDM arcs for output {name}")
         pin = Pin(name, "output", function=logic_result.function[name],
@@ -289,6 +291,8 @@ def cell_model(cell_name, corner, build="build"):
             comments.append(_disable_comment(cell_name, name, arcs))
             comments.append(_off_capacitance_comment(name, _pin_capacitance(caps, cell_name,
                                                                             name)))
+            comments += [_left_out_comment(arc, lines) for arc, lines in left_out
+                         if arc["output"] == name]
         for related in cell.inputs:
             for kind in TIMING_TYPES:
                 group = [a for a in arcs if a["pin"] == related and a.get("kind", COMBINATIONAL) == kind]
@@ -372,6 +376,13 @@ def _off_capacitance_comment(output, picofarads):
             "stage). It is not written as the pin's capacitance, because OpenSTA adds a "
             f"three-state pin's capacitance to the load of its own net, and the tables of "
             f"{output} already hold it")
+
+
+def _left_out_comment(arc, lines):
+    """The comment that names a timing group left out of the cell, with its worst miss."""
+    return (f"{arc['kind']} of {arc['output']} from {arc['pin']} when {arc['when']} is left out: "
+            f"no single table holds within the gate against both the enable run after a short "
+            f"disable and the run from the settled disabled state ({lines[0]})")
 
 
 def cell_path(cell_name, corner, build="build"):

@@ -83,11 +83,14 @@ OFFSET_LIMIT = DEPARTURE_SHARE / 5
 # An enable run starts from a vector history: the cell drives the output to the rail opposite
 # its enabled level, the input disables it at ENABLE_HISTORY, the side inputs take their own
 # levels at ENABLE_SIDE_CHANGE with the output held at that rail through HOLD_OHMS, and the
-# hold opens just before the timed edge at ENABLE_START. The dwell sets how far the inner
-# stack node has leaked: on ebufn_2 TE_B to Z at A = 1, tt, a 796 ps slew and 0.5 fF, the
-# delay was 175.0 ps with that node at its DC level (Z held at 0 V from the operating point),
-# 161.3 ps with this history and 155.1 ps with each step four times sooner
-# (`python tests/cases/ebufn_2_enable_history.py FOLDER`).
+# hold opens just before the timed edge at ENABLE_START. The dwell sets how far an inner stack
+# node has leaked, so every enable point is also run from the settled disabled state, the
+# operating point of the cell with its driver off (ENABLE_STARTS), and the table value must
+# hold against both. On ebufn_2 TE_B to Z at A = 1, tt, a 1.28 ns slew and 0.806 fF, the delay
+# was 185.6 ps after the history (sndTEB at 0.71 V) and 203.9 ps from the settled state
+# (0.41 V), with 198.5 and 200.9 ps after 200 ns and 1 us off in between
+# (`python tests/cases/ebufn_2_enable_dwell.py FOLDER`).
+ENABLE_STARTS = ("history", "settled")
 ENABLE_HISTORY = 1e-9
 ENABLE_SIDE_CHANGE = 2e-9
 ENABLE_START = 4e-9
@@ -502,11 +505,26 @@ def gate_met(direct, model):
     return abs(model - direct) <= bound(direct, GATE_SHARE, GATE_FLOOR)
 
 
-def error_record(slew, load, direct, model):
+def between(values):
+    """The one value that misses the least and the greatest of `values` by the same part of
+    each one's gate bound, the least worst part that any single value reaches against both.
+    Every value between the two is then met at least as well as the worse of them."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise NldmError(f"no finite values to take a table value between: {values!r}")
+    low, high = min(values), max(values)
+    low_bound, high_bound = (bound(v, GATE_SHARE, GATE_FLOOR) for v in (low, high))
+    return (low * high_bound + high * low_bound) / (low_bound + high_bound)
+
+
+def error_record(slew, load, direct, model, start=None):
     limit = bound(direct, GATE_SHARE, GATE_FLOOR)
-    return {"slew": slew, "load": load, "direct": direct, "model": model, "error": model - direct,
-            "share": (model - direct) / abs(direct) if direct else None,
-            "bound": limit, "ratio": abs(model - direct) / limit}
+    record = {"slew": slew, "load": load, "direct": direct, "model": model,
+              "error": model - direct, "share": (model - direct) / abs(direct) if direct else None,
+              "bound": limit, "ratio": abs(model - direct) / limit}
+    if start is not None:
+        record["start"] = start
+    return record
 
 
 def worst(records):
@@ -845,6 +863,10 @@ class Bench:
     def slower_transition(self, slew, load):
         return slower_transition(self.point(slew, load))
 
+    def directs(self, slew, load):
+        """The direct runs that the table must meet at one point, by start: one here."""
+        return {None: self.point(slew, load)}
+
     def meas_check(self, slew, load):
         """Our measurement against ngspice's `meas` on the same run, and at half the step."""
         ours = self.point(slew, load)
@@ -878,7 +900,8 @@ class ThreeStateBench(Bench):
         self.kind = kind
         super().__init__(session, cell_name, corner, pin, output, build)
         self.event = self.history = None
-        self.edges, self.offsets = {}, {}
+        self.edges, self.offsets, self.starts = {}, {}, {}
+        self.start = None
 
     @property
     def tables(self):
@@ -898,21 +921,42 @@ class ThreeStateBench(Bench):
         if enable != (history is not None) or (enable and sorted(history) != sorted(others)):
             raise NldmError(f"an enable run needs a history side state of {', '.join(others)}, "
                             f"and a disable run none, not {history!r}")
-        start, end = (0.0, self.vdd) if event.input_edge == "rise" else (self.vdd, 0.0)
         params = {"keep_pull": int(not enable), "hold": int(enable)}
         params.update({f"t_{name}": value for name, value in history_times(self.kind).items()})
-        pin = self.pin.lower()
-        params.update({f"first_{pin}": end if enable else start, f"second_{pin}": start,
-                       f"third_{pin}": start, f"last_{pin}": end})
-        for p in others:
-            first = self.vdd * int((history or side_state)[p])
-            level = self.vdd * int(side_state[p])
-            params.update({f"first_{p.lower()}": first, f"second_{p.lower()}": first,
-                           f"third_{p.lower()}": level, f"last_{p.lower()}": level})
-        self.circuit.set(params=params, sources={"vpull": 0.0 if event.driven == "1" else self.vdd})
         self.history = dict(history) if history else None
         self.side_state, self.event, self.sense = dict(side_state), event, event.sense
-        self.results, self.settings, self.edges, self.offsets = {}, {}, {}, {}
+        params.update(self._start_levels(ENABLE_STARTS[0] if enable else None))
+        self.circuit.set(params=params, sources={"vpull": 0.0 if event.driven == "1" else self.vdd})
+        self.start = ENABLE_STARTS[0] if enable else None
+        self.results, self.settings, self.edges, self.offsets, self.starts = {}, {}, {}, {}, {}
+
+    def _start_levels(self, start):
+        """The input levels of a run: a disable run's (start None), or an enable run's from
+        its history or from the settled disabled state, in which every input holds the level
+        it has just before the timed edge from the operating point on."""
+        first_level, end = ((0.0, self.vdd) if self.event.input_edge == "rise"
+                            else (self.vdd, 0.0))
+        pin = self.pin.lower()
+        first = {None: first_level, "history": end, "settled": first_level}[start]
+        levels = {f"first_{pin}": first, f"second_{pin}": first_level,
+                  f"third_{pin}": first_level, f"last_{pin}": end}
+        for p in self.cell.inputs:
+            if p == self.pin:
+                continue
+            level = self.vdd * int(self.side_state[p])
+            before = self.vdd * int(self.history[p]) if start == "history" else level
+            levels.update({f"first_{p.lower()}": before, f"second_{p.lower()}": before,
+                           f"third_{p.lower()}": level, f"last_{p.lower()}": level})
+        return levels
+
+    def use_start(self, start):
+        """Make the enable runs from one of ENABLE_STARTS."""
+        if self.kind != logic.ENABLE or start not in ENABLE_STARTS:
+            raise NldmError(f"a {self.kind} run has no start {start!r}; an enable run starts "
+                            f"from one of {', '.join(ENABLE_STARTS)}")
+        if start != self.start:
+            self.circuit.set(params=self._start_levels(start))
+            self.start = start
 
     def edge(self, slew, tail=0.0):
         return Edge(self.levels.ramp(slew * 1e-9, self.event.input_edge), tail,
@@ -942,11 +986,41 @@ class ThreeStateBench(Bench):
         return max(0.0, delay - remaining) + HOLD_EDGES * edge_time
 
     def point(self, slew, load):
-        """The event's table values (ns) at one point, from an accepted run."""
+        """The event's table values (ns) at one point, from accepted runs. An enable point is
+        run from each of ENABLE_STARTS, and its value is the one between them (`between`)."""
         slew, load = significant(slew), significant(load)
         key = (slew, load)
         if key in self.results:
             return self.results[key]
+        if self.kind != logic.ENABLE:
+            values, edge_time, offset, settings = self._accepted(slew, load)
+            self.offsets[key] = offset
+        else:
+            found, edge_times, settings = {}, [], {}
+            for start in ENABLE_STARTS:
+                self.use_start(start)
+                found[start], edge_time, _, settings[start] = self._accepted(slew, load)
+                edge_times.append(edge_time)
+            self.starts[key] = found
+            values = {name: between([found[s][name] for s in ENABLE_STARTS])
+                      for name in self.tables}
+            edge_time = min(edge_times)
+        self.results[key], self.edges[key], self.settings[key] = values, edge_time, settings
+        return values
+
+    def where(self, slew, load):
+        start = f" from the {self.start} start" if self.start else ""
+        return super().where(slew, load).replace(" at slew ", f"{start} at slew ", 1)
+
+    def directs(self, slew, load):
+        """The direct runs that the table must meet at one point, by start."""
+        self.point(slew, load)
+        key = (significant(slew), significant(load))
+        return dict(self.starts[key]) if self.kind == logic.ENABLE else {None: self.results[key]}
+
+    def _accepted(self, slew, load):
+        """The values (ns) of one accepted run at the bench's start, the output's edge time
+        (s), the disable run's start offset and the run's (tail, step)."""
         delay_name = self.tables[0]
         if self.results:
             near = nearest(self.results, slew, load)
@@ -970,10 +1044,7 @@ class ThreeStateBench(Bench):
             except MeasureError as error:
                 raise NldmError(f"{error}: {self.where(slew, load)}") from error
             if step <= edge_time / STEPS_PER_EDGE:
-                self.results[key] = {k: v * 1e9 for k, v in values.items()}
-                self.edges[key], self.offsets[key] = edge_time, offset
-                self.settings[key] = (tail, step)
-                return self.results[key]
+                return {k: v * 1e9 for k, v in values.items()}, edge_time, offset, (tail, step)
             if attempt == RERUNS:
                 raise NldmError(f"time step {step:.3g} s still above 1/{STEPS_PER_EDGE} of the "
                                 f"{edge_time:.3g} s output edge after {RERUNS} reruns: "
@@ -982,10 +1053,19 @@ class ThreeStateBench(Bench):
             tail = max(tail, self.tail_time(abs(values[delay_name]), edge_time, slew))
         raise NldmError(f"no accepted run: {self.where(slew, load)}")
 
-    def meas_check(self, slew, load):
-        """Our measurement against ngspice's `meas` on the same run, and at half the step."""
-        ours = self.point(slew, load)
-        tail, step = self.settings[(significant(slew), significant(load))]
+    def meas_check(self, slew, load, start=None):
+        """Our measurement against ngspice's `meas` on the same run, and at half the step; an
+        enable point on the run from `start` (the first of ENABLE_STARTS by default)."""
+        self.point(slew, load)
+        key = (significant(slew), significant(load))
+        if self.kind == logic.ENABLE:
+            start = start or ENABLE_STARTS[0]
+            self.use_start(start)
+            ours, (tail, step) = self.starts[key][start], self.settings[key][start]
+        elif start is not None:
+            raise NldmError(f"a {self.kind} run has no start {start!r}")
+        else:
+            ours, (tail, step) = self.results[key], self.settings[key]
         statements = three_state_meas_statements(self.event, self.pin.lower(),
                                                  self.output.lower(), self.vdd, self.levels)
 
@@ -1002,7 +1082,7 @@ class ThreeStateBench(Bench):
         edge, waves, _ = self.transient(slew, load, tail, step / 2)
         half = {k: v * 1e9 for k, v in self.measure(edge, waves)[0].items()}
         return {"slew": slew, "load": load, "step": step, "tail": tail, "kind": self.kind,
-                "tables": list(self.tables), "ours": ours, "same_run": same,
+                "start": start, "tables": list(self.tables), "ours": ours, "same_run": same,
                 "meas": {k: v * 1e9 for k, v in meas.items()}, "half_step": half}
 
 
@@ -1082,6 +1162,8 @@ def characterise(bench, max_capacitance=None):
         probed.update(probes)
         failed = []
         for s, l in probes:
+            # an enable point's value lies between its starts, so the table is refined where it
+            # misses that value; the gate below then judges it against every start
             direct = bench.point(s, l)
             if any(refine_needed(direct[n], interpolate(slews, loads, grid[n], s, l)) for n in tables):
                 failed.append((s, l))
@@ -1102,9 +1184,18 @@ def characterise(bench, max_capacitance=None):
         raise NldmError(f"unseen points {reused} coincide with points already run")
     records = {n: [] for n in tables}
     for s, l in points:
-        direct = bench.point(s, l)
-        for n in tables:
-            records[n].append(error_record(s, l, direct[n], interpolate(slews, loads, grid[n], s, l)))
+        for start, direct in bench.directs(s, l).items():
+            for n in tables:
+                records[n].append(error_record(s, l, direct[n],
+                                               interpolate(slews, loads, grid[n], s, l), start))
+    # the value at a grid point of an enable group must itself hold against every start
+    starts = {n: [] for n in tables}
+    for i, s in enumerate(slews):
+        for j, l in enumerate(loads):
+            for start, direct in bench.directs(s, l).items():
+                if start is not None:
+                    for n in tables:
+                        starts[n].append(error_record(s, l, direct[n], float(grid[n][i, j]), start))
 
     result = {"pin": bench.pin, "output": bench.output, "kind": bench.kind, "sense": bench.sense,
               "side_state": bench.side_state, "when": logic.when(bench.side_state),
@@ -1114,6 +1205,9 @@ def characterise(bench, max_capacitance=None):
     result.update({"refinement": refinement, "unseen_points": len(points),
                    "unseen": {n: worst(records[n]) for n in tables},
                    "runs": bench.runs - runs, "seconds": time.monotonic() - started})
+    if bench.kind == logic.ENABLE:
+        result.update({"starts": list(ENABLE_STARTS),
+                       "grid_starts": {n: worst(starts[n]) for n in tables}})
     if bench.kind == logic.DISABLE:
         result.update({"pull_ohms": PULL_OHMS, "departure_share": DEPARTURE_SHARE,
                        "offset": worst_offset(bench.offsets)})
@@ -1188,10 +1282,13 @@ def summary(cell_name, result):
     for r in result["refinement"]:
         lines.append(f"  refinement pass {r['pass']}: {r['misses']} of {r['probes']} centres missed, "
                      f"{r['slews_added']} slews and {r['loads_added']} loads added, {r['runs']} runs")
-    for name, w in result["unseen"].items():
-        share = f"{100 * w['share']:+.2f}%" if w["share"] is not None else "n/a"
-        lines.append(f"  worst unseen {name}: {1e3 * w['error']:+.3f} ps ({share}) at slew "
-                     f"{w['slew']} ns, load {w['load']} pF, {w['ratio']:.2f} of its bound")
+    for heading, records in (("worst unseen", result["unseen"]),
+                             ("worst grid point", result.get("grid_starts") or {})):
+        for name, w in records.items():
+            share = f"{100 * w['share']:+.2f}%" if w["share"] is not None else "n/a"
+            start = f" from the {w['start']} start" if w.get("start") else ""
+            lines.append(f"  {heading} {name}: {1e3 * w['error']:+.3f} ps ({share}){start} at "
+                         f"slew {w['slew']} ns, load {w['load']} pF, {w['ratio']:.2f} of its bound")
     if "offset" in result:
         o = result["offset"]
         lines.append(f"  pull {result['pull_ohms'] / 1e3:g} kohm, departure "
@@ -1229,38 +1326,77 @@ def result_path(cell_name, corner, build="build"):
     return Path(build) / "nldm" / corner / f"{cell_name}.json"
 
 
-def misses(result):
-    """Every table of every arc whose worst unseen error is outside the gate; garbled data misses."""
-    found = []
-    cell_name = result.get("cell", "unnamed cell") if isinstance(result, dict) else "unnamed cell"
-    arcs = result.get("arcs") if isinstance(result, dict) else None
-    if not arcs:
-        return [f"{cell_name}: no NLDM arcs"]
-    for arc in arcs:
-        try:
-            name = arc_name(cell_name, arc)
-        except (KeyError, TypeError, AttributeError):
-            found.append(f"{cell_name}: an arc lacks its pin, output or when")
-            continue
-        try:
-            tables = arc_tables(arc)
-        except NldmError as error:
-            found.append(f"{name}: {error}")
-            continue
-        unseen = arc.get("unseen") or {}
-        if not arc.get("unseen_points"):
-            found.append(f"{name}: no unseen points were run")
+def arc_misses(cell_name, arc):
+    """One arc record's problems (a garbled or missing record) and its gate misses (a table
+    outside the gate), as two lists of lines."""
+    problems, gate = [], []
+    try:
+        name = arc_name(cell_name, arc)
+    except (KeyError, TypeError, AttributeError):
+        return [f"{cell_name}: an arc lacks its pin, output or when"], []
+    try:
+        tables = arc_tables(arc)
+    except NldmError as error:
+        return [f"{name}: {error}"], []
+    unseen = arc.get("unseen") or {}
+    if not arc.get("unseen_points"):
+        problems.append(f"{name}: no unseen points were run")
+    judged = [("unseen-point", unseen)]
+    if arc.get("kind") == logic.ENABLE:
+        if arc.get("starts") != list(ENABLE_STARTS):
+            problems.append(f"{name}: the enable runs were not made from every start "
+                            f"({', '.join(ENABLE_STARTS)}), but from {arc.get('starts')!r}")
+        judged.append(("grid-point", arc.get("grid_starts") or {}))
+    for what, records in judged:
         for table in tables:
-            record = unseen.get(table)
+            record = records.get(table) if isinstance(records, dict) else None
             try:
                 direct, model = float(record["direct"]), float(record["model"])
             except (KeyError, TypeError, ValueError):
-                found.append(f"{name} {table}: no unseen-point error")
+                problems.append(f"{name} {table}: no {what} error")
                 continue
             if not gate_met(direct, model):
-                found.append(f"{name} {table}: {1e3 * (model - direct):+.3f} ps against direct "
-                             f"{direct:.5g} ns at slew {record.get('slew')} ns, load "
-                             f"{record.get('load')} pF")
+                start = f" from the {record['start']} start" if record.get("start") else ""
+                place = "" if what == "unseen-point" else " at a grid point"
+                gate.append(f"{name} {table}{place}: {1e3 * (model - direct):+.3f} ps against "
+                            f"direct {direct:.5g} ns{start} at slew {record.get('slew')} ns, "
+                            f"load {record.get('load')} pF")
+    return problems, gate
+
+
+def _arcs(result):
+    cell_name = result.get("cell", "unnamed cell") if isinstance(result, dict) else "unnamed cell"
+    arcs = result.get("arcs") if isinstance(result, dict) else None
+    return cell_name, arcs
+
+
+def left_out_groups(result):
+    """The timing groups left out of the cell's Liberty alone, with their gate misses, as
+    [(arc record, lines)]: each three_state_enable group whose records are whole and whose
+    tables miss the gate. No single table can hold against both starts where they lie further
+    apart than the two bounds together, so such a group is written nowhere and its cell keeps
+    its other groups; any other miss leaves out the cell."""
+    cell_name, arcs = _arcs(result)
+    found = []
+    for arc in arcs or []:
+        problems, gate = arc_misses(cell_name, arc)
+        if gate and not problems and arc.get("kind") == logic.ENABLE:
+            found.append((arc, gate))
+    return found
+
+
+def misses(result, groups=True):
+    """Every table of every arc whose worst error is outside the gate; garbled data misses.
+    With `groups` False, the gate misses of the groups that left_out_groups leaves out alone
+    are not counted."""
+    cell_name, arcs = _arcs(result)
+    if not arcs:
+        return [f"{cell_name}: no NLDM arcs"]
+    alone = [] if groups else [id(arc) for arc, _ in left_out_groups(result)]
+    found = []
+    for arc in arcs:
+        problems, gate = arc_misses(cell_name, arc)
+        found += problems + ([] if id(arc) in alone else gate)
     return found
 
 

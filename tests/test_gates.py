@@ -357,3 +357,60 @@ def test_charge_gate_waits_for_the_other_gates(tmp_path):
     build, pending = _build(tmp_path / "b", checked=[])
     assert gates.judge(CELL, CORNER, build, charge_check=False) == []
     assert "has not run" in gates.judge(CELL, CORNER, build)[0]
+
+
+# an enable group left out alone
+
+def _with_enable_group(build, error_ps, group_in_library):
+    """CELL's NLDM result with a three_state_enable group of Y from B at A whose grid point
+    against the settled start misses by `error_ps` at 0.2 ns, and the library text."""
+    path = build / "nldm" / CORNER / f"{CELL}.json"
+    result = json.loads(path.read_text())
+    record = {"direct": 0.2, "model": 0.2 + error_ps * 1e-3, "slew": 1.5, "load": 0.0005,
+              "start": "settled"}
+    result["arcs"].append({
+        "pin": "B", "output": "Y", "kind": "three_state_enable", "when": "A",
+        "sense": "negative_unate", "tables": ["cell_rise", "rise_transition"],
+        "unseen_points": 48, "starts": ["history", "settled"], "max_capacitance": 0.3,
+        "index_1": [0.005, 1.5], "index_2": [0.0005, 0.3], "cell_rise": [[0.01, 0.1], [0.2, 1.2]],
+        "rise_transition": [[0.01, 0.1], [0.2, 1.5]],
+        "unseen": {t: dict(record, model=0.2) for t in ("cell_rise", "rise_transition")},
+        "grid_starts": {"cell_rise": record, "rise_transition": dict(record, model=0.2)}})
+    path.write_text(json.dumps(result))
+    group = ('    pin ("Y") {\n      timing () {\n        related_pin : "B";\n'
+             '        timing_type : "three_state_enable";\n        when : "A";\n      }\n    }\n')
+    text = (f'library (x) {{\n  cell ("{CELL}") {{\n{group if group_in_library else ""}  }}\n}}\n')
+    (build / "lib" / f"flint_cv__{CORNER}.lib").write_text(text)
+
+
+GROUP_KEY = f"left-out:{CELL}/B/Y/three_state_enable/A/{CORNER}"
+
+
+def test_an_enable_group_just_past_the_gate_needs_its_row(tmp_path):
+    build, pending = _build(tmp_path)
+    _with_enable_group(build, 10.01, group_in_library=False)
+    (problem,) = gates.check([CELL], CORNER, build, pending)
+    assert problem.startswith(f"{CELL}: the three_state_enable group of Y from B when A is left "
+                              f"out at {CORNER} (")
+    assert problem.endswith(f"the pending list has no row {GROUP_KEY}; add it with the figure "
+                            "as its reason")
+    assert "+10.010 ps against direct 0.2 ns from the settled start" in problem
+    pending.write_text(f"{GROUP_KEY}  +10.01 ps at a grid point\n")
+    assert gates.check([CELL], CORNER, build, pending) == []
+    assert gates.left_out_groups(CELL, CORNER, build)[0][0] == GROUP_KEY
+
+
+def test_a_left_out_group_still_in_the_library_is_a_problem(tmp_path):
+    build, pending = _build(tmp_path, pending=f"{GROUP_KEY}  +10.01 ps at a grid point\n")
+    _with_enable_group(build, 10.01, group_in_library=True)
+    (problem,) = gates.check([CELL], CORNER, build, pending)
+    assert problem.endswith("misses its gate (" + problem.split(" (", 1)[1].rsplit(")", 1)[0]
+                            + ") but is written")
+
+
+def test_a_group_row_with_nothing_under_it_must_go(tmp_path):
+    build, pending = _build(tmp_path, pending=f"{GROUP_KEY}  +10.01 ps at a grid point\n")
+    _with_enable_group(build, 9.99, group_in_library=True)
+    (problem,) = gates.check([CELL], CORNER, build, pending, sample={(CELL, CORNER)})
+    assert problem == f"{CELL}: nothing is left out under the pending row {GROUP_KEY}; remove the row"
+    assert gates.check([CELL], CORNER, build, pending, sample=set()) == []

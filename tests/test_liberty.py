@@ -294,6 +294,28 @@ def test_three_state_output_without_its_capacitance_fails(ebufn_build):
         liberty.cell_model(EBUFN, CORNER, ebufn_build)
 
 
+def test_an_enable_group_past_the_gate_is_left_out_with_a_comment(ebufn_build):
+    def miss(record):
+        record["arcs"][2]["grid_starts"]["rise_transition"].update(model=0.5 + 0.02501,
+                                                                   start="history")
+    rewrite(ebufn_build, "nldm", miss)
+    model = liberty.cell_model(EBUFN, CORNER, ebufn_build)
+    z = model.pins[2]
+    assert [(t.kind, t.when) for t in z.timing] == [
+        ("combinational", "!TE_B"), ("three_state_enable", "!A"), ("three_state_disable", "!A"),
+        ("three_state_disable", "A")]
+    assert z.max_capacitance == 0.15
+    assert model.comments[2] == (
+        "three_state_enable of Z from TE_B when A is left out: no single table holds within the "
+        "gate against both the enable run after a short disable and the run from the settled "
+        f"disabled state ({EBUFN} TE_B to Z three_state_enable (A) rise_transition at a grid point: "
+        "+25.010 ps against direct 0.5 ns from the history start at slew 0.1 ns, load 0.01 pF)")
+    # just inside the gate it is written
+    rewrite(ebufn_build, "nldm", lambda r: r["arcs"][2]["grid_starts"]["rise_transition"].update(
+        model=0.5 + 0.02499))
+    assert len(liberty.cell_model(EBUFN, CORNER, ebufn_build).pins[2].timing) == 5
+
+
 def test_three_state_output_without_its_disable_arcs_fails(ebufn_build):
     rewrite(ebufn_build, "nldm", lambda r: r.update(arcs=r["arcs"][:3]))
     with pytest.raises(liberty.LibertyError, match="three-state output Z has no three_state_disable arc"):

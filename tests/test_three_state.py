@@ -246,6 +246,10 @@ def three_state_arc(kind, when, tables, limit, error_ps=1.0, corner_slew=1.5):
     if kind == "three_state_disable":
         arc.update(pull_ohms=nldm.PULL_OHMS, departure_share=SHARE,
                    offset={"share": 0.0079, "slew": 0.005, "load": 0.0005})
+    if kind == "three_state_enable":
+        arc.update(starts=list(nldm.ENABLE_STARTS),
+                   grid_starts={name: {**record(name, error_ps=error_ps), "start": "settled"}
+                                for name in tables})
     return arc
 
 
@@ -291,6 +295,53 @@ def test_a_disable_group_just_past_the_gate_misses():
                                    "against direct 0.02 ns at slew 0.1 ns, load 0.01 pF"]
     result["arcs"][4]["unseen"]["cell_fall"] = record("cell_fall", direct=0.02, error_ps=1.99)
     assert nldm.misses(result) == []
+
+
+def test_an_enable_group_just_past_the_gate_at_a_grid_point_is_left_out_alone():
+    result = ebufn_result()
+    arc = result["arcs"][2]
+    arc["grid_starts"]["cell_rise"] = {**record("cell_rise", direct=0.2, error_ps=10.01),
+                                       "start": "history"}
+    line = ("nokit TE_B to Z three_state_enable (A) cell_rise at a grid point: +10.010 ps against "
+            "direct 0.2 ns from the history start at slew 0.1 ns, load 0.01 pF")
+    assert nldm.misses(result) == [line]
+    assert nldm.misses(result, groups=False) == []
+    assert nldm.left_out_groups(result) == [(arc, [line])]
+    arc["grid_starts"]["cell_rise"] = {**record("cell_rise", direct=0.2, error_ps=9.99),
+                                       "start": "history"}
+    assert nldm.misses(result) == [] and nldm.left_out_groups(result) == []
+
+
+def test_an_enable_group_run_from_one_start_or_garbled_fails_the_cell():
+    for change in ({"starts": ["history"]}, {"grid_starts": None}):
+        result = ebufn_result()
+        result["arcs"][2].update(change)
+        result["arcs"][2]["unseen"]["cell_rise"] = record("cell_rise", direct=0.2, error_ps=11)
+        assert nldm.left_out_groups(result) == []
+        assert len(nldm.misses(result, groups=False)) >= 2, change
+
+
+def test_a_combinational_or_disable_group_past_the_gate_is_never_left_out_alone():
+    result = ebufn_result()
+    result["arcs"][0]["unseen"]["cell_rise"] = record("cell_rise", direct=0.02, error_ps=2.01)
+    result["arcs"][3]["unseen"]["cell_rise"] = record("cell_rise", direct=0.02, error_ps=2.01)
+    assert nldm.left_out_groups(result) == []
+    assert len(nldm.misses(result, groups=False)) == 2
+
+
+def test_the_value_between_two_starts_misses_each_by_the_same_part_of_its_bound():
+    # 185.7 and 203.9 ps: bounds 9.285 and 10.195 ps
+    for values in ([0.1857, 0.2039], [0.2039, 0.1857]):
+        value = nldm.between(values)
+        assert value == pytest.approx(0.1857 + 0.0182 * 9.285 / 19.48, rel=1e-12)
+        shares = [abs(value - v) / nldm.bound(v, nldm.GATE_SHARE, nldm.GATE_FLOOR) for v in values]
+        assert shares[0] == pytest.approx(shares[1], rel=1e-12) and shares[0] < 1
+    # on the 2 ps floor both bounds are equal, so the value is the midpoint
+    assert nldm.between([0.010, 0.013]) == pytest.approx(0.0115, rel=1e-12)
+    assert nldm.between([0.05]) == 0.05
+    for bad in ([], [0.1, float("nan")], [None]):
+        with pytest.raises((nldm.NldmError, TypeError)):
+            nldm.between(bad)
 
 
 def test_disable_arcs_do_not_set_max_capacitance_in_either_order():
@@ -353,6 +404,12 @@ class PlaneThreeStateBench(nldm.ThreeStateBench):
                       f"{edge}_transition": 0.01 + 0.2 * s + 5.0 * c}
             self.results[key] = {k: values[k] for k in self.tables}
             self.offsets[key] = 0.001 + c
+            if self.kind == "three_state_enable":
+                # the settled start 2% slower than the history, and the table between
+                self.starts[key] = {"history": self.results[key],
+                                    "settled": {k: 1.02 * v for k, v in self.results[key].items()}}
+                self.results[key] = {k: nldm.between([v, 1.02 * v])
+                                     for k, v in self.results[key].items()}
         return self.results[key]
 
 
@@ -454,8 +511,15 @@ def test_characterise_an_enable_and_a_disable_group(ebufn_build):
     found = nldm.characterise(enable)
     assert found["kind"] == "three_state_enable" and found["tables"] == ["cell_rise", "rise_transition"]
     assert "cell_fall" not in found and "fall_transition" not in found["unseen"]
-    # the rise edge at 1.5 ns is 0.01 + 0.3 + 5 C, which reaches 1.5 ns at C = 0.238 pF
-    assert 0.238 * (1 - 1e-3) <= found["max_capacitance"] <= 0.238
+    # the rise edge at 1.5 ns is 0.01 + 0.3 + 5 C after the history and 2% more from the
+    # settled start; the table's value between them reaches 1.5 ns at C = 0.23507 pF
+    scale = nldm.between([1.0, 1.02])
+    limit = (1.5 / scale - 0.31) / 5
+    assert limit * (1 - 1e-3) <= found["max_capacitance"] <= limit
+    assert found["starts"] == ["history", "settled"]
+    assert sorted(found["grid_starts"]) == ["cell_rise", "rise_transition"]
+    # 2% apart against bounds of 5% of each: a fifth of the bound from either
+    assert found["grid_starts"]["cell_rise"]["ratio"] == pytest.approx(0.02 / 0.101, rel=1e-9)
 
     disable, _ = plane_bench(ebufn_build, "three_state_disable", DISABLE_FALL)
     with pytest.raises(nldm.NldmError, match="only a disable arc is given max_capacitance"):
