@@ -285,3 +285,7 @@ This review read the plan's parts on the cells that mapping needs, Liberty templ
      - Reading the SPEF's picofarads as femtofarads moved the worst path of a placed chain by less than the 10% path gate.
      - The deck's capacitance on every net is compared with OpenSTA's ``report_net`` on the same SPEF within 0.1%.
      - The ``[[fault]]`` ``spef-femtofarad`` of ``signoff/flint-cv.toml`` (``flint-cv paths --nets-only``); ``tests/test_spef_fault.py``; ``tests/test_paths.py::test_net_capacitance_just_past_the_share_fails``
+   * - U6
+     - ebufn_2's enable tables came from a 3 ns disable; after 1 us off, TE_B to Z at A took 201.0 ps, not 183.8 ps.
+     - Enable points run from the settled state too; a group no table meets is dropped.
+     - ``tests/test_enable_dwell.py``

@@ -183,7 +183,7 @@ The logic stage finds the three-state arcs in the truth table. Where toggling an
    * - TE_B
      - three_state_enable
      - A
-     - cell_rise, rise_transition
+     - cell_rise, rise_transition (left out at every corner, below)
    * - TE_B
      - three_state_disable
      - !A
@@ -193,9 +193,11 @@ The logic stage finds the three-state arcs in the truth table. Where toggling an
      - A
      - cell_fall (1 to Z), fall_transition (scalar 0)
 
-The three-state arcs of a cell share a deck of their own (``flintcv/decks/nldm_three_state.spice``), whose input levels and history times are parameters, with one timed input edge a run, ramped and scaled as for the combinational arcs. An enable run starts from a vector history. At the operating point the cell is enabled and drives the output to the rail opposite the level of the timed event (for ebufn_2 at A = 1, TE_B and A start low, so Z is low). TE_B disables it at 1 ns, A takes its own level at 2 ns while a 1 kohm switch holds Z at that rail, the switch opens 10 ps before the timed edge, and TE_B falls at 4 ns. The output is then driven into the load alone, and delay (50%) and transition (20% to 80%) are taken at the thresholds of the kit's header.
+The three-state arcs of a cell share a deck of their own (``flintcv/decks/nldm_three_state.spice``), whose input levels and history times are parameters, with one timed input edge a run, ramped and scaled as for the combinational arcs. Each point of an enable group is run from two starts. The history start begins at the operating point of the cell enabled and driving the output to the rail opposite the level of the timed event (for ebufn_2 at A = 1, TE_B and A start low, so Z is low). TE_B disables it at 1 ns, A takes its own level at 2 ns while a 1 kohm switch holds Z at that rail, the switch opens 10 ps before the timed edge, and TE_B falls at 4 ns, 3 ns after the disable. The settled start holds every input from the operating point at the level it has just before the timed edge, so the cell starts disabled with its inner nodes at their DC levels, as in a driver that has been off for a long time, and the switch holds Z and opens as before. In either run the output is then driven into the load alone, and delay (50%) and transition (20% to 80%) are taken at the thresholds of the kit's header.
 
-The history matters because the inner node between the two series pull-up devices of ebufn_2 (sndTEB) keeps the charge it was left with. Started from the operating point with Z held at 0 V, that node sits at its DC level of 0.41 V, and TE_B to Z at A = 1 took 175.0 ps at a 796 ps slew into 0.5 fF at tt. After the history above it sits at 0.71 V and the same edge took 161.3 ps, and with every step of the history four times sooner (the edge at 1 ns) it sat at 0.80 V and took 155.1 ps (``python tests/cases/ebufn_2_enable_history.py FOLDER`` at commit c8f686c). The first bench of these arcs started from the operating point, and signoff's arcs check measured that edge at 161.6 ps and its transition at 126.7 ps against our 175.0 and 115.3 ps, misses of 8.3% and 9.0%. After the history our figures are 161.3 and 127.1 ps. A history is also how the cell meets the edge in use, since a disabled driver was enabled before. A run is accepted as on the combinational arcs: the output must start, and stand just before the timed edge, within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
+The two starts differ because the inner node between the two series pull-up devices of ebufn_2 (sndTEB) keeps the charge it was left with and leaks to its DC level only slowly. On TE_B to Z at A = 1 at tt, at a 1.28 ns slew into 0.806 fF, the node stood at 0.71 V after the 3 ns of the history start and the delay was 185.7 ps with a transition of 187.3 ps; after 200 ns, 1 us and 10 us off it stood at 0.52, 0.47 and 0.42 V, with delays of 198.5, 201.0 and 203.5 ps; from the settled start it stood at 0.41 V, with 203.9 and 170.1 ps (``python tests/cases/ebufn_2_enable_dwell.py FOLDER --dwells 3e-9,2e-7,1e-6,1e-5,settled --all-points`` at commit 88f2cd1). In those runs, at three points of each enable group, every dwell gave a delay and a transition between those of the two starts, or past one of them by less than a twentieth of the gate's bound, and ``tests/test_enable_dwell.py`` checks a 200 ns dwell at two points of each group. A table that holds against both starts therefore holds for a driver that was off for any time from 3 ns on. The value written at each point is the one between the two starts that misses each by the same part of its own gate bound, the table is refined where it misses that value, and the group is gated at its unseen points and at its grid points against each start.
+
+Where the two starts lie further apart than their two bounds together, no table holds against both, and the group is left out of the cell's Liberty alone, with a comment in the cell that gives its worst miss, and stands on the pending list under ``left-out:CELL/PIN/OUTPUT/three_state_enable/WHEN/CORNER``; the cell keeps its other groups. Any other miss of a group still leaves out its cell. The enable group of ebufn_2 at A is left out at the three corners. At tt its starts at a 1.5 ns slew into 0.5 fF gave TT_FIGURES, and the !A group holds against both starts (NOTA_FIGURES). OpenSTA therefore times no enable of Z to 1 from TE_B. A run is accepted as on the combinational arcs: the output must start, and stand just before the timed edge, within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
 
 For a disable the switch stays closed, so once the driver lets go the pull moves the output away from its rail. With a capacitive load alone it would not move at all. The delay runs from the input's 50% crossing to where the output has left its rail by 10% of VDD, and Liberty reads it as ``cell_rise`` for 0 to Z and ``cell_fall`` for 1 to Z. The time step must be at most 1/20 of the time the output takes from 5% to 10% of VDD off its rail. A run is refused when the output starts more than 2% of VDD (a fifth of the share) from its rail or moves before the input edge, and an output that has not left its rail by 10% at the end of the run is run longer, three times at most, and then fails its arc with the level it reached.
 
@@ -229,7 +231,7 @@ These come from ``python tests/cases/ebufn_2_pull_offset.py FOLDER`` at commit 5
 
 The transition of a disable group is a scalar zero. It is a format convention and not a measurement: Liberty's way to say that the output goes to high impedance and drives no edge, and the kit's library writes the same scalar zero in the disable groups of ebufn_2. The delay beside it is measured under the 500 kohm pull, while the transition would only restate the pull: once disabled the output moves at the rate that the pull and the load set, 1.39 RC from 20% to 80% (about 110 ns into 0.15 pF). OpenSTA takes the largest transition over all the arcs into a pin as that pin's slew on every path. In ``python tests/cases/sta_disable_slew.py FOLDER`` at commit 3cfb0f3 a disable transition of 5 ns made the slew of the buffer's output 5 ns on both edges, where the driven arcs give 0.06 ns, while the scalar zero left it at 0.06 ns and made its least slew zero, which errs early for hold checks. OpenSTA warns about a delay table without its transition, so the transition is written rather than left out.
 
-Every arc that drives an edge into the load (the combinational arc and the enable arcs) finds its own ``max_capacitance``, and the output takes the least of them. The disable arcs do not set it. They run after the driving arcs of their cell and take their output's ``max_capacitance`` as the end of their load index, and a cell whose driving arc failed runs no disable arc. Each group is refined and gated against its own direct runs like any other, and the ``.meas`` second simulation runs on one point of each three-state group (``tests/test_three_state.py``), where our figure and ngspice's must agree within 1e-5 and the figure at half the step within 0.5%.
+Every arc that drives an edge into the load (the combinational arc and the enable arcs, an enable group that is left out among them) finds its own ``max_capacitance`` from its written values, and the output takes the least of them. The disable arcs do not set it. They run after the driving arcs of their cell and take their output's ``max_capacitance`` as the end of their load index, and a cell whose driving arc failed runs no disable arc. Each group is refined and gated against its own direct runs like any other, and the ``.meas`` second simulation runs on one point of each three-state group (``tests/test_three_state.py``), where our figure and ngspice's must agree within 1e-5 and the figure at half the step within 0.5%.
 
 The Liberty pin Z carries ``three_state : "(TE_B)"`` and no capacitance (section Timed paths), and its cell holds this comment and one that gives Z's capacitance with its driver off::
 
@@ -282,7 +284,7 @@ OpenROAD then places each design on the kit's tech and cell LEF at about 35% uti
 
 The SPEF that OpenROAD 26Q2 writes from the global route leaves part of each net's wire capacitance out of its ``*CAP`` section. The stub wire from a pin to its routing cell is split in two, and the half that lands on the pin node is counted in the ``*D_NET`` total but not written, because the writer gives ``*CAP`` entries only to nodes that are not pins. OpenSTA reads ``*CAP``, so it sees 80.8 fF of alu4's 110.0 fF of totals at tt (a probe of the designs stage's SPEF at commit 745df91, pricing each route and stub at the tech LEF's per-layer capacitance). The read-back compares OpenSTA with itself and is not affected. The delays on these SPEFs are short by that wire capacitance.
 
-OpenSTA 3.1.0 cannot write the disable arcs of a three-state output to SDF. It gives the enable pin one IOPATH for each condition with the enable edges alone, the kit's own library too, so in the session that reads the SDF the TE_B to Z arcs of ebufn_2 stay unannotated and the arrival at Z comes from the enable arc. The chain's read-back at tt therefore stands on the pending list under ``sdf-readback:chain/flint_cv__tt_025C_1v80`` with a reason that begins with ``tool:``. While that row stands, the stand-in check requires that the SDF leaves out exactly those arcs and that every other endpoint agrees within 1 ps, and the port that ebufn_2 drives is left out of the comparison and named in the report. A row whose design left nothing out fails the stage.
+OpenSTA 3.1.0 cannot write the disable arcs of a three-state output to SDF. It gives the enable pin one IOPATH for each condition that has an enable arc, with the enable edges alone, the kit's own library too (ebufn_2 has none at A, whose enable group is left out, so the disable arc at A gets no IOPATH either), so in the session that reads the SDF the TE_B to Z arcs of ebufn_2 stay unannotated and the arrival at Z comes from the enable arc. The chain's read-back at tt therefore stands on the pending list under ``sdf-readback:chain/flint_cv__tt_025C_1v80`` with a reason that begins with ``tool:``. While that row stands, the stand-in check requires that the SDF leaves out exactly those arcs and that every other endpoint agrees within 1 ps, and the port that ebufn_2 drives is left out of the comparison and named in the report. A row whose design left nothing out fails the stage.
 
 Timed paths
 -----------

@@ -273,14 +273,18 @@ def _load_result(path, what, stage, cell, corner):
 
 
 def unseen_records(cell, corner, build="build"):
-    """The worst unseen-point record of every table of every arc in the cell's NLDM result."""
+    """The worst unseen-point record of every table of every arc in the cell's NLDM result
+    that its Liberty holds: a group left out alone (nldm.left_out_groups) is not."""
     path = nldm.result_path(cell, corner, build)
     data = _load_result(path, "NLDM results", "nldm", cell, corner)
     arcs = data.get("arcs")
     if not isinstance(arcs, list) or not arcs:
         raise CompareError(f"{path}: no NLDM arcs, so {cell} has no unseen-point figures")
+    dropped = [id(arc) for arc, _ in nldm.left_out_groups(data)]
     found = []
     for number, arc in enumerate(arcs):
+        if id(arc) in dropped:
+            continue
         try:
             pin, output, when, unseen = arc["pin"], arc["output"], arc["when"], arc["unseen"]
             kind = arc.get("kind", nldm.COMBINATIONAL)

@@ -80,16 +80,14 @@ KINDS = (COMBINATIONAL,) + logic.THREE_STATE_KINDS
 PULL_OHMS = 500e3
 DEPARTURE_SHARE = 0.1
 OFFSET_LIMIT = DEPARTURE_SHARE / 5
-# An enable run starts from a vector history: the cell drives the output to the rail opposite
-# its enabled level, the input disables it at ENABLE_HISTORY, the side inputs take their own
-# levels at ENABLE_SIDE_CHANGE with the output held at that rail through HOLD_OHMS, and the
-# hold opens just before the timed edge at ENABLE_START. The dwell sets how far an inner stack
-# node has leaked, so every enable point is also run from the settled disabled state, the
-# operating point of the cell with its driver off (ENABLE_STARTS), and the table value must
-# hold against both. On ebufn_2 TE_B to Z at A = 1, tt, a 1.28 ns slew and 0.806 fF, the delay
-# was 185.6 ps after the history (sndTEB at 0.71 V) and 203.9 ps from the settled state
-# (0.41 V), with 198.5 and 200.9 ps after 200 ns and 1 us off in between
-# (`python tests/cases/ebufn_2_enable_dwell.py FOLDER`).
+# An enable point is run from two starts (ENABLE_STARTS). The history start is a vector
+# history: the cell drives the output to the rail opposite its enabled level, the input
+# disables it at ENABLE_HISTORY, the side inputs take their own levels at ENABLE_SIDE_CHANGE
+# with the output held at that rail through HOLD_OHMS, and the hold opens just before the timed
+# edge at ENABLE_START. The settled start holds every input at its level before the timed edge
+# from the operating point on, so inner stack nodes start at their DC levels, as after a long
+# disable. The table value lies between the two and must hold against both (doc/method.rst,
+# section Three-state arcs).
 ENABLE_STARTS = ("history", "settled")
 ENABLE_HISTORY = 1e-9
 ENABLE_SIDE_CHANGE = 2e-9

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from flintcv import liberty, logic, netlist, nldm, spice
+from flintcv import liberty, logic, netlist, nldm, project, spice
 
 ROOT = Path(__file__).parents[1]
 TT_LIB = ROOT / "lib" / "flint_cv__tt_025C_1v80.lib"
@@ -146,7 +146,7 @@ def test_a21oi_2_b1_groups_differ_as_their_direct_runs_do(tmp_path):
 
 # ebufn_2: three-state output
 
-def test_ebufn_2_carries_both_three_state_arcs_and_its_z_capacitance_in_a_comment():
+def test_ebufn_2_carries_its_three_state_arcs_and_its_z_capacitance_in_a_comment():
     z = pin_body(EBUFN, "Z")
     assert attribute(z, "direction") == "output"
     assert attribute(z, "three_state") == "(TE_B)"
@@ -157,8 +157,14 @@ def test_ebufn_2_carries_both_three_state_arcs_and_its_z_capacitance_in_a_commen
 
     groups = timing_groups(EBUFN, "Z")
     kinds = {(g["related_pin"], g["timing_type"], g["when"]) for g in groups}
-    assert {("TE_B", "three_state_enable", "A"), ("TE_B", "three_state_enable", "!A"),
-            ("TE_B", "three_state_disable", "A"), ("TE_B", "three_state_disable", "!A")} <= kinds
+    assert {("TE_B", "three_state_enable", "!A"), ("TE_B", "three_state_disable", "A"),
+            ("TE_B", "three_state_disable", "!A")} <= kinds
+    # no single table of the enable group at A holds against both of its starts, so it is
+    # left out under its own pending row and named in a comment of the cell
+    assert ("TE_B", "three_state_enable", "A") not in kinds
+    keys = {key for key, _ in project.read_pending(ROOT / "signoff" / "pending")}
+    assert f"left-out:{EBUFN}/TE_B/Z/three_state_enable/A/tt_025C_1v80" in keys
+    assert "three_state_enable of Z from TE_B when A is left out" in cell_body(EBUFN)
     # the enable to A = 1 drives Z up and the disable from Z = 1 lets it go: rise and fall apart
     for group in groups:
         if group["related_pin"] != "TE_B":

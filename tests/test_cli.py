@@ -138,6 +138,9 @@ def test_liberty_stage_leaves_out_and_names_what_it_did_not_merge(tmp_path, monk
         (folder / f"{cell}.lib").write_text("library (x) { }\n")
     judged = {INV: [], other: [], failing: [f"{failing}: the pin capacitance run failed: 1.003%"]}
     monkeypatch.setattr(gates, "judge", lambda cell, corner, build, charge_check=True: judged[cell])
+    group = (f"left-out:{INV}/A/Y/three_state_enable/B/{CORNER}", ["A to Y (B) cell_rise: +1 ps"])
+    monkeypatch.setattr(gates, "left_out_groups",
+                        lambda cell, corner, build: [group] if cell == INV else [])
     written, checked, merged = [], [], []
 
     def fake_write_cells(cells, corner, build):
@@ -160,6 +163,7 @@ def test_liberty_stage_leaves_out_and_names_what_it_did_not_merge(tmp_path, monk
     assert not (folder / f"{failing}.lib").exists()
     out = capsys.readouterr().out
     assert f"left out {failing}: {failing}: the pin capacitance run failed: 1.003%" in out
+    assert f"left out of {INV}: A to Y (B) cell_rise: +1 ps (pending row {group[0]})" in out
     assert (f"the merged library holds only {INV}; the per-cell files of "
             f"sky130_fd_sc_hd__nand2_1, {other} in {tmp_path}/lib/{CORNER} are not in it") in out
 

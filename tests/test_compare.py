@@ -380,6 +380,17 @@ def test_a_three_state_group_gives_only_its_own_tables(build):
     found = [r for r in compare.unseen_records(INV, CORNER, build) if r.kind != "combinational"]
     assert [r.table for r in found] == ["cell_rise", "rise_transition"]
     assert found[0].arc == "A to Y three_state_enable (B) cell_rise"
+    # an enable group that misses against one of its starts is left out of the Liberty, and so
+    # of the comparison
+    grid = {"slew": 1.5, "load": 0.0005, "direct": 0.2, "model": 0.2101, "start": "settled"}
+    data["arcs"][-1].update(unseen_points=48, starts=["history", "settled"],
+                            grid_starts={"cell_rise": grid, "rise_transition": unseen})
+    path.write_text(json.dumps(data))
+    assert [r for r in compare.unseen_records(INV, CORNER, build) if r.kind != "combinational"] == []
+    grid["model"] = 0.2099
+    path.write_text(json.dumps(data))
+    assert len([r for r in compare.unseen_records(INV, CORNER, build)
+                if r.kind != "combinational"]) == 2
     for tables in (["cell_rise", "nokit"], [], "cell_rise"):
         data["arcs"][-1]["tables"] = tables
         path.write_text(json.dumps(data))

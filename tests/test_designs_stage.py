@@ -31,7 +31,7 @@ def test_three_state_ends_of_the_chain(tt_chain):
 def test_the_chain_fails_read_back_unless_its_row_stands(tt_chain, tmp_path, monkeypatch):
     sdc = mapping.DESIGNS[1].sdc
     entry, problem = cli.place_and_read_back(tt_chain, "chain", sdc, tmp_path, {})
-    assert entry["readback"].startswith("fail: the SDF leaves 2 timing arcs unannotated")
+    assert entry["readback"].startswith("fail: the SDF leaves 3 timing arcs unannotated")
     assert ROW in problem
     entry, problem = cli.place_and_read_back(tt_chain, "chain", sdc, tmp_path, {ROW: "tool: x"})
     assert problem is None and entry["readback"] == "pass"

@@ -97,11 +97,12 @@ def chain(tmp_path_factory):
 @pytest.fixture(scope="module")
 def chain_result(chain):
     """One a to x path, and a disable and an enable path through ebufn_2 (case U1), on one
-    shared deck."""
+    shared deck. The enable path is that of the !A group, which the library writes (its A group
+    is left out, doc/method.rst, section Three-state arcs)."""
     to_x = next(p for p in chain["paths"] if p.startpoint == "a" and p.endpoint == "x")
     disable = next(p for p in chain["paths"] if p.startpoint == "ebufn_2_te_b")
     enable = vectors.make_path((("ebufn_2_te_b", "fall", 0.5), ("u_ebufn_2/TE_B", "fall", 0.5),
-                                ("u_ebufn_2/Z", "rise", 0.7), ("ebufn_2_z", "rise", 0.7)), 0.7)
+                                ("u_ebufn_2/Z", "fall", 0.7), ("ebufn_2_z", "fall", 0.7)), 0.7)
     return paths.run(CHAIN, LIBERTY, CORNER, chain["build"], 2, chain["netlist"], chain["spef"],
                      [to_x, disable, enable])
 

@@ -361,10 +361,11 @@ def three_state_placed(tmp_path_factory):
 
 
 def test_three_state_disable_arcs_fail_readback(three_state_placed, tmp_path):
-    # OpenSTA writes one IOPATH TE_B Z per condition with the enable edges only, so the
-    # disable arcs of ebufn_2 come back unannotated or with an enable delay.
+    # OpenSTA writes one IOPATH TE_B Z per condition that has an enable arc, with the enable
+    # edges only, so the disable arcs of ebufn_2 come back unannotated: both at !A, and the one
+    # at A, whose enable group the library leaves out.
     top = "placement_three_state"
-    with pytest.raises(PlacementError, match=r"2 timing arcs unannotated .*u8/TE_B -> u8/Z"):
+    with pytest.raises(PlacementError, match=r"3 timing arcs unannotated .*u8/TE_B -> u8/Z"):
         placement.sdf_readback(LIBERTY, THREE_STATE, top, three_state_placed["spef"], SDC,
                                tmp_path)
 
@@ -375,7 +376,7 @@ def test_three_state_arcs_named_leave_only_their_endpoint_out(three_state_placed
     found = placement.sdf_readback(LIBERTY, THREE_STATE, top, three_state_placed["spef"], SDC,
                                    tmp_path, named)
     assert found["left_out"] == ["z"]
-    assert [placement._arc_pins(a) for a in found["unannotated"]] == ["u8/TE_B -> u8/Z"] * 2
+    assert [placement._arc_pins(a) for a in found["unannotated"]] == ["u8/TE_B -> u8/Z"] * 3
     assert found["worst_difference_ps"] <= placement.READBACK_PS
     others = {e for e, _, _ in found["arrivals_spef"]} - {"z"}
     assert others and others == {e for e, _, _ in found["arrivals_sdf"]} - {"z"}

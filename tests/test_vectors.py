@@ -176,16 +176,23 @@ def test_enable_and_disable_paths_through_ebufn_2(designs, cells):
     netlist = vectors.read_netlist(design["netlist"], "chain")
     disable = [p for p in design["paths"] if p.startpoint == "ebufn_2_te_b"]
     assert [(p.start_edge, p.end_edge) for p in disable] == [("rise", "rise"), ("rise", "fall")]
-    enable = [vectors.make_path((("ebufn_2_te_b", "fall", 0.5), ("u_ebufn_2/TE_B", "fall", 0.5),
-                                 ("u_ebufn_2/Z", z, 0.7), ("ebufn_2_z", z, 0.7)), 0.7)
-              for z in ("rise", "fall")]
+    rise, fall = [vectors.make_path((("ebufn_2_te_b", "fall", 0.5), ("u_ebufn_2/TE_B", "fall", 0.5),
+                                     ("u_ebufn_2/Z", z, 0.7), ("ebufn_2_z", z, 0.7)), 0.7)
+                  for z in ("rise", "fall")]
 
     # Disable: Z leaves 0 on its rise and 1 on its fall. Enable: Z ends at its edge's level.
-    for path, level in zip(disable + enable, (False, True, True, False)):
+    for path, level in zip(disable + [fall], (False, True, False)):
         vector = vectors.sensitise(path, netlist, cells)
         assert evaluate(netlist, cells, {**vector, "ebufn_2_te_b": 0})["x"] is level
         timed = vectors.timed_at_vector(path, vector, *timing_files(design), design["folder"])
         assert [p[:2] for p in timed["pins"]] == [p[:2] for p in path.pins]
+    # the library leaves out the enable group at A (doc/method.rst, section Three-state arcs),
+    # so OpenSTA times no enable of Z to 1
+    vector = vectors.sensitise(rise, netlist, cells)
+    assert evaluate(netlist, cells, {**vector, "ebufn_2_te_b": 0})["x"] is True
+    with pytest.raises(vectors.VectorError, match="OpenSTA finds 0 paths for ebufn_2_te_b fall "
+                                                  "to ebufn_2_z rise"):
+        vectors.timed_at_vector(rise, vector, *timing_files(design), design["folder"])
 
 
 def test_retiming_picks_the_side_state_of_the_vector(designs, cells):

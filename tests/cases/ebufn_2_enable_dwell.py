@@ -15,7 +15,8 @@ by bilinear interpolation, against the gate of 5% or 2 ps, the larger.
 
     python tests/cases/ebufn_2_enable_dwell.py FOLDER [LIBRARY] [--dwells 3e-9,1e-6] [--all-points]
 
-The points are the library's first grid point and the geometric centre of its last slew
+A group that the library does not hold is named under "absent" and run at the points of the
+group it holds, with no table to compare. The points are the library's first grid point and the geometric centre of its last slew
 interval with the centre of its first load interval, in each group, and with --all-points also
 the centre of the last slew interval with the centre of the last load interval.
 """
@@ -79,8 +80,10 @@ def enable_tables(path, cell=CELL):
             values = [numbers(row) for row in re.findall(r'"([^"]*)"', rows)]
             tables[name] = (index_1, index_2, values)
         found[when] = tables
-    if sorted(found) != sorted(GROUPS):
-        raise SystemExit(f"{path}: {cell} has enable groups {sorted(found)}, not {sorted(GROUPS)}")
+    unknown = sorted(set(found) - set(GROUPS))
+    if unknown:
+        raise SystemExit(f"{path}: {cell} has enable groups {unknown}, which are not among "
+                         f"{sorted(GROUPS)}")
     return found
 
 
@@ -171,25 +174,30 @@ def main(argv=None):
     tables = enable_tables(args.library)
     c = kit.corner(CORNER)
     session = spice.Session(build / "runs" / "enable_dwell")
-    rows = {}
+    rows = {"absent": sorted(set(GROUPS) - set(tables))}
     for when, (a, delay_name, transition_name, _) in GROUPS.items():
         circuit = session.load(f"dwell_a{a}", deck(build, a))
-        group = tables[when]
+        # a group the library leaves out is run at the points of the group that it holds
+        group = tables.get(when) or next(iter(tables.values()), None)
+        if group is None:
+            raise SystemExit(f"{args.library}: {CELL} holds no enable group")
+        index = next(iter(group.values()))[:2]
         rows[when] = []
-        for slew, load in points(*group[delay_name][:2], args.all_points):
-            table = {name: 1e3 * nldm.interpolate(*group[name], slew, load)
-                     for name in (delay_name, transition_name)}
+        for slew, load in points(*index, args.all_points):
+            table = ({name: 1e3 * nldm.interpolate(*tables[when][name], slew, load)
+                      for name in (delay_name, transition_name)} if when in tables else None)
             for dwell in dwells:
                 found = run(circuit, c, a, dwell, slew, load)
                 row = {"when": when, "slew_ns": slew, "load_pf": load,
-                       "dwell": "settled" if dwell is None else dwell, **found,
-                       "table_delay_ps": table[delay_name],
-                       "table_transition_ps": table[transition_name]}
-                for what, name in (("delay", delay_name), ("transition", transition_name)):
-                    direct, model = found[f"{what}_ps"], table[name]
-                    bound = max(nldm.GATE_SHARE * abs(direct), 1e3 * nldm.GATE_FLOOR)
-                    row[f"{what}_share"] = (model - direct) / direct
-                    row[f"{what}_ratio"] = abs(model - direct) / bound
+                       "dwell": "settled" if dwell is None else dwell, **found}
+                if table is not None:
+                    row.update(table_delay_ps=table[delay_name],
+                               table_transition_ps=table[transition_name])
+                    for what, name in (("delay", delay_name), ("transition", transition_name)):
+                        direct, model = found[f"{what}_ps"], table[name]
+                        bound = max(nldm.GATE_SHARE * abs(direct), 1e3 * nldm.GATE_FLOOR)
+                        row[f"{what}_share"] = (model - direct) / direct
+                        row[f"{what}_ratio"] = abs(model - direct) / bound
                 rows[when].append(row)
     print(json.dumps(rows))
 
