@@ -237,41 +237,41 @@ The Liberty pin Z carries ``three_state : "(TE_B)"`` and no capacitance (section
 
     /* three_state_disable of Z: delay from the related pin's input threshold to Z leaving its driven rail by 10% of VDD, with Z pulled through 500 kohm to the opposite rail; its rise_transition and fall_transition are a scalar zero, Liberty's convention for an output that goes to high impedance and drives no edge, as in the kit's library, and not a measurement */
 
-.. list-table:: ebufn_2 at tt_025C_1v80 (``flint-cv --workers 4 run --cells`` of the six cells at the three corners, commit 9195c98)
+.. list-table:: ebufn_2 at tt_025C_1v80 (``flint-cv --workers 6 run --cells`` of the nine cells at the three corners, commit 88f2cd1)
    :header-rows: 1
 
    * - group
      - max_capacitance (pF)
      - delay at 5 ps, 0.5 fF (ns)
      - delay at 1.5 ns and the index's last load (ns)
-     - worst unseen error
+     - worst error
    * - A to Z, !TE_B
      - 0.15697
      - 0.0661 rise, 0.0871 fall
      - 1.3153 rise, 0.9367 fall
-     - cell_rise -4.34 ps (-2.74%), 0.55 of its bound
+     - unseen cell_rise -4.34 ps (-2.74%), 0.55 of its bound
    * - TE_B enable, !A
      - 0.39055
-     - 0.0587 fall
-     - 1.4762 fall
-     - cell_fall -4.65 ps (-2.66%), 0.53 of its bound
-   * - TE_B enable, A
-     - 0.15455
-     - 0.0399 rise
-     - 1.6100 rise
-     - cell_rise -4.51 ps (-3.57%), 0.71 of its bound
+     - 0.0598 fall
+     - 1.4790 fall
+     - unseen cell_fall -6.26 ps (-3.66%) against the settled start, 0.73 of its bound
+   * - TE_B enable, A (left out)
+     - 0.1546
+     - 0.0410 rise
+     - 1.6122 rise
+     - unseen cell_rise -8.32 ps (-6.22%) against the settled start, 1.24 of its bound; at the grid point of 1.5 ns and 0.5 fF the starts gave 174.6 and 196.4 ps, 21.8 ps apart against bounds of 8.7 and 9.8 ps
    * - TE_B disable, !A
-     - (0.15455, the output's)
+     - (0.1546, the output's)
      - 0.5697 (0 to Z)
-     - 8.5425 (0 to Z)
-     - cell_rise +56.5 ps (+2.37%), 0.47 of its bound
+     - 8.5450 (0 to Z)
+     - unseen cell_rise +56.5 ps (+2.37%), 0.47 of its bound
    * - TE_B disable, A
-     - (0.15455, the output's)
+     - (0.1546, the output's)
      - 0.7603 (1 to Z)
-     - 7.9029 (1 to Z)
-     - cell_fall +8.60 ps (+1.57%), 0.31 of its bound
+     - 7.9054 (1 to Z)
+     - unseen cell_fall +8.60 ps (+1.57%), 0.31 of its bound
 
-Z's ``max_capacitance`` is 0.15455 pF, set by the enable at A = 1, whose rise edge is the slowest of the driving edges. No refinement probe missed on any group, so every index stayed at 9 x 7, and the five groups took 861 runs. OpenSTA and Yosys read the written file with no warning, and in signoff's run on that build (``signoff run --only logic,liberty,arcs,reference``) every arc item of ebufn_2 passed at the three corners, the enable groups included; signoff does not simulate the disable groups. ebufn_2 is in the CI sample at tt, and ``tests/test_three_state.py`` runs the four TE_B groups on a 2 x 2 grid against ngspice's own ``.meas``.
+Z's ``max_capacitance`` is 0.1546 pF, set by the enable at A = 1, whose rise edge is the slowest of the driving edges; the group is left out, but its limit stands. No refinement probe missed on any group, so every index stayed at 9 x 7, and the five groups took 1,224 runs. SIGNOFF_SENTENCE ebufn_2 is in the CI sample at tt, and ``tests/test_three_state.py`` runs the four TE_B groups on a 2 x 2 grid against ngspice's own ``.meas``.
 
 Designs
 -------

@@ -43,7 +43,7 @@ def test_both_enable_groups_hold_after_a_long_disable_or_are_left_out_under_thei
     keys = {key for key, _ in project.read_pending(ROOT / "signoff" / "pending")}
     for when in dwell_rows["absent"]:
         assert f"left-out:{CELL}/TE_B/Z/three_state_enable/{when}/{CORNER}" in keys, when
-    assert sorted(dwell_rows["absent"] + list(groups(dwell_rows))) == ["!A", "A"]
+    assert sorted(groups(dwell_rows)) == ["!A", "A"] and set(dwell_rows["absent"]) <= {"!A", "A"}
     # 1.28 ns and 0.806 fF at A: the centres of the last slew and the first load interval
     held = [row for when, rows in groups(dwell_rows).items() for row in rows
             if when not in dwell_rows["absent"]]
