@@ -158,7 +158,7 @@ Each refined table keeps its own index values, so a library holds tables of seve
 Corners
 ~~~~~~~
 
-Each corner gets a merged library of its own, ``flint_cv__CORNER.lib``, whose header holds the corner's ``nom_voltage``, ``nom_temperature`` and one ``operating_conditions`` group named after it, with the thresholds of the kit's header at that corner. The transient runs use the corner's process section, supply and temperature. Pin capacitance reads the device tables at the corner's table temperatures and interpolates between them: tt_025C_1v80 between -40 and 27 C, ss_100C_1v60 between 27 and 125 C, and ff_n40C_1v95 on its -40 C tables alone. In ``flint-cv run --cells`` on the six cells at the three corners (commit 9195c98, on four workers), every one of the 24 timing groups of each corner met the unseen-point gate, and xor2_1 at ff_n40C_1v95 was left out by the transient charge check of pin B (falling at !A, 3.3974 fF by charge against the written 3.4672 fF, -2.01% against the 2% bound). signoff's logic, liberty, arcs and reference checks on that build passed on every cell it holds, with reference medians of 7.82%, 15.23% and 9.55% at tt, ss and ff (``reports/compare_CORNER.md``). That pin's curve holds a narrow negative region near 0.87 V, where the output switches, and the settled-state AC value and the charge of one edge differ by about the bound there.
+Each corner gets a merged library of its own, ``flint_cv__CORNER.lib``, whose header holds the corner's ``nom_voltage``, ``nom_temperature`` and one ``operating_conditions`` group named after it, with the thresholds of the kit's header at that corner. The transient runs use the corner's process section, supply and temperature. Pin capacitance reads the device tables at the corner's table temperatures and interpolates between them: tt_025C_1v80 between -40 and 27 C, ss_100C_1v60 between 27 and 125 C, and ff_n40C_1v95 on its -40 C tables alone. In ``flint-cv --workers 6 run --cells`` on the nine cells at the three corners (commit 88f2cd1), every timing group of each corner met its gate except the enable group of ebufn_2 at A, which is left out alone (section Three-state arcs), and xor2_1 at ff_n40C_1v95 was left out by the transient charge check of pin B (falling at !A, 3.3974 fF by charge against the written 3.4672 fF, -2.01% against the 2% bound). signoff's logic, arcs and reference checks on that build (``signoff run --only logic,liberty,arcs,reference``) passed, with reference medians of 6.74%, 14.03% and 10.70% at tt, ss and ff (``reports/compare_CORNER.md``); its liberty check failed only on the ``present`` rows of the pending list, which stand for the CI sample's libraries and under which that wider build writes the cells, and on xor2_1 missing at ff, and it noted the enable of Z to 1 from TE_B as an arc that the library leaves out. That pin's curve holds a narrow negative region near 0.87 V, where the output switches, and the settled-state AC value and the charge of one edge differ by about the bound there.
 
 Three-state arcs
 ~~~~~~~~~~~~~~~~
@@ -197,7 +197,7 @@ The three-state arcs of a cell share a deck of their own (``flintcv/decks/nldm_t
 
 The two starts differ because the inner node between the two series pull-up devices of ebufn_2 (sndTEB) keeps the charge it was left with and leaks to its DC level only slowly. On TE_B to Z at A = 1 at tt, at a 1.28 ns slew into 0.806 fF, the node stood at 0.71 V after the 3 ns of the history start and the delay was 185.7 ps with a transition of 187.3 ps; after 200 ns, 1 us and 10 us off it stood at 0.52, 0.47 and 0.42 V, with delays of 198.5, 201.0 and 203.5 ps; from the settled start it stood at 0.41 V, with 203.9 and 170.1 ps (``python tests/cases/ebufn_2_enable_dwell.py FOLDER --dwells 3e-9,2e-7,1e-6,1e-5,settled --all-points`` at commit 88f2cd1). In those runs, at three points of each enable group, every dwell gave a delay and a transition between those of the two starts, or past one of them by less than a twentieth of the gate's bound, and ``tests/test_enable_dwell.py`` checks a 200 ns dwell at two points of each group. A table that holds against both starts therefore holds for a driver that was off for any time from 3 ns on. The value written at each point is the one between the two starts that misses each by the same part of its own gate bound, the table is refined where it misses that value, and the group is gated at its unseen points and at its grid points against each start.
 
-Where the two starts lie further apart than their two bounds together, no table holds against both, and the group is left out of the cell's Liberty alone, with a comment in the cell that gives its worst miss, and stands on the pending list under ``left-out:CELL/PIN/OUTPUT/three_state_enable/WHEN/CORNER``; the cell keeps its other groups. Any other miss of a group still leaves out its cell. The enable group of ebufn_2 at A is left out at the three corners. At tt its starts at a 1.5 ns slew into 0.5 fF gave TT_FIGURES, and the !A group holds against both starts (NOTA_FIGURES). OpenSTA therefore times no enable of Z to 1 from TE_B. A run is accepted as on the combinational arcs: the output must start, and stand just before the timed edge, within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
+Where the two starts lie further apart than their two bounds together, no table holds against both, and the group is left out of the cell's Liberty alone, with a comment in the cell that gives its worst miss, and stands on the pending list under ``left-out:CELL/PIN/OUTPUT/three_state_enable/WHEN/CORNER``; the cell keeps its other groups. Any other miss of a group still leaves out its cell. The enable group of ebufn_2 at A is left out at the three corners (``flint-cv --workers 6 run --cells`` of the nine cells at the three corners, commit 88f2cd1). At a 1.5 ns slew into 0.5 fF its two starts lie 21.8 ps apart in delay at tt against bounds of 8.7 and 9.8 ps (table below), 29.9 ps apart in transition at ss against 11.5 and 10.0 ps, and 12.4 ps apart in delay at ff against 4.2 and 4.9 ps. The !A group holds against both starts at each corner, at 0.73, 0.77 and 0.62 of its bound at tt, ss and ff. OpenSTA therefore times no enable of Z to 1 from TE_B. A run is accepted as on the combinational arcs: the output must start, and stand just before the timed edge, within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
 
 For a disable the switch stays closed, so once the driver lets go the pull moves the output away from its rail. With a capacitive load alone it would not move at all. The delay runs from the input's 50% crossing to where the output has left its rail by 10% of VDD, and Liberty reads it as ``cell_rise`` for 0 to Z and ``cell_fall`` for 1 to Z. The time step must be at most 1/20 of the time the output takes from 5% to 10% of VDD off its rail. A run is refused when the output starts more than 2% of VDD (a fifth of the share) from its rail or moves before the input edge, and an output that has not left its rail by 10% at the end of the run is run longer, three times at most, and then fails its arc with the level it reached.
 
@@ -271,7 +271,7 @@ The Liberty pin Z carries ``three_state : "(TE_B)"`` and no capacitance (section
      - 7.9054 (1 to Z)
      - unseen cell_fall +8.60 ps (+1.57%), 0.31 of its bound
 
-Z's ``max_capacitance`` is 0.1546 pF, set by the enable at A = 1, whose rise edge is the slowest of the driving edges; the group is left out, but its limit stands. No refinement probe missed on any group, so every index stayed at 9 x 7, and the five groups took 1,224 runs. SIGNOFF_SENTENCE ebufn_2 is in the CI sample at tt, and ``tests/test_three_state.py`` runs the four TE_B groups on a 2 x 2 grid against ngspice's own ``.meas``.
+Z's ``max_capacitance`` is 0.1546 pF, set by the enable at A = 1, whose rise edge is the slowest of the driving edges; the group is left out, but its limit stands. No refinement probe missed on any group, so every index stayed at 9 x 7, and the five groups took 1,224 runs. OpenSTA and Yosys read the written file with no warning, and in signoff's run on that build (section Corners) every arc item of ebufn_2 passed at the three corners, the enable group at !A included; signoff does not simulate the disable groups. ebufn_2 is in the CI sample at tt, and ``tests/test_three_state.py`` runs the four TE_B groups on a 2 x 2 grid against ngspice's own ``.meas``.
 
 Designs
 -------

@@ -1,19 +1,19 @@
 # Comparison with the kit at ss_100C_1v60
 
-The cells inv_2, nor3_1, a21oi_2, mux2i_1, xor2_1, ebufn_2 at ss, 1.60 V and 100 C are compared with the kit and with direct runs. The error of an entry is ours over the reference less one, and the kit median of a quantity is the median of |error| over its entries. Delay and slew are taken from signoff's reference table, which holds our tables and the kit's at the kit's index points. The pin capacitance of every corner is compared with the kit's shipped tt_025C_1v80 Liberty, as the specification states, and the value of a pin is its Liberty capacitance from our pin capacitance result.
+The cells inv_2, nor3_1, a21oi_2, mux2i_1, xor2_1, ebufn_2, nand2_1, nor2_1, buf_2 at ss, 1.60 V and 100 C are compared with the kit and with direct runs. The error of an entry is ours over the reference less one, and the kit median of a quantity is the median of |error| over its entries. Delay and slew are taken from signoff's reference table, which holds our tables and the kit's at the kit's index points. The pin capacitance of every corner is compared with the kit's shipped tt_025C_1v80 Liberty, as the specification states, and the value of a pin is its Liberty capacitance from our pin capacitance result.
 
 ## Kit median
 
 | quantity | entries | median of the absolute error | signoff's figure |
 |---|---|---|---|
-| delay | 2672 | 17.24% | - |
-| slew | 2672 | 13.73% | - |
-| delay and slew | 5344 | 15.23% | 15.23% (kit_median_error_ss_100C_1v60_plain_pct) |
-| pin capacitance | 15 pins | 14.41% | - |
+| delay | 3416 | 15.53% | - |
+| slew | 3416 | 12.07% | - |
+| delay and slew | 6832 | 14.03% | 14.03% (kit_median_error_ss_100C_1v60_plain_pct) |
+| pin capacitance | 20 pins | 14.47% | - |
 
 Our medians and signoff's figure are computed by each on its own, ours from the rows of signoff's reference table, which rounds its values.
 
-The pin capacitance median is 14.41% over 15 pins, against a bound of 25%, so the gate is met.
+The pin capacitance median is 14.47% over 20 pins, against a bound of 25%, so the gate is met.
 
 ## Pin capacitance against the tt_025C_1v80 Liberty
 
@@ -21,21 +21,26 @@ Capacitances are in fF. The kit gives a three-state output no rise or fall value
 
 | cell | pin | ours | kit | kit rise | kit fall | error |
 |---|---|---|---|---|---|---|
-| inv_2 | A | 4.064 | 4.459 | 4.642 | 4.276 | -8.85% |
-| nor3_1 | A | 2.009 | 2.441 | 2.551 | 2.331 | -17.69% |
-| nor3_1 | B | 2.012 | 2.380 | 2.530 | 2.231 | -15.46% |
-| nor3_1 | C | 2.031 | 2.325 | 2.495 | 2.155 | -12.67% |
-| a21oi_2 | A1 | 4.021 | 4.443 | 4.606 | 4.279 | -9.49% |
-| a21oi_2 | A2 | 3.925 | 4.830 | 5.052 | 4.609 | -18.73% |
-| a21oi_2 | B1 | 4.064 | 4.413 | 4.707 | 4.119 | -7.91% |
-| mux2i_1 | A0 | 2.031 | 2.207 | 2.315 | 2.099 | -7.95% |
-| mux2i_1 | A1 | 2.031 | 2.260 | 2.364 | 2.155 | -10.11% |
-| mux2i_1 | S | 3.983 | 4.653 | 4.829 | 4.476 | -14.41% |
-| xor2_1 | A | 3.813 | 4.377 | 4.544 | 4.210 | -12.88% |
-| xor2_1 | B | 3.358 | 4.339 | 4.509 | 4.170 | -22.60% |
-| ebufn_2 | A | 1.303 | 1.818 | 1.893 | 1.744 | -28.30% |
-| ebufn_2 | TE_B | 3.234 | 4.083 | 4.410 | 3.755 | -20.80% |
-| ebufn_2 | Z | 5.555 | 2.754 | - | - | +101.71% |
+| inv_2 | A | 4.070 | 4.459 | 4.642 | 4.276 | -8.72% |
+| nor3_1 | A | 2.012 | 2.441 | 2.551 | 2.331 | -17.56% |
+| nor3_1 | B | 2.015 | 2.380 | 2.530 | 2.231 | -15.34% |
+| nor3_1 | C | 2.033 | 2.325 | 2.495 | 2.155 | -12.58% |
+| a21oi_2 | A1 | 4.030 | 4.443 | 4.606 | 4.279 | -9.29% |
+| a21oi_2 | A2 | 3.929 | 4.830 | 5.052 | 4.609 | -18.64% |
+| a21oi_2 | B1 | 4.069 | 4.413 | 4.707 | 4.119 | -7.79% |
+| mux2i_1 | A0 | 2.035 | 2.207 | 2.315 | 2.099 | -7.82% |
+| mux2i_1 | A1 | 2.035 | 2.260 | 2.364 | 2.155 | -9.98% |
+| mux2i_1 | S | 3.989 | 4.653 | 4.829 | 4.476 | -14.28% |
+| xor2_1 | A | 3.817 | 4.377 | 4.544 | 4.210 | -12.78% |
+| xor2_1 | B | 3.353 | 4.339 | 4.509 | 4.170 | -22.72% |
+| ebufn_2 | A | 1.306 | 1.818 | 1.893 | 1.744 | -28.19% |
+| ebufn_2 | TE_B | 3.237 | 4.083 | 4.410 | 3.755 | -20.72% |
+| ebufn_2 | Z | 5.560 | 2.754 | - | - | +101.90% |
+| nand2_1 | A | 2.034 | 2.315 | 2.375 | 2.254 | -12.14% |
+| nand2_1 | B | 1.983 | 2.324 | 2.428 | 2.220 | -14.66% |
+| nor2_1 | A | 2.014 | 2.373 | 2.467 | 2.279 | -15.11% |
+| nor2_1 | B | 2.034 | 2.353 | 2.501 | 2.206 | -13.54% |
+| buf_2 | A | 1.305 | 1.727 | 1.807 | 1.647 | -24.41% |
 
 ## Tables against direct runs
 
@@ -44,24 +49,33 @@ Our own NLDM results keep, for every table of every arc and side state, the unse
 | cell | worst arc | error | model (ps) | direct (ps) | slew (ps) | load (fF) | largest signoff item | error |
 |---|---|---|---|---|---|---|---|---|
 | inv_2 | A to Y (no side inputs) rise_transition | +4.27% | 34.56 | 33.14 | 51.18 | 2.86 | inv_2 slew A-Y rise, between | -1.15% |
-| nor3_1 | C to Y (!A&!B) fall_transition | +3.81% | 204.13 | 196.64 | 342.6 | 23.34 | nor3_1 delay A-Y rise | -10.53% |
-| a21oi_2 | B1 to Y (A1&!A2) rise_transition | +3.82% | 86.35 | 83.17 | 132.4 | 0.7431 | a21oi_2 delay A1-Y rise, between | -9.03% |
+| nor3_1 | C to Y (!A&!B) fall_transition | +3.81% | 204.13 | 196.64 | 342.6 | 23.34 | nor3_1 delay A-Y@!B&!C rise, between | -9.05% |
+| a21oi_2 | B1 to Y (A1&!A2) rise_transition | +3.82% | 86.35 | 83.17 | 132.4 | 0.7431 | a21oi_2 delay A1-Y@A2&!B1 rise, between | -6.64% |
 | mux2i_1 | A0 to Y (A1&!S) cell_fall | -3.46% | 180.41 | 186.88 | 342.6 | 3.338 | mux2i_1 slew A0-Y@!A1&!S rise | -5.85% |
 | xor2_1 | B to X (A) fall_transition | +3.72% | 68.50 | 66.04 | 132.4 | 1.536 | xor2_1 delay B-X@A rise, between | -7.02% |
-| ebufn_2 | TE_B to Z three_state_enable (A) cell_rise | -2.82% | 163.81 | 168.57 | 342.6 | 0.7423 | ebufn_2 slew TE_B-Z@A rise, between | +1.22% |
+| ebufn_2 | TE_B to Z three_state_enable (!A) cell_fall | -3.83% | 223.90 | 232.81 | 342.6 | 0.7966 | ebufn_2 delay TE_B-Z@!A fall | +2.21% |
+| nand2_1 | A to Y (B) rise_transition | +4.58% | 33.39 | 31.92 | 51.18 | 0.7453 | nand2_1 slew A-Y@B rise, between | -1.33% |
+| nor2_1 | B to Y (!A) fall_transition | +3.52% | 37.02 | 35.76 | 51.18 | 3.375 | nor2_1 delay A-Y@!B rise, between | -1.92% |
+| buf_2 | A to X (no side inputs) cell_rise | -2.49% | 225.86 | 231.62 | 342.6 | 0.7996 | buf_2 slew A-X fall, between | +0.77% |
 
 Items whose ngspice runs differ, with the error against each end:
 
 | item | table (ps) | ngspice (ps) | error against the least | against the greatest |
 |---|---|---|---|---|
-| nor3_1 delay A-Y rise | 170.18 | 174.00 to 190.20 | -2.20% | -10.53% |
-| nor3_1 slew A-Y rise | 149.72 | 149.75 to 149.90 | -0.02% | -0.12% |
-| nor3_1 delay A-Y rise, between | 344.78 | 352.43 to 367.41 | -2.17% | -6.16% |
-| nor3_1 slew A-Y rise, between | 358.06 | 358.50 to 358.65 | -0.12% | -0.16% |
-| a21oi_2 delay A1-Y rise | 118.36 | 119.92 to 127.10 | -1.30% | -6.87% |
-| a21oi_2 slew A1-Y rise | 68.90 | 68.78 to 68.97 | +0.18% | -0.10% |
-| a21oi_2 delay A1-Y rise, between | 205.25 | 211.72 to 225.63 | -3.05% | -9.03% |
-| a21oi_2 slew A1-Y rise, between | 99.76 | 92.36 to 99.46 | +8.01% | +0.31% |
+| nor3_1 delay A-Y@!B&!C rise | 482.15 | 486.22 to 518.54 | -0.84% | -7.02% |
+| nor3_1 slew A-Y@!B&!C rise | 278.28 | 261.45 to 276.82 | +6.44% | +0.53% |
+| nor3_1 delay A-Y@!B&!C rise, between | 354.00 | 359.30 to 389.21 | -1.48% | -9.05% |
+| nor3_1 slew A-Y@!B&!C rise, between | 189.01 | 176.19 to 187.34 | +7.28% | +0.89% |
+| nor3_1 delay B-Y@!A&!C rise | 198.35 | 203.14 to 213.14 | -2.36% | -6.94% |
+| nor3_1 slew B-Y@!A&!C rise | 150.46 | 150.17 to 150.44 | +0.19% | +0.02% |
+| nor3_1 delay B-Y@!A&!C rise, between | 170.91 | 174.90 to 183.96 | -2.28% | -7.09% |
+| nor3_1 slew B-Y@!A&!C rise, between | 170.17 | 170.41 to 170.42 | -0.14% | -0.15% |
+| a21oi_2 delay A1-Y@A2&!B1 rise | 168.34 | 169.66 to 179.84 | -0.78% | -6.40% |
+| a21oi_2 slew A1-Y@A2&!B1 rise | 80.36 | 76.44 to 80.09 | +5.12% | +0.33% |
+| a21oi_2 delay A1-Y@A2&!B1 rise, between | 152.79 | 155.38 to 163.65 | -1.66% | -6.64% |
+| a21oi_2 slew A1-Y@A2&!B1 rise, between | 85.30 | 81.42 to 82.99 | +4.76% | +2.78% |
+| a21oi_2 delay A2-Y@A1&!B1 rise, between | 296.93 | 303.26 to 313.64 | -2.09% | -5.33% |
+| a21oi_2 slew A2-Y@A1&!B1 rise, between | 163.66 | 156.63 to 160.46 | +4.49% | +2.00% |
 | mux2i_1 delay A0-Y@!A1&!S rise | 288.26 | 288.63 to 290.02 | -0.13% | -0.61% |
 | mux2i_1 slew A0-Y@!A1&!S rise | 269.03 | 271.17 to 285.75 | -0.79% | -5.85% |
 | xor2_1 delay A-X@B rise | 145.50 | 147.81 to 155.14 | -1.56% | -6.21% |
@@ -77,4 +91,4 @@ Items whose ngspice runs differ, with the error against each end:
 
 Read from reference.ss_100C_1v60.csv and report.json of signoff, and from sky130_fd_sc_hd__tt_025C_1v80.lib of the kit.
 
-Made by `flint-cv compare --job default` at commit 9195c98.
+Made by `flint-cv --build /var/tmp/run9 compare --job default --reports /tmp/cmp9` at commit 97d0c4d+changes.

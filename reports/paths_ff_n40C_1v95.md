@@ -2,7 +2,7 @@
 
 Each design is mapped, placed and routed globally, and OpenSTA lists its ten worst paths to a rising and to a falling output. Each path gets a static vector on the other inputs, and OpenSTA times it again with that vector as case analysis. The same path then runs in ngspice on the whole design with the SPEF's RC networks, the launching input ramped at the SDC transition, the other inputs at the vector's levels, every output at its SDC load and a three-state endpoint pulled as in the NLDM bench. Both delays run from the input's 50% crossing (OpenSTA's arrival less the SDC input delay), and the error is OpenSTA / ngspice - 1.
 
-Written by `flint-cv --build /var/tmp/run9 --workers 6 paths` at commit 8b2134f.
+Written by `flint-cv --build /var/tmp/run9 --workers 5 paths` at commit 97d0c4d.
 
 ## Gate
 

@@ -2,7 +2,7 @@
 
 Each design is mapped, placed and routed globally, and OpenSTA lists its ten worst paths to a rising and to a falling output. Each path gets a static vector on the other inputs, and OpenSTA times it again with that vector as case analysis. The same path then runs in ngspice on the whole design with the SPEF's RC networks, the launching input ramped at the SDC transition, the other inputs at the vector's levels, every output at its SDC load and a three-state endpoint pulled as in the NLDM bench. Both delays run from the input's 50% crossing (OpenSTA's arrival less the SDC input delay), and the error is OpenSTA / ngspice - 1.
 
-Written by `flint-cv --build /var/tmp/run9 --workers 6 paths` at commit 8b2134f.
+Written by `flint-cv --build /var/tmp/run9 --workers 5 paths` at commit 97d0c4d.
 
 ## Gate
 
@@ -51,7 +51,7 @@ The deck's capacitance on each of its 20 nets agrees with OpenSTA's report_net o
 | path | kind | vector | OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|---|---|
 | a fall to ebufn_2_z rise through u_buf_2/A fall, u_inv_2/A fall, u_nand2_1/A rise, u_nor2_1/A fall, u_xor2_1/A rise, u_a21oi_2/A1 fall, u_mux2i_1/A0 rise, u_nor3_1/A fall, u_ebufn_2/A rise | plain | a21oi_2_a2=1 a21oi_2_b1=0 ebufn_2_te_b=0 mux2i_1_a1=0 mux2i_1_s=0 nand2_1_b=1 nor2_1_b=0 nor3_1_b=0 nor3_1_c=0 xor2_1_b=1 | 1190.49 | 1220.79 | -2.48% |
-| ebufn_2_te_b rise to ebufn_2_z rise through u_ebufn_2/TE_B rise | three_state_disable | a=0 a21oi_2_a2=0 a21oi_2_b1=0 mux2i_1_a1=0 mux2i_1_s=0 nand2_1_b=0 nor2_1_b=0 nor3_1_b=0 nor3_1_c=1 xor2_1_b=0 | 1119.41 | 1117.39 | +0.18% |
+| ebufn_2_te_b rise to ebufn_2_z rise through u_ebufn_2/TE_B rise | three_state_disable | a=0 a21oi_2_a2=0 a21oi_2_b1=0 mux2i_1_a1=0 mux2i_1_s=0 nand2_1_b=0 nor2_1_b=0 nor3_1_b=0 nor3_1_c=1 xor2_1_b=0 | 1119.38 | 1117.39 | +0.18% |
 | a rise to ebufn_2_z rise through u_buf_2/A rise, u_inv_2/A rise, u_nand2_1/A fall, u_nor2_1/A rise, u_xor2_1/A fall, u_a21oi_2/A1 fall, u_mux2i_1/A0 rise, u_nor3_1/A fall, u_ebufn_2/A rise | plain | a21oi_2_a2=1 a21oi_2_b1=0 ebufn_2_te_b=0 mux2i_1_a1=0 mux2i_1_s=0 nand2_1_b=1 nor2_1_b=0 nor3_1_b=0 nor3_1_c=0 xor2_1_b=0 | 1116.70 | 1127.94 | -1.00% |
 | nand2_1_b rise to ebufn_2_z rise through u_nand2_1/B rise, u_nor2_1/A fall, u_xor2_1/A rise, u_a21oi_2/A1 fall, u_mux2i_1/A0 rise, u_nor3_1/A fall, u_ebufn_2/A rise | plain | a=0 a21oi_2_a2=1 a21oi_2_b1=0 ebufn_2_te_b=0 mux2i_1_a1=0 mux2i_1_s=0 nor2_1_b=0 nor3_1_b=0 nor3_1_c=0 xor2_1_b=1 | 1049.47 | 1079.90 | -2.82% |
 | nand2_1_b fall to ebufn_2_z rise through u_nand2_1/B fall, u_nor2_1/A rise, u_xor2_1/A fall, u_a21oi_2/A1 fall, u_mux2i_1/A0 rise, u_nor3_1/A fall, u_ebufn_2/A rise | plain | a=0 a21oi_2_a2=1 a21oi_2_b1=0 ebufn_2_te_b=0 mux2i_1_a1=0 mux2i_1_s=0 nor2_1_b=0 nor3_1_b=0 nor3_1_c=0 xor2_1_b=0 | 1028.28 | 1040.25 | -1.15% |
