@@ -74,4 +74,4 @@ Items whose ngspice runs differ, with the error against each end:
 
 Read from reference.ff_n40C_1v95.csv and report.json of signoff, and from sky130_fd_sc_hd__tt_025C_1v80.lib of the kit.
 
-Made by `flint-cv --build /var/tmp/run9 compare --job default --reports /tmp/cmp9` at commit 97d0c4d+changes.
+Made by `flint-cv --build /var/tmp/run9 compare --job default --reports /tmp/cmp9` at commit f8888a0.
