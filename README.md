@@ -57,7 +57,7 @@ Jobs that share a deck (a cell's NLDM bench at a corner, a device's calculator r
 
 ## The libraries
 
-`lib/flint_cv__CORNER.lib` holds the cells of the CI sample at each corner, with the corner's own header, operating conditions and `nom_` values, and one `lu_table_template` for each table size. Every arc is written as one timing group per sensitising side state, each with its own exclusive `when`, and each group is gated against its own direct runs at unseen points. ebufn_2 has `three_state` on Z, `three_state_disable` arcs from TE_B at both levels of A, and a `three_state_enable` arc from TE_B at !A. Its enable at A is left out and stands on the pending list, because no single table holds within the gate both after a short disable and from the settled disabled state (`doc/method.rst`, section Three-state arcs). The capacitance of Z with its driver off is given in a comment of the cell and not written on the pin, because OpenSTA adds a three-state pin's capacitance to the load of the net it drives, whose tables already hold it (`doc/method.rst`, section Timed paths). The comparison report `reports/compare_CORNER.md` holds the errors against the kit's tables and against direct runs, with histograms under `build/reports/`. The pin capacitance reports are `reports/pincap_CORNER.md`. The method is described in `doc/method.rst` and the design review table in `doc/design_review.rst`.
+`lib/flint_cv__CORNER.lib` holds the cells of the CI sample at each corner, with the corner's own header, operating conditions and `nom_` values, and one `lu_table_template` for each table size. The libraries are characterised on the CDL netlists, which hold no layout parasitics, so a laid-out cell has a larger pin capacitance and longer delays than its tables give. Extraction is not built (`part:extract`). Every arc is written as one timing group per sensitising side state, each with its own exclusive `when`, and each group is gated against its own direct runs at unseen points. ebufn_2 has `three_state` on Z, `three_state_disable` arcs from TE_B at both levels of A, and a `three_state_enable` arc from TE_B at !A. Its enable at A is left out and stands on the pending list, because no single table holds within the gate both after a short disable and from the settled disabled state (`doc/method.rst`, section Three-state arcs). The capacitance of Z with its driver off is given in a comment of the cell and not written on the pin, because OpenSTA adds a three-state pin's capacitance to the load of the net it drives, whose tables already hold it (`doc/method.rst`, section Timed paths). The comparison report `reports/compare_CORNER.md` holds the errors against the kit's tables and against direct runs, with histograms under `build/reports/`. The pin capacitance reports are `reports/pincap_CORNER.md`. The method is described in `doc/method.rst` and the design review table in `doc/design_review.rst`.
 
 ## Other cells
 
