@@ -195,7 +195,7 @@ The logic stage finds the three-state arcs in the truth table. Where toggling an
 
 The three-state arcs of a cell share a deck of their own (``flintcv/decks/nldm_three_state.spice``), whose input levels and history times are parameters, with one timed input edge a run, ramped and scaled as for the combinational arcs. Each point of an enable group is run from two starts. The history start begins at the operating point of the cell enabled and driving the output to the rail opposite the level of the timed event (for ebufn_2 at A = 1, TE_B and A start low, so Z is low). TE_B disables it at 1 ns, A takes its own level at 2 ns while a 1 kohm switch holds Z at that rail, the switch opens 10 ps before the timed edge, and TE_B falls at 4 ns, 3 ns after the disable. The settled start holds every input from the operating point at the level it has just before the timed edge, so the cell starts disabled with its inner nodes at their DC levels, as in a driver that has been off for a long time, and the switch holds Z and opens as before. In either run the output is then driven into the load alone, and delay (50%) and transition (20% to 80%) are taken at the thresholds of the kit's header.
 
-The two starts differ because the inner node between the two series pull-up devices of ebufn_2 (sndTEB) keeps the charge it was left with and leaks to its DC level only slowly. On TE_B to Z at A = 1 at tt, at a 1.28 ns slew into 0.806 fF, the node stood at 0.71 V after the 3 ns of the history start and the delay was 185.7 ps with a transition of 187.3 ps; after 200 ns, 1 us and 10 us off it stood at 0.52, 0.47 and 0.42 V, with delays of 198.5, 201.0 and 203.5 ps; from the settled start it stood at 0.41 V, with 203.9 and 170.1 ps (``python tests/cases/ebufn_2_enable_dwell.py FOLDER --dwells 3e-9,2e-7,1e-6,1e-5,settled --all-points`` at commit 88f2cd1). In those runs, at three points of each enable group, every dwell gave a delay and a transition between those of the two starts, or past one of them by less than a twentieth of the gate's bound, and ``tests/test_enable_dwell.py`` checks a 200 ns dwell at two points of each group. A table that holds against both starts therefore holds for a driver that was off for any time from 3 ns on. The value written at each point is the one between the two starts that misses each by the same part of its own gate bound, the table is refined where it misses that value, and the group is gated at its unseen points and at its grid points against each start.
+The two starts differ because the inner node between the two series pull-up devices of ebufn_2 (sndTEB) keeps the charge it was left with and leaks to its DC level only slowly. On TE_B to Z at A = 1 at tt, at a 1.28 ns slew into 0.806 fF, the node stood at 0.71 V after the 3 ns of the history start and the delay was 185.7 ps with a transition of 187.3 ps; after 200 ns, 1 us and 10 us off it stood at 0.52, 0.47 and 0.42 V, with delays of 198.5, 201.0 and 203.5 ps; from the settled start it stood at 0.41 V, with 203.9 and 170.1 ps (``python tests/cases/ebufn_2_enable_dwell.py FOLDER --dwells 3e-9,2e-7,1e-6,1e-5,settled --all-points`` at commit 88f2cd1). In those runs, at three points of each enable group, every dwell gave a delay and a transition between those of the two starts, or past one of them by at most 0.011 of the gate's bound (0.021 ps), and the inner nodes moved in one direction from the one start's level to the other's; ``tests/test_enable_dwell.py`` checks a 200 ns dwell at two points of each group, allowing a twentieth of the bound. A table that holds against both starts therefore holds, to within that part of the bound, for a driver that was off for any time from 3 ns on. The value written at each point is the one between the two starts that misses each by the same part of its own gate bound, the table is refined where it misses that value, and the group is gated at its unseen points and at its grid points against each start.
 
 Where the two starts lie further apart than their two bounds together, no table holds against both, and the group is left out of the cell's Liberty alone, with a comment in the cell that gives its worst miss, and stands on the pending list under ``left-out:CELL/PIN/OUTPUT/three_state_enable/WHEN/CORNER``; the cell keeps its other groups. Any other miss of a group still leaves out its cell. The enable group of ebufn_2 at A is left out at the three corners (``flint-cv --workers 6 run --cells`` of the nine cells at the three corners, commit 88f2cd1). At a 1.5 ns slew into 0.5 fF its two starts lie 21.8 ps apart in delay at tt against bounds of 8.7 and 9.8 ps (table below), 29.9 ps apart in transition at ss against 11.5 and 10.0 ps, and 12.4 ps apart in delay at ff against 4.2 and 4.9 ps. The !A group holds against both starts at each corner, at 0.73, 0.77 and 0.62 of its bound at tt, ss and ff. OpenSTA therefore times no enable of Z to 1 from TE_B. A run is accepted as on the combinational arcs: the output must start, and stand just before the timed edge, within 0.1% of VDD of the opposite rail and end within 0.1% of its driven rail, or the run is made longer, and the time step must be at most 1/20 of the run's own output transition.
 
